@@ -1,0 +1,224 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it, and a second review of the same plan added DR-16 to DR-18. Each finding
+was worked through a concrete case from the kit and the plan, and the plan was
+fixed wherever a case failed. The table keeps the result, together with the
+test or run that covers each fix today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - A default group assembled entry by entry from whichever state is
+       slowest has kinks and steps. For xnor2_1 pin A rising at 2.5074 ns,
+       the B=1 and B=0 states cross near 8 fF, so lookup at 12.2 fF reads 11%
+       high and rise_transition jumps from 71 ps to 548 ps within one load
+       interval. Pin S of mux2_1 does the same along the slew axis.
+     - All four tables of the default group are copied from the one state
+       that is slowest at the largest slew and load.
+     - Unit test tests/test_arcs.py (slowest state picked in either order,
+       all four default tables from one state). The unseen-point gate on
+       xnor2_1 and mux2_1 is not built yet, because those cells come with
+       grid refinement.
+   * - DR-2
+     - high
+     - Icarus ignores COND IOPATH entries, while the min analysis of OpenSTA
+       takes the earliest enabled arc. For xnor2_1 A to Y rising at 18.6 ps
+       and 1 fF, Icarus with ``-Tmin`` reads about 72 ps from the default
+       group and OpenSTA about 54 ps from the B=0 arc, which is 18 ps apart
+       where 1 ps is allowed.
+     - The unconditional IOPATH carries the smallest min and the largest max
+       over the pin's states.
+     - Not built yet. It waits for SDF and its path test through xnor2_1,
+       mux2_1 pin S and a221oi_1 in Icarus and OpenSTA.
+   * - DR-3
+     - high
+     - One pass of edge probes does not find every miss. The inv_1 cell_rise
+       table at 2.5074 ns is 14% off at the 0.0122 pF midpoint and still
+       13.9% off inside the new interval from 0.001 pF to 0.0122 pF. In the
+       nor3_1 B fall table every edge midpoint passes, but a smooth fit
+       through the kit's table puts the centre of the cell at the last slew
+       and first load 7.6% off.
+     - ``mutad refine`` probes the centre of every grid cell of every state.
+       A cell that misses gains both midpoints, and its new cells are probed
+       again, down to three levels. The grids are committed and CI does not
+       refine.
+     - The unseen-point gate (``mutad unseen``), which ``make`` runs for
+       every cell. A cell that misses is left out of the library and listed
+       in signoff/pending with its measured error. On the kit's 7 by 7 grid
+       each of the first four cells missed, by 1.1 to 3.1 times the bound at
+       worst. ``mutad refine`` is not built yet.
+   * - DR-4
+     - high
+     - Beyond the sampled range the tail came from convolving the Normal and
+       RTN shift parts, which assumes a delay linear in the shifts. At
+       0.30 V with the log-linear response, a 10-stage path at N = 100
+       reaches 1.68 times nominal when sampled but 1.45 times from that
+       convolution, so the worst-case curve falls where the source changes.
+     - The convolution is done in the response model's own domain. For the
+       log-linear model each stage is convolved in ln d, mapped to delay and
+       then convolved over the L_d stages by FFT. Sampled and numerical
+       estimates must agree within 2% where both hold, and the quantile must
+       never fall as N grows.
+     - Not built yet. It waits for worst of N (test at 0.30 V or on a
+       synthetic log-linear model for N from 1 to 10,000).
+   * - DR-5
+     - high
+     - If each arc's SDF max is its own worst-of-N quantile, static timing
+       stacks the extremes of every stage. With a delay sigma of 13% per
+       stage at 0.60 V, N = 100 and q = 0.997, a 10-stage chain truly
+       reaches 1.165 times nominal, but STA would apply 1.52 to each stage.
+     - Max is derived from the arc's worst-of-N path figure for the L_d, N
+       and q stated in the SDF header, applied per stage (as an added
+       increment since DR-17). Other path depths are not covered.
+     - Not built yet. It waits for SDF and worst of N (OpenSTA max arrival
+       through an L_d chain of one arc against the datasheet within 1%).
+   * - DR-6
+     - high
+     - The CI budget assumed 36 states and a probe run of 6 ns. The arc rule
+       gives 43 states (21 in a221oi_1, nine of them on pin C1), and real
+       windows run longer than 6 ns.
+     - A new probe of a221oi_1 pin A1 (49 points, both edges, windows and
+       step caps per point) took 0.13 s a point. The budget was restated at
+       about 35 minutes on 2 cores, measured at each issue with
+       ``taskset -c 0,1`` and broken down by stage. Past 45 minutes, waste is
+       removed first.
+     - CI time measured on 2 cores, recorded in reports/typ_1p20V_25C.md.
+   * - DR-7
+     - medium
+     - Eq. 20 of the Islam and Onodera paper, fitted over all seven
+       supplies, raises a negative base (0.30 V less 0.43 V) to the power
+       alpha and returns NaN. A check such as ``error > 0.05`` is false for
+       NaN, so the miss passes silently. The plan also placed 0.40 V below
+       the 0.38 V saturation threshold, which is wrong.
+     - The fit runs from 1.20 V to 0.60 V with VT kept within 50 mV of the
+       Id-Vg value, and lower supplies are predicted. A prediction that is not
+       finite counts as a miss. The threshold sentence was corrected.
+     - Not built yet. It waits for the supply sweep fits (test with a supply
+       below VT that must report the miss).
+   * - DR-8
+     - medium
+     - The stage-delay fit had no slew term. Fitted as a + b C_L over the
+       whole of the kit's inv_1 cell_rise table, it misses 23 of 24 unseen
+       points, the worst by 297%. Every arc would then miss at every supply
+       and the report could not show where the alpha-power law stops holding.
+     - The fit is made per arc, supply and slew row, with the step input
+       that eqs. 18 and 19 of the Islam and Onodera paper assume. Even loads
+       are fitted and odd loads tested, and the fastest row is the headline.
+     - Not built yet. It waits for the supply sweep fits (sweep report with
+       misses per arc, row and supply, in which the nominal rows of simple
+       cells pass).
+   * - DR-9
+     - medium
+     - A rule that every k_i is positive fails on a correct netlist. In
+       a221oi_1 pin C1 with A1 high and A2 low, XN0 passes the charge of net2
+       into Y during the fall, so a higher threshold on XN0 speeds the fall.
+     - The sign rule applies only to devices on the conducting path from the
+       output to its final rail. The k of other devices are reported.
+     - Not built yet. It waits for variation (sensitivity run on the C1
+       states of a221oi_1, with the planted pMOS sign fault still caught).
+   * - DR-10
+     - medium
+     - The planted fault that reads mV as V also scales the expected spread.
+       The spread check therefore still passes, and only a crash of the full
+       runs remains, which does not count as a catch.
+     - The spread test takes its expected sigma as a literal from a case file
+       in tests/cases/, and any shift beyond 0.3 V fails the arc.
+     - Not built yet. It waits for variation and its planted fault, which
+       that test must catch on a named arc.
+   * - DR-11
+     - medium
+     - Fifty samples are too few to see a fault. A dropped RTN term moves
+       the shift distribution by a KS distance of 0.035, while the 1%
+       critical distance for 500 device draws is 0.073. A linear model with
+       every k halved meets the 5% per-sample bound with probability 0.95.
+     - Samplers are tested on at least 10,000 draws per device class. The
+       linear model must also come within 10% of the delay change of ngspice
+       wherever that change exceeds 2%, and one vector always carries a
+       tail-size RTN shift.
+     - Not built yet. It waits for variation (sampler tests at 10,000 draws
+       and the linear-model check on the change).
+   * - DR-12
+     - medium
+     - Moment-based LVF read as skew-normal cannot go past a skewness of
+       0.995. Sub-threshold delay is close to lognormal, and inv_1 fall at
+       0.30 V reaches a skewness of 1.14 from WID alone.
+     - A corner whose skewness exceeds 0.99 anywhere gets early and late
+       ``ocv_sigma`` tables instead, and the report lists the corners that
+       carry moments.
+     - Not built yet. It waits for LVF (writer test at a skewness just above
+       0.99).
+   * - DR-13
+     - low
+     - The time-step cap was taken from the pilot at the largest load. For
+       inv_1 at 2.5074 ns and 1 fF it allowed steps of 167 ps across an
+       output transition of 213 ps.
+     - The cap is a tenth of the shorter of the point's own ramp and the
+       fastest output transition of its state.
+     - Test tests/test_bench.py::test_step_cap (one light-load and one
+       heavy-load point against a run with a ten times smaller cap).
+   * - DR-14
+     - low
+     - A check of eq. 11 of the Takeuchi paper at 1e-6 absolute in SI units
+       depends on the unit. With Lambda at 1 mV the density peaks near 370
+       per volt, and even a fine trapezoid rule misses by 3e-5.
+     - The comparison is made in x over Lambda at 1e-4 of the peak, with the
+       survival function within 1% down to 3e-7.
+     - Not built yet. It waits for the Poisson-exponential RTN sampler under
+       variation (eq. 11 test up to N = 10).
+   * - DR-15
+     - low
+     - Pilots, added points and unseen points run as separate processes
+       broke the rule of one model load per cell.
+     - Refinement is a separate generator whose grids and window estimates
+       are committed. Characterisation runs one process per cell and corner.
+       Unseen points and retries of unsettled points are separate runs, and
+       retries are counted in the report.
+     - The characterisation log. ``mutad characterise`` prints its model
+       loads, one for the truth table and one for all grid points. The
+       unseen points and any retries are separate runs and are counted.
+   * - DR-16
+     - high
+     - Near threshold neither response model holds, yet its worst-of-N
+       figures would still be published. At 0.50 V, with a threshold of
+       0.40 V and an EKV current whose 2n kT/q is 70 mV, the local log
+       sensitivity is 14 per volt. A 100 mV RTN shift then cuts the current
+       5.6 times, where the log-linear model predicts 4.1 times (28% low) and
+       the linear model 2.4 times.
+     - The response follows the curvature, with ln d tabulated from ngspice
+       against each device's shift. Worst-of-N and SDF figures are withheld
+       for any arc and supply where the chosen response misses its bound.
+     - Not built yet. It waits for variation and worst of N, and the
+       withholding rule is on the pending list.
+   * - DR-17
+     - high
+     - Relative sensitivities fail where the nominal delay is near zero or
+       negative. For the nor3_1 fall arc at 2.5074 ns slew and 1 fF, the
+       output can cross 50% about 350 ps before the input does. A k_i
+       divided by that delay has the wrong sign, and an interpolated k_i
+       passes through infinity.
+     - Sensitivities are stored and interpolated in seconds per volt. SDF
+       min and max are typ plus a per-stage delay increment, and the
+       log-linear response is used only where delays are positive.
+     - Not built yet. It waits for variation and SDF, and the rule is on the
+       pending list.
+   * - DR-18
+     - high
+     - The CI budget leaves out the sensitivity runs that the LVF tables
+       need. a221oi_1 alone takes 21 states times 10 transistors times 2
+       shifts times 9 points, or 3,780 runs per corner. Over seven corners
+       that is 57 CPU minutes, which takes CI past its 60-minute limit on
+       2 cores.
+     - The optional LVF tables are left out of the libraries that CI builds,
+       or limited to a counted set of arcs at nominal. The budget is
+       recomputed from the real point counts of the refined grids.
+     - Not built yet. It waits for LVF and the refined grids.

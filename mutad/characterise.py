@@ -1,0 +1,237 @@
+"""Truth table, grid points and unseen points of one cell at one corner."""
+
+from __future__ import annotations
+
+from . import MutadError
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, cells, measure, rawfile
+from .kit import Corner, Header, Kit
+from .ngspice import run_deck
+
+ARC_CLASSES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class CharacteriseError(MutadError):
+    pass
+
+
+def truth_table(kit: Kit, corner: Corner, cell_name: str, run_dir: Path) -> tuple[cells.Cell, int]:
+    netlist = cells.parse_subckt(kit.subckt(cell_name))
+    inputs, outputs = cells.pin_directions(netlist)
+    vectors = cells.vectors(inputs)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    raw = run_dir / "truth.raw"
+    raw.unlink(missing_ok=True)
+    deck = run_dir / "truth.sp"
+    deck.write_text(bench.render_truth_deck(kit, corner, cell_name, netlist.ports, inputs, outputs[0],
+                                            vectors, raw.name))
+    run = run_deck(kit, deck)
+    plots = rawfile.read_raw(raw)
+    if len(plots) != len(vectors):
+        raise CharacteriseError(f"{cell_name}: truth table wrote {len(plots)} of {len(vectors)} operating points")
+    levels = {}
+    for vector, plot in zip(vectors, plots):
+        levels[tuple(vector[pin] for pin in inputs)] = float(plot[f"v({outputs[0].lower()})"][0])
+    return cells.build_cell(cell_name, netlist, levels, corner.vdd), run.model_loads
+
+
+def thresholds(header: Header) -> dict[str, float]:
+    same = [
+        ("input_threshold_pct_rise", "input_threshold_pct_fall"),
+        ("output_threshold_pct_rise", "output_threshold_pct_fall"),
+    ]
+    for rise, fall in same:
+        if getattr(header, rise) != getattr(header, fall):
+            raise CharacteriseError(f"{rise} and {fall} differ; not supported")
+    return {
+        "input": header.input_threshold_pct_rise / 100,
+        "output": header.output_threshold_pct_rise / 100,
+        "slew_lower": header.slew_lower_threshold_pct_rise / 100,
+        "slew_upper": header.slew_upper_threshold_pct_rise / 100,
+        "derate": header.slew_derate_from_library,
+    }
+
+
+@dataclass
+class PointResult:
+    rise_delay: float
+    fall_delay: float
+    rise_slew: float
+    fall_slew: float
+    glitch: bool
+    rise_charge: float
+    fall_charge: float
+
+
+def simulate_points(kit: Kit, corner: Corner, cell: cells.Cell, points: list[bench.Point], run_dir: Path,
+                    name: str, limits: dict[str, float]) -> tuple[list[PointResult | None], int]:
+    """Runs the points in one ngspice process. Unsettled or aborted points come back as None."""
+    raw = run_dir / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    deck = run_dir / f"{name}.sp"
+    deck.write_text(bench.render_char_deck(kit, corner, cell, points, raw.name, name))
+    run = run_deck(kit, deck, aborts_checked=True)
+    plots = rawfile.read_raw(raw)
+    if len(plots) != len(points):
+        raise CharacteriseError(f"{cell.name} {name}: raw file holds {len(plots)} of {len(points)} points")
+    results: list[PointResult | None] = []
+    for point, plot in zip(points, plots):
+        time = plot["time"]
+        if time[-1] < point.tstop:
+            # ngspice 45 sometimes aborts at a ramp corner after many points in one process, and the
+            # same point runs clean in a fresh one, so the point goes to the retry run
+            results.append(None)
+            continue
+        results.append(measure_point(point, plot, cell, limits))
+    return results, run.model_loads
+
+
+def measure_point(point: bench.Point, plot: rawfile.Plot, cell: cells.Cell, limits) -> PointResult | None:
+    time = plot["time"]
+    vin = plot[f"v({point.state.pin.lower()})"]
+    vout = plot[f"v({cell.output.lower()})"]
+    iin = plot[f"i(v{point.state.pin.lower()})"]
+    positive = point.state.sense == "positive_unate"
+    edges = {}
+    for start, stop, input_rising in point.edges():
+        output_rising = input_rising if positive else not input_rising
+        edge = measure.measure_edge(time, vin, vout, iin, point.vdd, start, stop, input_rising,
+                                    output_rising, limits)
+        if not edge.settled:
+            return None
+        edges[output_rising] = (edge, input_rising)
+    rise, rise_input = edges[True]
+    fall, fall_input = edges[False]
+    charge = {True: None, False: None}
+    charge[rise_input] = rise.charge
+    charge[fall_input] = fall.charge
+    return PointResult(rise.delay, fall.delay, rise.slew, fall.slew, rise.glitch or fall.glitch,
+                       charge[True], -charge[False])
+
+
+def run_with_retry(kit, corner, cell, points, run_dir, name, limits, slew_band):
+    results, loads = simulate_points(kit, corner, cell, points, run_dir, name, limits)
+    missing = [index for index, result in enumerate(results) if result is None]
+    retries = 0
+    if missing:
+        retried = [bench.make_point(points[i].state, points[i].slew, points[i].load, corner, slew_band,
+                                    stretch=bench.RETRY_STRETCH, tag=points[i].tag) for i in missing]
+        again, more = simulate_points(kit, corner, cell, retried, run_dir, f"{name}_retry", limits)
+        loads += more
+        retries = len(missing)
+        for index, result in zip(missing, again):
+            if result is None:
+                point = points[index]
+                raise CharacteriseError(
+                    f"{cell.name} {point.state.key} slew {point.slew:.4g} s load {point.load:.4g} F "
+                    f"not settled or aborted again in a second run with a window {bench.RETRY_STRETCH:g} times longer")
+            results[index] = result
+    return results, loads, retries
+
+
+def characterise(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, grid_path: Path) -> dict:
+    from .refine import read_grid
+
+    header = kit.header()
+    limits = thresholds(header)
+    cell, truth_loads = truth_table(kit, corner, cell_name, run_dir)
+    grids = read_grid(grid_path, cell.name, [state.key for state in cell.states], header)
+    points = [bench.make_point(state, slew, load, corner, header.slew_band)
+              for state in cell.states for slew in grids[state.key][0] for load in grids[state.key][1]]
+    results, loads_used, retries = run_with_retry(kit, corner, cell, points, run_dir, "grid", limits,
+                                                  header.slew_band)
+    states = {}
+    start = 0
+    for state in cell.states:
+        slews, loads = grids[state.key]
+        shape = (len(slews), len(loads))
+        chunk = results[start:start + len(slews) * len(loads)]
+        start += len(chunk)
+        table = {
+            "cell_rise": np.array([r.rise_delay for r in chunk]).reshape(shape),
+            "cell_fall": np.array([r.fall_delay for r in chunk]).reshape(shape),
+            "rise_transition": np.array([r.rise_slew for r in chunk]).reshape(shape),
+            "fall_transition": np.array([r.fall_slew for r in chunk]).reshape(shape),
+        }
+        middle = capacitance_point(slews, loads, header)
+        states[state.key] = {
+            "pin": state.pin, "sense": state.sense, "side": state.side,
+            "when": state.when, "sdf_cond": state.sdf_cond,
+            "index_1": list(slews), "index_2": list(loads),
+            "tables": {name: values.tolist() for name, values in table.items()},
+            "glitches": int(sum(r.glitch for r in chunk)),
+            "rise_charge": chunk[middle].rise_charge, "fall_charge": chunk[middle].fall_charge,
+        }
+    return {
+        "cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+        "inputs": cell.inputs, "output": cell.output, "function": cell.function,
+        "states": states, "points": len(points), "retries": retries,
+        "model_loads": {"truth": truth_loads, "grid": loads_used},
+    }
+
+
+def capacitance_point(slews: list[float], loads: list[float], header: Header) -> int:
+    """Flat index of the middle point of the header's grid, which refinement never removes."""
+    slew = header.index_1[len(header.index_1) // 2] * header.time_scale
+    load = header.index_2[len(header.index_2) // 2] * header.cap_scale
+    i = int(np.argmin(np.abs(np.array(slews) - slew)))
+    j = int(np.argmin(np.abs(np.array(loads) - load)))
+    if abs(slews[i] - slew) > 1e-6 * slew or abs(loads[j] - load) > 1e-6 * load:
+        raise CharacteriseError("the grid lacks the header's middle point, where pin capacitance is taken")
+    return i * len(loads) + j
+
+
+def save(result: dict, path: Path) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1))
+
+
+def load(path: Path) -> dict:
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as problem:
+        raise CharacteriseError(f"cannot read result {path}: {problem}") from None
+
+
+def unseen(kit: Kit, corner: Corner, result: dict, run_dir: Path) -> dict:
+    """Simulates the unseen points of every state in their own run and compares them with lookup."""
+    from . import tables
+
+    header = kit.header()
+    limits = thresholds(header)
+    cell = cell_from_result(kit, result)
+    by_key = {state.key: state for state in cell.states}
+    points = []
+    for key, record in result["states"].items():
+        rng = np.random.default_rng(tables.state_seed(cell.name, corner.name, key))
+        for slew, load in tables.unseen_points(record["index_1"], record["index_2"], rng):
+            points.append(bench.make_point(by_key[key], slew, load, corner, header.slew_band, tag="unseen"))
+    results, loads_used, retries = run_with_retry(kit, corner, cell, points, run_dir, "unseen", limits,
+                                                  header.slew_band)
+    worst = {name: tables.Worst(name) for name in ARC_CLASSES}
+    rows = []
+    for point, measured in zip(points, results):
+        record = result["states"][point.state.key]
+        simulated = {"cell_rise": measured.rise_delay, "cell_fall": measured.fall_delay,
+                     "rise_transition": measured.rise_slew, "fall_transition": measured.fall_slew}
+        for name in ARC_CLASSES:
+            looked_up = tables.bilinear(record["index_1"], record["index_2"], record["tables"][name],
+                                        point.slew, point.load)
+            ratio = tables.bound_ratio(looked_up, simulated[name])
+            where = f"{point.state.key} slew {point.slew * 1e9:.4f} ns load {point.load * 1e12:.4f} pF"
+            worst[name].offer(ratio, looked_up, simulated[name], where)
+            rows.append({"state": point.state.key, "class": name, "slew": point.slew, "load": point.load,
+                         "table": looked_up, "ngspice": simulated[name], "ratio": ratio})
+    return {
+        "cell": cell.name, "corner": corner.name, "points": len(points), "retries": retries,
+        "model_loads": loads_used,
+        "worst": {name: vars(w) for name, w in worst.items()},
+        "passed": all(w.passed for w in worst.values()),
+        "rows": rows,
+    }

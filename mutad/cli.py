@@ -1,0 +1,162 @@
+"""Command line of the flow; make calls one subcommand per target."""
+
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import characterise, liberty, pending, refine, report
+from . import MutadError
+from .kit import Kit, KitError, read_corners
+
+
+def _corner(name: str):
+    corners = read_corners()
+    if name not in corners:
+        raise KitError(f"corner '{name}' is not in the specification ({', '.join(corners)})")
+    return corners[name]
+
+
+def command_characterise(args) -> None:
+    kit = Kit(args.kit)
+    corner = _corner(args.corner)
+    run_dir = Path(args.run_dir)
+    result = characterise.characterise(kit, corner, args.cell, run_dir, refine.grid_file(corner.name))
+    characterise.save(result, run_dir / "result.json")
+    print(f"{args.cell} {corner.name}: {result['points']} points, {len(result['states'])} states, "
+          f"{result['retries']} retried, model loads {result['model_loads']}")
+
+
+def command_unseen(args) -> None:
+    kit = Kit(args.kit)
+    corner = _corner(args.corner)
+    run_dir = Path(args.run_dir)
+    result = characterise.load(run_dir / "result.json")
+    checked = characterise.unseen(kit, corner, result, run_dir)
+    characterise.save(checked, run_dir / "unseen.json")
+    for name, worst in checked["worst"].items():
+        print(f"{args.cell} {corner.name} {name}: worst {worst['error_pct']:+.2f}% ({worst['error_ps']:+.2f} ps), "
+              f"{worst['ratio']:.2f} of the bound at {worst['where']}")
+    print(f"{args.cell} {corner.name}: unseen points {'pass' if checked['passed'] else 'MISS'}")
+
+
+def command_liberty(args) -> None:
+    kit = Kit(args.kit)
+    corner = _corner(args.corner)
+    run_dir = Path(args.run_dir)
+    result = characterise.load(run_dir / "result.json")
+    checked = characterise.load(run_dir / "unseen.json")
+    out = Path(args.out)
+    miss = out.with_suffix(".miss")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.unlink(missing_ok=True)
+    miss.unlink(missing_ok=True)
+    if checked["passed"]:
+        out.write_text(liberty.render_cell(kit, corner, result))
+        print(f"{args.cell} {corner.name}: written to {out}")
+    else:
+        miss.write_text(pending.miss_text(checked) + "\n")
+        print(f"{args.cell} {corner.name}: left out, {miss.read_text().strip()}")
+
+
+def command_refine(args) -> None:
+    kit = Kit(args.kit)
+    corner = _corner(args.corner)
+    result = refine.refine_cell(kit, corner, args.cell, Path(args.run_dir))
+    characterise.save(result, Path(args.run_dir) / "refine.json")
+    for key, record in result["states"].items():
+        steps = ", ".join(f"level {e['level']}: {e['missed']} of {e['probed']} missed" for e in record["log"])
+        print(f"{args.cell} {key}: {len(record['index_1'])} by {len(record['index_2'])} ({steps})")
+
+
+def command_refine_merge(args) -> None:
+    results = [characterise.load(Path(path)) for path in args.results]
+    out = refine.grid_file(args.corner)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(refine.format_grid(results))
+    print(f"wrote {out}")
+
+
+def command_header(args) -> None:
+    kit = Kit(args.kit)
+    corner = _corner(args.corner)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(liberty.render_header(kit, corner))
+
+
+def command_pending(args) -> None:
+    problems = pending.check(Path(args.file), Path(args.lib_dir) if args.lib_dir else None)
+    for line in problems:
+        print(f"pending: {line}", file=sys.stderr)
+    if problems:
+        sys.exit(1)
+
+
+def command_report(args) -> None:
+    text = report.build_report(Path(args.run_root), args.corner, args.cells, Path(args.signoff) if args.signoff else None)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    print(text)
+
+
+def main(argv: list[str] | None = None) -> None:
+    parser = argparse.ArgumentParser(prog="mutad")
+    parser.add_argument("--kit", default="ihp-sg13g2")
+    sub = parser.add_subparsers(dest="command", required=True)
+
+    for name, function in (("characterise", command_characterise), ("unseen", command_unseen)):
+        step = sub.add_parser(name)
+        step.add_argument("--corner", required=True)
+        step.add_argument("--cell", required=True)
+        step.add_argument("--run-dir", required=True)
+        step.set_defaults(function=function)
+
+    step = sub.add_parser("liberty")
+    step.add_argument("--corner", required=True)
+    step.add_argument("--cell", required=True)
+    step.add_argument("--run-dir", required=True)
+    step.add_argument("--out", required=True)
+    step.set_defaults(function=command_liberty)
+
+    step = sub.add_parser("refine")
+    step.add_argument("--corner", required=True)
+    step.add_argument("--cell", required=True)
+    step.add_argument("--run-dir", required=True)
+    step.set_defaults(function=command_refine)
+
+    step = sub.add_parser("refine-merge")
+    step.add_argument("--corner", required=True)
+    step.add_argument("results", nargs="+")
+    step.set_defaults(function=command_refine_merge)
+
+    step = sub.add_parser("header")
+    step.add_argument("--corner", required=True)
+    step.add_argument("--out", required=True)
+    step.set_defaults(function=command_header)
+
+    step = sub.add_parser("pending")
+    step.add_argument("--file", default="signoff/pending")
+    step.add_argument("--lib-dir")
+    step.set_defaults(function=command_pending)
+
+    step = sub.add_parser("report")
+    step.add_argument("--corner", required=True)
+    step.add_argument("--cells", nargs="+", required=True)
+    step.add_argument("--run-root", default="build/run")
+    step.add_argument("--signoff")
+    step.add_argument("--out", required=True)
+    step.set_defaults(function=command_report)
+
+    args = parser.parse_args(argv)
+    try:
+        args.function(args)
+    except MutadError as problem:
+        print(f"mutad: {problem}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,131 @@
+"""Liberty files, one per cell and corner, and the header that make puts in front of them."""
+
+from __future__ import annotations
+
+from . import MutadError
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+from .characterise import ARC_CLASSES
+from .kit import Corner, Header, Kit
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+TEMPLATE_NAME = "delay_template"
+
+
+class LibertyError(MutadError):
+    pass
+
+
+def environment() -> jinja2.Environment:
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                              trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+
+
+def number(value: float) -> str:
+    return f"{value:.6g}"
+
+
+def axis(values, scale: float) -> str:
+    return ", ".join(number(value / scale) for value in values)
+
+
+def slowest_state(records: dict[str, dict]) -> str:
+    """The state with the largest delay, rise or fall, at the largest slew and load.
+
+    Default groups copy all four tables from this one state, because tables merged entry by entry
+    from several states have steps that no index point can interpolate.
+    """
+    if not records:
+        raise LibertyError("no states to choose from")
+    best_key, best = None, None
+    for key, record in records.items():
+        corner = max(record["tables"]["cell_rise"][-1][-1], record["tables"]["cell_fall"][-1][-1])
+        if best is None or corner > best:
+            best_key, best = key, corner
+    return best_key
+
+
+@dataclass
+class Group:
+    pin: str
+    sense: str
+    when: str
+    sdf_cond: str
+    tables: list[dict] = field(default_factory=list)
+
+
+def make_tables(record: dict, header: Header) -> list[dict]:
+    tables = []
+    for name in ARC_CLASSES:
+        rows = [", ".join(number(value / header.time_scale) for value in row) for row in record["tables"][name]]
+        tables.append({"name": name, "index_1": axis(record["index_1"], header.time_scale),
+                       "index_2": axis(record["index_2"], header.cap_scale), "rows": rows})
+    return tables
+
+
+def timing_groups(result: dict, header: Header) -> list[Group]:
+    groups = []
+    for pin in result["inputs"]:
+        records = {key: record for key, record in result["states"].items() if record["pin"] == pin}
+        if not records:
+            raise LibertyError(f"{result['cell']}: pin {pin} has no state")
+        senses = {record["sense"] for record in records.values()}
+        if len(records) == 1:
+            record = next(iter(records.values()))
+            groups.append(Group(pin, record["sense"], "", "", make_tables(record, header)))
+            continue
+        for record in records.values():
+            groups.append(Group(pin, record["sense"], record["when"], record["sdf_cond"],
+                                make_tables(record, header)))
+        default = records[slowest_state(records)]
+        sense = senses.pop() if len(senses) == 1 else "non_unate"
+        groups.append(Group(pin, sense, "", "", make_tables(default, header)))
+    return groups
+
+
+def pin_capacitance(result: dict, pin: str, vdd: float, header: Header) -> dict[str, str]:
+    """Largest charge over swing among the pin's states, for each edge."""
+    records = [record for record in result["states"].values() if record["pin"] == pin]
+    rise = max(record["rise_charge"] for record in records) / vdd
+    fall = max(record["fall_charge"] for record in records) / vdd
+    if rise <= 0 or fall <= 0:
+        raise LibertyError(f"{result['cell']} pin {pin}: capacitance not positive ({rise:.3g}, {fall:.3g} F)")
+    scale = header.cap_scale
+    return {"name": pin, "rise_capacitance": number(rise / scale), "fall_capacitance": number(fall / scale),
+            "capacitance": number((rise + fall) / 2 / scale)}
+
+
+def library_name(kit: Kit, corner: Corner) -> str:
+    return f"mutad_{kit.library}_{corner.name}"
+
+
+def render_header(kit: Kit, corner: Corner) -> str:
+    header = kit.header()
+    return environment().get_template("header.lib.j2").render(
+        header=header, corner=corner, kit_name=kit.name, library_name=library_name(kit, corner),
+        template_name=TEMPLATE_NAME, index_1=axis([v * header.time_scale for v in header.index_1], header.time_scale),
+        index_2=axis([v * header.cap_scale for v in header.index_2], header.cap_scale))
+
+
+def render_cell(kit: Kit, corner: Corner, result: dict) -> str:
+    header = kit.header()
+    if result["corner"] != corner.name:
+        raise LibertyError(f"result is for {result['corner']}, not {corner.name}")
+    cell = {
+        "name": result["cell"],
+        "area": number(kit.cell_area(result["cell"])),
+        "inputs": [pin_capacitance(result, pin, corner.vdd, header) for pin in result["inputs"]],
+        "output": result["output"],
+        "function": result["function"],
+        "max_capacitance": number(header.default_max_capacitance),
+        "groups": timing_groups(result, header),
+    }
+    return environment().get_template("cell.lib.j2").render(cell=cell, template_name=TEMPLATE_NAME)
+
+
+def merge(header_text: str, cell_texts: list[str]) -> str:
+    return header_text + "".join(cell_texts) + "}\n"

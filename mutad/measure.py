@@ -1,0 +1,85 @@
+"""Crossings, delays, slews and pin charge on the solver's own time points."""
+
+from __future__ import annotations
+
+from . import MutadError
+
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class MeasureError(MutadError):
+    pass
+
+
+@dataclass
+class Crossing:
+    time: float
+    count: int
+
+    @property
+    def glitch(self) -> bool:
+        return self.count > 1
+
+
+def crossings(time: np.ndarray, wave: np.ndarray, level: float, rising: bool) -> np.ndarray:
+    """Times where wave passes level in the given direction, linear between solver points."""
+    if len(time) != len(wave) or len(time) < 2:
+        raise MeasureError("waveform needs at least two points and equal lengths")
+    above = wave >= level if rising else wave <= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    v0, v1 = wave[index], wave[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def last_crossing(time, wave, level, rising, start, stop) -> Crossing:
+    """Last crossing in the given direction within [start, stop]; the count of crossings in either
+    direction at that level marks glitches."""
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], wave[inside]
+    if len(t) < 2:
+        raise MeasureError(f"no solver points between {start:.4g} and {stop:.4g} s")
+    wanted = crossings(t, v, level, rising)
+    if len(wanted) == 0:
+        direction = "rising" if rising else "falling"
+        raise MeasureError(f"no {direction} crossing of {level:.4g} V between {start:.4g} and {stop:.4g} s")
+    against = crossings(t, v, level, not rising)
+    return Crossing(float(wanted[-1]), len(wanted) + len(against))
+
+
+@dataclass
+class Edge:
+    delay: float
+    slew: float
+    glitch: bool
+    settled: bool
+    charge: float
+
+
+def measure_edge(time, vin, vout, iin, vdd, start, stop, input_rising, output_rising, thresholds,
+                 settle_tolerance=0.02) -> Edge:
+    """One input edge of a point: delay, slew, input charge and settling.
+
+    thresholds holds fractions (input, output, slew_lower, slew_upper) and the library's slew derate.
+    Liberty defines the derate as table slew times derate equals the trip-point time, so we divide.
+    """
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError("window holds no solver points")
+    final = vdd if output_rising else 0.0
+    settled = abs(vout[inside][-1] - final) <= settle_tolerance * vdd
+
+    input_cross = last_crossing(time, vin, thresholds["input"] * vdd, input_rising, start, stop)
+    output_cross = last_crossing(time, vout, thresholds["output"] * vdd, output_rising, start, stop)
+    low = last_crossing(time, vout, thresholds["slew_lower"] * vdd, output_rising, start, stop)
+    high = last_crossing(time, vout, thresholds["slew_upper"] * vdd, output_rising, start, stop)
+    span = high.time - low.time if output_rising else low.time - high.time
+    if span <= 0:
+        raise MeasureError("slew thresholds crossed out of order")
+    glitch = output_cross.glitch or low.glitch or high.glitch
+
+    # The source's branch current flows into its positive node, so delivered charge is its negative
+    charge = -float(np.trapezoid(iin[inside], time[inside]))
+    return Edge(output_cross.time - input_cross.time, span / thresholds["derate"], glitch, bool(settled), charge)

@@ -1,0 +1,50 @@
+"""Short Markdown report of one corner: unseen-point errors and the kit median from signoff."""
+
+from __future__ import annotations
+
+import csv
+import json
+import statistics
+from pathlib import Path
+
+from .characterise import ARC_CLASSES, CharacteriseError, load
+
+
+def kit_errors(csv_path: Path) -> dict[tuple[str, str], list[float]]:
+    """Relative errors against the kit's tables, per cell and arc class, from signoff's own comparison."""
+    errors: dict[tuple[str, str], list[float]] = {}
+    with open(csv_path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            kit = float(row["kit_ps"])
+            if kit == 0:
+                continue
+            errors.setdefault((row["cell"], row["table"]), []).append(abs(float(row["own_ps"]) - kit) / abs(kit))
+    return errors
+
+
+def build_report(run_root: Path, corner: str, cells: list[str], signoff_dir: Path | None) -> str:
+    kit = {}
+    overall = None
+    if signoff_dir is not None:
+        csv_path = signoff_dir / "models" / f"reference.{corner}.csv"
+        report_path = signoff_dir / "report.json"
+        if not csv_path.is_file() or not report_path.is_file():
+            raise CharacteriseError(f"signoff results missing under {signoff_dir}")
+        kit = kit_errors(csv_path)
+        figures = json.loads(report_path.read_text())["figures"]
+        overall = figures.get(f"kit_median_error_{corner}_plain_pct")
+
+    lines = [f"| Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |",
+             "|---|---|---|---|---|---|"]
+    for cell in cells:
+        checked = load(run_root / corner / cell / "unseen.json")
+        for name in ARC_CLASSES:
+            worst = checked["worst"][name]
+            errors = kit.get((cell, name))
+            median = f"{100 * statistics.median(errors):.2f}" if errors else "not in the library"
+            lines.append(f"| {cell} | {name} | {worst['error_pct']:+.2f} | {worst['error_ps']:+.2f} | "
+                         f"{worst['ratio']:.2f} | {median} |")
+    if overall is not None:
+        lines.append("")
+        lines.append(f"Signoff's kit median over the written library at {corner}: {overall:.2f}%.")
+    return "\n".join(lines) + "\n"

@@ -40,7 +40,7 @@ $(LIB)/%.status: $(RUN)/%/unseen.json
 # Generator, run when models, cells or corners change; its grid file is committed and CI does not refine
 refine: $(VENV)/done
 	$(MAKE) $(foreach cell,$(CELLS),build/refine/$(CORNER)/$(cell)/refine.json)
-	$(MUTAD) refine-merge --corner $(CORNER) $(foreach cell,$(CELLS),build/refine/$(CORNER)/$(cell)/refine.json)
+	$(MUTAD) refine-merge --corner $(CORNER) --report build/reports/refine_$(CORNER).md $(foreach cell,$(CELLS),build/refine/$(CORNER)/$(cell)/refine.json)
 
 build/refine/$(CORNER)/%/refine.json: $(VENV)/done $(SOURCES)
 	$(MUTAD) refine --corner $(CORNER) --cell $* --run-dir build/refine/$(CORNER)/$*

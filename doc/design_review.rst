@@ -25,10 +25,10 @@ test or run that covers each fix today.
        interval. Pin S of mux2_1 does the same along the slew axis.
      - All four tables of the default group are copied from the one state
        that is slowest at the largest slew and load.
-     - Unit test tests/test_arcs.py (slowest state picked in either order,
-       all four default tables from one state). The unseen-point gate on
-       xnor2_1 and mux2_1 is not built yet, because those cells come with
-       grid refinement.
+     - Unit tests tests/test_slowest_state.py (slowest state picked in
+       either order, all four default tables from one state of two that
+       cross) and tests/test_arcs.py (o21ai_1 pin B1). The unseen-point gate
+       on xnor2_1 and mux2_1 waits for those cells.
    * - DR-2
      - high
      - Icarus ignores COND IOPATH entries, while the min analysis of OpenSTA
@@ -52,11 +52,16 @@ test or run that covers each fix today.
        A cell that misses gains both midpoints, and its new cells are probed
        again, down to three levels. The grids are committed and CI does not
        refine.
-     - The unseen-point gate (``mutad unseen``), which ``make`` runs for
-       every cell. A cell that misses is left out of the library and listed
-       in signoff/pending with its measured error. On the kit's 7 by 7 grid
-       each of the first four cells missed, by 1.1 to 3.1 times the bound at
-       worst. ``mutad refine`` is not built yet.
+     - tests/test_refine.py (a synthetic table with known curvature, the
+       depth limit and the split limit, each just past its value), the
+       committed refine report reports/refine_typ_1p20V_25C.md, and the
+       unseen-point gate (``mutad unseen``), which ``make`` runs for every
+       cell. A cell that misses is left out of the library and listed in
+       signoff/pending with its measured error. On the kit's 7 by 7 grid each
+       of the first four cells missed, by 1.1 to 3.1 times the bound. After
+       refinement to the full bound inv_1 still missed by 1.02 times at an
+       unseen point inside a cell whose centre had passed, so refinement now
+       splits a cell whose centre uses more than half the bound.
    * - DR-4
      - high
      - Beyond the sampled range the tail came from convolving the Normal and
@@ -162,10 +167,12 @@ test or run that covers each fix today.
      - The time-step cap was taken from the pilot at the largest load. For
        inv_1 at 2.5074 ns and 1 fF it allowed steps of 167 ps across an
        output transition of 213 ps.
-     - The cap is a tenth of the shorter of the point's own ramp and the
-       fastest output transition of its state.
-     - Test tests/test_bench.py::test_step_cap (one light-load and one
-       heavy-load point against a run with a ten times smaller cap).
+     - The cap is a tenth of the shorter of the point's own ramp and a
+       lower bound on its output transition (4 ps plus 1 kOhm times the load
+       plus 2% of the ramp).
+     - Test tests/test_simulation.py::test_smaller_step_changes_nothing
+       (inv_1 at 2.5074 ns and 1 fF, and at 18.6 ps and 0.3 pF, against a
+       run with a ten times smaller cap, within 0.5% or 0.5 ps).
    * - DR-14
      - low
      - A check of eq. 11 of the Takeuchi paper at 1e-6 absolute in SI units
@@ -183,9 +190,11 @@ test or run that covers each fix today.
        are committed. Characterisation runs one process per cell and corner.
        Unseen points and retries of unsettled points are separate runs, and
        retries are counted in the report.
-     - The characterisation log. ``mutad characterise`` prints its model
-       loads, one for the truth table and one for all grid points. The
-       unseen points and any retries are separate runs and are counted.
+     - The characterisation log and reports/typ_1p20V_25C.md. ``mutad
+       characterise`` prints its model loads, one for the truth table and
+       one for all grid points. The unseen points and any retries are
+       separate runs and are counted. Window estimates are not committed
+       yet, and windows come from a fixed rule in the bench.
    * - DR-16
      - high
      - Near threshold neither response model holds, yet its worst-of-N

@@ -15,13 +15,16 @@ DECKS = Path(__file__).resolve().parent / "decks"
 RELTOL = 1e-3
 
 # Window and step rules, in SI units. Settling is bounded by an effective drive resistance that is
-# larger than any arc of the eight cells at nominal supply, and the step cap by one that is smaller.
+# larger than any arc of the eight cells at nominal supply. The step cap is a tenth of a lower bound
+# on the output transition, from a drive resistance that is smaller than any arc's and a share of
+# the input ramp, because a slow ramp drags the output along with it.
 LEAD_TIME = 5e-12
 SETTLE_INTRINSIC = 40e-12
 SETTLE_RESISTANCE = 30e3
 SETTLE_TAUS = 5.0
 FAST_INTRINSIC = 4e-12
 FAST_RESISTANCE = 1.0e3
+FAST_RAMP_SHARE = 0.02
 STEP_FRACTION = 0.1
 RETRY_STRETCH = 4.0
 OVERRUN = 0.02
@@ -67,7 +70,7 @@ def make_point(state: State, slew: float, load: float, corner: Corner, slew_band
     ramp = slew / slew_band
     scale = supply_scale(corner)
     settle = stretch * SETTLE_TAUS * scale * (SETTLE_INTRINSIC + SETTLE_RESISTANCE * load)
-    fastest = FAST_INTRINSIC + FAST_RESISTANCE * load
+    fastest = FAST_INTRINSIC + FAST_RESISTANCE * load + FAST_RAMP_SHARE * ramp
     tmax = STEP_FRACTION * min(ramp, fastest)
     point = Point(state, slew, load, ramp, settle, tmax, corner.vdd, tag)
     point.sources = source_waves(point)

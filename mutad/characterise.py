@@ -119,11 +119,11 @@ def run_with_retry(kit, corner, cell, points, run_dir, name, limits, slew_band):
     results, loads = simulate_points(kit, corner, cell, points, run_dir, name, limits)
     missing = [index for index, result in enumerate(results) if result is None]
     retries = 0
+    retry_loads = 0
     if missing:
         retried = [bench.make_point(points[i].state, points[i].slew, points[i].load, corner, slew_band,
                                     stretch=bench.RETRY_STRETCH, tag=points[i].tag) for i in missing]
-        again, more = simulate_points(kit, corner, cell, retried, run_dir, f"{name}_retry", limits)
-        loads += more
+        again, retry_loads = simulate_points(kit, corner, cell, retried, run_dir, f"{name}_retry", limits)
         retries = len(missing)
         for index, result in zip(missing, again):
             if result is None:
@@ -132,7 +132,7 @@ def run_with_retry(kit, corner, cell, points, run_dir, name, limits, slew_band):
                     f"{cell.name} {point.state.key} slew {point.slew:.4g} s load {point.load:.4g} F "
                     f"not settled or aborted again in a second run with a window {bench.RETRY_STRETCH:g} times longer")
             results[index] = result
-    return results, loads, retries
+    return results, {"main": loads, "retry": retry_loads}, retries
 
 
 def characterise(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, grid_path: Path) -> dict:
@@ -172,7 +172,7 @@ def characterise(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, grid_p
         "cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
         "inputs": cell.inputs, "output": cell.output, "function": cell.function,
         "states": states, "points": len(points), "retries": retries,
-        "model_loads": {"truth": truth_loads, "grid": loads_used},
+        "model_loads": {"truth": truth_loads, "grid": loads_used["main"], "retry": loads_used["retry"]},
     }
 
 
@@ -185,6 +185,15 @@ def capacitance_point(slews: list[float], loads: list[float], header: Header) ->
     if abs(slews[i] - slew) > 1e-6 * slew or abs(loads[j] - load) > 1e-6 * load:
         raise CharacteriseError("the grid lacks the header's middle point, where pin capacitance is taken")
     return i * len(loads) + j
+
+
+def cell_from_result(kit: Kit, result: dict) -> cells.Cell:
+    netlist = cells.parse_subckt(kit.subckt(result["cell"]))
+    cell = cells.Cell(result["cell"], result["inputs"], result["output"], result["function"], {}, netlist)
+    cell.states = [cells.State(record["pin"], record["sense"], record["side"]) for record in result["states"].values()]
+    if [state.key for state in cell.states] != list(result["states"]):
+        raise CharacteriseError(f"{cell.name}: state records do not match their keys")
+    return cell
 
 
 def save(result: dict, path: Path) -> None:
@@ -230,7 +239,7 @@ def unseen(kit: Kit, corner: Corner, result: dict, run_dir: Path) -> dict:
                          "table": looked_up, "ngspice": simulated[name], "ratio": ratio})
     return {
         "cell": cell.name, "corner": corner.name, "points": len(points), "retries": retries,
-        "model_loads": loads_used,
+        "model_loads": {"unseen": loads_used["main"], "retry": loads_used["retry"]},
         "worst": {name: vars(w) for name, w in worst.items()},
         "passed": all(w.passed for w in worst.values()),
         "rows": rows,

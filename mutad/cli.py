@@ -77,6 +77,9 @@ def command_refine_merge(args) -> None:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(refine.format_grid(results))
     print(f"wrote {out}")
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(refine.format_report(results, "make refine"))
 
 
 def command_header(args) -> None:
@@ -129,6 +132,7 @@ def main(argv: list[str] | None = None) -> None:
 
     step = sub.add_parser("refine-merge")
     step.add_argument("--corner", required=True)
+    step.add_argument("--report")
     step.add_argument("results", nargs="+")
     step.set_defaults(function=command_refine_merge)
 

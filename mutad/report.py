@@ -44,6 +44,16 @@ def build_report(run_root: Path, corner: str, cells: list[str], signoff_dir: Pat
             median = f"{100 * statistics.median(errors):.2f}" if errors else "not in the library"
             lines.append(f"| {cell} | {name} | {worst['error_pct']:+.2f} | {worst['error_ps']:+.2f} | "
                          f"{worst['ratio']:.2f} | {median} |")
+    lines += ["", "| Cell | States | Grid points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) |",
+              "|---|---|---|---|---|---|"]
+    for cell in cells:
+        result = load(run_root / corner / cell / "result.json")
+        checked = load(run_root / corner / cell / "unseen.json")
+        glitches = sum(record["glitches"] for record in result["states"].values())
+        loads = result["model_loads"]
+        lines.append(f"| {cell} | {len(result['states'])} | {result['points']} | {glitches} | "
+                     f"{result['retries'] + checked['retries']} | {loads['truth']}, {loads['grid']}, "
+                     f"{checked['model_loads']['unseen']}, {loads['retry'] + checked['model_loads']['retry']} |")
     if overall is not None:
         lines.append("")
         lines.append(f"Signoff's kit median over the written library at {corner}: {overall:.2f}%.")

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from mutad import refine
+from mutad import refine, tables
 from mutad.characterise import PointResult
 from mutad.refine import RefineError, StateGrid, read_grid, refine_levels
 
@@ -59,7 +59,7 @@ def test_refined_grid_meets_bound_at_new_centres(header):
     for box in refine.all_boxes(grid.slews, grid.loads):
         grid.values.setdefault(refine.centre(box), curved(*refine.centre(box)))
     last = [box for box in refine.all_boxes(grid.slews, grid.loads) if box[1] == grid.slews[-1]]
-    assert max(refine.centre_ratio(grid, box) for box in last) <= 1.0
+    assert max(refine.centre_ratio(grid, box) for box in last) <= refine.SPLIT_SHARE
 
 
 def test_midpoints_are_exact_in_liberty_units(header):
@@ -95,3 +95,23 @@ def test_cell_missing_from_grid_file_keeps_header_grid(tmp_path, header):
     path = write(tmp_path, refine.FIRST_LINE + "\n")
     grids = read_grid(path, "sg13g2_inv_1", ["A"], header)
     assert len(grids["A"][0]) == 7 and len(grids["A"][1]) == 7
+
+
+@pytest.mark.parametrize("share, splits", [(0.99, 0), (1.01, 1)])
+def test_split_share_is_a_sharp_limit(header, share, splits):
+    slews, loads = [0.1e-9, 0.2e-9], [0.01e-12, 0.02e-12]
+    middle = (0.15e-9, 0.015e-12)
+    flat = 1e-9
+    ratio = share * refine.SPLIT_SHARE * tables.BOUND_FRACTION
+    offset = ratio * flat / (1 - ratio)
+
+    def simulate(wanted):
+        values = []
+        for _, slew, load in wanted:
+            delay = flat + (offset if (slew, load) == middle else 0.0)
+            values.append(PointResult(delay, delay, delay, delay, False, 1e-15, 1e-15))
+        return values
+
+    grids = {"A": StateGrid(list(slews), list(loads))}
+    refine_levels(grids, simulate, header, max_levels=1)
+    assert grids["A"].log[0]["missed"] == splits

@@ -7,12 +7,13 @@ MUTAD := $(PY) -m mutad.cli
 SIGNOFF ?= signoff
 
 CORNER := typ_1p20V_25C
-CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_o21ai_1
+CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_o21ai_1 sg13g2_a221oi_1 sg13g2_mux2_1 \
+	sg13g2_xnor2_1 sg13g2_buf_8
 RUN := build/run/$(CORNER)
 LIB := build/lib/$(CORNER)
 SOURCES := $(wildcard mutad/*.py mutad/decks/*.j2 mutad/templates/*.j2) signoff/mutad.limits.toml
 
-.PHONY: all library signoff report test pending setup refine report-only clean
+.PHONY: all library samples update-samples mapping signoff report test pending setup refine report-only clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -37,27 +38,49 @@ $(LIB)/%.status: $(RUN)/%/unseen.json
 	$(MUTAD) liberty --corner $(CORNER) --cell $* --run-dir $(RUN)/$* --out $(LIB)/$*.lib
 	touch $@
 
-# Generator, run when models, cells or corners change; its grid file is committed and CI does not refine
+# Generator, run when models, cells or corners change; its grid file is committed and CI does not
+# refine. Each input pin of a cell is refined in its own job.
+REFINE := build/refine/$(CORNER)
+
 refine: $(VENV)/done
-	$(MAKE) $(foreach cell,$(CELLS),build/refine/$(CORNER)/$(cell)/refine.json)
-	$(MUTAD) refine-merge --corner $(CORNER) --report build/reports/refine_$(CORNER).md $(foreach cell,$(CELLS),build/refine/$(CORNER)/$(cell)/refine.json)
+	$(MAKE) $(addprefix $(REFINE)/,$(addsuffix .json,$(shell $(MUTAD) pins $(CELLS))))
+	$(MUTAD) refine-merge --corner $(CORNER) --report reports/refine_$(CORNER).md \
+		$(addprefix $(REFINE)/,$(addsuffix .json,$(shell $(MUTAD) pins $(CELLS))))
 
-build/refine/$(CORNER)/%/refine.json: $(VENV)/done $(SOURCES)
-	$(MUTAD) refine --corner $(CORNER) --cell $* --run-dir build/refine/$(CORNER)/$*
+$(REFINE)/%.json: $(VENV)/done
+	$(MUTAD) refine --corner $(CORNER) --cell $(*D) --pin $(*F) --run-dir $(REFINE)/$* --out $@
 
-$(LIB)/header.lib: $(VENV)/done $(SOURCES)
+$(LIB)/header.lib: $(VENV)/done $(SOURCES) config/grids/$(CORNER).toml
 	$(MUTAD) header --corner $(CORNER) --out $@
 
 build/lib/$(CORNER).lib: $(LIB)/header.lib $(foreach cell,$(CELLS),$(LIB)/$(cell).status)
 	cat $(LIB)/header.lib $(foreach cell,$(CELLS),$$(test -f $(LIB)/$(cell).lib && echo $(LIB)/$(cell).lib)) > $@
 	echo "}" >> $@
 
-library: build/lib/$(CORNER).lib
+library: build/lib/$(CORNER).lib samples
+
+# Whole one-cell libraries that signoff holds to the committed copies in samples/
+SAMPLES := sg13g2_nor3_1 sg13g2_o21ai_1
+
+samples: $(foreach cell,$(SAMPLES),build/samples/$(cell).$(CORNER).lib)
+
+build/samples/%.$(CORNER).lib: $(LIB)/header.lib $(LIB)/%.status
+	mkdir -p build/samples
+	test -f $(LIB)/$*.lib || { echo "sample cell $* was left out of the library" >&2; exit 1; }
+	cat $(LIB)/header.lib $(LIB)/$*.lib > $@
+	echo "}" >> $@
+
+update-samples: samples
+	cp build/samples/*.lib samples/
+
+# Yosys maps a small design of ours with the library and proves it equivalent
+mapping: library
+	$(MUTAD) mapping --liberty build/lib/$(CORNER).lib --work-dir build/mapping/$(CORNER)
 
 pending: library
 	$(MUTAD) pending --file signoff/pending --lib-dir build/lib
 
-signoff: library pending
+signoff: library pending mapping
 	$(SIGNOFF) run signoff/mutad.toml
 
 report: signoff report-only
@@ -65,9 +88,10 @@ report: signoff report-only
 report-only: $(VENV)/done
 	$(MUTAD) report --corner $(CORNER) --cells $(CELLS) --signoff build/signoff/mutad \
 		--out build/reports/$(CORNER).md
+	$(MUTAD) histograms --corner $(CORNER) --cells $(CELLS) --out build/reports/errors_$(CORNER).md
 
 test: setup
 	$(PY) -m pytest -q
 
 clean:
-	rm -rf build/run build/lib build/signoff build/reports
+	rm -rf build/run build/lib build/samples build/signoff build/reports

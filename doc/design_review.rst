@@ -27,8 +27,9 @@ test or run that covers each fix today.
        that is slowest at the largest slew and load.
      - Unit tests tests/test_slowest_state.py (slowest state picked in
        either order, all four default tables from one state of two that
-       cross) and tests/test_arcs.py (o21ai_1 pin B1). The unseen-point gate
-       on xnor2_1 and mux2_1 waits for those cells.
+       cross) and tests/test_arcs.py (o21ai_1 pin B1, mux2_1 pin S,
+       a221oi_1). The unseen-point gate and signoff's arcs check run on
+       xnor2_1 and mux2_1 in every CI run.
    * - DR-2
      - high
      - Icarus ignores COND IOPATH entries, while the min analysis of OpenSTA
@@ -193,8 +194,9 @@ test or run that covers each fix today.
      - The characterisation log and reports/typ_1p20V_25C.md. ``mutad
        characterise`` prints its model loads, one for the truth table and
        one for all grid points. The unseen points and any retries are
-       separate runs and are counted. Window estimates are not committed
-       yet, and windows come from a fixed rule in the bench.
+       separate runs and are counted. The window estimates are committed
+       with the grids (``settle_ns`` in config/grids/typ_1p20V_25C.toml),
+       and tests/test_refine.py covers their reading and lookup.
    * - DR-16
      - high
      - Near threshold neither response model holds, yet its worst-of-N

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 from dataclasses import dataclass, field
 from pathlib import Path
 from types import SimpleNamespace
@@ -21,7 +22,9 @@ RELTOL = 1e-3
 LEAD_TIME = 5e-12
 SETTLE_INTRINSIC = 40e-12
 SETTLE_RESISTANCE = 30e3
-SETTLE_TAUS = 5.0
+SETTLE_TAUS = 3.0
+SETTLE_TRANSITIONS = 2.5
+ESTIMATE_MARGIN = 1.5
 FAST_INTRINSIC = 4e-12
 FAST_RESISTANCE = 1.0e3
 FAST_RAMP_SHARE = 0.02
@@ -66,15 +69,25 @@ def supply_scale(corner: Corner, nominal_vdd: float = 1.2) -> float:
 
 
 def make_point(state: State, slew: float, load: float, corner: Corner, slew_band: float,
-               stretch: float = 1.0, tag: str = "grid") -> Point:
+               stretch: float = 1.0, tag: str = "grid", estimate: float | None = None) -> Point:
+    """estimate is the state's committed settling estimate at this load (delay plus
+    SETTLE_TRANSITIONS transitions, from mutad refine); without one the window rule serves."""
     ramp = slew / slew_band
-    scale = supply_scale(corner)
-    settle = stretch * SETTLE_TAUS * scale * (SETTLE_INTRINSIC + SETTLE_RESISTANCE * load)
+    if estimate is not None:
+        settle = stretch * ESTIMATE_MARGIN * max(estimate, ramp / 2 + FAST_INTRINSIC)
+    else:
+        settle = stretch * SETTLE_TAUS * supply_scale(corner) * (SETTLE_INTRINSIC + SETTLE_RESISTANCE * load)
     fastest = FAST_INTRINSIC + FAST_RESISTANCE * load + FAST_RAMP_SHARE * ramp
     tmax = STEP_FRACTION * min(ramp, fastest)
     point = Point(state, slew, load, ramp, settle, tmax, corner.vdd, tag)
     point.sources = source_waves(point)
     return point
+
+
+def stretched(point: Point, factor: float) -> Point:
+    longer = dataclasses.replace(point, settle=point.settle * factor)
+    longer.sources = source_waves(longer)
+    return longer
 
 
 def _number(value: float) -> str:

@@ -121,8 +121,7 @@ def run_with_retry(kit, corner, cell, points, run_dir, name, limits, slew_band):
     retries = 0
     retry_loads = 0
     if missing:
-        retried = [bench.make_point(points[i].state, points[i].slew, points[i].load, corner, slew_band,
-                                    stretch=bench.RETRY_STRETCH, tag=points[i].tag) for i in missing]
+        retried = [bench.stretched(points[i], bench.RETRY_STRETCH) for i in missing]
         again, retry_loads = simulate_points(kit, corner, cell, retried, run_dir, f"{name}_retry", limits)
         retries = len(missing)
         for index, result in zip(missing, again):
@@ -142,14 +141,14 @@ def characterise(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, grid_p
     limits = thresholds(header)
     cell, truth_loads = truth_table(kit, corner, cell_name, run_dir)
     grids = read_grid(grid_path, cell.name, [state.key for state in cell.states], header)
-    points = [bench.make_point(state, slew, load, corner, header.slew_band)
+    points = [bench.make_point(state, slew, load, corner, header.slew_band, estimate=estimate(grids[state.key], load))
               for state in cell.states for slew in grids[state.key][0] for load in grids[state.key][1]]
     results, loads_used, retries = run_with_retry(kit, corner, cell, points, run_dir, "grid", limits,
                                                   header.slew_band)
     states = {}
     start = 0
     for state in cell.states:
-        slews, loads = grids[state.key]
+        slews, loads = grids[state.key][:2]
         shape = (len(slews), len(loads))
         chunk = results[start:start + len(slews) * len(loads)]
         start += len(chunk)
@@ -163,7 +162,7 @@ def characterise(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, grid_p
         states[state.key] = {
             "pin": state.pin, "sense": state.sense, "side": state.side,
             "when": state.when, "sdf_cond": state.sdf_cond,
-            "index_1": list(slews), "index_2": list(loads),
+            "index_1": list(slews), "index_2": list(loads), "settle": grids[state.key][2],
             "tables": {name: values.tolist() for name, values in table.items()},
             "glitches": int(sum(r.glitch for r in chunk)),
             "rise_charge": chunk[middle].rise_charge, "fall_charge": chunk[middle].fall_charge,
@@ -174,6 +173,17 @@ def characterise(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, grid_p
         "states": states, "points": len(points), "retries": retries,
         "model_loads": {"truth": truth_loads, "grid": loads_used["main"], "retry": loads_used["retry"]},
     }
+
+
+def estimate(grid: tuple, load: float) -> float | None:
+    """Settling estimate of a state at a load: the larger of its two neighbours on the load axis."""
+    slews, loads, settle = grid
+    if settle is None:
+        return None
+    j = min(max(int(np.searchsorted(loads, load, side="right")) - 1, 0), len(loads) - 2)
+    if load == loads[j]:
+        return settle[j]
+    return max(settle[j], settle[j + 1])
 
 
 def capacitance_point(slews: list[float], loads: list[float], header: Header) -> int:
@@ -219,8 +229,10 @@ def unseen(kit: Kit, corner: Corner, result: dict, run_dir: Path) -> dict:
     points = []
     for key, record in result["states"].items():
         rng = np.random.default_rng(tables.state_seed(cell.name, corner.name, key))
+        grid = (record["index_1"], record["index_2"], record.get("settle"))
         for slew, load in tables.unseen_points(record["index_1"], record["index_2"], rng):
-            points.append(bench.make_point(by_key[key], slew, load, corner, header.slew_band, tag="unseen"))
+            points.append(bench.make_point(by_key[key], slew, load, corner, header.slew_band, tag="unseen",
+                                           estimate=estimate(grid, load)))
     results, loads_used, retries = run_with_retry(kit, corner, cell, points, run_dir, "unseen", limits,
                                                   header.slew_band)
     worst = {name: tables.Worst(name) for name in ARC_CLASSES}

@@ -3,11 +3,12 @@
 from __future__ import annotations
 
 import argparse
-import json
+import datetime
+import subprocess
 import sys
 from pathlib import Path
 
-from . import characterise, liberty, pending, refine, report
+from . import cells, characterise, histograms, liberty, mapping, pending, refine, report
 from . import MutadError
 from .kit import Kit, KitError, read_corners
 
@@ -64,22 +65,43 @@ def command_liberty(args) -> None:
 def command_refine(args) -> None:
     kit = Kit(args.kit)
     corner = _corner(args.corner)
-    result = refine.refine_cell(kit, corner, args.cell, Path(args.run_dir))
-    characterise.save(result, Path(args.run_dir) / "refine.json")
+    result = refine.refine_cell(kit, corner, args.cell, Path(args.run_dir), pin=args.pin)
+    characterise.save(result, Path(args.out))
     for key, record in result["states"].items():
         steps = ", ".join(f"level {e['level']}: {e['missed']} of {e['probed']} missed" for e in record["log"])
         print(f"{args.cell} {key}: {len(record['index_1'])} by {len(record['index_2'])} ({steps})")
 
 
+def run_stamp() -> str:
+    """Commit and date of a run, for reports that name the run that made them."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit, dirty = "unknown", ""
+    where = f"the working tree of commit {commit}, with changes" if dirty else f"commit {commit}"
+    return f"{where}, on {datetime.date.today().isoformat()}"
+
+
+def command_pins(args) -> None:
+    """CELL/PIN for every input of the cells, from the netlists alone."""
+    kit = Kit(args.kit)
+    for name in args.cells:
+        inputs, _ = cells.pin_directions(cells.parse_subckt(kit.subckt(name)))
+        print(" ".join(f"{name}/{pin}" for pin in inputs))
+
+
 def command_refine_merge(args) -> None:
-    results = [characterise.load(Path(path)) for path in args.results]
+    results = refine.merge_pins([characterise.load(Path(path)) for path in args.results])
     out = refine.grid_file(args.corner)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(refine.format_grid(results))
     print(f"wrote {out}")
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.report).write_text(refine.format_report(results, "make refine"))
+        Path(args.report).write_text(refine.format_report(results, "make refine", run_stamp()))
 
 
 def command_header(args) -> None:
@@ -87,7 +109,7 @@ def command_header(args) -> None:
     corner = _corner(args.corner)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(liberty.render_header(kit, corner))
+    out.write_text(liberty.render_header(kit, corner, refine.grid_file(corner.name)))
 
 
 def command_pending(args) -> None:
@@ -96,6 +118,22 @@ def command_pending(args) -> None:
         print(f"pending: {line}", file=sys.stderr)
     if problems:
         sys.exit(1)
+
+
+def command_histograms(args) -> None:
+    written = [cell for cell in args.cells if (Path(args.lib_dir) / args.corner / f"{cell}.lib").is_file()]
+    if not written:
+        raise characterise.CharacteriseError(f"no cell of {args.corner} is in the library")
+    text = histograms.build(args.corner, written, Path(args.run_root), Path(args.signoff), Path(args.plots))
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    print(text)
+
+
+def command_mapping(args) -> None:
+    counts = mapping.check_mapping(Path(args.liberty), Path(args.design), args.top, Path(args.work_dir))
+    used = ", ".join(f"{cell} {count}" for cell, count in sorted(counts["cells"].items()))
+    print(f"{args.liberty}: {args.top} mapped to {counts['total']} cells ({used}) and proved equivalent")
 
 
 def command_report(args) -> None:
@@ -128,7 +166,13 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--corner", required=True)
     step.add_argument("--cell", required=True)
     step.add_argument("--run-dir", required=True)
+    step.add_argument("--pin")
+    step.add_argument("--out", required=True)
     step.set_defaults(function=command_refine)
+
+    step = sub.add_parser("pins")
+    step.add_argument("cells", nargs="+")
+    step.set_defaults(function=command_pins)
 
     step = sub.add_parser("refine-merge")
     step.add_argument("--corner", required=True)
@@ -145,6 +189,23 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--file", default="signoff/pending")
     step.add_argument("--lib-dir")
     step.set_defaults(function=command_pending)
+
+    step = sub.add_parser("histograms")
+    step.add_argument("--corner", required=True)
+    step.add_argument("--cells", nargs="+", required=True)
+    step.add_argument("--run-root", default="build/run")
+    step.add_argument("--lib-dir", default="build/lib")
+    step.add_argument("--signoff", default="build/signoff/mutad")
+    step.add_argument("--plots", default="build/plots")
+    step.add_argument("--out", required=True)
+    step.set_defaults(function=command_histograms)
+
+    step = sub.add_parser("mapping")
+    step.add_argument("--liberty", required=True)
+    step.add_argument("--design", default="tests/cases/mapping_design.v")
+    step.add_argument("--top", default="mapping_design")
+    step.add_argument("--work-dir", required=True)
+    step.set_defaults(function=command_mapping)
 
     step = sub.add_parser("report")
     step.add_argument("--corner", required=True)

@@ -13,7 +13,10 @@ from .characterise import ARC_CLASSES
 from .kit import Corner, Header, Kit
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-TEMPLATE_NAME = "delay_template"
+
+
+def template_name(slews: int, loads: int) -> str:
+    return f"delay_template_{slews}x{loads}"
 
 
 class LibertyError(MutadError):
@@ -62,7 +65,8 @@ def make_tables(record: dict, header: Header) -> list[dict]:
     tables = []
     for name in ARC_CLASSES:
         rows = [", ".join(number(value / header.time_scale) for value in row) for row in record["tables"][name]]
-        tables.append({"name": name, "index_1": axis(record["index_1"], header.time_scale),
+        tables.append({"name": name, "template": template_name(len(record["index_1"]), len(record["index_2"])),
+                       "index_1": axis(record["index_1"], header.time_scale),
                        "index_2": axis(record["index_2"], header.cap_scale), "rows": rows})
     return tables
 
@@ -103,12 +107,24 @@ def library_name(kit: Kit, corner: Corner) -> str:
     return f"mutad_{kit.library}_{corner.name}"
 
 
-def render_header(kit: Kit, corner: Corner) -> str:
+def templates(kit: Kit, corner: Corner, grid_path: Path) -> list[dict]:
+    """One template per table size, because ABC reads a table only when its indices have the
+    template's size. The header grid is always present; refined sizes come from the grid file."""
+    from .refine import grid_sizes
+
+    header = kit.header()
+    sizes = {(len(header.index_1), len(header.index_2)): (header.index_1, header.index_2)}
+    for size, indices in grid_sizes(grid_path).items():
+        sizes.setdefault(size, indices)
+    return [{"name": template_name(*size), "index_1": ", ".join(number(v) for v in indices[0]),
+             "index_2": ", ".join(number(v) for v in indices[1])} for size, indices in sorted(sizes.items())]
+
+
+def render_header(kit: Kit, corner: Corner, grid_path: Path) -> str:
     header = kit.header()
     return environment().get_template("header.lib.j2").render(
         header=header, corner=corner, kit_name=kit.name, library_name=library_name(kit, corner),
-        template_name=TEMPLATE_NAME, index_1=axis([v * header.time_scale for v in header.index_1], header.time_scale),
-        index_2=axis([v * header.cap_scale for v in header.index_2], header.cap_scale))
+        templates=templates(kit, corner, grid_path))
 
 
 def render_cell(kit: Kit, corner: Corner, result: dict) -> str:
@@ -124,7 +140,7 @@ def render_cell(kit: Kit, corner: Corner, result: dict) -> str:
         "max_capacitance": number(header.default_max_capacitance),
         "groups": timing_groups(result, header),
     }
-    return environment().get_template("cell.lib.j2").render(cell=cell, template_name=TEMPLATE_NAME)
+    return environment().get_template("cell.lib.j2").render(cell=cell)
 
 
 def merge(header_text: str, cell_texts: list[str]) -> str:

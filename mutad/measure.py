@@ -70,6 +70,10 @@ def measure_edge(time, vin, vout, iin, vdd, start, stop, input_rising, output_ri
         raise MeasureError("window holds no solver points")
     final = vdd if output_rising else 0.0
     settled = abs(vout[inside][-1] - final) <= settle_tolerance * vdd
+    # The source's branch current flows into its positive node, so delivered charge is its negative
+    charge = -float(np.trapezoid(iin[inside], time[inside]))
+    if not settled:
+        return Edge(float("nan"), float("nan"), False, False, charge)
 
     input_cross = last_crossing(time, vin, thresholds["input"] * vdd, input_rising, start, stop)
     output_cross = last_crossing(time, vout, thresholds["output"] * vdd, output_rising, start, stop)
@@ -79,7 +83,4 @@ def measure_edge(time, vin, vout, iin, vdd, start, stop, input_rising, output_ri
     if span <= 0:
         raise MeasureError("slew thresholds crossed out of order")
     glitch = output_cross.glitch or low.glitch or high.glitch
-
-    # The source's branch current flows into its positive node, so delivered charge is its negative
-    charge = -float(np.trapezoid(iin[inside], time[inside]))
-    return Edge(output_cross.time - input_cross.time, span / thresholds["derate"], glitch, bool(settled), charge)
+    return Edge(output_cross.time - input_cross.time, span / thresholds["derate"], glitch, True, charge)

@@ -107,11 +107,15 @@ def refine_levels(grids: dict[str, StateGrid], simulate, header: Header, max_lev
                     del grid.values[(s, c)]
 
 
-def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_levels: int = MAX_LEVELS) -> dict:
+def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_levels: int = MAX_LEVELS,
+                pin: str | None = None) -> dict:
+    """Refines every state of the cell, or only those of one input pin so that pins run in parallel."""
     header = kit.header()
     limits = thresholds(header)
     cell, _ = truth_table(kit, corner, cell_name, run_dir)
-    states = {state.key: state for state in cell.states}
+    if pin is not None and pin not in cell.inputs:
+        raise RefineError(f"{cell_name} has no input {pin}")
+    states = {state.key: state for state in cell.states if pin is None or state.pin == pin}
     base_slews = [value * header.time_scale for value in header.index_1]
     base_loads = [value * header.cap_scale for value in header.index_2]
     grids = {key: StateGrid(list(base_slews), list(base_loads)) for key in states}
@@ -128,21 +132,55 @@ def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_lev
         return results
 
     refine_levels(grids, simulate, header, max_levels)
+    for grid in grids.values():
+        missing = grid.missing_points()
+        if missing:
+            raise RefineError(f"{cell_name}: final grid lacks {len(missing)} simulated points")
     return {
         "cell": cell_name, "corner": corner.name, "points": counter["points"], "retries": counter["retries"],
         "states": {key: {"index_1": [s / header.time_scale for s in grid.slews],
                          "index_2": [c / header.cap_scale for c in grid.loads],
+                         "settle_ns": [v / header.time_scale for v in settle_envelope(grid)],
                          "log": grid.log} for key, grid in grids.items()},
     }
 
 
+def settle_envelope(grid: StateGrid) -> list[float]:
+    """Per load: the largest delay plus SETTLE_TRANSITIONS output transitions over slews and edges."""
+    envelope = []
+    for load in grid.loads:
+        worst = 0.0
+        for slew in grid.slews:
+            result = grid.values[(slew, load)]
+            worst = max(worst, result.rise_delay + bench.SETTLE_TRANSITIONS * result.rise_slew,
+                        result.fall_delay + bench.SETTLE_TRANSITIONS * result.fall_slew)
+        envelope.append(worst)
+    return envelope
+
+
+def merge_pins(results: list[dict]) -> list[dict]:
+    """Joins per-pin results into one result per cell, in the order given."""
+    cells: dict[str, dict] = {}
+    for result in results:
+        joined = cells.setdefault(result["cell"], {"cell": result["cell"], "corner": result["corner"],
+                                                   "points": 0, "retries": 0, "states": {}})
+        if set(joined["states"]) & set(result["states"]):
+            raise RefineError(f"{result['cell']}: a state is refined twice")
+        joined["points"] += result["points"]
+        joined["retries"] += result["retries"]
+        joined["states"].update(result["states"])
+    return list(cells.values())
+
+
 def format_grid(results: list[dict]) -> str:
-    lines = [FIRST_LINE, "# Index points per state, in the units of the kit's Liberty header (ns, pF).", ""]
+    lines = [FIRST_LINE, "# Index points per state, in the units of the kit's Liberty header (ns, pF), and per load the",
+             "# largest delay plus 2.5 output transitions, which sizes the simulation windows.", ""]
     for result in results:
         for key, record in result["states"].items():
             lines.append(f"[{result['cell']}.{key}]")
             lines.append("index_1 = [" + ", ".join(f"{value:.6g}" for value in record["index_1"]) + "]")
             lines.append("index_2 = [" + ", ".join(f"{value:.6g}" for value in record["index_2"]) + "]")
+            lines.append("settle_ns = [" + ", ".join(f"{value:.4g}" for value in record["settle_ns"]) + "]")
             lines.append("")
     return "\n".join(lines)
 
@@ -151,9 +189,22 @@ def grid_file(corner: str) -> Path:
     return GRID_DIR / f"{corner}.toml"
 
 
-def read_grid(path: Path, cell: str, states: list[str], header: Header) -> dict[str, tuple[list, list]]:
-    """Per-state indices in SI units; a cell that the file does not list keeps the header's grid."""
-    base = ([v * header.time_scale for v in header.index_1], [v * header.cap_scale for v in header.index_2])
+def grid_sizes(path: Path) -> dict[tuple[int, int], tuple[list[float], list[float]]]:
+    """Every table size in the grid file, with the indices of its first table, in Liberty units."""
+    if not path.is_file():
+        return {}
+    sizes = {}
+    for cell in tomllib.loads(path.read_text()).values():
+        for record in cell.values():
+            sizes.setdefault((len(record["index_1"]), len(record["index_2"])),
+                             (record["index_1"], record["index_2"]))
+    return sizes
+
+
+def read_grid(path: Path, cell: str, states: list[str], header: Header) -> dict[str, tuple]:
+    """Per state: slews, loads and the settling estimate per load, in SI units. A cell that the file
+    does not list keeps the header's grid and has no estimate."""
+    base = ([v * header.time_scale for v in header.index_1], [v * header.cap_scale for v in header.index_2], None)
     if not path.is_file():
         return {key: base for key in states}
     text = path.read_text()
@@ -170,23 +221,30 @@ def read_grid(path: Path, cell: str, states: list[str], header: Header) -> dict[
     grids = {}
     for key in states:
         record = data[cell][key]
-        slews = [v * header.time_scale for v in record["index_1"]]
-        loads = [v * header.cap_scale for v in record["index_2"]]
+        try:
+            slews = [v * header.time_scale for v in record["index_1"]]
+            loads = [v * header.cap_scale for v in record["index_2"]]
+            settle = [v * header.time_scale for v in record["settle_ns"]]
+        except (KeyError, TypeError) as problem:
+            raise RefineError(f"{path}: {cell}.{key} lacks or garbles {problem}") from None
         for axis in (slews, loads):
             if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
                 raise RefineError(f"{path}: {cell}.{key} has an index that is not increasing")
-        grids[key] = (slews, loads)
+        if len(settle) != len(loads) or any(not v > 0 for v in settle):
+            raise RefineError(f"{path}: {cell}.{key} needs one positive settle_ns per load")
+        grids[key] = (slews, loads, settle)
     return grids
 
 
-def format_report(results: list[dict], command: str) -> str:
+def format_report(results: list[dict], command: str, stamp: str) -> str:
     lines = [f"# Grid refinement at {results[0]['corner']}", "",
-             f"Made by `{command}`. Each level probes the centres of the grid cells named by the level before",
-             f"(all cells at level 1) and splits those whose error exceeds {SPLIT_SHARE:g} of 5% or 2 ps.", "",
-             "| Cell | State | Slews | Loads | Missed per level | Points simulated | Retries |", "|---|---|---|---|---|---|---|"]
+             f"Made by `{command}` in {stamp}. Each level probes the centres of the grid cells named by the level",
+             f"before (all cells at level 1) and splits those whose error exceeds {SPLIT_SHARE:g} of 5% or 2 ps.", "",
+             "| Cell | Points simulated | Retried points |", "|---|---|---|"]
+    lines += [f"| {result['cell']} | {result['points']} | {result['retries']} |" for result in results]
+    lines += ["", "| Cell | State | Slews | Loads | Missed per level |", "|---|---|---|---|---|"]
     for result in results:
         for key, record in result["states"].items():
             misses = ", ".join(f"{entry['missed']} of {entry['probed']}" for entry in record["log"])
-            lines.append(f"| {result['cell']} | {key} | {len(record['index_1'])} | {len(record['index_2'])} | "
-                         f"{misses} | {result['points']} | {result['retries']} |")
+            lines.append(f"| {result['cell']} | {key} | {len(record['index_1'])} | {len(record['index_2'])} | {misses} |")
     return "\n".join(lines) + "\n"

@@ -105,3 +105,53 @@ def test_xnor_is_non_unate(kit, header):
     groups = liberty.timing_groups(fake_result(cell), header)
     defaults = [group for group in groups if not group.when]
     assert [group.sense for group in defaults] == ["non_unate", "non_unate"]
+
+
+# States of the multi-state cells
+
+def a221oi(A1, A2, B1, B2, C1):
+    return not ((A1 and A2) or (B1 and B2) or C1)
+
+
+def mux2(A0, A1, S):
+    return A1 if S else A0
+
+
+def build(kit, name, function):
+    netlist = cells.parse_subckt(kit.subckt(name))
+    inputs, _ = cells.pin_directions(netlist)
+    return cells.build_cell(name, netlist, levels_of(inputs, function), VDD)
+
+
+def test_a221oi_states_and_groups(kit, header):
+    cell = build(kit, "sg13g2_a221oi_1", a221oi)
+    assert len(cell.states) == 21
+    assert len(cell.pin_states("C1")) == 9
+    for pin in ("A1", "A2", "B1", "B2"):
+        assert len(cell.pin_states(pin)) == 3
+    groups = liberty.timing_groups(fake_result(cell), header)
+    assert len(groups) == 26
+    assert sum(1 for group in groups if group.pin == "C1") == 10
+    assert {group.sense for group in groups} == {"negative_unate"}
+
+
+def test_a221oi_function(kit):
+    assert build(kit, "sg13g2_a221oi_1", a221oi).function == "!((A1&A2)|(B1&B2)|C1)"
+
+
+def test_mux2_select_is_non_unate_by_default(kit, header):
+    cell = build(kit, "sg13g2_mux2_1", mux2)
+    assert cell.output == "X"
+    assert len(cell.states) == 6
+    select = {state.when: state.sense for state in cell.pin_states("S")}
+    assert select == {"A0&!A1": "negative_unate", "!A0&A1": "positive_unate"}
+    groups = liberty.timing_groups(fake_result(cell), header)
+    assert len(groups) == 9
+    defaults = {group.pin: group.sense for group in groups if not group.when}
+    assert defaults == {"A0": "positive_unate", "A1": "positive_unate", "S": "non_unate"}
+
+
+def test_mux2_sdf_condition(kit):
+    cell = build(kit, "sg13g2_mux2_1", mux2)
+    conditions = {state.sdf_cond for state in cell.pin_states("S")}
+    assert conditions == {"A0 == 1'b1 && A1 == 1'b0", "A0 == 1'b0 && A1 == 1'b1"}

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from mutad import refine, tables
-from mutad.characterise import PointResult
+from mutad.characterise import PointResult, estimate
 from mutad.refine import RefineError, StateGrid, read_grid, refine_levels
 
 
@@ -74,19 +74,19 @@ def write(tmp_path, text):
 
 
 def test_grid_file_needs_generator_line(tmp_path, header):
-    path = write(tmp_path, "[sg13g2_inv_1.A]\nindex_1 = [0.1, 0.2]\nindex_2 = [0.001, 0.3]\n")
+    path = write(tmp_path, "[sg13g2_inv_1.A]\nindex_1 = [0.1, 0.2]\nindex_2 = [0.001, 0.3]\nsettle_ns = [0.1, 2.0]\n")
     with pytest.raises(RefineError):
         read_grid(path, "sg13g2_inv_1", ["A"], header)
 
 
 def test_grid_file_with_other_states_fails(tmp_path, header):
-    path = write(tmp_path, refine.FIRST_LINE + "\n[sg13g2_inv_1.B]\nindex_1 = [0.1, 0.2]\nindex_2 = [0.001, 0.3]\n")
+    path = write(tmp_path, refine.FIRST_LINE + "\n[sg13g2_inv_1.B]\nindex_1 = [0.1, 0.2]\nindex_2 = [0.001, 0.3]\nsettle_ns = [0.1, 2.0]\n")
     with pytest.raises(RefineError):
         read_grid(path, "sg13g2_inv_1", ["A"], header)
 
 
 def test_grid_file_with_unordered_index_fails(tmp_path, header):
-    path = write(tmp_path, refine.FIRST_LINE + "\n[sg13g2_inv_1.A]\nindex_1 = [0.2, 0.1]\nindex_2 = [0.001, 0.3]\n")
+    path = write(tmp_path, refine.FIRST_LINE + "\n[sg13g2_inv_1.A]\nindex_1 = [0.2, 0.1]\nindex_2 = [0.001, 0.3]\nsettle_ns = [0.1, 2.0]\n")
     with pytest.raises(RefineError):
         read_grid(path, "sg13g2_inv_1", ["A"], header)
 
@@ -115,3 +115,26 @@ def test_split_share_is_a_sharp_limit(header, share, splits):
     grids = {"A": StateGrid(list(slews), list(loads))}
     refine_levels(grids, simulate, header, max_levels=1)
     assert grids["A"].log[0]["missed"] == splits
+
+
+def test_grid_file_without_estimates_fails(tmp_path, header):
+    path = write(tmp_path, refine.FIRST_LINE + "\n[sg13g2_inv_1.A]\nindex_1 = [0.1, 0.2]\nindex_2 = [0.001, 0.3]\n")
+    with pytest.raises(RefineError):
+        read_grid(path, "sg13g2_inv_1", ["A"], header)
+
+
+def test_grid_file_with_zero_estimate_fails(tmp_path, header):
+    path = write(tmp_path, refine.FIRST_LINE + "\n[sg13g2_inv_1.A]\nindex_1 = [0.1, 0.2]\n"
+                 "index_2 = [0.001, 0.3]\nsettle_ns = [0.0, 2.0]\n")
+    with pytest.raises(RefineError):
+        read_grid(path, "sg13g2_inv_1", ["A"], header)
+
+
+@pytest.mark.parametrize("first, second", [(1e-10, 3e-10), (3e-10, 1e-10)])
+def test_estimate_takes_larger_neighbour_off_grid(first, second):
+    grid = ([1e-11, 1e-10], [1e-15, 1e-14, 1e-13], [first, second, 5e-10])
+    assert estimate(grid, 1e-15) == first
+    assert estimate(grid, 5e-15) == max(first, second)
+    assert estimate(grid, 5e-14) == 5e-10
+    assert estimate(grid, 1e-13) == 5e-10
+    assert estimate((grid[0], grid[1], None), 5e-15) is None

@@ -34,7 +34,7 @@
         sdf_cond : "{{ group.sdf_cond }}";
 {% endif %}
 {% for table in group.tables %}
-        {{ table.name }} ({{ template_name }}) {
+        {{ table.name }} ({{ table.template }}) {
           index_1 ("{{ table.index_1 }}");
           index_2 ("{{ table.index_2 }}");
           values ( \

@@ -1,6 +1,6 @@
 # MUTAD
 
-MUTAD characterises combinational cells of the IHP SG13G2 standard-cell library with ngspice and writes Liberty timing models from those runs. Its aim is low-voltage sign-off that includes within-die threshold spread and random telegraph noise, and the worst of many parallel paths. Today it builds the nominal library (typ_1p20V_25C) for sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1 and sg13g2_o21ai_1. Everything that is not built yet stands in `signoff/pending`.
+MUTAD characterises combinational cells of the IHP SG13G2 standard-cell library with ngspice and writes Liberty timing models from those runs. Its aim is low-voltage sign-off that includes within-die threshold spread and random telegraph noise, and the worst of many parallel paths. Today it builds the nominal library (typ_1p20V_25C) of eight cells: sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1, sg13g2_o21ai_1, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_buf_8. ABC needs the inverter and the two-input NAND to map anything, which is why those two are characterised beside the six cells of the requirements. Everything that is not built yet stands in `signoff/pending`.
 
 ## Commands
 
@@ -8,10 +8,10 @@ On a fresh machine of this project's kind, these two commands do all set-up them
 
 | Command | What it does |
 |---|---|
-| `make` | characterises the cells, writes `build/lib/typ_1p20V_25C.lib`, runs `signoff run signoff/mutad.toml` and writes `build/reports/typ_1p20V_25C.md` |
+| `make` | characterises the cells, writes `build/lib/typ_1p20V_25C.lib`, maps a small design with it, runs `signoff run signoff/mutad.toml` and writes the reports and error histograms under `build/` |
 | `make test` | runs the tests (pytest) |
 
-Make creates `build/venv` (with the system's packages) and installs the package and its Python dependencies there. `make -j N` runs one ngspice process per cell in parallel. `make refine` is a generator that rewrites `config/grids/typ_1p20V_25C.toml`. It is run when the models, cells or corners change, and its output is committed.
+Make creates `build/venv` (with the system's packages) and installs the package and its Python dependencies there. `make -j N` runs one ngspice process per cell in parallel. `make refine` is a generator that rewrites `config/grids/typ_1p20V_25C.toml` and `reports/refine_typ_1p20V_25C.md`. It is run when the models, cells or corners change, and its output is committed. `make update-samples` copies the one-cell libraries of nor3_1 and o21ai_1 into `samples/`, which signoff holds to the fresh build.
 
 The tools come from the machine image: ngspice 45, OpenSTA and Yosys (used by signoff), Python 3.11 and the IHP kit under `$PDK_ROOT`. The flow sets `PDK=ihp-sg13g2` itself, because the machine's default points at another kit.
 
@@ -33,10 +33,14 @@ The project needs the command `signoff`, which is installed on the machine and c
 | Refine | `mutad/refine.py` | `config/grids/CORNER.toml`, committed |
 | Tables | `mutad/characterise.py`, `mutad/tables.py` | NLDM tables and unseen-point errors |
 | Liberty | `mutad/liberty.py`, `mutad/templates/` | `build/lib/CORNER/CELL.lib`, merged by make |
+| Mapping | `mutad/mapping.py`, `mutad/templates/mapping.ys.j2` | Yosys and ABC map `tests/cases/mapping_design.v`, and a SAT miter proves it equal to the design |
+| Histograms | `mutad/histograms.py` | error histograms per arc class (PNG under `build/plots/`) and their table |
 
 The input is a straight ramp whose full swing is the table slew over the slew band (20% to 80%, derate 1). Each point runs the rising and then the falling input in one transient, and every point of a cell runs in one ngspice process with `alter`, so the models load once per cell for all grid points. The truth table is a short run of its own, and the unseen points and any retries are separate runs. A point whose output has not settled within 2% of its rail, or whose run stopped before the end of its window, is run once more in a second process with a window four times as long, and fails the cell if it still does not complete. Each retry is counted in the run's output.
 
 Delay is measured from the input's 50% crossing to the output's 50% crossing and slew from 20% to 80%, both by linear interpolation between solver points. Where the output crosses 50% more than once, the last crossing is taken and the point is flagged. Pin capacitance is the input source's charge over the swing at the header grid's middle point, largest over the pin's states, for each edge.
+
+The grids start from the kit header's 7 by 7 delay template. `mutad refine` simulates the centre of every grid cell of every sensitised state and splits a cell whose bilinear lookup uses more than half of the bound (5% or 2 ps), adding both midpoints to that state's indices, down to three levels of splitting. It also records, per state and load, the largest delay plus 2.5 output transitions, which sizes each point's window at 1.5 times that estimate. Each refined table carries its own `index_1` and `index_2`, and the header has one template per table size, because ABC reads a table only when its indices have the template's size.
 
 Every table is checked against one unseen point per slew interval, each at a different load interval, drawn with a fixed seed per table and simulated after characterisation. Its bilinear lookup must be within 5% or 2 ps (the larger) of ngspice. A cell that misses is left out of the library and listed in `signoff/pending` with its error.
 
@@ -52,3 +56,4 @@ Default timing groups (a pin with more than one sensitised state) copy all four 
 | `tests/` | pytest tests, `cases/` for inputs we write, `fixtures/` for files from elsewhere |
 | `doc/design_review.rst` | the design-review table |
 | `reports/` | short committed reports, each naming the run that made it |
+| `samples/` | one-cell libraries of nor3_1 and o21ai_1, generated by `make update-samples` |

@@ -127,9 +127,11 @@ def arcs_errors(report_path: Path, corner: str, cells: list[str]) -> Errors:
         if 0.0 in simulated:
             raise HistogramError(f"{report_path}: arcs item {name} has a zero ngspice_ps")
 
-        # Signoff lists one ngspice value per side state that the group allows, and a group's delay
-        # must be that of the slowest one, so the error is taken against the largest value
-        error = percent(table, max(simulated))
+        # Where several runs are allowed (side states, or the history of internal nodes) signoff
+        # gives a range of ngspice values and judges the table against the whole range, so the
+        # error is the distance to its nearer end and zero inside it
+        low, high = min(simulated), max(simulated)
+        error = 0.0 if low <= table <= high else percent(table, low if table < low else high)
         errors.setdefault((cell, ARC_KINDS[kind, parts[4]]), []).append(error)
     return errors
 

@@ -44,7 +44,7 @@ UNSEEN_ROWS = {
 
 # name, table_ps, ngspice_ps
 ARC_ITEMS = [
-    (f"{INV}/{CORNER}/delay/A-Y/rise", 102.0, [100.0, 120.0]),
+    (f"{INV}/{CORNER}/delay/A-Y/rise", 138.0, [100.0, 120.0]),
     (f"{INV}/{CORNER}/delay/A-Y/fall", 40.0, [40.0]),
     (f"{INV}/{CORNER}/slew/A-Y/rise/between", 26.0, [25.0, 25.0]),
     (f"{INV}/{CORNER}/slew/A-Y/fall", 29.0, [30.0]),
@@ -137,7 +137,7 @@ def test_median_and_worst_from_known_errors(tmp_path):
     assert rows[INV, "cell_rise"][4:] == ["3", "10.00"]
     assert rows[INV, "cell_fall"][:2] == ["1", "25.00"]
 
-    # 102 ps against the slower of 100 and 120 ps
+    # 138 ps against the range from 100 to 120 ps
     assert rows[INV, "cell_rise"][2:4] == ["1", "15.00"]
     assert rows["all", "cell_rise"][2:4] == ["2", "15.00"]
 
@@ -157,12 +157,12 @@ def test_worst_unseen_point_in_either_order(tmp_path, order):
 
 
 @pytest.mark.parametrize("simulated", [[100.0, 120.0], [120.0, 100.0]])
-def test_slowest_side_state_in_either_order(tmp_path, simulated):
-    # 110 ps lies further from 100 ps, but a group is judged against its slowest side state
-    items = [(f"{INV}/{CORNER}/delay/A-Y/rise", 110.0, simulated)] + ARC_ITEMS[1:]
+@pytest.mark.parametrize("table, expected", [(110.0, 0.0), (125.0, 100 * 5 / 120), (95.0, -5.0)])
+def test_ngspice_range_in_either_order(tmp_path, simulated, table, expected):
+    items = [(f"{INV}/{CORNER}/delay/A-Y/rise", table, simulated)] + ARC_ITEMS[1:]
     run_root, signoff_dir = write_inputs(tmp_path, arc_items=items)
     arcs = histograms.arcs_errors(signoff_dir / "report.json", CORNER, [INV, NAND])
-    assert arcs[INV, "cell_rise"] == pytest.approx([percent(110.0, 120.0)])
+    assert arcs[INV, "cell_rise"] == pytest.approx([expected])
 
 
 # Failures

@@ -17,7 +17,6 @@ import jinja2
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 REQUIRED_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1")
 MARKER = "MAPPING EQUIVALENT"
-YOSYS_TIMEOUT = 300
 FAILURE_LINES = 12
 
 CELL_PATTERN = re.compile(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', re.M)
@@ -108,11 +107,8 @@ def check_mapping(liberty: Path, design: Path, top: str, work_dir: Path, referen
     # run
     # abc hangs when TMPDIR is a long path, so its temporary folders go to /tmp.
     command = [yosys_binary(), "-q", "-l", log.name, "-s", script.name]
-    try:
-        result = subprocess.run(command, cwd=work_dir, env={**os.environ, "TMPDIR": "/tmp"},
-                                capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=YOSYS_TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise MappingError(f"yosys did not finish within {YOSYS_TIMEOUT} s; see {log}") from error
+    result = subprocess.run(command, cwd=work_dir, env={**os.environ, "TMPDIR": "/tmp"},
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace") if log.is_file() else ""
     if result.returncode != 0:
         raise MappingError(f"yosys exit {result.returncode} mapping {top} onto {liberty.name}; see {log}\n"

@@ -13,7 +13,7 @@ RUN := build/run/$(CORNER)
 LIB := build/lib/$(CORNER)
 SOURCES := $(wildcard mutad/*.py mutad/decks/*.j2 mutad/templates/*.j2) signoff/mutad.limits.toml
 
-.PHONY: all library samples update-samples mapping signoff report test pending setup refine report-only clean
+.PHONY: all library samples update-samples mapping thresholds signoff report test pending setup refine report-only clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -73,6 +73,11 @@ build/samples/%.$(CORNER).lib: $(LIB)/header.lib $(LIB)/%.status
 update-samples: samples
 	cp build/samples/*.lib samples/
 
+# Id-Vg thresholds of every device size; fails unless the lowest supply lies below them
+thresholds: $(VENV)/done
+	$(MUTAD) thresholds --corner $(CORNER) --run-dir build/devices/$(CORNER) \
+		--out build/reports/thresholds_$(CORNER).md
+
 # Yosys maps a small design of ours with the library and proves it equivalent
 mapping: library
 	$(MUTAD) mapping --liberty build/lib/$(CORNER).lib --work-dir build/mapping/$(CORNER)
@@ -80,7 +85,7 @@ mapping: library
 pending: library
 	$(MUTAD) pending --file signoff/pending --lib-dir build/lib
 
-signoff: library pending mapping
+signoff: library pending mapping thresholds
 	$(SIGNOFF) run signoff/mutad.toml
 
 report: signoff report-only

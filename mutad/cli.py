@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import cells, characterise, histograms, liberty, mapping, pending, refine, report
+from . import cells, characterise, devices, histograms, liberty, mapping, pending, refine, report
 from . import MutadError
 from .kit import Kit, KitError, read_corners
 
@@ -26,6 +26,8 @@ def command_characterise(args) -> None:
     run_dir = Path(args.run_dir)
     result = characterise.characterise(kit, corner, args.cell, run_dir, refine.grid_file(corner.name))
     characterise.save(result, run_dir / "result.json")
+    if corner.extrapolated:
+        print(f"{args.cell} {corner.name}: {corner.temp} C lies outside -40 to 125 C, extrapolated")
     print(f"{args.cell} {corner.name}: {result['points']} points, {len(result['states'])} states, "
           f"{result['retries']} retried, model loads {result['model_loads']}")
 
@@ -136,6 +138,19 @@ def command_mapping(args) -> None:
     print(f"{args.liberty}: {args.top} mapped to {counts['total']} cells ({used}) and proved equivalent")
 
 
+def command_thresholds(args) -> None:
+    kit = Kit(args.kit)
+    corner = _corner(args.corner)
+    records = devices.extract(kit, corner, Path(args.run_dir))
+    table = devices.format_table(records)
+    lowest = min(read_corners().values(), key=lambda entry: entry.vdd)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(table)
+    print(table)
+    devices.lowest_supply_below_threshold(records, lowest.vdd)
+    print(f"lowest supply {lowest.vdd} V ({lowest.name}) lies below every extracted threshold")
+
+
 def command_report(args) -> None:
     text = report.build_report(Path(args.run_root), args.corner, args.cells, Path(args.signoff) if args.signoff else None)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
@@ -206,6 +221,12 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--top", default="mapping_design")
     step.add_argument("--work-dir", required=True)
     step.set_defaults(function=command_mapping)
+
+    step = sub.add_parser("thresholds")
+    step.add_argument("--corner", required=True)
+    step.add_argument("--run-dir", required=True)
+    step.add_argument("--out", required=True)
+    step.set_defaults(function=command_thresholds)
 
     step = sub.add_parser("report")
     step.add_argument("--corner", required=True)

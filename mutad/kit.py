@@ -15,6 +15,7 @@ KITS = {"ihp-sg13g2": {"library": "sg13g2_stdcell", "header_corner": "typ_1p20V_
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 LIMITS_FILE = PROJECT_ROOT / "signoff" / "mutad.limits.toml"
+TEMPERATURE_RANGE = (-40.0, 125.0)
 
 
 class KitError(MutadError):
@@ -31,6 +32,15 @@ class Corner:
     @property
     def model_section(self) -> str:
         return f"mos_{self.process}"
+
+    @property
+    def extrapolated(self) -> bool:
+        return extrapolated(self.temp)
+
+
+def extrapolated(temp: float) -> bool:
+    """The device models hold from -40 to 125 C; a corner outside is simulated but flagged."""
+    return not TEMPERATURE_RANGE[0] <= temp <= TEMPERATURE_RANGE[1]
 
 
 @dataclass

@@ -8,6 +8,7 @@ import statistics
 from pathlib import Path
 
 from .characterise import ARC_CLASSES, CharacteriseError, load
+from .kit import extrapolated
 
 
 def kit_errors(csv_path: Path) -> dict[tuple[str, str], list[float]]:
@@ -54,6 +55,8 @@ def build_report(run_root: Path, corner: str, cells: list[str], signoff_dir: Pat
         lines.append(f"| {cell} | {len(result['states'])} | {result['points']} | {glitches} | "
                      f"{result['retries'] + checked['retries']} | {loads['truth']}, {loads['grid']}, "
                      f"{checked['model_loads']['unseen']}, {loads['retry'] + checked['model_loads']['retry']} |")
+    if extrapolated(result["temp"]):
+        lines += ["", f"{corner} is at {result['temp']} C, outside -40 to 125 C: extrapolated."]
     if overall is not None:
         lines.append("")
         lines.append(f"Signoff's kit median over the written library at {corner}: {overall:.2f}%.")

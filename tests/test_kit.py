@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from mutad.kit import Kit, KitError, read_header
+from mutad import liberty
+from mutad.kit import Corner, Kit, KitError, read_header
 
 
 @pytest.fixture
@@ -44,3 +45,13 @@ def test_garbled_value_fails(header_copy):
 def test_unknown_kit_fails():
     with pytest.raises(KitError):
         Kit("nokit")
+
+
+# Temperature flag
+
+@pytest.mark.parametrize("temp, flagged", [(-40.0, False), (125.0, False), (-40.1, True), (125.1, True), (25.0, False)])
+def test_temperature_outside_model_range_is_flagged(kit, temp, flagged):
+    corner = Corner("typ_1p20V_hot", "tt", 1.2, temp)
+    assert corner.extrapolated is flagged
+    header = liberty.render_header(kit, corner, kit.path / "nonexistent.toml")
+    assert ("extrapolated" in header) is flagged

@@ -1,0 +1,200 @@
+"""Threshold voltages of the sg13g2 core transistors that the library cells use."""
+
+from __future__ import annotations
+
+from . import MutadError
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+
+from .bench import environment
+from .cells import parse_subckt
+from .kit import Corner, Kit
+from .ngspice import run_deck
+from .rawfile import read_raw
+
+CELLS = [
+    "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor3_1", "sg13g2_o21ai_1",
+    "sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_xnor2_1", "sg13g2_buf_8",
+]
+MODELS = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
+
+LOW_VDS = 0.05
+VGS_STEP = 0.005
+CURRENT_PER_SQUARE = 100e-9
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class DeviceError(MutadError):
+    pass
+
+
+@dataclass(frozen=True, order=True)
+class Size:
+    model: str
+    w: float
+    l: float
+    ng: int
+
+    @property
+    def label(self) -> str:
+        return f"{self.model} w={self.w * 1e6:.3g}u l={self.l * 1e6:.3g}u ng={self.ng}"
+
+
+def spice_number(text: str) -> float:
+    match = re.fullmatch(r"\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)\s*", text, re.I)
+    if not match:
+        raise DeviceError(f"'{text}' is not a SPICE number")
+    value, suffix = float(match.group(1)), match.group(2).lower()
+    if suffix.startswith("meg"):
+        return value * SCALE["meg"]
+    if suffix and suffix[0] in SCALE:
+        return value * SCALE[suffix[0]]
+    return value
+
+
+# Sizes in the cells
+
+def device_sizes(kit: Kit, cells: list[str] = CELLS) -> list[Size]:
+    sizes = set()
+    for cell in cells:
+        for device in parse_subckt(kit.subckt(cell)).devices:
+            if device.model not in MODELS:
+                continue
+            try:
+                w, l = (spice_number(device.params[key]) for key in ("w", "l"))
+            except KeyError as missing:
+                raise DeviceError(f"{cell} {device.name} has no {missing} parameter") from None
+            ng = round(spice_number(device.params.get("ng", "1")))
+            # Rounded to the picometre, since one width written two ways can differ in the last bit
+            sizes.add(Size(device.model, round(w, 12), round(l, 12), ng))
+    if not sizes:
+        raise DeviceError(f"no {' or '.join(MODELS)} devices in {', '.join(cells)}")
+    return sorted(sizes)
+
+
+# Deck
+
+def deck_names(sizes: list[Size]) -> list[str]:
+    names, counts = [], {}
+    for size in sizes:
+        prefix = "p" if MODELS.get(size.model, 1) < 0 else "n"
+        names.append(f"{prefix}{counts.get(size.model, 0)}")
+        counts[size.model] = counts.get(size.model, 0) + 1
+    return names
+
+
+def render_idvg_deck(corner: Corner, sizes: list[Size], raw: str) -> str:
+    devices = []
+    for name, size in zip(deck_names(sizes), sizes):
+        sign = MODELS.get(size.model, 1)
+        devices.append(SimpleNamespace(name=name, model=size.model, w=f"{size.w:.6g}", l=f"{size.l:.6g}",
+                                       ng=size.ng, sign=sign, gate="gp" if sign < 0 else "gn"))
+    return environment().get_template("idvg.sp.j2").render(
+        corner=corner, devices=devices, biases=[LOW_VDS, corner.vdd], step=VGS_STEP, raw=raw)
+
+
+# Threshold methods
+
+def current_level(size: Size) -> float:
+    # The kit's w is the width of all fingers together (the model divides it by ng), so the
+    # level scales with w as it stands
+    return size.w / size.l * CURRENT_PER_SQUARE
+
+
+def constant_current_vt(vgs: np.ndarray, current: np.ndarray, level: float) -> float:
+    magnitude = np.abs(np.asarray(current, dtype=float))
+    above = magnitude >= level
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    if above[0]:
+        raise DeviceError(f"current {magnitude[0]:.4g} A at the start of the sweep is already above {level:.4g} A")
+    if len(changes) != 1:
+        peak = magnitude.max()
+        raise DeviceError(f"current crosses {level:.4g} A {len(changes)} times (peak {peak:.4g} A); expected once")
+    k = changes[0]
+    share = (level - magnitude[k]) / (magnitude[k + 1] - magnitude[k])
+    return float(vgs[k] + share * (vgs[k + 1] - vgs[k]))
+
+
+def extrapolated_vt(vgs: np.ndarray, current: np.ndarray, vds: float = 0.0, saturation: bool = False) -> float:
+    """Tangent at peak transconductance, taken down to zero current, less vds/2. Pass vds only in
+    the linear region, where Id ~ (Vgs - Vt - Vds/2) Vds. In saturation the tangent is taken on the
+    square root of the current, because Id ~ (Vgs - Vt)^2 there and the peak of gm itself sits at
+    the top of the sweep."""
+    vgs = np.asarray(vgs, dtype=float)
+    magnitude = np.abs(np.asarray(current, dtype=float))
+    if saturation:
+        magnitude = np.sqrt(magnitude)
+
+    # Second order at the ends too, so that a square law has its exact slope at the top of the sweep
+    gm = np.gradient(magnitude, vgs, edge_order=2)
+    k = int(np.argmax(gm))
+    if gm[k] <= 0:
+        raise DeviceError("drain current never rises with the gate voltage")
+    return float(vgs[k] - magnitude[k] / gm[k] - vds / 2)
+
+
+# Extraction
+
+def extract(kit: Kit, corner: Corner, run_dir: Path) -> list[dict]:
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    sizes = device_sizes(kit)
+    names = deck_names(sizes)
+    deck = run_dir / f"idvg_{corner.name}.sp"
+    raw = run_dir / f"idvg_{corner.name}.raw"
+
+    # appendwrite would add to the plots of an earlier run
+    raw.unlink(missing_ok=True)
+    deck.write_text(render_idvg_deck(corner, sizes, raw.name))
+    run_deck(kit, deck)
+
+    plots = read_raw(raw)
+    biases = [LOW_VDS, corner.vdd]
+    if len(plots) != len(biases):
+        raise DeviceError(f"{raw} holds {len(plots)} plots, expected {len(biases)}")
+    records = []
+    for vds, plot in zip(biases, plots):
+        vgs = plot["v(gn)"]
+        if abs(vgs[-1] - corner.vdd) > VGS_STEP / 2:
+            raise DeviceError(f"{raw}: sweep ends at {vgs[-1]:.4g} V, not at {corner.vdd} V")
+        for name, size in zip(names, sizes):
+            current = plot[f"i(vd_{name})"]
+            try:
+                vt_cc = constant_current_vt(vgs, current, current_level(size))
+                if vds == LOW_VDS:
+                    vt_gm = extrapolated_vt(vgs, current, vds)
+                else:
+                    vt_gm = extrapolated_vt(vgs, current, saturation=True)
+            except DeviceError as problem:
+                raise DeviceError(f"{size.label} at {vds} V drain bias: {problem}") from None
+            records.append({"model": size.model, "w": size.w, "l": size.l, "ng": size.ng,
+                            "vds": vds, "vt_cc": vt_cc, "vt_gm": vt_gm})
+    return records
+
+
+def lowest_supply_below_threshold(records: list[dict], lowest_vdd: float) -> None:
+    low = [record for record in records if abs(record["vds"] - LOW_VDS) < 1e-9]
+    if not low:
+        raise DeviceError(f"no thresholds at {LOW_VDS} V drain bias")
+    lowest = min(low, key=lambda record: record["vt_cc"])
+    if lowest_vdd >= lowest["vt_cc"]:
+        size = Size(lowest["model"], lowest["w"], lowest["l"], lowest["ng"])
+        raise DeviceError(f"lowest supply {lowest_vdd} V is not below the threshold of {size.label}, "
+                          f"{lowest['vt_cc']:.4f} V at constant current and {LOW_VDS} V drain bias")
+
+
+def format_table(records: list[dict]) -> str:
+    lines = [
+        "| device | W (µm) | L (µm) | fingers | drain bias (mV) | constant current (mV) | gm extrapolation (mV) |",
+        "| --- | ---: | ---: | ---: | ---: | ---: | ---: |",
+    ]
+    for record in records:
+        lines.append(f"| {record['model']} | {record['w'] * 1e6:.3f} | {record['l'] * 1e6:.3f} | {record['ng']} "
+                     f"| {record['vds'] * 1e3:.0f} | {record['vt_cc'] * 1e3:.1f} | {record['vt_gm'] * 1e3:.1f} |")
+    return "\n".join(lines) + "\n"

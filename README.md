@@ -35,6 +35,7 @@ The project needs the command `signoff`, which is installed on the machine and c
 | Liberty | `mutad/liberty.py`, `mutad/templates/` | `build/lib/CORNER/CELL.lib`, merged by make |
 | Mapping | `mutad/mapping.py`, `mutad/templates/mapping.ys.j2` | Yosys and ABC map `tests/cases/mapping_design.v`, and a SAT miter proves it equal to the design |
 | Histograms | `mutad/histograms.py` | error histograms per arc class (PNG under `build/plots/`) and their table |
+| Devices | `mutad/devices.py`, `mutad/decks/idvg.sp.j2` | Id-Vg thresholds of every device size in the cells, and the check that the lowest supply lies below them |
 
 The input is a straight ramp whose full swing is the table slew over the slew band (20% to 80%, derate 1). Each point runs the rising and then the falling input in one transient, and every point of a cell runs in one ngspice process with `alter`, so the models load once per cell for all grid points. The truth table is a short run of its own, and the unseen points and any retries are separate runs. A point whose output has not settled within 2% of its rail, or whose run stopped before the end of its window, is run once more in a second process with a window four times as long, and fails the cell if it still does not complete. Each retry is counted in the run's output.
 
@@ -43,6 +44,8 @@ Delay is measured from the input's 50% crossing to the output's 50% crossing and
 The grids start from the kit header's 7 by 7 delay template. `mutad refine` simulates the centre of every grid cell of every sensitised state and splits a cell whose bilinear lookup uses more than half of the bound (5% or 2 ps), adding both midpoints to that state's indices, down to three levels of splitting. It also records, per state and load, the largest delay plus 2.5 output transitions, which sizes each point's window at 1.5 times that estimate. Each refined table carries its own `index_1` and `index_2`, and the header has one template per table size, because ABC reads a table only when its indices have the template's size.
 
 Every table is checked against one unseen point per slew interval, each at a different load interval, drawn with a fixed seed per table and simulated after characterisation. Its bilinear lookup must be within 5% or 2 ps (the larger) of ngspice. A cell that misses is left out of the library and listed in `signoff/pending` with its error.
+
+Thresholds are extracted from Id-Vg sweeps of every sg13_lv_nmos and sg13_lv_pmos size that the cells use, at 50 mV and at full drain bias, in one ngspice run. The constant-current threshold is the gate voltage where the drain current reaches W/L times 100 nA. The second figure extrapolates the tangent at peak transconductance to zero current (less half the drain bias), or at full drain bias the tangent of the square root of the current. `make thresholds` fails unless the lowest supply of the specification lies below every constant-current threshold at 50 mV.
 
 Default timing groups (a pin with more than one sensitised state) copy all four tables from the state that is slowest at the largest slew and load, because tables merged entry by entry from several states have steps that no index point can interpolate.
 

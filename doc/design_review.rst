@@ -98,7 +98,12 @@ test or run that covers each fix today.
        about 35 minutes on 2 cores, measured at each issue with
        ``taskset -c 0,1`` and broken down by stage. Past 45 minutes, waste is
        removed first.
-     - CI time measured on 2 cores, recorded in reports/typ_1p20V_25C.md.
+     - CI time measured on 2 cores and recorded in reports/typ_1p20V_25C.md:
+       31 minutes for the eight cells at the nominal corner alone, 30 of
+       them characterisation, on the refined grids (15,087 grid points
+       against the 43 times 49 of the plan). sg13g2_a221oi_1 takes one core
+       for 28 minutes. The sweep corners cannot fit until the windows use
+       an estimate per slew and load and the refined grids are thinned.
    * - DR-7
      - medium
      - Eq. 20 of the Islam and Onodera paper, fitted over all seven
@@ -109,8 +114,12 @@ test or run that covers each fix today.
      - The fit runs from 1.20 V to 0.60 V with VT kept within 50 mV of the
        Id-Vg value, and lower supplies are predicted. A prediction that is not
        finite counts as a miss. The threshold sentence was corrected.
-     - Not built yet. It waits for the supply sweep fits (test with a supply
-       below VT that must report the miss).
+     - The thresholds are built: reports/thresholds_typ_1p20V_25C.md gives
+       356 to 388 mV at 1.2 V drain bias and 424 to 459 mV at 50 mV, and
+       ``make thresholds`` fails unless 0.30 V lies below every one at
+       50 mV (tests/test_devices.py). The fit itself is not built yet and
+       waits for the supply sweep (test with a supply below VT that must
+       report the miss).
    * - DR-8
      - medium
      - The stage-delay fit had no slew term. Fitted as a + b C_L over the

@@ -100,9 +100,9 @@ test or run that covers each fix today.
        removed first.
      - CI time measured on 2 cores and recorded in reports/typ_1p20V_25C.md:
        31 minutes for the eight cells at the nominal corner alone, 30 of
-       them characterisation, on the refined grids (15,087 grid points
-       against the 43 times 49 of the plan). sg13g2_a221oi_1 takes one core
-       for 28 minutes. The sweep corners cannot fit until the windows use
+       them characterisation, on the refined grids (14,087 grid points
+       against the 43 times 49 of the plan). sg13g2_a221oi_1 holds one core
+       for nearly all of that time. The sweep corners cannot fit until the windows use
        an estimate per slew and load and the refined grids are thinned.
    * - DR-7
      - medium

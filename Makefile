@@ -47,7 +47,7 @@ refine: $(VENV)/done
 	$(MUTAD) refine-merge --corner $(CORNER) --report reports/refine_$(CORNER).md \
 		$(addprefix $(REFINE)/,$(addsuffix .json,$(shell $(MUTAD) pins $(CELLS))))
 
-$(REFINE)/%.json: $(VENV)/done
+$(REFINE)/%.json: $(VENV)/done $(SOURCES)
 	$(MUTAD) refine --corner $(CORNER) --cell $(*D) --pin $(*F) --run-dir $(REFINE)/$* --out $@
 
 $(LIB)/header.lib: $(VENV)/done $(SOURCES) config/grids/$(CORNER).toml

@@ -115,7 +115,7 @@ def measure_point(point: bench.Point, plot: rawfile.Plot, cell: cells.Cell, limi
                        charge[True], -charge[False])
 
 
-def run_with_retry(kit, corner, cell, points, run_dir, name, limits, slew_band):
+def run_with_retry(kit, corner, cell, points, run_dir, name, limits):
     results, loads = simulate_points(kit, corner, cell, points, run_dir, name, limits)
     missing = [index for index, result in enumerate(results) if result is None]
     retries = 0
@@ -143,8 +143,7 @@ def characterise(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, grid_p
     grids = read_grid(grid_path, cell.name, [state.key for state in cell.states], header)
     points = [bench.make_point(state, slew, load, corner, header.slew_band, estimate=estimate(grids[state.key], load))
               for state in cell.states for slew in grids[state.key][0] for load in grids[state.key][1]]
-    results, loads_used, retries = run_with_retry(kit, corner, cell, points, run_dir, "grid", limits,
-                                                  header.slew_band)
+    results, loads_used, retries = run_with_retry(kit, corner, cell, points, run_dir, "grid", limits)
     states = {}
     start = 0
     for state in cell.states:
@@ -233,8 +232,7 @@ def unseen(kit: Kit, corner: Corner, result: dict, run_dir: Path) -> dict:
         for slew, load in tables.unseen_points(record["index_1"], record["index_2"], rng):
             points.append(bench.make_point(by_key[key], slew, load, corner, header.slew_band, tag="unseen",
                                            estimate=estimate(grid, load)))
-    results, loads_used, retries = run_with_retry(kit, corner, cell, points, run_dir, "unseen", limits,
-                                                  header.slew_band)
+    results, loads_used, retries = run_with_retry(kit, corner, cell, points, run_dir, "unseen", limits)
     worst = {name: tables.Worst(name) for name in ARC_CLASSES}
     rows = []
     for point, measured in zip(points, results):

@@ -125,8 +125,7 @@ def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_lev
         counter["level"] += 1
         points = [bench.make_point(states[key], slew, load, corner, header.slew_band, tag="refine")
                   for key, slew, load in wanted]
-        results, _, retries = run_with_retry(kit, corner, cell, points, run_dir, f"refine{counter['level']}",
-                                             limits, header.slew_band)
+        results, _, retries = run_with_retry(kit, corner, cell, points, run_dir, f"refine{counter['level']}", limits)
         counter["points"] += len(points)
         counter["retries"] += retries
         return results
@@ -189,12 +188,23 @@ def grid_file(corner: str) -> Path:
     return GRID_DIR / f"{corner}.toml"
 
 
+def load_grid(path: Path) -> dict | None:
+    """The grid file's tables, or None where there is no file yet."""
+    if not path.is_file():
+        return None
+    text = path.read_text()
+    if not text.startswith(FIRST_LINE):
+        raise RefineError(f"{path} does not start with the generator's line")
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as problem:
+        raise RefineError(f"{path}: {problem}") from None
+
+
 def grid_sizes(path: Path) -> dict[tuple[int, int], tuple[list[float], list[float]]]:
     """Every table size in the grid file, with the indices of its first table, in Liberty units."""
-    if not path.is_file():
-        return {}
     sizes = {}
-    for cell in tomllib.loads(path.read_text()).values():
+    for cell in (load_grid(path) or {}).values():
         for record in cell.values():
             sizes.setdefault((len(record["index_1"]), len(record["index_2"])),
                              (record["index_1"], record["index_2"]))
@@ -205,16 +215,8 @@ def read_grid(path: Path, cell: str, states: list[str], header: Header) -> dict[
     """Per state: slews, loads and the settling estimate per load, in SI units. A cell that the file
     does not list keeps the header's grid and has no estimate."""
     base = ([v * header.time_scale for v in header.index_1], [v * header.cap_scale for v in header.index_2], None)
-    if not path.is_file():
-        return {key: base for key in states}
-    text = path.read_text()
-    if not text.startswith(FIRST_LINE):
-        raise RefineError(f"{path} does not start with the generator's line")
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as problem:
-        raise RefineError(f"{path}: {problem}") from None
-    if cell not in data:
+    data = load_grid(path)
+    if data is None or cell not in data:
         return {key: base for key in states}
     if set(data[cell]) != set(states):
         raise RefineError(f"{path}: states of {cell} differ from the truth table; rerun mutad refine")

@@ -138,3 +138,11 @@ def test_estimate_takes_larger_neighbour_off_grid(first, second):
     assert estimate(grid, 5e-14) == 5e-10
     assert estimate(grid, 1e-13) == 5e-10
     assert estimate((grid[0], grid[1], None), 5e-15) is None
+
+
+def test_template_sizes_need_a_readable_grid_file(tmp_path):
+    with pytest.raises(RefineError):
+        refine.grid_sizes(write(tmp_path, "[sg13g2_inv_1.A]\nindex_1 = [0.1, 0.2]\n"))
+    with pytest.raises(RefineError):
+        refine.grid_sizes(write(tmp_path, refine.FIRST_LINE + "\n[sg13g2_inv_1.A\n"))
+    assert refine.grid_sizes(tmp_path / "absent.toml") == {}

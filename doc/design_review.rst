@@ -50,19 +50,23 @@ test or run that covers each fix today.
        through the kit's table puts the centre of the cell at the last slew
        and first load 7.6% off.
      - ``mutad refine`` probes the centre of every grid cell of every state.
-       A cell that misses gains both midpoints, and its new cells are probed
-       again, down to three levels. The grids are committed and CI does not
-       refine.
-     - tests/test_refine.py (a synthetic table with known curvature, the
-       depth limit and the split limit, each just past its value), the
-       committed refine report reports/refine_typ_1p20V_25C.md, and the
-       unseen-point gate (``mutad unseen``), which ``make`` runs for every
-       cell. A cell that misses is left out of the library and listed in
-       signoff/pending with its measured error. On the kit's 7 by 7 grid each
-       of the first four cells missed, by 1.1 to 3.1 times the bound. After
-       refinement to the full bound inv_1 still missed by 1.02 times at an
-       unseen point inside a cell whose centre had passed, so refinement now
-       splits a cell whose centre uses more than half the bound.
+       A cell that misses has its edge midpoints probed and is split along
+       the axis whose edge misses, or along both where neither does, and its
+       new cells are probed again, down to three levels. Splitting both axes
+       of every missing cell, as first built, gave 14,087 grid points at
+       nominal. The grids are committed and CI does not refine.
+     - tests/test_refine.py (curvature along one axis splits only that
+       axis, along both splits both, a centre miss that neither edge
+       explains splits both, and the depth and split limits each just past
+       their values), the committed refine report
+       reports/refine_typ_1p20V_25C.md, and the unseen-point gate (``mutad
+       unseen``), which ``make`` and CI run for every cell. A cell that
+       misses is left out of the library and listed in signoff/pending with
+       its measured error. On the kit's 7 by 7 grid each of the first four
+       cells missed, by 1.1 to 3.1 times the bound. After refinement to the
+       full bound inv_1 still missed by 1.02 times at an unseen point inside
+       a cell whose centre had passed, so refinement splits a cell whose
+       centre uses more than half the bound.
    * - DR-4
      - high
      - Beyond the sampled range the tail came from convolving the Normal and
@@ -242,3 +246,50 @@ test or run that covers each fix today.
        or limited to a counted set of arcs at nominal. The budget is
        recomputed from the real point counts of the refined grids.
      - Not built yet. It waits for LVF and the refined grids.
+   * - DR-19
+     - high
+     - Runs with no committed estimate of their own cannot settle below
+       threshold. A 100 mV shift on the conducting nMOS of the nor3_1 fall
+       arc at 0.30 V slows it 10 to 27 times, while one four-fold retry of a
+       1.5-fold window allows about 6 times. Sized by the (1.2/VDD)² rule,
+       inv_1 at 0.30 V and 0.3 pF gets 434 ns (1.74 us after the retry)
+       where settling needs about 3 us, so the 0.30 V grid could never be
+       made.
+     - A run with no committed estimate predicts one: refinement at a new
+       corner scales the nominal estimates by that corner's inv_1 ratio, and
+       a shifted run multiplies its estimate by the response model's slowdown.
+       Unsettled points are retried up to three times, each with a window
+       four times longer than the last, and every retry is counted. A grid
+       point that still has not settled fails the cell.
+     - The retry rule is built: tests/test_bench.py (one and three retries
+       settle with windows 4 and 64 times longer, a fourth unsettled run
+       fails the cell). The scaled estimates wait for the supply sweep
+       (refinement of the 0.30 V corner) and the shifted runs for variation
+       (nor3_1 at 0.30 V with 100 mV on its conducting nMOS).
+   * - DR-20
+     - medium
+     - Window estimates per state, slew and load would be the delay and
+       transition at every index point, so the grid files would commit the
+       library's own tables, about 100,000 points and 2 to 3 MB over seven
+       corners, with nothing holding them to the fresh build.
+     - Estimates are committed only at the 7 by 7 base points of each
+       state, rounded to three figures, and interpolated in log slew and log
+       load. The margin and the counted retries absorb the interpolation
+       error. The step cap interpolates the transition linearly instead,
+       because log interpolation overstates a transition that grows linearly
+       with load, and an overstated transition makes the cap too coarse.
+     - tests/test_grids.py (lookup off the grid in both axes and in the last
+       interval on a table whose corners all differ, and a point outside the
+       base grid fails rather than extrapolates). The grid file size is in
+       reports/refine_typ_1p20V_25C.md.
+   * - DR-21
+     - low
+     - With axis-wise splitting a table can have more load than slew
+       intervals. One unseen point per slew interval then leaves some load
+       intervals untested, and with a seed fixed per table the last cell is
+       left out on every run.
+     - Each table draws as many unseen points as its longer axis has
+       intervals, every interval of both axes holds one, and one lies in the
+       last-slew, last-load cell.
+     - tests/test_tables.py (7 by 13, 13 by 7 and 7 by 7 tables over 20
+       seeds: every interval of both axes used and the last cell present).

@@ -10,15 +10,19 @@ from types import SimpleNamespace
 import jinja2
 
 from .cells import Cell, State
+from .grids import Estimates
 from .kit import Corner, Kit
 
 DECKS = Path(__file__).resolve().parent / "decks"
 RELTOL = 1e-3
 
-# Window and step rules, in SI units. Settling is bounded by an effective drive resistance that is
-# larger than any arc of the eight cells at nominal supply. The step cap is a tenth of a lower bound
-# on the output transition, from a drive resistance that is smaller than any arc's and a share of
-# the input ramp, because a slow ramp drags the output along with it.
+# Window and step rules, in SI units. A point with estimates of its own (interpolated from the
+# state's base points) gets a window of ESTIMATE_MARGIN times its slower edge's delay plus
+# SETTLE_TRANSITIONS transitions after the input's midpoint, and a step cap of STEP_FRACTION of its
+# fastest full-swing output transition. The cap never drops below a tenth of a lower bound on that
+# transition, from a drive resistance that is smaller than any arc's and a share of the input ramp,
+# because a slow ramp drags the output along with it. Base points, which have no estimate yet, fall
+# back to a window from a drive resistance larger than any arc's at nominal supply.
 LEAD_TIME = 5e-12
 SETTLE_INTRINSIC = 40e-12
 SETTLE_RESISTANCE = 30e3
@@ -26,10 +30,13 @@ SETTLE_TAUS = 3.0
 SETTLE_TRANSITIONS = 2.5
 ESTIMATE_MARGIN = 1.5
 FAST_INTRINSIC = 4e-12
-FAST_RESISTANCE = 1.0e3
-FAST_RAMP_SHARE = 0.02
-STEP_FRACTION = 0.1
+FAST_RESISTANCE = 300.0
+FAST_RAMP_SHARE = 0.004
+FLOOR_FRACTION = 0.1
+STEP_FRACTION = 0.05
+RAMP_CORNERS = 10
 RETRY_STRETCH = 4.0
+RETRIES = 3
 OVERRUN = 0.02
 
 
@@ -39,19 +46,20 @@ class Point:
     slew: float
     load: float
     ramp: float
-    settle: float
+    settle: tuple[float, float]
     tmax: float
     vdd: float
     tag: str = "grid"
     sources: dict[str, str] = field(default_factory=dict)
 
     @property
-    def half(self) -> float:
-        return LEAD_TIME + self.ramp + self.settle
+    def halves(self) -> tuple[float, float]:
+        """Lengths of the rising-input and falling-input halves of the run."""
+        return tuple(LEAD_TIME + self.ramp / 2 + settle for settle in self.settle)
 
     @property
     def tstop(self) -> float:
-        return 2 * self.half
+        return sum(self.halves)
 
     @property
     def tsim(self) -> float:
@@ -61,31 +69,46 @@ class Point:
 
     def edges(self) -> list[tuple[float, float, bool]]:
         """Start, stop and input direction of the two halves: rising input first."""
-        return [(0.0, self.half, True), (self.half, self.tstop, False)]
+        first = self.halves[0]
+        return [(0.0, first, True), (first, self.tstop, False)]
 
 
 def supply_scale(corner: Corner, nominal_vdd: float = 1.2) -> float:
     return (nominal_vdd / corner.vdd) ** 2
 
 
+def transition_floor(slew: float, load: float, slew_band: float) -> float:
+    """A lower bound on the full-swing output transition of any arc."""
+    return FAST_INTRINSIC + FAST_RESISTANCE * load + FAST_RAMP_SHARE * slew / slew_band
+
+
 def make_point(state: State, slew: float, load: float, corner: Corner, slew_band: float,
-               stretch: float = 1.0, tag: str = "grid", estimate: float | None = None) -> Point:
-    """estimate is the state's committed settling estimate at this load (delay plus
-    SETTLE_TRANSITIONS transitions, from mutad refine); without one the window rule serves."""
+               estimates: Estimates | None = None, tag: str = "grid", step_fraction: float = STEP_FRACTION) -> Point:
+    """Windows after the input's midpoints and step cap of one point, from the state's estimates
+    where it has them. Each half is sized for the output edge that its input edge causes, and
+    covers the rest of the ramp at least."""
     ramp = slew / slew_band
-    if estimate is not None:
-        settle = stretch * ESTIMATE_MARGIN * max(estimate, ramp / 2 + FAST_INTRINSIC)
+    floor = transition_floor(slew, load, slew_band)
+    if estimates is not None:
+        found = estimates.at(slew, load)
+        tails = {edge: found[f"cell_{edge}"] + SETTLE_TRANSITIONS * found[f"{edge}_transition"]
+                 for edge in ("rise", "fall")}
+        outputs = ("rise", "fall") if state.sense == "positive_unate" else ("fall", "rise")
+        settle = tuple(max(ESTIMATE_MARGIN * tails[edge], ramp / 2 + (ESTIMATE_MARGIN - 1) * tails[edge]
+                           + FAST_INTRINSIC) for edge in outputs)
+        fastest = estimates.fastest_transition(slew, load) / slew_band
+        tmax = max(FLOOR_FRACTION * floor, step_fraction * fastest)
     else:
-        settle = stretch * SETTLE_TAUS * supply_scale(corner) * (SETTLE_INTRINSIC + SETTLE_RESISTANCE * load)
-    fastest = FAST_INTRINSIC + FAST_RESISTANCE * load + FAST_RAMP_SHARE * ramp
-    tmax = STEP_FRACTION * min(ramp, fastest)
+        fallback = ramp / 2 + SETTLE_TAUS * supply_scale(corner) * (SETTLE_INTRINSIC + SETTLE_RESISTANCE * load)
+        settle = (fallback, fallback)
+        tmax = FLOOR_FRACTION * min(ramp, floor)
     point = Point(state, slew, load, ramp, settle, tmax, corner.vdd, tag)
     point.sources = source_waves(point)
     return point
 
 
 def stretched(point: Point, factor: float) -> Point:
-    longer = dataclasses.replace(point, settle=point.settle * factor)
+    longer = dataclasses.replace(point, settle=tuple(settle * factor for settle in point.settle))
     longer.sources = source_waves(longer)
     return longer
 
@@ -99,10 +122,13 @@ def source_waves(point: Point) -> dict[str, str]:
     waves = {}
     for pin, level in point.state.side.items():
         waves[pin] = f"0 {level * vdd} 1 {level * vdd}"
-    rise_start = LEAD_TIME
-    fall_start = point.half + LEAD_TIME
-    times = [0, rise_start, rise_start + point.ramp, fall_start, fall_start + point.ramp]
-    levels = [0, 0, vdd, vdd, 0]
+    # Corners along each ramp are breakpoints, so the solver steps finely while the input moves.
+    # With these models its truncation-error control hardly limits the step at all.
+    times, levels = [0.0], [0.0]
+    for start, low, high in ((LEAD_TIME, 0.0, vdd), (point.halves[0] + LEAD_TIME, vdd, 0.0)):
+        for k in range(RAMP_CORNERS + 1):
+            times.append(start + point.ramp * k / RAMP_CORNERS)
+            levels.append(low + (high - low) * k / RAMP_CORNERS)
     waves[point.state.pin] = " ".join(f"{_number(t)} {v}" for t, v in zip(times, levels))
     return waves
 

@@ -11,8 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, cells, measure, rawfile
+from .grids import read_grid
 from .kit import Corner, Header, Kit
-from .ngspice import run_deck
+from .ngspice import cpu_seconds, run_deck
 
 ARC_CLASSES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -116,38 +117,45 @@ def measure_point(point: bench.Point, plot: rawfile.Plot, cell: cells.Cell, limi
 
 
 def run_with_retry(kit, corner, cell, points, run_dir, name, limits):
+    """Unsettled or aborted points run again in a process of their own, each time with a window
+    RETRY_STRETCH times longer, at most RETRIES times. Every retried point is counted."""
     results, loads = simulate_points(kit, corner, cell, points, run_dir, name, limits)
-    missing = [index for index, result in enumerate(results) if result is None]
     retries = 0
     retry_loads = 0
-    if missing:
-        retried = [bench.stretched(points[i], bench.RETRY_STRETCH) for i in missing]
-        again, retry_loads = simulate_points(kit, corner, cell, retried, run_dir, f"{name}_retry", limits)
-        retries = len(missing)
+    for attempt in range(1, bench.RETRIES + 1):
+        missing = [index for index, result in enumerate(results) if result is None]
+        if not missing:
+            break
+        factor = bench.RETRY_STRETCH ** attempt
+        retried = [bench.stretched(points[i], factor) for i in missing]
+        again, used = simulate_points(kit, corner, cell, retried, run_dir, f"{name}_retry{attempt}", limits)
+        retries += len(missing)
+        retry_loads += used
         for index, result in zip(missing, again):
-            if result is None:
-                point = points[index]
-                raise CharacteriseError(
-                    f"{cell.name} {point.state.key} slew {point.slew:.4g} s load {point.load:.4g} F "
-                    f"not settled or aborted again in a second run with a window {bench.RETRY_STRETCH:g} times longer")
             results[index] = result
+    missing = [index for index, result in enumerate(results) if result is None]
+    if missing:
+        point = points[missing[0]]
+        raise CharacteriseError(
+            f"{cell.name} {point.state.key} slew {point.slew:.4g} s load {point.load:.4g} F and "
+            f"{len(missing) - 1} more points not settled or aborted after {bench.RETRIES} retries, the last with "
+            f"a window {bench.RETRY_STRETCH ** bench.RETRIES:g} times longer")
     return results, {"main": loads, "retry": retry_loads}, retries
 
 
 def characterise(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, grid_path: Path) -> dict:
-    from .refine import read_grid
-
+    started = cpu_seconds()
     header = kit.header()
     limits = thresholds(header)
     cell, truth_loads = truth_table(kit, corner, cell_name, run_dir)
     grids = read_grid(grid_path, cell.name, [state.key for state in cell.states], header)
-    points = [bench.make_point(state, slew, load, corner, header.slew_band, estimate=estimate(grids[state.key], load))
-              for state in cell.states for slew in grids[state.key][0] for load in grids[state.key][1]]
+    points = [bench.make_point(state, slew, load, corner, header.slew_band, grids[state.key].estimates)
+              for state in cell.states for slew in grids[state.key].slews for load in grids[state.key].loads]
     results, loads_used, retries = run_with_retry(kit, corner, cell, points, run_dir, "grid", limits)
     states = {}
     start = 0
     for state in cell.states:
-        slews, loads = grids[state.key][:2]
+        slews, loads = grids[state.key].slews, grids[state.key].loads
         shape = (len(slews), len(loads))
         chunk = results[start:start + len(slews) * len(loads)]
         start += len(chunk)
@@ -161,7 +169,7 @@ def characterise(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, grid_p
         states[state.key] = {
             "pin": state.pin, "sense": state.sense, "side": state.side,
             "when": state.when, "sdf_cond": state.sdf_cond,
-            "index_1": list(slews), "index_2": list(loads), "settle": grids[state.key][2],
+            "index_1": list(slews), "index_2": list(loads),
             "tables": {name: values.tolist() for name, values in table.items()},
             "glitches": int(sum(r.glitch for r in chunk)),
             "rise_charge": chunk[middle].rise_charge, "fall_charge": chunk[middle].fall_charge,
@@ -171,18 +179,13 @@ def characterise(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, grid_p
         "inputs": cell.inputs, "output": cell.output, "function": cell.function,
         "states": states, "points": len(points), "retries": retries,
         "model_loads": {"truth": truth_loads, "grid": loads_used["main"], "retry": loads_used["retry"]},
+        "cpu_seconds": spent(started),
     }
 
 
-def estimate(grid: tuple, load: float) -> float | None:
-    """Settling estimate of a state at a load: the larger of its two neighbours on the load axis."""
-    slews, loads, settle = grid
-    if settle is None:
-        return None
-    j = min(max(int(np.searchsorted(loads, load, side="right")) - 1, 0), len(loads) - 2)
-    if load == loads[j]:
-        return settle[j]
-    return max(settle[j], settle[j + 1])
+def spent(started: dict[str, float]) -> dict[str, float]:
+    now = cpu_seconds()
+    return {name: round(now[name] - started[name], 2) for name in now}
 
 
 def capacitance_point(slews: list[float], loads: list[float], header: Header) -> int:
@@ -217,21 +220,22 @@ def load(path: Path) -> dict:
         raise CharacteriseError(f"cannot read result {path}: {problem}") from None
 
 
-def unseen(kit: Kit, corner: Corner, result: dict, run_dir: Path) -> dict:
+def unseen(kit: Kit, corner: Corner, result: dict, run_dir: Path, grid_path: Path) -> dict:
     """Simulates the unseen points of every state in their own run and compares them with lookup."""
     from . import tables
 
+    started = cpu_seconds()
     header = kit.header()
     limits = thresholds(header)
     cell = cell_from_result(kit, result)
     by_key = {state.key: state for state in cell.states}
+    grids = read_grid(grid_path, cell.name, list(by_key), header)
     points = []
     for key, record in result["states"].items():
         rng = np.random.default_rng(tables.state_seed(cell.name, corner.name, key))
-        grid = (record["index_1"], record["index_2"], record.get("settle"))
         for slew, load in tables.unseen_points(record["index_1"], record["index_2"], rng):
-            points.append(bench.make_point(by_key[key], slew, load, corner, header.slew_band, tag="unseen",
-                                           estimate=estimate(grid, load)))
+            points.append(bench.make_point(by_key[key], slew, load, corner, header.slew_band,
+                                           grids[key].estimates, tag="unseen"))
     results, loads_used, retries = run_with_retry(kit, corner, cell, points, run_dir, "unseen", limits)
     worst = {name: tables.Worst(name) for name in ARC_CLASSES}
     rows = []
@@ -252,5 +256,6 @@ def unseen(kit: Kit, corner: Corner, result: dict, run_dir: Path) -> dict:
         "model_loads": {"unseen": loads_used["main"], "retry": loads_used["retry"]},
         "worst": {name: vars(w) for name, w in worst.items()},
         "passed": all(w.passed for w in worst.values()),
+        "cpu_seconds": spent(started),
         "rows": rows,
     }

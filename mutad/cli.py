@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import cells, characterise, devices, histograms, liberty, mapping, pending, refine, report
+from . import benchmark, cells, characterise, devices, grids, histograms, liberty, mapping, pending, refine, report
 from . import MutadError
 from .kit import Kit, KitError, read_corners
 
@@ -24,7 +24,7 @@ def command_characterise(args) -> None:
     kit = Kit(args.kit)
     corner = _corner(args.corner)
     run_dir = Path(args.run_dir)
-    result = characterise.characterise(kit, corner, args.cell, run_dir, refine.grid_file(corner.name))
+    result = characterise.characterise(kit, corner, args.cell, run_dir, grids.grid_file(corner.name))
     characterise.save(result, run_dir / "result.json")
     if corner.extrapolated:
         print(f"{args.cell} {corner.name}: {corner.temp} C lies outside -40 to 125 C, extrapolated")
@@ -37,7 +37,7 @@ def command_unseen(args) -> None:
     corner = _corner(args.corner)
     run_dir = Path(args.run_dir)
     result = characterise.load(run_dir / "result.json")
-    checked = characterise.unseen(kit, corner, result, run_dir)
+    checked = characterise.unseen(kit, corner, result, run_dir, grids.grid_file(corner.name))
     characterise.save(checked, run_dir / "unseen.json")
     for name, worst in checked["worst"].items():
         print(f"{args.cell} {corner.name} {name}: worst {worst['error_pct']:+.2f}% ({worst['error_ps']:+.2f} ps), "
@@ -67,7 +67,7 @@ def command_liberty(args) -> None:
 def command_refine(args) -> None:
     kit = Kit(args.kit)
     corner = _corner(args.corner)
-    result = refine.refine_cell(kit, corner, args.cell, Path(args.run_dir), pin=args.pin)
+    result = refine.refine_cell(kit, corner, args.cell, Path(args.run_dir), max_levels=args.levels, pin=args.pin)
     characterise.save(result, Path(args.out))
     for key, record in result["states"].items():
         steps = ", ".join(f"level {e['level']}: {e['missed']} of {e['probed']} missed" for e in record["log"])
@@ -97,13 +97,35 @@ def command_pins(args) -> None:
 
 def command_refine_merge(args) -> None:
     results = refine.merge_pins([characterise.load(Path(path)) for path in args.results])
-    out = refine.grid_file(args.corner)
+    out = grids.grid_file(args.corner)
+    cells = grids.merged(out, refine.grid_cells(results))
+    kept = [cell for cell in cells if cell not in {result["cell"] for result in results}]
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(refine.format_grid(results))
-    print(f"wrote {out}")
+    out.write_text(grids.format_grid(cells))
+    print(f"wrote {out}" + (f", keeping {', '.join(kept)}" if kept else ""))
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.report).write_text(refine.format_report(results, "make refine", run_stamp()))
+        Path(args.report).write_text(refine.format_report(results, "make refine", run_stamp(), out.stat().st_size, kept))
+
+
+def command_bench(args) -> None:
+    kit = Kit(args.kit)
+    corner = _corner(args.corner)
+    if args.study:
+        fractions = [float(value) for value in args.study.split(",")]
+        result = benchmark.step_study(kit, corner, Path(args.run_dir), grids.grid_file(corner.name), fractions)
+        text = benchmark.format_study(result, run_stamp())
+        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.out).write_text(text)
+        print(text)
+        return
+    result = benchmark.run_bench(kit, corner, Path(args.run_dir), grids.grid_file(corner.name))
+    text = benchmark.format_bench(result, run_stamp())
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    print(text)
+    if not result["passed"]:
+        raise benchmark.BenchError("the bench missed its bounds")
 
 
 def command_header(args) -> None:
@@ -111,7 +133,7 @@ def command_header(args) -> None:
     corner = _corner(args.corner)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(liberty.render_header(kit, corner, refine.grid_file(corner.name)))
+    out.write_text(liberty.render_header(kit, corner, grids.grid_file(corner.name)))
 
 
 def command_pending(args) -> None:
@@ -182,6 +204,7 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--cell", required=True)
     step.add_argument("--run-dir", required=True)
     step.add_argument("--pin")
+    step.add_argument("--levels", type=int, default=refine.MAX_LEVELS)
     step.add_argument("--out", required=True)
     step.set_defaults(function=command_refine)
 
@@ -194,6 +217,13 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--report")
     step.add_argument("results", nargs="+")
     step.set_defaults(function=command_refine_merge)
+
+    step = sub.add_parser("bench")
+    step.add_argument("--corner", required=True)
+    step.add_argument("--run-dir", required=True)
+    step.add_argument("--out", required=True)
+    step.add_argument("--study", help="step fractions to compare, separated by commas")
+    step.set_defaults(function=command_bench)
 
     step = sub.add_parser("header")
     step.add_argument("--corner", required=True)

@@ -10,6 +10,7 @@ from pathlib import Path
 import jinja2
 
 from .characterise import ARC_CLASSES
+from .grids import grid_sizes
 from .kit import Corner, Header, Kit
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -110,8 +111,6 @@ def library_name(kit: Kit, corner: Corner) -> str:
 def templates(kit: Kit, corner: Corner, grid_path: Path) -> list[dict]:
     """One template per table size, because ABC reads a table only when its indices have the
     template's size. The header grid is always present; refined sizes come from the grid file."""
-    from .refine import grid_sizes
-
     header = kit.header()
     sizes = {(len(header.index_1), len(header.index_2)): (header.index_1, header.index_2)}
     for size, indices in grid_sizes(grid_path).items():

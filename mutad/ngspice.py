@@ -5,6 +5,7 @@ from __future__ import annotations
 from . import MutadError
 
 import re
+import resource
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -34,6 +35,13 @@ class Run:
     deck: Path
     log: Path
     model_loads: int
+
+
+def cpu_seconds() -> dict[str, float]:
+    """CPU time of this process and of the ngspice processes that it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return {"python": own.ru_utime + own.ru_stime, "ngspice": children.ru_utime + children.ru_stime}
 
 
 def ngspice_binary() -> str:

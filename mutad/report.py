@@ -45,16 +45,22 @@ def build_report(run_root: Path, corner: str, cells: list[str], signoff_dir: Pat
             median = f"{100 * statistics.median(errors):.2f}" if errors else "not in the library"
             lines.append(f"| {cell} | {name} | {worst['error_pct']:+.2f} | {worst['error_ps']:+.2f} | "
                          f"{worst['ratio']:.2f} | {median} |")
-    lines += ["", "| Cell | States | Grid points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) |",
-              "|---|---|---|---|---|---|"]
+    lines += ["", "| Cell | States | Grid points | Unseen points | Glitching points | Retries | "
+              "Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |",
+              "|---|---|---|---|---|---|---|---|"]
+    total = 0.0
     for cell in cells:
         result = load(run_root / corner / cell / "result.json")
         checked = load(run_root / corner / cell / "unseen.json")
         glitches = sum(record["glitches"] for record in result["states"].values())
         loads = result["model_loads"]
-        lines.append(f"| {cell} | {len(result['states'])} | {result['points']} | {glitches} | "
+        cpu = [sum(record["cpu_seconds"].values()) for record in (result, checked)]
+        total += sum(cpu)
+        lines.append(f"| {cell} | {len(result['states'])} | {result['points']} | {checked['points']} | {glitches} | "
                      f"{result['retries'] + checked['retries']} | {loads['truth']}, {loads['grid']}, "
-                     f"{checked['model_loads']['unseen']}, {loads['retry'] + checked['model_loads']['retry']} |")
+                     f"{checked['model_loads']['unseen']}, {loads['retry'] + checked['model_loads']['retry']} | "
+                     f"{cpu[0]:.0f}, {cpu[1]:.0f} |")
+    lines += ["", f"Characterisation of the corner took {total:.0f} CPU seconds, ngspice and Python together."]
     if extrapolated(result["temp"]):
         lines += ["", f"{corner} is at {result['temp']} C, outside -40 to 125 C: extrapolated."]
     if overall is not None:

@@ -46,15 +46,19 @@ def bound_ratio(table_value: float, simulated: float) -> float:
 
 
 def unseen_points(index_1, index_2, rng: np.random.Generator) -> list[tuple[float, float]]:
-    """One point in each slew interval, each at a different load interval, away from the grid lines.
-
-    The load intervals follow a random permutation, so on a square grid every load interval, the last
-    one included, is used once.
-    """
+    """As many points as the longer axis has intervals, away from the grid lines, so that every slew
+    interval and every load interval holds at least one. One always lies in the last-slew,
+    last-load cell, where lookup is furthest from the base points that shaped the grid."""
     slews, loads = len(index_1) - 1, len(index_2) - 1
-    order = rng.permutation(max(slews, loads))[:slews] % loads
+    count = max(slews, loads)
+    slew_order, load_order = rng.permutation(slews), rng.permutation(loads)
+    cells = [[int(slew_order[k % slews]), int(load_order[k % loads])] for k in range(count)]
+    # Swapping load intervals between two points keeps both axes covered
+    first = next(k for k, (i, _) in enumerate(cells) if i == slews - 1)
+    second = next(k for k, (_, j) in enumerate(cells) if j == loads - 1)
+    cells[first][1], cells[second][1] = cells[second][1], cells[first][1]
     points = []
-    for i, j in enumerate(order):
+    for i, j in cells:
         u, v = rng.uniform(UNSEEN_MARGIN, 1 - UNSEEN_MARGIN, size=2)
         points.append((index_1[i] + u * (index_1[i + 1] - index_1[i]),
                        index_2[j] + v * (index_2[j + 1] - index_2[j])))

@@ -3,17 +3,29 @@ import math
 import pytest
 
 from mutad import refine, tables
-from mutad.characterise import PointResult, estimate
-from mutad.refine import RefineError, StateGrid, read_grid, refine_levels
+from mutad.characterise import PointResult
+from mutad.refine import StateGrid, refine_levels
+
+
+def result(delay):
+    return PointResult(delay, delay, delay, delay, False, 1e-15, 1e-15)
 
 
 def curved(slew, load):
     """A delay with strong curvature along the slew axis, worst in the last slew interval."""
-    delay = 10e-12 * math.exp(slew / 0.3e-9) + 2e3 * load
-    return PointResult(delay, delay, delay, delay, False, 1e-15, 1e-15)
+    return result(10e-12 * math.exp(slew / 0.3e-9) + 2e3 * load)
 
 
-def run(header, max_levels):
+def load_curved(slew, load):
+    """Curvature along the load axis only: a square root of the load."""
+    return result(20e-12 + 0.1 * slew + 20e-12 * math.sqrt(load / 1e-15))
+
+
+def both_curved(slew, load):
+    return result(curved(slew, load).rise_delay + load_curved(slew, load).rise_delay)
+
+
+def run(header, max_levels, function=curved):
     slews = [value * header.time_scale for value in header.index_1]
     loads = [value * header.cap_scale for value in header.index_2]
     grids = {"A": StateGrid(slews, loads)}
@@ -21,7 +33,7 @@ def run(header, max_levels):
 
     def simulate(wanted):
         calls.append(len(wanted))
-        return [curved(slew, load) for _, slew, load in wanted]
+        return [function(slew, load) for _, slew, load in wanted]
 
     refine_levels(grids, simulate, header, max_levels)
     return grids["A"], calls
@@ -35,13 +47,48 @@ def levels_needed(header):
     raise AssertionError("curvature never met the bound")
 
 
-def test_centre_miss_adds_both_midpoints(header):
-    grid, calls = run(header, 1)
+def test_centre_miss_adds_both_midpoints_where_both_axes_curve(header):
+    grid, calls = run(header, 1, both_curved)
     first = grid.log[0]
     assert first["probed"] == 36 and first["missed"] > 0
+    assert first["split_slew"] > 0 and first["split_load"] > 0
     assert len(grid.slews) > 7 and len(grid.loads) > 7
     assert (1.263e-9 + 2.5074e-9) / 2 == pytest.approx(grid.slews[-2], rel=1e-4)
-    assert len(calls) == 2
+    assert len(calls) == 3
+
+
+def test_curvature_along_slew_splits_only_slew(header):
+    grid, _ = run(header, 1)
+    assert grid.log[0]["split_slew"] > 0 and grid.log[0]["split_load"] == 0
+    assert len(grid.slews) > 7 and len(grid.loads) == 7
+
+
+def test_curvature_along_load_splits_only_load(header):
+    grid, _ = run(header, 1, load_curved)
+    assert grid.log[0]["split_load"] > 0 and grid.log[0]["split_slew"] == 0
+    assert len(grid.loads) > 7 and len(grid.slews) == 7
+
+
+def test_centre_miss_without_edge_miss_splits_both(header):
+    # Each axis alone uses 0.3 of the bound at its edge midpoints, the centre 0.6
+    slews, loads = [0.1e-9, 0.2e-9], [0.01e-12, 0.02e-12]
+    flat = 1e-9
+    bump = 0.3 * refine.SPLIT_SHARE * 2 * tables.BOUND_FRACTION * flat
+
+    def tent(x, low, high):
+        return 1 - abs(2 * (x - low) / (high - low) - 1)
+
+    def simulate(wanted):
+        values = []
+        for _, slew, load in wanted:
+            delay = flat + bump * (tent(slew, *slews) + tent(load, *loads))
+            values.append(PointResult(delay, delay, delay, delay, False, 1e-15, 1e-15))
+        return values
+
+    grids = {"A": StateGrid(list(slews), list(loads))}
+    refine_levels(grids, simulate, header, max_levels=1)
+    assert grids["A"].log[0]["missed"] == 1
+    assert grids["A"].log[0]["split_slew"] == 1 and grids["A"].log[0]["split_load"] == 1
 
 
 def test_depth_limit_stops_refinement(header):
@@ -50,8 +97,8 @@ def test_depth_limit_stops_refinement(header):
     enough, _ = run(header, needed)
     assert enough.log[-1]["missed"] == 0
     short, calls = run(header, needed - 1)
-    assert short.log[-1]["missed"] > 0 and short.log[-1]["split"] == 0
-    assert len(calls) == needed
+    assert short.log[-1]["missed"] > 0 and short.log[-1]["split_slew"] == 0 and short.log[-1]["split_load"] == 0
+    assert len(calls) == 2 * (needed - 1) + 1
 
 
 def test_refined_grid_meets_bound_at_new_centres(header):
@@ -65,36 +112,6 @@ def test_refined_grid_meets_bound_at_new_centres(header):
 def test_midpoints_are_exact_in_liberty_units(header):
     value = refine.rounded((0.0186e-9 + 0.0966e-9) / 2, header.time_scale)
     assert f"{value / header.time_scale:.6g}" == "0.0576"
-
-
-def write(tmp_path, text):
-    path = tmp_path / "grid.toml"
-    path.write_text(text)
-    return path
-
-
-def test_grid_file_needs_generator_line(tmp_path, header):
-    path = write(tmp_path, "[sg13g2_inv_1.A]\nindex_1 = [0.1, 0.2]\nindex_2 = [0.001, 0.3]\nsettle_ns = [0.1, 2.0]\n")
-    with pytest.raises(RefineError):
-        read_grid(path, "sg13g2_inv_1", ["A"], header)
-
-
-def test_grid_file_with_other_states_fails(tmp_path, header):
-    path = write(tmp_path, refine.FIRST_LINE + "\n[sg13g2_inv_1.B]\nindex_1 = [0.1, 0.2]\nindex_2 = [0.001, 0.3]\nsettle_ns = [0.1, 2.0]\n")
-    with pytest.raises(RefineError):
-        read_grid(path, "sg13g2_inv_1", ["A"], header)
-
-
-def test_grid_file_with_unordered_index_fails(tmp_path, header):
-    path = write(tmp_path, refine.FIRST_LINE + "\n[sg13g2_inv_1.A]\nindex_1 = [0.2, 0.1]\nindex_2 = [0.001, 0.3]\nsettle_ns = [0.1, 2.0]\n")
-    with pytest.raises(RefineError):
-        read_grid(path, "sg13g2_inv_1", ["A"], header)
-
-
-def test_cell_missing_from_grid_file_keeps_header_grid(tmp_path, header):
-    path = write(tmp_path, refine.FIRST_LINE + "\n")
-    grids = read_grid(path, "sg13g2_inv_1", ["A"], header)
-    assert len(grids["A"][0]) == 7 and len(grids["A"][1]) == 7
 
 
 @pytest.mark.parametrize("share, splits", [(0.99, 0), (1.01, 1)])
@@ -115,34 +132,3 @@ def test_split_share_is_a_sharp_limit(header, share, splits):
     grids = {"A": StateGrid(list(slews), list(loads))}
     refine_levels(grids, simulate, header, max_levels=1)
     assert grids["A"].log[0]["missed"] == splits
-
-
-def test_grid_file_without_estimates_fails(tmp_path, header):
-    path = write(tmp_path, refine.FIRST_LINE + "\n[sg13g2_inv_1.A]\nindex_1 = [0.1, 0.2]\nindex_2 = [0.001, 0.3]\n")
-    with pytest.raises(RefineError):
-        read_grid(path, "sg13g2_inv_1", ["A"], header)
-
-
-def test_grid_file_with_zero_estimate_fails(tmp_path, header):
-    path = write(tmp_path, refine.FIRST_LINE + "\n[sg13g2_inv_1.A]\nindex_1 = [0.1, 0.2]\n"
-                 "index_2 = [0.001, 0.3]\nsettle_ns = [0.0, 2.0]\n")
-    with pytest.raises(RefineError):
-        read_grid(path, "sg13g2_inv_1", ["A"], header)
-
-
-@pytest.mark.parametrize("first, second", [(1e-10, 3e-10), (3e-10, 1e-10)])
-def test_estimate_takes_larger_neighbour_off_grid(first, second):
-    grid = ([1e-11, 1e-10], [1e-15, 1e-14, 1e-13], [first, second, 5e-10])
-    assert estimate(grid, 1e-15) == first
-    assert estimate(grid, 5e-15) == max(first, second)
-    assert estimate(grid, 5e-14) == 5e-10
-    assert estimate(grid, 1e-13) == 5e-10
-    assert estimate((grid[0], grid[1], None), 5e-15) is None
-
-
-def test_template_sizes_need_a_readable_grid_file(tmp_path):
-    with pytest.raises(RefineError):
-        refine.grid_sizes(write(tmp_path, "[sg13g2_inv_1.A]\nindex_1 = [0.1, 0.2]\n"))
-    with pytest.raises(RefineError):
-        refine.grid_sizes(write(tmp_path, refine.FIRST_LINE + "\n[sg13g2_inv_1.A\n"))
-    assert refine.grid_sizes(tmp_path / "absent.toml") == {}

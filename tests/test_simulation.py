@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from mutad import bench, cells, characterise, liberty, rawfile
+from mutad import bench, cells, characterise, grids, liberty, rawfile, tables
 from mutad.characterise import simulate_points, truth_table
 from mutad.ngspice import SimulationError, run_deck
 
@@ -62,20 +62,28 @@ def test_inverter_pin_capacitance_in_band(kit, nominal, header, limits, run_dir,
 
 # Step cap
 
-def test_smaller_step_changes_nothing(kit, nominal, header, limits, run_dir, inverter):
-    state = inverter.states[0]
-    points = [bench.make_point(state, 2.5074e-9, 1 * FF, nominal, header.slew_band),
-              bench.make_point(state, 0.0186e-9, 300 * FF, nominal, header.slew_band)]
+STEP_CASES = [
+    ("sg13g2_inv_1", "A", [(2.5074e-9, 1 * FF), (0.0186e-9, 300 * FF), (0.0186e-9, 1 * FF), (2.5074e-9, 300 * FF)]),
+    ("sg13g2_a221oi_1", "C1__A10_A20_B10_B20", [(1.73e-9, 1 * FF)]),
+    ("sg13g2_buf_8", "A", [(0.0186e-9, 300 * FF), (2.5074e-9, 1 * FF)]),
+]
+
+
+@pytest.mark.parametrize("cell_name, key, where", STEP_CASES, ids=[case[0] for case in STEP_CASES])
+def test_smaller_step_changes_nothing(kit, nominal, header, limits, run_dir, cell_name, key, where):
+    cell, _ = truth_table(kit, nominal, cell_name, run_dir)
+    state = next(state for state in cell.states if state.key == key)
+    estimates = grids.read_grid(grids.grid_file(nominal.name), cell_name, [s.key for s in cell.states], header)[key].estimates
+    assert estimates is not None
+    points = [bench.make_point(state, slew, load, nominal, header.slew_band, estimates) for slew, load in where]
     finer = [dataclasses.replace(point, tmax=point.tmax / 10) for point in points]
 
-    coarse_results, _ = simulate_points(kit, nominal, inverter, points, run_dir, "coarse", limits)
-    fine_results, _ = simulate_points(kit, nominal, inverter, finer, run_dir, "fine", limits)
+    coarse_results, _ = simulate_points(kit, nominal, cell, points, run_dir, "coarse", limits)
+    fine_results, _ = simulate_points(kit, nominal, cell, finer, run_dir, "fine", limits)
 
     for coarse, fine in zip(coarse_results, fine_results):
-        assert close(coarse.rise_delay, fine.rise_delay)
-        assert close(coarse.fall_delay, fine.fall_delay)
-        assert close(coarse.rise_slew, fine.rise_slew)
-        assert close(coarse.fall_slew, fine.fall_slew)
+        for name in ("rise_delay", "fall_delay", "rise_slew", "fall_slew"):
+            assert tables.bound_ratio(getattr(coarse, name), getattr(fine, name)) <= 0.1, name
 
 
 # Broken decks

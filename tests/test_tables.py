@@ -50,18 +50,27 @@ def header_axes(header):
             [value * header.cap_scale for value in header.index_2])
 
 
-def test_unseen_points_one_per_slew_interval(header):
-    slews, loads = header_axes(header)
-    points = tables.unseen_points(slews, loads, np.random.default_rng(7))
-    assert len(points) == len(slews) - 1
-
-    used = []
-    for i, (slew, load) in enumerate(points):
-        assert slews[i] < slew < slews[i + 1]
+def intervals_used(points, slews, loads):
+    cells = []
+    for slew, load in points:
+        i = int(np.searchsorted(slews, slew)) - 1
         j = int(np.searchsorted(loads, load)) - 1
-        assert loads[j] < load < loads[j + 1]
-        used.append(j)
-    assert sorted(used) == list(range(len(loads) - 1))
+        assert slews[i] < slew < slews[i + 1] and loads[j] < load < loads[j + 1]
+        cells.append((i, j))
+    return cells
+
+
+@pytest.mark.parametrize("slew_count, load_count", [(7, 13), (13, 7), (7, 7)])
+def test_unseen_points_cover_every_interval_and_the_last_cell(slew_count, load_count):
+    slews = list(np.geomspace(0.02e-9, 2.5e-9, slew_count))
+    loads = list(np.geomspace(1e-15, 3e-13, load_count))
+    for seed in range(20):
+        points = tables.unseen_points(slews, loads, np.random.default_rng(seed))
+        assert len(points) == max(slew_count, load_count) - 1
+        cells = intervals_used(points, slews, loads)
+        assert {i for i, _ in cells} == set(range(slew_count - 1))
+        assert {j for _, j in cells} == set(range(load_count - 1))
+        assert (slew_count - 2, load_count - 2) in cells
 
 
 def test_unseen_points_repeat_with_seed(header):

@@ -1,0 +1,182 @@
+"""Benchmark of the bench: one process per cell against one per point, and the step cap's error."""
+
+from __future__ import annotations
+
+import dataclasses
+import resource
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import MutadError, bench, tables
+from .characterise import ARC_CLASSES, simulate_points, thresholds, truth_table
+from .grids import read_grid
+from .kit import Corner, Kit
+
+# Fixed points: inv_1 over its whole grid, a221oi_1 over one state of each pin, and the C1 point
+# where a coarse cap once moved cell_fall by 3.5%
+INVERTER = "sg13g2_inv_1"
+INVERTER_POINTS = 40
+AOI = "sg13g2_a221oi_1"
+AOI_STATES = ("A1__A21_B10_B20_C10", "A2__A11_B11_B20_C10", "B1__A10_A21_B21_C10", "B2__A11_A20_B11_C10",
+              "C1__A10_A20_B10_B20", "C1__A11_A20_B11_B20")
+AOI_POINTS = 20
+AOI_FIXED = ("C1__A10_A20_B10_B20", 1.73e-9, 1e-15)
+SEED = 20261220
+FINER = 10
+# A tenth of the specification's bound: the production cap must keep every point this close
+# to a run with a ten times smaller cap
+STEP_SHARE = 0.1
+SAME_SHARE = 0.01
+
+
+class BenchError(MutadError):
+    pass
+
+
+@dataclass
+class Timed:
+    results: list
+    cpu: float
+
+
+def children_cpu() -> float:
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def draw(slews: list[float], loads: list[float], count: int, rng: np.random.Generator) -> list[tuple[float, float]]:
+    """The grid's four corners, then points uniform in log slew and log load."""
+    corners = [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
+    low, high = np.log([slews[0], loads[0]]), np.log([slews[-1], loads[-1]])
+    inner = [tuple(float(v) for v in np.exp(rng.uniform(low, high))) for _ in range(count - len(corners))]
+    return corners + inner
+
+
+def bench_points(kit: Kit, corner: Corner, run_dir: Path, grid_path: Path) -> dict[str, tuple]:
+    """Per cell: the cell and its points, sized by the committed estimates."""
+    header = kit.header()
+    rng = np.random.default_rng(SEED)
+    chosen = {}
+    for name, states, count in ((INVERTER, None, INVERTER_POINTS), (AOI, AOI_STATES, AOI_POINTS)):
+        cell, _ = truth_table(kit, corner, name, run_dir / name)
+        by_key = {state.key: state for state in cell.states}
+        keys = list(states or by_key)
+        missing = [key for key in keys if key not in by_key]
+        if missing:
+            raise BenchError(f"{name} has no states {missing}")
+        grids = read_grid(grid_path, name, list(by_key), header)
+        if any(grid.estimates is None for grid in grids.values()):
+            raise BenchError(f"{grid_path} holds no estimates for {name}; run mutad refine first")
+        wanted = []
+        if name == AOI:
+            wanted.append(AOI_FIXED)
+        base = grids[keys[0]]
+        for index, (slew, load) in enumerate(draw(base.slews, base.loads, count - len(wanted), rng)):
+            wanted.append((keys[index % len(keys)], slew, load))
+        points = [bench.make_point(by_key[key], slew, load, corner, header.slew_band, grids[key].estimates,
+                                   tag="bench") for key, slew, load in wanted]
+        chosen[name] = (cell, points, grids)
+    return chosen
+
+
+def timed(kit, corner, cell, points, run_dir, name, limits) -> Timed:
+    before = children_cpu()
+    results, _ = simulate_points(kit, corner, cell, points, run_dir, name, limits)
+    spent = children_cpu() - before
+    for point, result in zip(points, results):
+        if result is None:
+            raise BenchError(f"{cell.name} {point.state.key} slew {point.slew:.4g} s load {point.load:.4g} F "
+                             f"did not settle in the {name} run")
+    return Timed(results, spent)
+
+
+def worst_share(points, results, reference) -> tuple[float, str]:
+    worst, where = 0.0, ""
+    for point, got, wanted in zip(points, results, reference):
+        for name, field in zip(ARC_CLASSES, ("rise_delay", "fall_delay", "rise_slew", "fall_slew")):
+            ratio = tables.bound_ratio(getattr(got, field), getattr(wanted, field))
+            if ratio > worst:
+                worst = ratio
+                where = (f"{point.state.key} {name} at {point.slew * 1e9:.4f} ns, {point.load * 1e12:.4f} pF "
+                         f"({(getattr(got, field) - getattr(wanted, field)) * 1e12:+.3f} ps)")
+    return worst, where
+
+
+def run_bench(kit: Kit, corner: Corner, run_dir: Path, grid_path: Path) -> dict:
+    limits = thresholds(kit.header())
+    rows = []
+    for name, (cell, points, _) in bench_points(kit, corner, run_dir, grid_path).items():
+        folder = run_dir / name
+        together = timed(kit, corner, cell, points, folder, "together", limits)
+        alone_results, alone_cpu = [], 0.0
+        for index, point in enumerate(points):
+            single = timed(kit, corner, cell, [point], folder / "alone", f"point{index}", limits)
+            alone_results += single.results
+            alone_cpu += single.cpu
+        finer = [dataclasses.replace(point, tmax=point.tmax / FINER) for point in points]
+        fine = timed(kit, corner, cell, finer, folder, "finer", limits)
+        same, same_where = worst_share(points, together.results, alone_results)
+        step, step_where = worst_share(points, together.results, fine.results)
+        rows.append({"cell": name, "points": len(points), "together_cpu": together.cpu, "alone_cpu": alone_cpu,
+                     "finer_cpu": fine.cpu, "same_share": same, "same_where": same_where,
+                     "step_share": step, "step_where": step_where})
+    return {"corner": corner.name, "rows": rows, "passed": judge(rows)}
+
+
+def judge(rows: list[dict]) -> bool:
+    if not rows:
+        raise BenchError("the bench ran no cell")
+    return all(row["same_share"] <= SAME_SHARE and row["step_share"] <= STEP_SHARE for row in rows)
+
+
+def format_bench(result: dict, stamp: str) -> str:
+    lines = [f"# Bench at {result['corner']}", "",
+             f"Made by `make bench` on {stamp}. The same points run three ways: all points of a cell in one",
+             "ngspice process (the production bench), one ngspice process per point, and all points again",
+             f"with a step cap {FINER} times smaller. CPU seconds are those of the ngspice processes.", "",
+             "| Cell | Points | CPU s a point, one process | CPU s a point, a process each | Ratio | "
+             "Same delays (share of bound) | Smaller cap (share of bound) |",
+             "|---|---|---|---|---|---|---|"]
+    for row in result["rows"]:
+        together = row["together_cpu"] / row["points"]
+        alone = row["alone_cpu"] / row["points"]
+        lines.append(f"| {row['cell']} | {row['points']} | {together:.4f} | {alone:.4f} | {alone / together:.2f} | "
+                     f"{row['same_share']:.4f} | {row['step_share']:.3f} |")
+    lines += ["", f"The production cap must keep every point within {STEP_SHARE:g} of the bound (5% or 2 ps) of the",
+              f"smaller cap, and the two ways of running must agree within {SAME_SHARE:g} of it.", ""]
+    for row in result["rows"]:
+        lines.append(f"- {row['cell']}: the worst smaller-cap difference is {row['step_where']}.")
+    lines.append("")
+    lines.append("Result: " + ("pass" if result["passed"] else "FAIL") + ".")
+    return "\n".join(lines) + "\n"
+
+
+def step_study(kit: Kit, corner: Corner, run_dir: Path, grid_path: Path, fractions: list[float]) -> dict:
+    """Each step fraction against a ten times smaller cap on the bench's points, for choosing the
+    production fraction."""
+    header = kit.header()
+    limits = thresholds(header)
+    rows = []
+    for name, (cell, points, grids) in bench_points(kit, corner, run_dir, grid_path).items():
+        for fraction in fractions:
+            chosen = [bench.make_point(p.state, p.slew, p.load, corner, header.slew_band, grids[p.state.key].estimates,
+                                       tag="study", step_fraction=fraction) for p in points]
+            finer = [dataclasses.replace(point, tmax=point.tmax / FINER) for point in chosen]
+            coarse = timed(kit, corner, cell, chosen, run_dir / name, f"study{fraction:g}", limits)
+            fine = timed(kit, corner, cell, finer, run_dir / name, f"study{fraction:g}_finer", limits)
+            share, where = worst_share(chosen, coarse.results, fine.results)
+            rows.append({"cell": name, "fraction": fraction, "cpu": coarse.cpu / len(points),
+                         "share": share, "where": where})
+    return {"corner": corner.name, "rows": rows}
+
+
+def format_study(result: dict, stamp: str) -> str:
+    lines = [f"# Step fraction at {result['corner']}", "",
+             f"Made by `mutad bench --study` on {stamp}. Each fraction of the estimated full-swing output",
+             f"transition is run on the bench's points and again with a cap {FINER} times smaller.", "",
+             "| Cell | Fraction | CPU s a point | Worst share of bound | Where |", "|---|---|---|---|---|"]
+    for row in result["rows"]:
+        lines.append(f"| {row['cell']} | {row['fraction']:g} | {row['cpu']:.4f} | {row['share']:.3f} | {row['where']} |")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,116 @@
+import numpy as np
+import pytest
+
+from mutad import bench, characterise, grids
+from mutad.cells import State
+from mutad.characterise import CharacteriseError, PointResult
+from mutad.grids import Estimates
+
+PS = 1e-12
+FF = 1e-15
+STATE = State("A", "negative_unate", {})
+
+
+def flat_estimates(delay, rise, fall):
+    slews = np.array([10 * PS, 1000 * PS])
+    loads = np.array([1 * FF, 300 * FF])
+    ones = np.ones((2, 2))
+    return Estimates(slews, loads, {"cell_rise": delay * ones, "cell_fall": 0.5 * delay * ones,
+                                    "rise_transition": rise * ones, "fall_transition": fall * ones})
+
+
+# Windows and step caps
+
+@pytest.mark.parametrize("sense", ["negative_unate", "positive_unate"])
+def test_each_half_follows_its_own_output_edge(nominal, header, sense):
+    state = State("A", sense, {})
+    point = bench.make_point(state, 40 * PS, 10 * FF, nominal, header.slew_band, flat_estimates(50 * PS, 40 * PS, 20 * PS))
+    rise = bench.ESTIMATE_MARGIN * (50 * PS + bench.SETTLE_TRANSITIONS * 40 * PS)
+    fall = bench.ESTIMATE_MARGIN * (25 * PS + bench.SETTLE_TRANSITIONS * 20 * PS)
+    assert point.settle == pytest.approx((fall, rise) if sense == "negative_unate" else (rise, fall))
+    assert point.halves[0] == pytest.approx(bench.LEAD_TIME + point.ramp / 2 + point.settle[0])
+    assert point.edges()[1] == pytest.approx((point.halves[0], sum(point.halves), False))
+
+
+def test_window_covers_the_rest_of_a_slow_ramp(nominal, header):
+    point = bench.make_point(STATE, 1000 * PS, 10 * FF, nominal, header.slew_band, flat_estimates(-20 * PS, 5 * PS, 5 * PS))
+    assert min(point.halves) > bench.LEAD_TIME + point.ramp
+
+
+@pytest.mark.parametrize("rise, fall", [(40 * PS, 20 * PS), (20 * PS, 40 * PS)])
+def test_step_cap_follows_the_faster_transition(nominal, header, rise, fall):
+    point = bench.make_point(STATE, 10 * PS, 1 * FF, nominal, header.slew_band, flat_estimates(30 * PS, rise, fall))
+    assert point.tmax == pytest.approx(bench.STEP_FRACTION * 20 * PS / header.slew_band)
+
+
+def test_step_cap_never_below_a_tenth_of_the_floor(nominal, header):
+    slew, load = 1000 * PS, 300 * FF
+    point = bench.make_point(STATE, slew, load, nominal, header.slew_band, flat_estimates(30 * PS, 0.1 * PS, 0.1 * PS))
+    assert point.tmax == pytest.approx(bench.FLOOR_FRACTION * bench.transition_floor(slew, load, header.slew_band))
+
+
+def test_point_without_estimates_takes_the_fallback(nominal, header):
+    point = bench.make_point(STATE, 100 * PS, 10 * FF, nominal, header.slew_band)
+    settle = bench.SETTLE_TAUS * (bench.SETTLE_INTRINSIC + bench.SETTLE_RESISTANCE * 10 * FF)
+    assert point.halves == pytest.approx((bench.LEAD_TIME + point.ramp + settle,) * 2)
+
+
+# Retries
+
+def fake_runs(monkeypatch, failures):
+    """simulate_points that leaves the first point unsettled for the first `failures` runs."""
+    calls = []
+
+    def simulate(kit, corner, cell, points, run_dir, name, limits):
+        calls.append((name, [point.settle for point in points]))
+        settled = len(calls) > failures
+        results = [PointResult(1.0, 1.0, 1.0, 1.0, False, 1.0, 1.0) for _ in points]
+        if not settled:
+            results[0] = None
+        return results, 1
+
+    monkeypatch.setattr(characterise, "simulate_points", simulate)
+    return calls
+
+
+def points(nominal, header):
+    return [bench.make_point(STATE, 100 * PS, load * FF, nominal, header.slew_band) for load in (1, 10)]
+
+
+@pytest.mark.parametrize("failures", [1, 3])
+def test_unsettled_point_is_retried_with_longer_windows(monkeypatch, nominal, header, failures):
+    calls = fake_runs(monkeypatch, failures)
+    wanted = points(nominal, header)
+    results, loads, retries = characterise.run_with_retry(None, nominal, None, wanted, None, "grid", None)
+    assert retries == failures and loads == {"main": 1, "retry": failures}
+    assert all(result is not None for result in results)
+    for attempt in range(1, failures + 1):
+        name, settles = calls[attempt]
+        assert name == f"grid_retry{attempt}"
+        assert settles == [pytest.approx(tuple(settle * bench.RETRY_STRETCH ** attempt for settle in wanted[0].settle))]
+
+
+def test_point_unsettled_after_the_last_retry_fails(monkeypatch, nominal, header):
+    fake_runs(monkeypatch, bench.RETRIES + 1)
+
+    class Cell:
+        name = "sg13g2_inv_1"
+
+    with pytest.raises(CharacteriseError):
+        characterise.run_with_retry(None, nominal, Cell(), points(nominal, header), None, "grid", None)
+
+
+def test_floor_lies_below_every_committed_transition(header):
+    # The floor must be a lower bound, or it would coarsen the cap past a tenth of the transition
+    data = grids.load_grid(grids.grid_file("typ_1p20V_25C"))
+    slews, loads = grids.base_axes(header)
+    checked = 0
+    for cell, states in data.items():
+        for key, record in states.items():
+            fastest = np.minimum(record["estimate"]["rise_transition"], record["estimate"]["fall_transition"])
+            for i, slew in enumerate(slews):
+                for j, load in enumerate(loads):
+                    full = fastest[i][j] * header.time_scale / header.slew_band
+                    assert bench.transition_floor(slew, load, header.slew_band) < full, (cell, key, slew, load)
+                    checked += 1
+    assert checked == 43 * 49

@@ -1,0 +1,56 @@
+import pytest
+
+from mutad import benchmark, bench, grids
+from mutad.benchmark import BenchError
+from mutad.cells import State
+from mutad.characterise import PointResult
+
+PS = 1e-12
+FF = 1e-15
+
+
+def result(delay):
+    return PointResult(delay, delay, delay, delay, False, 1e-15, 1e-15)
+
+
+def test_worst_share_keeps_the_larger_difference_in_either_order(nominal, header):
+    state = State("A", "negative_unate", {})
+    points = [bench.make_point(state, 100 * PS, load * FF, nominal, header.slew_band) for load in (1, 2)]
+    reference = [result(100 * PS), result(100 * PS)]
+    small, large = result(100.5 * PS), result(103 * PS)
+    for order in ((small, large), (large, small)):
+        share, where = benchmark.worst_share(points, list(order), reference)
+        assert share == pytest.approx(0.6)
+        assert "+3.000 ps" in where
+
+
+def row(same, step):
+    return {"same_share": same, "step_share": step}
+
+
+@pytest.mark.parametrize("same, step, passed", [
+    (benchmark.SAME_SHARE * 0.99, benchmark.STEP_SHARE * 0.99, True),
+    (benchmark.SAME_SHARE * 1.01, benchmark.STEP_SHARE * 0.99, False),
+    (benchmark.SAME_SHARE * 0.99, benchmark.STEP_SHARE * 1.01, False),
+])
+def test_bench_limits_are_sharp(same, step, passed):
+    assert benchmark.judge([row(0.0, 0.0), row(same, step)]) is passed
+
+
+def test_bench_without_rows_fails():
+    with pytest.raises(BenchError):
+        benchmark.judge([])
+
+
+def test_bench_needs_committed_estimates(kit, nominal, tmp_path):
+    grid = tmp_path / "grid.toml"
+    grid.write_text(grids.FIRST_LINE + "\n")
+    with pytest.raises(BenchError):
+        benchmark.bench_points(kit, nominal, tmp_path / "run", grid)
+
+
+def test_draw_starts_at_the_four_corners():
+    import numpy as np
+    points = benchmark.draw([1.0, 2.0, 8.0], [3.0, 9.0], 10, np.random.default_rng(1))
+    assert points[:4] == [(1.0, 3.0), (1.0, 9.0), (8.0, 3.0), (8.0, 9.0)]
+    assert all(1.0 <= s <= 8.0 and 3.0 <= c <= 9.0 for s, c in points)

@@ -11,13 +11,29 @@ On a fresh machine of this project's kind, these two commands do all set-up them
 | `make` | characterises the cells, writes `build/lib/typ_1p20V_25C.lib`, maps a small design with it, runs `signoff run signoff/mutad.toml` and writes the reports and error histograms under `build/` |
 | `make test` | runs the tests (pytest) |
 
-Make creates `build/venv` (with the system's packages) and installs the package and its Python dependencies there. `make -j N` runs one ngspice process per cell in parallel. `make refine` is a generator that rewrites `config/grids/typ_1p20V_25C.toml` and `reports/refine_typ_1p20V_25C.md`. It is run when the models, cells or corners change, and its output is committed. `make update-samples` copies the one-cell libraries of nor3_1 and o21ai_1 into `samples/`, which signoff holds to the fresh build.
+Make creates `build/venv` (with the system's packages) and installs the package and its Python dependencies there. `make -j N` runs one ngspice process per cell in parallel. These targets are used less often:
+
+| Target | What it does |
+|---|---|
+| `make ci` | builds the fixed sample that CI signs off (all eight cells at typ_1p20V_25C) under `build/ci/` and runs `signoff run signoff/nominal.toml`; `.ci/run` does the same stage by stage |
+| `make refine` | generator that rewrites `config/grids/typ_1p20V_25C.toml` and `reports/refine_typ_1p20V_25C.md`; `make refine CELLS=sg13g2_inv_1` refines one cell and keeps the others' grids |
+| `make bench` | runs a fixed list of inv_1 and a221oi_1 points three ways and writes `build/reports/bench_typ_1p20V_25C.md` (see `reports/bench.md`) |
+| `make update-samples` | copies the one-cell libraries of nor3_1 and o21ai_1 into `samples/`, which signoff holds to the fresh build |
+
+`make refine` is run when the models, cells or corners change, and its output is committed. Every build target takes `OUT=DIR` for its build root (`build` by default).
 
 The tools come from the machine image: ngspice 45, OpenSTA and Yosys (used by signoff), Python 3.11 and the IHP kit under `$PDK_ROOT`. The flow sets `PDK=ihp-sg13g2` itself, because the machine's default points at another kit.
 
 ## Sign-off
 
-The project needs the command `signoff`, which is installed on the machine and configured in `signoff/mutad.toml`. The specification's part, `signoff/mutad.limits.toml`, is a locked copy and is never edited. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs the command `signoff`, which is installed on the machine. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. Each configuration includes the specification's part of its name, a locked copy that is never edited.
+
+| Configuration | Cells | Corners | Built under | Run by |
+|---|---|---|---|---|
+| `signoff/mutad.toml` | all eight | all seven (the six sweep corners are pending) | `build/` | `make` |
+| `signoff/nominal.toml` | all eight | typ_1p20V_25C | `build/ci/` | CI, `make ci` |
+
+`signoff/sweep.limits.toml` is the locked part of the sweep sample, whose configuration comes with the supply sweep. CI also runs the mapping check, the thresholds and the unseen-point gate on what it built.
 
 `signoff/pending` holds one row per figure not yet met and per part of the requirements not yet built. Rows keyed `mutad:liberty:CELL/CORNER/present` list a cell that is left out, with its measured error. Rows keyed `project:PART` list a part that does not exist yet. An accuracy gate never stands on the list: `make pending` fails on a row that names signoff's `arcs` or `reference` checks, our unseen-point gate or any own gate (`mutad:gate:...`), and on a cell that was left out without its row.
 
@@ -30,20 +46,25 @@ The project needs the command `signoff`, which is installed on the machine and c
 | Bench | `mutad/bench.py`, `mutad/decks/` | decks rendered from Jinja2 templates |
 | Simulate | `mutad/ngspice.py` | binary raw files, one ngspice process per cell and corner |
 | Measure | `mutad/rawfile.py`, `mutad/measure.py` | delays, slews and input charge on the solver's time points |
-| Refine | `mutad/refine.py` | `config/grids/CORNER.toml`, committed |
+| Refine | `mutad/refine.py`, `mutad/grids.py` | `config/grids/CORNER.toml`, committed |
 | Tables | `mutad/characterise.py`, `mutad/tables.py` | NLDM tables and unseen-point errors |
 | Liberty | `mutad/liberty.py`, `mutad/templates/` | `build/lib/CORNER/CELL.lib`, merged by make |
 | Mapping | `mutad/mapping.py`, `mutad/templates/mapping.ys.j2` | Yosys and ABC map `tests/cases/mapping_design.v`, and a SAT miter proves it equal to the design |
 | Histograms | `mutad/histograms.py` | error histograms per arc class (PNG under `build/plots/`) and their table |
 | Devices | `mutad/devices.py`, `mutad/decks/idvg.sp.j2` | Id-Vg thresholds of every device size in the cells, and the check that the lowest supply lies below them |
+| Bench | `mutad/benchmark.py` | CPU seconds a point in one process and in one process per point, and the step cap's error |
 
-The input is a straight ramp whose full swing is the table slew over the slew band (20% to 80%, derate 1). Each point runs the rising and then the falling input in one transient, and every point of a cell runs in one ngspice process with `alter`, so the models load once per cell for all grid points. The truth table is a short run of its own, and the unseen points and any retries are separate runs. A point whose output has not settled within 2% of its rail, or whose run stopped before the end of its window, is run once more in a second process with a window four times as long, and fails the cell if it still does not complete. Each retry is counted in the run's output.
+The input is a straight ramp whose full swing is the table slew over the slew band (20% to 80%, derate 1). Each point runs the rising and then the falling input in one transient, and every point of a cell runs in one ngspice process with `alter`, so the models load once per cell for all grid points. The truth table is a short run of its own, and the unseen points and any retries are separate runs.
+
+Each point sizes its own window and time step from estimates that `mutad refine` commits for every state: the delay and output transition of both edges at the kit's 7 by 7 base points. A point interpolates them in log slew and log load. Each half of its run lasts from the input's midpoint for 1.5 times the delay plus 2.5 output transitions of the edge that it causes, and at least to the end of the ramp. The step cap is a twentieth of the faster edge's full-swing output transition, interpolated linearly because a transition grows about linearly with slew and load. It never drops below a tenth of a lower bound on any arc's transition (4 ps plus 300 ohms times the load plus 0.4% of the ramp), and `tests/test_bench.py` holds that bound below every committed estimate. With the PSP models the solver's own error control hardly limits the step, so the cap sets the accuracy. Ten corners along each input ramp are breakpoints that make the solver step finely while the input moves. `make bench` runs its points again with a cap ten times smaller, and the production rule must stay within a tenth of the specification's bound of that run. Base points have no estimate yet, and they fall back to a window from a drive resistance larger than any arc's.
+
+A point whose output has not settled within 2% of its rail, or whose run stopped before the end of its window, is run again in a process of its own with a window four times as long, up to three times. A grid point that still has not settled fails the cell. Each retry is counted in the run's output.
 
 Delay is measured from the input's 50% crossing to the output's 50% crossing and slew from 20% to 80%, both by linear interpolation between solver points. Where the output crosses 50% more than once, the last crossing is taken and the point is flagged. Pin capacitance is the input source's charge over the swing at the header grid's middle point, largest over the pin's states, for each edge.
 
-The grids start from the kit header's 7 by 7 delay template. `mutad refine` simulates the centre of every grid cell of every sensitised state and splits a cell whose bilinear lookup uses more than half of the bound (5% or 2 ps), adding both midpoints to that state's indices, down to three levels of splitting. It also records, per state and load, the largest delay plus 2.5 output transitions, which sizes each point's window at 1.5 times that estimate. Each refined table carries its own `index_1` and `index_2`, and the header has one template per table size, because ABC reads a table only when its indices have the template's size.
+The grids start from the kit header's 7 by 7 delay template. `mutad refine` first simulates the base points, whose results become the window estimates. It then simulates the centre of every grid cell of every sensitised state. A cell whose bilinear lookup at the centre uses more than half of the bound (5% or 2 ps) has the midpoints of its four edges simulated too. Along one axis bilinear lookup is plain linear interpolation, so the edge midpoints show each axis's share of the miss. The cell is split along each axis whose edge midpoint uses more than half of the bound, or along both where neither does, and the new cells are probed again, down to three levels of splitting. Each refined table carries its own `index_1` and `index_2`, and the header has one template per table size, because ABC reads a table only when its indices have the template's size. Refinement output is merged into the committed grid file by cell.
 
-Every table is checked against one unseen point per slew interval, each at a different load interval, drawn with a fixed seed per table and simulated after characterisation. Its bilinear lookup must be within 5% or 2 ps (the larger) of ngspice. A cell that misses is left out of the library and listed in `signoff/pending` with its error.
+Every table is checked against unseen points, as many as its longer axis has intervals, so that every slew interval and every load interval holds one and one lies in the last-slew, last-load cell. They are drawn with a fixed seed per table and simulated after characterisation. Their bilinear lookup must be within 5% or 2 ps (the larger) of ngspice. A cell that misses is left out of the library and listed in `signoff/pending` with its error.
 
 Thresholds are extracted from Id-Vg sweeps of every sg13_lv_nmos and sg13_lv_pmos size that the cells use, at 50 mV and at full drain bias, in one ngspice run. The constant-current threshold is the gate voltage where the drain current reaches W/L times 100 nA. The second figure extrapolates the tangent at peak transconductance to zero current (less half the drain bias), or at full drain bias the tangent of the square root of the current. `make thresholds` fails unless the lowest supply of the specification lies below every constant-current threshold at 50 mV.
 
@@ -54,8 +75,8 @@ Default timing groups (a pin with more than one sensitised state) copy all four 
 | Path | Contents |
 |---|---|
 | `mutad/` | the package |
-| `config/grids/` | refined index points per state, generated by `mutad refine` |
-| `signoff/` | the signoff configuration, the locked limits and the pending list |
+| `config/grids/` | refined index points and window estimates per state, generated by `mutad refine` |
+| `signoff/` | the signoff configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, `cases/` for inputs we write, `fixtures/` for files from elsewhere |
 | `doc/design_review.rst` | the design-review table |
 | `reports/` | short committed reports, each naming the run that made it |

@@ -93,7 +93,8 @@ signoff: library pending mapping thresholds
 	$(SIGNOFF) run signoff/$(CONFIG).toml | tee $(OUT)/signoff.txt
 	tail -n 1 $(OUT)/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-report: signoff report-only
+report: signoff
+	$(MAKE) report-only
 
 report-only: $(VENV)/done
 	$(MUTAD) report --corner $(CORNER) --cells $(CELLS) --run-root $(OUT)/run --signoff build/signoff/$(CONFIG) \
@@ -106,7 +107,7 @@ ci:
 	$(MAKE) OUT=build/ci CONFIG=nominal report
 
 # Production bench against one process per point and against a ten times smaller step cap
-bench: $(VENV)/done $(SOURCES) config/grids/$(CORNER).toml
+bench: $(VENV)/done
 	$(MUTAD) bench --corner $(CORNER) --run-dir build/bench/$(CORNER) --out build/reports/bench_$(CORNER).md
 
 test: setup

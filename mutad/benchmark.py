@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import dataclasses
-import resource
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,6 +12,7 @@ from . import MutadError, bench, tables
 from .characterise import ARC_CLASSES, simulate_points, thresholds, truth_table
 from .grids import read_grid
 from .kit import Corner, Kit
+from .ngspice import cpu_seconds
 
 # Fixed points: inv_1 over its whole grid, a221oi_1 over one state of each pin, and the C1 point
 # where a coarse cap once moved cell_fall by 3.5%
@@ -39,11 +39,6 @@ class BenchError(MutadError):
 class Timed:
     results: list
     cpu: float
-
-
-def children_cpu() -> float:
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def draw(slews: list[float], loads: list[float], count: int, rng: np.random.Generator) -> list[tuple[float, float]]:
@@ -82,9 +77,9 @@ def bench_points(kit: Kit, corner: Corner, run_dir: Path, grid_path: Path) -> di
 
 
 def timed(kit, corner, cell, points, run_dir, name, limits) -> Timed:
-    before = children_cpu()
+    before = cpu_seconds()["ngspice"]
     results, _ = simulate_points(kit, corner, cell, points, run_dir, name, limits)
-    spent = children_cpu() - before
+    spent = cpu_seconds()["ngspice"] - before
     for point, result in zip(points, results):
         if result is None:
             raise BenchError(f"{cell.name} {point.state.key} slew {point.slew:.4g} s load {point.load:.4g} F "

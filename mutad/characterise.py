@@ -73,6 +73,7 @@ class PointResult:
 def simulate_points(kit: Kit, corner: Corner, cell: cells.Cell, points: list[bench.Point], run_dir: Path,
                     name: str, limits: dict[str, float]) -> tuple[list[PointResult | None], int]:
     """Runs the points in one ngspice process. Unsettled or aborted points come back as None."""
+    run_dir.mkdir(parents=True, exist_ok=True)
     raw = run_dir / f"{name}.raw"
     raw.unlink(missing_ok=True)
     deck = run_dir / f"{name}.sp"
@@ -117,7 +118,7 @@ def measure_point(point: bench.Point, plot: rawfile.Plot, cell: cells.Cell, limi
 
 
 def run_with_retry(kit, corner, cell, points, run_dir, name, limits):
-    """Unsettled or aborted points run again in a process of their own, each time with a window
+    """Unsettled or aborted points run again together in a further process, each time with a window
     RETRY_STRETCH times longer, at most RETRIES times. Every retried point is counted."""
     results, loads = simulate_points(kit, corner, cell, points, run_dir, name, limits)
     retries = 0

@@ -115,16 +115,13 @@ def command_bench(args) -> None:
         fractions = [float(value) for value in args.study.split(",")]
         result = benchmark.step_study(kit, corner, Path(args.run_dir), grids.grid_file(corner.name), fractions)
         text = benchmark.format_study(result, run_stamp())
-        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.out).write_text(text)
-        print(text)
-        return
-    result = benchmark.run_bench(kit, corner, Path(args.run_dir), grids.grid_file(corner.name))
-    text = benchmark.format_bench(result, run_stamp())
+    else:
+        result = benchmark.run_bench(kit, corner, Path(args.run_dir), grids.grid_file(corner.name))
+        text = benchmark.format_bench(result, run_stamp())
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     print(text)
-    if not result["passed"]:
+    if not result.get("passed", True):
         raise benchmark.BenchError("the bench missed its bounds")
 
 

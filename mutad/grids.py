@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MutadError
+from . import MutadError, tables
 from .kit import PROJECT_ROOT, Header
 
 GRID_DIR = PROJECT_ROOT / "config" / "grids"
@@ -33,23 +33,18 @@ class Estimates:
     loads: np.ndarray
     values: dict[str, np.ndarray]
 
-    def _cell(self, slew: float, load: float) -> tuple[int, int, float, float]:
+    def _inside(self, slew: float, load: float) -> tuple[float, float]:
+        """The point, moved onto the base grid where rounding put it a hair outside."""
         for value, axis, name in ((slew, self.slews, "slew"), (load, self.loads, "load")):
             if not axis[0] * (1 - 1e-9) <= value <= axis[-1] * (1 + 1e-9):
                 raise GridError(f"{name} {value:.4g} lies outside the estimates' {axis[0]:.4g} to {axis[-1]:.4g}")
-        i = int(min(max(np.searchsorted(self.slews, slew, side="right") - 1, 0), len(self.slews) - 2))
-        j = int(min(max(np.searchsorted(self.loads, load, side="right") - 1, 0), len(self.loads) - 2))
-        u = np.log(slew / self.slews[i]) / np.log(self.slews[i + 1] / self.slews[i])
-        v = np.log(load / self.loads[j]) / np.log(self.loads[j + 1] / self.loads[j])
-        return i, j, float(min(max(u, 0.0), 1.0)), float(min(max(v, 0.0), 1.0))
+        return (float(np.clip(slew, self.slews[0], self.slews[-1])),
+                float(np.clip(load, self.loads[0], self.loads[-1])))
 
     def at(self, slew: float, load: float) -> dict[str, float]:
-        i, j, u, v = self._cell(slew, load)
-        found = {}
-        for name, table in self.values.items():
-            found[name] = float((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
-                                + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
-        return found
+        slew, load = self._inside(slew, load)
+        axes = np.log(self.slews), np.log(self.loads)
+        return {name: tables.bilinear(*axes, table, np.log(slew), np.log(load)) for name, table in self.values.items()}
 
     def fastest_transition(self, slew: float, load: float) -> float:
         """The faster edge's output transition, interpolated linearly in slew and load.
@@ -57,13 +52,9 @@ class Estimates:
         A transition grows about linearly with load and slew, so log interpolation would overstate
         it between base points, and the step cap that follows from it would be too coarse.
         """
-        i, j, _, _ = self._cell(slew, load)
-        u = (slew - self.slews[i]) / (self.slews[i + 1] - self.slews[i])
-        v = (load - self.loads[j]) / (self.loads[j + 1] - self.loads[j])
-        u, v = min(max(u, 0.0), 1.0), min(max(v, 0.0), 1.0)
+        slew, load = self._inside(slew, load)
         table = np.minimum(self.values["rise_transition"], self.values["fall_transition"])
-        return float((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
-                     + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
+        return tables.bilinear(self.slews, self.loads, table, slew, load)
 
 
 @dataclass

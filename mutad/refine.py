@@ -48,8 +48,7 @@ class StateGrid:
 
     def split(self, box: tuple[float, float, float, float], axes: tuple[str, ...], header: Header) -> list[tuple]:
         s0, s1, c0, c1 = box
-        slew = rounded((s0 + s1) / 2, header.time_scale)
-        load = rounded((c0 + c1) / 2, header.cap_scale)
+        slew, load = midpoints(box, header)
         slew_cuts, load_cuts = [s0, s1], [c0, c1]
         if "slew" in axes:
             if not s0 < slew < s1:
@@ -74,23 +73,26 @@ def centre(box: tuple) -> tuple[float, float]:
     return ((box[0] + box[1]) / 2, (box[2] + box[3]) / 2)
 
 
-def centre_ratio(grid: StateGrid, box: tuple) -> float:
-    slew, load = centre(box)
+def point_ratio(grid: StateGrid, slew: float, load: float) -> float:
     measured = results_by_class(grid.values[(slew, load)])
     return max(tables.bound_ratio(grid.lookup(name, slew, load), measured[name]) for name in ARC_CLASSES)
+
+
+def centre_ratio(grid: StateGrid, box: tuple) -> float:
+    return point_ratio(grid, *centre(box))
+
+
+def midpoints(box: tuple, header: Header) -> tuple[float, float]:
+    """The cell's midpoints on each axis, rounded so that a written index is exact."""
+    s0, s1, c0, c1 = box
+    return rounded((s0 + s1) / 2, header.time_scale), rounded((c0 + c1) / 2, header.cap_scale)
 
 
 def edge_midpoints(box: tuple, header: Header) -> dict[str, list[tuple[float, float]]]:
     """Midpoints of the two slew edges (at either load) and the two load edges (at either slew)."""
     s0, s1, c0, c1 = box
-    slew = rounded((s0 + s1) / 2, header.time_scale)
-    load = rounded((c0 + c1) / 2, header.cap_scale)
+    slew, load = midpoints(box, header)
     return {"slew": [(slew, c0), (slew, c1)], "load": [(s0, load), (s1, load)]}
-
-
-def point_ratio(grid: StateGrid, slew: float, load: float) -> float:
-    measured = results_by_class(grid.values[(slew, load)])
-    return max(tables.bound_ratio(grid.lookup(name, slew, load), measured[name]) for name in ARC_CLASSES)
 
 
 def split_axes(grid: StateGrid, box: tuple, header: Header) -> tuple[str, ...]:
@@ -190,9 +192,9 @@ def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_lev
     base = [(key, s, c) for key in states for s in base_slews for c in base_loads]
     for (key, slew, load), result in zip(base, simulate(base)):
         grids[key].values[(slew, load)] = result
-    for key, grid in grids.items():
-        record = {"estimate": estimate_tables(grid, base_slews, base_loads, header.time_scale)}
-        estimates[key] = read_estimates(record, header, f"{cell_name}.{key}")
+    found = {key: estimate_tables(grid, base_slews, base_loads, header.time_scale) for key, grid in grids.items()}
+    for key, record in found.items():
+        estimates[key] = read_estimates({"estimate": record}, header, f"{cell_name}.{key}")
 
     refine_levels(grids, simulate, header, max_levels)
     for grid in grids.values():
@@ -203,7 +205,7 @@ def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_lev
         "cell": cell_name, "corner": corner.name, "points": counter["points"], "retries": counter["retries"],
         "states": {key: {"index_1": [s / header.time_scale for s in grid.slews],
                          "index_2": [c / header.cap_scale for c in grid.loads],
-                         "estimate": estimate_tables(grid, base_slews, base_loads, header.time_scale),
+                         "estimate": found[key],
                          "log": grid.log} for key, grid in grids.items()},
     }
 

@@ -102,12 +102,15 @@ test or run that covers each fix today.
        about 35 minutes on 2 cores, measured at each issue with
        ``taskset -c 0,1`` and broken down by stage. Past 45 minutes, waste is
        removed first.
-     - CI time measured on 2 cores and recorded in reports/typ_1p20V_25C.md:
-       31 minutes for the eight cells at the nominal corner alone, 30 of
-       them characterisation, on the refined grids (14,087 grid points
-       against the 43 times 49 of the plan). sg13g2_a221oi_1 holds one core
-       for nearly all of that time. The sweep corners cannot fit until the windows use
-       an estimate per slew and load and the refined grids are thinned.
+     - CI time measured on 2 cores (``taskset -c 0,1``) and recorded in
+       reports/ci.md at every issue that changes the flow. At commit 80e82fb
+       it took 31 minutes on this machine and 84 minutes on a slower one of
+       the same kind, 30 and 80 of them characterisation on 14,087 grid
+       points. Per-point windows and step caps (DR-13, DR-20) and axis-wise
+       refinement (DR-3) brought the nominal library to 5,494 grid points and
+       the characterisation stage of CI to 413 s on 2 cores (reports/ci.md).
+       reports/bench.md compares the CPU seconds per corner with commit
+       80e82fb on the same machine.
    * - DR-7
      - medium
      - Eq. 20 of the Islam and Onodera paper, fitted over all seven
@@ -181,12 +184,26 @@ test or run that covers each fix today.
      - The time-step cap was taken from the pilot at the largest load. For
        inv_1 at 2.5074 ns and 1 fF it allowed steps of 167 ps across an
        output transition of 213 ps.
-     - The cap is a tenth of the shorter of the point's own ramp and a
-       lower bound on its output transition (4 ps plus 1 kOhm times the load
-       plus 2% of the ramp).
-     - Test tests/test_simulation.py::test_smaller_step_changes_nothing
-       (inv_1 at 2.5074 ns and 1 fF, and at 18.6 ps and 0.3 pF, against a
-       run with a ten times smaller cap, within 0.5% or 0.5 ps).
+     - The cap is a twentieth of the point's own full-swing output
+       transition (the faster edge, interpolated from the committed
+       estimates), never below a tenth of a lower bound on any arc's
+       transition, and ten breakpoints along each input ramp make the
+       solver step finely while the input moves. With the PSP models the
+       solver's error control hardly limits the step, so the cap alone sets
+       the accuracy. In a probe on the bench's points (a script that was not
+       kept, run on 2026-12-20 before commit a101bf5), a truncation-error
+       tolerance of 1 instead of 7 left every point's step count unchanged,
+       and a cap of half the output transition took 83 steps a point and
+       missed the smaller cap by three times the bound. The fraction was chosen by measurement:
+       a tenth missed a ten times smaller cap by 0.26 of the bound, a
+       twentieth stays within 0.073 (reports/bench.md).
+     - ``make bench`` (40 inv_1 and 20 a221oi_1 points against a ten times
+       smaller cap, within a tenth of the bound) and
+       tests/test_simulation.py::test_smaller_step_changes_nothing (inv_1 at
+       a light and a heavy load at a fast and a slow slew, a C1 state of
+       a221oi_1 at 1.73 ns and 1 fF, and buf_8, each within a tenth of the
+       bound). tests/test_bench.py holds the lower bound below every
+       committed transition.
    * - DR-14
      - low
      - A check of eq. 11 of the Takeuchi paper at 1e-6 absolute in SI units
@@ -293,3 +310,21 @@ test or run that covers each fix today.
        last-slew, last-load cell.
      - tests/test_tables.py (7 by 13, 13 by 7 and 7 by 7 tables over 20
        seeds: every interval of both axes used and the last cell present).
+   * - DR-22
+     - medium
+     - One transient that holds both edges, as the plan had it, starts the
+       second edge from wherever the first left the cell's internal nodes.
+       In o21ai_1 with A1 high and A2 low, the node between the A1 and A2
+       pMOS floats and is only partly discharged after the output falls.
+       The following rise at 0.95 ns and 6.6 fF then read 220.6 ps, against
+       227.1 ps from a DC start, and signoff's arcs check, which starts from
+       DC, put the table 4.46% off between grid points, close to the 5%
+       bound. This was found in the signoff report of this work, not in a
+       review round.
+     - Each input edge of a point is a transient of its own from the DC
+       operating point, still in the cell's one ngspice process. Each edge
+       also gets its own window and step cap, from the output edge that it
+       causes.
+     - tests/test_simulation.py::test_floating_node_starts_from_dc (the
+       bench against a separate DC-start deck at that point, within a tenth
+       of the bound) and signoff's arcs check on o21ai_1 in every CI run.

@@ -16,13 +16,14 @@ from .kit import Corner, Kit
 DECKS = Path(__file__).resolve().parent / "decks"
 RELTOL = 1e-3
 
-# Window and step rules, in SI units. A point with estimates of its own (interpolated from the
-# state's base points) gets a window of ESTIMATE_MARGIN times its slower edge's delay plus
-# SETTLE_TRANSITIONS transitions after the input's midpoint, and a step cap of STEP_FRACTION of its
-# fastest full-swing output transition. The cap never drops below a tenth of a lower bound on that
-# transition, from a drive resistance that is smaller than any arc's and a share of the input ramp,
-# because a slow ramp drags the output along with it. Base points, which have no estimate yet, fall
-# back to a window from a drive resistance larger than any arc's at nominal supply.
+# Window and step rules, in SI units. Each input edge of a point runs as its own transient from
+# a DC start. With estimates (interpolated from the state's base points) it lasts ESTIMATE_MARGIN
+# times the delay plus SETTLE_TRANSITIONS transitions of the output edge that it causes, counted
+# from the input's midpoint, and its step cap is STEP_FRACTION of that edge's full-swing output
+# transition. The cap never drops below a tenth of a lower bound on any arc's transition, from a
+# drive resistance smaller than any arc's and a share of the input ramp, because a slow ramp drags
+# the output along with it. Base points, which have no estimate yet, fall back to a window from a
+# drive resistance larger than any arc's at nominal supply.
 LEAD_TIME = 5e-12
 SETTLE_INTRINSIC = 40e-12
 SETTLE_RESISTANCE = 30e3
@@ -42,35 +43,43 @@ OVERRUN = 0.02
 
 @dataclass
 class Point:
+    """One slew and load of a state. settle and tmax hold one value per input edge, rising first."""
+
     state: State
     slew: float
     load: float
     ramp: float
     settle: tuple[float, float]
-    tmax: float
+    tmax: tuple[float, float]
     vdd: float
     tag: str = "grid"
-    sources: dict[str, str] = field(default_factory=dict)
 
-    @property
-    def halves(self) -> tuple[float, float]:
-        """Lengths of the rising-input and falling-input halves of the run."""
-        return tuple(LEAD_TIME + self.ramp / 2 + settle for settle in self.settle)
+    def window(self, edge: int) -> float:
+        return LEAD_TIME + self.ramp / 2 + self.settle[edge]
 
-    @property
-    def tstop(self) -> float:
-        return sum(self.halves)
-
-    @property
-    def tsim(self) -> float:
+    def tsim(self, edge: int) -> float:
         """ngspice 45 can abort with a tiny step at the very end of a run, so every run goes past
         the measured window and the reader checks that the window itself is complete."""
-        return self.tstop * (1 + OVERRUN)
+        return self.window(edge) * (1 + OVERRUN)
 
-    def edges(self) -> list[tuple[float, float, bool]]:
-        """Start, stop and input direction of the two halves: rising input first."""
-        first = self.halves[0]
-        return [(0.0, first, True), (first, self.tstop, False)]
+    def output_rising(self, edge: int) -> bool:
+        input_rising = edge == 0
+        return input_rising if self.state.sense == "positive_unate" else not input_rising
+
+    @property
+    def sides(self) -> dict[str, str]:
+        return {pin: f"0 {level * self.vdd} 1 {level * self.vdd}" for pin, level in self.state.side.items()}
+
+    def wave(self, edge: int) -> str:
+        """The switching input's ramp, with corners along it that are breakpoints, so the solver
+        steps finely while the input moves. With these models its truncation-error control hardly
+        limits the step at all."""
+        low, high = (0.0, self.vdd) if edge == 0 else (self.vdd, 0.0)
+        times, levels = [0.0], [low]
+        for k in range(RAMP_CORNERS + 1):
+            times.append(LEAD_TIME + self.ramp * k / RAMP_CORNERS)
+            levels.append(low + (high - low) * k / RAMP_CORNERS)
+        return " ".join(f"{_number(t)} {v:.6g}" for t, v in zip(times, levels))
 
 
 def supply_scale(corner: Corner, nominal_vdd: float = 1.2) -> float:
@@ -84,53 +93,36 @@ def transition_floor(slew: float, load: float, slew_band: float) -> float:
 
 def make_point(state: State, slew: float, load: float, corner: Corner, slew_band: float,
                estimates: Estimates | None = None, tag: str = "grid", step_fraction: float = STEP_FRACTION) -> Point:
-    """Windows after the input's midpoints and step cap of one point, from the state's estimates
-    where it has them. Each half is sized for the output edge that its input edge causes, and
-    covers the rest of the ramp at least."""
+    """Window after the input's midpoint and step cap of each input edge, from the state's
+    estimates where it has them. A window covers the rest of the ramp at least."""
     ramp = slew / slew_band
     floor = transition_floor(slew, load, slew_band)
-    if estimates is not None:
-        found = estimates.at(slew, load)
-        tails = {edge: found[f"cell_{edge}"] + SETTLE_TRANSITIONS * found[f"{edge}_transition"]
-                 for edge in ("rise", "fall")}
-        outputs = ("rise", "fall") if state.sense == "positive_unate" else ("fall", "rise")
-        settle = tuple(max(ESTIMATE_MARGIN * tails[edge], ramp / 2 + (ESTIMATE_MARGIN - 1) * tails[edge]
-                           + FAST_INTRINSIC) for edge in outputs)
-        fastest = estimates.fastest_transition(slew, load) / slew_band
-        tmax = max(FLOOR_FRACTION * floor, step_fraction * fastest)
-    else:
+    if estimates is None:
         fallback = ramp / 2 + SETTLE_TAUS * supply_scale(corner) * (SETTLE_INTRINSIC + SETTLE_RESISTANCE * load)
-        settle = (fallback, fallback)
-        tmax = FLOOR_FRACTION * min(ramp, floor)
-    point = Point(state, slew, load, ramp, settle, tmax, corner.vdd, tag)
-    point.sources = source_waves(point)
-    return point
+        cap = FLOOR_FRACTION * min(ramp, floor)
+        return Point(state, slew, load, ramp, (fallback, fallback), (cap, cap), corner.vdd, tag)
+
+    found = estimates.at(slew, load)
+    outputs = ("rise", "fall") if state.sense == "positive_unate" else ("fall", "rise")
+    settle, tmax = [], []
+    for edge in outputs:
+        tail = found[f"cell_{edge}"] + SETTLE_TRANSITIONS * found[f"{edge}_transition"]
+        settle.append(max(ESTIMATE_MARGIN * tail, ramp / 2 + (ESTIMATE_MARGIN - 1) * tail + FAST_INTRINSIC))
+        full = estimates.transition(f"{edge}_transition", slew, load) / slew_band
+        tmax.append(max(FLOOR_FRACTION * floor, step_fraction * full))
+    return Point(state, slew, load, ramp, tuple(settle), tuple(tmax), corner.vdd, tag)
 
 
 def stretched(point: Point, factor: float) -> Point:
-    longer = dataclasses.replace(point, settle=tuple(settle * factor for settle in point.settle))
-    longer.sources = source_waves(longer)
-    return longer
+    return dataclasses.replace(point, settle=tuple(settle * factor for settle in point.settle))
+
+
+def finer(point: Point, factor: float) -> Point:
+    return dataclasses.replace(point, tmax=tuple(tmax / factor for tmax in point.tmax))
 
 
 def _number(value: float) -> str:
     return f"{value:.6e}"
-
-
-def source_waves(point: Point) -> dict[str, str]:
-    vdd = point.vdd
-    waves = {}
-    for pin, level in point.state.side.items():
-        waves[pin] = f"0 {level * vdd} 1 {level * vdd}"
-    # Corners along each ramp are breakpoints, so the solver steps finely while the input moves.
-    # With these models its truncation-error control hardly limits the step at all.
-    times, levels = [0.0], [0.0]
-    for start, low, high in ((LEAD_TIME, 0.0, vdd), (point.halves[0] + LEAD_TIME, vdd, 0.0)):
-        for k in range(RAMP_CORNERS + 1):
-            times.append(start + point.ramp * k / RAMP_CORNERS)
-            levels.append(low + (high - low) * k / RAMP_CORNERS)
-    waves[point.state.pin] = " ".join(f"{_number(t)} {v}" for t, v in zip(times, levels))
-    return waves
 
 
 def environment() -> jinja2.Environment:

@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import dataclasses
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -110,7 +109,7 @@ def run_bench(kit: Kit, corner: Corner, run_dir: Path, grid_path: Path) -> dict:
             single = timed(kit, corner, cell, [point], folder / "alone", f"point{index}", limits)
             alone_results += single.results
             alone_cpu += single.cpu
-        finer = [dataclasses.replace(point, tmax=point.tmax / FINER) for point in points]
+        finer = [bench.finer(point, FINER) for point in points]
         fine = timed(kit, corner, cell, finer, folder, "finer", limits)
         same, same_where = worst_share(points, together.results, alone_results)
         step, step_where = worst_share(points, together.results, fine.results)
@@ -158,7 +157,7 @@ def step_study(kit: Kit, corner: Corner, run_dir: Path, grid_path: Path, fractio
         for fraction in fractions:
             chosen = [bench.make_point(p.state, p.slew, p.load, corner, header.slew_band, grids[p.state.key].estimates,
                                        tag="study", step_fraction=fraction) for p in points]
-            finer = [dataclasses.replace(point, tmax=point.tmax / FINER) for point in chosen]
+            finer = [bench.finer(point, FINER) for point in chosen]
             coarse = timed(kit, corner, cell, chosen, run_dir / name, f"study{fraction:g}", limits)
             fine = timed(kit, corner, cell, finer, run_dir / name, f"study{fraction:g}_finer", limits)
             share, where = worst_share(chosen, coarse.results, fine.results)

@@ -80,34 +80,33 @@ def simulate_points(kit: Kit, corner: Corner, cell: cells.Cell, points: list[ben
     deck.write_text(bench.render_char_deck(kit, corner, cell, points, raw.name, name))
     run = run_deck(kit, deck, aborts_checked=True)
     plots = rawfile.read_raw(raw)
-    if len(plots) != len(points):
-        raise CharacteriseError(f"{cell.name} {name}: raw file holds {len(plots)} of {len(points)} points")
+    if len(plots) != 2 * len(points):
+        raise CharacteriseError(f"{cell.name} {name}: raw file holds {len(plots)} transients for {len(points)} points, "
+                                "two each")
     results: list[PointResult | None] = []
-    for point, plot in zip(points, plots):
-        time = plot["time"]
-        if time[-1] < point.tstop:
+    for index, point in enumerate(points):
+        pair = plots[2 * index:2 * index + 2]
+        if any(plot["time"][-1] < point.window(edge) for edge, plot in enumerate(pair)):
             # ngspice 45 sometimes aborts at a ramp corner after many points in one process, and the
             # same point runs clean in a fresh one, so the point goes to the retry run
             results.append(None)
             continue
-        results.append(measure_point(point, plot, cell, limits))
+        results.append(measure_point(point, pair, cell, limits))
     return results, run.model_loads
 
 
-def measure_point(point: bench.Point, plot: rawfile.Plot, cell: cells.Cell, limits) -> PointResult | None:
-    time = plot["time"]
-    vin = plot[f"v({point.state.pin.lower()})"]
-    vout = plot[f"v({cell.output.lower()})"]
-    iin = plot[f"i(v{point.state.pin.lower()})"]
-    positive = point.state.sense == "positive_unate"
+def measure_point(point: bench.Point, pair: list[rawfile.Plot], cell: cells.Cell, limits) -> PointResult | None:
+    """Both input edges of a point, each from its own transient: rising input first."""
     edges = {}
-    for start, stop, input_rising in point.edges():
-        output_rising = input_rising if positive else not input_rising
-        edge = measure.measure_edge(time, vin, vout, iin, point.vdd, start, stop, input_rising,
-                                    output_rising, limits)
-        if not edge.settled:
+    for edge, plot in enumerate(pair):
+        input_rising = edge == 0
+        output_rising = point.output_rising(edge)
+        measured = measure.measure_edge(plot["time"], plot[f"v({point.state.pin.lower()})"],
+                                        plot[f"v({cell.output.lower()})"], plot[f"i(v{point.state.pin.lower()})"],
+                                        point.vdd, 0.0, point.window(edge), input_rising, output_rising, limits)
+        if not measured.settled:
             return None
-        edges[output_rising] = (edge, input_rising)
+        edges[output_rising] = (measured, input_rising)
     rise, rise_input = edges[True]
     fall, fall_input = edges[False]
     charge = {True: None, False: None}

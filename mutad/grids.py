@@ -46,15 +46,14 @@ class Estimates:
         axes = np.log(self.slews), np.log(self.loads)
         return {name: tables.bilinear(*axes, table, np.log(slew), np.log(load)) for name, table in self.values.items()}
 
-    def fastest_transition(self, slew: float, load: float) -> float:
-        """The faster edge's output transition, interpolated linearly in slew and load.
+    def transition(self, name: str, slew: float, load: float) -> float:
+        """One edge's output transition, interpolated linearly in slew and load.
 
         A transition grows about linearly with load and slew, so log interpolation would overstate
         it between base points, and the step cap that follows from it would be too coarse.
         """
         slew, load = self._inside(slew, load)
-        table = np.minimum(self.values["rise_transition"], self.values["fall_transition"])
-        return tables.bilinear(self.slews, self.loads, table, slew, load)
+        return tables.bilinear(self.slews, self.loads, self.values[name], slew, load)
 
 
 @dataclass

@@ -28,31 +28,33 @@ def test_each_half_follows_its_own_output_edge(nominal, header, sense):
     rise = bench.ESTIMATE_MARGIN * (50 * PS + bench.SETTLE_TRANSITIONS * 40 * PS)
     fall = bench.ESTIMATE_MARGIN * (25 * PS + bench.SETTLE_TRANSITIONS * 20 * PS)
     assert point.settle == pytest.approx((fall, rise) if sense == "negative_unate" else (rise, fall))
-    assert point.halves[0] == pytest.approx(bench.LEAD_TIME + point.ramp / 2 + point.settle[0])
-    assert point.edges()[1] == pytest.approx((point.halves[0], sum(point.halves), False))
+    assert point.window(0) == pytest.approx(bench.LEAD_TIME + point.ramp / 2 + point.settle[0])
+    assert point.output_rising(0) is (sense == "positive_unate")
 
 
 def test_window_covers_the_rest_of_a_slow_ramp(nominal, header):
     point = bench.make_point(STATE, 1000 * PS, 10 * FF, nominal, header.slew_band, flat_estimates(-20 * PS, 5 * PS, 5 * PS))
-    assert min(point.halves) > bench.LEAD_TIME + point.ramp
+    assert min(point.window(0), point.window(1)) > bench.LEAD_TIME + point.ramp
 
 
 @pytest.mark.parametrize("rise, fall", [(40 * PS, 20 * PS), (20 * PS, 40 * PS)])
-def test_step_cap_follows_the_faster_transition(nominal, header, rise, fall):
+def test_step_cap_of_each_edge_follows_its_own_transition(nominal, header, rise, fall):
     point = bench.make_point(STATE, 10 * PS, 1 * FF, nominal, header.slew_band, flat_estimates(30 * PS, rise, fall))
-    assert point.tmax == pytest.approx(bench.STEP_FRACTION * 20 * PS / header.slew_band)
+    # A negative-unate state: the rising input makes the falling output
+    assert point.tmax == pytest.approx((bench.STEP_FRACTION * fall / header.slew_band,
+                                        bench.STEP_FRACTION * rise / header.slew_band))
 
 
 def test_step_cap_never_below_a_tenth_of_the_floor(nominal, header):
     slew, load = 1000 * PS, 300 * FF
     point = bench.make_point(STATE, slew, load, nominal, header.slew_band, flat_estimates(30 * PS, 0.1 * PS, 0.1 * PS))
-    assert point.tmax == pytest.approx(bench.FLOOR_FRACTION * bench.transition_floor(slew, load, header.slew_band))
+    assert point.tmax == pytest.approx((bench.FLOOR_FRACTION * bench.transition_floor(slew, load, header.slew_band),) * 2)
 
 
 def test_point_without_estimates_takes_the_fallback(nominal, header):
     point = bench.make_point(STATE, 100 * PS, 10 * FF, nominal, header.slew_band)
     settle = bench.SETTLE_TAUS * (bench.SETTLE_INTRINSIC + bench.SETTLE_RESISTANCE * 10 * FF)
-    assert point.halves == pytest.approx((bench.LEAD_TIME + point.ramp + settle,) * 2)
+    assert (point.window(0), point.window(1)) == pytest.approx((bench.LEAD_TIME + point.ramp + settle,) * 2)
 
 
 # Retries

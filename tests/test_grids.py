@@ -161,16 +161,13 @@ def test_estimate_never_extrapolates(slew, load):
         estimates().at(slew, load)
 
 
-@pytest.mark.parametrize("rise_scale, fall_scale", [(2.0, 3.0), (3.0, 2.0)])
-def test_fastest_transition_interpolates_the_faster_edge_linearly(rise_scale, fall_scale):
-    base = np.array([[1.0, 2.0, 4.0], [3.0, 5.0, 9.0], [6.0, 11.0, 19.0]]) * 1e-11
-    table = Estimates(SLEWS, LOADS, {"cell_rise": base, "cell_fall": base,
-                                     "rise_transition": base * rise_scale, "fall_transition": base * fall_scale})
+def test_transition_interpolates_linearly_off_grid_in_the_last_intervals():
     # u = 1/3 between 2 and 8, v = 1/3 between 4 and 16, on the doubled corners 5, 9, 11 and 19
     expected = 2 * (4 * 5 + 2 * 9 + 2 * 11 + 19) / 9 * 1e-11
-    assert table.fastest_transition(4e-11, 8e-15) == pytest.approx(expected)
+    assert estimates().transition("rise_transition", 4e-11, 8e-15) == pytest.approx(expected)
+    assert estimates().transition("fall_transition", 4e-11, 8e-15) == pytest.approx(1.5 * expected)
 
 
-def test_fastest_transition_never_extrapolates():
+def test_transition_never_extrapolates():
     with pytest.raises(GridError):
-        estimates().fastest_transition(8.1e-11, 8e-15)
+        estimates().transition("rise_transition", 8.1e-11, 8e-15)

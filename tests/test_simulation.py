@@ -1,9 +1,8 @@
-import dataclasses
 import shutil
 
 import pytest
 
-from mutad import bench, cells, characterise, grids, liberty, rawfile, tables
+from mutad import bench, cells, characterise, grids, liberty, measure, rawfile, tables
 from mutad.characterise import simulate_points, truth_table
 from mutad.ngspice import SimulationError, run_deck
 
@@ -41,8 +40,8 @@ def test_fixed_capacitor_charge(kit, nominal, header, limits, run_dir, cases):
     deck.write_text(deck_text)
     run_deck(kit, deck)
 
-    plot = rawfile.read_raw(run_dir / "fixed_cap.raw")[0]
-    measured = characterise.measure_point(point, plot, cell, limits)
+    pair = rawfile.read_raw(run_dir / "fixed_cap.raw")
+    measured = characterise.measure_point(point, pair, cell, limits)
     assert measured.rise_charge / nominal.vdd == pytest.approx(2 * FF, rel=0.02)
     assert measured.fall_charge / nominal.vdd == pytest.approx(2 * FF, rel=0.02)
 
@@ -76,7 +75,7 @@ def test_smaller_step_changes_nothing(kit, nominal, header, limits, run_dir, cel
     estimates = grids.read_grid(grids.grid_file(nominal.name), cell_name, [s.key for s in cell.states], header)[key].estimates
     assert estimates is not None
     points = [bench.make_point(state, slew, load, nominal, header.slew_band, estimates) for slew, load in where]
-    finer = [dataclasses.replace(point, tmax=point.tmax / 10) for point in points]
+    finer = [bench.finer(point, 10) for point in points]
 
     coarse_results, _ = simulate_points(kit, nominal, cell, points, run_dir, "coarse", limits)
     fine_results, _ = simulate_points(kit, nominal, cell, finer, run_dir, "fine", limits)
@@ -84,6 +83,28 @@ def test_smaller_step_changes_nothing(kit, nominal, header, limits, run_dir, cel
     for coarse, fine in zip(coarse_results, fine_results):
         for name in ("rise_delay", "fall_delay", "rise_slew", "fall_slew"):
             assert tables.bound_ratio(getattr(coarse, name), getattr(fine, name)) <= 0.1, name
+
+
+# Each edge from its DC operating point
+
+def test_floating_node_starts_from_dc(kit, nominal, header, limits, run_dir, cases):
+    deck = run_dir / "o21ai_dc_start.sp"
+    shutil.copy(cases / "o21ai_dc_start.sp", deck)
+    run_deck(kit, deck)
+    plot = rawfile.read_raw(run_dir / "o21ai_dc_start.raw")[0]
+    alone = measure.measure_edge(plot["time"], plot["v(b1)"], plot["v(y)"], plot["i(vb1)"], nominal.vdd,
+                                 0.0, 4e-9, False, True, limits)
+
+    cell, _ = truth_table(kit, nominal, "sg13g2_o21ai_1", run_dir)
+    state = next(state for state in cell.states if state.key == "B1__A11_A20")
+    estimates = grids.read_grid(grids.grid_file(nominal.name), cell.name, [s.key for s in cell.states],
+                                header)[state.key].estimates
+    point = bench.make_point(state, 0.9519e-9, 6.6 * FF, nominal, header.slew_band, estimates)
+    (ours,), _ = simulate_points(kit, nominal, cell, [point], run_dir, "dc_start", limits)
+
+    # A rising edge right after the falling one, in one transient, read 220.6 ps here
+    assert tables.bound_ratio(ours.rise_slew, alone.slew) <= 0.1
+    assert tables.bound_ratio(ours.rise_delay, alone.delay) <= 0.1
 
 
 # Broken decks

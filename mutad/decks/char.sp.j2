@@ -10,13 +10,16 @@ set appendwrite
 {% for point in points %}
 
 * point {{ loop.index0 }} {{ point.state.key }} slew {{ "%.4g"|format(point.slew) }} load {{ "%.4g"|format(point.load) }}
-{% for pin, wave in point.sources.items() %}
+{% for pin, wave in point.sides.items() %}
 alter @V{{ pin }}[pwl] = [ {{ wave }} ]
 {% endfor %}
 alter Cload = {{ "%.6e"|format(point.load) }}
-tran {{ "%.4e"|format(point.tmax) }} {{ "%.6e"|format(point.tsim) }} 0 {{ "%.4e"|format(point.tmax) }}
+{% for edge in (0, 1) %}
+alter @V{{ point.state.pin }}[pwl] = [ {{ point.wave(edge) }} ]
+tran {{ "%.4e"|format(point.tmax[edge]) }} {{ "%.6e"|format(point.tsim(edge)) }} 0 {{ "%.4e"|format(point.tmax[edge]) }}
 write {{ raw }} time v({{ point.state.pin|lower }}) v({{ cell.output|lower }}) i(v{{ point.state.pin|lower }})
 destroy all
+{% endfor %}
 {% endfor %}
 quit
 .endc

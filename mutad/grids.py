@@ -129,6 +129,13 @@ def read_grid(path: Path, cell: str, states: list[str], header: Header) -> dict[
     return grids
 
 
+def committed_estimates(path: Path, cell: str, states: list[str], header: Header) -> dict[str, Estimates]:
+    """The committed estimates of those states that the file lists for the cell, for a new
+    refinement of the same corner. A state that the file lacks has none."""
+    data = (load_grid(path) or {}).get(cell, {})
+    return {key: read_estimates(data[key], header, f"{path}: {cell}.{key}") for key in states if key in data}
+
+
 def grid_sizes(path: Path) -> dict[tuple[int, int], tuple[list[float], list[float]]]:
     """Every table size in the grid file, with the indices of its first table, in Liberty units."""
     sizes = {}

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import MutadError, bench, tables
 from .characterise import ARC_CLASSES, PointResult, run_with_retry, thresholds, truth_table
-from .grids import ESTIMATE_CLASSES, Estimates, base_axes, read_estimates
+from .grids import ESTIMATE_CLASSES, base_axes, committed_estimates, grid_file, read_estimates
 from .kit import Corner, Header, Kit
 
 MAX_LEVELS = 3
@@ -166,8 +166,9 @@ def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_lev
                 pin: str | None = None) -> dict:
     """Refines every state of the cell, or only those of one input pin so that pins run in parallel.
 
-    The base points run first, with the fallback window, and their delays and transitions become
-    the estimates that size every later point's window and step.
+    The base points run first, sized by the committed estimates where the grid file has them and
+    by the fallback rule elsewhere. Their delays and transitions become the estimates that size
+    every later point's window and step.
     """
     header = kit.header()
     limits = thresholds(header)
@@ -177,7 +178,7 @@ def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_lev
     states = {state.key: state for state in cell.states if pin is None or state.pin == pin}
     base_slews, base_loads = base_axes(header)
     grids = {key: StateGrid(list(base_slews), list(base_loads)) for key in states}
-    estimates: dict[str, Estimates] = {}
+    estimates = committed_estimates(grid_file(corner.name), cell_name, list(states), header)
     counter = {"level": 0, "points": 0, "retries": 0}
 
     def simulate(wanted):

@@ -171,3 +171,17 @@ def test_transition_interpolates_linearly_off_grid_in_the_last_intervals():
 def test_transition_never_extrapolates():
     with pytest.raises(GridError):
         estimates().transition("rise_transition", 8.1e-11, 8e-15)
+
+
+def test_committed_estimates_cover_the_states_listed(tmp_path, header):
+    path = write(tmp_path, grids.FIRST_LINE + "\n" + state_text(header))
+    found = grids.committed_estimates(path, "sg13g2_inv_1", ["A", "B"], header)
+    assert list(found) == ["A"]
+    assert grids.committed_estimates(tmp_path / "absent.toml", "sg13g2_inv_1", ["A"], header) == {}
+
+
+def test_garbled_committed_estimates_fail(tmp_path, header):
+    block = estimate_block(header).replace("[0.01, ", "[", 1)
+    path = write(tmp_path, grids.FIRST_LINE + "\n" + state_text(header, estimate=block))
+    with pytest.raises(GridError):
+        grids.committed_estimates(path, "sg13g2_inv_1", ["A"], header)

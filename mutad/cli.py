@@ -96,6 +96,8 @@ def command_pins(args) -> None:
 
 
 def command_refine_merge(args) -> None:
+    # Stamp before writing, or the generator's own output would mark the tree as changed
+    stamp = run_stamp()
     results = refine.merge_pins([characterise.load(Path(path)) for path in args.results])
     out = grids.grid_file(args.corner)
     cells = grids.merged(out, refine.grid_cells(results))
@@ -105,7 +107,7 @@ def command_refine_merge(args) -> None:
     print(f"wrote {out}" + (f", keeping {', '.join(kept)}" if kept else ""))
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.report).write_text(refine.format_report(results, "make refine", run_stamp(), out.stat().st_size, kept))
+        Path(args.report).write_text(refine.format_report(results, "make refine", stamp, out.stat().st_size, kept))
 
 
 def command_bench(args) -> None:

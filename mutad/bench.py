@@ -35,7 +35,9 @@ FAST_RESISTANCE = 300.0
 FAST_RAMP_SHARE = 0.004
 FLOOR_FRACTION = 0.1
 STEP_FRACTION = 0.05
-RAMP_CORNERS = 10
+RAMP_CORNERS = 20
+AFTER_FIRST = 5e-12
+AFTER_GROWTH = 1.5
 RETRY_STRETCH = 4.0
 RETRIES = 3
 OVERRUN = 0.02
@@ -71,14 +73,20 @@ class Point:
         return {pin: f"0 {level * self.vdd} 1 {level * self.vdd}" for pin, level in self.state.side.items()}
 
     def wave(self, edge: int) -> str:
-        """The switching input's ramp, with corners along it that are breakpoints, so the solver
-        steps finely while the input moves. With these models its truncation-error control hardly
-        limits the step at all."""
+        """The switching input's ramp. Its corners are breakpoints, along the ramp and at growing
+        gaps after it, so the solver steps finely while the input moves and while the inner stages
+        of a cell follow it. With these models its truncation-error control hardly limits the step,
+        and a step cap that follows a slow output edge would skip a fast inner stage."""
         low, high = (0.0, self.vdd) if edge == 0 else (self.vdd, 0.0)
         times, levels = [0.0], [low]
         for k in range(RAMP_CORNERS + 1):
             times.append(LEAD_TIME + self.ramp * k / RAMP_CORNERS)
             levels.append(low + (high - low) * k / RAMP_CORNERS)
+        after = AFTER_FIRST
+        while LEAD_TIME + self.ramp + after < self.window(edge):
+            times.append(LEAD_TIME + self.ramp + after)
+            levels.append(high)
+            after *= AFTER_GROWTH
         return " ".join(f"{_number(t)} {v:.6g}" for t, v in zip(times, levels))
 
 

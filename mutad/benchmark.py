@@ -13,15 +13,17 @@ from .grids import read_grid
 from .kit import Corner, Kit
 from .ngspice import cpu_seconds
 
-# Fixed points: inv_1 over its whole grid, a221oi_1 over one state of each pin, and the C1 point
-# where a coarse cap once moved cell_fall by 3.5%
-INVERTER = "sg13g2_inv_1"
-INVERTER_POINTS = 40
-AOI = "sg13g2_a221oi_1"
-AOI_STATES = ("A1__A21_B10_B20_C10", "A2__A11_B11_B20_C10", "B1__A10_A21_B21_C10", "B2__A11_A20_B11_C10",
-              "C1__A10_A20_B10_B20", "C1__A11_A20_B11_B20")
-AOI_POINTS = 20
-AOI_FIXED = ("C1__A10_A20_B10_B20", 1.73e-9, 1e-15)
+# Cells, states and counts of the fixed points. Each cell's list opens with the points where a
+# coarse cap once missed: a221oi_1 C1 at a slow slew and light load, and mux2_1 S, whose fast
+# inner stage ends up driving a heavy load
+CELLS = {
+    "sg13g2_inv_1": (None, 40, []),
+    "sg13g2_a221oi_1": (("A1__A21_B10_B20_C10", "A2__A11_B11_B20_C10", "B1__A10_A21_B21_C10", "B2__A11_A20_B11_C10",
+                         "C1__A10_A20_B10_B20", "C1__A11_A20_B11_B20"), 20,
+                        [("C1__A10_A20_B10_B20", 1.73e-9, 1e-15), ("C1__A11_A20_B11_B20", 1.263e-9, 1e-15)]),
+    "sg13g2_mux2_1": (("S__A00_A11", "S__A01_A10", "A0__A10_S0", "A0__A11_S0"), 20,
+                      [("S__A01_A10", 0.0186e-9, 108e-15)]),
+}
 SEED = 20261220
 FINER = 10
 # A tenth of the specification's bound: the production cap must keep every point this close
@@ -53,7 +55,7 @@ def bench_points(kit: Kit, corner: Corner, run_dir: Path, grid_path: Path) -> di
     header = kit.header()
     rng = np.random.default_rng(SEED)
     chosen = {}
-    for name, states, count in ((INVERTER, None, INVERTER_POINTS), (AOI, AOI_STATES, AOI_POINTS)):
+    for name, (states, count, fixed) in CELLS.items():
         cell, _ = truth_table(kit, corner, name, run_dir / name)
         by_key = {state.key: state for state in cell.states}
         keys = list(states or by_key)
@@ -63,9 +65,7 @@ def bench_points(kit: Kit, corner: Corner, run_dir: Path, grid_path: Path) -> di
         grids = read_grid(grid_path, name, list(by_key), header)
         if any(grid.estimates is None for grid in grids.values()):
             raise BenchError(f"{grid_path} holds no estimates for {name}; run mutad refine first")
-        wanted = []
-        if name == AOI:
-            wanted.append(AOI_FIXED)
+        wanted = list(fixed)
         base = grids[keys[0]]
         for index, (slew, load) in enumerate(draw(base.slews, base.loads, count - len(wanted), rng)):
             wanted.append((keys[index % len(keys)], slew, load))

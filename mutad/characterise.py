@@ -87,8 +87,8 @@ def simulate_points(kit: Kit, corner: Corner, cell: cells.Cell, points: list[ben
     for index, point in enumerate(points):
         pair = plots[2 * index:2 * index + 2]
         if any(plot["time"][-1] < point.window(edge) for edge, plot in enumerate(pair)):
-            # ngspice 45 sometimes aborts at a ramp corner after many points in one process, and the
-            # same point runs clean in a fresh one, so the point goes to the retry run
+            # ngspice 45 sometimes aborts with a tiny step where the cap falls awkwardly against the
+            # source's breakpoints. A longer window moves them, so the point goes to the retry run
             results.append(None)
             continue
         results.append(measure_point(point, pair, cell, limits))

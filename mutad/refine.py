@@ -69,6 +69,11 @@ def all_boxes(slews: list[float], loads: list[float]) -> list[tuple]:
             for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
 
 
+def cells_inside(box: tuple, slews: list[float], loads: list[float]) -> list[tuple]:
+    s0, s1, c0, c1 = box
+    return all_boxes([s for s in slews if s0 <= s <= s1], [c for c in loads if c0 <= c <= c1])
+
+
 def centre(box: tuple) -> tuple[float, float]:
     return ((box[0] + box[1]) / 2, (box[2] + box[3]) / 2)
 
@@ -138,14 +143,16 @@ def refine_levels(grids: dict[str, StateGrid], simulate, header: Header, max_lev
 
         following = {}
         for key, grid in grids.items():
-            following[key] = []
+            split = []
             counts = {"slew": 0, "load": 0}
             if splitting:
                 decisions = [(box, split_axes(grid, box, header)) for box in missed[key]]
                 for box, axes in decisions:
-                    following[key] += grid.split(box, axes, header)
+                    split += grid.split(box, axes, header)
                     for axis in axes:
                         counts[axis] += 1
+            # Another cell's split may have cut these boxes again, so every grid cell inside them is probed
+            following[key] = sorted({cell for box in split for cell in cells_inside(box, grid.slews, grid.loads)})
             grid.log.append({"level": level + 1, "probed": len(probe[key]), "missed": len(missed[key]),
                              "split_slew": counts["slew"], "split_load": counts["load"]})
         probe = following

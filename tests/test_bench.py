@@ -116,3 +116,18 @@ def test_floor_lies_below_every_committed_transition(header):
                     assert bench.transition_floor(slew, load, header.slew_band) < full, (cell, key, slew, load)
                     checked += 1
     assert checked == 43 * 49
+
+
+@pytest.mark.parametrize("edge", [0, 1])
+def test_wave_ramps_once_and_holds_through_its_breakpoints(nominal, header, edge):
+    point = bench.make_point(STATE, 100 * PS, 10 * FF, nominal, header.slew_band, flat_estimates(50 * PS, 40 * PS, 20 * PS))
+    words = [float(word) for word in point.wave(edge).split()]
+    times, levels = words[0::2], words[1::2]
+    start, stop = (0.0, nominal.vdd) if edge == 0 else (nominal.vdd, 0.0)
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert levels[0] == start and levels[-1] == pytest.approx(stop)
+    end = times.index(pytest.approx(bench.LEAD_TIME + point.ramp))
+    assert end == bench.RAMP_CORNERS + 1
+    assert all(level == pytest.approx(stop) for level in levels[end:])
+    assert times[end + 1] - times[end] == pytest.approx(bench.AFTER_FIRST, rel=1e-4)
+    assert times[-1] < point.window(edge)

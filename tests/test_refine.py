@@ -132,3 +132,30 @@ def test_split_share_is_a_sharp_limit(header, share, splits):
     grids = {"A": StateGrid(list(slews), list(loads))}
     refine_levels(grids, simulate, header, max_levels=1)
     assert grids["A"].log[0]["missed"] == splits
+
+
+def test_cells_cut_by_another_split_are_probed_whole(header):
+    # Box A curves along slew only, box D beside it along load only. D's new load line then cuts
+    # A's halves, so the next level must probe four quarters of A and not the two cut halves
+    slews = [0.1e-9, 0.2e-9, 0.3e-9]
+    loads = [0.01e-12, 0.02e-12]
+    flat = 1e-9
+    bump = 0.2 * flat
+
+    def tent(x, low, high):
+        return max(0.0, 1 - abs(2 * (x - low) / (high - low) - 1))
+
+    def simulate(wanted):
+        values = []
+        for _, slew, load in wanted:
+            across_d = min(max((slew - 0.2e-9) / 0.1e-9, 0.0), 1.0)
+            delay = flat + bump * tent(slew, 0.1e-9, 0.2e-9) + bump * across_d * tent(load, *loads)
+            values.append(PointResult(delay, delay, delay, delay, False, 1e-15, 1e-15))
+        return values
+
+    grids = {"A": StateGrid(list(slews), list(loads))}
+    refine_levels(grids, simulate, header, max_levels=1)
+    first, second = grids["A"].log
+    assert first["missed"] == 2
+    assert first["split_slew"] == 1 and first["split_load"] == 1
+    assert second["probed"] == 6

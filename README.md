@@ -17,7 +17,7 @@ Make creates `build/venv` (with the system's packages) and installs the package 
 |---|---|
 | `make ci` | builds the fixed sample that CI signs off (all eight cells at typ_1p20V_25C) under `build/ci/` and runs `signoff run signoff/nominal.toml`; `.ci/run` does the same stage by stage |
 | `make refine` | generator that rewrites `config/grids/typ_1p20V_25C.toml` and `reports/refine_typ_1p20V_25C.md`; `make refine CELLS=sg13g2_inv_1` refines one cell and keeps the others' grids |
-| `make bench` | runs a fixed list of inv_1 and a221oi_1 points three ways and writes `build/reports/bench_typ_1p20V_25C.md` (see `reports/bench.md`) |
+| `make bench` | runs a fixed list of inv_1, a221oi_1 and mux2_1 points three ways and writes `build/reports/bench_typ_1p20V_25C.md` (see `reports/bench.md`) |
 | `make update-samples` | copies the one-cell libraries of nor3_1 and o21ai_1 into `samples/`, which signoff holds to the fresh build |
 
 `make refine` is run when the models, cells or corners change, and its output is committed. Every build target takes `OUT=DIR` for its build root (`build` by default).

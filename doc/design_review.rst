@@ -4,7 +4,11 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in
 it, and a second review of the same plan added DR-16 to DR-18. Each finding
 was worked through a concrete case from the kit and the plan, and the plan was
-fixed wherever a case failed. The table keeps the result, together with the
+fixed wherever a case failed. DR-19 to DR-21 come from a review of the change
+that moved CI to a fixed sample. DR-22 was found in a signoff report of that
+change, and DR-23 to DR-26 in a further review of its bench and refinement by
+one reviewer who had the requirements, the plan and a description of the
+change. The table keeps the result, together with the
 test or run that covers each fix today.
 
 .. list-table::
@@ -328,3 +332,56 @@ test or run that covers each fix today.
      - tests/test_simulation.py::test_floating_node_starts_from_dc (the
        bench against a separate DC-start deck at that point, within a tenth
        of the bound) and signoff's arcs check on o21ai_1 in every CI run.
+   * - DR-23
+     - medium
+     - A step cap that follows the output edge alone misses where the cell
+       moves faster than its output. With a twentieth of the transition and
+       ten corners on the ramp, a221oi_1 C1 (A1 and B1 high) at 1.263 ns and
+       1 fF moved cell_fall by 0.21 of the bound against a ten times smaller
+       cap, and mux2_1 S (A0 low, A1 high) at 18.6 ps and 108 fF, whose fast
+       inner stage drives a slow output, moved cell_rise by 0.19. The bench
+       had drawn neither point.
+     - Breakpoints along the ramp went from 10 to 20, and more follow the
+       ramp at gaps that start at 5 ps and grow 1.5 times each, so the solver
+       steps finely while the inner stages switch. Both points are now fixed
+       points of the bench. A global twentieth cap with these breakpoints
+       keeps the bench within 0.071 of the bound, where a fortieth without
+       them left mux2_1 at 0.082 for 30% more CPU.
+     - ``make bench`` (inv_1, a221oi_1 and mux2_1 with both points) and
+       tests/test_simulation.py::test_smaller_step_changes_nothing, which
+       holds both points within a tenth of the bound.
+   * - DR-24
+     - medium
+     - One inv_1 delay ratio cannot scale the estimates of both edges at
+       0.30 V. In inv_1 at 11.5 fF the ratios to nominal are 1,574 (rise
+       delay), 3,382 (fall delay), 1,191 (rise transition) and 3,962 (fall
+       transition), and the other cells follow the same split. Scaled by the
+       fall ratio, nand2_1 gets a cap of 0.11 to 0.13 of its real rise
+       transition and misses the tenth of the bound by up to 2.5 times.
+     - Each estimate class is to be scaled by inv_1's ratio of the same
+       class.
+     - Not built yet. It waits for the supply sweep, whose pending row names
+       the rule.
+   * - DR-25
+     - medium
+     - The fallback window, 3 (1.2/VDD)² (40 ps + 30 kOhm C), is about 100
+       times too short at 0.30 V, where delays grow 1,200 to 4,900 times. A
+       base point of a221oi_1 A1 at 44.8 ns and 0.3 pF settles 15.5 us after
+       the input midpoint and only on its third retry, and its fallback cap
+       of 39 ps makes that last run alone about 770,000 steps.
+     - At the sweep corners the base points are to be sized by the nominal
+       estimates scaled per class (DR-24), never by the fallback, and a
+       fallback cap is to follow its own window.
+     - Not built yet. It waits for the supply sweep.
+   * - DR-26
+     - low
+     - Refinement probed the boxes it had just split, but another cell's
+       split in the same level can cut them again. On a surface where box A
+       curves along slew and box D beside it along load, D's new load line
+       passes through the centres of A's halves, the next level reported no
+       miss, and lookup missed by 1.45 times the bound at 0.375 ns and
+       40.75 fF.
+     - After each level every grid cell of the new indices that lies inside
+       a split box is probed.
+     - tests/test_refine.py::test_cells_cut_by_another_split_are_probed_whole
+       (four quarters and two halves probed, six in all).

@@ -64,11 +64,13 @@ def test_inverter_pin_capacitance_in_band(kit, nominal, header, limits, run_dir,
 STEP_CASES = [
     ("sg13g2_inv_1", "A", [(2.5074e-9, 1 * FF), (0.0186e-9, 300 * FF), (0.0186e-9, 1 * FF), (2.5074e-9, 300 * FF)]),
     ("sg13g2_a221oi_1", "C1__A10_A20_B10_B20", [(1.73e-9, 1 * FF)]),
+    ("sg13g2_a221oi_1", "C1__A11_A20_B11_B20", [(1.263e-9, 1 * FF)]),
+    ("sg13g2_mux2_1", "S__A01_A10", [(0.0186e-9, 108 * FF)]),
     ("sg13g2_buf_8", "A", [(0.0186e-9, 300 * FF), (2.5074e-9, 1 * FF)]),
 ]
 
 
-@pytest.mark.parametrize("cell_name, key, where", STEP_CASES, ids=[case[0] for case in STEP_CASES])
+@pytest.mark.parametrize("cell_name, key, where", STEP_CASES, ids=[f"{case[0]}-{case[1]}" for case in STEP_CASES])
 def test_smaller_step_changes_nothing(kit, nominal, header, limits, run_dir, cell_name, key, where):
     cell, _ = truth_table(kit, nominal, cell_name, run_dir)
     state = next(state for state in cell.states if state.key == key)

@@ -111,8 +111,8 @@ test or run that covers each fix today.
        it took 31 minutes on this machine and 84 minutes on a slower one of
        the same kind, 30 and 80 of them characterisation on 14,087 grid
        points. Per-point windows and step caps (DR-13, DR-20) and axis-wise
-       refinement (DR-3) brought the nominal library to 5,494 grid points and
-       the characterisation stage of CI to 413 s on 2 cores (reports/ci.md).
+       refinement (DR-3) brought the nominal library to 5,625 grid points and
+       CI to 752 s on 2 cores, 599 of them characterisation (reports/ci.md).
        reports/bench.md compares the CPU seconds per corner with commit
        80e82fb on the same machine.
    * - DR-7

@@ -45,26 +45,14 @@ def test_grid_file_needs_generator_line(tmp_path, header):
         read_grid(write(tmp_path, state_text(header)), "sg13g2_inv_1", ["A"], header)
 
 
-def test_grid_file_with_other_states_fails(tmp_path, header):
-    path = write(tmp_path, grids.FIRST_LINE + "\n" + state_text(header, key="B"))
-    with pytest.raises(GridError):
-        read_grid(path, "sg13g2_inv_1", ["A"], header)
-
-
-def test_grid_file_with_unordered_index_fails(tmp_path, header):
-    path = write(tmp_path, grids.FIRST_LINE + "\n" + state_text(header, index_1="[0.2, 0.1]"))
-    with pytest.raises(GridError):
-        read_grid(path, "sg13g2_inv_1", ["A"], header)
-
-
-def test_grid_file_index_beyond_header_fails(tmp_path, header):
-    path = write(tmp_path, grids.FIRST_LINE + "\n" + state_text(header, index_2="[0.001, 0.31]"))
-    with pytest.raises(GridError):
-        read_grid(path, "sg13g2_inv_1", ["A"], header)
-
-
-def test_grid_file_without_estimates_fails(tmp_path, header):
-    path = write(tmp_path, grids.FIRST_LINE + "\n" + state_text(header, estimate=""))
+@pytest.mark.parametrize("change", [
+    {"key": "B"},
+    {"index_1": "[0.2, 0.1]"},
+    {"index_2": "[0.001, 0.31]"},
+    {"estimate": ""},
+], ids=["other state", "unordered index", "index beyond the header", "no estimates"])
+def test_wrong_grid_file_fails(tmp_path, header, change):
+    path = write(tmp_path, grids.FIRST_LINE + "\n" + state_text(header, **change))
     with pytest.raises(GridError):
         read_grid(path, "sg13g2_inv_1", ["A"], header)
 

@@ -29,7 +29,7 @@ A review then found two points that a twentieth missed: a221oi_1 C1 at 1.263 ns 
 
 ## CPU seconds of the nominal library
 
-Commit 80e82fb and the working tree of commit 21a5143 (its code, with only documents changed) each characterised all eight cells with the same two commands per cell, `mutad characterise` and then `mutad unseen`, four cells at a time on four cores of their own. The run of 80e82fb was the earlier of the two, and other runs used the remaining cores during both. a221oi_1 of 80e82fb was run again alone on one core, because the first run of it lost its timing, and a221oi_1 of 21a5143 was also run alone, on another core, at the same time: it took 451 CPU seconds there against 475 in the run of four.
+Commit 80e82fb and the working tree of commit 21a5143 (its code, with only documents changed) each characterised all eight cells with the same two commands per cell, `mutad characterise` and then `mutad unseen`, four cells at a time on four cores of their own. The run of 80e82fb was the earlier of the two, and other runs used the remaining cores during both. a221oi_1 of 80e82fb was run again alone on one core, because the first run of it lost its timing, and a221oi_1 of 21a5143 was also run alone, on another core, during that run. The a221oi_1 row compares those two runs. In the run of four, a221oi_1 of 21a5143 took 474.9 CPU seconds.
 
 | Cell | Grid points, 80e82fb | Grid points, now | CPU s, 80e82fb | CPU s, now | Ratio |
 |---|---|---|---|---|---|
@@ -37,12 +37,12 @@ Commit 80e82fb and the working tree of commit 21a5143 (its code, with only docum
 | sg13g2_nand2_1 | 1075 | 440 | 216.8 | 32.8 | 6.6 |
 | sg13g2_nor3_1 | 1076 | 498 | 378.6 | 47.9 | 7.9 |
 | sg13g2_o21ai_1 | 1958 | 618 | 604.1 | 64.6 | 9.4 |
-| sg13g2_a221oi_1 | 7118 | 2927 | A221_OLD | 474.9 | A221_RATIO |
+| sg13g2_a221oi_1 | 7118 | 2927 | 3776.6 | 451.5 | 8.4 |
 | sg13g2_mux2_1 | 1429 | 502 | 596.2 | 132.0 | 4.5 |
 | sg13g2_xnor2_1 | 696 | 381 | 325.6 | 71.6 | 4.5 |
 | sg13g2_buf_8 | 49 | 49 | 7.6 | 9.7 | 0.8 |
-| corner | 14087 | 5625 | TOTAL_OLD | 846.9 | TOTAL_RATIO |
+| corner | 14087 | 5625 | 5979.8 | 823.5 | 7.3 |
 
-The CPU seconds include the grid run and the unseen-point run of each cell. The target was a third of the CPU seconds of commit 80e82fb and the aim a fifth. About a factor of 2.5 comes from fewer grid points (axis-wise refinement) and the rest from cheaper points (windows and step caps per edge). mux2_1 and xnor2_1 gain least per point. The delay of mux2_1 is several output transitions long (170 ps against 27 ps at 0.33 ns and 1 fF), and the window follows the delay while the cap follows the transition. buf_8 keeps the kit's 7 by 7 grid and loses a little to the breakpoints.
+The CPU seconds include the grid run and the unseen-point run of each cell. The target was a third of the CPU seconds of commit 80e82fb and the aim a fifth, and the corner now takes 7.3 times less. Repeated runs of the same cells differ by about 10% in CPU seconds on this machine (the `make -j7` run of `typ_1p20V_25C.md` took 748 for the corner). About a factor of 2.5 comes from fewer grid points (axis-wise refinement) and the rest from cheaper points (windows and step caps per edge). mux2_1 and xnor2_1 gain least per point. The delay of mux2_1 is several output transitions long (170 ps against 27 ps at 0.33 ns and 1 fF), and the window follows the delay while the cap follows the transition. buf_8 keeps the kit's 7 by 7 grid and loses a little to the breakpoints.
 
 Refinement itself (`make refine` at commit a08e4bb, six jobs at a time) took 1,407 CPU seconds. Its base points were sized by the estimates committed before, and a first refinement with no estimates, at the fallback window and cap, took 3,638.

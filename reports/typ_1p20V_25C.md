@@ -1,67 +1,55 @@
 # Nominal library at typ_1p20V_25C
 
-These figures come from one run of `taskset -c 0,1 bash .ci/run` on a clean clone of commit e268c73, on 2026-12-19, with an empty HOME. All eight cells were characterised on the grids in `config/grids/typ_1p20V_25C.toml`, which `make refine` generated (see `refine_typ_1p20V_25C.md`). The unseen-point columns are our own gate, the worst of one point per slew interval of every state, compared with bilinear lookup of the written table. The share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's typ_1p20V_25C tables, taken from signoff's `models/reference.typ_1p20V_25C.csv`. The same figures with signoff's arcs items are in `errors_typ_1p20V_25C.md`.
+These figures come from one run of `make -j7` (the whole library, on seven cores of an 8-core machine) at commit 21a5143, on 2026-12-20, with build/run, build/lib and build/signoff emptied first. All eight cells were characterised on the grids in `config/grids/typ_1p20V_25C.toml`, which `make refine` generated (see `refine_typ_1p20V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table. The share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's typ_1p20V_25C tables, taken from signoff's `models/reference.typ_1p20V_25C.csv`. The same figures with signoff's arcs items are in `errors_typ_1p20V_25C.md`.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_inv_1 | cell_rise | -1.79 | -0.81 | 0.36 | 5.15 |
-| sg13g2_inv_1 | cell_fall | -1.65 | -0.73 | 0.33 | 6.85 |
-| sg13g2_inv_1 | rise_transition | -1.38 | -0.61 | 0.28 | 6.12 |
-| sg13g2_inv_1 | fall_transition | -1.36 | -0.52 | 0.26 | 8.70 |
-| sg13g2_nand2_1 | cell_rise | -1.26 | -0.90 | 0.25 | 5.65 |
-| sg13g2_nand2_1 | cell_fall | -1.06 | -2.54 | 0.21 | 5.06 |
-| sg13g2_nand2_1 | rise_transition | -0.97 | -0.57 | 0.19 | 6.70 |
-| sg13g2_nand2_1 | fall_transition | -1.00 | -0.61 | 0.20 | 5.73 |
-| sg13g2_nor3_1 | cell_rise | -2.01 | -4.25 | 0.40 | 2.37 |
-| sg13g2_nor3_1 | cell_fall | -1.83 | -2.87 | 0.37 | 6.84 |
-| sg13g2_nor3_1 | rise_transition | -0.97 | -1.65 | 0.19 | 1.78 |
-| sg13g2_nor3_1 | fall_transition | -1.81 | -2.29 | 0.36 | 8.32 |
-| sg13g2_o21ai_1 | cell_rise | -1.33 | -4.07 | 0.27 | 5.90 |
-| sg13g2_o21ai_1 | cell_fall | -1.76 | -4.14 | 0.35 | 6.92 |
-| sg13g2_o21ai_1 | rise_transition | -1.18 | -2.75 | 0.24 | 5.50 |
-| sg13g2_o21ai_1 | fall_transition | -1.34 | -2.72 | 0.27 | 7.82 |
-| sg13g2_a221oi_1 | cell_rise | -2.02 | -4.25 | 0.40 | 4.49 |
-| sg13g2_a221oi_1 | cell_fall | -1.44 | -2.93 | 0.29 | 5.73 |
-| sg13g2_a221oi_1 | rise_transition | -1.73 | -1.63 | 0.35 | 4.40 |
-| sg13g2_a221oi_1 | fall_transition | -1.63 | -1.94 | 0.33 | 7.32 |
-| sg13g2_mux2_1 | cell_rise | -1.07 | -3.25 | 0.21 | 2.04 |
-| sg13g2_mux2_1 | cell_fall | -1.22 | -2.88 | 0.24 | 1.78 |
-| sg13g2_mux2_1 | rise_transition | -1.55 | -0.79 | 0.31 | 1.58 |
-| sg13g2_mux2_1 | fall_transition | -2.71 | -0.91 | 0.46 | 3.16 |
-| sg13g2_xnor2_1 | cell_rise | -1.59 | -4.11 | 0.32 | 3.28 |
-| sg13g2_xnor2_1 | cell_fall | -1.49 | -4.10 | 0.30 | 4.64 |
-| sg13g2_xnor2_1 | rise_transition | -1.30 | -0.96 | 0.26 | 3.29 |
-| sg13g2_xnor2_1 | fall_transition | -1.38 | -2.96 | 0.28 | 4.38 |
-| sg13g2_buf_8 | cell_rise | -1.72 | -2.34 | 0.34 | 8.12 |
-| sg13g2_buf_8 | cell_fall | -1.69 | -2.40 | 0.34 | 8.57 |
-| sg13g2_buf_8 | rise_transition | -0.85 | -0.85 | 0.17 | 9.38 |
-| sg13g2_buf_8 | fall_transition | -1.01 | -0.97 | 0.20 | 9.81 |
+| sg13g2_inv_1 | cell_rise | -1.92 | -1.11 | 0.38 | 3.85 |
+| sg13g2_inv_1 | cell_fall | -1.80 | -1.04 | 0.36 | 5.61 |
+| sg13g2_inv_1 | rise_transition | -1.58 | -0.74 | 0.32 | 5.14 |
+| sg13g2_inv_1 | fall_transition | -1.69 | -0.69 | 0.34 | 7.46 |
+| sg13g2_nand2_1 | cell_rise | -2.00 | -0.96 | 0.40 | 4.96 |
+| sg13g2_nand2_1 | cell_fall | -1.66 | -0.95 | 0.33 | 4.26 |
+| sg13g2_nand2_1 | rise_transition | -1.14 | -0.61 | 0.23 | 5.96 |
+| sg13g2_nand2_1 | fall_transition | -0.81 | -1.16 | 0.16 | 5.02 |
+| sg13g2_nor3_1 | cell_rise | -1.12 | -2.28 | 0.22 | 2.04 |
+| sg13g2_nor3_1 | cell_fall | -1.75 | -2.24 | 0.35 | 5.89 |
+| sg13g2_nor3_1 | rise_transition | -0.94 | -1.70 | 0.19 | 1.26 |
+| sg13g2_nor3_1 | fall_transition | +1.66 | +1.86 | 0.33 | 7.10 |
+| sg13g2_o21ai_1 | cell_rise | -2.19 | -1.80 | 0.44 | 4.62 |
+| sg13g2_o21ai_1 | cell_fall | -1.88 | -2.80 | 0.38 | 6.50 |
+| sg13g2_o21ai_1 | rise_transition | +1.71 | +2.93 | 0.34 | 5.16 |
+| sg13g2_o21ai_1 | fall_transition | +1.54 | +2.93 | 0.31 | 7.14 |
+| sg13g2_a221oi_1 | cell_rise | -1.34 | -1.81 | 0.27 | 3.79 |
+| sg13g2_a221oi_1 | cell_fall | -1.64 | -3.82 | 0.33 | 5.04 |
+| sg13g2_a221oi_1 | rise_transition | -1.25 | -1.39 | 0.25 | 3.91 |
+| sg13g2_a221oi_1 | fall_transition | +2.45 | +1.07 | 0.49 | 5.72 |
+| sg13g2_mux2_1 | cell_rise | -1.62 | -4.54 | 0.32 | 1.88 |
+| sg13g2_mux2_1 | cell_fall | -1.34 | -4.30 | 0.27 | 1.86 |
+| sg13g2_mux2_1 | rise_transition | -1.23 | -0.46 | 0.23 | 1.45 |
+| sg13g2_mux2_1 | fall_transition | -1.52 | -0.88 | 0.30 | 2.27 |
+| sg13g2_xnor2_1 | cell_rise | -1.60 | -4.19 | 0.32 | 2.77 |
+| sg13g2_xnor2_1 | cell_fall | -1.71 | -3.88 | 0.34 | 3.83 |
+| sg13g2_xnor2_1 | rise_transition | -1.42 | -3.20 | 0.28 | 2.35 |
+| sg13g2_xnor2_1 | fall_transition | -1.23 | -2.05 | 0.25 | 3.06 |
+| sg13g2_buf_8 | cell_rise | -1.52 | -3.67 | 0.30 | 8.22 |
+| sg13g2_buf_8 | cell_fall | -1.58 | -3.77 | 0.32 | 8.62 |
+| sg13g2_buf_8 | rise_transition | +3.07 | +0.58 | 0.29 | 9.46 |
+| sg13g2_buf_8 | fall_transition | -1.30 | -0.71 | 0.26 | 10.17 |
 
-| Cell | States | Grid points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) |
-|---|---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 686 | 0 | 0 | 1, 1, 1, 0 |
-| sg13g2_nand2_1 | 2 | 1075 | 0 | 0 | 1, 1, 1, 0 |
-| sg13g2_nor3_1 | 3 | 1076 | 0 | 0 | 1, 1, 1, 0 |
-| sg13g2_o21ai_1 | 5 | 1958 | 0 | 0 | 1, 1, 1, 0 |
-| sg13g2_a221oi_1 | 21 | 7118 | 0 | 0 | 1, 1, 1, 0 |
-| sg13g2_mux2_1 | 6 | 1429 | 0 | 0 | 1, 1, 1, 0 |
-| sg13g2_xnor2_1 | 4 | 696 | 0 | 0 | 1, 1, 1, 0 |
-| sg13g2_buf_8 | 1 | 49 | 0 | 0 | 1, 1, 1, 0 |
+| Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
+|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | 1 | 210 | 14 | 0 | 0 | 1, 1, 1, 0 | 8, 1 |
+| sg13g2_nand2_1 | 2 | 440 | 33 | 0 | 0 | 1, 1, 1, 0 | 28, 3 |
+| sg13g2_nor3_1 | 3 | 498 | 37 | 0 | 0 | 1, 1, 1, 0 | 40, 4 |
+| sg13g2_o21ai_1 | 5 | 618 | 52 | 0 | 0 | 1, 1, 1, 0 | 55, 4 |
+| sg13g2_a221oi_1 | 21 | 2927 | 233 | 0 | 0 | 1, 1, 1, 0 | 392, 27 |
+| sg13g2_mux2_1 | 6 | 502 | 54 | 0 | 0 | 1, 1, 1, 0 | 105, 14 |
+| sg13g2_xnor2_1 | 4 | 381 | 36 | 0 | 0 | 1, 1, 1, 0 | 57, 4 |
+| sg13g2_buf_8 | 1 | 49 | 6 | 0 | 0 | 1, 1, 1, 0 | 5, 1 |
 
-Signoff's kit median over the written library at typ_1p20V_25C: 4.81%.
+Characterisation of the corner took 748 CPU seconds, ngspice and Python together.
 
-All eight cells passed the unseen-point gate and are in the library. Signoff ended in SIGNOFF OPEN: arcs 452 of 452 items, logic 8 of 8, reference and rebuilt passed, and what stayed open is the six sweep corners on the pending list. The lock check was not applicable in that clone, because no shared lock lies beside it. Yosys mapped `tests/cases/mapping_design.v` onto the library in 42 cells and the SAT miter proved it equivalent. In the first run of `make`, on the kit's own 7 by 7 grid before the refined grids existed, each of the first four cells missed the unseen-point bound, by 1.51 to 3.09 times, which is why the refined grids are used.
+Signoff's kit median over the written library at typ_1p20V_25C: 4.13%.
 
-## CI time on 2 cores
-
-| Stage | Time (s) |
-|---|---|
-| installs (virtual environment, pip) | 7 |
-| tests (pytest, 109 tests) | 46 |
-| characterisation (grid and unseen runs of eight cells) | 1793 |
-| mapping | 1 |
-| signoff | 9 |
-| report and histograms | 6 |
-| total | 1862 |
-
-Characterisation dominates, and within it sg13g2_a221oi_1 sets the wall time: its 7118 grid points run in one ngspice process (one model load), at about 0.23 s a point on one core, while the other seven cells share the second core. The per-point windows come from a settling estimate per load taken over all slews, so a fast-slew point at a light load still simulates the tail of the slowest slew. An estimate per slew and load would cut that waste, and the supply sweep will need it.
+All eight cells passed the unseen-point gate and are in the library, the worst at 0.49 of the bound (a221oi_1 fall_transition, +2.45%). Signoff ended in SIGNOFF OPEN: arcs 452 of 452 items (worst 2.46%, against 4.46% when both edges of a point shared one transient), logic 8 of 8, reference, rebuilt and lock passed, and what stayed open is the six sweep corners on the pending list. Yosys mapped `tests/cases/mapping_design.v` onto the library in 42 cells and the SAT miter proved it equivalent. The make run took 456 s of wall time and 864 CPU seconds in all, 748 of them characterisation. `bench.md` compares the CPU seconds with commit 80e82fb, and `ci.md` gives the CI time on 2 cores.

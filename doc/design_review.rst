@@ -188,26 +188,27 @@ test or run that covers each fix today.
      - The time-step cap was taken from the pilot at the largest load. For
        inv_1 at 2.5074 ns and 1 fF it allowed steps of 167 ps across an
        output transition of 213 ps.
-     - The cap is a twentieth of the point's own full-swing output
-       transition (the faster edge, interpolated from the committed
-       estimates), never below a tenth of a lower bound on any arc's
-       transition, and ten breakpoints along each input ramp make the
-       solver step finely while the input moves. With the PSP models the
-       solver's error control hardly limits the step, so the cap alone sets
-       the accuracy. In a probe on the bench's points (a script that was not
+     - Each input edge runs as its own transient (DR-22), and its cap is a
+       twentieth of the full-swing transition of the output edge that it
+       causes, interpolated from the committed estimates, never below a
+       tenth of a lower bound on any arc's transition. Breakpoints along and
+       after the input ramp make the solver step finely while the cell moves
+       fastest (DR-23). With the PSP models the solver's error control
+       hardly limits the step, so the cap and the breakpoints set the
+       accuracy. In a probe on the bench's points (a script that was not
        kept, run on 2026-12-20 before commit a101bf5), a truncation-error
        tolerance of 1 instead of 7 left every point's step count unchanged,
        and a cap of half the output transition took 83 steps a point and
-       missed the smaller cap by three times the bound. The fraction was chosen by measurement:
-       a tenth missed a ten times smaller cap by 0.26 of the bound, a
-       twentieth stays within 0.073 (reports/bench.md).
-     - ``make bench`` (40 inv_1 and 20 a221oi_1 points against a ten times
-       smaller cap, within a tenth of the bound) and
+       missed the smaller cap by three times the bound. The fraction was
+       chosen by measurement: a tenth missed a ten times smaller cap by 0.26
+       of the bound, and a twentieth stays within 0.071 (reports/bench.md).
+     - ``make bench`` (40 inv_1, 20 a221oi_1 and 20 mux2_1 points against a
+       ten times smaller cap, within a tenth of the bound) and
        tests/test_simulation.py::test_smaller_step_changes_nothing (inv_1 at
-       a light and a heavy load at a fast and a slow slew, a C1 state of
-       a221oi_1 at 1.73 ns and 1 fF, and buf_8, each within a tenth of the
-       bound). tests/test_bench.py holds the lower bound below every
-       committed transition.
+       a light and a heavy load at a fast and a slow slew, two C1 states of
+       a221oi_1, mux2_1 S and buf_8, each within a tenth of the bound).
+       tests/test_bench.py holds the lower bound below every committed
+       transition.
    * - DR-14
      - low
      - A check of eq. 11 of the Takeuchi paper at 1e-6 absolute in SI units
@@ -229,8 +230,9 @@ test or run that covers each fix today.
        characterise`` prints its model loads, one for the truth table and
        one for all grid points. The unseen points and any retries are
        separate runs and are counted. The window estimates are committed
-       with the grids (``settle_ns`` in config/grids/typ_1p20V_25C.toml),
-       and tests/test_refine.py covers their reading and lookup.
+       with the grids (the ``estimate`` tables of each state in
+       config/grids/typ_1p20V_25C.toml), and tests/test_grids.py covers
+       their reading and lookup.
    * - DR-16
      - high
      - Near threshold neither response model holds, yet its worst-of-N

@@ -56,7 +56,7 @@ The project needs the command `signoff`, which is installed on the machine. Only
 
 The input is a straight ramp whose full swing is the table slew over the slew band (20% to 80%, derate 1). Each point runs the rising and then the falling input, each as a transient of its own that starts from the DC operating point, and every point of a cell runs in one ngspice process with `alter`, so the models load once per cell for all grid points. The DC start matters where a cell has a floating internal node. In o21ai_1 with A1 high and A2 low, the node between the A1 and A2 pMOS is only partly discharged when a falling edge is followed at once by a rising one, and rise_transition at 0.95 ns and 6.6 fF reads 220.6 ps that way against 227.1 ps from a DC start, which is how signoff simulates. The truth table is a short run of its own, and the unseen points and any retries are separate runs.
 
-Each point sizes its own windows and time steps from estimates that `mutad refine` commits for every state: the delay and output transition of both edges at the kit's 7 by 7 base points. A point interpolates them in log slew and log load. Each transient lasts from the input's midpoint for 1.5 times the delay plus 2.5 output transitions of the output edge that it causes, and at least to the end of the ramp. Its step cap is a twentieth of that edge's full-swing output transition, interpolated linearly because a transition grows about linearly with slew and load. It never drops below a tenth of a lower bound on any arc's transition (4 ps plus 300 ohms times the load plus 0.4% of the ramp), and `tests/test_bench.py` holds that bound below every committed estimate. With the PSP models the solver's own error control hardly limits the step (a tighter truncation-error tolerance left the step count unchanged), so the cap sets the accuracy. Ten corners along each input ramp are breakpoints that make the solver step finely while the input moves. `make bench` runs its points again with a cap ten times smaller, and the production rule must stay within a tenth of the specification's bound of that run. When `mutad refine` runs the base points of a state, it sizes them by the committed estimates, and where there are none (a new cell or corner) by a fallback window from a drive resistance larger than any arc's.
+Each point sizes its own windows and time steps from estimates that `mutad refine` commits for every state: the delay and output transition of both edges at the kit's 7 by 7 base points. A point interpolates them in log slew and log load. Each transient lasts from the input's midpoint for 1.5 times the delay plus 2.5 output transitions of the output edge that it causes, and at least to the end of the ramp. Its step cap is a twentieth of that edge's full-swing output transition, interpolated linearly because a transition grows about linearly with slew and load. It never drops below a tenth of a lower bound on any arc's transition (4 ps plus 300 ohms times the load plus 0.4% of the ramp), and `tests/test_bench.py` holds that bound below every committed estimate. With the PSP models the solver's own error control hardly limits the step (a tighter truncation-error tolerance left the step count unchanged), so the cap sets the accuracy. The input source has corners that are breakpoints, 20 along the ramp and more after it at gaps that start at 5 ps and grow 1.5 times each, so the solver steps finely while the input moves and while the inner stages of a cell follow it (mux2_1 drives a slow output from a fast inner stage). `make bench` runs its points again with a cap ten times smaller, and the production rule must stay within a tenth of the specification's bound of that run. When `mutad refine` runs the base points of a state, it sizes them by the committed estimates, and where there are none (a new cell or corner) by a fallback window from a drive resistance larger than any arc's.
 
 A point whose output has not settled within 2% of its rail, or whose run stopped before the end of its window, is run again in a process of its own with a window four times as long, up to three times. A grid point that still has not settled fails the cell. Each retry is counted in the run's output.
 

@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import dataclasses
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -16,13 +16,12 @@ from .kit import Corner, Kit
 DECKS = Path(__file__).resolve().parent / "decks"
 RELTOL = 1e-3
 
-# Window and step rules, in SI units. Each input edge of a point runs as its own transient from
-# a DC start. With estimates (interpolated from the state's base points) it lasts ESTIMATE_MARGIN
-# times the delay plus SETTLE_TRANSITIONS transitions of the output edge that it causes, counted
-# from the input's midpoint, and its step cap is STEP_FRACTION of that edge's full-swing output
-# transition. The cap never drops below a tenth of a lower bound on any arc's transition, from a
-# drive resistance smaller than any arc's and a share of the input ramp, because a slow ramp drags
-# the output along with it. Base points, which have no estimate yet, fall back to a window from a
+# Window and step rules, in SI units. Each input edge runs as its own transient from DC, sized by
+# the output edge that it causes: ESTIMATE_MARGIN times its delay plus SETTLE_TRANSITIONS
+# transitions after the input's midpoint, and a step cap of STEP_FRACTION of its full-swing
+# transition. The cap never drops below FLOOR_FRACTION of a lower bound on any arc's transition
+# (a drive resistance smaller than any arc's, plus a share of the ramp that a slow input drags the
+# output along). Points without estimates (a new cell or corner) fall back to a window from a
 # drive resistance larger than any arc's at nominal supply.
 LEAD_TIME = 5e-12
 SETTLE_INTRINSIC = 40e-12

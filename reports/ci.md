@@ -14,3 +14,5 @@
 | total | 752 |
 
 sg13g2_a221oi_1 sets the characterisation time. Its 2,927 grid points run in one ngspice process on one core, about 450 CPU seconds with its unseen points, while the other seven cells share the second core. Commit 80e82fb took 2,073 s in all on the machine that built it and 5,068 s on a slower machine of the same kind, where a221oi_1 ran at about 0.5 CPU seconds a point. This machine ran a221oi_1 of 80e82fb at 0.49 CPU seconds a point (3,469 CPU seconds for its 7,118 grid points in the run of `bench.md`), so it is of the slower sort, and the run above should hold on the slowest machines seen so far, well inside the 45 minutes that the budget keeps.
+
+A second run the same way on commit 5589431, which changed a comment and an import in the bench, took 703 s in all: 41 installs, 56 tests, 561 characterisation, 2 mapping, 3 thresholds, 21 signoff and 19 report, again ending in SIGNOFF PASS.

@@ -6,20 +6,32 @@ PY := $(VENV)/bin/python
 MUTAD := $(PY) -m mutad.cli
 SIGNOFF ?= signoff
 
-CORNER := typ_1p20V_25C
-CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_o21ai_1 sg13g2_a221oi_1 sg13g2_mux2_1 \
-	sg13g2_xnor2_1 sg13g2_buf_8
-# Build root: build for the whole library, build/ci for the sample that CI signs off
+# Build root: build for the whole library, build/ci for the samples that CI signs off
 OUT ?= build
 CONFIG ?= mutad
-RUN := $(OUT)/run/$(CORNER)
-LIB := $(OUT)/lib/$(CORNER)
-SOURCES := $(wildcard mutad/*.py mutad/decks/*.j2 mutad/templates/*.j2) signoff/mutad.limits.toml
+LIMITS := signoff/$(CONFIG).limits.toml
+
+# Corners and cells come from the configuration's locked limits, so each list exists once
+spec = $(shell $(PYTHON) -c 'import sys, tomllib; data = tomllib.load(open(sys.argv[1], "rb")); \
+	print(*([c["name"] for c in data["corner"]] if sys.argv[2] == "corners" else data["library"]["cells"]))' \
+	$(LIMITS) $(1))
+CORNERS := $(call spec,corners)
+CELLS := $(call spec,cells)
+ifeq ($(strip $(CORNERS)),)
+$(error no corners in $(LIMITS))
+endif
+ifeq ($(strip $(CELLS)),)
+$(error no cells in $(LIMITS))
+endif
+
+NOMINAL := typ_1p20V_25C
+SOURCES := $(wildcard mutad/*.py mutad/decks/*.j2 mutad/templates/*.j2) $(LIMITS)
 
 .PHONY: all library samples update-samples mapping thresholds signoff report test pending setup refine \
-	report-only bench ci clean
+	report-only bench ci ci-library clean
 .DELETE_ON_ERROR:
 .SECONDARY:
+.SECONDEXPANSION:
 
 all: signoff report
 
@@ -30,88 +42,120 @@ $(VENV)/done: pyproject.toml
 	$(PY) -m pip install --no-cache-dir --quiet -e '.[test]'
 	touch $@
 
-# One ngspice process per cell for the grid, one more for its unseen points
-$(RUN)/%/result.json: $(VENV)/done $(SOURCES) config/grids/$(CORNER).toml
-	$(MUTAD) characterise --corner $(CORNER) --cell $* --run-dir $(RUN)/$*
+# Run folders are $(OUT)/run/CORNER/CELL. One ngspice process per cell and corner for the grid,
+# one more for its unseen points
+$(OUT)/run/%/result.json: $(VENV)/done $(SOURCES) config/grids/$$(*D).toml
+	$(MUTAD) characterise --corner $(*D) --cell $(*F) --run-dir $(@D)
 
-$(RUN)/%/unseen.json: $(RUN)/%/result.json
-	$(MUTAD) unseen --corner $(CORNER) --cell $* --run-dir $(RUN)/$*
+$(OUT)/run/%/unseen.json: $(OUT)/run/%/result.json
+	$(MUTAD) unseen --corner $(*D) --cell $(*F) --run-dir $(@D)
 
 # Writes CELL.lib, or CELL.miss for a cell left out by the unseen-point gate
-$(LIB)/%.status: $(RUN)/%/unseen.json
-	$(MUTAD) liberty --corner $(CORNER) --cell $* --run-dir $(RUN)/$* --out $(LIB)/$*.lib
+$(OUT)/lib/%.status: $(OUT)/run/%/unseen.json
+	$(MUTAD) liberty --corner $(*D) --cell $(*F) --run-dir $(OUT)/run/$* --out $(OUT)/lib/$*.lib
 	touch $@
 
-# Generator, run when models, cells or corners change; its grid file is committed and CI does not
-# refine. Each input pin of a cell is refined in its own job.
+# inv_1 fan-out of four at the corner against nominal; fails unless it gives the grid file's slew scale
+$(OUT)/run/%/fo4.json: $(VENV)/done $(SOURCES) config/grids/%.toml
+	$(MUTAD) scale --corner $* --run-dir $(@D)/fo4 --out $@
+
+$(OUT)/lib/%/header.lib: $(VENV)/done $(SOURCES) config/grids/%.toml
+	$(MUTAD) header --corner $* --out $@
+
+$(OUT)/lib/%.lib: $(OUT)/lib/%/header.lib $$(foreach cell,$$(CELLS),$(OUT)/lib/$$*/$$(cell).status) \
+		$(OUT)/run/%/fo4.json
+	cat $< $(foreach cell,$(CELLS),$$(test -f $(OUT)/lib/$*/$(cell).lib && echo $(OUT)/lib/$*/$(cell).lib)) > $@
+	echo "}" >> $@
+
+LIBRARIES := $(foreach corner,$(CORNERS),$(OUT)/lib/$(corner).lib)
+
+library: $(LIBRARIES) samples
+
+# Whole one-cell libraries that signoff holds to the committed copies in samples/, as CELL.CORNER
+SAMPLES := sg13g2_nor3_1.$(NOMINAL) sg13g2_o21ai_1.$(NOMINAL) sg13g2_nor3_1.typ_0p60V_25C sg13g2_nor3_1.typ_0p30V_25C
+sample_corner = $(subst .,,$(suffix $(1)))
+sample_cell = $(basename $(1))
+BUILT_SAMPLES := $(foreach sample,$(SAMPLES),$(if $(filter $(call sample_corner,$(sample)),$(CORNERS)),\
+	$(if $(filter $(call sample_cell,$(sample)),$(CELLS)),$(sample))))
+
+samples: $(foreach sample,$(BUILT_SAMPLES),$(OUT)/samples/$(sample).lib)
+
+$(OUT)/samples/%.lib: $(OUT)/lib/$$(call sample_corner,$$*)/header.lib \
+		$(OUT)/lib/$$(call sample_corner,$$*)/$$(call sample_cell,$$*).status
+	mkdir -p $(@D)
+	test -f $(basename $(lastword $^)).lib || { echo "sample cell $(call sample_cell,$*) was left out" >&2; exit 1; }
+	cat $< $(basename $(lastword $^)).lib > $@
+	echo "}" >> $@
+
+update-samples: samples
+	cp $(foreach sample,$(BUILT_SAMPLES),$(OUT)/samples/$(sample).lib) samples/
+
+# Generator, run when models, cells or corners change, one corner at a time (CORNER=...). Its grid
+# file is committed and CI does not refine. Each input pin of a cell is refined in its own job.
+CORNER ?= $(NOMINAL)
 REFINE := build/refine/$(CORNER)
+PINS = $(shell $(MUTAD) pins $(CELLS))
 
 refine: $(VENV)/done
-	$(MAKE) $(addprefix $(REFINE)/,$(addsuffix .json,$(shell $(MUTAD) pins $(CELLS))))
+	$(MAKE) $(addprefix $(REFINE)/,$(addsuffix .json,$(PINS)))
 	$(MUTAD) refine-merge --corner $(CORNER) --report reports/refine_$(CORNER).md \
-		$(addprefix $(REFINE)/,$(addsuffix .json,$(shell $(MUTAD) pins $(CELLS))))
+		$(addprefix $(REFINE)/,$(addsuffix .json,$(PINS)))
 
 $(REFINE)/%.json: $(VENV)/done $(SOURCES)
 	$(MUTAD) refine --corner $(CORNER) --cell $(*D) --pin $(*F) --run-dir $(REFINE)/$* --out $@
 
-$(LIB)/header.lib: $(VENV)/done $(SOURCES) config/grids/$(CORNER).toml
-	$(MUTAD) header --corner $(CORNER) --out $@
-
-$(OUT)/lib/$(CORNER).lib: $(LIB)/header.lib $(foreach cell,$(CELLS),$(LIB)/$(cell).status)
-	cat $(LIB)/header.lib $(foreach cell,$(CELLS),$$(test -f $(LIB)/$(cell).lib && echo $(LIB)/$(cell).lib)) > $@
-	echo "}" >> $@
-
-library: $(OUT)/lib/$(CORNER).lib samples
-
-# Whole one-cell libraries that signoff holds to the committed copies in samples/
-SAMPLES := sg13g2_nor3_1 sg13g2_o21ai_1
-
-samples: $(foreach cell,$(SAMPLES),$(OUT)/samples/$(cell).$(CORNER).lib)
-
-$(OUT)/samples/%.$(CORNER).lib: $(LIB)/header.lib $(LIB)/%.status
-	mkdir -p $(OUT)/samples
-	test -f $(LIB)/$*.lib || { echo "sample cell $* was left out of the library" >&2; exit 1; }
-	cat $(LIB)/header.lib $(LIB)/$*.lib > $@
-	echo "}" >> $@
-
-update-samples: samples
-	cp $(OUT)/samples/*.lib samples/
-
-# Id-Vg thresholds of every device size; fails unless the lowest supply lies below them
+# Id-Vg thresholds at every temperature of the specification's corners; fails unless the lowest
+# supply lies below them
 thresholds: $(VENV)/done
-	$(MUTAD) thresholds --corner $(CORNER) --run-dir $(OUT)/devices/$(CORNER) \
-		--out $(OUT)/reports/thresholds_$(CORNER).md
+	$(MUTAD) thresholds --limits signoff/mutad.limits.toml --run-dir $(OUT)/devices \
+		--out $(OUT)/reports/thresholds.md
 
-# Yosys maps a small design of ours with the library and proves it equivalent
-mapping: library
-	$(MUTAD) mapping --liberty $(OUT)/lib/$(CORNER).lib --work-dir $(OUT)/mapping/$(CORNER)
+# Yosys maps a small design of ours with every library and proves it equivalent
+$(OUT)/mapping/%/mapped: $(OUT)/lib/%.lib
+	$(MUTAD) mapping --liberty $< --work-dir $(@D)
+	touch $@
+
+mapping: $(foreach corner,$(CORNERS),$(OUT)/mapping/$(corner)/mapped)
 
 pending: library
 	$(MUTAD) pending --file signoff/pending --lib-dir $(OUT)/lib
 
 signoff: library pending mapping thresholds
-	$(SIGNOFF) run signoff/$(CONFIG).toml | tee $(OUT)/signoff.txt
-	tail -n 1 $(OUT)/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	$(SIGNOFF) run signoff/$(CONFIG).toml | tee $(OUT)/signoff.$(CONFIG).txt
+	tail -n 1 $(OUT)/signoff.$(CONFIG).txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 report: signoff
 	$(MAKE) report-only
 
+# Per corner: unseen points, grid points and CPU time; at nominal also the kit's tables
 report-only: $(VENV)/done
-	$(MUTAD) report --corner $(CORNER) --cells $(CELLS) --run-root $(OUT)/run --signoff build/signoff/$(CONFIG) \
-		--out $(OUT)/reports/$(CORNER).md
-	$(MUTAD) histograms --corner $(CORNER) --cells $(CELLS) --run-root $(OUT)/run --lib-dir $(OUT)/lib \
-		--signoff build/signoff/$(CONFIG) --plots $(OUT)/plots --out $(OUT)/reports/errors_$(CORNER).md
+	$(foreach corner,$(CORNERS),$(MUTAD) report --corner $(corner) --cells $(CELLS) --run-root $(OUT)/run \
+		--signoff build/signoff/$(CONFIG) --out $(OUT)/reports/$(corner).md &&) true
+	$(MUTAD) summary --corners $(CORNERS) --cells $(CELLS) --run-root $(OUT)/run \
+		--command "make OUT=$(OUT) CONFIG=$(CONFIG)" --out $(OUT)/reports/$(CONFIG).md
+	$(if $(filter $(NOMINAL),$(CORNERS)),$(MUTAD) histograms --corner $(NOMINAL) --cells $(CELLS) \
+		--run-root $(OUT)/run --lib-dir $(OUT)/lib --signoff build/signoff/$(CONFIG) --plots $(OUT)/plots \
+		--out $(OUT)/reports/errors_$(NOMINAL).md)
 
-# The fixed sample that CI characterises afresh and signs off whole: every cell at the nominal corner
-ci:
-	$(MAKE) OUT=build/ci CONFIG=nominal report
+# The samples that CI characterises afresh and signs off whole: every cell at the nominal corner,
+# and four cells at the six sweep corners. Both libraries build under one job server.
+CI_CONFIGS := nominal sweep
+
+ci: ci-library
+	$(foreach config,$(CI_CONFIGS),$(MAKE) OUT=build/ci CONFIG=$(config) report &&) true
+
+ci-library: $(addprefix ci-library-,$(CI_CONFIGS))
+
+ci-library-%:
+	$(MAKE) OUT=build/ci CONFIG=$* library
 
 # Production bench against one process per point and against a ten times smaller step cap
 bench: $(VENV)/done
-	$(MUTAD) bench --corner $(CORNER) --run-dir build/bench/$(CORNER) --out build/reports/bench_$(CORNER).md
+	$(MUTAD) bench --corner $(NOMINAL) --run-dir build/bench/$(NOMINAL) --out build/reports/bench_$(NOMINAL).md
 
 test: setup
 	$(PY) -m pytest -q
 
 clean:
-	rm -rf build/run build/lib build/samples build/signoff build/reports build/ci build/bench
+	rm -rf build/run build/lib build/samples build/signoff build/reports build/ci build/bench build/mapping \
+		build/devices

@@ -54,6 +54,7 @@ class Point:
     tmax: tuple[float, float]
     vdd: float
     tag: str = "grid"
+    pace: float = 1.0
 
     def window(self, edge: int) -> float:
         return LEAD_TIME + self.ramp / 2 + self.settle[edge]
@@ -75,13 +76,14 @@ class Point:
         """The switching input's ramp. Its corners are breakpoints, along the ramp and at growing
         gaps after it, so the solver steps finely while the input moves and while the inner stages
         of a cell follow it. With these models its truncation-error control hardly limits the step,
-        and a step cap that follows a slow output edge would skip a fast inner stage."""
+        and a step cap that follows a slow output edge would skip a fast inner stage. The gaps after
+        the ramp grow with the corner's pace, the factor of its slew axis over nominal."""
         low, high = (0.0, self.vdd) if edge == 0 else (self.vdd, 0.0)
         times, levels = [0.0], [low]
         for k in range(RAMP_CORNERS + 1):
             times.append(LEAD_TIME + self.ramp * k / RAMP_CORNERS)
             levels.append(low + (high - low) * k / RAMP_CORNERS)
-        after = AFTER_FIRST
+        after = AFTER_FIRST * self.pace
         while LEAD_TIME + self.ramp + after < self.window(edge):
             times.append(LEAD_TIME + self.ramp + after)
             levels.append(high)
@@ -99,7 +101,8 @@ def transition_floor(slew: float, load: float, slew_band: float) -> float:
 
 
 def make_point(state: State, slew: float, load: float, corner: Corner, slew_band: float,
-               estimates: Estimates | None = None, tag: str = "grid", step_fraction: float = STEP_FRACTION) -> Point:
+               estimates: Estimates | None = None, tag: str = "grid", step_fraction: float = STEP_FRACTION,
+               pace: float = 1.0) -> Point:
     """Window after the input's midpoint and step cap of each input edge, from the state's
     estimates where it has them. A window covers the rest of the ramp at least."""
     ramp = slew / slew_band
@@ -107,7 +110,7 @@ def make_point(state: State, slew: float, load: float, corner: Corner, slew_band
     if estimates is None:
         fallback = ramp / 2 + SETTLE_TAUS * supply_scale(corner) * (SETTLE_INTRINSIC + SETTLE_RESISTANCE * load)
         cap = FLOOR_FRACTION * min(ramp, floor)
-        return Point(state, slew, load, ramp, (fallback, fallback), (cap, cap), corner.vdd, tag)
+        return Point(state, slew, load, ramp, (fallback, fallback), (cap, cap), corner.vdd, tag, pace)
 
     found = estimates.at(slew, load)
     outputs = ("rise", "fall") if state.sense == "positive_unate" else ("fall", "rise")
@@ -117,7 +120,7 @@ def make_point(state: State, slew: float, load: float, corner: Corner, slew_band
         settle.append(max(ESTIMATE_MARGIN * tail, ramp / 2 + (ESTIMATE_MARGIN - 1) * tail + FAST_INTRINSIC))
         full = estimates.transition(f"{edge}_transition", slew, load) / slew_band
         tmax.append(max(FLOOR_FRACTION * floor, step_fraction * full))
-    return Point(state, slew, load, ramp, tuple(settle), tuple(tmax), corner.vdd, tag)
+    return Point(state, slew, load, ramp, tuple(settle), tuple(tmax), corner.vdd, tag, pace)
 
 
 def stretched(point: Point, factor: float) -> Point:

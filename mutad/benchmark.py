@@ -53,6 +53,8 @@ def draw(slews: list[float], loads: list[float], count: int, rng: np.random.Gene
 def bench_points(kit: Kit, corner: Corner, run_dir: Path, grid_path: Path) -> dict[str, tuple]:
     """Per cell: the cell and its points, sized by the committed estimates."""
     header = kit.header()
+    if corner.name != kit.header_corner:
+        raise BenchError(f"the bench's fixed points are nominal slews; it runs at {kit.header_corner} only")
     rng = np.random.default_rng(SEED)
     chosen = {}
     for name, (states, count, fixed) in CELLS.items():

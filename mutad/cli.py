@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from . import benchmark, cells, characterise, devices, grids, histograms, liberty, mapping, pending, refine, report
+from . import scaling, summary
 from . import MutadError
 from .kit import Kit, KitError, read_corners
 
@@ -99,11 +100,20 @@ def command_refine_merge(args) -> None:
     # Stamp before writing, or the generator's own output would mark the tree as changed
     stamp = run_stamp()
     results = refine.merge_pins([characterise.load(Path(path)) for path in args.results])
+    if {result["corner"] for result in results} != {args.corner}:
+        raise refine.RefineError(f"refine results are not all of {args.corner}")
+    scales = {result["slew_scale"] for result in results}
+    if len(scales) != 1:
+        raise refine.RefineError(f"refine results of {args.corner} have different slew scales {sorted(scales)}")
+    scale = scales.pop()
     out = grids.grid_file(args.corner)
     cells = grids.merged(out, refine.grid_cells(results))
     kept = [cell for cell in cells if cell not in {result["cell"] for result in results}]
+    nominal = args.corner == Kit(args.kit).header_corner
+    if kept and grids.slew_scale(out, nominal) != scale:
+        raise refine.RefineError(f"{', '.join(kept)} of {out} stand on another slew axis; refine them too")
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(grids.format_grid(cells))
+    out.write_text(grids.format_grid(cells, scale))
     print(f"wrote {out}" + (f", keeping {', '.join(kept)}" if kept else ""))
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
@@ -125,6 +135,22 @@ def command_bench(args) -> None:
     print(text)
     if not result.get("passed", True):
         raise benchmark.BenchError("the bench missed its bounds")
+
+
+def command_scale(args) -> None:
+    """inv_1 fan-out of four here and at nominal; the ratio must be the slew scale of the grid file."""
+    kit = Kit(args.kit)
+    corner = _corner(args.corner)
+    nominal = _corner(kit.header_corner)
+    found = scaling.corner_ratios(kit, corner, nominal, Path(args.run_dir), characterise.thresholds(kit.header()))
+    committed = grids.slew_scale(grids.grid_file(corner.name), corner.name == kit.header_corner)
+    factor = found["ratios"]["slew"]
+    print(f"{corner.name}: inv_1 fan-out of four {(found['corner']['cell_rise'] + found['corner']['cell_fall']) / 2e-12:.1f} ps, "
+          f"{factor:g} times nominal; grid file {committed:g}")
+    if factor != committed:
+        raise scaling.ScalingError(f"{corner.name}: the slew scale is now {factor:g} but the grid file was refined at "
+                                   f"{committed:g}; run make refine at this corner")
+    characterise.save(found, Path(args.out))
 
 
 def command_header(args) -> None:
@@ -160,20 +186,30 @@ def command_mapping(args) -> None:
 
 
 def command_thresholds(args) -> None:
+    corners = devices.read_limit_corners(Path(args.limits))
     kit = Kit(args.kit)
-    corner = _corner(args.corner)
-    records = devices.extract(kit, corner, Path(args.run_dir))
+    records = devices.extract_temperatures(kit, corners, Path(args.run_dir))
     table = devices.format_table(records)
-    lowest = min(read_corners().values(), key=lambda entry: entry.vdd)
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(table)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(table)
     print(table)
-    devices.lowest_supply_below_threshold(records, lowest.vdd)
-    print(f"lowest supply {lowest.vdd} V ({lowest.name}) lies below every extracted threshold")
+    for corner in devices.lowest_supply_below_threshold(records, corners):
+        print(f"lowest supply {corner.vdd} V ({corner.name}) lies below every threshold at {corner.temp:g} C")
 
 
 def command_report(args) -> None:
-    text = report.build_report(Path(args.run_root), args.corner, args.cells, Path(args.signoff) if args.signoff else None)
+    kit_tables = Kit(args.kit).liberty(args.corner).is_file()
+    text = report.build_report(Path(args.run_root), args.corner, args.cells, Path(args.signoff) if args.signoff else None,
+                               kit_tables)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    print(text)
+
+
+def command_summary(args) -> None:
+    stamp = run_stamp()
+    text = summary.build_summary(Path(args.run_root), args.corners, args.cells, args.command, stamp)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     print(text)
@@ -224,6 +260,12 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--study", help="step fractions to compare, separated by commas")
     step.set_defaults(function=command_bench)
 
+    step = sub.add_parser("scale")
+    step.add_argument("--corner", required=True)
+    step.add_argument("--run-dir", required=True)
+    step.add_argument("--out", required=True)
+    step.set_defaults(function=command_scale)
+
     step = sub.add_parser("header")
     step.add_argument("--corner", required=True)
     step.add_argument("--out", required=True)
@@ -252,7 +294,7 @@ def main(argv: list[str] | None = None) -> None:
     step.set_defaults(function=command_mapping)
 
     step = sub.add_parser("thresholds")
-    step.add_argument("--corner", required=True)
+    step.add_argument("--limits", required=True)
     step.add_argument("--run-dir", required=True)
     step.add_argument("--out", required=True)
     step.set_defaults(function=command_thresholds)
@@ -264,6 +306,14 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--signoff")
     step.add_argument("--out", required=True)
     step.set_defaults(function=command_report)
+
+    step = sub.add_parser("summary")
+    step.add_argument("--corners", nargs="+", required=True)
+    step.add_argument("--cells", nargs="+", required=True)
+    step.add_argument("--run-root", required=True)
+    step.add_argument("--command", required=True)
+    step.add_argument("--out", required=True)
+    step.set_defaults(function=command_summary)
 
     args = parser.parse_args(argv)
     try:

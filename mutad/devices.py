@@ -4,7 +4,9 @@ from __future__ import annotations
 
 from . import MutadError
 
+import math
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 from types import SimpleNamespace
@@ -13,7 +15,7 @@ import numpy as np
 
 from .bench import environment
 from .cells import parse_subckt
-from .kit import Corner, Kit
+from .kit import Corner, Kit, KitError, read_corners
 from .ngspice import run_deck
 from .rawfile import read_raw
 
@@ -26,6 +28,7 @@ MODELS = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
 LOW_VDS = 0.05
 VGS_STEP = 0.005
 CURRENT_PER_SQUARE = 100e-9
+RECORD_NUMBERS = ("w", "l", "ng", "temp", "vds", "vt_cc", "vt_gm")
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -139,6 +142,33 @@ def extrapolated_vt(vgs: np.ndarray, current: np.ndarray, vds: float = 0.0, satu
     return float(vgs[k] - magnitude[k] / gm[k] - vds / 2)
 
 
+# Corners by temperature
+
+def read_limit_corners(path: Path) -> list[Corner]:
+    try:
+        return list(read_corners(Path(path)).values())
+    except OSError as problem:
+        raise DeviceError(f"cannot read {path}: {problem.strerror}") from None
+    except KitError as problem:
+        raise DeviceError(str(problem)) from None
+    except (tomllib.TOMLDecodeError, ValueError, TypeError) as problem:
+        raise DeviceError(f"{path}: garbled corner list ({problem})") from None
+
+
+def temperature_corners(corners: list[Corner]) -> list[Corner]:
+    corners = list(corners)
+    if not corners:
+        raise DeviceError("no corners, so no temperature to extract thresholds at")
+
+    # Every run uses tt. Its full drain bias is the highest supply at that temperature, because a
+    # threshold at full drain bias belongs to the nominal supply.
+    runs = []
+    for temp in sorted({corner.temp for corner in corners}):
+        vdd = max(corner.vdd for corner in corners if corner.temp == temp)
+        runs.append(Corner(f"tt_{temp:g}C", "tt", vdd, temp))
+    return runs
+
+
 # Extraction
 
 def extract(kit: Kit, corner: Corner, run_dir: Path) -> list[dict]:
@@ -173,28 +203,69 @@ def extract(kit: Kit, corner: Corner, run_dir: Path) -> list[dict]:
                     vt_gm = extrapolated_vt(vgs, current, saturation=True)
             except DeviceError as problem:
                 raise DeviceError(f"{size.label} at {vds} V drain bias: {problem}") from None
-            records.append({"model": size.model, "w": size.w, "l": size.l, "ng": size.ng,
+            records.append({"model": size.model, "w": size.w, "l": size.l, "ng": size.ng, "temp": corner.temp,
                             "vds": vds, "vt_cc": vt_cc, "vt_gm": vt_gm})
     return records
 
 
-def lowest_supply_below_threshold(records: list[dict], lowest_vdd: float) -> None:
+def extract_temperatures(kit: Kit, corners: list[Corner], run_dir: Path) -> list[dict]:
+    records = []
+    for corner in temperature_corners(corners):
+        records.extend(extract(kit, corner, run_dir))
+    return records
+
+
+# Lowest supply check
+
+def check_record(record: dict) -> None:
+    if not isinstance(record, dict):
+        raise DeviceError(f"threshold record {record!r} is not a table of fields")
+    missing = [key for key in ("model", *RECORD_NUMBERS) if key not in record]
+    if missing:
+        raise DeviceError(f"threshold record {record!r} lacks {', '.join(missing)}")
+    if record["model"] not in MODELS:
+        raise DeviceError(f"threshold record {record!r} names model {record['model']!r}, "
+                          f"not one of {', '.join(MODELS)}")
+    for key in RECORD_NUMBERS:
+        value = record[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) \
+                or not math.isfinite(value):
+            raise DeviceError(f"threshold record {record!r} has {key} = {value!r}, not a finite number")
+
+
+def lowest_supply_below_threshold(records: list[dict], corners: list[Corner]) -> list[Corner]:
+    corners = list(corners)
+    if not corners:
+        raise DeviceError("no corners to take the lowest supply from")
+    for record in records:
+        check_record(record)
+
     low = [record for record in records if abs(record["vds"] - LOW_VDS) < 1e-9]
-    if not low:
-        raise DeviceError(f"no thresholds at {LOW_VDS} V drain bias")
-    lowest = min(low, key=lambda record: record["vt_cc"])
-    if lowest_vdd >= lowest["vt_cc"]:
-        size = Size(lowest["model"], lowest["w"], lowest["l"], lowest["ng"])
-        raise DeviceError(f"lowest supply {lowest_vdd} V is not below the threshold of {size.label}, "
-                          f"{lowest['vt_cc']:.4f} V at constant current and {LOW_VDS} V drain bias")
+    for temp in sorted({corner.temp for corner in corners}):
+        if not any(record["temp"] == temp for record in low):
+            raise DeviceError(f"no thresholds at {temp:g} C and {LOW_VDS} V drain bias")
+
+    # Corners that share the lowest supply at different temperatures are each checked
+    lowest_vdd = min(corner.vdd for corner in corners)
+    lowest = sorted((corner for corner in corners if corner.vdd == lowest_vdd), key=lambda corner: corner.temp)
+    for corner in lowest:
+        weakest = min((record for record in low if record["temp"] == corner.temp), key=lambda record: record["vt_cc"])
+        if corner.vdd >= weakest["vt_cc"]:
+            size = Size(weakest["model"], weakest["w"], weakest["l"], weakest["ng"])
+            raise DeviceError(f"lowest supply {corner.vdd} V ({corner.name}) is not below the threshold of "
+                              f"{size.label} at {corner.temp:g} C, {weakest['vt_cc']:.4f} V at constant current "
+                              f"and {LOW_VDS} V drain bias")
+    return lowest
 
 
 def format_table(records: list[dict]) -> str:
     lines = [
-        "| device | W (µm) | L (µm) | fingers | drain bias (mV) | constant current (mV) | gm extrapolation (mV) |",
-        "| --- | ---: | ---: | ---: | ---: | ---: | ---: |",
+        "| temperature (C) | device | W (µm) | L (µm) | fingers | drain bias (mV) | constant current (mV) "
+        "| gm extrapolation (mV) |",
+        "| ---: | --- | ---: | ---: | ---: | ---: | ---: | ---: |",
     ]
     for record in records:
-        lines.append(f"| {record['model']} | {record['w'] * 1e6:.3f} | {record['l'] * 1e6:.3f} | {record['ng']} "
-                     f"| {record['vds'] * 1e3:.0f} | {record['vt_cc'] * 1e3:.1f} | {record['vt_gm'] * 1e3:.1f} |")
+        lines.append(f"| {record['temp']:g} | {record['model']} | {record['w'] * 1e6:.3f} | {record['l'] * 1e6:.3f} "
+                     f"| {record['ng']} | {record['vds'] * 1e3:.0f} | {record['vt_cc'] * 1e3:.1f} "
+                     f"| {record['vt_gm'] * 1e3:.1f} |")
     return "\n".join(lines) + "\n"

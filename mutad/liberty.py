@@ -10,7 +10,7 @@ from pathlib import Path
 import jinja2
 
 from .characterise import ARC_CLASSES
-from .grids import grid_sizes
+from .grids import base_axes, grid_sizes, slew_scale
 from .kit import Corner, Header, Kit
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -112,7 +112,8 @@ def templates(kit: Kit, corner: Corner, grid_path: Path) -> list[dict]:
     """One template per table size, because ABC reads a table only when its indices have the
     template's size. The header grid is always present; refined sizes come from the grid file."""
     header = kit.header()
-    sizes = {(len(header.index_1), len(header.index_2)): (header.index_1, header.index_2)}
+    slews, loads = base_axes(header, slew_scale(grid_path, corner.name == kit.header_corner))
+    sizes = {(len(slews), len(loads)): ([v / header.time_scale for v in slews], [v / header.cap_scale for v in loads])}
     for size, indices in grid_sizes(grid_path).items():
         sizes.setdefault(size, indices)
     return [{"name": template_name(*size), "index_1": ", ".join(number(v) for v in indices[0]),
@@ -120,10 +121,14 @@ def templates(kit: Kit, corner: Corner, grid_path: Path) -> list[dict]:
 
 
 def render_header(kit: Kit, corner: Corner, grid_path: Path) -> str:
+    """The kit's header attributes for this corner. A sweep corner's largest transition grows with
+    its slew axis."""
     header = kit.header()
+    scale = slew_scale(grid_path, corner.name == kit.header_corner)
     return environment().get_template("header.lib.j2").render(
         header=header, corner=corner, kit_name=kit.name, library_name=library_name(kit, corner),
-        templates=templates(kit, corner, grid_path))
+        templates=templates(kit, corner, grid_path),
+        max_transition=float(f"{header.default_max_transition * scale:.6g}"))
 
 
 def render_cell(kit: Kit, corner: Corner, result: dict) -> str:

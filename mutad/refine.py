@@ -5,10 +5,10 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import MutadError, bench, tables
+from . import MutadError, bench, scaling, tables
 from .characterise import ARC_CLASSES, PointResult, run_with_retry, thresholds, truth_table
-from .grids import ESTIMATE_CLASSES, base_axes, committed_estimates, grid_file, read_estimates
-from .kit import Corner, Header, Kit
+from .grids import ESTIMATE_CLASSES, Estimates, base_axes, committed_estimates, grid_file, read_estimates, slew_scale
+from .kit import Corner, Header, Kit, read_corners
 
 MAX_LEVELS = 3
 # A cell is split when its centre uses more than this share of the bound. Lookup error peaks off
@@ -169,13 +169,49 @@ def estimate_tables(grid: StateGrid, slews: list[float], loads: list[float], sca
             for name in ESTIMATE_CLASSES}
 
 
+def sweep_estimates(committed: dict[str, Estimates], nominal: dict[str, Estimates], states: list[str],
+                    ratios: dict[str, float], slews: list[float], where: str) -> dict[str, Estimates]:
+    """A sweep corner's own committed estimates where it has them, and elsewhere the nominal ones
+    times the inv_1 ratio of each class. No state is left to the fallback window, which at 0.30 V
+    is about a hundred times too short."""
+    found = {}
+    for key in states:
+        if key in committed:
+            found[key] = committed[key]
+        elif key in nominal:
+            found[key] = nominal[key].scaled(ratios, slews)
+        else:
+            raise RefineError(f"{where} state {key} has no nominal estimates to scale; refine the nominal corner first")
+    return found
+
+
+def corner_start(kit: Kit, corner: Corner, cell_name: str, states: list[str], header: Header,
+                 run_dir: Path) -> tuple[float, dict | None, dict[str, Estimates]]:
+    """Slew scale, inv_1 fan-out-of-four record and the estimates that size the base points."""
+    path = grid_file(corner.name)
+    if corner.name == kit.header_corner:
+        return 1.0, None, committed_estimates(path, cell_name, states, header)
+    nominal = read_corners()[kit.header_corner]
+    record = scaling.corner_ratios(kit, corner, nominal, run_dir / "fo4", thresholds(header))
+    scale = record["ratios"]["slew"]
+    # Estimates committed on another slew axis belong to other base points
+    committed = {}
+    if path.is_file() and slew_scale(path, False) == scale:
+        committed = committed_estimates(path, cell_name, states, header, scale)
+    nominal_estimates = committed_estimates(grid_file(kit.header_corner), cell_name, states, header)
+    slews, _ = base_axes(header, scale)
+    return scale, record, sweep_estimates(committed, nominal_estimates, states, record["ratios"], slews,
+                                          f"{cell_name} at {corner.name}")
+
+
 def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_levels: int = MAX_LEVELS,
                 pin: str | None = None) -> dict:
     """Refines every state of the cell, or only those of one input pin so that pins run in parallel.
 
-    The base points run first, sized by the committed estimates where the grid file has them and
-    by the fallback rule elsewhere. Their delays and transitions become the estimates that size
-    every later point's window and step.
+    The base points run first, sized by the committed estimates where the grid file has them, by
+    scaled nominal estimates at a new sweep corner, and by the fallback rule for a new cell at the
+    nominal corner. Their delays and transitions become the estimates that size every later point's
+    window and step.
     """
     header = kit.header()
     limits = thresholds(header)
@@ -183,15 +219,15 @@ def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_lev
     if pin is not None and pin not in cell.inputs:
         raise RefineError(f"{cell_name} has no input {pin}")
     states = {state.key: state for state in cell.states if pin is None or state.pin == pin}
-    base_slews, base_loads = base_axes(header)
+    scale, fanout, estimates = corner_start(kit, corner, cell_name, list(states), header, run_dir)
+    base_slews, base_loads = base_axes(header, scale)
     grids = {key: StateGrid(list(base_slews), list(base_loads)) for key in states}
-    estimates = committed_estimates(grid_file(corner.name), cell_name, list(states), header)
     counter = {"level": 0, "points": 0, "retries": 0}
 
     def simulate(wanted):
         counter["level"] += 1
         points = [bench.make_point(states[key], slew, load, corner, header.slew_band, estimates.get(key),
-                                   tag="refine") for key, slew, load in wanted]
+                                   tag="refine", pace=scale) for key, slew, load in wanted]
         results, _, retries = run_with_retry(kit, corner, cell, points, run_dir, f"refine{counter['level']}", limits)
         counter["points"] += len(points)
         counter["retries"] += retries
@@ -202,7 +238,7 @@ def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_lev
         grids[key].values[(slew, load)] = result
     found = {key: estimate_tables(grid, base_slews, base_loads, header.time_scale) for key, grid in grids.items()}
     for key, record in found.items():
-        estimates[key] = read_estimates({"estimate": record}, header, f"{cell_name}.{key}")
+        estimates[key] = read_estimates({"estimate": record}, header, f"{cell_name}.{key}", scale)
 
     refine_levels(grids, simulate, header, max_levels)
     for grid in grids.values():
@@ -211,6 +247,7 @@ def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_lev
             raise RefineError(f"{cell_name}: final grid lacks {len(missing)} simulated points")
     return {
         "cell": cell_name, "corner": corner.name, "points": counter["points"], "retries": counter["retries"],
+        "slew_scale": scale, "fanout_of_four": fanout,
         "states": {key: {"index_1": [s / header.time_scale for s in grid.slews],
                          "index_2": [c / header.cap_scale for c in grid.loads],
                          "estimate": found[key],
@@ -223,7 +260,10 @@ def merge_pins(results: list[dict]) -> list[dict]:
     cells: dict[str, dict] = {}
     for result in results:
         joined = cells.setdefault(result["cell"], {"cell": result["cell"], "corner": result["corner"],
-                                                   "points": 0, "retries": 0, "states": {}})
+                                                   "points": 0, "retries": 0, "slew_scale": result["slew_scale"],
+                                                   "fanout_of_four": result["fanout_of_four"], "states": {}})
+        if joined["slew_scale"] != result["slew_scale"] or joined["corner"] != result["corner"]:
+            raise RefineError(f"{result['cell']}: pins refined at different corners or slew scales")
         if set(joined["states"]) & set(result["states"]):
             raise RefineError(f"{result['cell']}: a state is refined twice")
         joined["points"] += result["points"]
@@ -251,6 +291,14 @@ def format_report(results: list[dict], command: str, stamp: str, grid_bytes: int
              f"The refined cells hold {total} grid points. The grid file is {grid_bytes} bytes."]
     if kept:
         lines.append(f"Cells that this run did not refine keep their committed grids: {', '.join(kept)}.")
+    fanout = results[0].get("fanout_of_four")
+    if fanout:
+        mean = {name: (fanout[name]["cell_rise"] + fanout[name]["cell_fall"]) / 2 * 1e12 for name in ("corner", "nominal")}
+        ratios = ", ".join(f"{name} {fanout['ratios'][name]:.4g}" for name in scaling.CLASSES)
+        lines += ["", f"The base slews are the header's times {results[0]['slew_scale']:g}, the ratio of the mean "
+                  f"inv_1 fan-out-of-four delay here ({mean['corner']:.1f} ps) to nominal ({mean['nominal']:.1f} ps), "
+                  "rounded to three figures. States without estimates of their own at this corner started from "
+                  f"the nominal estimates times the ratio of each class ({ratios})."]
     lines += ["", "| Cell | Points simulated | Retried points |", "|---|---|---|"]
     lines += [f"| {result['cell']} | {result['points']} | {result['retries']} |" for result in results]
     lines += ["", "| Cell | State | Slews | Loads | Missed per level | Splits along slew, load |", "|---|---|---|---|---|---|"]

@@ -23,10 +23,12 @@ def kit_errors(csv_path: Path) -> dict[tuple[str, str], list[float]]:
     return errors
 
 
-def build_report(run_root: Path, corner: str, cells: list[str], signoff_dir: Path | None) -> str:
+def build_report(run_root: Path, corner: str, cells: list[str], signoff_dir: Path | None,
+                 kit_tables: bool = True) -> str:
+    """The kit median column needs signoff's comparison, which exists only where the kit ships tables."""
     kit = {}
     overall = None
-    if signoff_dir is not None:
+    if signoff_dir is not None and kit_tables:
         csv_path = signoff_dir / "models" / f"reference.{corner}.csv"
         report_path = signoff_dir / "report.json"
         if not csv_path.is_file() or not report_path.is_file():
@@ -42,7 +44,10 @@ def build_report(run_root: Path, corner: str, cells: list[str], signoff_dir: Pat
         for name in ARC_CLASSES:
             worst = checked["worst"][name]
             errors = kit.get((cell, name))
-            median = f"{100 * statistics.median(errors):.2f}" if errors else "not in the library"
+            if not kit_tables:
+                median = "no kit tables"
+            else:
+                median = f"{100 * statistics.median(errors):.2f}" if errors else "not in the library"
             lines.append(f"| {cell} | {name} | {worst['error_pct']:+.2f} | {worst['error_ps']:+.2f} | "
                          f"{worst['ratio']:.2f} | {median} |")
     lines += ["", "| Cell | States | Grid points | Unseen points | Glitching points | Retries | "

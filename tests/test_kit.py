@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from mutad import liberty
+from mutad import grids, liberty
 from mutad.kit import Corner, Kit, KitError, read_header
 
 
@@ -50,8 +50,10 @@ def test_unknown_kit_fails():
 # Temperature flag
 
 @pytest.mark.parametrize("temp, flagged", [(-40.0, False), (125.0, False), (-40.1, True), (125.1, True), (25.0, False)])
-def test_temperature_outside_model_range_is_flagged(kit, temp, flagged):
+def test_temperature_outside_model_range_is_flagged(kit, temp, flagged, tmp_path):
     corner = Corner("typ_1p20V_hot", "tt", 1.2, temp)
     assert corner.extrapolated is flagged
-    header = liberty.render_header(kit, corner, kit.path / "nonexistent.toml")
+    grid = tmp_path / "grid.toml"
+    grid.write_text(grids.format_grid({}, 1.5))
+    header = liberty.render_header(kit, corner, grid)
     assert ("extrapolated" in header) is flagged

@@ -4,6 +4,7 @@ import pytest
 
 from mutad import bench, cells, characterise, grids, liberty, measure, rawfile, tables
 from mutad.characterise import simulate_points, truth_table
+from mutad.kit import read_corners
 from mutad.ngspice import SimulationError, run_deck
 
 PS = 1e-12
@@ -62,25 +63,35 @@ def test_inverter_pin_capacitance_in_band(kit, nominal, header, limits, run_dir,
 # Step cap
 
 STEP_CASES = [
-    ("sg13g2_inv_1", "A", [(2.5074e-9, 1 * FF), (0.0186e-9, 300 * FF), (0.0186e-9, 1 * FF), (2.5074e-9, 300 * FF)]),
-    ("sg13g2_a221oi_1", "C1__A10_A20_B10_B20", [(1.73e-9, 1 * FF)]),
-    ("sg13g2_a221oi_1", "C1__A11_A20_B11_B20", [(1.263e-9, 1 * FF)]),
-    ("sg13g2_mux2_1", "S__A01_A10", [(0.0186e-9, 108 * FF)]),
-    ("sg13g2_buf_8", "A", [(0.0186e-9, 300 * FF), (2.5074e-9, 1 * FF)]),
+    ("typ_1p20V_25C", "sg13g2_inv_1", "A",
+     [(2.5074e-9, 1 * FF), (0.0186e-9, 300 * FF), (0.0186e-9, 1 * FF), (2.5074e-9, 300 * FF)]),
+    ("typ_1p20V_25C", "sg13g2_a221oi_1", "C1__A10_A20_B10_B20", [(1.73e-9, 1 * FF)]),
+    ("typ_1p20V_25C", "sg13g2_a221oi_1", "C1__A11_A20_B11_B20", [(1.263e-9, 1 * FF)]),
+    ("typ_1p20V_25C", "sg13g2_mux2_1", "S__A01_A10", [(0.0186e-9, 108 * FF)]),
+    ("typ_1p20V_25C", "sg13g2_buf_8", "A", [(0.0186e-9, 300 * FF), (2.5074e-9, 1 * FF)]),
+    # Below threshold: the three-high pMOS stack at the fastest slew and lightest load, and inv_1
+    # at the slowest slew and heaviest load
+    ("typ_0p30V_25C", "sg13g2_nor3_1", "A__B0_C0", [(46.128e-9, 1 * FF)]),
+    ("typ_0p30V_25C", "sg13g2_inv_1", "A", [(6218.35e-9, 300 * FF)]),
 ]
 
 
-@pytest.mark.parametrize("cell_name, key, where", STEP_CASES, ids=[f"{case[0]}-{case[1]}" for case in STEP_CASES])
-def test_smaller_step_changes_nothing(kit, nominal, header, limits, run_dir, cell_name, key, where):
-    cell, _ = truth_table(kit, nominal, cell_name, run_dir)
+@pytest.mark.parametrize("corner_name, cell_name, key, where", STEP_CASES,
+                         ids=[f"{case[0]}-{case[1]}-{case[2]}" for case in STEP_CASES])
+def test_smaller_step_changes_nothing(kit, header, limits, run_dir, corner_name, cell_name, key, where):
+    corner = read_corners()[corner_name]
+    path = grids.grid_file(corner_name)
+    scale = grids.slew_scale(path, corner_name == kit.header_corner)
+    cell, _ = truth_table(kit, corner, cell_name, run_dir)
     state = next(state for state in cell.states if state.key == key)
-    estimates = grids.read_grid(grids.grid_file(nominal.name), cell_name, [s.key for s in cell.states], header)[key].estimates
+    estimates = grids.read_grid(path, cell_name, [s.key for s in cell.states], header, scale)[key].estimates
     assert estimates is not None
-    points = [bench.make_point(state, slew, load, nominal, header.slew_band, estimates) for slew, load in where]
+    points = [bench.make_point(state, slew, load, corner, header.slew_band, estimates, pace=scale)
+              for slew, load in where]
     finer = [bench.finer(point, 10) for point in points]
 
-    coarse_results, _ = simulate_points(kit, nominal, cell, points, run_dir, "coarse", limits)
-    fine_results, _ = simulate_points(kit, nominal, cell, finer, run_dir, "fine", limits)
+    coarse_results, _ = simulate_points(kit, corner, cell, points, run_dir, "coarse", limits)
+    fine_results, _ = simulate_points(kit, corner, cell, finer, run_dir, "fine", limits)
 
     for coarse, fine in zip(coarse_results, fine_results):
         for name in ("rise_delay", "fall_delay", "rise_slew", "fall_slew"):

@@ -1,6 +1,6 @@
 # MUTAD
 
-MUTAD characterises combinational cells of the IHP SG13G2 standard-cell library with ngspice and writes Liberty timing models from those runs. Its aim is low-voltage sign-off that includes within-die threshold spread and random telegraph noise, and the worst of many parallel paths. Today it builds the nominal library (typ_1p20V_25C) of eight cells: sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1, sg13g2_o21ai_1, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_buf_8. ABC needs the inverter and the two-input NAND to map anything, which is why those two are characterised beside the six cells of the requirements. Everything that is not built yet stands in `signoff/pending`.
+MUTAD characterises combinational cells of the IHP SG13G2 standard-cell library with ngspice and writes Liberty timing models from those runs. Its aim is low-voltage sign-off that includes within-die threshold spread and random telegraph noise, and the worst of many parallel paths. It builds libraries of eight cells at the nominal corner (typ_1p20V_25C) and at six lower supplies down to 0.30 V, below the devices' threshold: sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1, sg13g2_o21ai_1, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_buf_8. ABC needs the inverter and the two-input NAND to map anything, which is why those two are characterised beside the six cells of the requirements. Everything that is not built yet stands in `signoff/pending`.
 
 ## Commands
 
@@ -8,17 +8,17 @@ On a fresh machine of this project's kind, these two commands do all set-up them
 
 | Command | What it does |
 |---|---|
-| `make` | characterises the cells, writes `build/lib/typ_1p20V_25C.lib`, maps a small design with it, runs `signoff run signoff/mutad.toml` and writes the reports and error histograms under `build/` |
+| `make` | characterises every cell at every corner, writes `build/lib/CORNER.lib`, maps a small design with each library, runs `signoff run signoff/mutad.toml` and writes the reports and error histograms under `build/` |
 | `make test` | runs the tests (pytest) |
 
-Make creates `build/venv` (with the system's packages) and installs the package and its Python dependencies there. `make -j N` runs one ngspice process per cell in parallel. These targets are used less often:
+Make creates `build/venv` (with the system's packages) and installs the package and its Python dependencies there. `make -j N` runs one ngspice process per cell and corner in parallel. The corners and cells come from the configuration's locked limits file (`CONFIG=mutad` by default). These targets are used less often:
 
 | Target | What it does |
 |---|---|
-| `make ci` | builds the fixed sample that CI signs off (all eight cells at typ_1p20V_25C) under `build/ci/` and runs `signoff run signoff/nominal.toml`; `.ci/run` does the same stage by stage |
-| `make refine` | generator that rewrites `config/grids/typ_1p20V_25C.toml` and `reports/refine_typ_1p20V_25C.md`; `make refine CELLS=sg13g2_inv_1` refines one cell and keeps the others' grids |
+| `make ci` | builds the two samples that CI signs off under `build/ci/` (all eight cells at typ_1p20V_25C, and inv_1, nand2_1, nor3_1 and xnor2_1 at the six sweep corners) and runs `signoff run` on `signoff/nominal.toml` and `signoff/sweep.toml`; `.ci/run` does the same stage by stage |
+| `make refine CORNER=typ_0p30V_25C` | generator that rewrites `config/grids/CORNER.toml` and `reports/refine_CORNER.md` (nominal by default); `CELLS=sg13g2_inv_1` refines one cell and keeps the others' grids |
 | `make bench` | runs a fixed list of inv_1, a221oi_1 and mux2_1 points three ways and writes `build/reports/bench_typ_1p20V_25C.md` (see `reports/bench.md`) |
-| `make update-samples` | copies the one-cell libraries of nor3_1 and o21ai_1 into `samples/`, which signoff holds to the fresh build |
+| `make update-samples` | copies the one-cell libraries (nor3_1 and o21ai_1 at nominal, nor3_1 at 0.60 V and 0.30 V) into `samples/`, which signoff holds to the fresh build |
 
 `make refine` is run when the models, cells or corners change, and its output is committed. Every build target takes `OUT=DIR` for its build root (`build` by default).
 
@@ -30,10 +30,11 @@ The project needs the command `signoff`, which is installed on the machine. Only
 
 | Configuration | Cells | Corners | Built under | Run by |
 |---|---|---|---|---|
-| `signoff/mutad.toml` | all eight | all seven (the six sweep corners are pending) | `build/` | `make` |
+| `signoff/mutad.toml` | all eight | all seven | `build/` | `make` |
 | `signoff/nominal.toml` | all eight | typ_1p20V_25C | `build/ci/` | CI, `make ci` |
+| `signoff/sweep.toml` | inv_1, nand2_1, nor3_1, xnor2_1 | the six sweep corners | `build/ci/` | CI, `make ci` |
 
-`signoff/sweep.limits.toml` is the locked part of the sweep sample, whose configuration comes with the supply sweep. CI also runs the mapping check, the thresholds and the unseen-point gate on what it built.
+CI also runs the mapping check on every library it wrote, the thresholds and the unseen-point gate. The kit ships tables only at typ_1p20V_25C, so signoff compares with the kit there alone.
 
 `signoff/pending` holds one row per figure not yet met and per part of the requirements not yet built. Rows keyed `mutad:liberty:CELL/CORNER/present` list a cell that is left out, with its measured error. Rows keyed `project:PART` list a part that does not exist yet. An accuracy gate never stands on the list: `make pending` fails on a row that names signoff's `arcs` or `reference` checks, our unseen-point gate or any own gate (`mutad:gate:...`), and on a cell that was left out without its row.
 
@@ -66,7 +67,11 @@ The grids start from the kit header's 7 by 7 delay template. `mutad refine` firs
 
 Every table is checked against unseen points, as many as its longer axis has intervals, so that every slew interval and every load interval holds one and one lies in the last-slew, last-load cell. They are drawn with a fixed seed per table and simulated after characterisation. Their bilinear lookup must be within 5% or 2 ps (the larger) of ngspice. A cell that misses is left out of the library and listed in `signoff/pending` with its error.
 
-Thresholds are extracted from Id-Vg sweeps of every sg13_lv_nmos and sg13_lv_pmos size that the cells use, at 50 mV and at full drain bias, in one ngspice run. The constant-current threshold is the gate voltage where the drain current reaches W/L times 100 nA. The second figure extrapolates the tangent at peak transconductance to zero current (less half the drain bias), or at full drain bias the tangent of the square root of the current. `make thresholds` fails unless the lowest supply of the specification lies below every constant-current threshold at 50 mV.
+At the six sweep corners the loads stay and the slew axis is scaled. The factor is the mean delay of both edges of an inv_1 that drives four inv_1 inputs, at the corner over the same at nominal, rounded to three significant figures. It is measured on a chain of four inv_1 stages, each loaded by the next and three more inverters, with the third stage timed. `mutad refine` writes the factor into the corner's grid file (`[axes] slew_scale`), and every build runs the chain again and fails if it no longer gives the committed factor, or if the chain does not settle. Without the scaling every lookup at 0.30 V would fall beyond the last slew index, because transitions there reach microseconds (the factor at 0.30 V is about 2,500).
+
+The first refinement of a sweep corner has no estimates of its own, so its base points take the nominal estimates of the same state, each class (delay and transition of either edge) times the chain's ratio of that class. The two edges scale differently below threshold (at 0.30 V about 2,800 for the rise delay against 1,100 for the rise transition and 2,900 for the fall transition), so one ratio for all four would leave some step caps several times too coarse. A sweep corner never falls back to the nominal-supply window rule, which is about a hundred times too short at 0.30 V, and refinement fails there for a state that has no nominal estimates. The gaps between breakpoints after the input ramp start at 5 ps times the slew factor. Retries, the unseen-point gate and the rules for windows and step caps are the same as at nominal.
+
+Thresholds are extracted from Id-Vg sweeps of every sg13_lv_nmos and sg13_lv_pmos size that the cells use, at 50 mV and at full drain bias, in one ngspice run per corner temperature. The constant-current threshold is the gate voltage where the drain current reaches W/L times 100 nA. The second figure extrapolates the tangent at peak transconductance to zero current (less half the drain bias), or at full drain bias the tangent of the square root of the current. `make thresholds` fails unless the lowest supply of the specification lies below every constant-current threshold at 50 mV.
 
 Default timing groups (a pin with more than one sensitised state) copy all four tables from the state that is slowest at the largest slew and load, because tables merged entry by entry from several states have steps that no index point can interpolate.
 

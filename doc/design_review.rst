@@ -125,7 +125,7 @@ test or run that covers each fix today.
      - The fit runs from 1.20 V to 0.60 V with VT kept within 50 mV of the
        Id-Vg value, and lower supplies are predicted. A prediction that is not
        finite counts as a miss. The threshold sentence was corrected.
-     - The thresholds are built: reports/thresholds_typ_1p20V_25C.md gives
+     - The thresholds are built: reports/thresholds.md gives, at 25 C,
        356 to 388 mV at 1.2 V drain bias and 424 to 459 mV at 50 mV, and
        ``make thresholds`` fails unless 0.30 V lies below every one at
        50 mV (tests/test_devices.py). The fit itself is not built yet and

@@ -69,11 +69,6 @@ def all_boxes(slews: list[float], loads: list[float]) -> list[tuple]:
             for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
 
 
-def cells_inside(box: tuple, slews: list[float], loads: list[float]) -> list[tuple]:
-    s0, s1, c0, c1 = box
-    return all_boxes([s for s in slews if s0 <= s <= s1], [c for c in loads if c0 <= c <= c1])
-
-
 def centre(box: tuple) -> tuple[float, float]:
     return ((box[0] + box[1]) / 2, (box[2] + box[3]) / 2)
 
@@ -117,6 +112,7 @@ def refine_levels(grids: dict[str, StateGrid], simulate, header: Header, max_lev
     last allowed split the new cells are probed once more, and what still misses stays in the log.
     """
     probe = {key: all_boxes(grid.slews, grid.loads) for key, grid in grids.items()}
+    probed: dict[str, set] = {key: set() for key in grids}
     for level in range(max_levels + 1):
         wanted = []
         for key, grid in grids.items():
@@ -129,6 +125,8 @@ def refine_levels(grids: dict[str, StateGrid], simulate, header: Header, max_lev
 
         missed = {key: [box for box in probe[key] if centre_ratio(grid, box) > SPLIT_SHARE]
                   for key, grid in grids.items()}
+        for key in grids:
+            probed[key].update(probe[key])
         splitting = level < max_levels
         if splitting:
             edges = []
@@ -143,16 +141,16 @@ def refine_levels(grids: dict[str, StateGrid], simulate, header: Header, max_lev
 
         following = {}
         for key, grid in grids.items():
-            split = []
             counts = {"slew": 0, "load": 0}
             if splitting:
                 decisions = [(box, split_axes(grid, box, header)) for box in missed[key]]
                 for box, axes in decisions:
-                    split += grid.split(box, axes, header)
+                    grid.split(box, axes, header)
                     for axis in axes:
                         counts[axis] += 1
-            # Another cell's split may have cut these boxes again, so every grid cell inside them is probed
-            following[key] = sorted({cell for box in split for cell in cells_inside(box, grid.slews, grid.loads)})
+            # A split line runs through the whole table, so it also cuts boxes that passed. Every grid
+            # cell that was never probed is probed next, wherever it lies.
+            following[key] = [cell for cell in all_boxes(grid.slews, grid.loads) if cell not in probed[key]]
             grid.log.append({"level": level + 1, "probed": len(probe[key]), "missed": len(missed[key]),
                              "split_slew": counts["slew"], "split_load": counts["load"]})
         probe = following

@@ -159,3 +159,31 @@ def test_cells_cut_by_another_split_are_probed_whole(header):
     assert first["missed"] == 2
     assert first["split_slew"] == 1 and first["split_load"] == 1
     assert second["probed"] == 6
+
+
+def test_boxes_cut_by_a_line_from_elsewhere_are_probed(header):
+    # Box Q curves along load and is split there. The new load line also cuts box P, whose centre
+    # passed, and P's lower half hides a bump that only its own centre shows
+    slews = [0.1e-9, 0.2e-9, 0.3e-9]
+    loads = [0.01e-12, 0.03e-12]
+    flat = 1e-9
+    bump = 0.2 * flat
+
+    def tent(x, low, high):
+        return max(0.0, 1 - abs(2 * (x - low) / (high - low) - 1))
+
+    def simulate(wanted):
+        values = []
+        for _, slew, load in wanted:
+            in_q = bump * min(max((slew - 0.2e-9) / 0.1e-9, 0.0), 1.0) * tent(load, *loads)
+            in_p = bump * tent(slew, 0.1e-9, 0.2e-9) * tent(load, 0.01e-12, 0.02e-12)
+            delay = flat + in_q + in_p
+            values.append(PointResult(delay, delay, delay, delay, False, 1e-15, 1e-15))
+        return values
+
+    grids = {"A": StateGrid(list(slews), list(loads))}
+    refine_levels(grids, simulate, header, max_levels=1)
+    first, second = grids["A"].log
+    assert (first["probed"], first["missed"], first["split_load"]) == (2, 1, 1)
+    assert second["probed"] == 4
+    assert second["missed"] == 1

@@ -71,7 +71,7 @@ At the six sweep corners the loads stay and the slew axis is scaled. The factor 
 
 The first refinement of a sweep corner has no estimates of its own, so its base points take the nominal estimates of the same state, each class (delay and transition of either edge) times the chain's ratio of that class. The two edges scale differently below threshold (at 0.30 V about 2,800 for the rise delay against 1,100 for the rise transition and 2,900 for the fall transition), so one ratio for all four would leave some step caps several times too coarse. A sweep corner never falls back to the nominal-supply window rule, which is about a hundred times too short at 0.30 V, and refinement fails there for a state that has no nominal estimates. The gaps between breakpoints after the input ramp start at 5 ps times the slew factor. Retries, the unseen-point gate and the rules for windows and step caps are the same as at nominal.
 
-Thresholds are extracted from Id-Vg sweeps of every sg13_lv_nmos and sg13_lv_pmos size that the cells use, at 50 mV and at full drain bias, in one ngspice run per corner temperature. The constant-current threshold is the gate voltage where the drain current reaches W/L times 100 nA. The second figure extrapolates the tangent at peak transconductance to zero current (less half the drain bias), or at full drain bias the tangent of the square root of the current. `make thresholds` fails unless the lowest supply of the specification lies below every constant-current threshold at 50 mV.
+Thresholds are extracted from Id-Vg sweeps of every sg13_lv_nmos and sg13_lv_pmos size that the cells use, at 50 mV and at full drain bias, in one ngspice run for each temperature of the specification's corners, with the full drain bias at the highest supply of that temperature. The constant-current threshold is the gate voltage where the drain current reaches W/L times 100 nA. The second figure extrapolates the tangent at peak transconductance to zero current (less half the drain bias), or at full drain bias the tangent of the square root of the current. `make thresholds` writes the table for every temperature and fails unless the lowest supply of the specification lies below every constant-current threshold at 50 mV at that corner's temperature.
 
 Default timing groups (a pin with more than one sensitised state) copy all four tables from the state that is slowest at the largest slew and load, because tables merged entry by entry from several states have steps that no index point can interpolate.
 

@@ -66,3 +66,5 @@ The base slews are the header's times 2480, the ratio of the mean inv_1 fan-out-
 | sg13g2_xnor2_1 | B__A0 | 15 | 14 | 17 of 36, 10 of 62, 11 of 20, 2 of 28 | 19, 31 |
 | sg13g2_xnor2_1 | B__A1 | 11 | 9 | 4 of 36, 4 of 12, 0 of 12, 0 of 0 | 4, 8 |
 | sg13g2_buf_8 | A | 13 | 10 | 14 of 36, 2 of 46, 0 of 4 | 16, 3 |
+
+The pin jobs of this run started from the working tree just before commit 8787d4b and the stamp above was taken when they were merged. That commit differs from the tree they ran in by stricter input checks in mutad/scaling.py and mutad/grids.py and by tests, which change no simulated figure. The run took 23:26.57 of wall time and 1986 CPU seconds (user and system, from /usr/bin/time) on 8 cores, with the six sweep corners refined at once (three jobs each).

@@ -66,3 +66,5 @@ The base slews are the header's times 234, the ratio of the mean inv_1 fan-out-o
 | sg13g2_xnor2_1 | B__A0 | 12 | 11 | 13 of 36, 9 of 38, 5 of 18, 0 of 12 | 12, 20 |
 | sg13g2_xnor2_1 | B__A1 | 9 | 10 | 3 of 36, 4 of 6, 1 of 10, 0 of 4 | 3, 6 |
 | sg13g2_buf_8 | A | 10 | 8 | 5 of 36, 0 of 14 | 5, 1 |
+
+The pin jobs of this run started from the working tree just before commit 8787d4b and the stamp above was taken when they were merged. That commit differs from the tree they ran in by stricter input checks in mutad/scaling.py and mutad/grids.py and by tests, which change no simulated figure. The run took 22:31.44 of wall time and 1779 CPU seconds (user and system, from /usr/bin/time) on 8 cores, with the six sweep corners refined at once (three jobs each).

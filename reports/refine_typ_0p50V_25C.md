@@ -66,3 +66,5 @@ The base slews are the header's times 35.3, the ratio of the mean inv_1 fan-out-
 | sg13g2_xnor2_1 | B__A0 | 12 | 15 | 10 of 36, 9 of 36, 5 of 22, 0 of 12 | 8, 23 |
 | sg13g2_xnor2_1 | B__A1 | 10 | 10 | 3 of 36, 3 of 6, 2 of 8, 0 of 8 | 3, 8 |
 | sg13g2_buf_8 | A | 8 | 7 | 2 of 36, 0 of 4 | 2, 0 |
+
+The pin jobs of this run started from the working tree just before commit 8787d4b and the stamp above was taken when they were merged. That commit differs from the tree they ran in by stricter input checks in mutad/scaling.py and mutad/grids.py and by tests, which change no simulated figure. The run took 22:21.00 of wall time and 1752 CPU seconds (user and system, from /usr/bin/time) on 8 cores, with the six sweep corners refined at once (three jobs each).

@@ -66,3 +66,5 @@ The base slews are the header's times 10.7, the ratio of the mean inv_1 fan-out-
 | sg13g2_xnor2_1 | B__A0 | 12 | 15 | 8 of 36, 8 of 26, 7 of 20, 0 of 18 | 6, 23 |
 | sg13g2_xnor2_1 | B__A1 | 9 | 9 | 4 of 36, 3 of 10, 0 of 8, 0 of 0 | 2, 7 |
 | sg13g2_buf_8 | A | 9 | 8 | 2 of 36, 1 of 4, 0 of 4 | 3, 1 |
+
+The pin jobs of this run started from the working tree just before commit 8787d4b and the stamp above was taken when they were merged. That commit differs from the tree they ran in by stricter input checks in mutad/scaling.py and mutad/grids.py and by tests, which change no simulated figure. The run took 23:06.04 of wall time and 1734 CPU seconds (user and system, from /usr/bin/time) on 8 cores, with the six sweep corners refined at once (three jobs each).

@@ -66,3 +66,5 @@ The base slews are the header's times 2.97, the ratio of the mean inv_1 fan-out-
 | sg13g2_xnor2_1 | B__A0 | 11 | 11 | 5 of 36, 6 of 10, 6 of 16, 0 of 18 | 4, 17 |
 | sg13g2_xnor2_1 | B__A1 | 10 | 9 | 4 of 36, 3 of 8, 0 of 12, 0 of 0 | 3, 7 |
 | sg13g2_buf_8 | A | 8 | 7 | 1 of 36, 0 of 2 | 1, 0 |
+
+The pin jobs of this run started from the working tree just before commit 8787d4b and the stamp above was taken when they were merged. That commit differs from the tree they ran in by stricter input checks in mutad/scaling.py and mutad/grids.py and by tests, which change no simulated figure. The run took 24:28.61 of wall time and 1784 CPU seconds (user and system, from /usr/bin/time) on 8 cores, with the six sweep corners refined at once (three jobs each).

@@ -66,3 +66,5 @@ The base slews are the header's times 1.51, the ratio of the mean inv_1 fan-out-
 | sg13g2_xnor2_1 | B__A0 | 13 | 11 | 5 of 36, 7 of 10, 6 of 22, 0 of 20 | 6, 18 |
 | sg13g2_xnor2_1 | B__A1 | 10 | 9 | 4 of 36, 3 of 8, 0 of 12, 0 of 0 | 3, 7 |
 | sg13g2_buf_8 | A | 7 | 7 | 0 of 36 | 0, 0 |
+
+The pin jobs of this run started from the working tree just before commit 8787d4b and the stamp above was taken when they were merged. That commit differs from the tree they ran in by stricter input checks in mutad/scaling.py and mutad/grids.py and by tests, which change no simulated figure. The run took 22:50.00 of wall time and 1689 CPU seconds (user and system, from /usr/bin/time) on 8 cores, with the six sweep corners refined at once (three jobs each).

@@ -55,6 +55,10 @@ $(OUT)/lib/%.status: $(OUT)/run/%/unseen.json
 	$(MUTAD) liberty --corner $(*D) --cell $(*F) --run-dir $(OUT)/run/$* --out $(OUT)/lib/$*.lib
 	touch $@
 
+config/grids/%.toml:
+	@echo "config/grids/$*.toml is missing: run make refine CORNER=$*" >&2
+	@exit 1
+
 # inv_1 fan-out of four at the corner against nominal; fails unless it gives the grid file's slew scale
 $(OUT)/run/%/fo4.json: $(VENV)/done $(SOURCES) config/grids/%.toml
 	$(MUTAD) scale --corner $* --run-dir $(@D)/fo4 --out $@

@@ -8,7 +8,9 @@ fixed wherever a case failed. DR-19 to DR-21 come from a review of the change
 that moved CI to a fixed sample. DR-22 was found in a signoff report of that
 change, and DR-23 to DR-26 in a further review of its bench and refinement by
 one reviewer who had the requirements, the plan and a description of the
-change. The table keeps the result, together with the
+change. DR-27 was found by the unseen-point gate of the first whole build at
+seven corners, and DR-28 to DR-30 in a review of the supply sweep by one
+reviewer with the same material. The table keeps the result, together with the
 test or run that covers each fix today.
 
 .. list-table::
@@ -206,7 +208,13 @@ test or run that covers each fix today.
        ten times smaller cap, within a tenth of the bound) and
        tests/test_simulation.py::test_smaller_step_changes_nothing (inv_1 at
        a light and a heavy load at a fast and a slow slew, two C1 states of
-       a221oi_1, mux2_1 S and buf_8, each within a tenth of the bound).
+       a221oi_1, mux2_1 S and buf_8, and at 0.30 V nor3_1 A at the fastest
+       slew and lightest load and inv_1 at the slowest slew and heaviest
+       load, each within a tenth of the bound). ``make bench`` runs at
+       nominal only, because its fixed points are nominal slews. A reviewer's
+       run of the sweep rule at 0.30 V against a ten times smaller cap found
+       0.043 of the bound at worst (a221oi_1 C1 at 4,290 ns and 1 fF) with
+       committed estimates, and 0.075 with the scaled nominal ones.
        tests/test_bench.py holds the lower bound below every committed
        transition.
    * - DR-14
@@ -362,8 +370,13 @@ test or run that covers each fix today.
        transition and misses the tenth of the bound by up to 2.5 times.
      - Each estimate class is to be scaled by inv_1's ratio of the same
        class.
-     - Not built yet. It waits for the supply sweep, whose pending row names
-       the rule.
+     - Built. The ratios come from an inv_1 that drives four inv_1 inputs
+       (a chain of four stages, the third one timed), at the corner and at
+       nominal. At 0.30 V they are 2,797 (rise delay), 2,177 (fall delay),
+       1,126 (rise transition) and 2,942 (fall transition). Refinement of
+       all six sweep corners from these estimates had no retried point at
+       0.30 V (reports/refine_typ_0p30V_25C.md), and
+       tests/test_sweep.py holds each class to its own ratio.
    * - DR-25
      - medium
      - The fallback window, 3 (1.2/VDD)² (40 ps + 30 kOhm C), is about 100
@@ -374,7 +387,11 @@ test or run that covers each fix today.
      - At the sweep corners the base points are to be sized by the nominal
        estimates scaled per class (DR-24), never by the fallback, and a
        fallback cap is to follow its own window.
-     - Not built yet. It waits for the supply sweep.
+     - Built for the base points. A sweep corner takes its own committed
+       estimates, else the scaled nominal ones, and refinement fails for a
+       state that has neither (tests/test_sweep.py). The fallback is now used
+       only for a new cell at nominal, where its small cap costs time and
+       not accuracy, so its cap was left as it was.
    * - DR-26
      - low
      - Refinement probed the boxes it had just split, but another cell's
@@ -387,3 +404,59 @@ test or run that covers each fix today.
        a split box is probed.
      - tests/test_refine.py::test_cells_cut_by_another_split_are_probed_whole
        (four quarters and two halves probed, six in all).
+   * - DR-27
+     - medium
+     - A split line runs through the whole table, so it also cuts boxes
+       whose centres passed, and DR-26 probed only cells inside split
+       boxes. In a221oi_1 C1 (A1 and B1 low, A2 and B2 high) at 0.30 V the
+       load line at 12.2 fF came from a neighbouring box and cut the box
+       from 46.1 to 239.6 ns and 1 to 23.4 fF, whose centre had passed at
+       0.48 of the bound. Its new lower half was never probed, and an unseen
+       point at 137.7 ns and 3.0 fF missed by 1.28 times the bound
+       (fall_transition +6.4%), because the transition stays flat up to
+       about 140 ns and then rises. a221oi_1 C1 at 0.50 V missed the same
+       way (1.08). Both cells were left out of the first whole build.
+     - Every grid cell of the new indices that was never probed is probed
+       at the next level, wherever it lies. All seven corners were refined
+       again with this rule.
+     - tests/test_refine.py::test_boxes_cut_by_a_line_from_elsewhere_are_probed
+       (fails with the DR-26 rule), and the unseen-point gate of the whole
+       build.
+   * - DR-28
+     - medium
+     - The last slew index of a sweep corner is the nominal 2.5074 ns times
+       the inv_1 factor, but stacks slow down more than inv_1. At 0.30 V the
+       last index is 6,218 ns while nand2_1, xnor2_1 and a221oi_1 reach 8,000
+       to 8,160 ns of fall transition at 0.3 pF (1.17 times the last index at
+       0.40 V), so the next stage looks up beyond its table. Lookup there
+       extrapolates, and was measured +2.3% (inv_1 cell_rise) and +2.9%
+       (nor3_1 A cell_rise) at 8,002 ns and 23.4 fF. At nominal the kit's own
+       axis is passed the same way (nor3_1 by 1.46 times, a221oi_1 by 1.22).
+     - None in this change, because the slew axis follows the stated rule
+       and extrapolation stayed inside the bound at the two points measured.
+       A longer last index or a per-pin max_capacitance is the choice left
+       open, and the project:slew_range row lists it.
+     - Pending row project:slew_range. The two points were simulated by the
+       reviewer, with scripts that were not kept.
+   * - DR-29
+     - low
+     - The first slew index of a sweep corner lies above the fastest output
+       transitions, because inv_1's rise transition grows 1,126 times at
+       0.30 V against the factor of 2,480. An inv_1 driving 3.8 fF gives a
+       26.1 ns rising output, 0.57 of the first index of 46.1 ns, and a
+       receiving inv_1 at 1 fF looks up a rise_transition of 10.80 ns where
+       ngspice gives 12.80 ns (-15.6%, 3.1 times the bound). At nominal the
+       same geometry gives -12%, or 1.3 ps, under the 2 ps floor.
+     - None in this change, for the same reason as DR-28. A first index
+       scaled by the smallest transition ratio would cover it.
+     - Pending row project:slew_range, from the reviewer's runs (scripts
+       that were not kept).
+   * - DR-30
+     - low
+     - A sweep corner without a grid file stopped make with "No rule to
+       make target" for a sample or library, which names neither the file
+       nor the fix.
+     - A rule for config/grids/CORNER.toml fails with "run make refine
+       CORNER=...".
+     - Run in a copy with typ_0p40V_25C.toml removed, on 2026-12-20.
+

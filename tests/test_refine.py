@@ -134,28 +134,37 @@ def test_split_share_is_a_sharp_limit(header, share, splits):
     assert grids["A"].log[0]["missed"] == splits
 
 
-def test_cells_cut_by_another_split_are_probed_whole(header):
-    # Box A curves along slew only, box D beside it along load only. D's new load line then cuts
-    # A's halves, so the next level must probe four quarters of A and not the two cut halves
-    slews = [0.1e-9, 0.2e-9, 0.3e-9]
-    loads = [0.01e-12, 0.02e-12]
-    flat = 1e-9
-    bump = 0.2 * flat
+def tent(x, low, high):
+    return max(0.0, 1 - abs(2 * (x - low) / (high - low) - 1))
 
-    def tent(x, low, high):
-        return max(0.0, 1 - abs(2 * (x - low) / (high - low) - 1))
 
+def refine_surface(delay, slews, loads, header):
+    """One level of refinement on a delay surface given in seconds, with its log."""
     def simulate(wanted):
-        values = []
-        for _, slew, load in wanted:
-            across_d = min(max((slew - 0.2e-9) / 0.1e-9, 0.0), 1.0)
-            delay = flat + bump * tent(slew, 0.1e-9, 0.2e-9) + bump * across_d * tent(load, *loads)
-            values.append(PointResult(delay, delay, delay, delay, False, 1e-15, 1e-15))
-        return values
+        return [result(delay(slew, load)) for _, slew, load in wanted]
 
     grids = {"A": StateGrid(list(slews), list(loads))}
     refine_levels(grids, simulate, header, max_levels=1)
-    first, second = grids["A"].log
+    return grids["A"].log
+
+
+FLAT = 1e-9
+BUMP = 0.2 * FLAT
+
+
+def across_second_box(slew):
+    return min(max((slew - 0.2e-9) / 0.1e-9, 0.0), 1.0)
+
+
+def test_cells_cut_by_another_split_are_probed_whole(header):
+    # Box A curves along slew only, box D beside it along load only. D's new load line then cuts
+    # A's halves, so the next level must probe four quarters of A and not the two cut halves
+    loads = [0.01e-12, 0.02e-12]
+
+    def delay(slew, load):
+        return FLAT + BUMP * tent(slew, 0.1e-9, 0.2e-9) + BUMP * across_second_box(slew) * tent(load, *loads)
+
+    first, second = refine_surface(delay, [0.1e-9, 0.2e-9, 0.3e-9], loads, header)
     assert first["missed"] == 2
     assert first["split_slew"] == 1 and first["split_load"] == 1
     assert second["probed"] == 6
@@ -164,26 +173,14 @@ def test_cells_cut_by_another_split_are_probed_whole(header):
 def test_boxes_cut_by_a_line_from_elsewhere_are_probed(header):
     # Box Q curves along load and is split there. The new load line also cuts box P, whose centre
     # passed, and P's lower half hides a bump that only its own centre shows
-    slews = [0.1e-9, 0.2e-9, 0.3e-9]
     loads = [0.01e-12, 0.03e-12]
-    flat = 1e-9
-    bump = 0.2 * flat
 
-    def tent(x, low, high):
-        return max(0.0, 1 - abs(2 * (x - low) / (high - low) - 1))
+    def delay(slew, load):
+        in_q = BUMP * across_second_box(slew) * tent(load, *loads)
+        in_p = BUMP * tent(slew, 0.1e-9, 0.2e-9) * tent(load, 0.01e-12, 0.02e-12)
+        return FLAT + in_q + in_p
 
-    def simulate(wanted):
-        values = []
-        for _, slew, load in wanted:
-            in_q = bump * min(max((slew - 0.2e-9) / 0.1e-9, 0.0), 1.0) * tent(load, *loads)
-            in_p = bump * tent(slew, 0.1e-9, 0.2e-9) * tent(load, 0.01e-12, 0.02e-12)
-            delay = flat + in_q + in_p
-            values.append(PointResult(delay, delay, delay, delay, False, 1e-15, 1e-15))
-        return values
-
-    grids = {"A": StateGrid(list(slews), list(loads))}
-    refine_levels(grids, simulate, header, max_levels=1)
-    first, second = grids["A"].log
+    first, second = refine_surface(delay, [0.1e-9, 0.2e-9, 0.3e-9], loads, header)
     assert (first["probed"], first["missed"], first["split_load"]) == (2, 1, 1)
     assert second["probed"] == 4
     assert second["missed"] == 1

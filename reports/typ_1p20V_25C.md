@@ -1,9 +1,33 @@
 # Nominal library at typ_1p20V_25C
 
-These figures come from one run of `make -j7` (the whole library, on seven cores of an 8-core machine) at commit 21a5143, on 2026-12-20, with build/run, build/lib and build/signoff emptied first. All eight cells were characterised on the grids in `config/grids/typ_1p20V_25C.toml`, which `make refine` generated (see `refine_typ_1p20V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table. The share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's typ_1p20V_25C tables, taken from signoff's `models/reference.typ_1p20V_25C.csv`. The same figures with signoff's arcs items are in `errors_typ_1p20V_25C.md`.
+These figures come from one run of `make -j8` (the whole library at seven corners, on an 8-core machine) at commit f8320a2, on 2026-12-20, with build/run, build/lib and build/signoff emptied first. Its signoff failed only on the committed samples, which `make update-samples` then renewed (commit cea1c40), and a second `make -j8` re-ran signoff and these reports on the same build, ending in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/typ_1p20V_25C.toml`, which `make refine` generated (see `refine_typ_1p20V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table. The share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's typ_1p20V_25C tables, taken from signoff's `models/reference.typ_1p20V_25C.csv`. The same figures with signoff's arcs items are in `errors_typ_1p20V_25C.md`.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
+| sg13g2_o21ai_1 | cell_rise | -1.47 | -1.39 | 0.29 | 4.27 |
+| sg13g2_o21ai_1 | cell_fall | -1.88 | -2.80 | 0.38 | 6.13 |
+| sg13g2_o21ai_1 | rise_transition | +1.71 | +2.93 | 0.34 | 5.09 |
+| sg13g2_o21ai_1 | fall_transition | +1.54 | +2.93 | 0.31 | 6.87 |
+| sg13g2_a221oi_1 | cell_rise | -1.83 | -3.48 | 0.37 | 3.67 |
+| sg13g2_a221oi_1 | cell_fall | -1.75 | -3.06 | 0.35 | 5.02 |
+| sg13g2_a221oi_1 | rise_transition | -1.25 | -1.39 | 0.25 | 3.83 |
+| sg13g2_a221oi_1 | fall_transition | +1.72 | +2.27 | 0.34 | 5.62 |
+| sg13g2_mux2_1 | cell_rise | -1.62 | -4.54 | 0.32 | 1.88 |
+| sg13g2_mux2_1 | cell_fall | -1.34 | -4.30 | 0.27 | 1.86 |
+| sg13g2_mux2_1 | rise_transition | -1.23 | -0.46 | 0.23 | 1.45 |
+| sg13g2_mux2_1 | fall_transition | -1.52 | -0.88 | 0.30 | 2.27 |
+| sg13g2_xnor2_1 | cell_rise | -1.70 | -4.32 | 0.34 | 2.65 |
+| sg13g2_xnor2_1 | cell_fall | -1.85 | -4.05 | 0.37 | 3.82 |
+| sg13g2_xnor2_1 | rise_transition | -1.64 | -3.54 | 0.33 | 2.31 |
+| sg13g2_xnor2_1 | fall_transition | -1.30 | -2.06 | 0.26 | 3.05 |
+| sg13g2_nor3_1 | cell_rise | -1.12 | -2.28 | 0.22 | 2.02 |
+| sg13g2_nor3_1 | cell_fall | -1.75 | -2.24 | 0.35 | 5.81 |
+| sg13g2_nor3_1 | rise_transition | -0.94 | -1.70 | 0.19 | 1.25 |
+| sg13g2_nor3_1 | fall_transition | +1.66 | +1.86 | 0.33 | 7.03 |
+| sg13g2_buf_8 | cell_rise | -1.52 | -3.67 | 0.30 | 8.22 |
+| sg13g2_buf_8 | cell_fall | -1.58 | -3.77 | 0.32 | 8.62 |
+| sg13g2_buf_8 | rise_transition | +3.07 | +0.58 | 0.29 | 9.46 |
+| sg13g2_buf_8 | fall_transition | -1.30 | -0.71 | 0.26 | 10.17 |
 | sg13g2_inv_1 | cell_rise | -1.92 | -1.11 | 0.38 | 3.85 |
 | sg13g2_inv_1 | cell_fall | -1.80 | -1.04 | 0.36 | 5.61 |
 | sg13g2_inv_1 | rise_transition | -1.58 | -0.74 | 0.32 | 5.14 |
@@ -12,44 +36,18 @@ These figures come from one run of `make -j7` (the whole library, on seven cores
 | sg13g2_nand2_1 | cell_fall | -1.66 | -0.95 | 0.33 | 4.26 |
 | sg13g2_nand2_1 | rise_transition | -1.14 | -0.61 | 0.23 | 5.96 |
 | sg13g2_nand2_1 | fall_transition | -0.81 | -1.16 | 0.16 | 5.02 |
-| sg13g2_nor3_1 | cell_rise | -1.12 | -2.28 | 0.22 | 2.04 |
-| sg13g2_nor3_1 | cell_fall | -1.75 | -2.24 | 0.35 | 5.89 |
-| sg13g2_nor3_1 | rise_transition | -0.94 | -1.70 | 0.19 | 1.26 |
-| sg13g2_nor3_1 | fall_transition | +1.66 | +1.86 | 0.33 | 7.10 |
-| sg13g2_o21ai_1 | cell_rise | -2.19 | -1.80 | 0.44 | 4.62 |
-| sg13g2_o21ai_1 | cell_fall | -1.88 | -2.80 | 0.38 | 6.50 |
-| sg13g2_o21ai_1 | rise_transition | +1.71 | +2.93 | 0.34 | 5.16 |
-| sg13g2_o21ai_1 | fall_transition | +1.54 | +2.93 | 0.31 | 7.14 |
-| sg13g2_a221oi_1 | cell_rise | -1.34 | -1.81 | 0.27 | 3.79 |
-| sg13g2_a221oi_1 | cell_fall | -1.64 | -3.82 | 0.33 | 5.04 |
-| sg13g2_a221oi_1 | rise_transition | -1.25 | -1.39 | 0.25 | 3.91 |
-| sg13g2_a221oi_1 | fall_transition | +2.45 | +1.07 | 0.49 | 5.72 |
-| sg13g2_mux2_1 | cell_rise | -1.62 | -4.54 | 0.32 | 1.88 |
-| sg13g2_mux2_1 | cell_fall | -1.34 | -4.30 | 0.27 | 1.86 |
-| sg13g2_mux2_1 | rise_transition | -1.23 | -0.46 | 0.23 | 1.45 |
-| sg13g2_mux2_1 | fall_transition | -1.52 | -0.88 | 0.30 | 2.27 |
-| sg13g2_xnor2_1 | cell_rise | -1.60 | -4.19 | 0.32 | 2.77 |
-| sg13g2_xnor2_1 | cell_fall | -1.71 | -3.88 | 0.34 | 3.83 |
-| sg13g2_xnor2_1 | rise_transition | -1.42 | -3.20 | 0.28 | 2.35 |
-| sg13g2_xnor2_1 | fall_transition | -1.23 | -2.05 | 0.25 | 3.06 |
-| sg13g2_buf_8 | cell_rise | -1.52 | -3.67 | 0.30 | 8.22 |
-| sg13g2_buf_8 | cell_fall | -1.58 | -3.77 | 0.32 | 8.62 |
-| sg13g2_buf_8 | rise_transition | +3.07 | +0.58 | 0.29 | 9.46 |
-| sg13g2_buf_8 | fall_transition | -1.30 | -0.71 | 0.26 | 10.17 |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 210 | 14 | 0 | 0 | 1, 1, 1, 0 | 8, 1 |
-| sg13g2_nand2_1 | 2 | 440 | 33 | 0 | 0 | 1, 1, 1, 0 | 28, 3 |
-| sg13g2_nor3_1 | 3 | 498 | 37 | 0 | 0 | 1, 1, 1, 0 | 40, 4 |
-| sg13g2_o21ai_1 | 5 | 618 | 52 | 0 | 0 | 1, 1, 1, 0 | 55, 4 |
-| sg13g2_a221oi_1 | 21 | 2927 | 233 | 0 | 0 | 1, 1, 1, 0 | 392, 27 |
-| sg13g2_mux2_1 | 6 | 502 | 54 | 0 | 0 | 1, 1, 1, 0 | 105, 14 |
-| sg13g2_xnor2_1 | 4 | 381 | 36 | 0 | 0 | 1, 1, 1, 0 | 57, 4 |
-| sg13g2_buf_8 | 1 | 49 | 6 | 0 | 0 | 1, 1, 1, 0 | 5, 1 |
+| sg13g2_o21ai_1 | 5 | 650 | 54 | 0 | 0 | 1, 1, 1, 0 | 66, 4 |
+| sg13g2_a221oi_1 | 21 | 2986 | 237 | 0 | 0 | 1, 1, 1, 0 | 441, 32 |
+| sg13g2_mux2_1 | 6 | 502 | 54 | 0 | 0 | 1, 1, 1, 0 | 127, 9 |
+| sg13g2_xnor2_1 | 4 | 392 | 36 | 0 | 0 | 1, 1, 1, 0 | 68, 5 |
+| sg13g2_nor3_1 | 3 | 508 | 38 | 0 | 0 | 1, 1, 1, 0 | 48, 3 |
+| sg13g2_buf_8 | 1 | 49 | 6 | 0 | 0 | 1, 1, 1, 0 | 6, 1 |
+| sg13g2_inv_1 | 1 | 210 | 14 | 0 | 0 | 1, 1, 1, 0 | 9, 1 |
+| sg13g2_nand2_1 | 2 | 440 | 33 | 0 | 0 | 1, 1, 1, 0 | 30, 2 |
 
-Characterisation of the corner took 748 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 850 CPU seconds, ngspice and Python together.
 
-Signoff's kit median over the written library at typ_1p20V_25C: 4.13%.
-
-All eight cells passed the unseen-point gate and are in the library, the worst at 0.49 of the bound (a221oi_1 fall_transition, +2.45%). Signoff ended in SIGNOFF OPEN: arcs 452 of 452 items (worst 2.46%, against 4.46% when both edges of a point shared one transient), logic 8 of 8, reference, rebuilt and lock passed, and what stayed open is the six sweep corners on the pending list. Yosys mapped `tests/cases/mapping_design.v` onto the library in 42 cells and the SAT miter proved it equivalent. The make run took 456 s of wall time and 864 CPU seconds in all, 748 of them characterisation. `bench.md` compares the CPU seconds with commit 80e82fb, and `ci.md` gives the CI time on 2 cores.
+Signoff's kit median over the written library at typ_1p20V_25C: 4.05%.

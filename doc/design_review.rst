@@ -114,7 +114,9 @@ test or run that covers each fix today.
        the same kind, 30 and 80 of them characterisation on 14,087 grid
        points. Per-point windows and step caps (DR-13, DR-20) and axis-wise
        refinement (DR-3) brought the nominal library to 5,625 grid points and
-       CI to 752 s on 2 cores, 599 of them characterisation (reports/ci.md).
+       CI to 752 s on 2 cores, 599 of them characterisation. With the sweep
+       sample of four cells at six corners added, CI took 1,393 s on 2 cores
+       at commit f4f8c1e, 1,185 of them characterisation (reports/ci.md).
        reports/bench.md compares the CPU seconds per corner with commit
        80e82fb on the same machine.
    * - DR-7

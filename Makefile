@@ -59,15 +59,22 @@ config/grids/%.toml:
 	@echo "config/grids/$*.toml is missing: run make refine CORNER=$*" >&2
 	@exit 1
 
-# inv_1 fan-out of four at the corner against nominal; fails unless it gives the grid file's slew scale
-$(OUT)/run/%/fo4.json: $(VENV)/done $(SOURCES) config/grids/%.toml
-	$(MUTAD) scale --corner $* --run-dir $(@D)/fo4 --out $@
+# inv_1 fan-out of four, one run per corner, each sweep corner against the nominal record; fails
+# unless it gives the grid file's slew scale. Each configuration keeps its own records, because
+# both CI configurations build at once.
+FANOUT := $(OUT)/fanout/$(CONFIG)
+
+$(FANOUT)/$(NOMINAL).json: $(VENV)/done $(SOURCES) config/grids/$(NOMINAL).toml
+	$(MUTAD) fanout --corner $(NOMINAL) --check --run-dir $(FANOUT)/$(NOMINAL) --out $@
+
+$(FANOUT)/%.json: $(VENV)/done $(SOURCES) config/grids/%.toml $(FANOUT)/$(NOMINAL).json
+	$(MUTAD) fanout --corner $* --check --run-dir $(FANOUT)/$* --nominal $(FANOUT)/$(NOMINAL).json --out $@
 
 $(OUT)/lib/%/header.lib: $(VENV)/done $(SOURCES) config/grids/%.toml
 	$(MUTAD) header --corner $* --out $@
 
 $(OUT)/lib/%.lib: $(OUT)/lib/%/header.lib $$(foreach cell,$$(CELLS),$(OUT)/lib/$$*/$$(cell).status) \
-		$(OUT)/run/%/fo4.json
+		$(FANOUT)/%.json
 	cat $< $(foreach cell,$(CELLS),$$(test -f $(OUT)/lib/$*/$(cell).lib && echo $(OUT)/lib/$*/$(cell).lib)) > $@
 	echo "}" >> $@
 
@@ -96,17 +103,26 @@ update-samples: samples
 
 # Generator, run when models, cells or corners change, one corner at a time (CORNER=...). Its grid
 # file is committed and CI does not refine. Each input pin of a cell is refined in its own job.
+# A sweep corner's pins share one fan-out-of-four record, made here against a nominal run of its own.
 CORNER ?= $(NOMINAL)
 REFINE := build/refine/$(CORNER)
 PINS = $(shell $(MUTAD) pins $(CELLS))
+REFINE_FANOUT := $(if $(filter $(NOMINAL),$(CORNER)),,$(REFINE)/fanout.json)
 
 refine: $(VENV)/done
 	$(MAKE) $(addprefix $(REFINE)/,$(addsuffix .json,$(PINS)))
 	$(MUTAD) refine-merge --corner $(CORNER) --report reports/refine_$(CORNER).md \
 		$(addprefix $(REFINE)/,$(addsuffix .json,$(PINS)))
 
-$(REFINE)/%.json: $(VENV)/done $(SOURCES)
-	$(MUTAD) refine --corner $(CORNER) --cell $(*D) --pin $(*F) --run-dir $(REFINE)/$* --out $@
+$(REFINE)/fanout_nominal.json: $(VENV)/done $(SOURCES)
+	$(MUTAD) fanout --corner $(NOMINAL) --run-dir $(REFINE)/fanout_nominal --out $@
+
+$(REFINE)/fanout.json: $(REFINE)/fanout_nominal.json
+	$(MUTAD) fanout --corner $(CORNER) --run-dir $(REFINE)/fanout --nominal $< --out $@
+
+$(REFINE)/%.json: $(VENV)/done $(SOURCES) $(REFINE_FANOUT)
+	$(MUTAD) refine --corner $(CORNER) --cell $(*D) --pin $(*F) --run-dir $(REFINE)/$* \
+		$(if $(REFINE_FANOUT),--fanout $(REFINE_FANOUT)) --out $@
 
 # Id-Vg thresholds at every temperature of the specification's corners; fails unless the lowest
 # supply lies below them
@@ -162,4 +178,4 @@ test: setup
 
 clean:
 	rm -rf build/run build/lib build/samples build/signoff build/reports build/ci build/bench build/mapping \
-		build/devices
+		build/devices build/fanout

@@ -68,7 +68,8 @@ def command_liberty(args) -> None:
 def command_refine(args) -> None:
     kit = Kit(args.kit)
     corner = _corner(args.corner)
-    result = refine.refine_cell(kit, corner, args.cell, Path(args.run_dir), max_levels=args.levels, pin=args.pin)
+    result = refine.refine_cell(kit, corner, args.cell, Path(args.run_dir), max_levels=args.levels, pin=args.pin,
+                                fanout=Path(args.fanout) if args.fanout else None)
     characterise.save(result, Path(args.out))
     for key, record in result["states"].items():
         steps = ", ".join(f"level {e['level']}: {e['missed']} of {e['probed']} missed" for e in record["log"])
@@ -137,20 +138,27 @@ def command_bench(args) -> None:
         raise benchmark.BenchError("the bench missed its bounds")
 
 
-def command_scale(args) -> None:
-    """inv_1 fan-out of four here and at nominal; the ratio must be the slew scale of the grid file."""
+def command_fanout(args) -> None:
+    """inv_1 fan-out of four at one corner, against the nominal corner's record. With --check the
+    ratio must be the slew scale of the corner's grid file."""
     kit = Kit(args.kit)
     corner = _corner(args.corner)
     nominal = _corner(kit.header_corner)
-    found = scaling.corner_ratios(kit, corner, nominal, Path(args.run_dir), characterise.thresholds(kit.header()))
-    committed = grids.slew_scale(grids.grid_file(corner.name), corner.name == kit.header_corner)
-    factor = found["ratios"]["slew"]
-    print(f"{corner.name}: inv_1 fan-out of four {(found['corner']['cell_rise'] + found['corner']['cell_fall']) / 2e-12:.1f} ps, "
-          f"{factor:g} times nominal; grid file {committed:g}")
-    if factor != committed:
-        raise scaling.ScalingError(f"{corner.name}: the slew scale is now {factor:g} but the grid file was refined at "
-                                   f"{committed:g}; run make refine at this corner")
-    characterise.save(found, Path(args.out))
+    here = scaling.fanout_of_four(kit, corner, Path(args.run_dir), characterise.thresholds(kit.header()), nominal.vdd)
+    if corner.name == nominal.name:
+        reference = here
+    elif args.nominal:
+        reference = scaling.read_record(Path(args.nominal), nominal.name, nominal.name)["corner"]
+    else:
+        raise scaling.ScalingError(f"{corner.name} needs --nominal, the record of {nominal.name}")
+    record = scaling.chain_record(here, reference)
+    factor = record["ratios"]["slew"]
+    print(f"{corner.name}: inv_1 fan-out of four {(here['cell_rise'] + here['cell_fall']) / 2e-12:.1f} ps, "
+          f"{factor:g} times nominal")
+    if args.check:
+        committed = grids.slew_scale(grids.grid_file(corner.name), corner.name == nominal.name)
+        scaling.check_scale(record, committed, corner.name)
+    characterise.save(record, Path(args.out))
 
 
 def command_header(args) -> None:
@@ -240,6 +248,7 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--run-dir", required=True)
     step.add_argument("--pin")
     step.add_argument("--levels", type=int, default=refine.MAX_LEVELS)
+    step.add_argument("--fanout", help="inv_1 fan-out-of-four record of a sweep corner, from mutad fanout")
     step.add_argument("--out", required=True)
     step.set_defaults(function=command_refine)
 
@@ -260,11 +269,13 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--study", help="step fractions to compare, separated by commas")
     step.set_defaults(function=command_bench)
 
-    step = sub.add_parser("scale")
+    step = sub.add_parser("fanout")
     step.add_argument("--corner", required=True)
     step.add_argument("--run-dir", required=True)
+    step.add_argument("--nominal", help="record of the nominal corner, for a sweep corner")
+    step.add_argument("--check", action="store_true", help="fail unless the grid file has this slew scale")
     step.add_argument("--out", required=True)
-    step.set_defaults(function=command_scale)
+    step.set_defaults(function=command_fanout)
 
     step = sub.add_parser("header")
     step.add_argument("--corner", required=True)

@@ -8,7 +8,7 @@ from pathlib import Path
 from . import MutadError, bench, scaling, tables
 from .characterise import ARC_CLASSES, PointResult, run_with_retry, thresholds, truth_table
 from .grids import ESTIMATE_CLASSES, Estimates, base_axes, committed_estimates, grid_file, read_estimates, slew_scale
-from .kit import Corner, Header, Kit, read_corners
+from .kit import Corner, Header, Kit
 
 MAX_LEVELS = 3
 # A cell is split when its centre uses more than this share of the bound. Lookup error peaks off
@@ -184,13 +184,14 @@ def sweep_estimates(committed: dict[str, Estimates], nominal: dict[str, Estimate
 
 
 def corner_start(kit: Kit, corner: Corner, cell_name: str, states: list[str], header: Header,
-                 run_dir: Path) -> tuple[float, dict | None, dict[str, Estimates]]:
+                 fanout: Path | None) -> tuple[float, dict | None, dict[str, Estimates]]:
     """Slew scale, inv_1 fan-out-of-four record and the estimates that size the base points."""
     path = grid_file(corner.name)
     if corner.name == kit.header_corner:
         return 1.0, None, committed_estimates(path, cell_name, states, header)
-    nominal = read_corners()[kit.header_corner]
-    record = scaling.corner_ratios(kit, corner, nominal, run_dir / "fo4", thresholds(header))
+    if fanout is None:
+        raise RefineError(f"{corner.name} needs the inv_1 fan-out-of-four record that scales its slews")
+    record = scaling.read_record(fanout, corner.name, kit.header_corner)
     scale = record["ratios"]["slew"]
     # Estimates committed on another slew axis belong to other base points
     committed = {}
@@ -203,7 +204,7 @@ def corner_start(kit: Kit, corner: Corner, cell_name: str, states: list[str], he
 
 
 def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_levels: int = MAX_LEVELS,
-                pin: str | None = None) -> dict:
+                pin: str | None = None, fanout: Path | None = None) -> dict:
     """Refines every state of the cell, or only those of one input pin so that pins run in parallel.
 
     The base points run first, sized by the committed estimates where the grid file has them, by
@@ -217,7 +218,7 @@ def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_lev
     if pin is not None and pin not in cell.inputs:
         raise RefineError(f"{cell_name} has no input {pin}")
     states = {state.key: state for state in cell.states if pin is None or state.pin == pin}
-    scale, fanout, estimates = corner_start(kit, corner, cell_name, list(states), header, run_dir)
+    scale, chain, estimates = corner_start(kit, corner, cell_name, list(states), header, fanout)
     base_slews, base_loads = base_axes(header, scale)
     grids = {key: StateGrid(list(base_slews), list(base_loads)) for key in states}
     counter = {"level": 0, "points": 0, "retries": 0}
@@ -245,7 +246,7 @@ def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_lev
             raise RefineError(f"{cell_name}: final grid lacks {len(missing)} simulated points")
     return {
         "cell": cell_name, "corner": corner.name, "points": counter["points"], "retries": counter["retries"],
-        "slew_scale": scale, "fanout_of_four": fanout,
+        "slew_scale": scale, "fanout_of_four": chain,
         "states": {key: {"index_1": [s / header.time_scale for s in grid.slews],
                          "index_2": [c / header.cap_scale for c in grid.loads],
                          "estimate": found[key],

@@ -133,17 +133,25 @@ def ratios(corner: dict, nominal: dict) -> dict[str, float]:
     return found
 
 
-def load_ratios(path: Path) -> dict[str, float]:
+def chain_record(here: dict, nominal: dict) -> dict:
+    """This corner's chain figures, nominal's, and their ratios."""
+    return {"corner": here, "nominal": nominal, "ratios": ratios(here, nominal)}
+
+
+def read_record(path: Path, corner: str, nominal: str) -> dict:
+    """A chain record written by `mutad fanout`, checked to be of these corners, ratios worked out again."""
     try:
         data = json.loads(Path(path).read_text())
-    except (OSError, json.JSONDecodeError) as problem:
-        raise ScalingError(f"no inv_1 result at {path}: {problem}") from None
-    return ratios(data["corner"], data["nominal"])
+        names = data["corner"]["corner"], data["nominal"]["corner"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as problem:
+        raise ScalingError(f"no inv_1 fan-out-of-four record at {path}: {problem}") from None
+    if names != (corner, nominal):
+        raise ScalingError(f"{path} holds {names[0]} against {names[1]}, not {corner} against {nominal}")
+    return chain_record(data["corner"], data["nominal"])
 
 
-def corner_ratios(kit: Kit, corner: Corner, nominal: Corner, run_dir: Path, limits: dict[str, float]) -> dict:
-    """Fan-out-of-four runs at the nominal corner and at this one, and their ratios."""
-    found = {"nominal": fanout_of_four(kit, nominal, run_dir, limits, nominal.vdd),
-             "corner": fanout_of_four(kit, corner, run_dir, limits, nominal.vdd)}
-    found["ratios"] = ratios(found["corner"], found["nominal"])
-    return found
+def check_scale(record: dict, committed: float, corner: str) -> None:
+    factor = record["ratios"]["slew"]
+    if factor != committed:
+        raise ScalingError(f"{corner}: the slew scale is now {factor:g} but the grid file was refined at "
+                           f"{committed:g}; run make refine at this corner")

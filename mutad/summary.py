@@ -36,7 +36,7 @@ def corner_figures(run_root: Path, corner: str, cells: list[str]) -> dict:
             figures["unseen"] += int(checked["points"])
             figures["retries"] += int(result["retries"]) + int(checked["retries"])
             figures["cpu"] += sum(float(v) for record in (result, checked) for v in record["cpu_seconds"].values())
-            scale = float(result.get("slew_scale", 1.0))
+            scale = float(result["slew_scale"])
         except (KeyError, TypeError, ValueError) as problem:
             raise SummaryError(f"{folder}: result lacks or garbles {problem}") from None
         if figures["scale"] is not None and scale != figures["scale"]:

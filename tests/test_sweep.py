@@ -1,3 +1,4 @@
+import json
 import re
 
 import numpy as np
@@ -256,3 +257,48 @@ def test_fanout_of_four_agrees_with_the_bench(kit, nominal, header, limits, run_
     assert falling.fall_slew == pytest.approx(chain["fall_transition"], rel=0.35)
     assert rising.rise_slew / falling.fall_slew == pytest.approx(
         chain["rise_transition"] / chain["fall_transition"], rel=0.15)
+
+
+# Fan-out-of-four records
+
+def chain(corner, rise, fall):
+    return {"corner": corner, "cell_rise": rise * PS, "cell_fall": fall * PS, "rise_transition": 40 * PS,
+            "fall_transition": 30 * PS}
+
+
+def test_record_reads_back_with_its_ratios(tmp_path):
+    path = tmp_path / "fanout.json"
+    record = scaling.chain_record(chain("typ_0p30V_25C", 200, 300), chain("typ_1p20V_25C", 80, 70))
+    path.write_text(json.dumps(record))
+    assert scaling.read_record(path, "typ_0p30V_25C", "typ_1p20V_25C")["ratios"]["slew"] == pytest.approx(3.33)
+
+
+@pytest.mark.parametrize("corner, nominal", [("typ_0p40V_25C", "typ_1p20V_25C"), ("typ_0p30V_25C", "typ_0p30V_25C")])
+def test_record_of_other_corners_fails(tmp_path, corner, nominal):
+    path = tmp_path / "fanout.json"
+    path.write_text(json.dumps(scaling.chain_record(chain("typ_0p30V_25C", 200, 300), chain("typ_1p20V_25C", 80, 70))))
+    with pytest.raises(ScalingError, match="not"):
+        scaling.read_record(path, corner, nominal)
+
+
+@pytest.mark.parametrize("text", ["", "{}", '{"corner": {"corner": "typ_0p30V_25C"}}'])
+def test_missing_or_garbled_record_fails(tmp_path, text):
+    path = tmp_path / "fanout.json"
+    if text:
+        path.write_text(text)
+    with pytest.raises(ScalingError):
+        scaling.read_record(path, "typ_0p30V_25C", "typ_1p20V_25C")
+
+
+@pytest.mark.parametrize("measured, committed", [(2480, 2490), (2490, 2480)])
+def test_scale_other_than_the_grid_files_fails(measured, committed):
+    record = {"ratios": {"slew": float(measured)}}
+    scaling.check_scale(record, float(measured), "typ_0p30V_25C")
+    with pytest.raises(ScalingError, match="run make refine"):
+        scaling.check_scale(record, float(committed), "typ_0p30V_25C")
+
+
+def test_sweep_refinement_needs_the_record(kit, header):
+    corner = read_corners()["typ_0p30V_25C"]
+    with pytest.raises(RefineError, match="fan-out-of-four record"):
+        refine.corner_start(kit, corner, "sg13g2_inv_1", ["A"], header, None)

@@ -14,9 +14,13 @@ LIMITS := signoff/$(CONFIG).limits.toml
 # Corners and cells come from the configuration's locked limits, so each list exists once
 spec = $(shell $(PYTHON) -c 'import sys, tomllib; data = tomllib.load(open(sys.argv[1], "rb")); \
 	print(*([c["name"] for c in data["corner"]] if sys.argv[2] == "corners" else data["library"]["cells"]))' \
-	$(LIMITS) $(1))
+	$(if $(2),$(2),$(LIMITS)) $(1))
 CORNERS := $(call spec,corners)
 CELLS := $(call spec,cells)
+
+# The supply sweep of the whole specification, which the device runs and the sweep fits cover
+SPEC_LIMITS := signoff/mutad.limits.toml
+SWEEP_CORNERS := $(call spec,corners,$(SPEC_LIMITS))
 ifeq ($(strip $(CORNERS)),)
 $(error no corners in $(LIMITS))
 endif
@@ -27,7 +31,7 @@ endif
 NOMINAL := typ_1p20V_25C
 SOURCES := $(wildcard mutad/*.py mutad/decks/*.j2 mutad/templates/*.j2) $(LIMITS)
 
-.PHONY: all library samples update-samples mapping thresholds signoff report test pending setup refine \
+.PHONY: all library samples update-samples mapping thresholds sweep-fits signoff report test pending setup refine \
 	report-only bench ci ci-library clean
 .DELETE_ON_ERROR:
 .SECONDARY:
@@ -126,9 +130,28 @@ $(REFINE)/%.json: $(VENV)/done $(SOURCES) $(REFINE_FANOUT)
 
 # Id-Vg thresholds at every temperature of the specification's corners; fails unless the lowest
 # supply lies below them
-thresholds: $(VENV)/done
-	$(MUTAD) thresholds --limits signoff/mutad.limits.toml --run-dir $(OUT)/devices \
+DEVICES := $(OUT)/devices
+
+thresholds: $(DEVICES)/thresholds.json
+
+$(DEVICES)/thresholds.json: $(VENV)/done $(SOURCES) $(SPEC_LIMITS)
+	$(MUTAD) thresholds --limits $(SPEC_LIMITS) --run-dir $(DEVICES) --records $@ \
 		--out $(OUT)/reports/thresholds.md
+
+$(DEVICES)/currents.json: $(VENV)/done $(SOURCES) $(SPEC_LIMITS)
+	$(MUTAD) currents --limits $(SPEC_LIMITS) --run-dir $(DEVICES) --out $@
+
+# Current and stage-delay fits of the configuration's cells at every supply of the sweep, for a
+# configuration that builds a sweep corner
+FITS := $(if $(filter-out $(NOMINAL),$(CORNERS)),sweep-fits)
+FIT_RESULTS := $(foreach corner,$(SWEEP_CORNERS),$(foreach cell,$(CELLS),$(OUT)/run/$(corner)/$(cell)/result.json))
+
+sweep-fits: $(OUT)/reports/sweep_fits.md
+
+$(OUT)/reports/sweep_fits.md: $(DEVICES)/thresholds.json $(DEVICES)/currents.json $(FIT_RESULTS)
+	$(MUTAD) sweep-fits --limits $(SPEC_LIMITS) --cells $(CELLS) --run-root $(OUT)/run \
+		--thresholds $(DEVICES)/thresholds.json --currents $(DEVICES)/currents.json --plots $(OUT)/plots \
+		--command "make OUT=$(OUT) CONFIG=$(CONFIG) sweep-fits" --out $@
 
 # Yosys maps a small design of ours with every library and proves it equivalent
 $(OUT)/mapping/%/mapped: $(OUT)/lib/%.lib
@@ -140,7 +163,7 @@ mapping: $(foreach corner,$(CORNERS),$(OUT)/mapping/$(corner)/mapped)
 pending: library
 	$(MUTAD) pending --file signoff/pending --lib-dir $(OUT)/lib
 
-signoff: library pending mapping thresholds
+signoff: library pending mapping thresholds $(FITS)
 	$(SIGNOFF) run signoff/$(CONFIG).toml | tee $(OUT)/signoff.$(CONFIG).txt
 	tail -n 1 $(OUT)/signoff.$(CONFIG).txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 

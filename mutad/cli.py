@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from . import benchmark, cells, characterise, devices, grids, histograms, liberty, mapping, pending, refine, report
-from . import scaling, summary
+from . import scaling, summary, sweepfits
 from . import MutadError
 from .kit import Kit, KitError, read_corners
 
@@ -198,12 +198,49 @@ def command_thresholds(args) -> None:
     kit = Kit(args.kit)
     records = devices.extract_temperatures(kit, corners, Path(args.run_dir))
     table = devices.format_table(records)
+    if args.records:
+        characterise.save({"records": records}, Path(args.records))
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(table)
     print(table)
     for corner in devices.lowest_supply_below_threshold(records, corners):
         print(f"lowest supply {corner.vdd} V ({corner.name}) lies below every threshold at {corner.temp:g} C")
+
+
+def command_currents(args) -> None:
+    corners = devices.read_limit_corners(Path(args.limits))
+    records = devices.on_currents_temperatures(Kit(args.kit), corners, Path(args.run_dir))
+    characterise.save({"records": records}, Path(args.out))
+    print(f"on current of {len(records)} device sizes, 0 to {max(corner.vdd for corner in corners)} V")
+
+
+def _records(path: Path, what: str) -> list:
+    try:
+        data = characterise.load(path)
+    except MutadError as problem:
+        raise sweepfits.SweepFitError(f"{what}: {problem}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("records"), list) or not data["records"]:
+        raise sweepfits.SweepFitError(f"{path} holds no {what} records")
+    return data["records"]
+
+
+def command_sweep_fits(args) -> None:
+    kit = Kit(args.kit)
+    corners = devices.read_limit_corners(Path(args.limits))
+    thresholds = _records(Path(args.thresholds), "threshold")
+    on_records = _records(Path(args.currents), "on-current")
+    results = sweepfits.load_results(corners, args.cells, Path(args.run_root))
+    text, data = sweepfits.build(kit, corners, args.cells, thresholds, on_records, results, args.command,
+                                 run_stamp())
+    if args.plots:
+        sweepfits.plot(kit, corners, data["fits"], on_records, Path(args.plots) / "on_current.png")
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    arcs = data["arcs"]
+    print(f"sweep fits: {len(data['fits'])} device sizes, {len(arcs)} rows of {len(args.cells)} cells at "
+          f"{len(corners)} supplies, {sum(arc.fit.miss for arc in arcs)} rows missed; written to {out}")
 
 
 def command_report(args) -> None:
@@ -307,8 +344,26 @@ def main(argv: list[str] | None = None) -> None:
     step = sub.add_parser("thresholds")
     step.add_argument("--limits", required=True)
     step.add_argument("--run-dir", required=True)
+    step.add_argument("--records", help="JSON of the thresholds, for the current fits")
     step.add_argument("--out", required=True)
     step.set_defaults(function=command_thresholds)
+
+    step = sub.add_parser("currents")
+    step.add_argument("--limits", required=True)
+    step.add_argument("--run-dir", required=True)
+    step.add_argument("--out", required=True)
+    step.set_defaults(function=command_currents)
+
+    step = sub.add_parser("sweep-fits")
+    step.add_argument("--limits", required=True)
+    step.add_argument("--cells", nargs="+", required=True)
+    step.add_argument("--run-root", required=True)
+    step.add_argument("--thresholds", required=True)
+    step.add_argument("--currents", required=True)
+    step.add_argument("--plots")
+    step.add_argument("--command", required=True)
+    step.add_argument("--out", required=True)
+    step.set_defaults(function=command_sweep_fits)
 
     step = sub.add_parser("report")
     step.add_argument("--corner", required=True)

@@ -14,7 +14,7 @@ from types import SimpleNamespace
 import numpy as np
 
 from .bench import environment
-from .cells import parse_subckt
+from .cells import parse_subckt, pin_directions
 from .kit import Corner, Kit, KitError, read_corners
 from .ngspice import run_deck
 from .rawfile import read_raw
@@ -63,22 +63,40 @@ def spice_number(text: str) -> float:
 
 # Sizes in the cells
 
+def device_size(cell: str, device) -> Size:
+    try:
+        w, l = (spice_number(device.params[key]) for key in ("w", "l"))
+    except KeyError as missing:
+        raise DeviceError(f"{cell} {device.name} has no {missing} parameter") from None
+    ng = round(spice_number(device.params.get("ng", "1")))
+
+    # Rounded to the picometre, since one width written two ways can differ in the last bit
+    return Size(device.model, round(w, 12), round(l, 12), ng)
+
+
 def device_sizes(kit: Kit, cells: list[str] = CELLS) -> list[Size]:
     sizes = set()
     for cell in cells:
         for device in parse_subckt(kit.subckt(cell)).devices:
-            if device.model not in MODELS:
-                continue
-            try:
-                w, l = (spice_number(device.params[key]) for key in ("w", "l"))
-            except KeyError as missing:
-                raise DeviceError(f"{cell} {device.name} has no {missing} parameter") from None
-            ng = round(spice_number(device.params.get("ng", "1")))
-            # Rounded to the picometre, since one width written two ways can differ in the last bit
-            sizes.add(Size(device.model, round(w, 12), round(l, 12), ng))
+            if device.model in MODELS:
+                sizes.add(device_size(cell, device))
     if not sizes:
         raise DeviceError(f"no {' or '.join(MODELS)} devices in {', '.join(cells)}")
     return sorted(sizes)
+
+
+def output_size(kit: Kit, cell: str, model: str) -> Size:
+    """The size of the devices of one type on the cell's output. Where a cell has more than one,
+    the widest per length is taken."""
+    netlist = parse_subckt(kit.subckt(cell))
+    _, outputs = pin_directions(netlist)
+    if len(outputs) != 1:
+        raise DeviceError(f"{cell} has outputs {outputs}, expected one")
+    sizes = {device_size(cell, device) for device in netlist.devices
+             if device.model == model and outputs[0] in (device.drain, device.source)}
+    if not sizes:
+        raise DeviceError(f"{cell} has no {model} on its output {outputs[0]}")
+    return max(sizes, key=lambda size: (size.w / size.l, size))
 
 
 # Deck
@@ -100,6 +118,14 @@ def render_idvg_deck(corner: Corner, sizes: list[Size], raw: str) -> str:
                                        ng=size.ng, sign=sign, gate="gp" if sign < 0 else "gn"))
     return environment().get_template("idvg.sp.j2").render(
         corner=corner, devices=devices, biases=[LOW_VDS, corner.vdd], step=VGS_STEP, raw=raw)
+
+
+def render_on_deck(corner: Corner, sizes: list[Size], raw: str) -> str:
+    devices = []
+    for name, size in zip(deck_names(sizes), sizes):
+        devices.append(SimpleNamespace(name=name, model=size.model, w=f"{size.w:.6g}", l=f"{size.l:.6g}",
+                                       ng=size.ng, supply="sp" if MODELS.get(size.model, 1) < 0 else "sn"))
+    return environment().get_template("ion.sp.j2").render(corner=corner, devices=devices, step=VGS_STEP, raw=raw)
 
 
 # Threshold methods
@@ -212,6 +238,41 @@ def extract_temperatures(kit: Kit, corners: list[Corner], run_dir: Path) -> list
     records = []
     for corner in temperature_corners(corners):
         records.extend(extract(kit, corner, run_dir))
+    return records
+
+
+# On current
+
+def on_currents(kit: Kit, corner: Corner, run_dir: Path) -> list[dict]:
+    """On current at VGS = VDS = VDD of every size, from 0 V to the corner's supply."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    sizes = device_sizes(kit)
+    names = deck_names(sizes)
+    deck = run_dir / f"ion_{corner.name}.sp"
+    raw = run_dir / f"ion_{corner.name}.raw"
+    raw.unlink(missing_ok=True)
+    deck.write_text(render_on_deck(corner, sizes, raw.name))
+    run_deck(kit, deck)
+
+    plots = read_raw(raw)
+    if len(plots) != 1:
+        raise DeviceError(f"{raw} holds {len(plots)} plots, expected 1")
+    supply = plots[0]["v(sn)"]
+    if abs(supply[-1] - corner.vdd) > VGS_STEP / 2:
+        raise DeviceError(f"{raw}: sweep ends at {supply[-1]:.4g} V, not at {corner.vdd} V")
+    records = []
+    for name, size in zip(names, sizes):
+        current = np.abs(plots[0][f"i(vd_{name})"])
+        records.append({"model": size.model, "w": size.w, "l": size.l, "ng": size.ng, "temp": corner.temp,
+                        "vdd": [float(value) for value in supply], "current": [float(value) for value in current]})
+    return records
+
+
+def on_currents_temperatures(kit: Kit, corners: list[Corner], run_dir: Path) -> list[dict]:
+    records = []
+    for corner in temperature_corners(corners):
+        records.extend(on_currents(kit, corner, run_dir))
     return records
 
 

@@ -197,23 +197,28 @@ def temperature_corners(corners: list[Corner]) -> list[Corner]:
 
 # Extraction
 
-def extract(kit: Kit, corner: Corner, run_dir: Path) -> list[dict]:
+def run_sizes(kit: Kit, corner: Corner, run_dir: Path, stem: str, render, plots: int):
+    """One deck over every device size; returns the sizes, their deck names, the raw file and its plots."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     sizes = device_sizes(kit)
-    names = deck_names(sizes)
-    deck = run_dir / f"idvg_{corner.name}.sp"
-    raw = run_dir / f"idvg_{corner.name}.raw"
+    deck = run_dir / f"{stem}_{corner.name}.sp"
+    raw = run_dir / f"{stem}_{corner.name}.raw"
 
     # appendwrite would add to the plots of an earlier run
     raw.unlink(missing_ok=True)
-    deck.write_text(render_idvg_deck(corner, sizes, raw.name))
+    deck.write_text(render(corner, sizes, raw.name))
     run_deck(kit, deck)
 
-    plots = read_raw(raw)
+    found = read_raw(raw)
+    if len(found) != plots:
+        raise DeviceError(f"{raw} holds {len(found)} plots, expected {plots}")
+    return sizes, deck_names(sizes), raw, found
+
+
+def extract(kit: Kit, corner: Corner, run_dir: Path) -> list[dict]:
     biases = [LOW_VDS, corner.vdd]
-    if len(plots) != len(biases):
-        raise DeviceError(f"{raw} holds {len(plots)} plots, expected {len(biases)}")
+    sizes, names, raw, plots = run_sizes(kit, corner, run_dir, "idvg", render_idvg_deck, len(biases))
     records = []
     for vds, plot in zip(biases, plots):
         vgs = plot["v(gn)"]
@@ -245,19 +250,7 @@ def extract_temperatures(kit: Kit, corners: list[Corner], run_dir: Path) -> list
 
 def on_currents(kit: Kit, corner: Corner, run_dir: Path) -> list[dict]:
     """On current at VGS = VDS = VDD of every size, from 0 V to the corner's supply."""
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    sizes = device_sizes(kit)
-    names = deck_names(sizes)
-    deck = run_dir / f"ion_{corner.name}.sp"
-    raw = run_dir / f"ion_{corner.name}.raw"
-    raw.unlink(missing_ok=True)
-    deck.write_text(render_on_deck(corner, sizes, raw.name))
-    run_deck(kit, deck)
-
-    plots = read_raw(raw)
-    if len(plots) != 1:
-        raise DeviceError(f"{raw} holds {len(plots)} plots, expected 1")
+    sizes, names, raw, plots = run_sizes(kit, corner, run_dir, "ion", render_on_deck, 1)
     supply = plots[0]["v(sn)"]
     if abs(supply[-1] - corner.vdd) > VGS_STEP / 2:
         raise DeviceError(f"{raw}: sweep ends at {supply[-1]:.4g} V, not at {corner.vdd} V")

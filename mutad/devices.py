@@ -239,11 +239,15 @@ def extract(kit: Kit, corner: Corner, run_dir: Path) -> list[dict]:
     return records
 
 
-def extract_temperatures(kit: Kit, corners: list[Corner], run_dir: Path) -> list[dict]:
+def each_temperature(run, kit: Kit, corners: list[Corner], run_dir: Path) -> list[dict]:
     records = []
     for corner in temperature_corners(corners):
-        records.extend(extract(kit, corner, run_dir))
+        records.extend(run(kit, corner, run_dir))
     return records
+
+
+def extract_temperatures(kit: Kit, corners: list[Corner], run_dir: Path) -> list[dict]:
+    return each_temperature(extract, kit, corners, run_dir)
 
 
 # On current
@@ -263,10 +267,7 @@ def on_currents(kit: Kit, corner: Corner, run_dir: Path) -> list[dict]:
 
 
 def on_currents_temperatures(kit: Kit, corners: list[Corner], run_dir: Path) -> list[dict]:
-    records = []
-    for corner in temperature_corners(corners):
-        records.extend(on_currents(kit, corner, run_dir))
-    return records
+    return each_temperature(on_currents, kit, corners, run_dir)
 
 
 # Lowest supply check

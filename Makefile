@@ -29,7 +29,9 @@ $(error no cells in $(LIMITS))
 endif
 
 NOMINAL := typ_1p20V_25C
-SOURCES := $(wildcard mutad/*.py mutad/decks/*.j2 mutad/templates/*.j2) $(LIMITS)
+# Modules that only read finished runs, so that editing a report does not characterise again
+REPORT_SOURCES := $(addprefix mutad/,currents.py stagefit.py sweepfits.py histograms.py summary.py report.py)
+SOURCES := $(filter-out $(REPORT_SOURCES),$(wildcard mutad/*.py mutad/decks/*.j2 mutad/templates/*.j2)) $(LIMITS)
 
 .PHONY: all library samples update-samples mapping thresholds sweep-fits signoff report test pending setup refine \
 	report-only bench ci ci-library clean
@@ -142,13 +144,15 @@ $(DEVICES)/currents.json: $(VENV)/done $(SOURCES) $(SPEC_LIMITS)
 	$(MUTAD) currents --limits $(SPEC_LIMITS) --run-dir $(DEVICES) --out $@
 
 # Current and stage-delay fits of the configuration's cells at every supply of the sweep, for a
-# configuration that builds a sweep corner
+# configuration that builds a sweep corner. Each configuration has its own report, because their
+# cells differ.
 FITS := $(if $(filter-out $(NOMINAL),$(CORNERS)),sweep-fits)
 FIT_RESULTS := $(foreach corner,$(SWEEP_CORNERS),$(foreach cell,$(CELLS),$(OUT)/run/$(corner)/$(cell)/result.json))
+FIT_REPORT := $(OUT)/reports/sweep_fits.$(CONFIG).md
 
-sweep-fits: $(OUT)/reports/sweep_fits.md
+sweep-fits: $(FIT_REPORT)
 
-$(OUT)/reports/sweep_fits.md: $(DEVICES)/thresholds.json $(DEVICES)/currents.json $(FIT_RESULTS)
+$(FIT_REPORT): $(DEVICES)/thresholds.json $(DEVICES)/currents.json $(FIT_RESULTS) $(REPORT_SOURCES)
 	$(MUTAD) sweep-fits --limits $(SPEC_LIMITS) --cells $(CELLS) --run-root $(OUT)/run \
 		--thresholds $(DEVICES)/thresholds.json --currents $(DEVICES)/currents.json --plots $(OUT)/plots \
 		--command "make OUT=$(OUT) CONFIG=$(CONFIG) sweep-fits" --out $@

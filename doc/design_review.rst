@@ -10,7 +10,8 @@ change, and DR-23 to DR-26 in a further review of its bench and refinement by
 one reviewer who had the requirements, the plan and a description of the
 change. DR-27 was found by the unseen-point gate of the first whole build at
 seven corners, and DR-28 to DR-30 in a review of the supply sweep by one
-reviewer with the same material. The table keeps the result, together with the
+reviewer with the same material. DR-31 to DR-36 come from a review of the
+current and stage-delay fits by one reviewer with the same material. The table keeps the result, together with the
 test or run that covers each fix today.
 
 .. list-table::
@@ -461,4 +462,63 @@ test or run that covers each fix today.
      - A rule for config/grids/CORNER.toml fails with "run make refine
        CORNER=...".
      - Run in a copy with typ_0p40V_25C.toml removed, on 2026-12-20.
-
+   * - DR-31
+     - high
+     - Swapping the model's ratio in the effective-current comparison (this
+       supply over the reference, turned round) passed every test. The
+       by-hand test checked only the ngspice column, and the NaN that it
+       expected for eq. 20 at 0.30 V stays NaN after the swap.
+     - None needed in the product. The test now works out the eq. 20, 21
+       and 22 predictions at 0.60 V from each fit's own parameters.
+     - tests/test_sweepfits.py, test_effective_current_prediction_by_hand.
+   * - DR-32
+     - medium
+     - Eq. 21 has two parameters and was fitted on the two supplies below
+       the threshold (0.40 V and 0.30 V), so it met them by construction
+       and the report said that it held there. On the fine sweep between
+       them it missed by 6.6% for the 0.74/0.15 nMOS, which no verdict
+       showed.
+     - Eq. 21 is fitted on the 5 mV sweep from the lowest supply up to the
+       threshold, less the supplies, and tested at the supplies. Every
+       model's worst error on the sweep within its fitted span is named in
+       the verdict sentences when it misses.
+     - tests/test_currents.py,
+       test_weak_inversion_is_tested_at_the_supplies_it_never_saw, and
+       tests/test_sweepfits.py, test_miss_between_supplies_is_named.
+   * - DR-33
+     - medium
+     - The sweep report was one file for every configuration. After
+       ``make CONFIG=sweep sweep-fits`` a later ``make`` found it newer
+       than all its inputs and kept the four-cell report as the whole
+       library's.
+     - Each configuration writes its own report
+       (build/reports/sweep_fits.CONFIG.md).
+     - Makefile rule; the CI and whole-build runs of this change.
+   * - DR-34
+     - medium
+     - The report modules were among the sources of every characterisation
+       run, so editing a report characterised all 56 cells and corners
+       again.
+     - Report modules are kept apart (REPORT_SOURCES in the Makefile) and
+       only the reports depend on them.
+     - Makefile rule; the whole build of this change did not characterise
+       again after the report code changed.
+   * - DR-35
+     - medium
+     - The hand check takes VDD and the table row from the same place as
+       the fit, so an error in VDD, the load unit or the edge passes it.
+       The only independent figure was a band of 50 µA to 1 mA, which
+       half of the 546 µA inv_1 fall current also meets.
+     - The ngspice test of inv_1 also sets the fall current against twice
+       the on current of inv_1's own nMOS, the most that a step into a
+       saturated pull-down can give in a 50% delay. It must lie between
+       0.8 and 1.0 of it, which a factor of 2 or the rise arc (0.75)
+       does not.
+     - tests/test_stagefit.py, test_inverter_fall_current_from_ngspice.
+   * - DR-36
+     - low
+     - A fit parameter that ended at its bound (VT at 50 mV from the
+       threshold, for example) was found but not shown, so a forced fit
+       read as a clean one.
+     - The device table names every parameter that ended at a bound.
+     - tests/test_sweepfits.py, test_parameter_at_its_bound_is_named.

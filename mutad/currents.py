@@ -130,7 +130,7 @@ def fit_weak_inversion(supplies, currents, ratio: float, vt: float, thermal: flo
     supplies, currents = _checked(supplies, currents)
     chosen = supplies < vt
     if chosen.sum() < 2:
-        raise CurrentFitError(f"{EQUATIONS[WEAK_INVERSION]} needs two supplies below {vt:.3f} V, "
+        raise CurrentFitError(f"{EQUATIONS[WEAK_INVERSION]} needs two points below {vt:.3f} V, "
                               f"found {int(chosen.sum())}")
     supplies, currents = supplies[chosen], currents[chosen]
     top = np.argmax(supplies)
@@ -156,9 +156,6 @@ def fit_ekv(supplies, currents, ratio: float, vt: float, thermal: float) -> Fit:
 
     return _solve(EKV, ("log_b", "vt", "alpha", "n"), start, [-np.inf, vt - VT_WINDOW, 0.5, 0.5],
                   [np.inf, vt + VT_WINDOW, 4.0, 5.0], shape, supplies, currents, ratio, vt, thermal, {})
-
-
-FITTERS = {ALPHA_POWER: fit_alpha_power, WEAK_INVERSION: fit_weak_inversion, EKV: fit_ekv}
 
 
 # Errors against ngspice
@@ -233,14 +230,27 @@ class DeviceFits:
         return relative_errors(self.fits[name].predict(supplies, self.ratio), currents)
 
 
+def weak_points(record: dict, supplies: np.ndarray, vt: float) -> tuple[np.ndarray, np.ndarray]:
+    """Points of the fine sweep from the lowest supply up to the threshold, less the supplies
+    themselves. Below the threshold there are only as many supplies as eq. 21 has parameters, so
+    it is fitted here and tested at the supplies."""
+    sweep = np.asarray(record["vdd"], dtype=float)
+    current = np.asarray(record["current"], dtype=float)
+    chosen = (sweep >= supplies.min() - SUPPLY_MATCH) & (sweep < vt)
+    for supply in supplies:
+        chosen &= np.abs(sweep - supply) > SUPPLY_MATCH
+    return sweep[chosen], current[chosen]
+
+
 def fit_device(record: dict, vt: float, supplies: list[float]) -> DeviceFits:
     supplies = np.array(sorted(supplies, reverse=True), dtype=float)
     currents = np.array([current_at(record, supply) for supply in supplies])
-    if not math.isfinite(vt) or vt <= 0:
+    if isinstance(vt, bool) or not isinstance(vt, (int, float)) or not math.isfinite(vt) or vt <= 0:
         raise CurrentFitError(f"threshold {vt!r} of {record['model']} w={record['w']} is not a positive number")
     device = DeviceFits(record["model"], record["w"], record["l"], record["ng"], record["temp"], vt, supplies,
                         currents)
     thermal = thermal_voltage(record["temp"])
-    for name, fitter in FITTERS.items():
-        device.fits[name] = fitter(supplies, currents, device.ratio, vt, thermal)
+    device.fits[ALPHA_POWER] = fit_alpha_power(supplies, currents, device.ratio, vt, thermal)
+    device.fits[WEAK_INVERSION] = fit_weak_inversion(*weak_points(record, supplies, vt), device.ratio, vt, thermal)
+    device.fits[EKV] = fit_ekv(supplies, currents, device.ratio, vt, thermal)
     return device

@@ -19,6 +19,7 @@ HAND_TABLE = "cell_fall"
 RISE_CLASSES = ("cell_rise", "rise_transition")
 CLASSES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SOURCES = ("ngspice",) + MODELS
+BOUND_NAMES = {"vt": "VT", "alpha": "α", "n": "n", "log_b": "b"}
 
 
 class SweepFitError(MutadError):
@@ -252,7 +253,8 @@ def lowest_holding(worst: dict[float, dict[str, float]], name: str) -> tuple[flo
     return holding, all(missed(worst[supply][name]) for supply in below)
 
 
-def holding_sentence(model: str, temp: float, worst: dict[float, dict[str, float]]) -> str:
+def holding_sentence(model: str, temp: float, worst: dict[float, dict[str, float]],
+                     spans: dict[str, list[tuple[str, float]]]) -> str:
     holding, clean = lowest_holding(worst, ALPHA_POWER)
     lowest = min(worst)
     if holding is None:
@@ -260,14 +262,31 @@ def holding_sentence(model: str, temp: float, worst: dict[float, dict[str, float
     elif holding == lowest:
         text = f"At {temp:g} C the alpha-power current of {model} holds at every supply."
     else:
-        text = (f"At {temp:g} C the alpha-power current of {model} misses the Id-Vg data by more than "
+        text = (f"At {temp:g} C the alpha-power current of {model} misses the on current by more than "
                 f"{currents.MISS_FRACTION:.0%} below {volts(holding)} V"
                 + ("." if clean else ", though not at every supply below it."))
     for name in (WEAK_INVERSION, EKV):
         holds = [supply for supply in worst if not missed(worst[supply][name])]
         text += f" Eq. {EQUATIONS[name][4:]} holds at {supply_list(holds)} V." if holds else \
             f" Eq. {EQUATIONS[name][4:]} holds at no supply."
+    for name in MODELS:
+        if spans.get(name):
+            sizes = ", ".join(f"{size} ({percent(error)}%)" for size, error in spans[name])
+            text += f" On the fine sweep within its fitted span, {EQUATIONS[name]} misses for {sizes}."
     return text
+
+
+def span_misses(fits, on_records, model: str, temp: float) -> dict[str, list[tuple[str, float]]]:
+    records = {size_key(record): record for record in on_records}
+    found: dict[str, list[tuple[str, float]]] = {}
+    for key, device in sorted(fits.items()):
+        if key[0] != model or key[4] != temp:
+            continue
+        for name in MODELS:
+            error = span_worst(device, records[key], name)
+            if missed(error):
+                found.setdefault(name, []).append((label(key).removeprefix(f"{model} "), error))
+    return found
 
 
 def arc_name(cell: str, state: str) -> str:
@@ -277,9 +296,9 @@ def arc_name(cell: str, state: str) -> str:
 def device_table(fits, on_records) -> list[str]:
     records = {size_key(record): record for record in on_records}
     supplies = sorted({float(supply) for device in fits.values() for supply in device.supplies}, reverse=True)
-    lines = ["| device | W (µm) | L (µm) | fingers | model | VT (mV) | α | n | "
-             + " | ".join(f"{volts(supply)} V" for supply in supplies) + " | between fitted supplies |",
-             "| --- | ---: | ---: | ---: | --- | ---: | ---: | ---: | " + " | ".join("---:" for _ in supplies)
+    lines = ["| device | W (µm) | L (µm) | fingers | model | VT (mV) | α | n | at a bound | "
+             + " | ".join(f"{volts(supply)} V" for supply in supplies) + " | fine sweep in the fitted span |",
+             "| --- | ---: | ---: | ---: | --- | ---: | ---: | ---: | --- | " + " | ".join("---:" for _ in supplies)
              + " | ---: |"]
     for key in sorted(fits):
         device = fits[key]
@@ -289,8 +308,9 @@ def device_table(fits, on_records) -> list[str]:
             alpha = f"{params['alpha']:.3f}" if "alpha" in params else ""
             n = f"{params['n']:.3f}" if "n" in params else ""
             cells = [marked(errors[supply]) if supply in errors else "" for supply in supplies]
+            bound = ", ".join(BOUND_NAMES[parameter] for parameter in device.fits[name].at_bound) or "none"
             lines.append(f"| {key[0]} | {key[1] * 1e6:.3f} | {key[2] * 1e6:.3f} | {key[3]} | {EQUATIONS[name]} "
-                         f"| {params['vt'] * 1e3:.1f} | {alpha} | {n} | " + " | ".join(cells)
+                         f"| {params['vt'] * 1e3:.1f} | {alpha} | {n} | {bound} | " + " | ".join(cells)
                          + f" | {marked(span_worst(device, records[key], name))} |")
     return lines
 
@@ -314,27 +334,30 @@ def build(kit: Kit, corners: list[Corner], cells: list[str], thresholds: list[di
     text = [
         "# Supply sweep fits",
         "",
-        f"Made by `{command}` {stamp}. It read the tables of {len(cells)} cells at {len(corners)} supplies "
+        f"Made by `{command}` in {stamp}. It read the tables of {len(cells)} cells at {len(corners)} supplies "
         f"({', '.join(cell.removeprefix('sg13g2_') for cell in cells)}) and one on-current run per temperature "
         f"({', '.join(f'{temp:g} C' for temp in temps)}). No table was simulated again for this report.",
         "",
         "## On current",
         "",
-        "Every size of sg13_lv_nmos and sg13_lv_pmos in the eight cells is run with gate and drain at VDD and "
-        "source and bulk at ground, so each point is the on current at VGS = VDS = VDD. The alpha-power law "
-        f"(eq. 20 of the Islam and Onodera paper) is fitted on the supplies at least {currents.STRONG_MARGIN:.1f} V "
-        "above the constant-current threshold at 50 mV drain bias, with VT held within "
-        f"{currents.VT_WINDOW * 1e3:.0f} mV of that threshold. The weak-inversion exponential (eq. 21) is fitted "
-        "below the threshold with VT held at it, because b2 and VT enter eq. 21 only as one product. There are "
-        "as many supplies below the threshold as it has free parameters, so it meets those two by construction "
-        "and is tested at the others and on the fine sweep between them. The modified EKV model (eq. 22) is "
-        "fitted on all supplies with VT in the same window. Each fit minimises the error of the logarithm of "
-        "the current.",
+        "Every size of sg13_lv_nmos and sg13_lv_pmos in the eight cells is run with its gate tied to its "
+        "drain and a supply swept in 5 mV steps (the pMOS with the supply's sign turned), so each point is "
+        "the on current at VGS = VDS = VDD. This run is separate from the Id-Vg run that gives the thresholds. "
+        "The alpha-power law (eq. 20 of the Islam and Onodera paper) is fitted on the supplies at least "
+        f"{currents.STRONG_MARGIN:.1f} V above the constant-current threshold at 50 mV drain bias, with VT held "
+        f"within {currents.VT_WINDOW * 1e3:.0f} mV of that threshold. The modified EKV model (eq. 22) is fitted "
+        "on all supplies with VT in the same window. Below the threshold there are only as many supplies as "
+        "the weak-inversion exponential (eq. 21) has parameters, so it is fitted on the points of the fine "
+        "sweep from the lowest supply up to the threshold, less the supplies themselves, and tested at the "
+        "supplies. Its VT is held at the threshold, because b2 and VT enter eq. 21 only as one product. Each "
+        "fit minimises the error of the logarithm of the current.",
         "",
         f"Every model is evaluated at every supply. A prediction more than {currents.MISS_FRACTION:.0%} off "
         "ngspice is a miss, shown in bold, and so is one that is not finite, which eq. 20 gives below its VT. "
-        "The last column is the worst error on the 5 mV sweep between the lowest and highest supplies that "
-        "the fit used. Errors are in percent.",
+        "The last column is the worst error on the fine sweep between the lowest and highest points that the "
+        "fit used. For eqs. 20 and 22 those points are the supplies, so the sweep between them is unseen by "
+        "the fit, while eq. 21 was fitted on that sweep. A parameter that ended at its bound (VT at 50 mV "
+        "from the threshold, α from 0.5 to 4, n from 0.5 to 5) is named. Errors are in percent.",
         "",
     ]
     text += device_table(fits, on_records)
@@ -357,7 +380,8 @@ def build(kit: Kit, corners: list[Corner], cells: list[str], thresholds: list[di
     ]
     for temp in temps:
         for model in devices.MODELS:
-            text.append(holding_sentence(model, temp, verdicts[model, temp]))
+            text.append(holding_sentence(model, temp, verdicts[model, temp],
+                                         span_misses(fits, on_records, model, temp)))
             text.append("")
     text += [
         "| temperature (C) | arc class | device | eq. 20 holds at (V) | eq. 20 misses at (V) "

@@ -68,6 +68,15 @@ def test_ekv_limits_are_the_other_two_models():
     assert low == pytest.approx(b3 * math.exp(-vt / (n * THERMAL)), rel=0.01)
 
 
+def test_weak_inversion_is_tested_at_the_supplies_it_never_saw():
+    device = currents.fit_device(sweep_record(), 0.456, SUPPLIES)
+    fitted = np.array(device.fits["weak_inversion"].fitted)
+    assert fitted.min() == pytest.approx(0.305) and fitted.max() == pytest.approx(0.455)
+    assert len(fitted) == 30 and not np.any(np.isclose(fitted, 0.4)) and not np.any(np.isclose(fitted, 0.3))
+    assert device.fits["alpha_power"].fitted == (1.2, 1.0, 0.8, 0.6)
+    assert len(device.fits["ekv"].fitted) == 7
+
+
 # Threshold window
 
 @pytest.mark.parametrize("offset, held", [(0.049, False), (0.051, True), (-0.051, True)])
@@ -137,7 +146,7 @@ def test_zero_current_at_a_supply_fails():
 
 @pytest.mark.parametrize("fitter, supplies, message", [
     (currents.fit_alpha_power, [1.2, 1.0, 0.5, 0.4], "three supplies"),
-    (currents.fit_weak_inversion, [1.2, 1.0, 0.4], "two supplies below"),
+    (currents.fit_weak_inversion, [1.2, 1.0, 0.4], "two points below"),
     (currents.fit_ekv, [1.2, 0.6, 0.3], "four supplies"),
 ])
 def test_too_few_supplies_fail(fitter, supplies, message):

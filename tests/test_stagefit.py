@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from mutad import bench, grids
+from mutad import bench, currents, devices, grids
 from mutad.characterise import ARC_CLASSES, simulate_points, truth_table
 from mutad.stagefit import StageFitError, check_hand, fit_result, fit_row, two_point_current
 
@@ -184,3 +184,11 @@ def test_inverter_fall_current_from_ngspice(kit, nominal, header, limits, run_di
     result = {"cell": cell.name, "corner": nominal.name, "vdd": nominal.vdd, "states": {state.key: record}}
     hand, fitted = check_hand(result)
     assert 50e-6 < hand < 1e-3 and 50e-6 < fitted < 1e-3
+
+    # Second figure: a step into a saturated pull-down moves the output by VDD/2 in the delay, so the
+    # effective current is at most twice the on current, and less by the drop of the current with VDS.
+    # A factor of 2, or the rise arc in place of the fall arc (0.75), falls outside 0.8 to 1.0.
+    on_records = devices.on_currents(kit, nominal, run_dir / "on")
+    size = devices.output_size(kit, cell.name, "sg13_lv_nmos")
+    on = next(record for record in on_records if (record["model"], record["w"], record["l"]) == (size.model, size.w, size.l))
+    assert 0.8 < fitted / (2 * currents.current_at(on, nominal.vdd)) < 1.0

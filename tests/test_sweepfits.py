@@ -112,9 +112,47 @@ def test_effective_current_prediction_by_hand(kit, device_inputs):
     arcs = [arc(corner, top if corner.vdd == 1.2 else low) for corner in corners]
     found = {item.corner: item for item in sweepfits.compare_currents(kit, CORNERS, arcs, fits, on_records)}
     assert found["typ_0p60V_25C"].errors["ngspice"] == pytest.approx(0.25, abs=1e-9)
+
+    # Each model the same way, from its own parameters
+    device = fits["sg13_lv_nmos", size.w, size.l, size.ng, 25.0]
+    alpha = device.fits["alpha_power"].params
+    alpha_ratio = ((0.6 - alpha["vt"]) / (1.2 - alpha["vt"])) ** alpha["alpha"]
+    assert found["typ_0p60V_25C"].errors["alpha_power"] == pytest.approx(alpha_ratio / ratio * 1.25 - 1, abs=1e-9)
+    ekv = device.fits["ekv"].params
+    ekv_ratio = (math.log1p(math.exp((0.6 - ekv["vt"]) / (ekv["alpha"] * ekv["n"] * THERMAL)))
+                 / math.log1p(math.exp((1.2 - ekv["vt"]) / (ekv["alpha"] * ekv["n"] * THERMAL)))) ** ekv["alpha"]
+    assert found["typ_0p60V_25C"].errors["ekv"] == pytest.approx(ekv_ratio / ratio * 1.25 - 1, abs=1e-9)
+
+    # Eq. 21 from the lowest supply, where the arc gives the same current as at 0.6 V
+    weak = device.fits["weak_inversion"].params
+    weak_ratio = math.exp((0.6 - 0.3) / (weak["n"] * THERMAL))
+    assert found["typ_0p60V_25C"].errors["weak_inversion"] == pytest.approx(weak_ratio - 1, rel=1e-9)
     assert found["typ_1p20V_25C"].errors["ngspice"] is None
     assert found["typ_0p30V_25C"].errors["weak_inversion"] is None
     assert math.isnan(found["typ_0p30V_25C"].errors["alpha_power"])
+
+
+def test_miss_between_supplies_is_named(sizes):
+    size = sizes[0]
+    record = on_record(size)
+    bump = [1.06 if abs(supply - 0.7) < 0.001 else 1.0 for supply in record["vdd"]]
+    record["current"] = [current * factor for current, factor in zip(record["current"], bump)]
+    fits = sweepfits.fit_devices(CORNERS, [threshold_record(size)], [record])
+    found = sweepfits.span_misses(fits, [record], size.model, 25.0)
+    assert [name for name, _ in found.get("ekv", [])] == ["w=0.55u l=0.13u ng=1"]
+    assert found["ekv"][0][1] < -0.05
+    sentence = sweepfits.holding_sentence(size.model, 25.0, sweepfits.device_verdicts(fits, size.model, 25.0), found)
+    assert "eq. 22 misses for w=0.55u l=0.13u ng=1" in sentence
+
+
+@pytest.mark.parametrize("offset, named", [(0.045, False), (0.08, True)])
+def test_parameter_at_its_bound_is_named(sizes, offset, named):
+    # The data's own VT is 0.427 V; a threshold far above it holds eq. 20's VT at the window's edge
+    size = sizes[0]
+    thresholds = [threshold_record(size, vt=0.427 + offset)]
+    fits = sweepfits.fit_devices(CORNERS, thresholds, [on_record(size)])
+    row = next(line for line in sweepfits.device_table(fits, [on_record(size)]) if "| eq. 22 |" in line)
+    assert (row.split(" | ")[8] == "VT") is named
 
 
 # Whole report on synthetic inputs
@@ -124,7 +162,10 @@ def test_report_holds_where_the_data_follow_the_models(kit, device_inputs):
     text, data = build(kit, device_inputs, results)
     assert not any(arc.fit.miss for arc in data["arcs"])
     assert "No fastest-slew row missed." in text and "No row missed." in text
-    assert "misses the Id-Vg data by more than 5% below 0.60 V" in text
+    assert "misses the on current by more than 5% below 0.60 V" in text
+
+    # EKV data bend away from one exponential as VDD nears the threshold
+    assert "eq. 21 misses for w=0.55u l=0.13u ng=1" in text
 
     # Below VT eq. 20 is reported as a miss, never as a pass (DR-7)
     lines = [line for line in text.splitlines() if line.startswith("| sg13_lv_nmos | 0.740 | 0.130 | 1 | eq. 20 |")]

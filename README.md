@@ -53,7 +53,7 @@ CI also runs the mapping check on every library it wrote, the thresholds, the un
 | Mapping | `mutad/mapping.py`, `mutad/templates/mapping.ys.j2` | Yosys and ABC map `tests/cases/mapping_design.v`, and a SAT miter proves it equal to the design |
 | Histograms | `mutad/histograms.py` | error histograms per arc class (PNG under `build/plots/`) and their table |
 | Devices | `mutad/devices.py`, `mutad/decks/idvg.sp.j2`, `mutad/decks/ion.sp.j2` | Id-Vg thresholds of every device size in the cells, the check that the lowest supply lies below them, and the on current from 0 V to the highest supply |
-| Sweep fits | `mutad/currents.py`, `mutad/stagefit.py`, `mutad/sweepfits.py` | eqs. 20 to 22 of the Islam and Onodera paper fitted to the on current, eq. 18 fitted per arc, slew row and supply, and `build/reports/sweep_fits.md` with a plot under `build/plots/` |
+| Sweep fits | `mutad/currents.py`, `mutad/stagefit.py`, `mutad/sweepfits.py` | eqs. 20 to 22 of the Islam and Onodera paper fitted to the on current, eq. 18 fitted per arc, slew row and supply, and `build/reports/sweep_fits.CONFIG.md` with a plot under `build/plots/` |
 | Bench | `mutad/benchmark.py` | CPU seconds a point in one process and in one process per point, and the step cap's error |
 
 The input is a straight ramp whose full swing is the table slew over the slew band (20% to 80%, derate 1). Each point runs the rising and then the falling input, each as a transient of its own that starts from the DC operating point, and every point of a cell runs in one ngspice process with `alter`, so the models load once per cell for all grid points. The DC start matters where a cell has a floating internal node. In o21ai_1 with A1 high and A2 low, the node between the A1 and A2 pMOS is only partly discharged when a falling edge is followed at once by a rising one, and rise_transition at 0.95 ns and 6.6 fF reads 220.6 ps that way against 227.1 ps from a DC start, which is how signoff simulates. The truth table is a short run of its own, and the unseen points and any retries are separate runs.
@@ -74,7 +74,7 @@ The first refinement of a sweep corner has no estimates of its own, so its base 
 
 Thresholds are extracted from Id-Vg sweeps of every sg13_lv_nmos and sg13_lv_pmos size that the cells use, at 50 mV and at full drain bias, in one ngspice run for each temperature of the specification's corners, with the full drain bias at the highest supply of that temperature. The constant-current threshold is the gate voltage where the drain current reaches W/L times 100 nA. The second figure extrapolates the tangent at peak transconductance to zero current (less half the drain bias), or at full drain bias the tangent of the square root of the current. `make thresholds` writes the table for every temperature and fails unless the lowest supply of the specification lies below every constant-current threshold at 50 mV at that corner's temperature.
 
-The sweep fits show where the current models of the Islam and Onodera paper hold. A second run for each temperature ties gate and drain of every device size to a supply swept from 0 V in 5 mV steps, so each point is the on current at VGS = VDS = VDD. The alpha-power law (eq. 20) is fitted on the supplies at least 0.1 V above the constant-current threshold at 50 mV (1.20 V to 0.60 V today), the weak-inversion exponential (eq. 21) below that threshold, and the modified EKV model (eq. 22) on all seven, each with VT within 50 mV of the threshold and by least squares on the logarithm of the current. Every model is then evaluated at every supply, and a prediction more than 5% off ngspice, or not finite (eq. 20 below its VT), is a miss. The stage-delay model (eq. 18) assumes a step input, so it is fitted to each slew row of each table on its own: the delay is an intrinsic part plus C_L VDD over an effective current, fitted on the even load points and tested on the odd ones against 5% or 2 ps. The fastest-slew row gives each arc's effective current, which is set against each current model's change with supply. `make sweep-fits` writes the report, and `make` runs it on the whole library. It fails on a missing supply or a garbled record, and unless the inv_1 cell_fall current from two table entries agrees with the fit within 2%. The misses are listed in the report and are findings about the models, not failures of the build.
+The sweep fits show where the current models of the Islam and Onodera paper hold. A second run for each temperature ties gate and drain of every device size to a supply swept from 0 V in 5 mV steps, so each point is the on current at VGS = VDS = VDD. The alpha-power law (eq. 20) is fitted on the supplies at least 0.1 V above the constant-current threshold at 50 mV (1.20 V to 0.60 V today) and the modified EKV model (eq. 22) on all seven, each with VT within 50 mV of the threshold and by least squares on the logarithm of the current. Only two supplies lie below the threshold, as many as the weak-inversion exponential (eq. 21) has parameters, so it is fitted on the sweep points between the lowest supply and the threshold, less the supplies, with VT held at the threshold. Every model is then evaluated at every supply, and a prediction more than 5% off ngspice, or not finite (eq. 20 below its VT), is a miss. The stage-delay model (eq. 18) assumes a step input, so it is fitted to each slew row of each table on its own: the delay is an intrinsic part plus C_L VDD over an effective current, fitted on the even load points and tested on the odd ones against 5% or 2 ps. The fastest-slew row gives each arc's effective current, which is set against each current model's change with supply. `make sweep-fits` writes the report of the configuration's cells, and `make` runs it on the whole library (`reports/sweep_fits.md` is a copy). It fails on a missing supply or a garbled record, and unless the inv_1 cell_fall current from two table entries agrees with the fit within 2%. The misses are listed in the report and are findings about the models, not failures of the build.
 
 Default timing groups (a pin with more than one sensitised state) copy all four tables from the state that is slowest at the largest slew and load, because tables merged entry by entry from several states have steps that no index point can interpolate.
 

@@ -130,12 +130,14 @@ test or run that covers each fix today.
      - The fit runs from 1.20 V to 0.60 V with VT kept within 50 mV of the
        Id-Vg value, and lower supplies are predicted. A prediction that is not
        finite counts as a miss. The threshold sentence was corrected.
-     - The thresholds are built: reports/thresholds.md gives, at 25 C,
-       356 to 388 mV at 1.2 V drain bias and 424 to 459 mV at 50 mV, and
-       ``make thresholds`` fails unless 0.30 V lies below every one at
-       50 mV (tests/test_devices.py). The fit itself is not built yet and
-       waits for the supply sweep (test with a supply below VT that must
-       report the miss).
+     - reports/thresholds.md gives, at 25 C, 356 to 388 mV at 1.2 V drain
+       bias and 424 to 459 mV at 50 mV, and ``make thresholds`` fails
+       unless 0.30 V lies below every one at 50 mV (tests/test_devices.py).
+       tests/test_currents.py (test_supply_below_vt_is_a_miss, the miss
+       bound at 5% on both sides and for NaN and inf) and
+       tests/test_sweepfits.py (the report marks eq. 20 not finite at
+       0.40 V and 0.30 V and lists both as misses). In reports/sweep_fits.md
+       eq. 20 misses at 0.50 V by -22% to -52% and is not finite below.
    * - DR-8
      - medium
      - The stage-delay fit had no slew term. Fitted as a + b C_L over the
@@ -145,9 +147,12 @@ test or run that covers each fix today.
      - The fit is made per arc, supply and slew row, with the step input
        that eqs. 18 and 19 of the Islam and Onodera paper assume. Even loads
        are fitted and odd loads tested, and the fastest row is the headline.
-     - Not built yet. It waits for the supply sweep fits (sweep report with
-       misses per arc, row and supply, in which the nominal rows of simple
-       cells pass).
+     - reports/sweep_fits.md lists the misses per arc, row and supply. The
+       fastest rows of inv_1, nand2_1 and nor3_1 pass in all four classes at
+       all seven supplies. Their slower rows miss where the input ramp is no
+       longer close to a step (inv_1 cell_fall at 1.20 V from row 5 of 14 on).
+       tests/test_stagefit.py covers the fit, the 5% and 2 ps bound on both
+       sides and garbled rows.
    * - DR-9
      - medium
      - A rule that every k_i is positive fails on a correct netlist. In

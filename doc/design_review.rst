@@ -117,7 +117,8 @@ test or run that covers each fix today.
        refinement (DR-3) brought the nominal library to 5,625 grid points and
        CI to 752 s on 2 cores, 599 of them characterisation. With the sweep
        sample of four cells at six corners added, CI took 1,393 s on 2 cores
-       at commit f4f8c1e, 1,185 of them characterisation (reports/ci.md).
+       at commit f4f8c1e, 1,185 of them characterisation, and with the
+       sweep fits 1,342 s at commit c22d1fd (reports/ci.md).
        reports/bench.md compares the CPU seconds per corner with commit
        80e82fb on the same machine.
    * - DR-7

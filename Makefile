@@ -140,8 +140,9 @@ $(DEVICES)/thresholds.json: $(VENV)/done $(SOURCES) $(SPEC_LIMITS)
 	$(MUTAD) thresholds --limits $(SPEC_LIMITS) --run-dir $(DEVICES) --records $@ \
 		--out $(OUT)/reports/thresholds.md
 
+# Its own run folder, because make -j runs it beside the thresholds
 $(DEVICES)/currents.json: $(VENV)/done $(SOURCES) $(SPEC_LIMITS)
-	$(MUTAD) currents --limits $(SPEC_LIMITS) --run-dir $(DEVICES) --out $@
+	$(MUTAD) currents --limits $(SPEC_LIMITS) --run-dir $(DEVICES)/on --out $@
 
 # Current and stage-delay fits of the configuration's cells at every supply of the sweep, for a
 # configuration that builds a sweep corner. Each configuration has its own report, because their

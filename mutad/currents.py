@@ -86,7 +86,7 @@ def _checked(supplies, currents) -> tuple[np.ndarray, np.ndarray]:
     return supplies, currents
 
 
-def _solve(model: str, names: tuple[str, ...], start, lower, upper, shape, supplies, currents, ratio, vt, thermal,
+def _solve(model: str, names: tuple[str, ...], start, lower, upper, shape, supplies, currents, ratio, thermal,
            fixed: dict[str, float]) -> Fit:
     def residuals(values):
         return np.log(shape(supplies, *values)) - np.log(currents / ratio)
@@ -121,7 +121,7 @@ def fit_alpha_power(supplies, currents, ratio: float, vt: float, thermal: float)
         return alpha_power(vdd, math.exp(log_b), threshold, alpha)
 
     return _solve(ALPHA_POWER, ("log_b", "vt", "alpha"), start, [-np.inf, vt - VT_WINDOW, 0.5],
-                  [np.inf, vt + VT_WINDOW, 4.0], shape, supplies, currents, ratio, vt, thermal, {})
+                  [np.inf, vt + VT_WINDOW, 4.0], shape, supplies, currents, ratio, thermal, {})
 
 
 def fit_weak_inversion(supplies, currents, ratio: float, vt: float, thermal: float) -> Fit:
@@ -140,7 +140,7 @@ def fit_weak_inversion(supplies, currents, ratio: float, vt: float, thermal: flo
         return weak_inversion(vdd, math.exp(log_b), vt, n, thermal)
 
     return _solve(WEAK_INVERSION, ("log_b", "n"), start, [-np.inf, 0.5], [np.inf, 5.0], shape, supplies, currents,
-                  ratio, vt, thermal, {"vt": vt})
+                  ratio, thermal, {"vt": vt})
 
 
 def fit_ekv(supplies, currents, ratio: float, vt: float, thermal: float) -> Fit:
@@ -155,7 +155,7 @@ def fit_ekv(supplies, currents, ratio: float, vt: float, thermal: float) -> Fit:
         return ekv(vdd, math.exp(log_b), threshold, alpha, n, thermal)
 
     return _solve(EKV, ("log_b", "vt", "alpha", "n"), start, [-np.inf, vt - VT_WINDOW, 0.5, 0.5],
-                  [np.inf, vt + VT_WINDOW, 4.0, 5.0], shape, supplies, currents, ratio, vt, thermal, {})
+                  [np.inf, vt + VT_WINDOW, 4.0, 5.0], shape, supplies, currents, ratio, thermal, {})
 
 
 # Errors against ngspice

@@ -11,13 +11,13 @@ from pathlib import Path
 import numpy as np
 
 from . import currents, devices, stagefit
+from .characterise import ARC_CLASSES, load
 from .currents import ALPHA_POWER, EKV, EQUATIONS, MODELS, WEAK_INVERSION
 from .kit import Corner, Kit
 
 HAND_CELL = "sg13g2_inv_1"
 HAND_TABLE = "cell_fall"
 RISE_CLASSES = ("cell_rise", "rise_transition")
-CLASSES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SOURCES = ("ngspice",) + MODELS
 BOUND_NAMES = {"vt": "VT", "alpha": "α", "n": "n", "log_b": "b"}
 
@@ -29,7 +29,7 @@ class SweepFitError(MutadError):
 def class_device(table: str) -> str:
     """A rising output is pulled up by pMOS and a falling one pulled down by nMOS, whatever the
     arc's sense."""
-    if table not in CLASSES:
+    if table not in ARC_CLASSES:
         raise SweepFitError(f"unknown arc class {table!r}")
     return "sg13_lv_pmos" if table in RISE_CLASSES else "sg13_lv_nmos"
 
@@ -101,7 +101,7 @@ def missed(error: float) -> bool:
 
 
 def span_worst(device: currents.DeviceFits, record: dict, name: str) -> float:
-    """Worst error on the fine sweep between the supplies that the fit used."""
+    """Worst error on the fine sweep between the lowest and highest points that the fit used."""
     fit = device.fits[name]
     low, high = min(fit.fitted), max(fit.fitted)
     sweep = np.asarray(record["vdd"], dtype=float)
@@ -123,12 +123,10 @@ class Comparison:
     corner: str
     vdd: float
     current: float
-    errors: dict[str, float]
+    errors: dict[str, float | None]
 
 
 def load_results(corners: list[Corner], cells: list[str], run_root: Path) -> dict[tuple[str, str], dict]:
-    from .characterise import load
-
     results = {}
     for corner in corners:
         for cell in cells:
@@ -163,10 +161,14 @@ def compare_currents(kit: Kit, corners: list[Corner], arcs: list[stagefit.ArcFit
     by_corner = {corner.name: corner for corner in corners}
     records = {size_key(record): record for record in on_records}
     fastest = {(arc.corner, arc.cell, arc.state, arc.table): arc for arc in arcs if arc.row == 0}
+    sizes = {}
     comparisons = []
     for (corner_name, cell, state, table), arc in sorted(fastest.items()):
         corner = by_corner[corner_name]
-        size = devices.output_size(kit, cell, class_device(table))
+        model = class_device(table)
+        if (cell, model) not in sizes:
+            sizes[cell, model] = devices.output_size(kit, cell, model)
+        size = sizes[cell, model]
         key = (size.model, size.w, size.l, size.ng, corner.temp)
         if key not in fits:
             raise SweepFitError(f"no on-current fit for {size.label} at {corner.temp:g} C")
@@ -391,7 +393,7 @@ def build(kit: Kit, corners: list[Corner], cells: list[str], thresholds: list[di
     ]
     for temp in temps:
         here = [corner for corner in corners if corner.temp == temp]
-        for table in CLASSES:
+        for table in ARC_CLASSES:
             model = class_device(table)
             worst = verdicts[model, temp]
             cells_text = []
@@ -419,7 +421,7 @@ def build(kit: Kit, corners: list[Corner], cells: list[str], thresholds: list[di
         "| all rows | rows missed |",
         "| --- | ---: | ---: | ---: | ---: | --- | ---: | ---: |",
     ]
-    for table in CLASSES:
+    for table in ARC_CLASSES:
         for corner in ordered:
             group = [arc for arc in arcs if arc.table == table and arc.corner == corner.name]
             first = [arc for arc in group if arc.row == 0]
@@ -446,7 +448,7 @@ def build(kit: Kit, corners: list[Corner], cells: list[str], thresholds: list[di
         "| arc class | supply (V) | arcs | ngspice on current | eq. 20 | eq. 21 | eq. 22 |",
         "| --- | ---: | ---: | ---: | ---: | ---: | ---: |",
     ]
-    for table in CLASSES:
+    for table in ARC_CLASSES:
         for corner in ordered:
             group = [item for item in comparisons if item.table == table and item.corner == corner.name]
             if not group:

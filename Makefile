@@ -11,16 +11,20 @@ OUT ?= build
 CONFIG ?= mutad
 LIMITS := signoff/$(CONFIG).limits.toml
 
-# Corners and cells come from the configuration's locked limits, so each list exists once
-spec = $(shell $(PYTHON) -c 'import sys, tomllib; data = tomllib.load(open(sys.argv[1], "rb")); \
-	print(*([c["name"] for c in data["corner"]] if sys.argv[2] == "corners" else data["library"]["cells"]))' \
-	$(if $(2),$(2),$(LIMITS)) $(1))
-CORNERS := $(call spec,corners)
-CELLS := $(call spec,cells)
+# Corners and cells come from the configuration's locked limits, so each list exists once. The kit
+# ships tables at some corners, which keep its slew axis; the others scale it by a fan-out run.
+kit_list = $(shell $(PYTHON) -m mutad.kit $(1) $(if $(2),$(2),$(LIMITS)) || echo READ_FAILED)
+CORNERS := $(call kit_list,corners)
+CELLS := $(call kit_list,cells)
+KIT_CORNERS := $(call kit_list,kit-tables)
+SCALED_CORNERS := $(call kit_list,scaled)
 
 # The supply sweep of the whole specification, which the device runs and the sweep fits cover
 SPEC_LIMITS := signoff/mutad.limits.toml
-SWEEP_CORNERS := $(call spec,corners,$(SPEC_LIMITS))
+SWEEP_CORNERS := $(call kit_list,corners,$(SPEC_LIMITS))
+ifneq ($(filter READ_FAILED,$(CORNERS) $(CELLS) $(KIT_CORNERS) $(SCALED_CORNERS) $(SWEEP_CORNERS)),)
+$(error cannot read the corners and cells of $(LIMITS) or $(SPEC_LIMITS))
+endif
 ifeq ($(strip $(CORNERS)),)
 $(error no corners in $(LIMITS))
 endif
@@ -51,36 +55,37 @@ $(VENV)/done: pyproject.toml
 # Run folders are $(OUT)/run/CORNER/CELL. One ngspice process per cell and corner for the grid,
 # one more for its unseen points
 $(OUT)/run/%/result.json: $(VENV)/done $(SOURCES) config/grids/$$(*D).toml
-	$(MUTAD) characterise --corner $(*D) --cell $(*F) --run-dir $(@D)
+	$(MUTAD) characterise --corner $(*D) --limits $(LIMITS) --cell $(*F) --run-dir $(@D)
 
 $(OUT)/run/%/unseen.json: $(OUT)/run/%/result.json
-	$(MUTAD) unseen --corner $(*D) --cell $(*F) --run-dir $(@D)
+	$(MUTAD) unseen --corner $(*D) --limits $(LIMITS) --cell $(*F) --run-dir $(@D)
 
 # Writes CELL.lib, or CELL.miss for a cell left out by the unseen-point gate
 $(OUT)/lib/%.status: $(OUT)/run/%/unseen.json
-	$(MUTAD) liberty --corner $(*D) --cell $(*F) --run-dir $(OUT)/run/$* --out $(OUT)/lib/$*.lib
+	$(MUTAD) liberty --corner $(*D) --limits $(LIMITS) --cell $(*F) --run-dir $(OUT)/run/$* --out $(OUT)/lib/$*.lib
 	touch $@
 
 config/grids/%.toml:
 	@echo "config/grids/$*.toml is missing: run make refine CORNER=$*" >&2
 	@exit 1
 
-# inv_1 fan-out of four, one run per corner, each sweep corner against the nominal record; fails
-# unless it gives the grid file's slew scale. Each configuration keeps its own records, because
-# both CI configurations build at once.
+# inv_1 fan-out of four, one run per scaled corner against a nominal run; fails unless it gives the
+# grid file's slew scale. Each configuration keeps its own records, because the CI configurations
+# build at once.
 FANOUT := $(OUT)/fanout/$(CONFIG)
 
-$(FANOUT)/$(NOMINAL).json: $(VENV)/done $(SOURCES) config/grids/$(NOMINAL).toml
-	$(MUTAD) fanout --corner $(NOMINAL) --check --run-dir $(FANOUT)/$(NOMINAL) --out $@
+$(FANOUT)/$(NOMINAL).json: $(VENV)/done $(SOURCES)
+	$(MUTAD) fanout --corner $(NOMINAL) --limits $(LIMITS) --run-dir $(FANOUT)/$(NOMINAL) --out $@
 
 $(FANOUT)/%.json: $(VENV)/done $(SOURCES) config/grids/%.toml $(FANOUT)/$(NOMINAL).json
-	$(MUTAD) fanout --corner $* --check --run-dir $(FANOUT)/$* --nominal $(FANOUT)/$(NOMINAL).json --out $@
+	$(MUTAD) fanout --corner $* --limits $(LIMITS) --check --run-dir $(FANOUT)/$* --nominal $(FANOUT)/$(NOMINAL).json \
+		--out $@
 
 $(OUT)/lib/%/header.lib: $(VENV)/done $(SOURCES) config/grids/%.toml
-	$(MUTAD) header --corner $* --out $@
+	$(MUTAD) header --corner $* --limits $(LIMITS) --out $@
 
 $(OUT)/lib/%.lib: $(OUT)/lib/%/header.lib $$(foreach cell,$$(CELLS),$(OUT)/lib/$$*/$$(cell).status) \
-		$(FANOUT)/%.json
+		$$(if $$(filter $$*,$$(SCALED_CORNERS)),$(FANOUT)/$$*.json)
 	cat $< $(foreach cell,$(CELLS),$$(test -f $(OUT)/lib/$*/$(cell).lib && echo $(OUT)/lib/$*/$(cell).lib)) > $@
 	echo "}" >> $@
 
@@ -89,7 +94,8 @@ LIBRARIES := $(foreach corner,$(CORNERS),$(OUT)/lib/$(corner).lib)
 library: $(LIBRARIES) samples
 
 # Whole one-cell libraries that signoff holds to the committed copies in samples/, as CELL.CORNER
-SAMPLES := sg13g2_nor3_1.$(NOMINAL) sg13g2_o21ai_1.$(NOMINAL) sg13g2_nor3_1.typ_0p60V_25C sg13g2_nor3_1.typ_0p30V_25C
+SAMPLES := sg13g2_nor3_1.$(NOMINAL) sg13g2_o21ai_1.$(NOMINAL) sg13g2_nor3_1.typ_0p60V_25C sg13g2_nor3_1.typ_0p30V_25C \
+	sg13g2_nor3_1.slow_1p08V_125C
 sample_corner = $(subst .,,$(suffix $(1)))
 sample_cell = $(basename $(1))
 BUILT_SAMPLES := $(foreach sample,$(SAMPLES),$(if $(filter $(call sample_corner,$(sample)),$(CORNERS)),\
@@ -109,7 +115,8 @@ update-samples: samples
 
 # Generator, run when models, cells or corners change, one corner at a time (CORNER=...). Its grid
 # file is committed and CI does not refine. Each input pin of a cell is refined in its own job.
-# A sweep corner's pins share one fan-out-of-four record, made here against a nominal run of its own.
+# Every other corner's pins share one fan-out-of-four record, made here against a nominal run of its
+# own, which scales their first estimates and, at a sweep corner, the slew axis.
 CORNER ?= $(NOMINAL)
 REFINE := build/refine/$(CORNER)
 PINS = $(shell $(MUTAD) pins $(CELLS))
@@ -117,17 +124,17 @@ REFINE_FANOUT := $(if $(filter $(NOMINAL),$(CORNER)),,$(REFINE)/fanout.json)
 
 refine: $(VENV)/done
 	$(MAKE) $(addprefix $(REFINE)/,$(addsuffix .json,$(PINS)))
-	$(MUTAD) refine-merge --corner $(CORNER) --report reports/refine_$(CORNER).md \
+	$(MUTAD) refine-merge --corner $(CORNER) --limits $(LIMITS) --report reports/refine_$(CORNER).md \
 		$(addprefix $(REFINE)/,$(addsuffix .json,$(PINS)))
 
 $(REFINE)/fanout_nominal.json: $(VENV)/done $(SOURCES)
-	$(MUTAD) fanout --corner $(NOMINAL) --run-dir $(REFINE)/fanout_nominal --out $@
+	$(MUTAD) fanout --corner $(NOMINAL) --limits $(LIMITS) --run-dir $(REFINE)/fanout_nominal --out $@
 
 $(REFINE)/fanout.json: $(REFINE)/fanout_nominal.json
-	$(MUTAD) fanout --corner $(CORNER) --run-dir $(REFINE)/fanout --nominal $< --out $@
+	$(MUTAD) fanout --corner $(CORNER) --limits $(LIMITS) --run-dir $(REFINE)/fanout --nominal $< --out $@
 
 $(REFINE)/%.json: $(VENV)/done $(SOURCES) $(REFINE_FANOUT)
-	$(MUTAD) refine --corner $(CORNER) --cell $(*D) --pin $(*F) --run-dir $(REFINE)/$* \
+	$(MUTAD) refine --corner $(CORNER) --limits $(LIMITS) --cell $(*D) --pin $(*F) --run-dir $(REFINE)/$* \
 		$(if $(REFINE_FANOUT),--fanout $(REFINE_FANOUT)) --out $@
 
 # Id-Vg thresholds at every temperature of the specification's corners; fails unless the lowest
@@ -144,10 +151,10 @@ $(DEVICES)/thresholds.json: $(VENV)/done $(SOURCES) $(SPEC_LIMITS)
 $(DEVICES)/currents.json: $(VENV)/done $(SOURCES) $(SPEC_LIMITS)
 	$(MUTAD) currents --limits $(SPEC_LIMITS) --run-dir $(DEVICES)/on --out $@
 
-# Current and stage-delay fits of the configuration's cells at every supply of the sweep, for a
-# configuration that builds a sweep corner. Each configuration has its own report, because their
-# cells differ.
-FITS := $(if $(filter-out $(NOMINAL),$(CORNERS)),sweep-fits)
+# Thresholds, current and stage-delay fits of the configuration's cells at every supply of the sweep,
+# for a configuration that builds a sweep corner. Each configuration has its own report, because
+# their cells differ.
+FITS := $(if $(filter-out $(NOMINAL),$(filter $(SWEEP_CORNERS),$(CORNERS))),thresholds sweep-fits)
 FIT_RESULTS := $(foreach corner,$(SWEEP_CORNERS),$(foreach cell,$(CELLS),$(OUT)/run/$(corner)/$(cell)/result.json))
 FIT_REPORT := $(OUT)/reports/sweep_fits.$(CONFIG).md
 
@@ -168,26 +175,28 @@ mapping: $(foreach corner,$(CORNERS),$(OUT)/mapping/$(corner)/mapped)
 pending: library
 	$(MUTAD) pending --file signoff/pending --lib-dir $(OUT)/lib
 
-signoff: library pending mapping thresholds $(FITS)
+signoff: library pending mapping $(FITS)
 	$(SIGNOFF) run signoff/$(CONFIG).toml | tee $(OUT)/signoff.$(CONFIG).txt
 	tail -n 1 $(OUT)/signoff.$(CONFIG).txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 report: signoff
 	$(MAKE) report-only
 
-# Per corner: unseen points, grid points and CPU time; at nominal also the kit's tables
+# Per corner: unseen points, grid points and CPU time; where the kit ships tables, also the errors
+# against them
 report-only: $(VENV)/done
-	$(foreach corner,$(CORNERS),$(MUTAD) report --corner $(corner) --cells $(CELLS) --run-root $(OUT)/run \
+	$(foreach corner,$(CORNERS),$(MUTAD) report --corner $(corner) --limits $(LIMITS) --cells $(CELLS) --run-root $(OUT)/run \
 		--signoff build/signoff/$(CONFIG) --out $(OUT)/reports/$(corner).md &&) true
 	$(MUTAD) summary --corners $(CORNERS) --cells $(CELLS) --run-root $(OUT)/run \
 		--command "make OUT=$(OUT) CONFIG=$(CONFIG)" --out $(OUT)/reports/$(CONFIG).md
-	$(if $(filter $(NOMINAL),$(CORNERS)),$(MUTAD) histograms --corner $(NOMINAL) --cells $(CELLS) \
+	$(foreach corner,$(KIT_CORNERS),$(MUTAD) histograms --corner $(corner) --cells $(CELLS) \
 		--run-root $(OUT)/run --lib-dir $(OUT)/lib --signoff build/signoff/$(CONFIG) --plots $(OUT)/plots \
-		--out $(OUT)/reports/errors_$(NOMINAL).md)
+		--out $(OUT)/reports/errors_$(corner).md &&) true
 
 # The samples that CI characterises afresh and signs off whole: every cell at the nominal corner,
-# and four cells at the six sweep corners. Both libraries build under one job server.
-CI_CONFIGS := nominal sweep
+# four cells at the six sweep corners and four at the kit's slow and fast corners. The libraries
+# build under one job server.
+CI_CONFIGS := nominal sweep kit_sample
 
 ci: ci-library
 	$(foreach config,$(CI_CONFIGS),$(MAKE) OUT=build/ci CONFIG=$(config) report &&) true
@@ -199,7 +208,7 @@ ci-library-%:
 
 # Production bench against one process per point and against a ten times smaller step cap
 bench: $(VENV)/done
-	$(MUTAD) bench --corner $(NOMINAL) --run-dir build/bench/$(NOMINAL) --out build/reports/bench_$(NOMINAL).md
+	$(MUTAD) bench --corner $(NOMINAL) --limits $(SPEC_LIMITS) --run-dir build/bench/$(NOMINAL) --out build/reports/bench_$(NOMINAL).md
 
 test: setup
 	$(PY) -m pytest -q

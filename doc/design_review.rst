@@ -11,7 +11,9 @@ one reviewer who had the requirements, the plan and a description of the
 change. DR-27 was found by the unseen-point gate of the first whole build at
 seven corners, and DR-28 to DR-30 in a review of the supply sweep by one
 reviewer with the same material. DR-31 to DR-36 come from a review of the
-current and stage-delay fits by one reviewer with the same material. The table keeps the result, together with the
+current and stage-delay fits by one reviewer with the same material. DR-42 to DR-44
+were found by building a configuration of one's own with a kit corner on commit
+8d3d48f, and DR-45 and DR-46 by reasoning through the change that followed. The table keeps the result, together with the
 test or run that covers each fix today.
 
 .. list-table::
@@ -528,3 +530,58 @@ test or run that covers each fix today.
        read as a clean one.
      - The device table names every parameter that ended at a bound.
      - tests/test_sweepfits.py, test_parameter_at_its_bound_is_named.
+   * - DR-42
+     - high
+     - A configuration of one's own naming the kit's slow_1p08V_125C
+       stopped at the fan-out run with "corner 'slow_1p08V_125C' is not in
+       the specification", because every stage read its corners from the
+       specification's limits file alone. The kit's own sign-off corners
+       could not be characterised.
+     - Every mutad command takes the locked limits file of the
+       configuration (``--limits``, passed by make), and a corner that the
+       file does not name is refused with a message that names the
+       configuration. The specification's nominal corner stays the
+       reference of every fan-out ratio.
+     - tests/test_corners.py, test_unknown_corner_fails_on_the_command_line
+       and test_kit_sample_corner_reaches_the_deck; ``make CONFIG=kit`` and
+       the kit sample in CI.
+   * - DR-43
+     - medium
+     - A supply of -1.0 V in a limits file reached ngspice and failed as
+       "sg13g2_inv_1: input A never changes the output", which names the
+       cell instead of the corner.
+     - The limits reader refuses a supply that is not a positive finite
+       number, a temperature that is not a finite number, a garbled name
+       or process, and a process without a section in the kit's model
+       library, before any deck is written.
+     - tests/test_corners.py, test_garbled_corner_fails_before_any_deck,
+       test_smallest_positive_supply_is_read and
+       test_process_without_a_model_section_fails.
+   * - DR-44
+     - medium
+     - The sweep fits ran for every configuration with a non-nominal
+       corner, so a configuration of kit corners characterised all seven
+       specification corners and then failed in eq. 20 ("needs three
+       supplies at least 0.1 V above 0.499 V, found 1" at -40 C).
+     - The thresholds and the sweep fits stay on the specification's
+       sweep and run only for a configuration that builds a sweep corner.
+     - Makefile rule (FITS); the ``make CONFIG=kit`` run of this change
+       built no sweep corner.
+   * - DR-45
+     - low
+     - A corner of one's own that takes a kit corner's name at another
+       supply or temperature would keep the kit's slew axis and be compared
+       with kit tables of other conditions.
+     - A corner keeps the kit's axis only where the kit's Liberty file of
+       that name states the corner's own nom_voltage and nom_temperature;
+       any other such corner is refused.
+     - tests/test_corners.py,
+       test_kit_corner_name_at_another_supply_or_temperature_fails.
+   * - DR-46
+     - low
+     - With the kit's axis at a kit corner, a cell missing from that
+       corner's grid file would have fallen back to the header grid and
+       the nominal window rule, which belongs to the nominal corner alone.
+     - Only the nominal corner falls back; every other corner needs its
+       own refined grid.
+     - tests/test_corners.py, test_kit_corner_has_no_header_fallback.

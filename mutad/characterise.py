@@ -148,8 +148,9 @@ def characterise(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, grid_p
     header = kit.header()
     limits = thresholds(header)
     cell, truth_loads = truth_table(kit, corner, cell_name, run_dir)
-    scale = slew_scale(grid_path, corner.name == kit.header_corner)
-    grids = read_grid(grid_path, cell.name, [state.key for state in cell.states], header, scale)
+    scale = slew_scale(grid_path, kit.ships_tables(corner))
+    grids = read_grid(grid_path, cell.name, [state.key for state in cell.states], header, scale,
+                      corner.name == kit.header_corner)
     points = [bench.make_point(state, slew, load, corner, header.slew_band, grids[state.key].estimates, pace=scale)
               for state in cell.states for slew in grids[state.key].slews for load in grids[state.key].loads]
     results, loads_used, retries = run_with_retry(kit, corner, cell, points, run_dir, "grid", limits)
@@ -231,8 +232,8 @@ def unseen(kit: Kit, corner: Corner, result: dict, run_dir: Path, grid_path: Pat
     limits = thresholds(header)
     cell = cell_from_result(kit, result)
     by_key = {state.key: state for state in cell.states}
-    scale = slew_scale(grid_path, corner.name == kit.header_corner)
-    grids = read_grid(grid_path, cell.name, list(by_key), header, scale)
+    scale = slew_scale(grid_path, kit.ships_tables(corner))
+    grids = read_grid(grid_path, cell.name, list(by_key), header, scale, corner.name == kit.header_corner)
     points = []
     for key, record in result["states"].items():
         rng = np.random.default_rng(tables.state_seed(cell.name, corner.name, key))

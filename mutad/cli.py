@@ -11,19 +11,16 @@ from pathlib import Path
 from . import benchmark, cells, characterise, devices, grids, histograms, liberty, mapping, pending, refine, report
 from . import scaling, summary, sweepfits
 from . import MutadError
-from .kit import Kit, KitError, read_corners
+from .kit import Kit
 
 
-def _corner(name: str):
-    corners = read_corners()
-    if name not in corners:
-        raise KitError(f"corner '{name}' is not in the specification ({', '.join(corners)})")
-    return corners[name]
+def _corner(kit: Kit, args):
+    return kit.corner(args.corner, Path(args.limits))
 
 
 def command_characterise(args) -> None:
     kit = Kit(args.kit)
-    corner = _corner(args.corner)
+    corner = _corner(kit, args)
     run_dir = Path(args.run_dir)
     result = characterise.characterise(kit, corner, args.cell, run_dir, grids.grid_file(corner.name))
     characterise.save(result, run_dir / "result.json")
@@ -35,7 +32,7 @@ def command_characterise(args) -> None:
 
 def command_unseen(args) -> None:
     kit = Kit(args.kit)
-    corner = _corner(args.corner)
+    corner = _corner(kit, args)
     run_dir = Path(args.run_dir)
     result = characterise.load(run_dir / "result.json")
     checked = characterise.unseen(kit, corner, result, run_dir, grids.grid_file(corner.name))
@@ -48,7 +45,7 @@ def command_unseen(args) -> None:
 
 def command_liberty(args) -> None:
     kit = Kit(args.kit)
-    corner = _corner(args.corner)
+    corner = _corner(kit, args)
     run_dir = Path(args.run_dir)
     result = characterise.load(run_dir / "result.json")
     checked = characterise.load(run_dir / "unseen.json")
@@ -67,7 +64,7 @@ def command_liberty(args) -> None:
 
 def command_refine(args) -> None:
     kit = Kit(args.kit)
-    corner = _corner(args.corner)
+    corner = _corner(kit, args)
     result = refine.refine_cell(kit, corner, args.cell, Path(args.run_dir), max_levels=args.levels, pin=args.pin,
                                 fanout=Path(args.fanout) if args.fanout else None)
     characterise.save(result, Path(args.out))
@@ -110,8 +107,8 @@ def command_refine_merge(args) -> None:
     out = grids.grid_file(args.corner)
     cells = grids.merged(out, refine.grid_cells(results))
     kept = [cell for cell in cells if cell not in {result["cell"] for result in results}]
-    nominal = args.corner == Kit(args.kit).header_corner
-    if kept and grids.slew_scale(out, nominal) != scale:
+    kit = Kit(args.kit)
+    if kept and grids.slew_scale(out, kit.ships_tables(_corner(kit, args))) != scale:
         raise refine.RefineError(f"{', '.join(kept)} of {out} stand on another slew axis; refine them too")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(grids.format_grid(cells, scale))
@@ -123,7 +120,7 @@ def command_refine_merge(args) -> None:
 
 def command_bench(args) -> None:
     kit = Kit(args.kit)
-    corner = _corner(args.corner)
+    corner = _corner(kit, args)
     if args.study:
         fractions = [float(value) for value in args.study.split(",")]
         result = benchmark.step_study(kit, corner, Path(args.run_dir), grids.grid_file(corner.name), fractions)
@@ -142,8 +139,8 @@ def command_fanout(args) -> None:
     """inv_1 fan-out of four at one corner, against the nominal corner's record. With --check the
     ratio must be the slew scale of the corner's grid file."""
     kit = Kit(args.kit)
-    corner = _corner(args.corner)
-    nominal = _corner(kit.header_corner)
+    nominal = kit.reference_corner()
+    corner = nominal if args.corner == nominal.name else _corner(kit, args)
     here = scaling.fanout_of_four(kit, corner, Path(args.run_dir), characterise.thresholds(kit.header()), nominal.vdd)
     if corner.name == nominal.name:
         reference = here
@@ -156,14 +153,16 @@ def command_fanout(args) -> None:
     print(f"{corner.name}: inv_1 fan-out of four {(here['cell_rise'] + here['cell_fall']) / 2e-12:.1f} ps, "
           f"{factor:g} times nominal")
     if args.check:
-        committed = grids.slew_scale(grids.grid_file(corner.name), corner.name == nominal.name)
+        if kit.ships_tables(corner):
+            raise scaling.ScalingError(f"{corner.name} keeps the kit's slew axis, so there is no scale to check")
+        committed = grids.slew_scale(grids.grid_file(corner.name), False)
         scaling.check_scale(record, committed, corner.name)
     characterise.save(record, Path(args.out))
 
 
 def command_header(args) -> None:
     kit = Kit(args.kit)
-    corner = _corner(args.corner)
+    corner = _corner(kit, args)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(liberty.render_header(kit, corner, grids.grid_file(corner.name)))
@@ -244,7 +243,8 @@ def command_sweep_fits(args) -> None:
 
 
 def command_report(args) -> None:
-    kit_tables = Kit(args.kit).liberty(args.corner).is_file()
+    kit = Kit(args.kit)
+    kit_tables = kit.ships_tables(_corner(kit, args))
     text = report.build_report(Path(args.run_root), args.corner, args.cells, Path(args.signoff) if args.signoff else None,
                                kit_tables)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
@@ -268,12 +268,14 @@ def main(argv: list[str] | None = None) -> None:
     for name, function in (("characterise", command_characterise), ("unseen", command_unseen)):
         step = sub.add_parser(name)
         step.add_argument("--corner", required=True)
+        step.add_argument("--limits", required=True, help="locked limits file of the configuration")
         step.add_argument("--cell", required=True)
         step.add_argument("--run-dir", required=True)
         step.set_defaults(function=function)
 
     step = sub.add_parser("liberty")
     step.add_argument("--corner", required=True)
+    step.add_argument("--limits", required=True, help="locked limits file of the configuration")
     step.add_argument("--cell", required=True)
     step.add_argument("--run-dir", required=True)
     step.add_argument("--out", required=True)
@@ -281,6 +283,7 @@ def main(argv: list[str] | None = None) -> None:
 
     step = sub.add_parser("refine")
     step.add_argument("--corner", required=True)
+    step.add_argument("--limits", required=True, help="locked limits file of the configuration")
     step.add_argument("--cell", required=True)
     step.add_argument("--run-dir", required=True)
     step.add_argument("--pin")
@@ -295,12 +298,14 @@ def main(argv: list[str] | None = None) -> None:
 
     step = sub.add_parser("refine-merge")
     step.add_argument("--corner", required=True)
+    step.add_argument("--limits", required=True, help="locked limits file of the configuration")
     step.add_argument("--report")
     step.add_argument("results", nargs="+")
     step.set_defaults(function=command_refine_merge)
 
     step = sub.add_parser("bench")
     step.add_argument("--corner", required=True)
+    step.add_argument("--limits", required=True, help="locked limits file of the configuration")
     step.add_argument("--run-dir", required=True)
     step.add_argument("--out", required=True)
     step.add_argument("--study", help="step fractions to compare, separated by commas")
@@ -308,6 +313,7 @@ def main(argv: list[str] | None = None) -> None:
 
     step = sub.add_parser("fanout")
     step.add_argument("--corner", required=True)
+    step.add_argument("--limits", required=True, help="locked limits file of the configuration")
     step.add_argument("--run-dir", required=True)
     step.add_argument("--nominal", help="record of the nominal corner, for a sweep corner")
     step.add_argument("--check", action="store_true", help="fail unless the grid file has this slew scale")
@@ -316,6 +322,7 @@ def main(argv: list[str] | None = None) -> None:
 
     step = sub.add_parser("header")
     step.add_argument("--corner", required=True)
+    step.add_argument("--limits", required=True, help="locked limits file of the configuration")
     step.add_argument("--out", required=True)
     step.set_defaults(function=command_header)
 
@@ -367,6 +374,7 @@ def main(argv: list[str] | None = None) -> None:
 
     step = sub.add_parser("report")
     step.add_argument("--corner", required=True)
+    step.add_argument("--limits", required=True, help="locked limits file of the configuration")
     step.add_argument("--cells", nargs="+", required=True)
     step.add_argument("--run-root", default="build/run")
     step.add_argument("--signoff")

@@ -6,7 +6,6 @@ from . import MutadError
 
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 from types import SimpleNamespace
@@ -173,12 +172,8 @@ def extrapolated_vt(vgs: np.ndarray, current: np.ndarray, vds: float = 0.0, satu
 def read_limit_corners(path: Path) -> list[Corner]:
     try:
         return list(read_corners(Path(path)).values())
-    except OSError as problem:
-        raise DeviceError(f"cannot read {path}: {problem.strerror}") from None
     except KitError as problem:
         raise DeviceError(str(problem)) from None
-    except (tomllib.TOMLDecodeError, ValueError, TypeError) as problem:
-        raise DeviceError(f"{path}: garbled corner list ({problem})") from None
 
 
 def temperature_corners(corners: list[Corner]) -> list[Corner]:

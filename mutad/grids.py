@@ -97,14 +97,15 @@ def load_grid(path: Path) -> dict | None:
     return data
 
 
-def slew_scale(path: Path, nominal: bool) -> float:
-    """The factor of the corner's base slews over the header's. It is 1 at the nominal corner, and a
-    sweep corner's grid file states it, because its refinement measured it."""
+def slew_scale(path: Path, kit_axis: bool) -> float:
+    """The factor of the corner's base slews over the header's. It is 1 where the kit ships tables
+    (its templates are the same at every such corner), and a sweep corner's grid file states it,
+    because its refinement measured it."""
     data = _read(path) or {}
     stated = data.get(AXES, {}).get("slew_scale")
-    if nominal:
+    if kit_axis:
         if stated is not None and (isinstance(stated, bool) or stated != 1):
-            raise GridError(f"{path} scales the nominal corner's slews by {stated}")
+            raise GridError(f"{path} scales the slews of a corner with kit tables by {stated}")
         return 1.0
     if stated is None:
         raise GridError(f"{path} states no slew_scale for its sweep corner; run mutad refine there")
@@ -138,14 +139,15 @@ def read_estimates(record: dict, header: Header, where: str, scale: float = 1.0)
     return Estimates(np.array(slews), np.array(loads), values)
 
 
-def read_grid(path: Path, cell: str, states: list[str], header: Header, scale: float = 1.0) -> dict[str, Grid]:
-    """Per state: slews, loads and window estimates, in SI units. At the nominal corner a cell that
-    the file does not list keeps the header's grid and has no estimates. A sweep corner (scale other
-    than 1) has no such fallback, because its windows would be far too short."""
+def read_grid(path: Path, cell: str, states: list[str], header: Header, scale: float = 1.0,
+              fallback: bool = True) -> dict[str, Grid]:
+    """Per state: slews, loads and window estimates, in SI units. At the nominal corner (fallback) a
+    cell that the file does not list keeps the header's grid and has no estimates. Every other
+    corner has no such fallback, because the nominal window rule does not fit its pace."""
     slews, loads = base_axes(header, scale)
     data = load_grid(path)
     if data is None or cell not in data:
-        if scale != 1.0:
+        if not fallback or scale != 1.0:
             raise GridError(f"{path} lists no {cell}; run mutad refine at this corner")
         return {key: Grid(list(slews), list(loads), None) for key in states}
     if set(data[cell]) != set(states):

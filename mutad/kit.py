@@ -4,9 +4,11 @@ from __future__ import annotations
 
 from . import MutadError
 
+import math
 import os
 import re
 import shutil
+import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,6 +16,7 @@ from pathlib import Path
 KITS = {"ihp-sg13g2": {"library": "sg13g2_stdcell", "header_corner": "typ_1p20V_25C"}}
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
+# The specification's corners and cells; a build takes its own from the limits file of its configuration
 LIMITS_FILE = PROJECT_ROOT / "signoff" / "mutad.limits.toml"
 TEMPERATURE_RANGE = (-40.0, 125.0)
 
@@ -166,6 +169,52 @@ class Kit:
     def header(self) -> Header:
         return read_header(self.liberty(self.header_corner))
 
+    @property
+    def model_library(self) -> Path:
+        return self.model_dir / "cornerMOSlv.lib"
+
+    def model_sections(self) -> set[str]:
+        if not self.model_library.is_file():
+            raise KitError(f"kit model library missing: {self.model_library}")
+        return {match.group(1).lower()
+                for match in re.finditer(r"^\s*\.lib\s+(\S+)\s*$", self.model_library.read_text(), re.M | re.I)}
+
+    def check_corner(self, corner: Corner, where: str) -> None:
+        if corner.model_section not in self.model_sections():
+            raise KitError(f"{where}: corner '{corner.name}' names process '{corner.process}', but "
+                           f"{self.model_library.name} has no section {corner.model_section}")
+
+    def ships_tables(self, corner: Corner) -> bool:
+        """Whether the kit ships Liberty at this corner. Such a corner keeps the kit's own slew axis,
+        and its tables must be of the same supply and temperature."""
+        path = self.liberty(corner.name)
+        if not path.is_file():
+            return False
+        text = path.read_text()[:20000]
+        for name, value in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)):
+            match = re.search(rf"^\s*{name}\s*:\s*([-0-9.eE+]+)\s*;", text, re.M)
+            if not match:
+                raise KitError(f"{path} lacks {name}")
+            if abs(float(match.group(1)) - value) > 1e-9 * max(1.0, abs(value)):
+                raise KitError(f"corner '{corner.name}' is at {name} {value:g}, but the kit's tables of that "
+                               f"name are at {float(match.group(1)):g}")
+        return True
+
+    def corner(self, name: str, limits: Path) -> Corner:
+        """A corner of the configuration whose limits file this is, checked against the kit's models."""
+        corners = read_corners(limits)
+        if name not in corners:
+            raise KitError(f"corner '{name}' is not in configuration '{config_name(limits)}' "
+                           f"({', '.join(corners)})")
+        corner = corners[name]
+        self.check_corner(corner, str(limits))
+        return corner
+
+    def reference_corner(self) -> Corner:
+        """The nominal corner of the specification, against which every other corner's fan-out of
+        four and window estimates are scaled, whichever configuration is built."""
+        return self.corner(self.header_corner, LIMITS_FILE)
+
 
 def subckt_text(text: str, cell: str) -> str:
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b.*?$", text, re.M | re.S | re.I)
@@ -174,23 +223,66 @@ def subckt_text(text: str, cell: str) -> str:
     return match.group(0)
 
 
+def config_name(limits: Path) -> str:
+    name = Path(limits).name
+    return name[: -len(".limits.toml")] if name.endswith(".limits.toml") else name
+
+
+def _number(value, what: str, where: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise KitError(f"{where}: {what} must be a finite number, not {value!r}")
+    return float(value)
+
+
 def read_corners(path: Path = LIMITS_FILE) -> dict[str, Corner]:
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
+    """The corners of a limits file. A supply that is not a positive number, or a temperature that
+    is not a number, fails here, before any deck is written."""
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except OSError as problem:
+        raise KitError(f"cannot read limits file {path}: {problem.strerror}") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise KitError(f"{path}: {problem}") from None
+    entries = data.get("corner", [])
+    if not isinstance(entries, list):
+        raise KitError(f"{path}: corner must be a list of tables")
     corners = {}
-    for entry in data.get("corner", []):
+    for entry in entries:
+        if not isinstance(entry, dict):
+            raise KitError(f"{path}: garbled corner entry {entry!r}")
         try:
-            corners[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+            name, process = entry["name"], entry["process"]
+            vdd, temp = entry["vdd"], entry["temp"]
         except KeyError as missing:
             raise KitError(f"corner entry in {path} lacks {missing}") from None
+        if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z0-9_]+", name):
+            raise KitError(f"{path}: corner name {name!r} is not a plain name")
+        if not isinstance(process, str) or not re.fullmatch(r"[A-Za-z0-9_]+", process):
+            raise KitError(f"{path}: corner '{name}' has process {process!r}, not a section name")
+        where = f"{path}: corner '{name}'"
+        vdd = _number(vdd, "vdd", where)
+        if vdd <= 0:
+            raise KitError(f"{where}: vdd must be positive, not {vdd:g} V")
+        if name in corners:
+            raise KitError(f"{where} appears twice")
+        corners[name] = Corner(name, process.lower(), vdd, _number(temp, "temp", where))
     if not corners:
         raise KitError(f"no corners in {path}")
     return corners
 
 
 def read_cells(path: Path = LIMITS_FILE) -> list[str]:
-    with open(path, "rb") as handle:
-        return list(tomllib.load(handle)["library"]["cells"])
+    try:
+        with open(path, "rb") as handle:
+            cells = tomllib.load(handle)["library"]["cells"]
+    except OSError as problem:
+        raise KitError(f"cannot read limits file {path}: {problem.strerror}") from None
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as problem:
+        raise KitError(f"{path}: no cell list ({problem})") from None
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
+        raise KitError(f"{path}: the cell list must name at least one cell")
+    return list(cells)
 
 
 # Shipped header
@@ -260,3 +352,34 @@ def read_header(path: Path) -> Header:
     header = Header(**values)
     header.time_scale, header.cap_scale, header.slew_band
     return header
+
+
+# Lists for make
+
+def main(argv: list[str] | None = None) -> None:
+    """`python -m mutad.kit WHAT LIMITS` prints the configuration's cells, its corners, the corners
+    where the kit ships tables, or those whose slew axis scales (no kit tables)."""
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) != 2 or args[0] not in ("cells", "corners", "kit-tables", "scaled"):
+        print("usage: python -m mutad.kit cells|corners|kit-tables|scaled LIMITS", file=sys.stderr)
+        sys.exit(2)
+    what, limits = args
+    try:
+        if what == "cells":
+            print(*read_cells(Path(limits)))
+            return
+        corners = read_corners(Path(limits))
+        if what == "corners":
+            print(*corners)
+            return
+        kit = Kit()
+        for corner in corners.values():
+            kit.check_corner(corner, limits)
+        print(*[name for name, corner in corners.items() if kit.ships_tables(corner) == (what == "kit-tables")])
+    except KitError as problem:
+        print(f"mutad: {problem}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

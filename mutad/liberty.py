@@ -112,7 +112,7 @@ def templates(kit: Kit, corner: Corner, grid_path: Path) -> list[dict]:
     """One template per table size, because ABC reads a table only when its indices have the
     template's size. The header grid is always present; refined sizes come from the grid file."""
     header = kit.header()
-    slews, loads = base_axes(header, slew_scale(grid_path, corner.name == kit.header_corner))
+    slews, loads = base_axes(header, slew_scale(grid_path, kit.ships_tables(corner)))
     sizes = {(len(slews), len(loads)): ([v / header.time_scale for v in slews], [v / header.cap_scale for v in loads])}
     for size, indices in grid_sizes(grid_path).items():
         sizes.setdefault(size, indices)
@@ -124,7 +124,7 @@ def render_header(kit: Kit, corner: Corner, grid_path: Path) -> str:
     """The kit's header attributes for this corner. A sweep corner's largest transition grows with
     its slew axis."""
     header = kit.header()
-    scale = slew_scale(grid_path, corner.name == kit.header_corner)
+    scale = slew_scale(grid_path, kit.ships_tables(corner))
     return environment().get_template("header.lib.j2").render(
         header=header, corner=corner, kit_name=kit.name, library_name=library_name(kit, corner),
         templates=templates(kit, corner, grid_path),

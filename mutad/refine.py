@@ -167,11 +167,11 @@ def estimate_tables(grid: StateGrid, slews: list[float], loads: list[float], sca
             for name in ESTIMATE_CLASSES}
 
 
-def sweep_estimates(committed: dict[str, Estimates], nominal: dict[str, Estimates], states: list[str],
-                    ratios: dict[str, float], slews: list[float], where: str) -> dict[str, Estimates]:
-    """A sweep corner's own committed estimates where it has them, and elsewhere the nominal ones
-    times the inv_1 ratio of each class. No state is left to the fallback window, which at 0.30 V
-    is about a hundred times too short."""
+def scaled_estimates(committed: dict[str, Estimates], nominal: dict[str, Estimates], states: list[str],
+                     ratios: dict[str, float], slews: list[float], where: str) -> dict[str, Estimates]:
+    """A corner's own committed estimates where it has them, and elsewhere the nominal ones times
+    the inv_1 ratio of each class. No state is left to the fallback window, which at 0.30 V is
+    about a hundred times too short."""
     found = {}
     for key in states:
         if key in committed:
@@ -185,22 +185,27 @@ def sweep_estimates(committed: dict[str, Estimates], nominal: dict[str, Estimate
 
 def corner_start(kit: Kit, corner: Corner, cell_name: str, states: list[str], header: Header,
                  fanout: Path | None) -> tuple[float, dict | None, dict[str, Estimates]]:
-    """Slew scale, inv_1 fan-out-of-four record and the estimates that size the base points."""
+    """Slew scale, inv_1 fan-out-of-four record and the estimates that size the base points.
+
+    A corner where the kit ships tables keeps the kit's slew axis; a sweep corner scales it by the
+    fan-out-of-four ratio. Either way a first refinement starts from the nominal estimates times
+    the ratio of each class."""
     path = grid_file(corner.name)
     if corner.name == kit.header_corner:
         return 1.0, None, committed_estimates(path, cell_name, states, header)
     if fanout is None:
-        raise RefineError(f"{corner.name} needs the inv_1 fan-out-of-four record that scales its slews")
+        raise RefineError(f"{corner.name} needs the inv_1 fan-out-of-four record that scales its estimates")
     record = scaling.read_record(fanout, corner.name, kit.header_corner)
-    scale = record["ratios"]["slew"]
+    kit_axis = kit.ships_tables(corner)
+    scale = 1.0 if kit_axis else record["ratios"]["slew"]
     # Estimates committed on another slew axis belong to other base points
     committed = {}
-    if path.is_file() and slew_scale(path, False) == scale:
+    if path.is_file() and slew_scale(path, kit_axis) == scale:
         committed = committed_estimates(path, cell_name, states, header, scale)
     nominal_estimates = committed_estimates(grid_file(kit.header_corner), cell_name, states, header)
     slews, _ = base_axes(header, scale)
-    return scale, record, sweep_estimates(committed, nominal_estimates, states, record["ratios"], slews,
-                                          f"{cell_name} at {corner.name}")
+    return scale, record, scaled_estimates(committed, nominal_estimates, states, record["ratios"], slews,
+                                           f"{cell_name} at {corner.name}")
 
 
 def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_levels: int = MAX_LEVELS,
@@ -208,7 +213,7 @@ def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_lev
     """Refines every state of the cell, or only those of one input pin so that pins run in parallel.
 
     The base points run first, sized by the committed estimates where the grid file has them, by
-    scaled nominal estimates at a new sweep corner, and by the fallback rule for a new cell at the
+    scaled nominal estimates at a new corner, and by the fallback rule for a new cell at the
     nominal corner. Their delays and transitions become the estimates that size every later point's
     window and step.
     """
@@ -294,10 +299,15 @@ def format_report(results: list[dict], command: str, stamp: str, grid_bytes: int
     if fanout:
         mean = {name: (fanout[name]["cell_rise"] + fanout[name]["cell_fall"]) / 2 * 1e12 for name in ("corner", "nominal")}
         ratios = ", ".join(f"{name} {fanout['ratios'][name]:.4g}" for name in scaling.CLASSES)
-        lines += ["", f"The base slews are the header's times {results[0]['slew_scale']:g}, the ratio of the mean "
-                  f"inv_1 fan-out-of-four delay here ({mean['corner']:.1f} ps) to nominal ({mean['nominal']:.1f} ps), "
-                  "rounded to three figures. States without estimates of their own at this corner started from "
-                  f"the nominal estimates times the ratio of each class ({ratios})."]
+        pace = (f"The mean inv_1 fan-out-of-four delay here is {mean['corner']:.1f} ps against {mean['nominal']:.1f} ps "
+                "at nominal.")
+        if results[0]["slew_scale"] == 1.0:
+            axis = "The kit ships tables at this corner, so the base slews are the header's own."
+        else:
+            axis = (f"The base slews are the header's times {results[0]['slew_scale']:g}, that ratio rounded to "
+                    "three figures.")
+        lines += ["", f"{pace} {axis} States without estimates of their own at this corner started from the "
+                  f"nominal estimates times the ratio of each class ({ratios})."]
     lines += ["", "| Cell | Points simulated | Retried points |", "|---|---|---|"]
     lines += [f"| {result['cell']} | {result['points']} | {result['retries']} |" for result in results]
     lines += ["", "| Cell | State | Slews | Loads | Missed per level | Splits along slew, load |", "|---|---|---|---|---|---|"]

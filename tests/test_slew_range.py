@@ -14,7 +14,7 @@ FF = 1e-15
 def test_inverter_driven_by_an_inverter_stays_within_the_bound(kit, header, limits, run_dir):
     corner = read_corners()["typ_0p30V_25C"]
     path = grids.grid_file(corner.name)
-    scale = grids.slew_scale(path, nominal=False)
+    scale = grids.slew_scale(path, kit_axis=False)
     cell, _ = truth_table(kit, corner, "sg13g2_inv_1", run_dir)
     state = cell.states[0]
     grid = grids.read_grid(path, cell.name, [state.key], header, scale)[state.key]

@@ -89,21 +89,21 @@ def test_bad_figure_fails(side, name, value):
 
 def test_sweep_grid_file_without_axes_fails(tmp_path):
     with pytest.raises(GridError):
-        grids.slew_scale(grid_text(tmp_path, grids.FIRST_LINE + "\n"), nominal=False)
+        grids.slew_scale(grid_text(tmp_path, grids.FIRST_LINE + "\n"), kit_axis=False)
     with pytest.raises(GridError):
-        grids.slew_scale(tmp_path / "absent.toml", nominal=False)
+        grids.slew_scale(tmp_path / "absent.toml", kit_axis=False)
 
 
 @pytest.mark.parametrize("value", ['"2480"', "0", "-2480", "true", "nan", "inf"])
 def test_garbled_slew_scale_fails(tmp_path, value):
     path = grid_text(tmp_path, f"{grids.FIRST_LINE}\n[axes]\nslew_scale = {value}\n")
     with pytest.raises(GridError):
-        grids.slew_scale(path, nominal=False)
+        grids.slew_scale(path, kit_axis=False)
 
 
 def test_nominal_corner_scale_is_one(tmp_path):
-    assert grids.slew_scale(tmp_path / "absent.toml", nominal=True) == 1
-    assert grids.slew_scale(grid_text(tmp_path, grids.FIRST_LINE + "\n"), nominal=True) == 1
+    assert grids.slew_scale(tmp_path / "absent.toml", kit_axis=True) == 1
+    assert grids.slew_scale(grid_text(tmp_path, grids.FIRST_LINE + "\n"), kit_axis=True) == 1
 
 
 @pytest.mark.parametrize("value", [
@@ -113,7 +113,7 @@ def test_nominal_corner_scale_is_one(tmp_path):
 def test_nominal_grid_file_with_another_scale_fails(tmp_path, value):
     path = grid_text(tmp_path, f"{grids.FIRST_LINE}\n[axes]\nslew_scale = {value}\n")
     with pytest.raises(GridError):
-        grids.slew_scale(path, nominal=True)
+        grids.slew_scale(path, kit_axis=True)
 
 
 # Base points of a sweep corner
@@ -133,7 +133,7 @@ def sweep_file(tmp_path, header):
 
 def test_written_scale_reads_back(tmp_path, header):
     path = sweep_file(tmp_path, header)
-    assert grids.slew_scale(path, nominal=False) == SCALE
+    assert grids.slew_scale(path, kit_axis=False) == SCALE
     assert list(grids.load_grid(path)) == ["sg13g2_inv_1"]
 
 
@@ -177,17 +177,17 @@ def test_scaled_estimates_need_one_slew_per_row():
         flat_estimates().scaled(RATIOS, [40 * PS])
 
 
-def test_sweep_estimates_prefer_committed_ones():
+def test_scaled_estimates_prefer_committed_ones():
     own, nominal = flat_estimates(SCALE), flat_estimates()
     slews = [10 * PS * SCALE, 1000 * PS * SCALE]
-    found = refine.sweep_estimates({"A": own}, {"A": nominal, "B": nominal}, ["A", "B"], RATIOS, slews, "test")
+    found = refine.scaled_estimates({"A": own}, {"A": nominal, "B": nominal}, ["A", "B"], RATIOS, slews, "test")
     assert found["A"] is own
     assert list(found["B"].slews) == slews
     for name in grids.ESTIMATE_CLASSES:
         assert found["B"].values[name] == pytest.approx(nominal.values[name] * RATIOS[name])
 
     with pytest.raises(RefineError):
-        refine.sweep_estimates({"A": own}, {"A": nominal}, ["A", "B"], RATIOS, slews, "test")
+        refine.scaled_estimates({"A": own}, {"A": nominal}, ["A", "B"], RATIOS, slews, "test")
 
 
 # Pace of a sweep corner's points

@@ -1,6 +1,6 @@
 # MUTAD
 
-MUTAD characterises combinational cells of the IHP SG13G2 standard-cell library with ngspice and writes Liberty timing models from those runs. Its aim is low-voltage sign-off that includes within-die threshold spread and random telegraph noise, and the worst of many parallel paths. It builds libraries of eight cells at the nominal corner (typ_1p20V_25C) and at six lower supplies down to 0.30 V, below the devices' threshold: sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1, sg13g2_o21ai_1, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_buf_8. ABC needs the inverter and the two-input NAND to map anything, which is why those two are characterised beside the six cells of the requirements. Everything that is not built yet stands in `signoff/pending`.
+MUTAD characterises combinational cells of the IHP SG13G2 standard-cell library with ngspice and writes Liberty timing models from those runs. Its aim is low-voltage sign-off that includes within-die threshold spread and random telegraph noise, and the worst of many parallel paths. It builds libraries of eight cells at the nominal corner (typ_1p20V_25C), at six lower supplies down to 0.30 V, below the devices' threshold, and at the kit's five other shipped corners: sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1, sg13g2_o21ai_1, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_buf_8. ABC needs the inverter and the two-input NAND to map anything, which is why those two are characterised beside the six cells of the requirements. Everything that is not built yet stands in `signoff/pending`.
 
 ## Commands
 
@@ -15,12 +15,13 @@ Make creates `build/venv` (with the system's packages) and installs the package 
 
 | Target | What it does |
 |---|---|
-| `make ci` | builds the two samples that CI signs off under `build/ci/` (all eight cells at typ_1p20V_25C, and inv_1, nand2_1, nor3_1 and xnor2_1 at the six sweep corners) and runs `signoff run` on `signoff/nominal.toml` and `signoff/sweep.toml`; `.ci/run` does the same stage by stage |
+| `make CONFIG=kit` | the same for the kit's five other shipped corners (`signoff/kit.toml`), where our tables are compared with the kit's |
+| `make ci` | builds the three samples that CI signs off under `build/ci/` (all eight cells at typ_1p20V_25C, inv_1, nand2_1, nor3_1 and xnor2_1 at the six sweep corners, and the same four cells at slow_1p08V_125C and fast_1p32V_m40C) and runs `signoff run` on `signoff/nominal.toml`, `signoff/sweep.toml` and `signoff/kit_sample.toml`; `.ci/run` does the same stage by stage |
 | `make refine CORNER=typ_0p30V_25C` | generator that rewrites `config/grids/CORNER.toml` and `reports/refine_CORNER.md` (nominal by default); `CELLS=sg13g2_inv_1` refines one cell and keeps the others' grids |
 | `make bench` | runs a fixed list of inv_1, a221oi_1 and mux2_1 points three ways and writes `build/reports/bench_typ_1p20V_25C.md` (see `reports/bench.md`) |
-| `make update-samples` | copies the one-cell libraries (nor3_1 and o21ai_1 at nominal, nor3_1 at 0.60 V and 0.30 V) into `samples/`, which signoff holds to the fresh build |
+| `make update-samples` | copies the one-cell libraries of the configuration (nor3_1 and o21ai_1 at nominal, nor3_1 at 0.60 V, 0.30 V and slow_1p08V_125C) into `samples/`, which signoff holds to the fresh build |
 
-`make refine` is run when the models, cells or corners change, and its output is committed. Every build target takes `OUT=DIR` for its build root (`build` by default).
+`make refine` is run when the models, cells or corners change, and its output is committed. A corner outside the specification is refined with its configuration, as in `make CONFIG=kit refine CORNER=slow_1p08V_125C`. Every build target takes `OUT=DIR` for its build root (`build` by default).
 
 The tools come from the machine image: ngspice 45, OpenSTA and Yosys (used by signoff), Python 3.11 and the IHP kit under `$PDK_ROOT`. The flow sets `PDK=ihp-sg13g2` itself, because the machine's default points at another kit.
 
@@ -33,8 +34,10 @@ The project needs the command `signoff`, which is installed on the machine. Only
 | `signoff/mutad.toml` | all eight | all seven | `build/` | `make` |
 | `signoff/nominal.toml` | all eight | typ_1p20V_25C | `build/ci/` | CI, `make ci` |
 | `signoff/sweep.toml` | inv_1, nand2_1, nor3_1, xnor2_1 | the six sweep corners | `build/ci/` | CI, `make ci` |
+| `signoff/kit.toml` | all eight | slow_1p08V_125C, fast_1p32V_m40C, typ_1p50V_25C, slow_1p35V_125C, fast_1p65V_m40C | `build/` | `make CONFIG=kit` |
+| `signoff/kit_sample.toml` | inv_1, nand2_1, nor3_1, xnor2_1 | slow_1p08V_125C, fast_1p32V_m40C | `build/ci/` | CI, `make ci` |
 
-CI also runs the mapping check on every library it wrote, the thresholds, the unseen-point gate and the sweep fits of its four sweep cells at all seven supplies (`make OUT=build/ci CONFIG=sweep sweep-fits`). The kit ships tables only at typ_1p20V_25C, so signoff compares with the kit there alone.
+CI also runs the mapping check on every library it wrote, the thresholds, the unseen-point gate and the sweep fits of its four sweep cells at all seven supplies (`make OUT=build/ci CONFIG=sweep sweep-fits`). The kit ships tables at typ_1p20V_25C and at the five corners of `signoff/kit.limits.toml`, and signoff compares our tables with the kit's at each of them. The sweep corners have no kit tables.
 
 `signoff/pending` holds one row per figure not yet met and per part of the requirements not yet built. Rows keyed `mutad:liberty:CELL/CORNER/present` list a cell that is left out, with its measured error. Rows keyed `project:PART` list a part that does not exist yet. An accuracy gate never stands on the list: `make pending` fails on a row that names signoff's `arcs` or `reference` checks, our unseen-point gate or any own gate (`mutad:gate:...`), and on a cell that was left out without its row.
 
@@ -71,6 +74,8 @@ Every table is checked against unseen points, as many as its longer axis has int
 At the six sweep corners the loads stay and the slew axis is scaled. The factor is the mean delay of both edges of an inv_1 that drives four inv_1 inputs, at the corner over the same at nominal, rounded to three significant figures. It is measured on a chain of four inv_1 stages, each loaded by the next and three more inverters, with the third stage timed. `mutad refine` writes the factor into the corner's grid file (`[axes] slew_scale`), and every build runs the chain again and fails if it no longer gives the committed factor, or if the chain does not settle. Without the scaling every lookup at 0.30 V would fall beyond the last slew index, because transitions there reach microseconds (the factor at 0.30 V is about 2,500).
 
 The first refinement of a sweep corner has no estimates of its own, so its base points take the nominal estimates of the same state, each class (delay and transition of either edge) times the chain's ratio of that class. The two edges scale differently below threshold (at 0.30 V about 2,800 for the rise delay against 1,100 for the rise transition and 2,900 for the fall transition), so one ratio for all four would leave some step caps several times too coarse. A sweep corner never falls back to the nominal-supply window rule, which is about a hundred times too short at 0.30 V, and refinement fails there for a state that has no nominal estimates. The gaps between breakpoints after the input ramp start at 5 ps times the slew factor. Retries, the unseen-point gate and the rules for windows and step caps are the same as at nominal.
+
+Every stage takes its corner from the locked limits file of the configuration that is built (`--limits` on each `mutad` command, which make passes), and a corner that the file does not name is refused with a message that names the configuration. A corner fails before any deck is written if its supply is not a positive finite number, its temperature is not a finite number, or its process has no `mos_PROCESS` section in the kit's `cornerMOSlv.lib`. The nominal corner of the specification stays the reference of every fan-out ratio, whichever configuration is built. Where the kit ships a Liberty file of the corner's name, its `nom_voltage` and `nom_temperature` must be the corner's, and the corner keeps the kit's slew axis, because the kit's templates are the same at all six of its corners. Its first refinement still starts from the nominal estimates times the chain's ratio of each class (at slow_1p08V_125C the fan-out-of-four delay is 1.55 times nominal), and it never falls back to the nominal window rule. Only the sweep corners run the chain again at build time, because only their axis depends on it. The thresholds and the sweep fits belong to the specification's sweep, so a configuration without a sweep corner (`kit`, `kit_sample`) neither runs nor fits them.
 
 Thresholds are extracted from Id-Vg sweeps of every sg13_lv_nmos and sg13_lv_pmos size that the cells use, at 50 mV and at full drain bias, in one ngspice run for each temperature of the specification's corners, with the full drain bias at the highest supply of that temperature. The constant-current threshold is the gate voltage where the drain current reaches W/L times 100 nA. The second figure extrapolates the tangent at peak transconductance to zero current (less half the drain bias), or at full drain bias the tangent of the square root of the current. `make thresholds` writes the table for every temperature and fails unless the lowest supply of the specification lies below every constant-current threshold at 50 mV at that corner's temperature.
 

@@ -260,6 +260,11 @@ def command_summary(args) -> None:
     print(text)
 
 
+def corner_arguments(step: argparse.ArgumentParser) -> None:
+    step.add_argument("--corner", required=True)
+    step.add_argument("--limits", required=True, help="locked limits file of the configuration")
+
+
 def main(argv: list[str] | None = None) -> None:
     parser = argparse.ArgumentParser(prog="mutad")
     parser.add_argument("--kit", default="ihp-sg13g2")
@@ -267,28 +272,25 @@ def main(argv: list[str] | None = None) -> None:
 
     for name, function in (("characterise", command_characterise), ("unseen", command_unseen)):
         step = sub.add_parser(name)
-        step.add_argument("--corner", required=True)
-        step.add_argument("--limits", required=True, help="locked limits file of the configuration")
+        corner_arguments(step)
         step.add_argument("--cell", required=True)
         step.add_argument("--run-dir", required=True)
         step.set_defaults(function=function)
 
     step = sub.add_parser("liberty")
-    step.add_argument("--corner", required=True)
-    step.add_argument("--limits", required=True, help="locked limits file of the configuration")
+    corner_arguments(step)
     step.add_argument("--cell", required=True)
     step.add_argument("--run-dir", required=True)
     step.add_argument("--out", required=True)
     step.set_defaults(function=command_liberty)
 
     step = sub.add_parser("refine")
-    step.add_argument("--corner", required=True)
-    step.add_argument("--limits", required=True, help="locked limits file of the configuration")
+    corner_arguments(step)
     step.add_argument("--cell", required=True)
     step.add_argument("--run-dir", required=True)
     step.add_argument("--pin")
     step.add_argument("--levels", type=int, default=refine.MAX_LEVELS)
-    step.add_argument("--fanout", help="inv_1 fan-out-of-four record of a sweep corner, from mutad fanout")
+    step.add_argument("--fanout", help="inv_1 fan-out-of-four record of a non-nominal corner, from mutad fanout")
     step.add_argument("--out", required=True)
     step.set_defaults(function=command_refine)
 
@@ -297,32 +299,28 @@ def main(argv: list[str] | None = None) -> None:
     step.set_defaults(function=command_pins)
 
     step = sub.add_parser("refine-merge")
-    step.add_argument("--corner", required=True)
-    step.add_argument("--limits", required=True, help="locked limits file of the configuration")
+    corner_arguments(step)
     step.add_argument("--report")
     step.add_argument("results", nargs="+")
     step.set_defaults(function=command_refine_merge)
 
     step = sub.add_parser("bench")
-    step.add_argument("--corner", required=True)
-    step.add_argument("--limits", required=True, help="locked limits file of the configuration")
+    corner_arguments(step)
     step.add_argument("--run-dir", required=True)
     step.add_argument("--out", required=True)
     step.add_argument("--study", help="step fractions to compare, separated by commas")
     step.set_defaults(function=command_bench)
 
     step = sub.add_parser("fanout")
-    step.add_argument("--corner", required=True)
-    step.add_argument("--limits", required=True, help="locked limits file of the configuration")
+    corner_arguments(step)
     step.add_argument("--run-dir", required=True)
-    step.add_argument("--nominal", help="record of the nominal corner, for a sweep corner")
+    step.add_argument("--nominal", help="record of the nominal corner, for any other corner")
     step.add_argument("--check", action="store_true", help="fail unless the grid file has this slew scale")
     step.add_argument("--out", required=True)
     step.set_defaults(function=command_fanout)
 
     step = sub.add_parser("header")
-    step.add_argument("--corner", required=True)
-    step.add_argument("--limits", required=True, help="locked limits file of the configuration")
+    corner_arguments(step)
     step.add_argument("--out", required=True)
     step.set_defaults(function=command_header)
 
@@ -373,8 +371,7 @@ def main(argv: list[str] | None = None) -> None:
     step.set_defaults(function=command_sweep_fits)
 
     step = sub.add_parser("report")
-    step.add_argument("--corner", required=True)
-    step.add_argument("--limits", required=True, help="locked limits file of the configuration")
+    corner_arguments(step)
     step.add_argument("--cells", nargs="+", required=True)
     step.add_argument("--run-root", default="build/run")
     step.add_argument("--signoff")

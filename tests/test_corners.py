@@ -1,5 +1,6 @@
 import json
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -198,3 +199,24 @@ def test_kit_sample_corner_reaches_the_deck(kit, run_dir):
     assert max(levels) == pytest.approx(1.08, abs=0.01)
     assert min(levels) == pytest.approx(0.0, abs=0.01)
     assert cell.function == "!A"
+
+
+# Make's plan per configuration
+
+def planned(config: str, tmp_path) -> str:
+    run = subprocess.run(["make", "-n", f"CONFIG={config}", f"OUT={tmp_path}", "signoff"], cwd=ROOT,
+                         capture_output=True, text=True, check=True)
+    return run.stdout
+
+
+def test_kit_configuration_neither_builds_nor_fits_the_sweep(tmp_path):
+    plan = planned("kit_sample", tmp_path)
+    assert "characterise --corner slow_1p08V_125C --limits signoff/kit_sample.limits.toml" in plan
+    for absent in ("typ_0p30V_25C", "typ_1p20V_25C", " thresholds ", "currents", "sweep-fits", "fanout"):
+        assert absent not in plan
+
+
+def test_sweep_configuration_fits_the_sweep(tmp_path):
+    plan = planned("sweep", tmp_path)
+    for present in (" thresholds ", " currents ", " sweep-fits ", "fanout --corner typ_0p30V_25C"):
+        assert present in plan

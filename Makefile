@@ -182,11 +182,18 @@ signoff: library pending mapping $(FITS)
 report: signoff
 	$(MAKE) report-only
 
-# Per corner: unseen points, grid points and CPU time; where the kit ships tables, also the errors
-# against them
-report-only: $(VENV)/done
+# Cells whose output transitions at the last load pass the last slew index, each with the error of
+# the extrapolated lookup at one such point against ngspice: a listed figure, not a gate
+$(OUT)/run/%/extrapolation.json: $(VENV)/done $(SOURCES) $$(foreach cell,$$(CELLS),$(OUT)/run/$$*/$$(cell)/result.json)
+	$(MUTAD) extrapolation --corner $* --limits $(LIMITS) --cells $(CELLS) --run-root $(OUT)/run \
+		--run-dir $(OUT)/run/$*/extrapolation --out $@
+
+# Per corner: unseen points, grid points, CPU time and lookups past the last slew index; where the
+# kit ships tables, also the errors against them
+report-only: $(VENV)/done $(foreach corner,$(CORNERS),$(OUT)/run/$(corner)/extrapolation.json)
 	$(foreach corner,$(CORNERS),$(MUTAD) report --corner $(corner) --limits $(LIMITS) --cells $(CELLS) --run-root $(OUT)/run \
-		--signoff build/signoff/$(CONFIG) --out $(OUT)/reports/$(corner).md &&) true
+		--signoff build/signoff/$(CONFIG) --extrapolation $(OUT)/run/$(corner)/extrapolation.json \
+		--out $(OUT)/reports/$(corner).md &&) true
 	$(MUTAD) summary --corners $(CORNERS) --cells $(CELLS) --run-root $(OUT)/run \
 		--command "make OUT=$(OUT) CONFIG=$(CONFIG)" --out $(OUT)/reports/$(CONFIG).md
 	$(foreach corner,$(KIT_CORNERS),$(MUTAD) histograms --corner $(corner) --cells $(CELLS) \

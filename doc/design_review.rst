@@ -13,7 +13,9 @@ seven corners, and DR-28 to DR-30 in a review of the supply sweep by one
 reviewer with the same material. DR-31 to DR-36 come from a review of the
 current and stage-delay fits by one reviewer with the same material. DR-42 to DR-44
 were found by building a configuration of one's own with a kit corner on commit
-8d3d48f, and DR-45 and DR-46 by reasoning through the change that followed. The table keeps the result, together with the
+8d3d48f, and DR-45 and DR-46 by reasoning through the change that followed. DR-47 to
+DR-50 were found while the slew axes of the sweep corners were made to span the
+library's own transitions. The table keeps the result, together with the
 test or run that covers each fix today.
 
 .. list-table::
@@ -443,12 +445,17 @@ test or run that covers each fix today.
        extrapolates, and was measured +2.3% (inv_1 cell_rise) and +2.9%
        (nor3_1 A cell_rise) at 8,002 ns and 23.4 fF. At nominal the kit's own
        axis is passed the same way (nor3_1 by 1.46 times, a221oi_1 by 1.22).
-     - None in this change, because the slew axis follows the stated rule
-       and extrapolation stayed inside the bound at the two points measured.
-       A longer last index or a per-pin max_capacitance is the choice left
-       open, and the project:slew_range row lists it.
-     - Pending row project:slew_range. The two points were simulated by the
-       reviewer, with scripts that were not kept.
+     - At a sweep corner the last slew index is moved up to the slowest
+       output transition of any cell of the library at the last load, taken
+       from the corner's committed estimates and rounded up to three
+       figures (8,170 ns at 0.30 V). The kit's axis stays at its own corners,
+       where each build lists the cells past the last index with the error of
+       the extrapolated lookup at one point each, against ngspice.
+     - tests/test_slew_range.py,
+       test_nand_at_the_last_load_drives_an_inverter_within_its_table;
+       tests/test_slew_axis.py (the rule, and every committed sweep grid
+       against it); the fan-out check of every build; the section "Lookups
+       beyond the last slew index" of each corner's report.
    * - DR-29
      - low
      - The first slew index of a sweep corner lies above the fastest output
@@ -458,10 +465,12 @@ test or run that covers each fix today.
        receiving inv_1 at 1 fF looks up a rise_transition of 10.80 ns where
        ngspice gives 12.80 ns (-15.6%, 3.1 times the bound). At nominal the
        same geometry gives -12%, or 1.3 ps, under the 2 ps floor.
-     - None in this change, for the same reason as DR-28. A first index
-       scaled by the smallest transition ratio would cover it.
-     - Pending row project:slew_range, from the reviewer's runs (scripts
-       that were not kept).
+     - At a sweep corner the first slew index is moved down to the fastest
+       output transition of any cell at the first load and first slew, taken
+       from the committed estimates and rounded down to three figures.
+     - tests/test_slew_range.py,
+       test_inverter_driven_by_an_inverter_stays_within_the_bound (the
+       strict expected failure before this change), and tests/test_slew_axis.py.
    * - DR-30
      - low
      - A sweep corner without a grid file stopped make with "No rule to
@@ -585,3 +594,56 @@ test or run that covers each fix today.
      - Only the nominal corner falls back; every other corner needs its
        own refined grid.
      - tests/test_corners.py, test_kit_corner_has_no_header_fallback.
+   * - DR-47
+     - medium
+     - Ends taken from the estimates at the scaled ends are not spanned once
+       the grid is simulated at the new ends, because a transition follows
+       its input slew. At 0.30 V inv_1's rise at 1 fF is 12.9 ns behind a
+       46.1 ns input and 12.8 ns behind a 3.2 ns one, so a first index of
+       12.9 ns lies above the transition that it makes.
+     - The rule repeats at its own new ends until they settle, and
+       ``mutad refine-merge`` fails, after writing the grid, when the new
+       estimates are not spanned by the axis, so that a further refinement
+       starts from them.
+     - tests/test_slew_axis.py, test_first_index_settles_at_the_fastest_transition_there,
+       test_last_index_settles_at_the_slowest_transition_there_rounded_up and
+       test_merge_checks_the_new_estimates_against_the_axis (one step past
+       either end fails).
+   * - DR-48
+     - medium
+     - A chord between two base slews lies above a transition that is flat at
+       fast inputs. On the first refined 0.30 V grid, whose first index was
+       3.2 ns, the rule read inv_1's rise at 1 fF from the chord to 239.6 ns
+       and gave a first index of 14.9 ns, above the 12.8 ns that the
+       estimates hold at 3.2 ns and the 12.9 ns they held at 46.1 ns, so a
+       second refinement would have moved the axis again and left it
+       unspanned.
+     - The rule bounds each transition by the estimates' own points (the base
+       slew at or below the first index, at or above the last) and extends a
+       table's end interval only beyond its own axis. The rule applied to
+       the committed estimates gives the committed axis. To reach it, four
+       sweep corners were refined twice on this change and typ_0p50V_25C
+       and typ_0p80V_25C three times, where the second pass left one end
+       one step of the third figure away (0.243 against 0.244 ns, 9.87
+       against 9.86 ns).
+     - tests/test_slew_axis.py, test_rule_reads_the_estimates_points_not_a_chord,
+       test_rule_gives_the_axis_of_its_own_estimates_again and
+       test_committed_sweep_axis_is_the_rule_applied_to_its_estimates.
+   * - DR-49
+     - low
+     - default_max_transition of a sweep corner stayed at the kit's 2.5074 ns
+       times the slew factor, below the new last index, so a reader would
+       flag as too slow the very transitions that the tables now cover.
+     - It follows the last slew index, which is what the kit's header sets it
+       to.
+     - tests/test_sweep.py, test_sweep_header_scales_the_base_template[spanning].
+   * - DR-50
+     - low
+     - At the kit's other corners the kit's axis is passed further than at
+       nominal: a221oi_1 reaches 5.72 ns at slow_1p08V_125C and 0.3 pF, 2.28
+       times the last index, against 1.47 times at nominal.
+     - None to the axis, which is the kit's at its own corners. Every
+       corner's report lists the cells past the last index, with the error of
+       the extrapolated lookup at one point each against ngspice.
+     - The section "Lookups beyond the last slew index" of each corner's
+       report, and tests/test_extrapolation.py.

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, cells, measure, rawfile
-from .grids import base_axes, read_grid, slew_scale
+from .grids import Axes, corner_axes, read_grid
 from .kit import Corner, Header, Kit
 from .ngspice import cpu_seconds, run_deck
 
@@ -148,10 +148,11 @@ def characterise(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, grid_p
     header = kit.header()
     limits = thresholds(header)
     cell, truth_loads = truth_table(kit, corner, cell_name, run_dir)
-    scale = slew_scale(grid_path, kit.ships_tables(corner))
-    grids = read_grid(grid_path, cell.name, [state.key for state in cell.states], header, scale,
+    axes = corner_axes(grid_path, header, kit.ships_tables(corner))
+    grids = read_grid(grid_path, cell.name, [state.key for state in cell.states], header, axes,
                       corner.name == kit.header_corner)
-    points = [bench.make_point(state, slew, load, corner, header.slew_band, grids[state.key].estimates, pace=scale)
+    points = [bench.make_point(state, slew, load, corner, header.slew_band, grids[state.key].estimates,
+                               pace=axes.scale)
               for state in cell.states for slew in grids[state.key].slews for load in grids[state.key].loads]
     results, loads_used, retries = run_with_retry(kit, corner, cell, points, run_dir, "grid", limits)
     states = {}
@@ -167,7 +168,7 @@ def characterise(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, grid_p
             "rise_transition": np.array([r.rise_slew for r in chunk]).reshape(shape),
             "fall_transition": np.array([r.fall_slew for r in chunk]).reshape(shape),
         }
-        middle = capacitance_point(slews, loads, header, scale)
+        middle = capacitance_point(slews, loads, axes)
         states[state.key] = {
             "pin": state.pin, "sense": state.sense, "side": state.side,
             "when": state.when, "sdf_cond": state.sdf_cond,
@@ -179,7 +180,7 @@ def characterise(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, grid_p
     return {
         "cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
         "inputs": cell.inputs, "output": cell.output, "function": cell.function,
-        "slew_scale": scale, "states": states, "points": len(points), "retries": retries,
+        "slew_scale": axes.scale, "states": states, "points": len(points), "retries": retries,
         "model_loads": {"truth": truth_loads, "grid": loads_used["main"], "retry": loads_used["retry"]},
         "cpu_seconds": spent(started),
     }
@@ -190,9 +191,9 @@ def spent(started: dict[str, float]) -> dict[str, float]:
     return {name: round(now[name] - started[name], 2) for name in now}
 
 
-def capacitance_point(slews: list[float], loads: list[float], header: Header, scale: float = 1.0) -> int:
+def capacitance_point(slews: list[float], loads: list[float], axes: Axes) -> int:
     """Flat index of the middle point of the corner's base grid, which refinement never removes."""
-    base_slews, base_loads = base_axes(header, scale)
+    base_slews, base_loads = axes.slews, axes.loads
     slew = base_slews[len(base_slews) // 2]
     load = base_loads[len(base_loads) // 2]
     i = int(np.argmin(np.abs(np.array(slews) - slew)))
@@ -232,14 +233,14 @@ def unseen(kit: Kit, corner: Corner, result: dict, run_dir: Path, grid_path: Pat
     limits = thresholds(header)
     cell = cell_from_result(kit, result)
     by_key = {state.key: state for state in cell.states}
-    scale = slew_scale(grid_path, kit.ships_tables(corner))
-    grids = read_grid(grid_path, cell.name, list(by_key), header, scale, corner.name == kit.header_corner)
+    axes = corner_axes(grid_path, header, kit.ships_tables(corner))
+    grids = read_grid(grid_path, cell.name, list(by_key), header, axes, corner.name == kit.header_corner)
     points = []
     for key, record in result["states"].items():
         rng = np.random.default_rng(tables.state_seed(cell.name, corner.name, key))
         for slew, load in tables.unseen_points(record["index_1"], record["index_2"], rng):
             points.append(bench.make_point(by_key[key], slew, load, corner, header.slew_band,
-                                           grids[key].estimates, tag="unseen", pace=scale))
+                                           grids[key].estimates, tag="unseen", pace=axes.scale))
     results, loads_used, retries = run_with_retry(kit, corner, cell, points, run_dir, "unseen", limits)
     worst = {name: tables.Worst(name) for name in ARC_CLASSES}
     rows = []

@@ -8,7 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import benchmark, cells, characterise, devices, grids, histograms, liberty, mapping, pending, refine, report
+from . import (benchmark, cells, characterise, devices, extrapolation, grids, histograms, liberty, mapping, pending,
+               refine, report)
 from . import scaling, summary, sweepfits
 from . import MutadError
 from .kit import Kit
@@ -100,22 +101,34 @@ def command_refine_merge(args) -> None:
     results = refine.merge_pins([characterise.load(Path(path)) for path in args.results])
     if {result["corner"] for result in results} != {args.corner}:
         raise refine.RefineError(f"refine results are not all of {args.corner}")
-    scales = {result["slew_scale"] for result in results}
-    if len(scales) != 1:
-        raise refine.RefineError(f"refine results of {args.corner} have different slew scales {sorted(scales)}")
-    scale = scales.pop()
+    axes = {(result["slew_scale"], tuple(result["base_slews"])) for result in results}
+    if len(axes) != 1:
+        raise refine.RefineError(f"refine results of {args.corner} stand on different slew axes")
+    scale, base_slews = axes.pop()
     out = grids.grid_file(args.corner)
     cells = grids.merged(out, refine.grid_cells(results))
     kept = [cell for cell in cells if cell not in {result["cell"] for result in results}]
     kit = Kit(args.kit)
-    if kept and grids.slew_scale(out, kit.ships_tables(_corner(kit, args))) != scale:
-        raise refine.RefineError(f"{', '.join(kept)} of {out} stand on another slew axis; refine them too")
+    corner = _corner(kit, args)
+    kit_axis = kit.ships_tables(corner)
+    header = kit.header()
+    if kept:
+        committed = grids.corner_axes(out, header, kit_axis)
+        written = [float(f"{value:.{grids.AXIS_DIGITS}g}") * header.time_scale for value in base_slews]
+        if committed.scale != scale or not grids.same_slews(committed.slews, written):
+            raise refine.RefineError(f"{', '.join(kept)} of {out} stand on another slew axis; refine them too")
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(grids.format_grid(cells, scale))
+    out.write_text(grids.format_grid(cells, scale, None if kit_axis else list(base_slews)))
     print(f"wrote {out}" + (f", keeping {', '.join(kept)}" if kept else ""))
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(refine.format_report(results, "make refine", stamp, out.stat().st_size, kept))
+    if not kit_axis:
+        # The rule took the ends from the estimates before this run; the new ones must still lie inside
+        misses = grids.committed_span_misses(out, header)
+        if misses:
+            raise refine.RefineError(f"{out} was written, but {'; '.join(misses)}: run make refine "
+                                     f"CORNER={args.corner} again, which starts from these estimates")
 
 
 def command_bench(args) -> None:
@@ -155,8 +168,12 @@ def command_fanout(args) -> None:
     if args.check:
         if kit.ships_tables(corner):
             raise scaling.ScalingError(f"{corner.name} keeps the kit's slew axis, so there is no scale to check")
-        committed = grids.slew_scale(grids.grid_file(corner.name), False)
-        scaling.check_scale(record, committed, corner.name)
+        path = grids.grid_file(corner.name)
+        scaling.check_scale(record, grids.slew_scale(path, False), corner.name)
+        # The committed axis must also span the library's own transitions, taken from its estimates
+        misses = grids.committed_span_misses(path, kit.header())
+        if misses:
+            raise grids.GridError(f"{path}: {'; '.join(misses)}; run make refine CORNER={corner.name}")
     characterise.save(record, Path(args.out))
 
 
@@ -246,10 +263,21 @@ def command_report(args) -> None:
     kit = Kit(args.kit)
     kit_tables = kit.ships_tables(_corner(kit, args))
     text = report.build_report(Path(args.run_root), args.corner, args.cells, Path(args.signoff) if args.signoff else None,
-                               kit_tables)
+                               kit_tables, Path(args.extrapolation))
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     print(text)
+
+
+def command_extrapolation(args) -> None:
+    """The cells whose transitions at the last load pass the last slew index, each with the error of
+    the extrapolated lookup at one such point against ngspice."""
+    kit = Kit(args.kit)
+    corner = _corner(kit, args)
+    results = {cell: characterise.load(Path(args.run_root) / corner.name / cell / "result.json") for cell in args.cells}
+    made = extrapolation.measure_beyond(kit, corner, results, Path(args.run_dir), grids.grid_file(corner.name))
+    characterise.save(made, Path(args.out))
+    print(extrapolation.format_section(made))
 
 
 def command_summary(args) -> None:
@@ -375,8 +403,17 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--cells", nargs="+", required=True)
     step.add_argument("--run-root", default="build/run")
     step.add_argument("--signoff")
+    step.add_argument("--extrapolation", required=True, help="record of mutad extrapolation at this corner")
     step.add_argument("--out", required=True)
     step.set_defaults(function=command_report)
+
+    step = sub.add_parser("extrapolation")
+    corner_arguments(step)
+    step.add_argument("--cells", nargs="+", required=True)
+    step.add_argument("--run-root", required=True)
+    step.add_argument("--run-dir", required=True)
+    step.add_argument("--out", required=True)
+    step.set_defaults(function=command_extrapolation)
 
     step = sub.add_parser("summary")
     step.add_argument("--corners", nargs="+", required=True)

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import tomllib
 from dataclasses import dataclass
+from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,12 @@ ESTIMATE_CLASSES = ("cell_rise", "cell_fall", "rise_transition", "fall_transitio
 ESTIMATE_DIGITS = 3
 AXES = "axes"
 AXIS_DIGITS = 6
+TRANSITIONS = ("rise_transition", "fall_transition")
+# A sweep corner's first and last slew index are rounded outward to this many figures
+SPAN_DIGITS = 3
+# The spanning rule repeats until its ends settle; each round moves them by the slope of a
+# transition against its input slew, which is well below 1, so a few rounds are enough
+SPAN_ROUNDS = 100
 
 
 class GridError(MutadError):
@@ -57,6 +64,27 @@ class Estimates:
         slew, load = self._inside(slew, load)
         return tables.bilinear(self.slews, self.loads, self.values[name], slew, load)
 
+    def rebased(self, slews) -> "Estimates":
+        """The same estimates on other base slews, for windows and step caps at a corner whose slew
+        axis has grown: linear in slew along each load and extrapolated from the end intervals. A
+        delay below the first base slew keeps its value there and one beyond the last never falls
+        below it, so that a window errs long. A transition keeps half its nearest base value at
+        least, so that it stays positive and a step cap errs fine."""
+        slews = np.asarray(slews, dtype=float)
+        values = {}
+        for name, table in self.values.items():
+            moved = np.array([[along_slew(self.slews, table[:, j], slew) for j in range(len(self.loads))]
+                              for slew in slews])
+            nearest = np.array([table[int(np.argmin(np.abs(self.slews - slew)))] for slew in slews])
+            if name in TRANSITIONS:
+                moved = np.maximum(moved, nearest / 2)
+            else:
+                below, above = slews < self.slews[0], slews > self.slews[-1]
+                moved[below] = nearest[below]
+                moved[above] = np.maximum(moved[above], nearest[above])
+            values[name] = moved
+        return Estimates(slews, self.loads.copy(), values)
+
     def scaled(self, ratios: dict[str, float], slews: list[float]) -> "Estimates":
         """The same estimates moved to another corner: each class times its ratio, on that
         corner's base slews."""
@@ -64,6 +92,121 @@ class Estimates:
             raise GridError(f"{len(slews)} base slews for estimates of {len(self.slews)}")
         return Estimates(np.array(slews), self.loads.copy(),
                          {name: table * ratios[name] for name, table in self.values.items()})
+
+
+def along_slew(slews, column, slew: float) -> float:
+    """One load's column at a slew: linear between base slews and extrapolated linearly from the
+    first or last interval beyond them, as a Liberty reader extrapolates."""
+    slews, column = np.asarray(slews, dtype=float), np.asarray(column, dtype=float)
+    if len(slews) < 2 or len(column) != len(slews):
+        raise GridError(f"a column of {len(column)} values on {len(slews)} slews cannot be interpolated")
+    i = int(min(max(np.searchsorted(slews, slew, side="right") - 1, 0), len(slews) - 2))
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    return float(column[i] + u * (column[i + 1] - column[i]))
+
+
+def outward(value: float, up: bool, digits: int = SPAN_DIGITS) -> float:
+    """value rounded to digits significant figures, up or down. The value is first read to twelve
+    figures, so that one which has those figures but for the last bit of a float stays."""
+    if not np.isfinite(value) or value <= 0:
+        raise GridError(f"cannot round {value!r} to {digits} figures: it must be a positive number")
+    exact = Decimal(f"{float(value):.12g}")
+    step = Decimal(1).scaleb(exact.adjusted() - digits + 1)
+    return float(exact.quantize(step, rounding=ROUND_CEILING if up else ROUND_FLOOR))
+
+
+@dataclass(frozen=True)
+class Axes:
+    """A corner's base slews and loads in SI units, and its pace: the inv_1 fan-out-of-four factor
+    over nominal, which spaces the window breakpoints (1 where the corner keeps the kit's axis)."""
+
+    scale: float
+    slews: tuple[float, ...]
+    loads: tuple[float, ...]
+
+
+def header_axes(header: Header, scale: float = 1.0) -> Axes:
+    """The header's slews times scale and its loads."""
+    slews, loads = base_axes(header, scale)
+    return Axes(scale, tuple(slews), tuple(loads))
+
+
+def lower_at(slews, column, slew: float) -> float:
+    """A lower bound of an output transition that grows with its input slew and is convex in it:
+    the value at the base slew at or below slew, or below the first base slew the first interval
+    extended, which lies under a convex curve. A chord inside an interval lies above such a curve,
+    so a fast first index taken from it would not be spanned once simulated there."""
+    slews, column = np.asarray(slews, dtype=float), np.asarray(column, dtype=float)
+    if slew < slews[0] * (1 - 1e-9):
+        return along_slew(slews, column, slew)
+    return float(column[int(np.searchsorted(slews, slew * (1 + 1e-9), side="right")) - 1])
+
+
+def upper_at(slews, column, slew: float) -> float:
+    """An upper bound of the same: the value at the base slew at or above slew, or beyond the last
+    base slew the last interval extended and never below the value there."""
+    slews, column = np.asarray(slews, dtype=float), np.asarray(column, dtype=float)
+    if slew > slews[-1] * (1 + 1e-9):
+        return max(along_slew(slews, column, slew), float(column[-1]))
+    return float(column[int(np.searchsorted(slews, slew * (1 - 1e-9), side="left"))])
+
+
+def fastest_and_slowest(axes: Axes, tables) -> tuple[float, float]:
+    """The fastest output transition of any table at the axes' first slew and first load, as a
+    lower bound, and the slowest at the last load and any slew up to the last, as an upper bound,
+    each table extended where its own slews end sooner."""
+    tables = list(tables)
+    if not tables:
+        raise GridError("no estimates to take the library's transitions from")
+    fastest, slowest = np.inf, -np.inf
+    first, last = axes.slews[0], axes.slews[-1]
+    for table in tables:
+        if not (np.isclose(table.loads[0], axes.loads[0], rtol=1e-9, atol=0)
+                and np.isclose(table.loads[-1], axes.loads[-1], rtol=1e-9, atol=0)):
+            raise GridError("estimates on other loads than the corner's base loads")
+        at = [float(slew) for slew in table.slews if slew < last] + [last]
+        for name in TRANSITIONS:
+            fastest = min(fastest, lower_at(table.slews, table.values[name][:, 0], first))
+            slowest = max(slowest, max(upper_at(table.slews, table.values[name][:, -1], slew) for slew in at))
+    return fastest, slowest
+
+
+def spanning_slews(scaled: Axes, tables) -> tuple[float, ...]:
+    """The base slews of a sweep corner (architecture, Tables and grids): the scaled axis, with its
+    first index moved down to the fastest output transition of any cell at the first load and
+    first slew, and its last index moved up to the slowest at the last load, each rounded outward
+    to SPAN_DIGITS figures. Both are taken at the new ends themselves, so the rule repeats until
+    they settle: a faster first slew makes faster transitions there, and a slower last slew
+    slower ones. Transitions are bounded from the estimates' own points rather than interpolated,
+    so that the rule applied to the estimates of the axis it made gives that axis again. An end
+    that the library's transitions do not pass stays where the scale put it."""
+    tables = list(tables)
+    ends = scaled.slews[0], scaled.slews[-1]
+    for _ in range(SPAN_ROUNDS):
+        fastest, slowest = fastest_and_slowest(Axes(scaled.scale, (ends[0], *scaled.slews[1:-1], ends[1]),
+                                                    scaled.loads), tables)
+        moved = (min(scaled.slews[0], outward(fastest, up=False)), max(scaled.slews[-1], outward(slowest, up=True)))
+        if moved == ends:
+            return (ends[0], *scaled.slews[1:-1], ends[1])
+        ends = moved
+    raise GridError(f"the slew axis did not settle in {SPAN_ROUNDS} rounds (last ends {ends[0]:.4g} s and "
+                    f"{ends[1]:.4g} s): some transition grows as fast as its input slew")
+
+
+def same_slews(first, second) -> bool:
+    return len(first) == len(second) and bool(np.allclose(first, second, rtol=1e-9, atol=0))
+
+
+def span_misses(axes: Axes, tables) -> list[str]:
+    """What a corner's base slews fail to span of the library's own transitions."""
+    fastest, slowest = fastest_and_slowest(axes, tables)
+    misses = []
+    # An end equal to a transition but for the last bits of a float spans it
+    if fastest < axes.slews[0] * (1 - 1e-9):
+        misses.append(f"the first slew index {axes.slews[0]:.4g} s lies above the fastest transition {fastest:.4g} s")
+    if slowest > axes.slews[-1] * (1 + 1e-9):
+        misses.append(f"the last slew index {axes.slews[-1]:.4g} s lies below the slowest transition {slowest:.4g} s")
+    return misses
 
 
 @dataclass
@@ -114,6 +257,40 @@ def slew_scale(path: Path, kit_axis: bool) -> float:
     return float(stated)
 
 
+def corner_axes(path: Path, header: Header, kit_axis: bool) -> Axes:
+    """The corner's base axes. A corner with kit tables keeps the header's; a sweep corner's grid
+    file states its base slews, which the spanning rule set: the scaled axis between its ends,
+    with the first at or below and the last at or above the scaled ones."""
+    scale = slew_scale(path, kit_axis)
+    scaled = header_axes(header, scale)
+    stated = (_read(path) or {}).get(AXES, {}).get("index_1")
+    if kit_axis:
+        if stated is not None:
+            raise GridError(f"{path} states base slews of its own for a corner with kit tables")
+        return scaled
+    if stated is None:
+        raise GridError(f"{path} states no base index_1 for its sweep corner; run mutad refine there")
+    try:
+        slews = [float(value) * header.time_scale for value in stated]
+    except (TypeError, ValueError):
+        raise GridError(f"{path}: base index_1 must be a list of numbers, not {stated!r}") from None
+    if (len(slews) != len(scaled.slews) or not all(np.isfinite(slews)) or slews[0] <= 0
+            or any(b <= a for a, b in zip(slews, slews[1:]))):
+        raise GridError(f"{path}: base index_1 needs {len(scaled.slews)} positive increasing numbers")
+    if not np.allclose(slews[1:-1], scaled.slews[1:-1], rtol=1e-9, atol=0):
+        raise GridError(f"{path}: base index_1 between its ends differs from the header's slews times {scale:g}")
+    if slews[0] > scaled.slews[0] * (1 + 1e-9) or slews[-1] < scaled.slews[-1] * (1 - 1e-9):
+        raise GridError(f"{path}: base index_1 is narrower than the header's slews times {scale:g}")
+    return Axes(scale, tuple(slews), scaled.loads)
+
+
+def committed_span_misses(path: Path, header: Header) -> list[str]:
+    """What a sweep corner's committed base slews fail to span of the output transitions that its
+    own estimates hold, for every cell and state of the file."""
+    axes = corner_axes(path, header, kit_axis=False)
+    return span_misses(axes, library_estimates(path, header, axes).values())
+
+
 def base_axes(header: Header, scale: float = 1.0) -> tuple[list[float], list[float]]:
     """The header's slews times the corner's scale and its loads, in SI units. Scaled slews are
     rounded as the grid file writes them, so that a base point read back is the same point."""
@@ -121,8 +298,8 @@ def base_axes(header: Header, scale: float = 1.0) -> tuple[list[float], list[flo
     return slews, [v * header.cap_scale for v in header.index_2]
 
 
-def read_estimates(record: dict, header: Header, where: str, scale: float = 1.0) -> Estimates:
-    slews, loads = base_axes(header, scale)
+def read_estimates(record: dict, header: Header, where: str, axes: Axes | None = None) -> Estimates:
+    slews, loads = (axes or header_axes(header)).slews, (axes or header_axes(header)).loads
     shape = (len(slews), len(loads))
     values = {}
     for name in ESTIMATE_CLASSES:
@@ -139,15 +316,16 @@ def read_estimates(record: dict, header: Header, where: str, scale: float = 1.0)
     return Estimates(np.array(slews), np.array(loads), values)
 
 
-def read_grid(path: Path, cell: str, states: list[str], header: Header, scale: float = 1.0,
+def read_grid(path: Path, cell: str, states: list[str], header: Header, axes: Axes | None = None,
               fallback: bool = True) -> dict[str, Grid]:
     """Per state: slews, loads and window estimates, in SI units. At the nominal corner (fallback) a
     cell that the file does not list keeps the header's grid and has no estimates. Every other
     corner has no such fallback, because the nominal window rule does not fit its pace."""
-    slews, loads = base_axes(header, scale)
+    axes = axes or header_axes(header)
+    slews, loads = list(axes.slews), list(axes.loads)
     data = load_grid(path)
     if data is None or cell not in data:
-        if not fallback or scale != 1.0:
+        if not fallback or axes != header_axes(header):
             raise GridError(f"{path} lists no {cell}; run mutad refine at this corner")
         return {key: Grid(list(slews), list(loads), None) for key in states}
     if set(data[cell]) != set(states):
@@ -166,16 +344,22 @@ def read_grid(path: Path, cell: str, states: list[str], header: Header, scale: f
                 raise GridError(f"{where} has an index that is not increasing")
             if axis[0] < base[0] * (1 - 1e-9) or axis[-1] > base[-1] * (1 + 1e-9):
                 raise GridError(f"{where} has an index beyond the header's grid")
-        grids[key] = Grid(own_slews, own_loads, read_estimates(record, header, where, scale))
+        grids[key] = Grid(own_slews, own_loads, read_estimates(record, header, where, axes))
     return grids
 
 
 def committed_estimates(path: Path, cell: str, states: list[str], header: Header,
-                        scale: float = 1.0) -> dict[str, Estimates]:
+                        axes: Axes | None = None) -> dict[str, Estimates]:
     """The committed estimates of those states that the file lists for the cell, for a new
     refinement of the same corner. A state that the file lacks has none."""
     data = (load_grid(path) or {}).get(cell, {})
-    return {key: read_estimates(data[key], header, f"{path}: {cell}.{key}", scale) for key in states if key in data}
+    return {key: read_estimates(data[key], header, f"{path}: {cell}.{key}", axes) for key in states if key in data}
+
+
+def library_estimates(path: Path, header: Header, axes: Axes | None = None) -> dict[tuple[str, str], Estimates]:
+    """The estimates of every cell and state that the file lists."""
+    return {(cell, key): read_estimates(record, header, f"{path}: {cell}.{key}", axes)
+            for cell, states in (load_grid(path) or {}).items() for key, record in states.items()}
 
 
 def grid_sizes(path: Path) -> dict[tuple[int, int], tuple[list[float], list[float]]]:
@@ -192,16 +376,22 @@ def _row(values) -> str:
     return "[" + ", ".join(f"{value:.{ESTIMATE_DIGITS}g}" for value in values) + "]"
 
 
-def format_grid(cells: dict[str, dict[str, dict]], slew_scale: float = 1.0) -> str:
+def format_grid(cells: dict[str, dict[str, dict]], slew_scale: float = 1.0, base_slews: list[float] | None = None) -> str:
     """cells maps cell, then state, to index_1, index_2 and estimate (Liberty units). A sweep
-    corner's file starts with the scale of its base slews."""
+    corner's file starts with the scale of its base slews and the base slews themselves."""
     lines = [FIRST_LINE,
              "# Index points per state, in the units of the kit's Liberty header (ns, pF). Each state's estimate",
              "# holds its delay and output transition at the header's 7 by 7 points, rounded, and sizes the",
              "# simulation window and time step of every point.", ""]
     if slew_scale != 1.0:
-        lines += ["# Base slews are the header's times the inv_1 fan-out-of-four delay over its nominal value",
-                  f"[{AXES}]", f"slew_scale = {slew_scale:.{AXIS_DIGITS}g}", ""]
+        if base_slews is None:
+            raise GridError("a sweep corner's grid file needs its base slews")
+        lines += ["# Base slews are the header's times the inv_1 fan-out-of-four delay over its nominal value,",
+                  "# with the first and last moved out to span the library's own output transitions here",
+                  f"[{AXES}]", f"slew_scale = {slew_scale:.{AXIS_DIGITS}g}",
+                  "index_1 = [" + ", ".join(f"{value:.{AXIS_DIGITS}g}" for value in base_slews) + "]", ""]
+    elif base_slews is not None:
+        raise GridError("a corner that keeps the kit's slew axis states no base slews of its own")
     for cell, states in cells.items():
         for key, record in states.items():
             lines.append(f"[{cell}.{key}]")

@@ -10,7 +10,7 @@ from pathlib import Path
 import jinja2
 
 from .characterise import ARC_CLASSES
-from .grids import base_axes, grid_sizes, slew_scale
+from .grids import corner_axes, grid_sizes
 from .kit import Corner, Header, Kit
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -112,7 +112,8 @@ def templates(kit: Kit, corner: Corner, grid_path: Path) -> list[dict]:
     """One template per table size, because ABC reads a table only when its indices have the
     template's size. The header grid is always present; refined sizes come from the grid file."""
     header = kit.header()
-    slews, loads = base_axes(header, slew_scale(grid_path, kit.ships_tables(corner)))
+    axes = corner_axes(grid_path, header, kit.ships_tables(corner))
+    slews, loads = axes.slews, axes.loads
     sizes = {(len(slews), len(loads)): ([v / header.time_scale for v in slews], [v / header.cap_scale for v in loads])}
     for size, indices in grid_sizes(grid_path).items():
         sizes.setdefault(size, indices)
@@ -121,10 +122,11 @@ def templates(kit: Kit, corner: Corner, grid_path: Path) -> list[dict]:
 
 
 def render_header(kit: Kit, corner: Corner, grid_path: Path) -> str:
-    """The kit's header attributes for this corner. A sweep corner's largest transition grows with
-    its slew axis."""
+    """The kit's header attributes for this corner. The kit's largest transition is its last slew
+    index, so a sweep corner's grows with its last base slew."""
     header = kit.header()
-    scale = slew_scale(grid_path, kit.ships_tables(corner))
+    last = corner_axes(grid_path, header, kit.ships_tables(corner)).slews[-1] / header.time_scale
+    scale = last / header.index_1[-1]
     return environment().get_template("header.lib.j2").render(
         header=header, corner=corner, kit_name=kit.name, library_name=library_name(kit, corner),
         templates=templates(kit, corner, grid_path),

@@ -7,7 +7,8 @@ from pathlib import Path
 
 from . import MutadError, bench, scaling, tables
 from .characterise import ARC_CLASSES, PointResult, run_with_retry, thresholds, truth_table
-from .grids import ESTIMATE_CLASSES, Estimates, base_axes, committed_estimates, grid_file, read_estimates, slew_scale
+from .grids import (ESTIMATE_CLASSES, Axes, Estimates, committed_estimates, corner_axes, grid_file, header_axes,
+                    library_estimates, read_estimates, spanning_slews)
 from .kit import Corner, Header, Kit
 
 MAX_LEVELS = 3
@@ -183,29 +184,45 @@ def scaled_estimates(committed: dict[str, Estimates], nominal: dict[str, Estimat
     return found
 
 
+def sweep_axes(kit: Kit, corner: Corner, header: Header, record: dict) -> Axes:
+    """A sweep corner's base axes by the spanning rule, from the corner's committed estimates of
+    every cell and state of the whole library, or the nominal ones times the inv_1 ratio of each
+    class where the corner has none yet. Every pin job reads the same files, so all agree."""
+    scaled = header_axes(header, record["ratios"]["slew"])
+    path = grid_file(corner.name)
+    own = library_estimates(path, header, corner_axes(path, header, False)) if path.is_file() else {}
+    nominal = library_estimates(grid_file(kit.header_corner), header)
+    if not nominal:
+        raise RefineError(f"{corner.name} needs the nominal grid file's estimates; refine the nominal corner first")
+    tables = [own[key] if key in own else nominal[key].scaled(record["ratios"], list(scaled.slews))
+              for key in sorted(set(own) | set(nominal))]
+    return Axes(scaled.scale, spanning_slews(scaled, tables), scaled.loads)
+
+
 def corner_start(kit: Kit, corner: Corner, cell_name: str, states: list[str], header: Header,
-                 fanout: Path | None) -> tuple[float, dict | None, dict[str, Estimates]]:
-    """Slew scale, inv_1 fan-out-of-four record and the estimates that size the base points.
+                 fanout: Path | None) -> tuple[Axes, dict | None, dict[str, Estimates]]:
+    """Base axes, inv_1 fan-out-of-four record and the estimates that size the base points.
 
     A corner where the kit ships tables keeps the kit's slew axis; a sweep corner scales it by the
-    fan-out-of-four ratio. Either way a first refinement starts from the nominal estimates times
-    the ratio of each class."""
+    fan-out-of-four ratio and spans the library's own transitions there. Either way a first
+    refinement starts from the nominal estimates times the ratio of each class, and estimates
+    committed on other base slews are moved onto the new ones."""
     path = grid_file(corner.name)
     if corner.name == kit.header_corner:
-        return 1.0, None, committed_estimates(path, cell_name, states, header)
+        return header_axes(header), None, committed_estimates(path, cell_name, states, header)
     if fanout is None:
         raise RefineError(f"{corner.name} needs the inv_1 fan-out-of-four record that scales its estimates")
     record = scaling.read_record(fanout, corner.name, kit.header_corner)
     kit_axis = kit.ships_tables(corner)
-    scale = 1.0 if kit_axis else record["ratios"]["slew"]
-    # Estimates committed on another slew axis belong to other base points
+    axes = header_axes(header) if kit_axis else sweep_axes(kit, corner, header, record)
     committed = {}
-    if path.is_file() and slew_scale(path, kit_axis) == scale:
-        committed = committed_estimates(path, cell_name, states, header, scale)
+    if path.is_file():
+        committed_axes = corner_axes(path, header, kit_axis)
+        committed = {key: estimates if committed_axes.slews == axes.slews else estimates.rebased(axes.slews)
+                     for key, estimates in committed_estimates(path, cell_name, states, header, committed_axes).items()}
     nominal_estimates = committed_estimates(grid_file(kit.header_corner), cell_name, states, header)
-    slews, _ = base_axes(header, scale)
-    return scale, record, scaled_estimates(committed, nominal_estimates, states, record["ratios"], slews,
-                                           f"{cell_name} at {corner.name}")
+    return axes, record, scaled_estimates(committed, nominal_estimates, states, record["ratios"], list(axes.slews),
+                                          f"{cell_name} at {corner.name}")
 
 
 def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_levels: int = MAX_LEVELS,
@@ -223,15 +240,15 @@ def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_lev
     if pin is not None and pin not in cell.inputs:
         raise RefineError(f"{cell_name} has no input {pin}")
     states = {state.key: state for state in cell.states if pin is None or state.pin == pin}
-    scale, chain, estimates = corner_start(kit, corner, cell_name, list(states), header, fanout)
-    base_slews, base_loads = base_axes(header, scale)
+    axes, chain, estimates = corner_start(kit, corner, cell_name, list(states), header, fanout)
+    base_slews, base_loads = list(axes.slews), list(axes.loads)
     grids = {key: StateGrid(list(base_slews), list(base_loads)) for key in states}
     counter = {"level": 0, "points": 0, "retries": 0}
 
     def simulate(wanted):
         counter["level"] += 1
         points = [bench.make_point(states[key], slew, load, corner, header.slew_band, estimates.get(key),
-                                   tag="refine", pace=scale) for key, slew, load in wanted]
+                                   tag="refine", pace=axes.scale) for key, slew, load in wanted]
         results, _, retries = run_with_retry(kit, corner, cell, points, run_dir, f"refine{counter['level']}", limits)
         counter["points"] += len(points)
         counter["retries"] += retries
@@ -242,7 +259,7 @@ def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_lev
         grids[key].values[(slew, load)] = result
     found = {key: estimate_tables(grid, base_slews, base_loads, header.time_scale) for key, grid in grids.items()}
     for key, record in found.items():
-        estimates[key] = read_estimates({"estimate": record}, header, f"{cell_name}.{key}", scale)
+        estimates[key] = read_estimates({"estimate": record}, header, f"{cell_name}.{key}", axes)
 
     refine_levels(grids, simulate, header, max_levels)
     for grid in grids.values():
@@ -251,7 +268,9 @@ def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_lev
             raise RefineError(f"{cell_name}: final grid lacks {len(missing)} simulated points")
     return {
         "cell": cell_name, "corner": corner.name, "points": counter["points"], "retries": counter["retries"],
-        "slew_scale": scale, "fanout_of_four": chain,
+        "slew_scale": axes.scale, "base_slews": [s / header.time_scale for s in base_slews],
+        "scaled_ends": [header_axes(header, axes.scale).slews[k] / header.time_scale for k in (0, -1)],
+        "fanout_of_four": chain,
         "states": {key: {"index_1": [s / header.time_scale for s in grid.slews],
                          "index_2": [c / header.cap_scale for c in grid.loads],
                          "estimate": found[key],
@@ -265,9 +284,12 @@ def merge_pins(results: list[dict]) -> list[dict]:
     for result in results:
         joined = cells.setdefault(result["cell"], {"cell": result["cell"], "corner": result["corner"],
                                                    "points": 0, "retries": 0, "slew_scale": result["slew_scale"],
+                                                   "base_slews": result["base_slews"],
+                                                   "scaled_ends": result["scaled_ends"],
                                                    "fanout_of_four": result["fanout_of_four"], "states": {}})
-        if joined["slew_scale"] != result["slew_scale"] or joined["corner"] != result["corner"]:
-            raise RefineError(f"{result['cell']}: pins refined at different corners or slew scales")
+        if (joined["slew_scale"] != result["slew_scale"] or joined["base_slews"] != result["base_slews"]
+                or joined["corner"] != result["corner"]):
+            raise RefineError(f"{result['cell']}: pins refined at different corners or on different slew axes")
         if set(joined["states"]) & set(result["states"]):
             raise RefineError(f"{result['cell']}: a state is refined twice")
         joined["points"] += result["points"]
@@ -304,8 +326,11 @@ def format_report(results: list[dict], command: str, stamp: str, grid_bytes: int
         if results[0]["slew_scale"] == 1.0:
             axis = "The kit ships tables at this corner, so the base slews are the header's own."
         else:
+            base, ends = results[0]["base_slews"], results[0]["scaled_ends"]
             axis = (f"The base slews are the header's times {results[0]['slew_scale']:g}, that ratio rounded to "
-                    "three figures.")
+                    f"three figures, from {ends[0]:.6g} ns to {ends[1]:.6g} ns. To span the output transitions of "
+                    "every cell of the library here, taken from the committed estimates, the first index is "
+                    f"{base[0]:.6g} ns and the last {base[-1]:.6g} ns (architecture, Tables and grids).")
         lines += ["", f"{pace} {axis} States without estimates of their own at this corner started from the "
                   f"nominal estimates times the ratio of each class ({ratios})."]
     lines += ["", "| Cell | Points simulated | Retried points |", "|---|---|---|"]

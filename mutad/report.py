@@ -8,6 +8,7 @@ import statistics
 from pathlib import Path
 
 from .characterise import ARC_CLASSES, CharacteriseError, load
+from .extrapolation import format_section
 from .kit import extrapolated
 
 
@@ -24,8 +25,9 @@ def kit_errors(csv_path: Path) -> dict[tuple[str, str], list[float]]:
 
 
 def build_report(run_root: Path, corner: str, cells: list[str], signoff_dir: Path | None,
-                 kit_tables: bool = True) -> str:
-    """The kit median column needs signoff's comparison, which exists only where the kit ships tables."""
+                 kit_tables: bool = True, beyond: Path | None = None) -> str:
+    """The kit median column needs signoff's comparison, which exists only where the kit ships tables.
+    beyond is the record of the lookups past the last slew index, a section of its own."""
     kit = {}
     overall = None
     if signoff_dir is not None and kit_tables:
@@ -71,4 +73,10 @@ def build_report(run_root: Path, corner: str, cells: list[str], signoff_dir: Pat
     if overall is not None:
         lines.append("")
         lines.append(f"Signoff's kit median over the written library at {corner}: {overall:.2f}%.")
-    return "\n".join(lines) + "\n"
+    text = "\n".join(lines) + "\n"
+    if beyond is not None:
+        record = load(beyond)
+        if record.get("corner") != corner or record.get("cells") != list(cells):
+            raise CharacteriseError(f"{beyond} is not the record of {corner} for these cells")
+        text += "\n" + format_section(record)
+    return text

@@ -112,9 +112,9 @@ def test_kit_corner_name_at_another_supply_or_temperature_fails(kit, vdd, temp, 
         kit.ships_tables(Corner("slow_1p08V_125C", "ss", vdd, temp))
 
 
-def test_kit_axis_grid_with_a_scale_fails(tmp_path):
+def test_kit_axis_grid_with_a_scale_fails(tmp_path, header):
     path = tmp_path / "grid.toml"
-    path.write_text(grids.format_grid({}, 1.55))
+    path.write_text(grids.format_grid({}, 1.55, [value * 1.55 for value in header.index_1]))
     assert grids.slew_scale(path, kit_axis=False) == 1.55
     with pytest.raises(GridError, match="corner with kit tables"):
         grids.slew_scale(path, kit_axis=True)
@@ -122,7 +122,8 @@ def test_kit_axis_grid_with_a_scale_fails(tmp_path):
 
 def test_kit_corner_has_no_header_fallback(tmp_path, header):
     with pytest.raises(GridError, match="lists no sg13g2_inv_1"):
-        grids.read_grid(tmp_path / "absent.toml", "sg13g2_inv_1", ["A"], header, 1.0, fallback=False)
+        grids.read_grid(tmp_path / "absent.toml", "sg13g2_inv_1", ["A"], header, grids.header_axes(header),
+                        fallback=False)
 
 
 # Lists for make
@@ -169,8 +170,8 @@ def test_kit_corner_keeps_the_kit_axis_and_scales_the_nominal_estimates(kit, hea
     record = tmp_path / "fanout.json"
     record.write_text(json.dumps({"corner": here, "nominal": there}))
 
-    scale, chain, estimates = refine.corner_start(kit, corner, "sg13g2_inv_1", ["A"], header, record)
-    assert scale == 1.0
+    axes, chain, estimates = refine.corner_start(kit, corner, "sg13g2_inv_1", ["A"], header, record)
+    assert axes == grids.header_axes(header)
     assert chain["ratios"]["slew"] == 1.72
     nominal = grids.committed_estimates(tmp_path / nominal_grid.name, "sg13g2_inv_1", ["A"], header)["A"]
     assert list(estimates["A"].slews) == list(nominal.slews)

@@ -81,12 +81,12 @@ STEP_CASES = [
 def test_smaller_step_changes_nothing(kit, header, limits, run_dir, corner_name, cell_name, key, where):
     corner = read_corners()[corner_name]
     path = grids.grid_file(corner_name)
-    scale = grids.slew_scale(path, kit.ships_tables(corner))
+    axes = grids.corner_axes(path, header, kit.ships_tables(corner))
     cell, _ = truth_table(kit, corner, cell_name, run_dir)
     state = next(state for state in cell.states if state.key == key)
-    estimates = grids.read_grid(path, cell_name, [s.key for s in cell.states], header, scale)[key].estimates
+    estimates = grids.read_grid(path, cell_name, [s.key for s in cell.states], header, axes)[key].estimates
     assert estimates is not None
-    points = [bench.make_point(state, slew, load, corner, header.slew_band, estimates, pace=scale)
+    points = [bench.make_point(state, slew, load, corner, header.slew_band, estimates, pace=axes.scale)
               for slew, load in where]
     finer = [bench.finer(point, 10) for point in points]
 

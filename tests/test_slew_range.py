@@ -1,5 +1,7 @@
-import dataclasses
+"""A stage at 0.30 V driven by another cell of the library is looked up inside its table, at both
+ends of the slew axis (DR-28, DR-29), and the lookup there agrees with ngspice."""
 
+import numpy as np
 import pytest
 
 from mutad import bench, grids, tables
@@ -7,33 +9,72 @@ from mutad.characterise import simulate_points, truth_table
 from mutad.kit import read_corners
 
 FF = 1e-15
+FIELDS = ("rise_slew", "fall_slew", "rise_delay", "fall_delay")
 
 
-@pytest.mark.xfail(strict=True, reason="project:slew_range: at 0.30 V inv_1's fastest rise lies below the first "
-                                       "slew index, and lookup extrapolated from the first interval misses (DR-29)")
+def state_grid(kit, header, corner, cell_name, run_dir, key=None):
+    path = grids.grid_file(corner.name)
+    axes = grids.corner_axes(path, header, kit.ships_tables(corner))
+    cell, _ = truth_table(kit, corner, cell_name, run_dir / cell_name)
+    keys = [state.key for state in cell.states]
+    found = grids.read_grid(path, cell.name, keys, header, axes)
+    return axes, cell, found
+
+
+def slowest_fall_state(found, load):
+    """The state whose fall transition estimate at the last slew and the given load is the greatest."""
+    def fall(key):
+        estimates = found[key].estimates
+        return estimates.transition("fall_transition", estimates.slews[-1], load)
+    return max(found, key=fall)
+
+
+def receiver_lookup(kit, corner, header, limits, run_dir, slew, load):
+    """An inv_1 at load driven by slew, in ngspice and by linear lookup between the two grid slews of
+    its committed table around slew, simulated as well. load must be an index of the table."""
+    axes, cell, found = state_grid(kit, header, corner, "sg13g2_inv_1", run_dir)
+    state = cell.states[0]
+    grid = found[state.key]
+    assert grid.slews[0] <= slew <= grid.slews[-1], "the driving transition lies outside the receiver's table"
+    assert any(np.isclose(load, index, rtol=1e-9, atol=0) for index in grid.loads)
+    i = min(int(np.searchsorted(grid.slews, slew, side="right")) - 1, len(grid.slews) - 2)
+    low, high = grid.slews[i], grid.slews[i + 1]
+
+    def point(s):
+        return bench.make_point(state, s, load, corner, header.slew_band, grid.estimates, pace=axes.scale)
+
+    measured, at_low, at_high = simulate_points(kit, corner, cell, [point(slew), point(low), point(high)], run_dir,
+                                                "receiver", limits)[0]
+    for name in FIELDS:
+        below, above = getattr(at_low, name), getattr(at_high, name)
+        looked_up = below + (slew - low) * (above - below) / (high - low)
+        assert tables.bound_ratio(looked_up, getattr(measured, name)) <= 1.0, name
+
+
 def test_inverter_driven_by_an_inverter_stays_within_the_bound(kit, header, limits, run_dir):
     corner = read_corners()["typ_0p30V_25C"]
-    path = grids.grid_file(corner.name)
-    scale = grids.slew_scale(path, kit_axis=False)
-    cell, _ = truth_table(kit, corner, "sg13g2_inv_1", run_dir)
+    axes, cell, found = state_grid(kit, header, corner, "sg13g2_inv_1", run_dir)
     state = cell.states[0]
-    grid = grids.read_grid(path, cell.name, [state.key], header, scale)[state.key]
-    first, second = grid.slews[:2]
-
-    def point(slew, load):
-        made = bench.make_point(state, max(slew, first), load, corner, header.slew_band, grid.estimates, pace=scale)
-        return dataclasses.replace(made, slew=slew, ramp=slew / header.slew_band)
-
+    first = axes.slews[0]
+    point = bench.make_point(state, first, 3.8 * FF, corner, header.slew_band, found[state.key].estimates,
+                             pace=axes.scale)
     # The driver sees the fastest slew of the axis and drives 3.8 fF; its rising output is the
-    # input slew of a receiving inv_1 at 1 fF
-    (driver,), _ = simulate_points(kit, corner, cell, [point(first, 3.8 * FF)], run_dir, "driver", limits)
-    slew = driver.rise_slew
-    assert slew < first
+    # input slew of a receiving inv_1 at 1 fF, the first load
+    (driver,), _ = simulate_points(kit, corner, cell, [point], run_dir, "driver", limits)
+    assert driver.rise_slew >= first
+    receiver_lookup(kit, corner, header, limits, run_dir, driver.rise_slew, axes.loads[0])
 
-    measured, at_first, at_second = simulate_points(
-        kit, corner, cell, [point(slew, 1 * FF), point(first, 1 * FF), point(second, 1 * FF)], run_dir, "receiver",
-        limits)[0]
-    for name in ("rise_slew", "fall_slew", "rise_delay", "fall_delay"):
-        low, high = getattr(at_first, name), getattr(at_second, name)
-        extrapolated = low + (slew - first) * (high - low) / (second - first)
-        assert tables.bound_ratio(extrapolated, getattr(measured, name)) <= 1.0, name
+
+def test_nand_at_the_last_load_drives_an_inverter_within_its_table(kit, header, limits, run_dir):
+    corner = read_corners()["typ_0p30V_25C"]
+    axes, cell, found = state_grid(kit, header, corner, "sg13g2_nand2_1", run_dir)
+    last_slew, last_load = axes.slews[-1], axes.loads[-1]
+    key = slowest_fall_state(found, last_load)
+    state = next(state for state in cell.states if state.key == key)
+    point = bench.make_point(state, last_slew, last_load, corner, header.slew_band, found[key].estimates,
+                             pace=axes.scale)
+    # The slowest input of the axis into the heaviest load gives nand2_1's slowest fall, which a
+    # receiving inv_1 at the same load sees
+    (driver,), _ = simulate_points(kit, corner, cell, [point], run_dir, "driver", limits)
+    assert driver.fall_slew <= last_slew
+    receiver_lookup(kit, corner, header, limits, run_dir, driver.fall_slew, last_load)

@@ -126,8 +126,12 @@ def base_record(header, scale):
             "estimate": {name: table for name in grids.ESTIMATE_CLASSES}}
 
 
+def scaled_slews(header, scale):
+    return [float(f"{value * scale:.6g}") for value in header.index_1]
+
+
 def sweep_file(tmp_path, header):
-    text = grids.format_grid({"sg13g2_inv_1": {"A": base_record(header, SCALE)}}, SCALE)
+    text = grids.format_grid({"sg13g2_inv_1": {"A": base_record(header, SCALE)}}, SCALE, scaled_slews(header, SCALE))
     return grid_text(tmp_path, text)
 
 
@@ -141,8 +145,9 @@ def test_scaled_base_points_read_back_exactly(tmp_path, header):
     slews, loads = grids.base_axes(header, SCALE)
     assert slews == pytest.approx([value * SCALE * header.time_scale for value in header.index_1], rel=1e-5)
 
-    grid = read_grid(sweep_file(tmp_path, header), "sg13g2_inv_1", ["A"], header, SCALE)["A"]
-    assert grid.slews == slews and grid.loads == loads
+    path = sweep_file(tmp_path, header)
+    grid = read_grid(path, "sg13g2_inv_1", ["A"], header, grids.corner_axes(path, header, False))["A"]
+    assert grid.slews == pytest.approx(slews, rel=1e-12) and grid.loads == loads
     for slew in (grid.slews[0], grid.slews[-1]):
         for load in (grid.loads[0], grid.loads[-1]):
             assert grid.estimates.at(slew, load)["cell_rise"] > 0
@@ -150,10 +155,11 @@ def test_scaled_base_points_read_back_exactly(tmp_path, header):
 
 
 def test_sweep_corner_has_no_header_fallback(tmp_path, header):
+    axes = grids.header_axes(header, SCALE)
     with pytest.raises(GridError):
-        read_grid(sweep_file(tmp_path, header), "sg13g2_nand2_1", ["A__B1"], header, SCALE)
+        read_grid(sweep_file(tmp_path, header), "sg13g2_nand2_1", ["A__B1"], header, axes)
     with pytest.raises(GridError):
-        read_grid(tmp_path / "absent.toml", "sg13g2_inv_1", ["A"], header, SCALE)
+        read_grid(tmp_path / "absent.toml", "sg13g2_inv_1", ["A"], header, axes)
 
     nominal_file = tmp_path / "nominal.toml"
     nominal_file.write_text(grids.FIRST_LINE + "\n")
@@ -203,29 +209,36 @@ def test_first_gap_after_the_ramp_follows_the_pace(nominal, sweep, header, pace)
 
 
 def test_capacitance_point_is_the_scaled_middle(header):
-    slews, loads = grids.base_axes(header, SCALE)
+    axes = grids.header_axes(header, SCALE)
+    slews, loads = list(axes.slews), list(axes.loads)
     refined = sorted(slews + [(a + b) / 2 for a, b in zip(slews[:3], slews[1:4])])
-    index = characterise.capacitance_point(refined, loads, header, SCALE)
+    index = characterise.capacitance_point(refined, loads, axes)
     assert refined[index // len(loads)] == slews[3] and loads[index % len(loads)] == loads[3]
 
     with pytest.raises(CharacteriseError):
-        characterise.capacitance_point(slews[:3] + slews[4:], loads, header, SCALE)
+        characterise.capacitance_point(slews[:3] + slews[4:], loads, axes)
     with pytest.raises(CharacteriseError):
-        characterise.capacitance_point(grids.base_axes(header)[0], loads, header, SCALE)
+        characterise.capacitance_point(grids.base_axes(header)[0], loads, axes)
 
 
 # Liberty header of a sweep corner
 
-def test_sweep_header_scales_the_base_template(kit, header, sweep, tmp_path):
-    text = liberty.render_header(kit, sweep, grid_text(tmp_path, grids.format_grid({}, 2.5)))
+@pytest.mark.parametrize("ends", [None, (0.005, 9.0)], ids=["scaled", "spanning"])
+def test_sweep_header_scales_the_base_template(kit, header, sweep, tmp_path, ends):
+    slews = scaled_slews(header, 2.5)
+    if ends:
+        slews[0], slews[-1] = ends
+    text = liberty.render_header(kit, sweep, grid_text(tmp_path, grids.format_grid({}, 2.5, slews)))
     name = liberty.template_name(len(header.index_1), len(header.index_2))
     block = re.search(rf"lu_table_template \({name}\) \{{(.*?)\}}", text, re.S).group(1)
     index_1 = [float(value) for value in re.search(r'index_1 \("([^"]*)"\)', block).group(1).split(",")]
     index_2 = [float(value) for value in re.search(r'index_2 \("([^"]*)"\)', block).group(1).split(",")]
     maximum = float(re.search(r"default_max_transition : ([^;]+);", text).group(1))
-    assert index_1 == pytest.approx([value * 2.5 for value in header.index_1], rel=1e-9)
+    assert index_1 == pytest.approx(slews, rel=1e-9)
     assert index_2 == pytest.approx(header.index_2, rel=1e-9)
-    assert maximum == pytest.approx(2.5074 * 2.5, rel=1e-9)
+    # The kit's largest transition is its last slew index, and a spanning axis moves it along
+    assert header.default_max_transition == header.index_1[-1] == 2.5074
+    assert maximum == pytest.approx(slews[-1], rel=1e-9)
 
 
 # Fan-out of four against the bench

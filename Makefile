@@ -33,9 +33,13 @@ $(error no cells in $(LIMITS))
 endif
 
 NOMINAL := typ_1p20V_25C
-# Modules that only read finished runs, so that editing a report does not characterise again
+# Modules that only read finished runs, so that editing a report does not characterise again. The
+# lookups past the last slew index run points of their own after characterisation, which they
+# never change.
 REPORT_SOURCES := $(addprefix mutad/,currents.py stagefit.py sweepfits.py histograms.py summary.py report.py)
-SOURCES := $(filter-out $(REPORT_SOURCES),$(wildcard mutad/*.py mutad/decks/*.j2 mutad/templates/*.j2)) $(LIMITS)
+BEYOND_SOURCES := mutad/extrapolation.py
+SOURCES := $(filter-out $(REPORT_SOURCES) $(BEYOND_SOURCES),$(wildcard mutad/*.py mutad/decks/*.j2 mutad/templates/*.j2)) \
+	$(LIMITS)
 
 .PHONY: all library samples update-samples mapping thresholds sweep-fits signoff report test pending setup refine \
 	report-only bench ci ci-library clean
@@ -184,7 +188,8 @@ report: signoff
 
 # Cells whose output transitions at the last load pass the last slew index, each with the error of
 # the extrapolated lookup at one such point against ngspice: a listed figure, not a gate
-$(OUT)/run/%/extrapolation.json: $(VENV)/done $(SOURCES) $$(foreach cell,$$(CELLS),$(OUT)/run/$$*/$$(cell)/result.json)
+$(OUT)/run/%/extrapolation.json: $(VENV)/done $(SOURCES) $(BEYOND_SOURCES) \
+		$$(foreach cell,$$(CELLS),$(OUT)/run/$$*/$$(cell)/result.json)
 	$(MUTAD) extrapolation --corner $* --limits $(LIMITS) --cells $(CELLS) --run-root $(OUT)/run \
 		--run-dir $(OUT)/run/$*/extrapolation --out $@
 

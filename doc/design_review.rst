@@ -14,7 +14,7 @@ reviewer with the same material. DR-31 to DR-36 come from a review of the
 current and stage-delay fits by one reviewer with the same material. DR-42 to DR-44
 were found by building a configuration of one's own with a kit corner on commit
 8d3d48f, and DR-45 and DR-46 by reasoning through the change that followed. DR-47 to
-DR-50 were found while the slew axes of the sweep corners were made to span the
+DR-51 were found while the slew axes of the sweep corners were made to span the
 library's own transitions. The table keeps the result, together with the
 test or run that covers each fix today.
 
@@ -448,7 +448,7 @@ test or run that covers each fix today.
      - At a sweep corner the last slew index is moved up to the slowest
        output transition of any cell of the library at the last load, taken
        from the corner's committed estimates and rounded up to three
-       figures (8,170 ns at 0.30 V). The kit's axis stays at its own corners,
+       figures (8,180 ns at 0.30 V). The kit's axis stays at its own corners,
        where each build lists the cells past the last index with the error of
        the extrapolated lookup at one point each, against ngspice.
      - tests/test_slew_range.py,
@@ -621,11 +621,11 @@ test or run that covers each fix today.
      - The rule bounds each transition by the estimates' own points (the base
        slew at or below the first index, at or above the last) and extends a
        table's end interval only beyond its own axis. The rule applied to
-       the committed estimates gives the committed axis. To reach it, four
-       sweep corners were refined twice on this change and typ_0p50V_25C
-       and typ_0p80V_25C three times, where the second pass left one end
-       one step of the third figure away (0.243 against 0.244 ns, 9.87
-       against 9.86 ns).
+       the committed estimates gives the committed axis. On the way, a second
+       refinement left typ_0p50V_25C and typ_0p80V_25C one step of the third
+       figure away (0.243 against 0.244 ns, 9.87 against 9.86 ns) and a third
+       reached it. The last refinement of all six corners, with the rule of
+       DR-51, gave back its own axis at every corner at once.
      - tests/test_slew_axis.py, test_rule_reads_the_estimates_points_not_a_chord,
        test_rule_gives_the_axis_of_its_own_estimates_again and
        test_committed_sweep_axis_is_the_rule_applied_to_its_estimates.
@@ -647,3 +647,17 @@ test or run that covers each fix today.
        the extrapolated lookup at one point each against ngspice.
      - The section "Lookups beyond the last slew index" of each corner's
        report, and tests/test_extrapolation.py.
+   * - DR-51
+     - low
+     - The first whole build on the spanning axes listed a221oi_1 at 0.30 V
+       with a fall transition of 8,171 ns at 0.3 pF, 1 ns past the last
+       index of 8,170 ns, because the estimate that set the index is written
+       to three figures (8,170 ns). The lookup there was off by less than
+       0.01%, but the axis did not span the library's own transition.
+     - The rule widens each bound by half a unit of the estimate's last
+       figure before it rounds outward, and the check of a committed axis
+       does the same.
+     - tests/test_slew_axis.py, test_merge_checks_the_new_estimates_against_the_axis
+       (46.1 ns written fails a first index of 46.1 ns, 46.2 ns passes), and
+       the section "Lookups beyond the last slew index" of each sweep
+       corner's report, which lists no cell.

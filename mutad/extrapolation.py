@@ -91,7 +91,7 @@ def measure_beyond(kit: Kit, corner: Corner, results: dict[str, dict], run_dir, 
         cell = cell_from_result(kit, result)
         state = next(state for state in cell.states if state.key == entry["state"])
         slew = float(f"{entry['transition']:.{POINT_DIGITS}g}")
-        estimates = read_grid(grid_path, cell.name, [state.key], header, axes,
+        estimates = read_grid(grid_path, cell.name, [each.key for each in cell.states], header, axes,
                               corner.name == kit.header_corner)[state.key].estimates
         if estimates is not None:
             estimates = estimates.rebased([*estimates.slews, slew])

@@ -151,10 +151,18 @@ def upper_at(slews, column, slew: float) -> float:
     return float(column[int(np.searchsorted(slews, slew * (1 - 1e-9), side="left"))])
 
 
+def half_unit(value: float) -> float:
+    """Half a unit of the last figure that an estimate is written with, the most by which the value
+    that was simulated can differ from the one written."""
+    return 0.5 * 10.0 ** (np.floor(np.log10(abs(value))) - ESTIMATE_DIGITS + 1) if value else 0.0
+
+
 def fastest_and_slowest(axes: Axes, tables) -> tuple[float, float]:
     """The fastest output transition of any table at the axes' first slew and first load, as a
     lower bound, and the slowest at the last load and any slew up to the last, as an upper bound,
-    each table extended where its own slews end sooner."""
+    each table extended where its own slews end sooner. Estimates are written to ESTIMATE_DIGITS
+    figures, so each bound is widened by half a unit of its last figure: at 0.30 V a221oi_1's fall
+    transition at 0.3 pF is written 8,170 ns and simulates at 8,171 ns."""
     tables = list(tables)
     if not tables:
         raise GridError("no estimates to take the library's transitions from")
@@ -168,7 +176,7 @@ def fastest_and_slowest(axes: Axes, tables) -> tuple[float, float]:
         for name in TRANSITIONS:
             fastest = min(fastest, lower_at(table.slews, table.values[name][:, 0], first))
             slowest = max(slowest, max(upper_at(table.slews, table.values[name][:, -1], slew) for slew in at))
-    return fastest, slowest
+    return fastest - half_unit(fastest), slowest + half_unit(slowest)
 
 
 def spanning_slews(scaled: Axes, tables) -> tuple[float, ...]:

@@ -127,33 +127,39 @@ def test_garbled_section_record_fails():
 def test_point_beyond_the_table_against_a_second_run(kit, nominal, header, limits, run_dir):
     from mutad import bench, characterise, grids
 
-    cell, _ = characterise.truth_table(kit, nominal, "sg13g2_inv_1", run_dir)
-    state = cell.states[0]
+    # nand2_1 has two states; the second one's table is made to pass the last index, so it is the
+    # one listed and driven at 3 ns
+    cell, _ = characterise.truth_table(kit, nominal, "sg13g2_nand2_1", run_dir)
     axes = grids.header_axes(header)
-    estimates = grids.read_grid(grids.grid_file(nominal.name), cell.name, [state.key], header)[state.key].estimates
+    found = grids.read_grid(grids.grid_file(nominal.name), cell.name, [s.key for s in cell.states], header)
     slews, loads = [1.2 * NS, axes.slews[-1]], [0.1 * PF, axes.loads[-1]]
-    points = [bench.make_point(state, s, c, nominal, header.slew_band, estimates) for s in slews for c in loads]
-    found, _ = characterise.simulate_points(kit, nominal, cell, points, run_dir, "table", limits)
     names = {"cell_rise": "rise_delay", "cell_fall": "fall_delay", "rise_transition": "rise_slew",
              "fall_transition": "fall_slew"}
-    tables = {name: np.array([getattr(r, field) for r in found]).reshape(2, 2).tolist()
-              for name, field in names.items()}
-    # The table's rise transition is made to pass the last index, so inv_1 is listed and driven at 3 ns
-    tables["rise_transition"][1][1] = 3.0 * NS
+    states, tables = {}, {}
+    for state in cell.states:
+        points = [bench.make_point(state, s, c, nominal, header.slew_band, found[state.key].estimates)
+                  for s in slews for c in loads]
+        simulated, _ = characterise.simulate_points(kit, nominal, cell, points, run_dir, f"table_{state.pin}", limits)
+        tables[state.key] = {name: np.array([getattr(r, field) for r in simulated]).reshape(2, 2).tolist()
+                             for name, field in names.items()}
+        states[state.key] = {"pin": state.pin, "sense": state.sense, "side": state.side, "index_1": slews,
+                             "index_2": loads, "tables": tables[state.key]}
+    chosen = cell.states[1]
+    tables[chosen.key]["fall_transition"][1][1] = 3.0 * NS
     own = {"cell": cell.name, "corner": nominal.name, "inputs": cell.inputs, "output": cell.output,
-           "function": cell.function, "states": {state.key: {
-               "pin": state.pin, "sense": state.sense, "side": state.side, "index_1": slews, "index_2": loads,
-               "tables": tables}}}
+           "function": cell.function, "states": states}
     made = extrapolation.measure_beyond(kit, nominal, {cell.name: own}, run_dir / "beyond",
                                         grids.grid_file(nominal.name))
     (row,) = made["rows"]
-    assert row["cell"] == cell.name and row["slew"] == pytest.approx(3.0 * NS) and row["load"] == axes.loads[-1]
+    assert (row["cell"], row["state"], row["class"]) == (cell.name, chosen.key, "fall_transition")
+    assert row["slew"] == pytest.approx(3.0 * NS) and row["load"] == axes.loads[-1]
 
-    point = bench.make_point(state, 3.0 * NS, axes.loads[-1], nominal, header.slew_band,
+    estimates = found[chosen.key].estimates
+    point = bench.make_point(chosen, 3.0 * NS, axes.loads[-1], nominal, header.slew_band,
                              estimates.rebased([*estimates.slews, 3.0 * NS]))
     (second,), _ = characterise.simulate_points(kit, nominal, cell, [point], run_dir, "second", limits)
     for name, field in names.items():
         assert row["errors"][name]["ngspice"] == pytest.approx(getattr(second, field), rel=1e-3), name
         # The lookup extends the last slew interval at the last load, by hand
-        low, high = tables[name][0][1], tables[name][1][1]
+        low, high = tables[chosen.key][name][0][1], tables[chosen.key][name][1][1]
         assert row["errors"][name]["table"] == pytest.approx(high + (high - low) * (3.0 - 2.5074) / (2.5074 - 1.2))

@@ -73,15 +73,18 @@ def test_axis_that_already_spans_stays():
 
 
 def test_first_index_settles_at_the_fastest_transition_there():
-    # t = 10 ns + 0.2 s at the first load: the first index where t equals it is 12.5 ns
+    # t = 10 ns + 0.2 s at the first load equals its input at 12.5 ns. Less half a unit of the third
+    # figure that estimates are written with, the first index where t - 0.05 ns is not below it is
+    # 12.4375 ns, rounded down to 12.4 ns
     axis = grids.spanning_slews(SCALED, [table(linear(10, 0.2), linear(3000, 0.1))])
-    assert axis[0] == pytest.approx(12.5 * NS, rel=1e-9)
+    assert axis[0] == pytest.approx(12.4 * NS, rel=1e-9)
     assert axis[1:] == SCALED.slews[1:]
     assert grids.span_misses(Axes(SCALED.scale, axis, LOADS), [table(linear(10, 0.2), linear(3000, 0.1))]) == []
 
 
 def test_last_index_settles_at_the_slowest_transition_there_rounded_up():
-    # t = 5000 ns + 0.3 s at the last load: it equals its input at 7142.9 ns, rounded up to 7150 ns
+    # t = 5000 ns + 0.3 s at the last load: plus half a unit of its third figure (5 ns) it equals its
+    # input at 7150 ns
     tables = [table(linear(60, 0.1), linear(5000, 0.3))]
     axis = grids.spanning_slews(SCALED, tables)
     assert axis[-1] == pytest.approx(7150 * NS, rel=1e-9)
@@ -94,7 +97,7 @@ def test_fastest_and_slowest_of_two_tables_in_either_order(order):
     fast = table(linear(10, 0.2), linear(5000, 0.3))     # the fastest at the first load, the slowest at the last
     slow = table(linear(40, 0.2), linear(4000, 0.3))
     axis = grids.spanning_slews(SCALED, [fast, slow][::order])
-    assert axis[0] == pytest.approx(12.5 * NS, rel=1e-9)
+    assert axis[0] == pytest.approx(12.4 * NS, rel=1e-9)
     assert axis[-1] == pytest.approx(7150 * NS, rel=1e-9)
     other = [table(linear(40, 0.2), linear(5000, 0.3)), table(linear(10, 0.2), linear(4000, 0.3))][::order]
     assert grids.spanning_slews(SCALED, other) == axis
@@ -115,22 +118,22 @@ def convex(floor_ns, slope):
 
 def test_rule_reads_the_estimates_points_not_a_chord():
     # A transition flat at fast inputs: a chord from 3.2 ns to 200 ns lies above it, so the first
-    # index is taken from the point at 3.2 ns, 12.8 ns rounded down
+    # index is taken from the point at 3.2 ns, 12.816 ns less 0.05 ns rounded down
     tables = [table(convex(12.8, 0.2), linear(3000, 0.1), slews=(3.2 * NS, 200 * NS, 1000 * NS, 6000 * NS))]
     axis = grids.spanning_slews(SCALED, tables)
-    assert axis[0] == pytest.approx(12.8 * NS, rel=1e-12)
+    assert axis[0] == pytest.approx(12.7 * NS, rel=1e-12)
     assert grids.along_slew(tables[0].slews, tables[0].values["rise_transition"][:, 0], axis[0]) > 13.4 * NS
 
 
 def test_refining_again_settles_on_an_axis_that_the_rule_gives_again():
     # Each refinement simulates the base points of the axis that the one before made. With
-    # t = hypot(12.8 ns, 0.2 s) the first index goes 9.24, 12.9 and 13.0 ns, where it stays: the
-    # transition there is 13.06 ns, and 13.1 ns would lie above it
+    # t = hypot(12.8 ns, 0.2 s) the first index goes 9.23, 12.8 and 13.0 ns, where it stays: the
+    # transition there is 13.06 ns, less 0.05 ns 13.01 ns, and 13.1 ns would lie above it
     axes, made = [], SCALED.slews
     for _ in range(5):
         made = grids.spanning_slews(SCALED, [table(convex(12.8, 0.2), linear(5000, 0.3), slews=made)])
         axes.append(made[0] / NS)
-    assert axes[:4] == pytest.approx([9.24, 12.9, 13.0, 13.0], rel=1e-12)
+    assert axes[:4] == pytest.approx([9.23, 12.8, 13.0, 13.0], rel=1e-12)
     assert made[-1] == pytest.approx(7150 * NS, rel=1e-12)
     assert grids.span_misses(Axes(SCALED.scale, made, LOADS),
                              [table(convex(12.8, 0.2), linear(5000, 0.3), slews=made)]) == []
@@ -170,8 +173,10 @@ def test_transition_extrapolated_below_zero_fails():
 
 # The check of a committed axis, just past each end
 
+# With half a unit of the third figure, t - 0.05 ns at the first load reaches the first index at
+# 12.4375 ns, and t + 5 ns at the last load the last index at 7150 ns
 @pytest.mark.parametrize("first, last, misses", [
-    (12.5, 7150, 0), (12.5 * (1 + 1e-6), 7150, 1), (12.5, 7142.857 * (1 - 1e-6), 1), (13, 7000, 2)])
+    (12.4375, 7150, 0), (12.4375 * (1 + 1e-6), 7150, 1), (12.4375, 7150 * (1 - 1e-6), 1), (13, 7000, 2)])
 def test_axis_just_past_either_end_misses(first, last, misses):
     tables = [table(linear(10, 0.2), linear(5000, 0.3))]
     axes = Axes(SCALED.scale, (first * NS, *SCALED.slews[1:-1], last * NS), LOADS)
@@ -333,9 +338,10 @@ def test_committed_estimates_move_onto_the_new_axis(kit, header, tmp_path, grid_
 
 # The generator refuses estimates that its own axis does not span
 
-# Estimates are written to three figures, so one step past an end is 46.0 below 46.1 or 6,230 above 6,220
+# Estimates are written to three figures and may lie half a unit of the last one from what was
+# simulated, so the first index of 46.1 ns needs 46.2 ns written and the last of 6,220 ns 6,210 ns
 @pytest.mark.parametrize("where, value, fails", [
-    ("first", 46.1, False), ("first", 46.0, True), ("last", 6220, False), ("last", 6230, True)])
+    ("first", 46.2, False), ("first", 46.1, True), ("last", 6210, False), ("last", 6220, True)])
 def test_merge_checks_the_new_estimates_against_the_axis(header, tmp_path, grid_dir, capsys, where, value, fails):
     from mutad import cli
     from mutad.kit import PROJECT_ROOT

@@ -1,29 +1,29 @@
 # Grid refinement at typ_0p30V_25C
 
-Made by `make refine` in the working tree of commit e4168dc, with changes, on 2026-12-20. The base points of every state run first and give the window
+Made by `make refine` in the working tree of commit 55f664d, with changes, on 2026-12-20. The base points of every state run first and give the window
 estimates. Each level then probes the centres of the grid cells named by the level before (all
 cells at level 1). A centre whose error exceeds 0.5 of 5% or 2 ps has the midpoints of its
 edges probed as well, and the cell is split along each axis whose edge midpoint misses, or along
 both where neither does. Splitting stops after 3 levels.
 
-The refined cells hold 9666 grid points. The grid file is 86404 bytes.
+The refined cells hold 9674 grid points. The grid file is 86424 bytes.
 
-The mean inv_1 fan-out-of-four delay here is 193776.4 ps against 78.2 ps at nominal. The base slews are the header's times 2480, that ratio rounded to three figures, from 46.128 ns to 6218.35 ns. To span the output transitions of every cell of the library here, taken from the committed estimates, the first index is 12.8 ns and the last 8170 ns (architecture, Tables and grids). States without estimates of their own at this corner started from the nominal estimates times the ratio of each class (cell_rise 2797, cell_fall 2177, rise_transition 1126, fall_transition 2942).
+The mean inv_1 fan-out-of-four delay here is 193776.4 ps against 78.2 ps at nominal. The base slews are the header's times 2480, that ratio rounded to three figures, from 46.128 ns to 6218.35 ns. To span the output transitions of every cell of the library here, taken from the committed estimates, the first index is 12.7 ns and the last 8180 ns (architecture, Tables and grids). States without estimates of their own at this corner started from the nominal estimates times the ratio of each class (cell_rise 2797, cell_fall 2177, rise_transition 1126, fall_transition 2942).
 
 | Cell | Points simulated | Retried points |
 |---|---|---|
-| sg13g2_o21ai_1 | 4141 | 0 |
+| sg13g2_o21ai_1 | 4105 | 0 |
 | sg13g2_a221oi_1 | 11828 | 0 |
 | sg13g2_mux2_1 | 1705 | 0 |
 | sg13g2_xnor2_1 | 1954 | 0 |
 | sg13g2_nor3_1 | 1802 | 0 |
-| sg13g2_buf_8 | 294 | 0 |
-| sg13g2_inv_1 | 1027 | 0 |
-| sg13g2_nand2_1 | 1696 | 0 |
+| sg13g2_buf_8 | 356 | 0 |
+| sg13g2_inv_1 | 1029 | 0 |
+| sg13g2_nand2_1 | 1698 | 0 |
 
 | Cell | State | Slews | Loads | Missed per level | Splits along slew, load |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | A1__A20_B11 | 16 | 15 | 16 of 36, 14 of 72, 5 of 132, 1 of 102 | 23, 24 |
+| sg13g2_o21ai_1 | A1__A20_B11 | 16 | 14 | 16 of 36, 13 of 72, 5 of 112, 1 of 96 | 22, 23 |
 | sg13g2_o21ai_1 | A2__A10_B11 | 19 | 14 | 17 of 36, 14 of 84, 11 of 136, 0 of 124 | 25, 31 |
 | sg13g2_o21ai_1 | B1__A10_A21 | 23 | 16 | 22 of 36, 21 of 108, 20 of 240, 3 of 132 | 33, 49 |
 | sg13g2_o21ai_1 | B1__A11_A20 | 23 | 16 | 22 of 36, 21 of 108, 20 of 240, 3 of 132 | 32, 49 |
@@ -62,7 +62,7 @@ The mean inv_1 fan-out-of-four delay here is 193776.4 ps against 78.2 ps at nomi
 | sg13g2_nor3_1 | A__B0_C0 | 16 | 14 | 15 of 36, 13 of 72, 6 of 112, 1 of 96 | 22, 24 |
 | sg13g2_nor3_1 | B__A0_C0 | 16 | 14 | 14 of 36, 14 of 72, 9 of 128, 1 of 74 | 21, 27 |
 | sg13g2_nor3_1 | C__A0_B0 | 16 | 16 | 15 of 36, 15 of 72, 13 of 164, 2 of 82 | 23, 34 |
-| sg13g2_buf_8 | A | 13 | 10 | 15 of 36, 2 of 96, 0 of 18 | 17, 3 |
+| sg13g2_buf_8 | A | 14 | 11 | 15 of 36, 3 of 96, 0 of 58 | 18, 4 |
 | sg13g2_inv_1 | A | 24 | 17 | 23 of 36, 23 of 108, 20 of 264, 18 of 164 | 40, 50 |
 | sg13g2_nand2_1 | A__B1 | 21 | 16 | 21 of 36, 19 of 108, 18 of 246, 8 of 66 | 32, 46 |
 | sg13g2_nand2_1 | B__A1 | 21 | 16 | 21 of 36, 17 of 108, 15 of 210, 4 of 118 | 32, 40 |

@@ -1,29 +1,29 @@
 # Grid refinement at typ_0p40V_25C
 
-Made by `make refine` in the working tree of commit e4168dc, with changes, on 2026-12-20. The base points of every state run first and give the window
+Made by `make refine` in the working tree of commit 55f664d, with changes, on 2026-12-20. The base points of every state run first and give the window
 estimates. Each level then probes the centres of the grid cells named by the level before (all
 cells at level 1). A centre whose error exceeds 0.5 of 5% or 2 ps has the midpoints of its
 edges probed as well, and the cell is split along each axis whose edge midpoint misses, or along
 both where neither does. Splitting stops after 3 levels.
 
-The refined cells hold 7457 grid points. The grid file is 63429 bytes.
+The refined cells hold 7457 grid points. The grid file is 63417 bytes.
 
-The mean inv_1 fan-out-of-four delay here is 18285.7 ps against 78.2 ps at nominal. The base slews are the header's times 234, that ratio rounded to three figures, from 4.3524 ns to 586.732 ns. To span the output transitions of every cell of the library here, taken from the committed estimates, the first index is 1.34 ns and the last 697 ns (architecture, Tables and grids). States without estimates of their own at this corner started from the nominal estimates times the ratio of each class (cell_rise 269.4, cell_fall 200.3, rise_transition 96.17, fall_transition 182.6).
+The mean inv_1 fan-out-of-four delay here is 18285.7 ps against 78.2 ps at nominal. The base slews are the header's times 234, that ratio rounded to three figures, from 4.3524 ns to 586.732 ns. To span the output transitions of every cell of the library here, taken from the committed estimates, the first index is 1.33 ns and the last 698 ns (architecture, Tables and grids). States without estimates of their own at this corner started from the nominal estimates times the ratio of each class (cell_rise 269.4, cell_fall 200.3, rise_transition 96.17, fall_transition 182.6).
 
 | Cell | Points simulated | Retried points |
 |---|---|---|
-| sg13g2_o21ai_1 | 3138 | 0 |
-| sg13g2_a221oi_1 | 8511 | 0 |
+| sg13g2_o21ai_1 | 3151 | 0 |
+| sg13g2_a221oi_1 | 8515 | 0 |
 | sg13g2_mux2_1 | 1416 | 0 |
 | sg13g2_xnor2_1 | 1384 | 0 |
 | sg13g2_nor3_1 | 1581 | 0 |
 | sg13g2_buf_8 | 254 | 0 |
-| sg13g2_inv_1 | 751 | 0 |
-| sg13g2_nand2_1 | 1562 | 0 |
+| sg13g2_inv_1 | 756 | 0 |
+| sg13g2_nand2_1 | 1568 | 0 |
 
 | Cell | State | Slews | Loads | Missed per level | Splits along slew, load |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | A1__A20_B11 | 12 | 12 | 12 of 36, 8 of 72, 5 of 54, 0 of 22 | 12, 19 |
+| sg13g2_o21ai_1 | A1__A20_B11 | 12 | 12 | 13 of 36, 8 of 72, 5 of 54, 0 of 22 | 13, 19 |
 | sg13g2_o21ai_1 | A2__A10_B11 | 13 | 12 | 14 of 36, 10 of 84, 8 of 38, 1 of 42 | 15, 23 |
 | sg13g2_o21ai_1 | B1__A10_A21 | 20 | 16 | 18 of 36, 16 of 108, 14 of 208, 1 of 90 | 24, 39 |
 | sg13g2_o21ai_1 | B1__A11_A20 | 20 | 16 | 18 of 36, 16 of 108, 13 of 208, 1 of 90 | 25, 38 |
@@ -44,7 +44,7 @@ The mean inv_1 fan-out-of-four delay here is 18285.7 ps against 78.2 ps at nomin
 | sg13g2_a221oi_1 | C1__A10_A20_B10_B21 | 17 | 12 | 14 of 36, 13 of 60, 10 of 116, 0 of 68 | 19, 27 |
 | sg13g2_a221oi_1 | C1__A10_A20_B11_B20 | 18 | 12 | 14 of 36, 13 of 60, 7 of 116, 0 of 88 | 20, 24 |
 | sg13g2_a221oi_1 | C1__A10_A21_B10_B20 | 17 | 12 | 14 of 36, 13 of 60, 10 of 116, 0 of 68 | 19, 27 |
-| sg13g2_a221oi_1 | C1__A10_A21_B10_B21 | 17 | 13 | 14 of 36, 13 of 72, 10 of 124, 0 of 72 | 19, 28 |
+| sg13g2_a221oi_1 | C1__A10_A21_B10_B21 | 17 | 13 | 14 of 36, 14 of 60, 10 of 136, 0 of 72 | 20, 28 |
 | sg13g2_a221oi_1 | C1__A10_A21_B11_B20 | 18 | 13 | 14 of 36, 13 of 72, 7 of 124, 0 of 94 | 20, 25 |
 | sg13g2_a221oi_1 | C1__A11_A20_B10_B20 | 18 | 12 | 14 of 36, 13 of 60, 7 of 116, 0 of 88 | 20, 24 |
 | sg13g2_a221oi_1 | C1__A11_A20_B10_B21 | 18 | 13 | 14 of 36, 13 of 72, 7 of 124, 0 of 94 | 20, 25 |

@@ -1,25 +1,25 @@
 # Grid refinement at typ_0p80V_25C
 
-Made by `make refine` in the working tree of commit e4168dc, with changes, on 2026-12-20. The base points of every state run first and give the window
+Made by `make refine` in the working tree of commit 55f664d, with changes, on 2026-12-20. The base points of every state run first and give the window
 estimates. Each level then probes the centres of the grid cells named by the level before (all
 cells at level 1). A centre whose error exceeds 0.5 of 5% or 2 ps has the midpoints of its
 edges probed as well, and the cell is split along each axis whose edge midpoint misses, or along
 both where neither does. Splitting stops after 3 levels.
 
-The refined cells hold 7042 grid points. The grid file is 70992 bytes.
+The refined cells hold 7042 grid points. The grid file is 70953 bytes.
 
-The mean inv_1 fan-out-of-four delay here is 232.1 ps against 78.2 ps at nominal. The base slews are the header's times 2.97, that ratio rounded to three figures, from 0.055242 ns to 7.44698 ns. To span the output transitions of every cell of the library here, taken from the committed estimates, the first index is 0.0238 ns and the last 9.86 ns (architecture, Tables and grids). States without estimates of their own at this corner started from the nominal estimates times the ratio of each class (cell_rise 2.977, cell_fall 2.962, rise_transition 2.307, fall_transition 2.494).
+The mean inv_1 fan-out-of-four delay here is 232.1 ps against 78.2 ps at nominal. The base slews are the header's times 2.97, that ratio rounded to three figures, from 0.055242 ns to 7.44698 ns. To span the output transitions of every cell of the library here, taken from the committed estimates, the first index is 0.0237 ns and the last 9.87 ns (architecture, Tables and grids). States without estimates of their own at this corner started from the nominal estimates times the ratio of each class (cell_rise 2.977, cell_fall 2.962, rise_transition 2.307, fall_transition 2.494).
 
 | Cell | Points simulated | Retried points |
 |---|---|---|
-| sg13g2_o21ai_1 | 1997 | 0 |
-| sg13g2_a221oi_1 | 9600 | 0 |
+| sg13g2_o21ai_1 | 1993 | 0 |
+| sg13g2_a221oi_1 | 9581 | 0 |
 | sg13g2_mux2_1 | 1312 | 0 |
-| sg13g2_xnor2_1 | 880 | 0 |
-| sg13g2_nor3_1 | 1806 | 0 |
+| sg13g2_xnor2_1 | 879 | 0 |
+| sg13g2_nor3_1 | 1803 | 0 |
 | sg13g2_buf_8 | 137 | 0 |
-| sg13g2_inv_1 | 688 | 0 |
-| sg13g2_nand2_1 | 948 | 0 |
+| sg13g2_inv_1 | 686 | 0 |
+| sg13g2_nand2_1 | 947 | 0 |
 
 | Cell | State | Slews | Loads | Missed per level | Splits along slew, load |
 |---|---|---|---|---|---|

@@ -1,22 +1,22 @@
 # Grid refinement at typ_1p00V_25C
 
-Made by `make refine` in the working tree of commit e4168dc, with changes, on 2026-12-20. The base points of every state run first and give the window
+Made by `make refine` in the working tree of commit 55f664d, with changes, on 2026-12-20. The base points of every state run first and give the window
 estimates. Each level then probes the centres of the grid cells named by the level before (all
 cells at level 1). A centre whose error exceeds 0.5 of 5% or 2 ps has the midpoints of its
 edges probed as well, and the cell is split along each axis whose edge midpoint misses, or along
 both where neither does. Splitting stops after 3 levels.
 
-The refined cells hold 6825 grid points. The grid file is 73426 bytes.
+The refined cells hold 6842 grid points. The grid file is 73405 bytes.
 
-The mean inv_1 fan-out-of-four delay here is 118.1 ps against 78.2 ps at nominal. The base slews are the header's times 1.51, that ratio rounded to three figures, from 0.028086 ns to 3.78617 ns. To span the output transitions of every cell of the library here, taken from the committed estimates, the first index is 0.0117 ns and the last 5.42 ns (architecture, Tables and grids). States without estimates of their own at this corner started from the nominal estimates times the ratio of each class (cell_rise 1.506, cell_fall 1.516, rise_transition 1.406, fall_transition 1.42).
+The mean inv_1 fan-out-of-four delay here is 118.1 ps against 78.2 ps at nominal. The base slews are the header's times 1.51, that ratio rounded to three figures, from 0.028086 ns to 3.78617 ns. To span the output transitions of every cell of the library here, taken from the committed estimates, the first index is 0.0116 ns and the last 5.43 ns (architecture, Tables and grids). States without estimates of their own at this corner started from the nominal estimates times the ratio of each class (cell_rise 1.506, cell_fall 1.516, rise_transition 1.406, fall_transition 1.42).
 
 | Cell | Points simulated | Retried points |
 |---|---|---|
 | sg13g2_o21ai_1 | 1841 | 0 |
-| sg13g2_a221oi_1 | 9421 | 0 |
+| sg13g2_a221oi_1 | 9411 | 0 |
 | sg13g2_mux2_1 | 1401 | 0 |
 | sg13g2_xnor2_1 | 1118 | 0 |
-| sg13g2_nor3_1 | 1732 | 0 |
+| sg13g2_nor3_1 | 1779 | 0 |
 | sg13g2_buf_8 | 116 | 0 |
 | sg13g2_inv_1 | 618 | 0 |
 | sg13g2_nand2_1 | 941 | 0 |
@@ -60,7 +60,7 @@ The mean inv_1 fan-out-of-four delay here is 118.1 ps against 78.2 ps at nominal
 | sg13g2_xnor2_1 | B__A0 | 15 | 11 | 10 of 36, 8 of 24, 8 of 56, 0 of 108 | 13, 20 |
 | sg13g2_xnor2_1 | B__A1 | 12 | 9 | 5 of 36, 4 of 24, 0 of 70, 0 of 0 | 6, 8 |
 | sg13g2_nor3_1 | A__B0_C0 | 15 | 13 | 13 of 36, 10 of 84, 3 of 58, 1 of 88 | 13, 21 |
-| sg13g2_nor3_1 | B__A0_C0 | 17 | 13 | 13 of 36, 10 of 84, 5 of 58, 0 of 132 | 15, 22 |
+| sg13g2_nor3_1 | B__A0_C0 | 17 | 14 | 13 of 36, 11 of 84, 5 of 78, 0 of 142 | 16, 23 |
 | sg13g2_nor3_1 | C__A0_B0 | 18 | 15 | 13 of 36, 13 of 84, 12 of 114, 1 of 148 | 17, 33 |
 | sg13g2_buf_8 | A | 8 | 7 | 6 of 36, 0 of 12 | 6, 0 |
 | sg13g2_inv_1 | A | 16 | 15 | 14 of 36, 14 of 84, 14 of 132, 5 of 80 | 16, 37 |

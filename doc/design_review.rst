@@ -638,15 +638,20 @@ test or run that covers each fix today.
        to.
      - tests/test_sweep.py, test_sweep_header_scales_the_base_template[spanning].
    * - DR-50
-     - low
+     - medium
      - At the kit's other corners the kit's axis is passed further than at
-       nominal: a221oi_1 reaches 5.72 ns at slow_1p08V_125C and 0.3 pF, 2.28
-       times the last index, against 1.47 times at nominal.
-     - None to the axis, which is the kit's at its own corners. Every
-       corner's report lists the cells past the last index, with the error of
-       the extrapolated lookup at one point each against ngspice.
+       nominal. At slow_1p08V_125C and 0.3 pF a221oi_1 reaches 5.72 ns and
+       nor3_1 5.67 ns of rise transition, 2.28 and 2.26 times the last
+       index, against 1.47 times at nominal. Driven by that transition at
+       0.3 pF, the extrapolated fall_transition lookup misses ngspice by
+       -14.05% and -13.66% (2.81 and 2.73 times the bound). At nominal the
+       worst such lookup is nor3_1's cell_fall, +3.38% (0.68 of the bound).
+     - None to the axis in this change: the kit corners keep the kit's axis
+       (DR-45), and a spanning last index there is not chosen yet. Every
+       corner's report lists the cells past the last index with this error,
+       and the pending row project:kit_slew_range holds the miss.
      - The section "Lookups beyond the last slew index" of each corner's
-       report, and tests/test_extrapolation.py.
+       report (``make CONFIG=kit`` at 64d2e29), and tests/test_extrapolation.py.
    * - DR-51
      - low
      - The first whole build on the spanning axes listed a221oi_1 at 0.30 V

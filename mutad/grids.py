@@ -71,6 +71,8 @@ class Estimates:
         below it, so that a window errs long. A transition keeps half its nearest base value at
         least, so that it stays positive and a step cap errs fine."""
         slews = np.asarray(slews, dtype=float)
+        if len(slews) < 2 or not np.all(np.isfinite(slews)) or np.any(np.diff(slews) <= 0) or slews[0] <= 0:
+            raise GridError(f"estimates need new base slews that are positive and increasing, not {slews.tolist()}")
         values = {}
         for name, table in self.values.items():
             moved = np.array([[along_slew(self.slews, table[:, j], slew) for j in range(len(self.loads))]

@@ -391,3 +391,9 @@ def test_committed_sweep_axis_is_the_rule_applied_to_its_estimates(header, corne
     axes = grids.corner_axes(path, header, kit_axis=False)
     made = grids.spanning_slews(grids.header_axes(header, axes.scale), grids.library_estimates(path, header, axes).values())
     assert grids.same_slews(made, axes.slews)
+
+
+@pytest.mark.parametrize("slews", [[10 * NS, 10 * NS, 20 * NS], [20 * NS, 10 * NS], [0.0, 10 * NS], [10 * NS]])
+def test_estimates_on_garbled_new_slews_fail(slews):
+    with pytest.raises(GridError):
+        table(linear(60, 0.1), linear(3000, 0.3)).rebased(slews)

@@ -78,3 +78,31 @@ def test_nand_at_the_last_load_drives_an_inverter_within_its_table(kit, header, 
     (driver,), _ = simulate_points(kit, corner, cell, [point], run_dir, "driver", limits)
     assert driver.fall_slew <= last_slew
     receiver_lookup(kit, corner, header, limits, run_dir, driver.fall_slew, last_load)
+
+
+@pytest.mark.xfail(strict=True, reason="project:kit_slew_range: slow_1p08V_125C keeps the kit's slew axis, which nor3_1's "
+                                       "rise at 0.3 pF passes 2.26 times, and lookup extrapolated from the last interval "
+                                       "misses fall_transition (DR-50)")
+def test_nor_at_the_last_load_of_a_kit_corner_drives_a_nor_within_the_bound(kit, header, limits, run_dir):
+    corner = kit.corner("slow_1p08V_125C", grids.PROJECT_ROOT / "signoff" / "kit.limits.toml")
+    axes, cell, found = state_grid(kit, header, corner, "sg13g2_nor3_1", run_dir)
+    state = next(state for state in cell.states if state.key == "A__B0_C0")
+    grid = found[state.key]
+    last_slew, last_load = axes.slews[-1], axes.loads[-1]
+
+    def point(slew):
+        estimates = grid.estimates
+        if slew > estimates.slews[-1]:
+            estimates = estimates.rebased([*estimates.slews, slew])
+        return bench.make_point(state, slew, last_load, corner, header.slew_band, estimates, pace=axes.scale)
+
+    (driver,), _ = simulate_points(kit, corner, cell, [point(last_slew)], run_dir, "driver", limits)
+    slew = driver.rise_slew
+    assert slew > last_slew
+    low, high = grid.slews[-2], grid.slews[-1]
+    measured, at_low, at_high = simulate_points(kit, corner, cell, [point(slew), point(low), point(high)], run_dir,
+                                                "receiver", limits)[0]
+    for name in FIELDS:
+        below, above = getattr(at_low, name), getattr(at_high, name)
+        extrapolated = above + (slew - high) * (above - below) / (high - low)
+        assert tables.bound_ratio(extrapolated, getattr(measured, name)) <= 1.0, name

@@ -1,6 +1,6 @@
 # Library at fast_1p65V_m40C
 
-These figures come from one run of `make CONFIG=kit -j8` (all eight cells at the kit's five other shipped corners, on an 8-core machine) at commit 9b9347c, on 2026-12-20, with no build/run, build/lib or build/signoff beforehand. Its signoff failed only on the rebuilt check, because the nor3_1 sample of slow_1p08V_125C was not committed yet. `make CONFIG=kit update-samples` then wrote it (commit 0025ad4), and a second `make CONFIG=kit -j8` re-ran signoff and these reports on the same build, ending in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/fast_1p65V_m40C.toml`. The unseen-point columns are our own gate, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's fast_1p65V_m40C tables, from signoff's `models/reference.fast_1p65V_m40C.csv`. The same figures with signoff's arcs items are in `errors_fast_1p65V_m40C.md`.
+These figures come from one run of `make CONFIG=kit -j8` (all eight cells at the kit's five other shipped corners, on an 8-core machine) at commit 64d2e29, on 2026-12-20, with no run folders of these corners beforehand. It ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/fast_1p65V_m40C.toml`. The unseen-point columns are our own gate, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's fast_1p65V_m40C tables, from signoff's `models/reference.fast_1p65V_m40C.csv`. The same figures with signoff's arcs items are in `errors_fast_1p65V_m40C.md`. The kit's slew axis is kept here, and the last section lists the cells whose output transitions at the last load pass its last index, with the error of the extrapolated lookup at one point each, measured against ngspice in the same build.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
@@ -39,15 +39,19 @@ These figures come from one run of `make CONFIG=kit -j8` (all eight cells at the
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 766 | 62 | 0 | 0 | 1, 1, 1, 0 | 16, 1 |
-| sg13g2_a221oi_1 | 21 | 3811 | 280 | 0 | 0 | 1, 1, 1, 0 | 114, 9 |
-| sg13g2_mux2_1 | 6 | 732 | 71 | 0 | 0 | 1, 1, 1, 0 | 44, 4 |
-| sg13g2_xnor2_1 | 4 | 480 | 45 | 0 | 0 | 1, 1, 1, 0 | 17, 2 |
-| sg13g2_nor3_1 | 3 | 770 | 48 | 0 | 0 | 1, 1, 1, 0 | 14, 1 |
+| sg13g2_o21ai_1 | 5 | 766 | 62 | 0 | 0 | 1, 1, 1, 0 | 24, 2 |
+| sg13g2_a221oi_1 | 21 | 3811 | 280 | 0 | 0 | 1, 1, 1, 0 | 183, 13 |
+| sg13g2_mux2_1 | 6 | 732 | 71 | 0 | 0 | 1, 1, 1, 0 | 68, 6 |
+| sg13g2_xnor2_1 | 4 | 480 | 45 | 0 | 0 | 1, 1, 1, 0 | 28, 3 |
+| sg13g2_nor3_1 | 3 | 770 | 48 | 0 | 0 | 1, 1, 1, 0 | 23, 2 |
 | sg13g2_buf_8 | 1 | 72 | 8 | 0 | 0 | 1, 1, 1, 0 | 2, 0 |
-| sg13g2_inv_1 | 1 | 132 | 11 | 0 | 0 | 1, 1, 1, 0 | 1, 0 |
-| sg13g2_nand2_1 | 2 | 323 | 25 | 0 | 0 | 1, 1, 1, 0 | 4, 0 |
+| sg13g2_inv_1 | 1 | 132 | 11 | 0 | 0 | 1, 1, 1, 0 | 2, 0 |
+| sg13g2_nand2_1 | 2 | 323 | 25 | 0 | 0 | 1, 1, 1, 0 | 7, 1 |
 
-Characterisation of the corner took 229 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 365 CPU seconds, ngspice and Python together.
 
 Signoff's kit median over the written library at fast_1p65V_m40C: 3.75%.
+
+## Lookups beyond the last slew index
+
+No output transition of the 8 cells at the last load (0.3 pF) passes the last slew index (2.5074 ns).

@@ -1,6 +1,6 @@
 # Library at slow_1p08V_125C
 
-These figures come from one run of `make CONFIG=kit -j8` (all eight cells at the kit's five other shipped corners, on an 8-core machine) at commit 9b9347c, on 2026-12-20, with no build/run, build/lib or build/signoff beforehand. Its signoff failed only on the rebuilt check, because the nor3_1 sample of slow_1p08V_125C was not committed yet. `make CONFIG=kit update-samples` then wrote it (commit 0025ad4), and a second `make CONFIG=kit -j8` re-ran signoff and these reports on the same build, ending in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/slow_1p08V_125C.toml`. The unseen-point columns are our own gate, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's slow_1p08V_125C tables, from signoff's `models/reference.slow_1p08V_125C.csv`. The same figures with signoff's arcs items are in `errors_slow_1p08V_125C.md`.
+These figures come from one run of `make CONFIG=kit -j8` (all eight cells at the kit's five other shipped corners, on an 8-core machine) at commit 64d2e29, on 2026-12-20, with no run folders of these corners beforehand. It ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/slow_1p08V_125C.toml`. The unseen-point columns are our own gate, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's slow_1p08V_125C tables, from signoff's `models/reference.slow_1p08V_125C.csv`. The same figures with signoff's arcs items are in `errors_slow_1p08V_125C.md`. The kit's slew axis is kept here, and the last section lists the cells whose output transitions at the last load pass its last index, with the error of the extrapolated lookup at one point each, measured against ngspice in the same build.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
@@ -39,15 +39,29 @@ These figures come from one run of `make CONFIG=kit -j8` (all eight cells at the
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 595 | 50 | 0 | 0 | 1, 1, 1, 0 | 14, 1 |
-| sg13g2_a221oi_1 | 21 | 2634 | 223 | 0 | 0 | 1, 1, 1, 0 | 85, 7 |
-| sg13g2_mux2_1 | 6 | 522 | 53 | 0 | 0 | 1, 1, 1, 0 | 28, 2 |
-| sg13g2_xnor2_1 | 4 | 371 | 36 | 0 | 0 | 1, 1, 1, 0 | 14, 1 |
-| sg13g2_nor3_1 | 3 | 524 | 38 | 0 | 0 | 1, 1, 1, 0 | 11, 1 |
-| sg13g2_buf_8 | 1 | 49 | 6 | 0 | 0 | 1, 1, 1, 0 | 1, 0 |
-| sg13g2_inv_1 | 1 | 210 | 14 | 0 | 0 | 1, 1, 1, 0 | 2, 0 |
-| sg13g2_nand2_1 | 2 | 377 | 29 | 0 | 0 | 1, 1, 1, 0 | 6, 0 |
+| sg13g2_o21ai_1 | 5 | 595 | 50 | 0 | 0 | 1, 1, 1, 0 | 19, 2 |
+| sg13g2_a221oi_1 | 21 | 2634 | 223 | 0 | 0 | 1, 1, 1, 0 | 130, 11 |
+| sg13g2_mux2_1 | 6 | 522 | 53 | 0 | 0 | 1, 1, 1, 0 | 40, 4 |
+| sg13g2_xnor2_1 | 4 | 371 | 36 | 0 | 0 | 1, 1, 1, 0 | 20, 2 |
+| sg13g2_nor3_1 | 3 | 524 | 38 | 0 | 0 | 1, 1, 1, 0 | 16, 1 |
+| sg13g2_buf_8 | 1 | 49 | 6 | 0 | 0 | 1, 1, 1, 0 | 2, 0 |
+| sg13g2_inv_1 | 1 | 210 | 14 | 0 | 0 | 1, 1, 1, 0 | 3, 0 |
+| sg13g2_nand2_1 | 2 | 377 | 29 | 0 | 0 | 1, 1, 1, 0 | 8, 1 |
 
-Characterisation of the corner took 174 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 260 CPU seconds, ngspice and Python together.
 
 Signoff's kit median over the written library at slow_1p08V_125C: 3.68%.
+
+## Lookups beyond the last slew index
+
+These cells' slowest output transition at the last load (0.3 pF) passes the last slew index (2.5074 ns), so a stage that such a cell drives is looked up beyond its table, and a reader such as OpenSTA extrapolates from the last interval. Each row drives the cell's slowest state with that transition at the last load, once in ngspice and once by linear extrapolation of the written table. This is a listed figure, not a gate; the share of bound is the error over 5% or 2 ps.
+
+| Cell | State | Slowest transition (ns) | Times last index | cell_rise (%) | cell_fall (%) | rise_transition (%) | fall_transition (%) | Worst share of bound |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_o21ai_1 | A1__A20_B11 (rise_transition) | 4.407 | 1.76 | +0.06 | +0.00 | -1.68 | -3.79 | 0.76 |
+| sg13g2_a221oi_1 | C1__A11_A20_B11_B20 (rise_transition) | 5.722 | 2.28 | -0.16 | +4.68 | -2.56 | -14.05 | 2.81 |
+| sg13g2_xnor2_1 | A__B0 (rise_transition) | 3.789 | 1.51 | +0.00 | +0.01 | -1.53 | -2.20 | 0.44 |
+| sg13g2_nor3_1 | A__B0_C0 (rise_transition) | 5.672 | 2.26 | -0.11 | +5.16 | -1.93 | -13.66 | 2.73 |
+| sg13g2_nand2_1 | A__B1 (fall_transition) | 2.721 | 1.09 | +0.00 | -0.01 | -0.42 | -0.22 | 0.08 |
+
+The 5 points took 0 retries and 1 CPU seconds.

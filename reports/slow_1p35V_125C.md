@@ -1,6 +1,6 @@
 # Library at slow_1p35V_125C
 
-These figures come from one run of `make CONFIG=kit -j8` (all eight cells at the kit's five other shipped corners, on an 8-core machine) at commit 9b9347c, on 2026-12-20, with no build/run, build/lib or build/signoff beforehand. Its signoff failed only on the rebuilt check, because the nor3_1 sample of slow_1p08V_125C was not committed yet. `make CONFIG=kit update-samples` then wrote it (commit 0025ad4), and a second `make CONFIG=kit -j8` re-ran signoff and these reports on the same build, ending in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/slow_1p35V_125C.toml`. The unseen-point columns are our own gate, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's slow_1p35V_125C tables, from signoff's `models/reference.slow_1p35V_125C.csv`. The same figures with signoff's arcs items are in `errors_slow_1p35V_125C.md`.
+These figures come from one run of `make CONFIG=kit -j8` (all eight cells at the kit's five other shipped corners, on an 8-core machine) at commit 64d2e29, on 2026-12-20, with no run folders of these corners beforehand. It ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/slow_1p35V_125C.toml`. The unseen-point columns are our own gate, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's slow_1p35V_125C tables, from signoff's `models/reference.slow_1p35V_125C.csv`. The same figures with signoff's arcs items are in `errors_slow_1p35V_125C.md`. The kit's slew axis is kept here, and the last section lists the cells whose output transitions at the last load pass its last index, with the error of the extrapolated lookup at one point each, measured against ngspice in the same build.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
@@ -39,15 +39,28 @@ These figures come from one run of `make CONFIG=kit -j8` (all eight cells at the
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 573 | 51 | 0 | 0 | 1, 1, 1, 0 | 12, 1 |
-| sg13g2_a221oi_1 | 21 | 3183 | 246 | 0 | 0 | 1, 1, 1, 0 | 95, 7 |
-| sg13g2_mux2_1 | 6 | 622 | 58 | 0 | 0 | 1, 1, 1, 0 | 33, 3 |
-| sg13g2_xnor2_1 | 4 | 382 | 37 | 0 | 0 | 1, 1, 1, 0 | 13, 1 |
-| sg13g2_nor3_1 | 3 | 604 | 42 | 0 | 0 | 1, 1, 1, 0 | 11, 1 |
-| sg13g2_buf_8 | 1 | 49 | 6 | 0 | 0 | 1, 1, 1, 0 | 1, 0 |
-| sg13g2_inv_1 | 1 | 154 | 13 | 0 | 0 | 1, 1, 1, 0 | 1, 0 |
-| sg13g2_nand2_1 | 2 | 296 | 25 | 0 | 0 | 1, 1, 1, 0 | 4, 0 |
+| sg13g2_o21ai_1 | 5 | 573 | 51 | 0 | 0 | 1, 1, 1, 0 | 18, 2 |
+| sg13g2_a221oi_1 | 21 | 3183 | 246 | 0 | 0 | 1, 1, 1, 0 | 154, 12 |
+| sg13g2_mux2_1 | 6 | 622 | 58 | 0 | 0 | 1, 1, 1, 0 | 51, 4 |
+| sg13g2_xnor2_1 | 4 | 382 | 37 | 0 | 0 | 1, 1, 1, 0 | 21, 2 |
+| sg13g2_nor3_1 | 3 | 604 | 42 | 0 | 0 | 1, 1, 1, 0 | 18, 1 |
+| sg13g2_buf_8 | 1 | 49 | 6 | 0 | 0 | 1, 1, 1, 0 | 2, 0 |
+| sg13g2_inv_1 | 1 | 154 | 13 | 0 | 0 | 1, 1, 1, 0 | 2, 0 |
+| sg13g2_nand2_1 | 2 | 296 | 25 | 0 | 0 | 1, 1, 1, 0 | 6, 1 |
 
-Characterisation of the corner took 184 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 295 CPU seconds, ngspice and Python together.
 
 Signoff's kit median over the written library at slow_1p35V_125C: 3.35%.
+
+## Lookups beyond the last slew index
+
+These cells' slowest output transition at the last load (0.3 pF) passes the last slew index (2.5074 ns), so a stage that such a cell drives is looked up beyond its table, and a reader such as OpenSTA extrapolates from the last interval. Each row drives the cell's slowest state with that transition at the last load, once in ngspice and once by linear extrapolation of the written table. This is a listed figure, not a gate; the share of bound is the error over 5% or 2 ps.
+
+| Cell | State | Slowest transition (ns) | Times last index | cell_rise (%) | cell_fall (%) | rise_transition (%) | fall_transition (%) | Worst share of bound |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_o21ai_1 | A1__A20_B11 (rise_transition) | 3.069 | 1.22 | -0.04 | +0.25 | -0.38 | -0.77 | 0.15 |
+| sg13g2_a221oi_1 | A2__A11_B11_B20_C10 (rise_transition) | 3.898 | 1.55 | -0.19 | +1.42 | -1.34 | -2.98 | 0.60 |
+| sg13g2_xnor2_1 | B__A0 (rise_transition) | 2.657 | 1.06 | -0.01 | +0.02 | -0.14 | -0.21 | 0.04 |
+| sg13g2_nor3_1 | A__B0_C0 (rise_transition) | 3.862 | 1.54 | -0.23 | +4.53 | -1.23 | -2.71 | 0.91 |
+
+The 4 points took 0 retries and 1 CPU seconds.

@@ -1,6 +1,6 @@
 # Library at typ_1p50V_25C
 
-These figures come from one run of `make CONFIG=kit -j8` (all eight cells at the kit's five other shipped corners, on an 8-core machine) at commit 9b9347c, on 2026-12-20, with no build/run, build/lib or build/signoff beforehand. Its signoff failed only on the rebuilt check, because the nor3_1 sample of slow_1p08V_125C was not committed yet. `make CONFIG=kit update-samples` then wrote it (commit 0025ad4), and a second `make CONFIG=kit -j8` re-ran signoff and these reports on the same build, ending in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/typ_1p50V_25C.toml`. The unseen-point columns are our own gate, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's typ_1p50V_25C tables, from signoff's `models/reference.typ_1p50V_25C.csv`. The same figures with signoff's arcs items are in `errors_typ_1p50V_25C.md`.
+These figures come from one run of `make CONFIG=kit -j8` (all eight cells at the kit's five other shipped corners, on an 8-core machine) at commit 64d2e29, on 2026-12-20, with no run folders of these corners beforehand. It ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/typ_1p50V_25C.toml`. The unseen-point columns are our own gate, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's typ_1p50V_25C tables, from signoff's `models/reference.typ_1p50V_25C.csv`. The same figures with signoff's arcs items are in `errors_typ_1p50V_25C.md`. The kit's slew axis is kept here, and the last section lists the cells whose output transitions at the last load pass its last index, with the error of the extrapolated lookup at one point each, measured against ngspice in the same build.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
@@ -39,15 +39,26 @@ These figures come from one run of `make CONFIG=kit -j8` (all eight cells at the
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 655 | 57 | 0 | 0 | 1, 1, 1, 0 | 13, 1 |
-| sg13g2_a221oi_1 | 21 | 3391 | 262 | 0 | 0 | 1, 1, 1, 0 | 101, 8 |
-| sg13g2_mux2_1 | 6 | 628 | 59 | 0 | 0 | 1, 1, 1, 0 | 37, 3 |
-| sg13g2_xnor2_1 | 4 | 440 | 41 | 0 | 0 | 1, 1, 1, 0 | 16, 2 |
-| sg13g2_nor3_1 | 3 | 692 | 45 | 0 | 0 | 1, 1, 1, 0 | 13, 1 |
-| sg13g2_buf_8 | 1 | 56 | 7 | 0 | 0 | 1, 1, 1, 0 | 1, 0 |
-| sg13g2_inv_1 | 1 | 132 | 11 | 0 | 0 | 1, 1, 1, 0 | 1, 0 |
-| sg13g2_nand2_1 | 2 | 262 | 23 | 0 | 0 | 1, 1, 1, 0 | 4, 0 |
+| sg13g2_o21ai_1 | 5 | 655 | 57 | 0 | 0 | 1, 1, 1, 0 | 21, 2 |
+| sg13g2_a221oi_1 | 21 | 3391 | 262 | 0 | 0 | 1, 1, 1, 0 | 162, 13 |
+| sg13g2_mux2_1 | 6 | 628 | 59 | 0 | 0 | 1, 1, 1, 0 | 59, 5 |
+| sg13g2_xnor2_1 | 4 | 440 | 41 | 0 | 0 | 1, 1, 1, 0 | 25, 2 |
+| sg13g2_nor3_1 | 3 | 692 | 45 | 0 | 0 | 1, 1, 1, 0 | 20, 2 |
+| sg13g2_buf_8 | 1 | 56 | 7 | 0 | 0 | 1, 1, 1, 0 | 2, 0 |
+| sg13g2_inv_1 | 1 | 132 | 11 | 0 | 0 | 1, 1, 1, 0 | 2, 0 |
+| sg13g2_nand2_1 | 2 | 262 | 23 | 0 | 0 | 1, 1, 1, 0 | 6, 1 |
 
-Characterisation of the corner took 202 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 322 CPU seconds, ngspice and Python together.
 
 Signoff's kit median over the written library at typ_1p50V_25C: 3.77%.
+
+## Lookups beyond the last slew index
+
+These cells' slowest output transition at the last load (0.3 pF) passes the last slew index (2.5074 ns), so a stage that such a cell drives is looked up beyond its table, and a reader such as OpenSTA extrapolates from the last interval. Each row drives the cell's slowest state with that transition at the last load, once in ngspice and once by linear extrapolation of the written table. This is a listed figure, not a gate; the share of bound is the error over 5% or 2 ps.
+
+| Cell | State | Slowest transition (ns) | Times last index | cell_rise (%) | cell_fall (%) | rise_transition (%) | fall_transition (%) | Worst share of bound |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_a221oi_1 | C1__A11_A20_B11_B20 (rise_transition) | 2.71 | 1.08 | -0.03 | +0.41 | -0.33 | +0.36 | 0.08 |
+| sg13g2_nor3_1 | C__A0_B0 (rise_transition) | 2.688 | 1.07 | -0.01 | +0.23 | -0.17 | +0.21 | 0.05 |
+
+The 2 points took 0 retries and 0 CPU seconds.

@@ -28,17 +28,12 @@ class ExtrapolationError(MutadError):
 def lookup(index_1, index_2, values, x: float, y: float) -> float:
     """Bilinear lookup that extends the first and last interval of each axis linearly beyond the
     table, as OpenSTA extrapolates; inside the table it is plain bilinear interpolation."""
-    index_1, index_2, values = np.asarray(index_1, float), np.asarray(index_2, float), np.asarray(values, float)
-    if values.shape != (len(index_1), len(index_2)) or len(index_1) < 2 or len(index_2) < 2:
-        raise ExtrapolationError(f"table shape {values.shape} does not fit its indices")
-    if not (np.isfinite(x) and np.isfinite(y) and np.all(np.isfinite(values))):
+    if not (np.isfinite(x) and np.isfinite(y) and np.all(np.isfinite(np.asarray(values, float)))):
         raise ExtrapolationError("lookup of a point or table that is not finite")
-    i = int(min(max(np.searchsorted(index_1, x, side="right") - 1, 0), len(index_1) - 2))
-    j = int(min(max(np.searchsorted(index_2, y, side="right") - 1, 0), len(index_2) - 2))
-    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
-    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
-    return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
-                 + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+    try:
+        return tables.bilinear(index_1, index_2, values, x, y, extrapolate=True)
+    except (tables.TableError, ValueError) as problem:
+        raise ExtrapolationError(str(problem)) from None
 
 
 def slowest_transition(result: dict, last_load: float) -> dict:

@@ -18,18 +18,20 @@ class TableError(MutadError):
     pass
 
 
-def _interval(axis: np.ndarray, value: float) -> int:
-    if value < axis[0] or value > axis[-1]:
+def _interval(axis: np.ndarray, value: float, extrapolate: bool = False) -> int:
+    if not extrapolate and (value < axis[0] or value > axis[-1]):
         raise TableError(f"{value:.6g} lies outside the index {axis[0]:.6g} to {axis[-1]:.6g}")
     return int(min(max(np.searchsorted(axis, value, side="right") - 1, 0), len(axis) - 2))
 
 
-def bilinear(index_1, index_2, values, x: float, y: float) -> float:
-    """Lookup inside the table, linear in each axis as Liberty readers interpolate."""
+def bilinear(index_1, index_2, values, x: float, y: float, extrapolate: bool = False) -> float:
+    """Lookup inside the table, linear in each axis as Liberty readers interpolate. With
+    extrapolate, a point outside the table extends its first or last interval linearly, as
+    OpenSTA extrapolates."""
     index_1, index_2, values = np.asarray(index_1, float), np.asarray(index_2, float), np.asarray(values, float)
-    if values.shape != (len(index_1), len(index_2)):
+    if values.shape != (len(index_1), len(index_2)) or len(index_1) < 2 or len(index_2) < 2:
         raise TableError(f"table shape {values.shape} does not fit its indices")
-    i, j = _interval(index_1, x), _interval(index_2, y)
+    i, j = _interval(index_1, x, extrapolate), _interval(index_2, y, extrapolate)
     u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
     v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
     return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]

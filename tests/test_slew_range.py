@@ -29,6 +29,13 @@ def slowest_fall_state(found, load):
     return max(found, key=fall)
 
 
+def assert_line_meets_ngspice(slew, low, high, at_low, at_high, measured):
+    """Lookup along the slew axis is the line through the two grid points, extended beyond them."""
+    for name in FIELDS:
+        looked_up = grids.along_slew([low, high], [getattr(at_low, name), getattr(at_high, name)], slew)
+        assert tables.bound_ratio(looked_up, getattr(measured, name)) <= 1.0, name
+
+
 def receiver_lookup(kit, corner, header, limits, run_dir, slew, load):
     """An inv_1 at load driven by slew, in ngspice and by linear lookup between the two grid slews of
     its committed table around slew, simulated as well. load must be an index of the table."""
@@ -45,10 +52,7 @@ def receiver_lookup(kit, corner, header, limits, run_dir, slew, load):
 
     measured, at_low, at_high = simulate_points(kit, corner, cell, [point(slew), point(low), point(high)], run_dir,
                                                 "receiver", limits)[0]
-    for name in FIELDS:
-        below, above = getattr(at_low, name), getattr(at_high, name)
-        looked_up = below + (slew - low) * (above - below) / (high - low)
-        assert tables.bound_ratio(looked_up, getattr(measured, name)) <= 1.0, name
+    assert_line_meets_ngspice(slew, low, high, at_low, at_high, measured)
 
 
 def test_inverter_driven_by_an_inverter_stays_within_the_bound(kit, header, limits, run_dir):
@@ -102,7 +106,4 @@ def test_nor_at_the_last_load_of_a_kit_corner_drives_a_nor_within_the_bound(kit,
     low, high = grid.slews[-2], grid.slews[-1]
     measured, at_low, at_high = simulate_points(kit, corner, cell, [point(slew), point(low), point(high)], run_dir,
                                                 "receiver", limits)[0]
-    for name in FIELDS:
-        below, above = getattr(at_low, name), getattr(at_high, name)
-        extrapolated = above + (slew - high) * (above - below) / (high - low)
-        assert tables.bound_ratio(extrapolated, getattr(measured, name)) <= 1.0, name
+    assert_line_meets_ngspice(slew, low, high, at_low, at_high, measured)

@@ -38,11 +38,13 @@ NOMINAL := typ_1p20V_25C
 # never change.
 REPORT_SOURCES := $(addprefix mutad/,currents.py stagefit.py sweepfits.py histograms.py summary.py report.py)
 BEYOND_SOURCES := mutad/extrapolation.py
-SOURCES := $(filter-out $(REPORT_SOURCES) $(BEYOND_SOURCES),$(wildcard mutad/*.py mutad/decks/*.j2 mutad/templates/*.j2)) \
-	$(LIMITS)
+# The variation stage reads finished characterisation runs and never changes them
+VARIATION_SOURCES := $(wildcard mutad/variation/*.py) $(addprefix mutad/decks/,delvto.sp.j2 shift.sp.j2 chain.sp.j2)
+SOURCES := $(filter-out $(REPORT_SOURCES) $(BEYOND_SOURCES) $(VARIATION_SOURCES),\
+	$(wildcard mutad/*.py mutad/decks/*.j2 mutad/templates/*.j2)) $(LIMITS)
 
 .PHONY: all library samples update-samples mapping thresholds sweep-fits signoff report test pending setup refine \
-	report-only bench ci ci-library clean
+	report-only bench ci ci-library clean variation
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -169,6 +171,48 @@ $(FIT_REPORT): $(DEVICES)/thresholds.json $(DEVICES)/currents.json $(FIT_RESULTS
 		--thresholds $(DEVICES)/thresholds.json --currents $(DEVICES)/currents.json --plots $(OUT)/plots \
 		--command "make OUT=$(OUT) CONFIG=$(CONFIG) sweep-fits" --out $@
 
+# Threshold variation at the specification's seven supplies: the delvto check, then per cell and
+# supply the chain points and the sensitivities at them and at a 3 by 3 subset of the base axes,
+# the nor3_1 chain against its chain point, and the report with the inv_1 hand check. ARCS=ci keeps
+# the fixed arcs that CI runs.
+VARIATION := $(OUT)/variation
+ARCS ?= all
+CI_ARCS := sg13g2_inv_1/A sg13g2_nand2_1/A__B1 sg13g2_nor3_1/A__B0_C0 sg13g2_xnor2_1/A__B0
+arc_cell = $(firstword $(subst /, ,$(1)))
+arc_states = $(if $(filter ci,$(ARCS)),--states $(patsubst $(1)/%,%,$(filter $(1)/%,$(CI_ARCS))))
+VARIATION_CELLS := $(if $(filter ci,$(ARCS)),$(filter $(foreach arc,$(CI_ARCS),$(call arc_cell,$(arc))),$(CELLS)),$(CELLS))
+VARIATION_RECORDS := $(foreach corner,$(SWEEP_CORNERS),$(foreach cell,$(VARIATION_CELLS),\
+	$(VARIATION)/$(ARCS)/$(corner)/$(cell).json))
+VARIATION_REPORT := $(OUT)/reports/sensitivities.$(CONFIG).md
+CHAIN_CELL := sg13g2_nor3_1
+CHAIN_STATE := A__B0_C0
+
+$(VARIATION)/delvto.json: $(VENV)/done $(VARIATION_SOURCES) $(SPEC_LIMITS)
+	$(MUTAD) delvto --limits $(SPEC_LIMITS) --run-dir $(VARIATION)/delvto --out $@ --report $(VARIATION)/delvto.md
+
+$(VARIATION)/$(ARCS)/%.json: $(VARIATION)/delvto.json $(OUT)/run/%/result.json
+	$(MUTAD) sensitivities --corner $(*D) --limits $(SPEC_LIMITS) --cell $(*F) $(call arc_states,$(*F)) \
+		--result $(OUT)/run/$*/result.json --delvto $< --run-dir $(VARIATION)/run/$(ARCS)/$* --out $@
+
+# Each cell's arcs as ten-stage chains at the nominal supply; only the chain of DR-37 is gated
+CHAIN_RECORDS := $(foreach cell,$(VARIATION_CELLS),$(VARIATION)/chain_$(ARCS)/$(cell).json)
+
+$(VARIATION)/chain_$(ARCS)/%.json: $(VENV)/done $(VARIATION_SOURCES) $(OUT)/run/$(NOMINAL)/%/result.json
+	$(MUTAD) chain-check --corner $(NOMINAL) --limits $(SPEC_LIMITS) $(call arc_states,$*) \
+		$(if $(filter $(CHAIN_CELL),$*),--gate $(CHAIN_STATE)) --result $(OUT)/run/$(NOMINAL)/$*/result.json \
+		--run-dir $(VARIATION)/run/$(ARCS)/chain/$* --out $@
+
+variation: $(VARIATION_REPORT)
+
+# A configuration with the supply sweep runs the variation stage in its main job
+all: $(if $(FITS),variation)
+
+$(VARIATION_REPORT): $(VARIATION_RECORDS) $(CHAIN_RECORDS) $(DEVICES)/thresholds.json $(DEVICES)/currents.json
+	$(MUTAD) variation-report --limits $(SPEC_LIMITS) --delvto $(VARIATION)/delvto.json \
+		--chain-checks $(CHAIN_RECORDS) --thresholds $(DEVICES)/thresholds.json \
+		--currents $(DEVICES)/currents.json --command "make OUT=$(OUT) CONFIG=$(CONFIG) ARCS=$(ARCS) variation" \
+		--out $@ $(VARIATION_RECORDS)
+
 # Yosys maps a small design of ours with every library and proves it equivalent
 $(OUT)/mapping/%/mapped: $(OUT)/lib/%.lib
 	$(MUTAD) mapping --liberty $< --work-dir $(@D)
@@ -179,7 +223,8 @@ mapping: $(foreach corner,$(CORNERS),$(OUT)/mapping/$(corner)/mapped)
 pending: library
 	$(MUTAD) pending --file signoff/pending --lib-dir $(OUT)/lib
 
-signoff: library pending mapping $(FITS)
+# The planted pMOS sign fault reruns one arc's sensitivities against the delvto record
+signoff: library pending mapping $(FITS) $(VARIATION)/delvto.json
 	$(SIGNOFF) run signoff/$(CONFIG).toml | tee $(OUT)/signoff.$(CONFIG).txt
 	tail -n 1 $(OUT)/signoff.$(CONFIG).txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
@@ -211,6 +256,7 @@ report-only: $(VENV)/done $(foreach corner,$(CORNERS),$(OUT)/run/$(corner)/extra
 CI_CONFIGS := nominal sweep kit_sample
 
 ci: ci-library
+	$(MAKE) OUT=build/ci CONFIG=sweep ARCS=ci variation
 	$(foreach config,$(CI_CONFIGS),$(MAKE) OUT=build/ci CONFIG=$(config) report &&) true
 
 ci-library: $(addprefix ci-library-,$(CI_CONFIGS))
@@ -227,4 +273,4 @@ test: setup
 
 clean:
 	rm -rf build/run build/lib build/samples build/signoff build/reports build/ci build/bench build/mapping \
-		build/devices build/fanout
+		build/devices build/fanout build/variation

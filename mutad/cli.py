@@ -12,7 +12,9 @@ from . import (benchmark, cells, characterise, devices, extrapolation, grids, hi
                refine, report)
 from . import scaling, summary, sweepfits
 from . import MutadError
-from .kit import Kit
+from .kit import Kit, read_corners
+from .variation import VariationError, chaincheck, delvto, handcheck, sensitivity
+from .variation import report as variation_report
 
 
 def _corner(kit: Kit, args):
@@ -288,6 +290,92 @@ def command_summary(args) -> None:
     print(text)
 
 
+def command_sensitivities(args) -> None:
+    kit = Kit(args.kit)
+    corner = _corner(kit, args)
+    result = characterise.load(Path(args.result))
+    if (result["cell"], result["corner"]) != (args.cell, corner.name):
+        raise VariationError(f"{args.result} holds {result['cell']} at {result['corner']}, not {args.cell} at "
+                             f"{corner.name}")
+    signs = delvto.read_signs(Path(args.delvto))
+    record = sensitivity.sensitivities(kit, corner, result, signs, Path(args.run_dir), args.states or None)
+    characterise.save(record, Path(args.out))
+    for key, entry in record["states"].items():
+        for edge, figures in entry["edges"].items():
+            k = figures["points"]["chain"]["k"]
+            text = ", ".join(f"{name} {value * 1e9:+.4g}" for name, value in k.items())
+            print(f"{args.cell} {corner.name} {key} {edge}: k at the chain point (ps/mV) {text}")
+    for large in record["large"]:
+        print(f"{args.cell} {corner.name} {large['state']} {large['edge']}: {large['shift'] * 1e3:+.0f} mV on "
+              f"{large['device']} slows it {large['slowdown']:.3g} times")
+    print(f"{args.cell} {corner.name}: {record['runs']} runs, {record['retries']} retried, "
+          f"model loads {record['model_loads']}")
+    if not record["passed"]:
+        for miss in record["sign_misses"]:
+            print(f"sign rule: {miss}")
+        raise VariationError(f"{args.cell} {corner.name}: {len(record['sign_misses'])} conducting devices without a "
+                             f"positive k; the record is written to {args.out}")
+
+
+def command_delvto(args) -> None:
+    record = delvto.main_check(Path(args.limits), Path(args.run_dir), Path(args.out), Path(args.report), args.kit)
+    worst = max(row["error_pct"] for row in record["rows"])
+    print(f"delvto signs {record['signs']}; every mapped shift within {worst:.2f}% of the shift")
+
+
+def command_variation_report(args) -> None:
+    stamp = run_stamp()
+    kit = Kit(args.kit)
+    corners = list(read_corners(Path(args.limits)).values())
+    records = variation_report.load_records([Path(path) for path in args.records])
+    record = characterise.load(Path(args.delvto))
+    delvto.judge(record)
+    chained = [characterise.load(Path(path)) for path in args.chain_checks]
+    chain_text = variation_report.chain_section(chained)
+    hand = handcheck.check(kit, corners, records, kit.header_corner, _records(Path(args.thresholds), "threshold"),
+                           _records(Path(args.currents), "on-current"))
+    text, passed = variation_report.build(records, delvto.format_report(record), chain_text, hand, stamp,
+                                          args.command)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"sensitivity report written to {out}")
+    if not hand["passed"]:
+        raise VariationError(f"hand check of {hand['cell']} {hand['edge']}: k {hand['k']:.4g} s/V is "
+                             f"{hand['ratio']:.3f} times the hand estimate {hand['hand']:.4g} s/V, outside a factor "
+                             f"of {hand['factor']:g}")
+    missed = [record["cell"] for record in chained if not record["passed"]]
+    if missed:
+        raise VariationError(f"the gated chain check of {', '.join(missed)} did not pass")
+    if not passed:
+        raise VariationError("a sensitivity record did not pass the conducting-path rule")
+
+
+def command_chain_check(args) -> None:
+    kit = Kit(args.kit)
+    corner = _corner(kit, args)
+    result = characterise.load(Path(args.result))
+    states = args.states or list(result["states"])
+    unknown = sorted(set(args.gate) - set(states))
+    if unknown:
+        raise VariationError(f"gated states {unknown} are not among the states checked")
+    checks = []
+    for key in states:
+        checks.append(chaincheck.run_check(kit, corner, result, key, Path(args.run_dir) / key))
+        check = checks[-1]
+        print(f"{result['cell']} {key} at {corner.name}: worst middle stage {check['worst_ratio']:.2f} of its "
+              f"bound{' (gated)' if key in args.gate else ''}")
+    gated = [check for check in checks if check["state"] in args.gate]
+    record = {"cell": result["cell"], "corner": corner.name, "gated": list(args.gate), "checks": checks,
+              "passed": all(check["passed"] for check in gated)}
+    characterise.save(record, Path(args.out))
+    for check in gated:
+        print(chaincheck.format_report(check))
+    if not record["passed"]:
+        raise VariationError(f"{result['cell']} at {corner.name}: the middle stages of a gated chain miss the chain "
+                             f"point's delays; the record is written to {args.out}")
+
+
 def corner_arguments(step: argparse.ArgumentParser) -> None:
     step.add_argument("--corner", required=True)
     step.add_argument("--limits", required=True, help="locked limits file of the configuration")
@@ -422,6 +510,43 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--command", required=True)
     step.add_argument("--out", required=True)
     step.set_defaults(function=command_summary)
+
+    step = sub.add_parser("sensitivities")
+    corner_arguments(step)
+    step.add_argument("--cell", required=True)
+    step.add_argument("--states", nargs="*", help="state keys of the cell; every state if none")
+    step.add_argument("--result", required=True, help="the cell's characterisation result at this corner")
+    step.add_argument("--delvto", required=True, help="record of mutad delvto")
+    step.add_argument("--run-dir", required=True)
+    step.add_argument("--out", required=True)
+    step.set_defaults(function=command_sensitivities)
+
+    step = sub.add_parser("delvto")
+    step.add_argument("--limits", required=True)
+    step.add_argument("--run-dir", required=True)
+    step.add_argument("--out", required=True)
+    step.add_argument("--report", required=True)
+    step.set_defaults(function=command_delvto)
+
+    step = sub.add_parser("variation-report")
+    step.add_argument("--limits", required=True, help="limits file that names the supplies of the records")
+    step.add_argument("--delvto", required=True)
+    step.add_argument("--chain-checks", nargs="+", required=True, help="records of mutad chain-check")
+    step.add_argument("--thresholds", required=True)
+    step.add_argument("--currents", required=True)
+    step.add_argument("--command", required=True)
+    step.add_argument("--out", required=True)
+    step.add_argument("records", nargs="+")
+    step.set_defaults(function=command_variation_report)
+
+    step = sub.add_parser("chain-check")
+    corner_arguments(step)
+    step.add_argument("--states", nargs="*", help="state keys of the cell; every state if none")
+    step.add_argument("--gate", nargs="*", default=[], help="states whose middle stages must meet the bound")
+    step.add_argument("--result", required=True, help="the cell's characterisation result at this corner")
+    step.add_argument("--run-dir", required=True)
+    step.add_argument("--out", required=True)
+    step.set_defaults(function=command_chain_check)
 
     args = parser.parse_args(argv)
     try:

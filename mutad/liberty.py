@@ -92,13 +92,20 @@ def timing_groups(result: dict, header: Header) -> list[Group]:
     return groups
 
 
-def pin_capacitance(result: dict, pin: str, vdd: float, header: Header) -> dict[str, str]:
-    """Largest charge over swing among the pin's states, for each edge."""
+def capacitances(result: dict, pin: str, vdd: float) -> tuple[float, float]:
+    """Largest charge over swing among the pin's states, for each edge, in farads."""
     records = [record for record in result["states"].values() if record["pin"] == pin]
+    if not records:
+        raise LibertyError(f"{result['cell']} has no states of pin {pin}")
     rise = max(record["rise_charge"] for record in records) / vdd
     fall = max(record["fall_charge"] for record in records) / vdd
     if rise <= 0 or fall <= 0:
         raise LibertyError(f"{result['cell']} pin {pin}: capacitance not positive ({rise:.3g}, {fall:.3g} F)")
+    return rise, fall
+
+
+def pin_capacitance(result: dict, pin: str, vdd: float, header: Header) -> dict[str, str]:
+    rise, fall = capacitances(result, pin, vdd)
     scale = header.cap_scale
     return {"name": pin, "rise_capacitance": number(rise / scale), "fall_capacitance": number(fall / scale),
             "capacitance": number((rise + fall) / 2 / scale)}

@@ -1,0 +1,147 @@
+import dataclasses
+
+import pytest
+
+from mutad.cells import State
+from mutad.kit import LIMITS_FILE
+from mutad.variation import VariationError, chain, chaincheck
+
+PS = 1e-12
+FF = 1e-15
+
+# Synthetic tables, linear in slew and load so that lookup is exact
+SLEWS = [10 * PS, 400 * PS]
+LOADS = [1 * FF, 20 * FF]
+LOAD = 5 * FF
+INTRINSIC, PER_SLEW, PER_LOAD = 20 * PS, 0.2, 2 * PS / FF
+RISE_OVER_FALL = 3
+
+
+def plane(intrinsic, per_slew, per_load, slews):
+    return [[intrinsic + per_slew * slew + per_load * load for load in LOADS] for slew in slews]
+
+
+def synthetic(sense, slews=SLEWS):
+    fall = plane(INTRINSIC, PER_SLEW, PER_LOAD, slews)
+    rise = [[RISE_OVER_FALL * value for value in row] for row in fall]
+    return {"pin": "A", "sense": sense, "index_1": slews, "index_2": LOADS, "tables": {
+        "fall_transition": fall, "rise_transition": rise,
+        "cell_fall": plane(30 * PS, 0.3, 4 * PS / FF, slews),
+        "cell_rise": plane(50 * PS, 0.4, 6 * PS / FF, slews)}}
+
+
+def cell_fall(slew):
+    return 30 * PS + 0.3 * slew + 4 * PS / FF * LOAD
+
+
+def cell_rise(slew):
+    return 50 * PS + 0.4 * slew + 6 * PS / FF * LOAD
+
+
+def test_synthetic_table_corners_differ():
+    corners = synthetic("negative_unate")["tables"]["fall_transition"]
+    assert len({value for row in corners for value in row}) == 4
+
+
+def test_inverting_chain_solves_both_edges_together():
+    # s_r = 3 (k + b s_f) and s_f = k + b s_r, with k the transition's load part
+    k = INTRINSIC + PER_LOAD * LOAD
+    fall_out = k * (1 + RISE_OVER_FALL * PER_SLEW) / (1 - RISE_OVER_FALL * PER_SLEW ** 2)
+    rise_out = RISE_OVER_FALL * (k + PER_SLEW * fall_out)
+
+    point = chain.chain_point(synthetic("negative_unate"), LOAD)
+
+    assert point.transitions["rise"] == pytest.approx(rise_out, rel=1e-6)
+    assert point.transitions["fall"] == pytest.approx(fall_out, rel=1e-6)
+    assert point.slews["rise"] == pytest.approx(fall_out, rel=1e-6)
+    assert point.slews["fall"] == pytest.approx(rise_out, rel=1e-6)
+    assert point.delays["rise"] == pytest.approx(cell_rise(fall_out), rel=1e-6)
+    assert point.delays["fall"] == pytest.approx(cell_fall(rise_out), rel=1e-6)
+
+
+def test_positive_chain_solves_each_edge_alone():
+    k = INTRINSIC + PER_LOAD * LOAD
+    rise_out = RISE_OVER_FALL * k / (1 - RISE_OVER_FALL * PER_SLEW)
+    fall_out = k / (1 - PER_SLEW)
+
+    point = chain.chain_point(synthetic("positive_unate"), LOAD)
+
+    assert point.slews["rise"] == pytest.approx(rise_out, rel=1e-6)
+    assert point.slews["fall"] == pytest.approx(fall_out, rel=1e-6)
+    assert point.delays["rise"] == pytest.approx(cell_rise(rise_out), rel=1e-6)
+    assert point.delays["fall"] == pytest.approx(cell_fall(fall_out), rel=1e-6)
+
+
+def test_fixed_point_below_slew_axis_fails():
+    # The inverting fixed point sits near 55 ps, under this axis
+    with pytest.raises(VariationError, match="outside the slew axis"):
+        chain.chain_point(synthetic("negative_unate", [100 * PS, 400 * PS]), LOAD)
+
+
+# nor3_1 A at 1.20 V, at the chain point of its characterised tables
+
+PIN_CAPACITANCE = 3.69 * FF
+NOR3_POINT = {
+    "sense": "negative_unate", "load": chain.FANOUT * PIN_CAPACITANCE,
+    "slews": {"rise": 87.1 * PS, "fall": 221.8 * PS},
+    "delays": {"rise": 225.2 * PS, "fall": 142.9 * PS},
+    "transitions": {"rise": 221.8 * PS, "fall": 87.1 * PS},
+}
+NOR3_STATE = State("A", "negative_unate", {"B": 0, "C": 0})
+
+
+@pytest.fixture(scope="module")
+def nor3_chain(kit, tmp_path_factory):
+    corner = kit.corner("typ_1p20V_25C", LIMITS_FILE)
+    run_dir = tmp_path_factory.mktemp("chain")
+    record = chaincheck.check_chain(kit, corner, "sg13g2_nor3_1", NOR3_STATE, NOR3_POINT, PIN_CAPACITANCE, run_dir)
+    plan = chaincheck.plan_chain("sg13g2_nor3_1", NOR3_STATE, NOR3_POINT, PIN_CAPACITANCE, corner,
+                                 kit.header().slew_band)
+    return record, plan, run_dir / chaincheck.RAW
+
+
+def test_nor3_chain_middle_stages_match_chain_point(nor3_chain):
+    record, _, _ = nor3_chain
+    middle = [(row["stage"], row["edge"]) for row in record["rows"] if row["gated"]]
+    assert sorted(middle) == sorted((stage, edge) for stage in range(4, 8) for edge in ("rise", "fall"))
+    assert record["passed"], chaincheck.format_report(record)
+
+
+@pytest.mark.parametrize("damage", ["missing", "truncated", "doubled"])
+def test_broken_raw_file_fails(nor3_chain, tmp_path, damage):
+    _, plan, raw = nor3_chain
+    blob = raw.read_bytes()
+    broken = tmp_path / "chain.raw"
+    if damage == "truncated":
+        broken.write_bytes(blob[:len(blob) // 2])
+    elif damage == "doubled":
+        broken.write_bytes(blob + blob)
+    with pytest.raises(VariationError):
+        chaincheck.read_chain(broken, plan)
+
+
+def test_unsettled_stage_fails(nor3_chain, limits):
+    _, plan, raw = nor3_chain
+    plots = chaincheck.read_chain(raw, plan)
+    with pytest.raises(VariationError, match="not within 2% of its rail"):
+        chaincheck.measure_chain(plots, dataclasses.replace(plan, window=plan.window / 10), limits)
+
+
+# inv_1 A at 1.20 V: the real gate load of the next stage slows a chain more than four pin
+# capacitances do, a listed miss
+INV_CAPACITANCE = 3.749 * FF
+INV_POINT = {
+    "sense": "negative_unate", "load": chain.FANOUT * INV_CAPACITANCE,
+    "slews": {"rise": 51.10 * PS, "fall": 66.87 * PS},
+    "delays": {"rise": 72.99 * PS, "fall": 71.46 * PS},
+    "transitions": {"rise": 66.87 * PS, "fall": 51.10 * PS},
+}
+
+
+@pytest.mark.xfail(strict=True, reason="project:chain_point_load: the middle stages of an inv_1 chain miss the chain "
+                                       "point's cell_fall by -8.6%")
+def test_inv_chain_middle_stages_match_chain_point(kit, tmp_path):
+    corner = kit.corner("typ_1p20V_25C", LIMITS_FILE)
+    record = chaincheck.check_chain(kit, corner, "sg13g2_inv_1", State("A", "negative_unate", {}), INV_POINT,
+                                    INV_CAPACITANCE, tmp_path)
+    assert record["passed"], chaincheck.format_report(record)

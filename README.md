@@ -8,7 +8,7 @@ On a fresh machine of this project's kind, these two commands do all set-up them
 
 | Command | What it does |
 |---|---|
-| `make` | characterises every cell at every corner, writes `build/lib/CORNER.lib`, maps a small design with each library, runs `signoff run signoff/mutad.toml` and writes the reports and error histograms under `build/` |
+| `make` | characterises every cell at every corner, writes `build/lib/CORNER.lib`, maps a small design with each library, runs `signoff run signoff/mutad.toml`, runs the variation stage on every arc at all seven supplies and writes the reports and error histograms under `build/` |
 | `make test` | runs the tests (pytest) |
 
 Make creates `build/venv` (with the system's packages) and installs the package and its Python dependencies there. `make -j N` runs one ngspice process per cell and corner in parallel. The corners and cells come from the configuration's locked limits file (`CONFIG=mutad` by default). These targets are used less often:
@@ -19,6 +19,7 @@ Make creates `build/venv` (with the system's packages) and installs the package 
 | `make ci` | builds the three samples that CI signs off under `build/ci/` (all eight cells at typ_1p20V_25C, inv_1, nand2_1, nor3_1 and xnor2_1 at the six sweep corners, and the same four cells at slow_1p08V_125C and fast_1p32V_m40C) and runs `signoff run` on `signoff/nominal.toml`, `signoff/sweep.toml` and `signoff/kit_sample.toml`; `.ci/run` does the same stage by stage |
 | `make refine CORNER=typ_0p30V_25C` | generator that rewrites `config/grids/CORNER.toml` and `reports/refine_CORNER.md` (nominal by default); `CELLS=sg13g2_inv_1` refines one cell and keeps the others' grids |
 | `make bench` | runs a fixed list of inv_1, a221oi_1 and mux2_1 points three ways and writes `build/reports/bench_typ_1p20V_25C.md` (see `reports/bench.md`) |
+| `make variation` | the delvto check, the chain points and the per-transistor sensitivities of every arc at the seven supplies, the chain check and `build/reports/sensitivities.CONFIG.md` (see `reports/sensitivities.md`); `ARCS=ci` keeps the four arcs that CI runs |
 | `make update-samples` | copies the one-cell libraries of the configuration (nor3_1 and o21ai_1 at nominal, nor3_1 at 0.60 V, 0.30 V and slow_1p08V_125C) into `samples/`, which signoff holds to the fresh build |
 
 `make refine` is run when the models, cells or corners change, and its output is committed. A corner outside the specification is refined with its configuration, as in `make CONFIG=kit refine CORNER=slow_1p08V_125C`. Every build target takes `OUT=DIR` for its build root (`build` by default).
@@ -37,7 +38,7 @@ The project needs the command `signoff`, which is installed on the machine. Only
 | `signoff/kit.toml` | all eight | slow_1p08V_125C, fast_1p32V_m40C, typ_1p50V_25C, slow_1p35V_125C, fast_1p65V_m40C | `build/` | `make CONFIG=kit` |
 | `signoff/kit_sample.toml` | inv_1, nand2_1, nor3_1, xnor2_1 | slow_1p08V_125C, fast_1p32V_m40C | `build/ci/` | CI, `make ci` |
 
-CI also runs the mapping check on every library it wrote, the thresholds, the unseen-point gate and the sweep fits of its four sweep cells at all seven supplies (`make OUT=build/ci CONFIG=sweep sweep-fits`). The kit ships tables at typ_1p20V_25C and at the five corners of `signoff/kit.limits.toml`, and signoff compares our tables with the kit's at each of them. The sweep corners have no kit tables.
+CI also runs the mapping check on every library it wrote, the thresholds, the unseen-point gate, the sweep fits of its four sweep cells at all seven supplies (`make OUT=build/ci CONFIG=sweep sweep-fits`) and the variation stage on four arcs at all seven supplies (`make OUT=build/ci CONFIG=sweep ARCS=ci variation`). The kit ships tables at typ_1p20V_25C and at the five corners of `signoff/kit.limits.toml`, and signoff compares our tables with the kit's at each of them. The sweep corners have no kit tables.
 
 `signoff/pending` holds one row per figure not yet met and per part of the requirements not yet built. Rows keyed `mutad:liberty:CELL/CORNER/present` list a cell that is left out, with its measured error. Rows keyed `project:PART` list a part that does not exist yet. An accuracy gate never stands on the list: `make pending` fails on a row that names signoff's `arcs` or `reference` checks, our unseen-point gate or any own gate (`mutad:gate:...`), and on a cell that was left out without its row.
 
@@ -58,6 +59,7 @@ CI also runs the mapping check on every library it wrote, the thresholds, the un
 | Histograms | `mutad/histograms.py` | error histograms per arc class (PNG under `build/plots/`) and their table |
 | Devices | `mutad/devices.py`, `mutad/decks/idvg.sp.j2`, `mutad/decks/ion.sp.j2` | Id-Vg thresholds of every device size in the cells, the check that the lowest supply lies below them, and the on current from 0 V to the highest supply |
 | Sweep fits | `mutad/currents.py`, `mutad/stagefit.py`, `mutad/sweepfits.py` | eqs. 20 to 22 of the Islam and Onodera paper fitted to the on current, eq. 18 fitted per arc, slew row and supply, and `build/reports/sweep_fits.CONFIG.md` with a plot under `build/plots/` |
+| Variation | `mutad/variation/`, `mutad/decks/delvto.sp.j2`, `shift.sp.j2`, `chain.sp.j2` | the delvto check, chain points, per-transistor sensitivities at them, ten-stage chains against them and `build/reports/sensitivities.CONFIG.md` |
 | Bench | `mutad/benchmark.py` | CPU seconds a point in one process and in one process per point, and the step cap's error |
 
 The input is a straight ramp whose full swing is the table slew over the slew band (20% to 80%, derate 1). Each point runs the rising and then the falling input, each as a transient of its own that starts from the DC operating point, and every point of a cell runs in one ngspice process with `alter`, so the models load once per cell for all grid points. The DC start matters where a cell has a floating internal node. In o21ai_1 with A1 high and A2 low, the node between the A1 and A2 pMOS is only partly discharged when a falling edge is followed at once by a rising one, and rise_transition at 0.95 ns and 6.6 fF reads 220.6 ps that way against 227.1 ps from a DC start, which is how signoff simulates. The truth table is a short run of its own, and the unseen points and any retries are separate runs.
@@ -84,6 +86,16 @@ Thresholds are extracted from Id-Vg sweeps of every sg13_lv_nmos and sg13_lv_pmo
 
 The sweep fits show where the current models of the Islam and Onodera paper hold. A second run for each temperature ties gate and drain of every device size to a supply swept from 0 V in 5 mV steps, so each point is the on current at VGS = VDS = VDD. The alpha-power law (eq. 20) is fitted on the supplies at least 0.1 V above the constant-current threshold at 50 mV (1.20 V to 0.60 V today) and the modified EKV model (eq. 22) on all seven, each with VT within 50 mV of the threshold and by least squares on the logarithm of the current. Only two supplies lie below the threshold, as many as the weak-inversion exponential (eq. 21) has parameters, so it is fitted on the sweep points between the lowest supply and the threshold, less the supplies, with VT held at the threshold. Every model is then evaluated at every supply, and a prediction more than 5% off ngspice, or not finite (eq. 20 below its VT), is a miss. The stage-delay model (eq. 18) assumes a step input, so it is fitted to each slew row of each table on its own: the delay is an intrinsic part plus C_L VDD over an effective current, fitted on the even load points and tested on the odd ones against 5% or 2 ps. The fastest-slew row gives each arc's effective current, which is set against each current model's change with supply. `make sweep-fits` writes the report of the configuration's cells, and `make` runs it on the whole library (`reports/sweep_fits.md` is a copy). It fails on a missing supply or a garbled record, and unless the inv_1 cell_fall current from two table entries agrees with the fit within 2%. The misses are listed in the report and are findings about the models, not failures of the build.
 
+### Threshold variation
+
+A threshold shift is the increase of a transistor's threshold magnitude, so a positive shift slows both device types. It reaches the PSP instance inside each kit transistor through delvto, as in `alter @n.xdut.xn0.nsg13_lv_nmos[delvto] = 0.01`, and every shift that the flow applies passes through one mapping (`mutad/variation/shifts.py`) with the sign that delvto needs per device type. `mutad delvto` measures that sign on the inv_1 nMOS and pMOS from Id-Vg sweeps at 50 mV, 0.30 V and 1.20 V drain bias. It then applies plus and minus 50 mV once through the mapping and once through a DC source in series with the gate, and the constant-current threshold must move by the shift within 2% in both. Any miss stops the variation stage with a message that names the device type and the shift. Both signs are +1, and the worst error is 0.45% of the shift, on the pMOS (`reports/sensitivities.md`). Because delvto passes, the cell netlists are not rewritten with series gate sources.
+
+Every variation figure of an arc is taken at its chain point, one per arc, edge and supply. The path is a chain of identical stages of the arc, each loaded by four times the related pin's Liberty capacitance. In a positive-unate chain every stage switches the same way, so each edge is driven by its own output transition, solved as a fixed point of the table lookup. In an inverting chain the edges alternate, so the rising stage is driven by the fall transition of the stage before and the other way round, and the two slews are solved together (`mutad/variation/chain.py`). For nor3_1 A with B and C low at 1.20 V and 14.76 fF, cell_fall is 142.9 ps behind a 221.8 ps rise and cell_rise 225.2 ps behind an 87.1 ps fall. `mutad chain-check` runs ten stages of an arc in ngspice, each stage driving the next one's input and a capacitor of three pin capacitances, and compares stages 4 to 7 with the chain point's delays against 5% or 2 ps. The chain of nor3_1 A is gated. The others are reported, because a lumped load of four pin capacitances is faster than the real input of the next stage in some arcs (inv_1 by 8.6% on the fall), and those misses stand in `signoff/pending`.
+
+`mutad sensitivities` finds k for every arc, edge and transistor by central differences of plus and minus 10 mV on one transistor at a time, at the chain point and at the first, middle and last slew and load of the supply's base axes. The figures are kept in seconds per volt, because at a slow input and a light load a delay can be near zero, and the relative k of eq. 3 is k over the nominal delay at the chain point. All runs of one cell and supply go into one ngspice process (`mutad/decks/shift.sp.j2`), and each run alters delvto only where its vector differs from the run before. A run sizes its window from the committed estimates times exp(shift/vT), an upper bound on the slowdown because a device's current cannot fall faster than its weak-inversion exponential. Unsettled runs are retried as in characterisation and counted.
+
+Devices on the conducting path from the output to its final rail must have a positive k at the chain point. The path is found by switch-level evaluation of the netlist in the state after the edge (`mutad/variation/paths.py`), so internal nets such as net1 of xnor2_1 take their levels from their own stages. Devices off the path are reported, because some have a legitimately negative k (XN0 of a221oi_1 with C1 switching, A1 high and A2 low passes net2's charge into Y). At the subset's corners a parallel device on the path can also have a small negative k, so only the chain point is gated. The report compares k interpolated from the 3 by 3 subset with the direct figure at the chain point, and checks the inv_1 fall at 1.20 V against the alpha-power law: with an input ramp t_T, d(delay)/dVT is t_T/((1 + alpha) VDD) plus alpha times the load's part of the delay over VDD - VT, and ngspice must agree within a factor of 1.5. A planted patch (`tests/faults/pmos_sign.patch`) flips the sign of every pMOS shift, and signoff's `[[fault]]` entry `pmos_sign` holds that the conducting-path rule then fails on the rising output of nor3_1 A.
+
 Default timing groups (a pin with more than one sensitised state) copy all four tables from the state that is slowest at the largest slew and load, because tables merged entry by entry from several states have steps that no index point can interpolate.
 
 ## Layout
@@ -93,7 +105,7 @@ Default timing groups (a pin with more than one sensitised state) copy all four 
 | `mutad/` | the package |
 | `config/grids/` | refined index points and window estimates per state, generated by `mutad refine` |
 | `signoff/` | the signoff configurations, the locked limits and the pending list |
-| `tests/` | pytest tests, `cases/` for inputs we write, `fixtures/` for files from elsewhere |
+| `tests/` | pytest tests, `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for planted patches |
 | `doc/design_review.rst` | the design-review table |
 | `reports/` | short committed reports, each naming the run that made it |
 | `samples/` | one-cell libraries of nor3_1 and o21ai_1, generated by `make update-samples` |

@@ -15,7 +15,11 @@ current and stage-delay fits by one reviewer with the same material. DR-42 to DR
 were found by building a configuration of one's own with a kit corner on commit
 8d3d48f, and DR-45 and DR-46 by reasoning through the change that followed. DR-47 to
 DR-51 were found while the slew axes of the sweep corners were made to span the
-library's own transitions. The table keeps the result, together with the
+library's own transitions. DR-37 to DR-41 come from a third review, of the
+change that adds kit corners, the sweep slew range, variation and the worst
+of N, by one reviewer with the requirements and the whole plan, using short
+ngspice probes. DR-52 to DR-54 were found while the sensitivities were
+built. The table keeps the result, together with the
 test or run that covers each fix today.
 
 .. list-table::
@@ -165,8 +169,13 @@ test or run that covers each fix today.
        into Y during the fall, so a higher threshold on XN0 speeds the fall.
      - The sign rule applies only to devices on the conducting path from the
        output to its final rail. The k of other devices are reported.
-     - Not built yet. It waits for variation (sensitivity run on the C1
-       states of a221oi_1, with the planted pMOS sign fault still caught).
+     - mutad/variation/paths.py finds the path by switch-level evaluation
+       of the netlist in the state after the edge; tests/test_paths.py
+       leaves XN0 off the fall path of every a221oi_1 C1 state with A1
+       high and A2 low, and a k of -5 ps/V on it is no miss. The
+       whole-library run lists XN0's negative k in those states
+       (reports/sensitivities.md, "Conducting-path rule"), and signoff's
+       ``[[fault]]`` entry pmos_sign is caught on nor3_1 A rising.
    * - DR-10
      - medium
      - The planted fault that reads mV as V also scales the expected spread.
@@ -308,8 +317,12 @@ test or run that covers each fix today.
      - The retry rule is built: tests/test_bench.py (one and three retries
        settle with windows 4 and 64 times longer, a fourth unsettled run
        fails the cell). The scaled estimates wait for the supply sweep
-       (refinement of the 0.30 V corner) and the shifted runs for variation
-       (nor3_1 at 0.30 V with 100 mV on its conducting nMOS).
+       (refinement of the 0.30 V corner). A shifted run sizes its window
+       from the estimate times exp(shift/vT), which bounds the slowdown
+       from above until the response models exist: nor3_1 A falling at
+       0.30 V with +100 mV on XN0 settles without a retry and slows 8.62
+       times (reports/sensitivities.md, "Large shift on the conducting
+       nMOS", in every build that runs nor3_1 A).
    * - DR-20
      - medium
      - Window estimates per state, slew and load would be the delay and
@@ -539,6 +552,55 @@ test or run that covers each fix today.
        read as a clean one.
      - The device table names every parameter that ended at a bound.
      - tests/test_sweepfits.py, test_parameter_at_its_bound_is_named.
+   * - DR-37
+     - high
+     - A chain point that takes each edge at its own output transition is
+       wrong where the edges alternate. For nor3_1 A with B and C low at
+       1.20 V and 12.0 fF, cell_fall is 72 ps at its own 58 ps transition
+       and 123 ps behind the 188 ps rise of the stage before, so a 10-stage
+       path is 1,598 ps, not 724 ps or 2,239 ps. All four CI arcs invert.
+     - A positive-unate chain keeps one fixed point per edge. An inverting
+       chain solves s_r = T_r(s_f, C) and s_f = T_f(s_r, C) together, and
+       each edge's sensitivities are taken behind the other edge's
+       transition.
+     - tests/test_chaincheck.py (the solver on tables whose rise transition
+       is three times the fall, both senses, a fixed point off the axis
+       fails). The ten-stage ngspice chain of nor3_1 A at 1.20 V is gated
+       in every build and passes at 0.73 of the bound
+       (reports/sensitivities.md).
+   * - DR-38
+     - high
+     - At 0.30 V neither straight response model meets 5%. For inv_1
+       falling at 10 fF and a 137 ns input, the log-linear model misses
+       ngspice by -5.7% at -25 mV and by -37% at a 77 mV RTN tail.
+     - A third model sums per-device response curves in ln d, and the
+       simplest model that meets 5% on sampled and tail vectors is used.
+     - Not built yet. It waits for the response models.
+   * - DR-39
+     - medium
+     - The 10%-of-change rule fails on correct code at a tail vector: for
+       inv_1 falling at 1.20 V, 10 fF and 30 ps, ngspice moves 7.16 ps and
+       the linear model 6.26 ps at 77 mV, 12.6% short, while the
+       per-sample error is 1.8%.
+     - The change rule applies to sampled vectors. Tail vectors hold the
+       response model to 5% per sample.
+     - Not built yet. It waits for the response models.
+   * - DR-40
+     - medium
+     - A WID sigma from A_VT alone misses the kit's Monte Carlo spread on
+       buf_8's 5.92 um output nMOS (5.12 mV against 4.45 mV), because the
+       kit also draws length, width and mobility.
+     - Each size's sigma is predicted from every drawn term, each from
+       Id-Vg runs at plus and minus its sigma, summed in quadrature.
+     - Not built yet. It waits for the samplers.
+   * - DR-41
+     - medium
+     - SDF max as typ times a ratio breaks at a negative delay (inv_1 at
+       0.30 V, 1 fF and an 8.16 us input has cell_rise of -64 ns).
+     - Max and min are typ plus and minus an absolute shift from k in
+       seconds per volt. The writer checks min <= typ <= max.
+     - Not built yet. It waits for SDF. k is stored in seconds per volt
+       (reports/sensitivities.md), but see DR-54.
    * - DR-42
      - high
      - A configuration of one's own naming the kit's slow_1p08V_125C
@@ -666,3 +728,52 @@ test or run that covers each fix today.
        (46.1 ns written fails a first index of 46.1 ns, 46.2 ns passes), and
        the section "Lookups beyond the last slew index" of each sweep
        corner's report, which lists no cell.
+   * - DR-52
+     - medium
+     - The chain point loads each stage with four Liberty pin capacitances.
+       A ten-stage ngspice chain, each stage driving the next one's input
+       and three pin capacitances, is slower in some arcs: at 1.20 V the
+       middle stages of inv_1 A miss the chain point's cell_fall by -8.6%
+       (1.71 times the bound), and 10 of the library's 43 arcs miss by 1.01
+       to 1.71 times (o21ai_1 B1, nand2_1, four a221oi_1 states). A single
+       inv_1 stage driven by a ramp into the lumped load gives the table's
+       values (71.47 against 71.46 ps), so the difference lies in the real
+       input of the next stage and its waveform.
+     - None in this change. The chain of DR-37 (nor3_1 A) is gated and
+       passes. Every build runs the other arcs' chains at 1.20 V and
+       reports them, and the pending row project:chain_point_load holds
+       the misses until a load rule for the chain point is chosen.
+     - tests/test_chaincheck.py, test_inv_chain_middle_stages_match_chain_point
+       (a strict expected failure), and the section "Chain points against
+       a chain of cells" of reports/sensitivities.md.
+   * - DR-53
+     - low
+     - A sign rule over every point of the 3 by 3 subset fails on a correct
+       netlist. In a221oi_1 A1 with A2 high and B1, B2 and C1 low, rising
+       at 2.51 ns and 1 fF at 1.20 V, XP4 and XP1 are in parallel on the
+       conducting path and have a k of -3.7 ps/V (-3.4 ps/V with a step
+       cap 16 times finer, -3.1 ps/V with plus and minus 30 mV). Their
+       thresholds set how far net1 and net3 discharge before the edge, and
+       at a slow input and a light load that outweighs their share of the
+       drive.
+     - The rule holds the k_i of eq. 3, at the chain point. Conducting
+       devices whose k at a subset point is not positive are listed in the
+       report.
+     - tests/test_sensitivity.py, test_sign_rule_gates_the_chain_point;
+       the section "Conducting-path rule" of reports/sensitivities.md.
+   * - DR-54
+     - medium
+     - k interpolated bilinearly in log slew and log load from the 3 by 3
+       subset misses the direct k at the chain point by a median of more
+       than 100% at every supply (inv_1 fall at 1.20 V: 333 against
+       125 ps/V), because k grows about linearly with load and the
+       subset's loads are 1, 64.8 and 300 fF. Interpolating linearly in
+       slew and load does better (143 against 125 ps/V there), with a
+       median difference of 4.3% to 9.8% per supply, but still misses by
+       29% to 56% at the worst device of each supply.
+     - None in this change: both differences are reported per supply. SDF,
+       which needs k at each instance's own slew and load (DR-41), cannot
+       take it from this subset in log axes, as the pending row
+       project:sdf says.
+     - The section "Interpolation from the 3 by 3 subset" of
+       reports/sensitivities.md.

@@ -116,10 +116,12 @@ def measure_point(point: bench.Point, pair: list[rawfile.Plot], cell: cells.Cell
                        charge[True], -charge[False])
 
 
-def run_with_retry(kit, corner, cell, points, run_dir, name, limits):
-    """Unsettled or aborted points run again together in a further process, each time with a window
-    RETRY_STRETCH times longer, at most RETRIES times. Every retried point is counted."""
-    results, loads = simulate_points(kit, corner, cell, points, run_dir, name, limits)
+def retry_unsettled(simulate, items: list, stretch) -> tuple[list, dict[str, int], int, list[int]]:
+    """simulate(items, suffix) runs items in one process and gives None for each unsettled or aborted
+    one. Those run again together in a further process, each time with a window RETRY_STRETCH times
+    longer (stretch(item, factor)), at most RETRIES times, and every retried item is counted. Returns
+    the results, the model loads, the retry count and the indices that never settled."""
+    results, loads = simulate(items, "")
     retries = 0
     retry_loads = 0
     for attempt in range(1, bench.RETRIES + 1):
@@ -127,20 +129,26 @@ def run_with_retry(kit, corner, cell, points, run_dir, name, limits):
         if not missing:
             break
         factor = bench.RETRY_STRETCH ** attempt
-        retried = [bench.stretched(points[i], factor) for i in missing]
-        again, used = simulate_points(kit, corner, cell, retried, run_dir, f"{name}_retry{attempt}", limits)
+        again, used = simulate([stretch(items[i], factor) for i in missing], f"_retry{attempt}")
         retries += len(missing)
         retry_loads += used
         for index, result in zip(missing, again):
             results[index] = result
     missing = [index for index, result in enumerate(results) if result is None]
+    return results, {"main": loads, "retry": retry_loads}, retries, missing
+
+
+def run_with_retry(kit, corner, cell, points, run_dir, name, limits):
+    results, loads, retries, missing = retry_unsettled(
+        lambda items, suffix: simulate_points(kit, corner, cell, items, run_dir, name + suffix, limits),
+        points, bench.stretched)
     if missing:
         point = points[missing[0]]
         raise CharacteriseError(
             f"{cell.name} {point.state.key} slew {point.slew:.4g} s load {point.load:.4g} F and "
             f"{len(missing) - 1} more points not settled or aborted after {bench.RETRIES} retries, the last with "
             f"a window {bench.RETRY_STRETCH ** bench.RETRIES:g} times longer")
-    return results, {"main": loads, "retry": retry_loads}, retries
+    return results, loads, retries
 
 
 def characterise(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, grid_path: Path) -> dict:

@@ -78,6 +78,12 @@ def test_fixed_point_below_slew_axis_fails():
         chain.chain_point(synthetic("negative_unate", [100 * PS, 400 * PS]), LOAD)
 
 
+def test_transition_leaving_the_table_fails():
+    # At the axis's last slew the rise transition is 150 ps, past the last index
+    with pytest.raises(VariationError, match="leaves the table"):
+        chain.chain_point(synthetic("negative_unate", [10 * PS, 100 * PS]), LOAD)
+
+
 # nor3_1 A at 1.20 V, at the chain point of its characterised tables
 
 PIN_CAPACITANCE = 3.69 * FF

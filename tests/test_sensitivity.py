@@ -287,3 +287,29 @@ def test_report_reader_fails_on_garbled_records(tmp_path):
             variation_report.load_records([good, path])
     with pytest.raises(VariationError, match="no sensitivity records"):
         variation_report.load_records([])
+
+
+# Retries
+
+def test_unsettled_runs_are_retried_and_counted(inverter, nominal, header, monkeypatch, kit, run_dir, limits):
+    point = bench.make_point(inverter.states[0], 50e-12, 15e-15, nominal, header.slew_band)
+    target = Target("A", "chain", "fall", 50e-12, 15e-15)
+    runs = [Run(target, vector, point, 0) for vector in ({}, {"XN0": 0.01}, {"XN0": -0.01})]
+    windows = []
+
+    def settles_late(kit, corner, cell, items, devices, signs, run_dir, name, limits):
+        windows.append((name, [item.point.settle[0] for item in items]))
+        return [object() if item.point.settle[0] > 10 * point.settle[0] or not item.shifts else None
+                for item in items], 1
+
+    monkeypatch.setattr(sensitivity, "simulate", settles_late)
+    results, loads, retried = sensitivity.run_all(kit, nominal, inverter, runs, INVERTER_DEVICES, SIGNS, run_dir,
+                                                  limits)
+    assert all(result is not None for result in results)
+    assert retried == 4 and loads == {"main": 1, "retry": 2}
+    assert [name for name, _ in windows] == ["shifted", "shifted_retry1", "shifted_retry2"]
+    assert windows[2][1][0] == pytest.approx(16 * point.settle[0])
+
+    monkeypatch.setattr(sensitivity, "simulate", lambda *args: ([None] * len(args[3]), 1))
+    with pytest.raises(VariationError, match="A chain fall nominal and 2 more runs did not settle after 3 retries"):
+        sensitivity.run_all(kit, nominal, inverter, runs, INVERTER_DEVICES, SIGNS, run_dir, limits)

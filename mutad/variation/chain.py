@@ -80,16 +80,19 @@ def chain_point(record: dict, load: float, where: str = "") -> ChainPoint:
     def fall(slew):
         return lookup(record, "fall_transition", slew, load)
 
-    if sense == "positive_unate":
-        rise_out = _root(lambda s: rise(s) - s, slews, f"{where} rise")
-        fall_out = _root(lambda s: fall(s) - s, slews, f"{where} fall")
-        drivers = {"rise": rise_out, "fall": fall_out}
-    elif sense == "negative_unate":
-        fall_out = _root(lambda s: fall(rise(s)) - s, slews, where)
-        rise_out = rise(fall_out)
-        drivers = {"rise": fall_out, "fall": rise_out}
-    else:
-        raise VariationError(f"{where}: no chain for sense {sense!r}")
+    try:
+        if sense == "positive_unate":
+            rise_out = _root(lambda s: rise(s) - s, slews, f"{where} rise")
+            fall_out = _root(lambda s: fall(s) - s, slews, f"{where} fall")
+            drivers = {"rise": rise_out, "fall": fall_out}
+        elif sense == "negative_unate":
+            fall_out = _root(lambda s: fall(rise(s)) - s, slews, where)
+            rise_out = rise(fall_out)
+            drivers = {"rise": fall_out, "fall": rise_out}
+        else:
+            raise VariationError(f"{where}: no chain for sense {sense!r}")
+    except tables.TableError as problem:
+        raise VariationError(f"{where}: the chain's transition leaves the table ({problem})") from None
 
     transitions = {"rise": rise(drivers["rise"]), "fall": fall(drivers["fall"])}
     outputs = {"rise": rise_out, "fall": fall_out}

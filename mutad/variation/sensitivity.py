@@ -152,26 +152,14 @@ def measure_run(run: Run, plot: rawfile.Plot, cell: Cell, limits: dict) -> measu
 
 
 def run_all(kit, corner, cell, runs, devices, signs, run_dir, limits):
-    """Unsettled runs go again in a process of their own with windows RETRY_STRETCH times longer, at
-    most RETRIES times, and are counted. One that never settles fails its arc with its vector."""
-    results, loads = simulate(kit, corner, cell, runs, devices, signs, run_dir, "shifted", limits)
-    retried, retry_loads = 0, 0
-    for attempt in range(1, bench.RETRIES + 1):
-        missing = [index for index, result in enumerate(results) if result is None]
-        if not missing:
-            break
-        again = [Run(runs[i].target, runs[i].shifts, bench.stretched(runs[i].point, bench.RETRY_STRETCH ** attempt),
-                     runs[i].edge) for i in missing]
-        found, used = simulate(kit, corner, cell, again, devices, signs, run_dir, f"shifted_retry{attempt}", limits)
-        retried += len(missing)
-        retry_loads += used
-        for index, result in zip(missing, found):
-            results[index] = result
-    missing = [index for index, result in enumerate(results) if result is None]
+    """Retries as in characterisation. A run that never settles fails its arc with its vector."""
+    results, loads, retried, missing = characterise.retry_unsettled(
+        lambda items, suffix: simulate(kit, corner, cell, items, devices, signs, run_dir, "shifted" + suffix, limits),
+        runs, lambda run, factor: Run(run.target, run.shifts, bench.stretched(run.point, factor), run.edge))
     if missing:
         raise VariationError(f"{cell.name} {corner.name}: {runs[missing[0]].label} and {len(missing) - 1} more runs "
                              f"did not settle after {bench.RETRIES} retries")
-    return results, {"main": loads, "retry": retry_loads}, retried
+    return results, loads, retried
 
 
 # Figures

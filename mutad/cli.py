@@ -334,7 +334,9 @@ def command_variation_report(args) -> None:
     chain_text = variation_report.chain_section(chained)
     hand = handcheck.check(kit, corners, records, kit.header_corner, _records(Path(args.thresholds), "threshold"),
                            _records(Path(args.currents), "on-current"))
-    text, passed = variation_report.build(records, delvto.format_report(record), chain_text, hand, stamp,
+    models = {name: {device.name: device.model for device in cells.parse_subckt(kit.subckt(name)).devices}
+              for name in {record["cell"] for record in records}}
+    text, passed = variation_report.build(records, models, delvto.format_report(record), chain_text, hand, stamp,
                                           args.command)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)

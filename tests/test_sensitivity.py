@@ -252,6 +252,9 @@ def record(corner, vdd, k_on, k_off, difference, misses=()):
             "cpu_seconds": {"python": 0.1, "ngspice": 1.0}, "passed": not misses, "sign_misses": list(misses)}
 
 
+MODELS = {"sg13g2_inv_1": dict(INVERTER_DEVICES), "sg13g2_nand2_1": dict(INVERTER_DEVICES)}
+
+
 def test_report_picks_the_worst_in_both_orders():
     first = record("typ_1p20V_25C", 1.2, 1e-10, -2e-12, 12.0)
     second = record("typ_1p20V_25C", 1.2, 3e-10, -9e-12, -40.0)
@@ -260,9 +263,11 @@ def test_report_picks_the_worst_in_both_orders():
         lines = variation_report.interpolation_table(records)
         assert "| -40.0 | sg13g2_nand2_1 A rise XN0 |" in lines[-1]
         assert lines[-1].endswith("| +20.0 |")
-        relative = variation_report.relative_table(records)
-        assert f"| {1e-10 / 7e-11:.3g} | {3e-10 / 7e-11:.3g} |" in relative[2]
-        assert f"| {-9e-12 / 7e-11:.3g} |" in relative[2]
+        relative = variation_report.relative_table(records, MODELS)
+        assert relative[2].startswith("| 1.20 | cell_rise | nMOS | 2 | ")
+        assert f"| {1e-10 / 7e-11:.3g} | {3e-10 / 7e-11:.3g} | 0 |" in relative[2]
+        assert relative[3].startswith("| 1.20 | cell_rise | pMOS | 0 | - | - | - | 2 | ")
+        assert relative[3].endswith(f"| {-9e-12 / 7e-11:.3g} | {-2e-12 / 7e-11:.3g} |")
         text, _ = variation_report.sign_summary(records)
         assert "most negative is -0.009 ps/mV (sg13g2_nand2_1 A" in text[0]
 

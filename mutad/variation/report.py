@@ -79,26 +79,31 @@ def ci_table(records: list[dict]) -> list[str]:
     return lines
 
 
-def relative_table(records: list[dict]) -> list[str]:
-    lines = ["| supply (V) | edge | conducting devices | relative k, median (1/V) | least | largest "
-             "| other devices | most negative relative k (1/V) |",
-             "| ---: | --- | ---: | ---: | ---: | ---: | ---: | ---: |"]
+def spread(values: list[float]) -> str:
+    if not values:
+        return "0 | - | - | -"
+    return f"{len(values)} | {np.median(values):.3g} | {min(values):.3g} | {max(values):.3g}"
+
+
+def relative_table(records: list[dict], models: dict[str, dict[str, str]]) -> list[str]:
+    """Relative k at the chain points by supply, arc class and device type, on the path and off it."""
+    lines = ["| supply (V) | arc class | device | on the path | median (1/V) | least | largest | off the path "
+             "| median (1/V) | least | largest |",
+             "| ---: | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"]
     for vdd, corner in supply_order(records):
         for edge in EDGES:
-            on, off = [], []
-            for record in records:
-                if record["corner"] != corner:
-                    continue
-                for entry in record["states"].values():
-                    figures = entry["edges"][edge]
-                    for name, value in figures["relative_k"].items():
-                        (on if name in figures["conducting"] else off).append(value)
-            if not on:
-                continue
-            lines.append(f"| {vdd:.2f} | {edge} | {len(on)} | {np.median(on):.3g} | {min(on):.3g} | {max(on):.3g} "
-                         f"| {len(off)} | {min(off):.3g} |" if off else
-                         f"| {vdd:.2f} | {edge} | {len(on)} | {np.median(on):.3g} | {min(on):.3g} | {max(on):.3g} "
-                         f"| 0 | - |")
+            for model, label in (("sg13_lv_nmos", "nMOS"), ("sg13_lv_pmos", "pMOS")):
+                on, off = [], []
+                for record in records:
+                    if record["corner"] != corner:
+                        continue
+                    for entry in record["states"].values():
+                        figures = entry["edges"][edge]
+                        for name, value in figures["relative_k"].items():
+                            if models[record["cell"]][name] == model:
+                                (on if name in figures["conducting"] else off).append(value)
+                if on or off:
+                    lines.append(f"| {vdd:.2f} | cell_{edge} | {label} | {spread(on)} | {spread(off)} |")
     return lines
 
 
@@ -224,7 +229,7 @@ def hand_section(hand: dict) -> list[str]:
         ""]
 
 
-def build(records: list[dict], delvto_text: str, chain_text: str | None,
+def build(records: list[dict], models: dict[str, dict[str, str]], delvto_text: str, chain_text: str | None,
           hand: dict, stamp: str, command: str) -> tuple[str, bool]:
     signs, misses = sign_summary(records)
     lines = [
@@ -246,8 +251,9 @@ def build(records: list[dict], delvto_text: str, chain_text: str | None,
     lines += chain_table(records) + [""]
     lines += ["## Sensitivities of the CI arcs", ""] + ci_table(records) + [""]
     lines += ["## Relative k by supply", "",
-              "All arcs of the build at their chain points, by the edge of the output.", ""]
-    lines += relative_table(records) + [""]
+              "The relative k of eq. 3 of every arc of the build at its chain point, by supply, arc class and "
+              "device type, for the devices on the conducting path and for the others.", ""]
+    lines += relative_table(records, models) + [""]
     lines += ["## Conducting-path rule", "",
               "Devices on the conducting path from the output to its final rail, found from the netlist and the "
               "state, must have a positive k. Others are reported.", ""] + signs

@@ -1,6 +1,6 @@
 # Threshold sensitivities
 
-Made by `make OUT=build CONFIG=mutad ARCS=all variation` from the working tree of commit dc210b1, with changes, on 2026-12-20. Every arc's k is the central difference of its delay over plus and minus 10 mV on one transistor at a time, in one ngspice process per cell and supply, at the arc's chain point and at the first, middle and last slew and load of the supply's base axes. A positive shift raises the threshold's magnitude. The relative k of eq. 3 is k over the nominal delay at the chain point.
+Made by `make OUT=build CONFIG=mutad ARCS=all variation` from commit 2e0bc02, on 2026-12-20. Every arc's k is the central difference of its delay over plus and minus 10 mV on one transistor at a time, in one ngspice process per cell and supply, at the arc's chain point and at the first, middle and last slew and load of the supply's base axes. A positive shift raises the threshold's magnitude. The relative k of eq. 3 is k over the nominal delay at the chain point.
 
 ## Threshold shift through delvto
 
@@ -203,24 +203,38 @@ Each stage is loaded by four times the related pin's capacitance. In these inver
 
 ## Relative k by supply
 
-All arcs of the build at their chain points, by the edge of the output.
+The relative k of eq. 3 of every arc of the build at its chain point, by supply, arc class and device type, for the devices on the conducting path and for the others.
 
-| supply (V) | edge | conducting devices | relative k, median (1/V) | least | largest | other devices | most negative relative k (1/V) |
-| ---: | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| 1.20 | rise | 105 | 0.854 | 0.0833 | 1.82 | 279 | -0.0963 |
-| 1.20 | fall | 67 | 1.34 | 0.109 | 2.33 | 317 | -0.155 |
-| 1.00 | rise | 105 | 1.14 | 0.134 | 2.44 | 279 | -0.121 |
-| 1.00 | fall | 67 | 1.72 | 0.187 | 2.51 | 317 | -0.192 |
-| 0.80 | rise | 105 | 1.59 | 0.238 | 3.53 | 279 | -0.173 |
-| 0.80 | fall | 67 | 2.43 | 0.359 | 3.64 | 317 | -0.298 |
-| 0.60 | rise | 105 | 2.68 | 0.478 | 5.64 | 279 | -0.298 |
-| 0.60 | fall | 67 | 3.85 | 0.88 | 6.86 | 317 | -0.469 |
-| 0.50 | rise | 105 | 3.63 | 0.692 | 7.47 | 279 | -0.429 |
-| 0.50 | fall | 67 | 5.91 | 1.7 | 10.6 | 317 | -0.581 |
-| 0.40 | rise | 105 | 5.03 | 0.901 | 9.66 | 279 | -0.615 |
-| 0.40 | fall | 67 | 9.44 | 3.43 | 17 | 317 | -0.709 |
-| 0.30 | rise | 105 | 5.44 | 0.84 | 10.2 | 279 | -0.854 |
-| 0.30 | fall | 67 | 11.4 | 4.15 | 20.4 | 317 | -0.791 |
+| supply (V) | arc class | device | on the path | median (1/V) | least | largest | off the path | median (1/V) | least | largest |
+| ---: | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| 1.20 | cell_rise | nMOS | 0 | - | - | - | 192 | -9.46e-08 | -0.0963 | 1.21 |
+| 1.20 | cell_rise | pMOS | 105 | 0.854 | 0.0833 | 1.82 | 87 | 1.77e-06 | -0.0856 | 0.582 |
+| 1.20 | cell_fall | nMOS | 67 | 1.34 | 0.109 | 2.33 | 125 | 5.05e-07 | -0.108 | 0.625 |
+| 1.20 | cell_fall | pMOS | 0 | - | - | - | 192 | -2.2e-07 | -0.155 | 1.25 |
+| 1.00 | cell_rise | nMOS | 0 | - | - | - | 192 | -8.17e-11 | -0.121 | 1.77 |
+| 1.00 | cell_rise | pMOS | 105 | 1.14 | 0.134 | 2.44 | 87 | 2.97e-06 | -0.114 | 0.707 |
+| 1.00 | cell_fall | nMOS | 67 | 1.72 | 0.187 | 2.51 | 125 | 1.12e-06 | -0.132 | 0.7 |
+| 1.00 | cell_fall | pMOS | 0 | - | - | - | 192 | 1.03e-06 | -0.192 | 1.76 |
+| 0.80 | cell_rise | nMOS | 0 | - | - | - | 192 | -9.19e-12 | -0.173 | 2.98 |
+| 0.80 | cell_rise | pMOS | 105 | 1.59 | 0.238 | 3.53 | 87 | 5.89e-06 | -0.162 | 0.924 |
+| 0.80 | cell_fall | nMOS | 67 | 2.43 | 0.359 | 3.64 | 125 | 2.71e-06 | -0.162 | 0.866 |
+| 0.80 | cell_fall | pMOS | 0 | - | - | - | 192 | 8.35e-06 | -0.298 | 2.73 |
+| 0.60 | cell_rise | nMOS | 0 | - | - | - | 192 | -1.49e-10 | -0.298 | 6.26 |
+| 0.60 | cell_rise | pMOS | 105 | 2.68 | 0.478 | 5.64 | 87 | 1.92e-05 | -0.248 | 1.41 |
+| 0.60 | cell_fall | nMOS | 67 | 3.85 | 0.88 | 6.86 | 125 | 1.23e-05 | -0.197 | 1.64 |
+| 0.60 | cell_fall | pMOS | 0 | - | - | - | 192 | 5.08e-05 | -0.469 | 4.87 |
+| 0.50 | cell_rise | nMOS | 0 | - | - | - | 192 | -2.01e-09 | -0.429 | 10.3 |
+| 0.50 | cell_rise | pMOS | 105 | 3.63 | 0.692 | 7.47 | 87 | 5.37e-05 | -0.312 | 1.83 |
+| 0.50 | cell_fall | nMOS | 67 | 5.91 | 1.7 | 10.6 | 125 | 3.14e-05 | -0.211 | 2.8 |
+| 0.50 | cell_fall | pMOS | 0 | - | - | - | 192 | 0.000195 | -0.581 | 7.05 |
+| 0.40 | cell_rise | nMOS | 0 | - | - | - | 192 | -1.43e-08 | -0.615 | 15.9 |
+| 0.40 | cell_rise | pMOS | 105 | 5.03 | 0.901 | 9.66 | 87 | 0.000252 | -0.37 | 2.1 |
+| 0.40 | cell_fall | nMOS | 67 | 9.44 | 3.43 | 17 | 125 | 0.000235 | -0.213 | 4.73 |
+| 0.40 | cell_fall | pMOS | 0 | - | - | - | 192 | 0.00474 | -0.709 | 9.57 |
+| 0.30 | cell_rise | nMOS | 0 | - | - | - | 192 | -1.47e-06 | -0.854 | 17.5 |
+| 0.30 | cell_rise | pMOS | 105 | 5.44 | 0.84 | 10.2 | 87 | 0.00239 | -0.435 | 2.65 |
+| 0.30 | cell_fall | nMOS | 67 | 11.4 | 4.15 | 20.4 | 125 | 0.00361 | -0.232 | 5.41 |
+| 0.30 | cell_fall | pMOS | 0 | - | - | - | 192 | 0.0085 | -0.791 | 9.67 |
 
 ## Conducting-path rule
 
@@ -291,10 +305,10 @@ nor3_1 A falling with B and C low at its chain point, with +100 mV on XN0.
 
 | supply (V) | cells | states | shifted runs | retried | model loads | CPU (s) |
 | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| 1.20 | 8 | 43 | 16222 | 0 | 8 | 368 |
-| 1.00 | 8 | 43 | 16222 | 0 | 8 | 380 |
-| 0.80 | 8 | 43 | 16222 | 0 | 8 | 388 |
-| 0.60 | 8 | 43 | 16222 | 0 | 8 | 393 |
-| 0.50 | 8 | 43 | 16222 | 0 | 8 | 376 |
-| 0.40 | 8 | 43 | 16222 | 0 | 8 | 345 |
-| 0.30 | 8 | 43 | 16222 | 0 | 8 | 302 |
+| 1.20 | 8 | 43 | 16222 | 0 | 8 | 363 |
+| 1.00 | 8 | 43 | 16222 | 0 | 8 | 372 |
+| 0.80 | 8 | 43 | 16222 | 0 | 8 | 389 |
+| 0.60 | 8 | 43 | 16222 | 0 | 8 | 392 |
+| 0.50 | 8 | 43 | 16222 | 0 | 8 | 411 |
+| 0.40 | 8 | 43 | 16222 | 0 | 8 | 379 |
+| 0.30 | 8 | 43 | 16222 | 0 | 8 | 361 |

@@ -38,8 +38,11 @@ NOMINAL := typ_1p20V_25C
 # never change.
 REPORT_SOURCES := $(addprefix mutad/,currents.py stagefit.py sweepfits.py histograms.py summary.py report.py)
 BEYOND_SOURCES := mutad/extrapolation.py
-# The variation stage reads finished characterisation runs and never changes them
-VARIATION_SOURCES := $(wildcard mutad/variation/*.py) $(addprefix mutad/decks/,delvto.sp.j2 shift.sp.j2 chain.sp.j2)
+# The variation stage reads finished characterisation runs and never changes them. Its report
+# modules only read the stage's records, so editing them runs no deck again.
+VARIATION_REPORT_SOURCES := $(addprefix mutad/variation/,report.py handcheck.py)
+VARIATION_SOURCES := $(filter-out $(VARIATION_REPORT_SOURCES),$(wildcard mutad/variation/*.py)) \
+	$(addprefix mutad/decks/,delvto.sp.j2 shift.sp.j2 chain.sp.j2)
 SOURCES := $(filter-out $(REPORT_SOURCES) $(BEYOND_SOURCES) $(VARIATION_SOURCES),\
 	$(wildcard mutad/*.py mutad/decks/*.j2 mutad/templates/*.j2)) $(LIMITS)
 
@@ -207,7 +210,8 @@ variation: $(VARIATION_REPORT)
 # A configuration with the supply sweep runs the variation stage in its main job
 all: $(if $(FITS),variation)
 
-$(VARIATION_REPORT): $(VARIATION_RECORDS) $(CHAIN_RECORDS) $(DEVICES)/thresholds.json $(DEVICES)/currents.json
+$(VARIATION_REPORT): $(VARIATION_RECORDS) $(CHAIN_RECORDS) $(DEVICES)/thresholds.json $(DEVICES)/currents.json \
+		$(VARIATION_REPORT_SOURCES)
 	$(MUTAD) variation-report --limits $(SPEC_LIMITS) --delvto $(VARIATION)/delvto.json \
 		--chain-checks $(CHAIN_RECORDS) --thresholds $(DEVICES)/thresholds.json \
 		--currents $(DEVICES)/currents.json --command "make OUT=$(OUT) CONFIG=$(CONFIG) ARCS=$(ARCS) variation" \

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -232,21 +233,25 @@ def sensitivities(kit: Kit, corner: Corner, result: dict, signs: dict[str, int],
                 target = Target(key, "large", edge_name, points[key].slews[edge_name], points[key].load)
                 base = bench.make_point(state, target.slew, target.load, corner, header.slew_band, estimates,
                                         pace=axes.scale)
-                for vector in ({}, {device: shift}):
-                    runs.append(Run(target, vector, bench.stretched(base, slowdown(vector, corner.temp)),
-                                    input_edge(state, edge_name)))
+                # Its nominal run is the chain point's own
+                vector = {device: shift}
+                runs.append(Run(target, vector, bench.stretched(base, slowdown(vector, corner.temp)),
+                                input_edge(state, edge_name)))
     results, model_loads, retried = run_all(kit, corner, cell, runs, devices, signs, run_dir, limits)
 
     # Delays by target and vector
     delays: dict[Target, dict] = {}
+    large = []
     for run, found in zip(runs, results):
+        if run.target.label == "large":
+            large.append((run, found.delay))
+            continue
         slot = delays.setdefault(run.target, {})
         if not run.shifts:
             slot["nominal"] = (found.delay, found.slew)
             continue
         (device, shift), = run.shifts.items()
-        side = "plus" if shift == STEP else "minus" if shift == -STEP else f"{shift:+.3f}"
-        slot.setdefault(device, {})[side] = found.delay
+        slot.setdefault(device, {})["plus" if shift > 0 else "minus"] = found.delay
 
     record = {"cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "signs": signs,
               "step": STEP, "subset": {"slews": slews, "loads": loads}, "states": {}, "large": [],
@@ -260,7 +265,7 @@ def sensitivities(kit: Kit, corner: Corner, result: dict, signs: dict[str, int],
                                                   cell.output, edge == "rise")
             figures = {}
             for target, slot in delays.items():
-                if target.state != state.key or target.edge != edge or target.label == "large":
+                if target.state != state.key or target.edge != edge:
                     continue
                 k = central_differences(slot, devices)
                 figures[target.label] = {"slew": target.slew, "load": target.load, "delay": slot["nominal"][0],
@@ -285,13 +290,11 @@ def sensitivities(kit: Kit, corner: Corner, result: dict, signs: dict[str, int],
             misses += [f"{cell.name} {corner.name} {state.key} {edge} {miss}" for miss in sign_misses]
         record["states"][state.key] = entry
 
-    for target, slot in delays.items():
-        if target.label != "large":
-            continue
-        (device, sides), = ((name, value) for name, value in slot.items() if name != "nominal")
-        (side, shifted), = sides.items()
-        nominal = slot["nominal"][0]
-        record["large"].append({"state": target.state, "edge": target.edge, "device": device, "shift": float(side),
+    for run, shifted in large:
+        target = run.target
+        (device, shift), = run.shifts.items()
+        nominal = delays[dataclasses.replace(target, label="chain")]["nominal"][0]
+        record["large"].append({"state": target.state, "edge": target.edge, "device": device, "shift": shift,
                                 "slew": target.slew, "load": target.load, "nominal": nominal, "shifted": shifted,
                                 "slowdown": shifted / nominal})
     record["sign_misses"] = misses

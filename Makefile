@@ -1,6 +1,11 @@
 # MUTAD flow. `make` builds and signs off the libraries, `make test` runs the tests.
 
 PYTHON ?= python3
+
+# One thread per job, as every ngspice run has. A threaded BLAS on small matrix products made the
+# sampler check of five device classes take 13 CPU minutes on 8 cores against 10 s on one thread.
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 VENV := build/venv
 PY := $(VENV)/bin/python
 MUTAD := $(PY) -m mutad.cli
@@ -40,10 +45,13 @@ REPORT_SOURCES := $(addprefix mutad/,currents.py stagefit.py sweepfits.py histog
 BEYOND_SOURCES := mutad/extrapolation.py
 # The variation stage reads finished characterisation runs and never changes them. Its report
 # modules only read the stage's records, so editing them runs no deck again.
-VARIATION_REPORT_SOURCES := $(addprefix mutad/variation/,report.py handcheck.py)
-VARIATION_SOURCES := $(filter-out $(VARIATION_REPORT_SOURCES),$(wildcard mutad/variation/*.py)) \
+VARIATION_REPORT_SOURCES := $(addprefix mutad/variation/,report.py handcheck.py paramsreport.py)
+# The WID Monte Carlo, the samplers and their check never touch the shifted transients
+SAMPLING_SOURCES := $(addprefix mutad/variation/,params.py mismatch.py samplers.py samplercheck.py distributions.py) \
+	mutad/decks/mismatch.sp.j2
+VARIATION_SOURCES := $(filter-out $(VARIATION_REPORT_SOURCES) $(SAMPLING_SOURCES),$(wildcard mutad/variation/*.py)) \
 	$(addprefix mutad/decks/,delvto.sp.j2 shift.sp.j2 chain.sp.j2)
-SOURCES := $(filter-out $(REPORT_SOURCES) $(BEYOND_SOURCES) $(VARIATION_SOURCES),\
+SOURCES := $(filter-out $(REPORT_SOURCES) $(BEYOND_SOURCES) $(VARIATION_SOURCES) $(SAMPLING_SOURCES),\
 	$(wildcard mutad/*.py mutad/decks/*.j2 mutad/templates/*.j2)) $(LIMITS)
 
 .PHONY: all library samples update-samples mapping thresholds sweep-fits signoff report test pending setup refine \
@@ -205,7 +213,30 @@ $(VARIATION)/chain_$(ARCS)/%.json: $(VENV)/done $(VARIATION_SOURCES) $(OUT)/run/
 		$(if $(filter $(CHAIN_CELL),$*),--gate $(CHAIN_STATE)) --result $(OUT)/run/$(NOMINAL)/$*/result.json \
 		--run-dir $(VARIATION)/run/$(ARCS)/chain/$* --out $@
 
-variation: $(VARIATION_REPORT)
+# WID sigma per device size, predicted from the kit's mismatch terms and held to the kit's own Monte
+# Carlo; the samplers of the arcs' device classes against their stated distributions, with eq. 11;
+# and the shift vectors of every cell and supply
+PARAMS := config/variation.toml
+SAMPLER_ARCS := $(if $(filter ci,$(ARCS)),$(CI_ARCS),$(VARIATION_CELLS))
+SAMPLE_RECORDS := $(foreach corner,$(SWEEP_CORNERS),$(foreach cell,$(VARIATION_CELLS),\
+	$(VARIATION)/samples/$(ARCS)/$(corner)/$(cell).json))
+PARAMS_REPORT := $(OUT)/reports/variation_params.$(CONFIG).md
+
+$(VARIATION)/wid.json: $(VENV)/done $(SAMPLING_SOURCES) $(SPEC_LIMITS) $(PARAMS)
+	$(MUTAD) wid --limits $(SPEC_LIMITS) --params $(PARAMS) --run-dir $(VARIATION)/wid --out $@
+
+$(VARIATION)/samplers_$(ARCS).json: $(VARIATION)/wid.json
+	$(MUTAD) sampler-check --limits $(SPEC_LIMITS) --params $(PARAMS) --wid $< --arcs $(SAMPLER_ARCS) --out $@
+
+$(VARIATION)/samples/$(ARCS)/%.json: $(VARIATION)/wid.json
+	$(MUTAD) samples --corner $(*D) --limits $(SPEC_LIMITS) --cell $(*F) $(call arc_states,$(*F)) --params $(PARAMS) \
+		--wid $< --out $@
+
+$(PARAMS_REPORT): $(VARIATION)/wid.json $(VARIATION)/samplers_$(ARCS).json $(SAMPLE_RECORDS) $(VARIATION_REPORT_SOURCES)
+	$(MUTAD) variation-params-report --wid $(VARIATION)/wid.json --samplers $(VARIATION)/samplers_$(ARCS).json \
+		--command "make OUT=$(OUT) CONFIG=$(CONFIG) ARCS=$(ARCS) variation" --out $@ $(SAMPLE_RECORDS)
+
+variation: $(VARIATION_REPORT) $(PARAMS_REPORT)
 
 # A configuration with the supply sweep runs the variation stage in its main job
 all: $(if $(FITS),variation)
@@ -227,8 +258,9 @@ mapping: $(foreach corner,$(CORNERS),$(OUT)/mapping/$(corner)/mapped)
 pending: library
 	$(MUTAD) pending --file signoff/pending --lib-dir $(OUT)/lib
 
-# The planted pMOS sign fault reruns one arc's sensitivities against the delvto record
-signoff: library pending mapping $(FITS) $(VARIATION)/delvto.json
+# The planted faults rerun one arc's sensitivities against the delvto record, and its shift vectors
+# and sampler check against the WID record
+signoff: library pending mapping $(FITS) $(VARIATION)/delvto.json $(VARIATION)/wid.json
 	$(SIGNOFF) run signoff/$(CONFIG).toml | tee $(OUT)/signoff.$(CONFIG).txt
 	tail -n 1 $(OUT)/signoff.$(CONFIG).txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 

@@ -19,7 +19,7 @@ library's own transitions. DR-37 to DR-41 come from a third review, of the
 change that adds kit corners, the sweep slew range, variation and the worst
 of N, by one reviewer with the requirements and the whole plan, using short
 ngspice probes. DR-52 to DR-54 were found while the sensitivities were
-built. The table keeps the result, together with the
+built, and DR-61 while the WID Monte Carlo check was built. The table keeps the result, together with the
 test or run that covers each fix today.
 
 .. list-table::
@@ -183,8 +183,14 @@ test or run that covers each fix today.
        runs remains, which does not count as a catch.
      - The spread test takes its expected sigma as a literal from a case file
        in tests/cases/, and any shift beyond 0.3 V fails the arc.
-     - Not built yet. It waits for variation and its planted fault, which
-       that test must catch on a named arc.
+     - tests/test_samplers.py, test_spread_against_literal, whose expected
+       sigma and mean are literals of
+       tests/cases/variation_spread_expected.toml; the shift bound in
+       ``mutad samples`` (tests/test_samplers.py, a shift just past 0.3 V of
+       either sign fails and one just inside passes). signoff's
+       ``[[fault]]`` entries mv_as_v (the bound on the vectors of nor3_1 A
+       with B and C low) and mv_as_v_spread (the spread test) plant
+       tests/faults/mv_as_v.patch in every CI run and in ``make``.
    * - DR-11
      - medium
      - Fifty samples are too few to see a fault. A dropped RTN term moves
@@ -195,8 +201,14 @@ test or run that covers each fix today.
        linear model must also come within 10% of the delay change of ngspice
        wherever that change exceeds 2%, and one vector always carries a
        tail-size RTN shift.
-     - Not built yet. It waits for variation (sampler tests at 10,000 draws
-       and the linear-model check on the change).
+     - ``mutad sampler-check`` draws 10,000 shifts of every device class of
+       the arcs, with each RTN source, and compares them with their stated
+       distributions (mean, variance, seven quantiles and the
+       Kolmogorov-Smirnov distance, each at a two-sided level of 1e-4). The
+       ``[[fault]]`` entry rtn_dropped plants tests/faults/rtn_dropped.patch
+       and the check then misses on every class of nor3_1 (mean z of -10 to
+       -21). The linear-model part is not built yet and waits for the
+       response check (project:linear_model_check).
    * - DR-12
      - medium
      - Moment-based LVF read as skew-normal cannot go past a skewness of
@@ -246,8 +258,10 @@ test or run that covers each fix today.
        per volt, and even a fine trapezoid rule misses by 3e-5.
      - The comparison is made in x over Lambda at 1e-4 of the peak, with the
        survival function within 1% down to 3e-7.
-     - Not built yet. It waits for the Poisson-exponential RTN sampler under
-       variation (eq. 11 test up to N = 10).
+     - ``distributions.check_eq11``, run by ``mutad sampler-check`` in every
+       CI run, and tests/test_distributions.py (N from 1 to 10, a wrong
+       factorial and errors just past and just inside each bound). The
+       figures are in reports/variation_params.md.
    * - DR-15
      - low
      - Pilots, added points and unseen points run as separate processes
@@ -592,7 +606,12 @@ test or run that covers each fix today.
        kit also draws length, width and mobility.
      - Each size's sigma is predicted from every drawn term, each from
        Id-Vg runs at plus and minus its sigma, summed in quadrature.
-     - Not built yet. It waits for the samplers.
+     - ``mutad wid`` in every CI run and in ``make``: 200 kit draws of each
+       of the 13 device sizes against the prediction, all within the 99%
+       interval (reports/variation_params.md). tests/test_mismatch.py runs
+       the same deck, and 1,000 draws of buf_8's output nMOS that pass with
+       the length term and fail without it. At 200 draws a dropped length
+       term is not caught at the kit seed (DR-61).
    * - DR-41
      - medium
      - SDF max as typ times a ratio breaks at a negative delay (inv_1 at
@@ -777,3 +796,17 @@ test or run that covers each fix today.
        project:sdf says.
      - The section "Interpolation from the 3 by 3 subset" of
        reports/sensitivities.md.
+   * - DR-61
+     - low
+     - The Monte Carlo check of 200 kit draws per size cannot always tell a
+       WID prediction without the length term. On buf_8's output nMOS the
+       term moves the prediction from 4.46 mV to 5.13 mV (15%), while the
+       99% interval of a spread from 200 draws is 0.872 to 1.130. At the
+       kit seed the draws give 4.69 mV, 0.913 times the full prediction and
+       1.050 times the short one, so both pass.
+     - The check keeps 200 draws per size. A test with 1,000 draws of that
+       size, where the interval is 0.943 to 1.058, holds the length term:
+       the ratio is 1.003 with the term and 1.154 without it.
+     - tests/test_mismatch.py, test_length_term_with_1000_draws, and
+       test_dropped_length_term_fails_at_200_draws, a strict expected
+       failure listed as project:wid_length_at_200.

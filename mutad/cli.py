@@ -13,8 +13,10 @@ from . import (benchmark, cells, characterise, devices, extrapolation, grids, hi
 from . import scaling, summary, sweepfits
 from . import MutadError
 from .kit import Kit, read_corners
-from .variation import VariationError, chaincheck, delvto, handcheck, sensitivity
+from .variation import VariationError, chaincheck, delvto, handcheck, mismatch, samplercheck, samplers, sensitivity
+from .variation import paramsreport
 from .variation import report as variation_report
+from .variation.params import read_parameters
 
 
 def _corner(kit: Kit, args):
@@ -378,6 +380,65 @@ def command_chain_check(args) -> None:
                              f"point's delays; the record is written to {args.out}")
 
 
+def command_wid(args) -> None:
+    params = read_parameters(Path(args.params))
+    record = mismatch.main_check(Path(args.limits), params, Path(args.run_dir), Path(args.out), args.kit)
+    for row in record["rows"]:
+        print(f"{row['model']} w={row['w'] * 1e6:.3g}u l={row['l'] * 1e6:.3g}u at {row['temp']:g} C: WID sigma "
+              f"{row['predicted'] * 1e3:.2f} mV predicted, {row['measured'] * 1e3:.2f} mV from "
+              f"{row['instances']} kit draws, ratio {row['ratio']:.3f}")
+    if not record["passed"]:
+        for miss in record["misses"]:
+            print(f"WID spread: {miss}")
+        raise VariationError(f"{len(record['misses'])} device sizes miss the {record['confidence']:.0%} interval "
+                             f"of their spread; the record is written to {args.out}")
+
+
+def command_sampler_check(args) -> None:
+    kit = Kit(args.kit)
+    params = read_parameters(Path(args.params))
+    temps = sorted({corner.temp for corner in read_corners(Path(args.limits)).values()})
+    record = {"temps": {}, "misses": []}
+    for temp in temps:
+        found = samplercheck.check(kit, params, args.arcs, Path(args.wid) if args.wid else None, temp)
+        record["temps"][f"{temp:g}"] = found
+        record["misses"] += found["misses"]
+        eq11 = found["eq11"]["rows"]
+        print(f"{temp:g} C: {len(found['classes'])} device classes, {params.check_draws} draws each; eq. 11 worst "
+              f"density {max(row['density_ratio'] for row in eq11):.3g} and survival "
+              f"{max(row['survival_ratio'] for row in eq11):.3g} of their bounds")
+    record["passed"] = not record["misses"]
+    samplercheck.save(record, Path(args.out))
+    if not record["passed"]:
+        for miss in record["misses"]:
+            print(miss)
+        raise VariationError(f"{len(record['misses'])} sampler figures miss; the record is written to {args.out}")
+
+
+def command_samples(args) -> None:
+    kit = Kit(args.kit)
+    corner = _corner(kit, args)
+    params = read_parameters(Path(args.params))
+    where = f"{args.cell} {corner.name} {' '.join(args.states) if args.states else 'every arc'}"
+    try:
+        record = samplers.sample_cell(kit, params, args.cell, corner, Path(args.wid) if args.wid else None, where)
+    except VariationError as problem:
+        print(problem)
+        raise
+    record["states"] = args.states or []
+    samplers.save(record, Path(args.out))
+    print(f"{where}: {len(record['vectors'])} shift vectors of {len(record['transistors'])} transistors")
+
+
+def command_variation_params_report(args) -> None:
+    text = paramsreport.build(characterise.load(Path(args.wid)), characterise.load(Path(args.samplers)),
+                              [characterise.load(Path(path)) for path in args.samples], run_stamp(), args.command)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"variation parameter report written to {out}")
+
+
 def corner_arguments(step: argparse.ArgumentParser) -> None:
     step.add_argument("--corner", required=True)
     step.add_argument("--limits", required=True, help="locked limits file of the configuration")
@@ -549,6 +610,38 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--run-dir", required=True)
     step.add_argument("--out", required=True)
     step.set_defaults(function=command_chain_check)
+
+    step = sub.add_parser("wid")
+    step.add_argument("--limits", required=True, help="limits file whose temperatures the decks run at")
+    step.add_argument("--params", required=True, help="variation parameter file")
+    step.add_argument("--run-dir", required=True)
+    step.add_argument("--out", required=True)
+    step.set_defaults(function=command_wid)
+
+    step = sub.add_parser("sampler-check")
+    step.add_argument("--limits", required=True, help="limits file whose temperatures the checks run at")
+    step.add_argument("--params", required=True, help="variation parameter file")
+    step.add_argument("--wid", help="record of mutad wid, needed where the WID source is the kit")
+    step.add_argument("--arcs", nargs="+", required=True, help="CELL or CELL/STATE whose device classes are checked")
+    step.add_argument("--out", required=True)
+    step.set_defaults(function=command_sampler_check)
+
+    step = sub.add_parser("samples")
+    corner_arguments(step)
+    step.add_argument("--cell", required=True)
+    step.add_argument("--states", nargs="*", help="the arcs that the vectors serve, for messages")
+    step.add_argument("--params", required=True, help="variation parameter file")
+    step.add_argument("--wid", help="record of mutad wid, needed where the WID source is the kit")
+    step.add_argument("--out", required=True)
+    step.set_defaults(function=command_samples)
+
+    step = sub.add_parser("variation-params-report")
+    step.add_argument("--wid", required=True)
+    step.add_argument("--samplers", required=True)
+    step.add_argument("--command", required=True)
+    step.add_argument("--out", required=True)
+    step.add_argument("samples", nargs="*")
+    step.set_defaults(function=command_variation_params_report)
 
     args = parser.parse_args(argv)
     try:

@@ -19,7 +19,7 @@ Make creates `build/venv` (with the system's packages) and installs the package 
 | `make ci` | builds the three samples that CI signs off under `build/ci/` (all eight cells at typ_1p20V_25C, inv_1, nand2_1, nor3_1 and xnor2_1 at the six sweep corners, and the same four cells at slow_1p08V_125C and fast_1p32V_m40C) and runs `signoff run` on `signoff/nominal.toml`, `signoff/sweep.toml` and `signoff/kit_sample.toml`; `.ci/run` does the same stage by stage |
 | `make refine CORNER=typ_0p30V_25C` | generator that rewrites `config/grids/CORNER.toml` and `reports/refine_CORNER.md` (nominal by default); `CELLS=sg13g2_inv_1` refines one cell and keeps the others' grids |
 | `make bench` | runs a fixed list of inv_1, a221oi_1 and mux2_1 points three ways and writes `build/reports/bench_typ_1p20V_25C.md` (see `reports/bench.md`) |
-| `make variation` | the delvto check, the chain points and the per-transistor sensitivities of every arc at the seven supplies, the chain check and `build/reports/sensitivities.CONFIG.md` (see `reports/sensitivities.md`); `ARCS=ci` keeps the four arcs that CI runs |
+| `make variation` | the delvto check, the chain points and the per-transistor sensitivities of every arc at the seven supplies, the chain check and `build/reports/sensitivities.CONFIG.md` (see `reports/sensitivities.md`); the WID sigma of every device size against the kit's Monte Carlo, the sampler check, the shift vectors of every cell and supply and `build/reports/variation_params.CONFIG.md` (see `reports/variation_params.md`); `ARCS=ci` keeps the four arcs that CI runs |
 | `make update-samples` | copies the one-cell libraries of the configuration (nor3_1 and o21ai_1 at nominal, nor3_1 at 0.60 V, 0.30 V and slow_1p08V_125C) into `samples/`, which signoff holds to the fresh build |
 
 `make refine` is run when the models, cells or corners change, and its output is committed. A corner outside the specification is refined with its configuration, as in `make CONFIG=kit refine CORNER=slow_1p08V_125C`. Every build target takes `OUT=DIR` for its build root (`build` by default).
@@ -60,6 +60,7 @@ CI also runs the mapping check on every library it wrote, the thresholds, the un
 | Devices | `mutad/devices.py`, `mutad/decks/idvg.sp.j2`, `mutad/decks/ion.sp.j2` | Id-Vg thresholds of every device size in the cells, the check that the lowest supply lies below them, and the on current from 0 V to the highest supply |
 | Sweep fits | `mutad/currents.py`, `mutad/stagefit.py`, `mutad/sweepfits.py` | eqs. 20 to 22 of the Islam and Onodera paper fitted to the on current, eq. 18 fitted per arc, slew row and supply, and `build/reports/sweep_fits.CONFIG.md` with a plot under `build/plots/` |
 | Variation | `mutad/variation/`, `mutad/decks/delvto.sp.j2`, `shift.sp.j2`, `chain.sp.j2` | the delvto check, chain points, per-transistor sensitivities at them, ten-stage chains against them and `build/reports/sensitivities.CONFIG.md` |
+| Shift sampling | `config/variation.toml`, `mutad/variation/params.py`, `mismatch.py`, `samplers.py`, `samplercheck.py`, `distributions.py`, `mutad/decks/mismatch.sp.j2` | WID sigma per device size held to the kit's Monte Carlo, shift vectors per cell and supply, the sampler check with eq. 11, and `build/reports/variation_params.CONFIG.md` |
 | Bench | `mutad/benchmark.py` | CPU seconds a point in one process and in one process per point, and the step cap's error |
 
 The input is a straight ramp whose full swing is the table slew over the slew band (20% to 80%, derate 1). Each point runs the rising and then the falling input, each as a transient of its own that starts from the DC operating point, and every point of a cell runs in one ngspice process with `alter`, so the models load once per cell for all grid points. The DC start matters where a cell has a floating internal node. In o21ai_1 with A1 high and A2 low, the node between the A1 and A2 pMOS is only partly discharged when a falling edge is followed at once by a rising one, and rise_transition at 0.95 ns and 6.6 fF reads 220.6 ps that way against 227.1 ps from a DC start, which is how signoff simulates. The truth table is a short run of its own, and the unseen points and any retries are separate runs.
@@ -95,6 +96,18 @@ Every variation figure of an arc is taken at its chain point, one per arc, edge 
 `mutad sensitivities` finds k for every arc, edge and transistor by central differences of plus and minus 10 mV on one transistor at a time, at the chain point and at the first, middle and last slew and load of the supply's base axes. The figures are kept in seconds per volt, because at a slow input and a light load a delay can be near zero, and the relative k of eq. 3 is k over the nominal delay at the chain point. All runs of one cell and supply go into one ngspice process (`mutad/decks/shift.sp.j2`), and each run alters delvto only where its vector differs from the run before. A run sizes its window from the committed estimates times exp(shift/vT), an upper bound on the slowdown because a device's current cannot fall faster than its weak-inversion exponential. Unsettled runs are retried as in characterisation and counted.
 
 Devices on the conducting path from the output to its final rail must have a positive k at the chain point. The path is found by switch-level evaluation of the netlist in the state after the edge (`mutad/variation/paths.py`), so internal nets such as net1 of xnor2_1 take their levels from their own stages. Devices off the path are reported, because some have a legitimately negative k (XN0 of a221oi_1 with C1 switching, A1 high and A2 low passes net2's charge into Y). At the subset's corners a parallel device on the path can also have a small negative k, so only the chain point is gated. The report compares k interpolated from the 3 by 3 subset with the direct figure at the chain point, and checks the inv_1 fall at 1.20 V against the alpha-power law: with an input ramp t_T, d(delay)/dVT is t_T/((1 + alpha) VDD) plus alpha times the load's part of the delay over VDD - VT, and ngspice must agree within a factor of 1.5. A planted patch (`tests/faults/pmos_sign.patch`) flips the sign of every pMOS shift, and signoff's `[[fault]]` entry `pmos_sign` holds that the conducting-path rule then fails on the rising output of nor3_1 A.
+
+### Shift sampling
+
+The variation parameters live in `config/variation.toml`, which gives the source of every value beside it. Each key carries its unit (`sigma_mV`, `length_nm`), and `mutad/variation/params.py` converts them to SI once. The reader fails on a missing or unknown key, on a key with the wrong unit (`sigma_V` where `sigma_mV` belongs) and on a value that is not a finite number. `[paths]` holds L_d, the list of N and the quantile q for the worst of N.
+
+A shift vector holds one shift per transistor of a cell, in volts: a normal WID part plus an RTN part. The WID sigma is either one fixed sigma per device type or, by default, the kit's own. The kit's mismatch section (`mos_tt_mismatch`) draws four parameters of each PSP instance: delvto with A_VT over the square root of W times L, the mobility factor, and the length and width, whose sigmas of 2 nm and 4 nm are not scaled with area. `mutad wid` sets each term to plus and minus its sigma on a device of its own in the plain section and takes half the change of the constant-current threshold at 50 mV drain bias as the term's effect. The prediction for a size adds the effects in quadrature. On buf_8's output nMOS (5.92/0.13 µm) the length term alone moves the threshold by 2.54 mV and lifts the sigma from 4.46 mV to 5.13 mV. The same command runs the kit's Monte Carlo as the independent figure: one deck per temperature with 200 instances of each of the 13 device sizes, drawn with `.option seed`, whose spread must lie within the 99% interval of a spread from 200 draws (0.872 to 1.130 times the prediction). That interval is wider than the length term's share on buf_8, so `tests/test_mismatch.py` also draws 1,000 instances of that size, which pass with the length term and fail without it.
+
+The RTN part is lognormal by default, with the parameters that section II-D of the Islam and Onodera paper extracted (ln of the shift in mV normal with mean -0.15 and deviation 0.90). The alternative is the trap model of the Takeuchi paper: a Poisson number of traps (mean 1.2, the figure that the same section of the Islam and Onodera paper takes) with exponential amplitudes whose mean, 0.967 mV, is the mean of that section's single-trap lognormal. The kit gives no RTN data, so both apply unscaled to every size, and `scale_with_area` turns on the area scaling of eq. 4 of the Islam and Onodera paper and eq. 14 of the Takeuchi paper. Every draw takes an explicit seed. A shift beyond 0.3 V fails its arc by name, because no physical shift of these devices comes near it. `mutad samples` writes the vectors of one cell at one supply for the response models.
+
+`mutad sampler-check` draws 10,000 shifts of every device class of the arcs it is given, with each RTN source, and compares the sum of WID and RTN with its numerical convolution and the RTN part with its own distribution. Mean and variance are judged by their z scores, seven quantiles by the binomial interval of the count below each, and the whole by the Kolmogorov-Smirnov distance, each at a two-sided level of 1e-4. The Poisson-exponential mixture is the sum over trap counts of eqs. 8 to 11 of the Takeuchi paper with its atom at zero. The same command checks eq. 11 against eq. 10 convolved with itself numerically (eq. 7), for N from 1 to 10, in x over Lambda: the density within 1e-4 of its peak and the survival function within 1% down to 3e-7. It also writes the QQ points of each class for the datasheet. Two planted patches go with these parts. `tests/faults/mv_as_v.patch` makes the reader take millivolts as volts, and signoff's `[[fault]]` entries `mv_as_v` and `mv_as_v_spread` hold that the shift bound then fails on the vectors of nor3_1 A and that the spread test, whose expected sigma is a literal of `tests/cases/variation_spread_expected.toml`, misses. `tests/faults/rtn_dropped.patch` leaves the RTN part out, and the entry `rtn_dropped` holds that the sampler check misses on the device classes of nor3_1 A.
+
+Every Python job runs with one BLAS thread (`OPENBLAS_NUM_THREADS=1`), as every ngspice run has one thread. A threaded BLAS made the sampler check of five classes take 13 CPU minutes on 8 cores.
 
 Default timing groups (a pin with more than one sensitised state) copy all four tables from the state that is slowest at the largest slew and load, because tables merged entry by entry from several states have steps that no index point can interpolate.
 

@@ -71,7 +71,7 @@ def check_class(params: Parameters, size: Size, sigma: float, seed, where: str) 
 
 def check(kit: Kit, params: Parameters, arcs: list[str], wid_record: Path | None, temp: float) -> dict:
     classes = device_classes(kit, arcs)
-    predicted = read_sigmas(wid_record) if params.wid_source == "kit" else None
+    predicted = read_sigmas(wid_record) if params.wid_source == "kit" and wid_record else None
     rows, misses = [], []
     for index, (size, users) in enumerate(classes.items()):
         sigma = float(wid_sigmas(params, [Transistor("class", size)], predicted, temp)[0])

@@ -120,7 +120,7 @@ def sample_shifts(params: Parameters, transistors: list[Transistor], sigmas: np.
 
 def sample_cell(kit: Kit, params: Parameters, cell: str, corner, wid_record: Path | None, where: str) -> dict:
     transistors = cell_transistors(kit, cell)
-    predicted = read_sigmas(wid_record) if params.wid_source == "kit" else None
+    predicted = read_sigmas(wid_record) if params.wid_source == "kit" and wid_record else None
     sigmas = wid_sigmas(params, transistors, predicted, corner.temp)
     shifts = sample_shifts(params, transistors, sigmas, params.vectors, params.seed, where)
     return {"cell": cell, "corner": corner.name, "temp": corner.temp, "where": where, "seed": params.seed,

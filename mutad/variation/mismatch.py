@@ -37,7 +37,8 @@ def term_sigmas(params: Parameters, size: Size) -> dict[str, float]:
     """Sigma of each drawn term in the PSP's own units (V, factor, m, m)."""
     wid = params.wid[size.model]
     root = math.sqrt(area(size))
-    return {"delvto": wid.avt / root, "factuo": wid.mobility / root, "l": wid.length, "w": wid.width}
+    sigmas = {"delvto": wid.avt / root, "factuo": wid.mobility / root, "l": wid.length, "w": wid.width}
+    return {term: sigmas[term] for term in TERMS}
 
 
 def nominal_value(term: str, size: Size) -> float:
@@ -55,7 +56,7 @@ def mismatch_section(kit: Kit, corner: Corner) -> str:
 
 def deck_device(name: str, size: Size) -> SimpleNamespace:
     sign = MODELS[size.model]
-    return SimpleNamespace(name=name, model=size.model, w=f"{size.w:.6g}", l=f"{size.l:.6g}", ng=size.ng,
+    return SimpleNamespace(name=name, size=size, model=size.model, w=f"{size.w:.6g}", l=f"{size.l:.6g}", ng=size.ng,
                            gate="gp" if sign < 0 else "gn", drain=f"{sign * LOW_VDS:g}")
 
 
@@ -100,13 +101,10 @@ def predict(kit: Kit, corner: Corner, sizes: list[Size], params: Parameters, run
     the effects add in quadrature."""
     devices, alters = [], []
     for index, size in enumerate(sizes):
-        nominal = deck_device(f"s{index}", size)
-        nominal.size = size
-        devices.append(nominal)
+        devices.append(deck_device(f"s{index}", size))
         for term, sigma in term_sigmas(params, size).items():
             for sign, label in ((1, "p"), (-1, "m")):
                 device = deck_device(f"s{index}{term}{label}", size)
-                device.size = size
                 devices.append(device)
                 value = nominal_value(term, size) + sign * sigma
                 alters.append(f"alter {instance('x' + device.name, size.model)}[{term}] = {value:.9e}")
@@ -130,10 +128,7 @@ def monte_carlo(kit: Kit, corner: Corner, sizes: list[Size], count: int, seed: i
     """Thresholds of count instances of every size, each drawn anew by the kit's mismatch section."""
     devices = []
     for index, size in enumerate(sizes):
-        for copy in range(count):
-            device = deck_device(f"m{index}_{copy}", size)
-            device.size = size
-            devices.append(device)
+        devices += [deck_device(f"m{index}_{copy}", size) for copy in range(count)]
     found = run_sweep(kit, corner, devices, mismatch_section(kit, corner), seed, [], run_dir, "montecarlo")
     return [[found[f"m{index}_{copy}"] for copy in range(count)] for index in range(len(sizes))]
 

@@ -4,6 +4,8 @@ from __future__ import annotations
 
 import math
 
+from .mismatch import TERMS
+
 QQ_SHOWN = (0.001, 0.01, 0.5, 0.99, 0.999)
 LENGTH_CASE = ("sg13_lv_nmos", 5.92e-6, 0.13e-6)
 
@@ -40,7 +42,7 @@ def wid_section(wid: dict) -> str:
     for row in wid["rows"]:
         terms = row["terms"]
         lines.append(f"| {device(row)} | {row['temp']:g} | "
-                     + " | ".join(f"{abs(terms[name]['effect']) * 1e3:.3f}" for name in ("delvto", "factuo", "l", "w"))
+                     + " | ".join(f"{abs(terms[name]['effect']) * 1e3:.3f}" for name in TERMS)
                      + f" | {millivolts(row['predicted'])} | {millivolts(row['measured'])} | {row['ratio']:.3f} | "
                      f"{row['measured'] / without(row, 'l'):.3f} | {'pass' if row['passed'] else 'MISS'} |")
     for row in wid["rows"]:

@@ -55,7 +55,7 @@ SOURCES := $(filter-out $(REPORT_SOURCES) $(BEYOND_SOURCES) $(VARIATION_SOURCES)
 	$(wildcard mutad/*.py mutad/decks/*.j2 mutad/templates/*.j2)) $(LIMITS)
 
 .PHONY: all library samples update-samples mapping thresholds sweep-fits signoff report test pending setup refine \
-	report-only bench ci ci-library clean variation
+	report-only bench ci ci-library clean variation sampling
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -235,6 +235,8 @@ $(VARIATION)/samples/$(ARCS)/%.json: $(VARIATION)/wid.json
 $(PARAMS_REPORT): $(VARIATION)/wid.json $(VARIATION)/samplers_$(ARCS).json $(SAMPLE_RECORDS) $(VARIATION_REPORT_SOURCES)
 	$(MUTAD) variation-params-report --wid $(VARIATION)/wid.json --samplers $(VARIATION)/samplers_$(ARCS).json \
 		--command "make OUT=$(OUT) CONFIG=$(CONFIG) ARCS=$(ARCS) variation" --out $@ $(SAMPLE_RECORDS)
+
+sampling: $(PARAMS_REPORT)
 
 variation: $(VARIATION_REPORT) $(PARAMS_REPORT)
 

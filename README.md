@@ -20,6 +20,7 @@ Make creates `build/venv` (with the system's packages) and installs the package 
 | `make refine CORNER=typ_0p30V_25C` | generator that rewrites `config/grids/CORNER.toml` and `reports/refine_CORNER.md` (nominal by default); `CELLS=sg13g2_inv_1` refines one cell and keeps the others' grids |
 | `make bench` | runs a fixed list of inv_1, a221oi_1 and mux2_1 points three ways and writes `build/reports/bench_typ_1p20V_25C.md` (see `reports/bench.md`) |
 | `make variation` | the delvto check, the chain points and the per-transistor sensitivities of every arc at the seven supplies, the chain check and `build/reports/sensitivities.CONFIG.md` (see `reports/sensitivities.md`); the WID sigma of every device size against the kit's Monte Carlo, the sampler check, the shift vectors of every cell and supply and `build/reports/variation_params.CONFIG.md` (see `reports/variation_params.md`); `ARCS=ci` keeps the four arcs that CI runs |
+| `make sampling` | the shift-sampling part of `make variation` alone: the WID check, the sampler check, the shift vectors and their report |
 | `make update-samples` | copies the one-cell libraries of the configuration (nor3_1 and o21ai_1 at nominal, nor3_1 at 0.60 V, 0.30 V and slow_1p08V_125C) into `samples/`, which signoff holds to the fresh build |
 
 `make refine` is run when the models, cells or corners change, and its output is committed. A corner outside the specification is refined with its configuration, as in `make CONFIG=kit refine CORNER=slow_1p08V_125C`. Every build target takes `OUT=DIR` for its build root (`build` by default).

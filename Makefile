@@ -2,10 +2,10 @@
 
 PYTHON ?= python3
 
-# One thread per job, as every ngspice run has. A threaded BLAS on small matrix products made the
-# sampler check of five device classes take 13 CPU minutes on 8 cores against 10 s on one thread.
+# One BLAS thread per job, as every ngspice run has one thread. A threaded BLAS on small matrix
+# products made the sampler check of five device classes take 13 CPU minutes on 8 cores against 10 s
+# on one thread. OMP_NUM_THREADS stays unset, because nproc reads it and CI sizes make -j by nproc.
 export OPENBLAS_NUM_THREADS := 1
-export OMP_NUM_THREADS := 1
 VENV := build/venv
 PY := $(VENV)/bin/python
 MUTAD := $(PY) -m mutad.cli

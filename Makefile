@@ -55,7 +55,7 @@ SOURCES := $(filter-out $(REPORT_SOURCES) $(BEYOND_SOURCES) $(VARIATION_SOURCES)
 	$(wildcard mutad/*.py mutad/decks/*.j2 mutad/templates/*.j2)) $(LIMITS)
 
 .PHONY: all library samples update-samples mapping thresholds sweep-fits signoff report test pending setup refine \
-	report-only bench ci ci-library clean variation sampling
+	report-only bench ci ci-library ci-sampling clean variation sampling
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -215,11 +215,10 @@ $(VARIATION)/chain_$(ARCS)/%.json: $(VENV)/done $(VARIATION_SOURCES) $(OUT)/run/
 
 # WID sigma per device size, predicted from the kit's mismatch terms and held to the kit's own Monte
 # Carlo; the samplers of the arcs' device classes against their stated distributions, with eq. 11;
-# and the shift vectors of every cell and supply
+# and the shift vectors of every cell, which all supplies of one temperature share
 PARAMS := config/variation.toml
 SAMPLER_ARCS := $(if $(filter ci,$(ARCS)),$(CI_ARCS),$(VARIATION_CELLS))
-SAMPLE_RECORDS := $(foreach corner,$(SWEEP_CORNERS),$(foreach cell,$(VARIATION_CELLS),\
-	$(VARIATION)/samples/$(ARCS)/$(corner)/$(cell).json))
+SAMPLE_RECORDS := $(foreach cell,$(VARIATION_CELLS),$(VARIATION)/samples/$(ARCS)/$(cell).json)
 PARAMS_REPORT := $(OUT)/reports/variation_params.$(CONFIG).md
 
 $(VARIATION)/wid.json: $(VENV)/done $(SAMPLING_SOURCES) $(SPEC_LIMITS) $(PARAMS)
@@ -229,8 +228,7 @@ $(VARIATION)/samplers_$(ARCS).json: $(VARIATION)/wid.json
 	$(MUTAD) sampler-check --limits $(SPEC_LIMITS) --params $(PARAMS) --wid $< --arcs $(SAMPLER_ARCS) --out $@
 
 $(VARIATION)/samples/$(ARCS)/%.json: $(VARIATION)/wid.json
-	$(MUTAD) samples --corner $(*D) --limits $(SPEC_LIMITS) --cell $(*F) $(call arc_states,$(*F)) --params $(PARAMS) \
-		--wid $< --out $@
+	$(MUTAD) samples --limits $(SPEC_LIMITS) --cell $* $(call arc_states,$*) --params $(PARAMS) --wid $< --out $@
 
 $(PARAMS_REPORT): $(VARIATION)/wid.json $(VARIATION)/samplers_$(ARCS).json $(SAMPLE_RECORDS) $(VARIATION_REPORT_SOURCES)
 	$(MUTAD) variation-params-report --wid $(VARIATION)/wid.json --samplers $(VARIATION)/samplers_$(ARCS).json \
@@ -298,6 +296,9 @@ ci: ci-library
 	$(foreach config,$(CI_CONFIGS),$(MAKE) OUT=build/ci CONFIG=$(config) report &&) true
 
 ci-library: $(addprefix ci-library-,$(CI_CONFIGS))
+
+ci-sampling:
+	$(MAKE) OUT=build/ci CONFIG=sweep ARCS=ci sampling
 
 ci-library-%:
 	$(MAKE) OUT=build/ci CONFIG=$* library

@@ -417,17 +417,18 @@ def command_sampler_check(args) -> None:
 
 def command_samples(args) -> None:
     kit = Kit(args.kit)
-    corner = _corner(kit, args)
     params = read_parameters(Path(args.params))
-    where = f"{args.cell} {corner.name} {' '.join(args.states) if args.states else 'every arc'}"
+    temps = sorted({corner.temp for corner in read_corners(Path(args.limits)).values()})
+    arcs = " ".join(args.states) if args.states else "every arc"
     try:
-        record = samplers.sample_cell(kit, params, args.cell, corner, Path(args.wid) if args.wid else None, where)
+        record = samplers.sample_cell(kit, params, args.cell, temps, Path(args.wid) if args.wid else None, arcs)
     except VariationError as problem:
         print(problem)
         raise
-    record["states"] = args.states or []
     samplers.save(record, Path(args.out))
-    print(f"{where}: {len(record['vectors'])} shift vectors of {len(record['transistors'])} transistors")
+    for temp, found in record["temps"].items():
+        print(f"{args.cell} {arcs} at {temp} C: {len(found['vectors'])} shift vectors of "
+              f"{len(found['transistors'])} transistors")
 
 
 def command_variation_params_report(args) -> None:
@@ -627,7 +628,7 @@ def main(argv: list[str] | None = None) -> None:
     step.set_defaults(function=command_sampler_check)
 
     step = sub.add_parser("samples")
-    corner_arguments(step)
+    step.add_argument("--limits", required=True, help="limits file whose temperatures the vectors are drawn at")
     step.add_argument("--cell", required=True)
     step.add_argument("--states", nargs="*", help="the arcs that the vectors serve, for messages")
     step.add_argument("--params", required=True, help="variation parameter file")

@@ -114,20 +114,23 @@ def test_kit_sigmas_by_size(params):
         wid_sigmas(params, transistors, None, 25.0)
 
 
-def test_cell_vectors(kit, params, nominal, tmp_path):
+def test_cell_vectors(kit, params, tmp_path):
     transistors = cell_transistors(kit, "sg13g2_nor3_1")
     assert sorted(transistor.name for transistor in transistors) == ["XN0", "XN1", "XN2", "XP0", "XP1", "XP2"]
     rows = [{"model": transistor.model, "w": transistor.size.w, "l": transistor.size.l, "ng": transistor.size.ng,
              "temp": 25.0, "predicted": 10 * MV} for transistor in transistors]
     path = tmp_path / "wid.json"
     path.write_text(json.dumps({"rows": rows}))
-    record = sample_cell(kit, params, "sg13g2_nor3_1", nominal, path, "sg13g2_nor3_1 typ_1p20V_25C A__B0_C0")
-    assert np.asarray(record["vectors"]).shape == (params.vectors, 6)
-    assert {entry["sigma"] for entry in record["transistors"]} == {10 * MV}
+    record = sample_cell(kit, params, "sg13g2_nor3_1", [25.0], path, "A__B0_C0")
+    found = record["temps"]["25"]
+    assert np.asarray(found["vectors"]).shape == (params.vectors, 6)
+    assert {entry["sigma"] for entry in found["transistors"]} == {10 * MV}
+    with pytest.raises(VariationError, match="no predicted WID sigma .* at 125 C"):
+        sample_cell(kit, params, "sg13g2_nor3_1", [25.0, 125.0], path, "A__B0_C0")
 
 
-def test_garbled_wid_record_fails(kit, params, nominal, tmp_path):
+def test_garbled_wid_record_fails(kit, params, tmp_path):
     path = tmp_path / "wid.json"
     path.write_text("{\"rows\": [{\"model\": 1}]")
     with pytest.raises(VariationError, match="cannot read the WID sigmas"):
-        sample_cell(kit, params, "sg13g2_inv_1", nominal, path, "garbled")
+        sample_cell(kit, params, "sg13g2_inv_1", [25.0], path, "garbled")

@@ -135,16 +135,17 @@ def vectors_section(samples: list[dict]) -> str:
     lines = [
         "## Shift vectors",
         "",
-        "Every cell and supply of the stage gets its vectors from the same seed, so a cell sees the same draws at "
-        "every supply of one temperature. Largest shift in mV.",
+        "Each cell gets its vectors at each temperature from the same seed, and every supply of that temperature "
+        "takes the same vectors, as one die does. Largest shift in mV.",
         "",
-        "| cell | corner | arcs | transistors | vectors | largest shift |",
-        "| --- | --- | --- | ---: | ---: | ---: |",
+        "| cell | arcs | temperature (C) | transistors | vectors | largest shift |",
+        "| --- | --- | ---: | ---: | ---: | ---: |",
     ]
     for record in samples:
-        largest = max(abs(value) for vector in record["vectors"] for value in vector)
-        lines.append(f"| {record['cell']} | {record['corner']} | {' '.join(record['states']) or 'every arc'} "
-                     f"| {len(record['transistors'])} | {len(record['vectors'])} | {largest * 1e3:.2f} |")
+        for temp, found in record["temps"].items():
+            largest = max(abs(value) for vector in found["vectors"] for value in vector)
+            lines.append(f"| {record['cell']} | {record['arcs']} | {temp} | {len(found['transistors'])} "
+                         f"| {len(found['vectors'])} | {largest * 1e3:.2f} |")
     return "\n".join(lines)
 
 

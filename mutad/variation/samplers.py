@@ -118,17 +118,23 @@ def sample_shifts(params: Parameters, transistors: list[Transistor], sigmas: np.
 
 # Vectors of one cell
 
-def sample_cell(kit: Kit, params: Parameters, cell: str, corner, wid_record: Path | None, where: str) -> dict:
+def sample_cell(kit: Kit, params: Parameters, cell: str, temps: list[float], wid_record: Path | None,
+                arcs: str) -> dict:
+    """The cell's vectors at each temperature. Every supply of one temperature takes the same vectors,
+    as one die does."""
     transistors = cell_transistors(kit, cell)
     predicted = read_sigmas(wid_record) if params.wid_source == "kit" and wid_record else None
-    sigmas = wid_sigmas(params, transistors, predicted, corner.temp)
-    shifts = sample_shifts(params, transistors, sigmas, params.vectors, params.seed, where)
-    return {"cell": cell, "corner": corner.name, "temp": corner.temp, "where": where, "seed": params.seed,
-            "wid_source": params.wid_source, "rtn_source": params.rtn_source,
+    record = {"cell": cell, "arcs": arcs, "seed": params.seed, "wid_source": params.wid_source,
+              "rtn_source": params.rtn_source, "temps": {}}
+    for temp in temps:
+        sigmas = wid_sigmas(params, transistors, predicted, temp)
+        shifts = sample_shifts(params, transistors, sigmas, params.vectors, params.seed, f"{cell} {arcs} at {temp:g} C")
+        record["temps"][f"{temp:g}"] = {
             "transistors": [{"name": transistor.name, "model": transistor.model, "w": transistor.size.w,
                              "l": transistor.size.l, "ng": transistor.size.ng, "sigma": float(sigma)}
                             for transistor, sigma in zip(transistors, sigmas)],
             "vectors": shifts.tolist()}
+    return record
 
 
 def save(record: dict, path: Path) -> None:

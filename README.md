@@ -104,7 +104,7 @@ The variation parameters live in `config/variation.toml`, which gives the source
 
 A shift vector holds one shift per transistor of a cell, in volts: a normal WID part plus an RTN part. The WID sigma is either one fixed sigma per device type or, by default, the kit's own. The kit's mismatch section (`mos_tt_mismatch`) draws four parameters of each PSP instance: delvto with A_VT over the square root of W times L, the mobility factor, and the length and width, whose sigmas of 2 nm and 4 nm are not scaled with area. `mutad wid` sets each term to plus and minus its sigma on a device of its own in the plain section and takes half the change of the constant-current threshold at 50 mV drain bias as the term's effect. The prediction for a size adds the effects in quadrature. On buf_8's output nMOS (5.92/0.13 µm) the length term alone moves the threshold by 2.54 mV and lifts the sigma from 4.46 mV to 5.13 mV. The same command runs the kit's Monte Carlo as the independent figure: one deck per temperature with 200 instances of each of the 13 device sizes, drawn with `.option seed`, whose spread must lie within the 99% interval of a spread from 200 draws (0.872 to 1.130 times the prediction). That interval is wider than the length term's share on buf_8, so `tests/test_mismatch.py` also draws 1,000 instances of that size, which pass with the length term and fail without it.
 
-The RTN part is lognormal by default, with the parameters that section II-D of the Islam and Onodera paper extracted (ln of the shift in mV normal with mean -0.15 and deviation 0.90). The alternative is the trap model of the Takeuchi paper: a Poisson number of traps (mean 1.2, the figure that the same section of the Islam and Onodera paper takes) with exponential amplitudes whose mean, 0.967 mV, is the mean of that section's single-trap lognormal. The kit gives no RTN data, so both apply unscaled to every size, and `scale_with_area` turns on the area scaling of eq. 4 of the Islam and Onodera paper and eq. 14 of the Takeuchi paper. Every draw takes an explicit seed. A shift beyond 0.3 V fails its arc by name, because no physical shift of these devices comes near it. `mutad samples` writes the vectors of one cell at one supply for the response models.
+The RTN part is lognormal by default, with the parameters that section II-D of the Islam and Onodera paper extracted (ln of the shift in mV normal with mean -0.15 and deviation 0.90). The alternative is the trap model of the Takeuchi paper: a Poisson number of traps (mean 1.2, the figure that the same section of the Islam and Onodera paper takes) with exponential amplitudes whose mean, 0.967 mV, is the mean of that section's single-trap lognormal. The kit gives no RTN data, so both apply unscaled to every size, and `scale_with_area` turns on the area scaling of eq. 4 of the Islam and Onodera paper and eq. 14 of the Takeuchi paper. Every draw takes an explicit seed. A shift beyond 0.3 V fails its arc by name, because no physical shift of these devices comes near it. `mutad samples` writes the vectors of one cell at each temperature for the response models, and every supply of that temperature takes the same vectors, as one die does.
 
 `mutad sampler-check` draws 10,000 shifts of every device class of the arcs it is given, with each RTN source, and compares the sum of WID and RTN with its numerical convolution and the RTN part with its own distribution. Mean and variance are judged by their z scores, seven quantiles by the binomial interval of the count below each, and the whole by the Kolmogorov-Smirnov distance, each at a two-sided level of 1e-4. The Poisson-exponential mixture is the sum over trap counts of eqs. 8 to 11 of the Takeuchi paper with its atom at zero. The same command checks eq. 11 against eq. 10 convolved with itself numerically (eq. 7), for N from 1 to 10, in x over Lambda: the density within 1e-4 of its peak and the survival function within 1% down to 3e-7. It also writes the QQ points of each class for the datasheet. Two planted patches go with these parts. `tests/faults/mv_as_v.patch` makes the reader take millivolts as volts, and signoff's `[[fault]]` entries `mv_as_v` and `mv_as_v_spread` hold that the shift bound then fails on the vectors of nor3_1 A and that the spread test, whose expected sigma is a literal of `tests/cases/variation_spread_expected.toml`, misses. `tests/faults/rtn_dropped.patch` leaves the RTN part out, and the entry `rtn_dropped` holds that the sampler check misses on the device classes of nor3_1 A.
 

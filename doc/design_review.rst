@@ -609,8 +609,9 @@ test or run that covers each fix today.
      - ``mutad wid`` in every CI run and in ``make``: 200 kit draws of each
        of the 13 device sizes against the prediction, all within the 99%
        interval (reports/variation_params.md). tests/test_mismatch.py runs
-       the same deck, and 1,000 draws of buf_8's output nMOS that pass with
-       the length term and fail without it. At 200 draws a dropped length
+       the same deck on the sizes up to buf_8's output nMOS, which get the
+       same draws there, and 1,000 draws of that nMOS that pass with the
+       length term and fail without it. At 200 draws a dropped length
        term is not caught at the kit seed (DR-61).
    * - DR-41
      - medium

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from mutad.devices import Size
+from mutad.devices import Size, device_sizes
 from mutad.variation import VariationError, mismatch
 from mutad.variation.params import read_parameters
 
@@ -81,15 +81,20 @@ def test_nokit_section_fails(kit, nominal):
         mismatch.mismatch_section(kit, dataclasses.replace(nominal, process="nokit"))
 
 
-# Kit Monte Carlo of every size, as the flow runs it
+# Kit Monte Carlo as the flow runs it, on the sizes up to buf_8's output nMOS. The kit draws each
+# instance in deck order, so that size gets the same draws as in the flow's deck of all 13 sizes
+# (4.687 mV at the kit seed in both); the flow gates all 13 in every CI run.
 
 @pytest.fixture(scope="module")
 def record(kit, nominal, params, tmp_path_factory):
-    return mismatch.check(kit, [nominal], params, tmp_path_factory.mktemp("wid"))
+    sizes = device_sizes(kit)
+    assert len(sizes) == 13 and BUF8_OUTPUT in sizes
+    return mismatch.check(kit, [nominal], params, tmp_path_factory.mktemp("wid"),
+                          sizes=sizes[:sizes.index(BUF8_OUTPUT) + 1])
 
 
-def test_every_size_within_its_interval(record):
-    assert len(record["rows"]) == 13
+def test_sizes_up_to_buf8_within_their_interval(record):
+    assert len(record["rows"]) == 7
     assert record["passed"], record["misses"]
 
 
@@ -103,6 +108,7 @@ def test_length_term_matters_on_buf8(record):
     row = next(row for row in record["rows"] if (row["model"], row["w"], row["ng"]) == ("sg13_lv_nmos", 5.92e-6, 8))
     assert abs(row["terms"]["l"]["effect"]) == pytest.approx(2.54 * MV, rel=0.05)
     assert row["predicted"] == pytest.approx(5.12 * MV, rel=0.02)
+    assert row["measured"] == pytest.approx(4.687 * MV, abs=0.001 * MV)
 
 
 @pytest.mark.xfail(strict=True, reason="project:wid_length_at_200: at the kit seed the 200 draws of buf_8's output nMOS give a "

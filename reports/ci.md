@@ -2,20 +2,20 @@
 
 `.ci/run` builds three fixed samples under `build/ci/` and signs each off whole: `signoff/nominal.toml` (all eight cells at typ_1p20V_25C), `signoff/sweep.toml` (inv_1, nand2_1, nor3_1 and xnor2_1 at the six sweep corners) and `signoff/kit_sample.toml` (the same four cells at slow_1p08V_125C and fast_1p32V_m40C). All three libraries are built by one `make -j 2 ci-library ci-sampling`. The tests (pytest) run beside it in a process of their own, and so does the shift sampling, which needs no library: the WID check of every device size against the kit's Monte Carlo, the sampler check of the device classes of the four CI arcs, and their shift vectors. The variation stage then runs the delvto check, the ten-stage chains and the sensitivities of the four arcs (inv_1 A, nand2_1 A with B high, nor3_1 A with B and C low, xnor2_1 A with B low) at all seven supplies.
 
-These figures come from one run of `CI=true HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a clean clone of commit f7d6f51, on 2026-12-21, on an 8-core machine held to two of its cores while the other six stood idle. It ended in SIGNOFF PASS for all three configurations, with the lock check passing 2 of 2 items in each. For `nominal`, arcs passed 452 of 452 items, logic 8 of 8, liberty 28 of 28, reference and rebuilt passed, and the planted faults (`faults`, 4 of 4: pmos_sign, mv_as_v, mv_as_v_spread and rtn_dropped) were caught. For `sweep`, arcs passed 630 of 630, logic 24 of 24, liberty 96 of 96 and rebuilt 2 of 2. For `kit_sample`, arcs passed 208 of 208, logic 8 of 8, liberty 32 of 32, rebuilt 1 of 1 and reference 2 of 2. The tests ended with 697 passed and 3 listed misses.
+These figures come from one run of `CI=true HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a clean clone of commit 6579be6, on 2026-12-21, on an 8-core machine held to two of its cores while the other six stood idle. It ended in SIGNOFF PASS for all three configurations, with the lock check passing 2 of 2 items in each. For `nominal`, arcs passed 452 of 452 items, logic 8 of 8, liberty 28 of 28, reference and rebuilt passed, and the planted faults (`faults`, 4 of 4: pmos_sign, mv_as_v, mv_as_v_spread and rtn_dropped) were caught. For `sweep`, arcs passed 630 of 630, logic 24 of 24, liberty 96 of 96 and rebuilt 2 of 2. For `kit_sample`, arcs passed 208 of 208, logic 8 of 8, liberty 32 of 32, rebuilt 1 of 1 and reference 2 of 2. The tests ended with 697 passed and 3 listed misses.
 
 | Stage | Time (s) |
 |---|---|
-| installs (virtual environment, pip) | 45 |
-| tests, characterisation and shift sampling side by side (grid and unseen runs, fan-out-of-four checks, Liberty, samples, pending check) | 1,894 |
+| installs (virtual environment, pip) | 48 |
+| tests, characterisation and shift sampling side by side (grid and unseen runs, fan-out-of-four checks, Liberty, samples, pending check) | 1,814 |
 | mapping (nine libraries) | 47 |
-| thresholds | 5 |
-| sweep fits (on-current run, fits of the four sweep cells at seven supplies) | 12 |
-| variation (delvto check, four ten-stage chains, shifted runs of four arcs at seven supplies, report) | 326 |
-| signoff (three configurations, with four planted faults) | 120 |
-| report, summaries, histograms and the lookups past the last slew index | 136 |
-| total | 2,585 (43.1 minutes) |
+| thresholds | 7 |
+| sweep fits (on-current run, fits of the four sweep cells at seven supplies) | 13 |
+| variation (delvto check, four ten-stage chains, shifted runs of four arcs at seven supplies, report) | 325 |
+| signoff (three configurations, with four planted faults) | 122 |
+| report, summaries, histograms and the lookups past the last slew index | 140 |
+| total | 2,516 (41.9 minutes) |
 
-A run of the commit before, c2835d1, on the same machine ran each stage alone: the tests took 170 s, the characterisation 1,668 s, the shift sampling 126 s, the variation stage 339 s and signoff 131 s, 2,696 s in all. Running the tests and the sampling beside the characterisation saved 70 s of wall time. The shift sampling is about 5% of CI, most of it the kit's Monte Carlo deck of 2,600 transistors. The tests of this change (the WID Monte Carlo of every size, 1,000 draws of buf_8's output nMOS and the sampler tests) take about 70 s of one core, because the same pytest suite at f46588d ran in 100 s on one idle core of this machine against 170 s now.
+A clean clone of f7d6f51, whose tests ran the WID Monte Carlo of all 13 sizes, took 2,585 s. A run of c2835d1 on the same machine ran each stage alone: the tests took 170 s, the characterisation 1,668 s, the shift sampling 126 s, the variation stage 339 s and signoff 131 s, 2,696 s in all. Running the tests and the sampling beside the characterisation saved 70 s of wall time at f7d6f51. The shift sampling is about 5% of CI, most of it the kit's Monte Carlo deck of 2,600 transistors. At c2835d1 the tests of this change (then the WID Monte Carlo of every size, 1,000 draws of buf_8's output nMOS and the sampler tests) took about 70 s of one core, since the same pytest suite at f46588d ran in 100 s on one idle core of this machine against 170 s there. The Monte Carlo test now runs the sizes up to buf_8's output nMOS only.
 
-This machine is the slower kind. The same characterisation took 384 s at commit 2e0bc02 on the machine that measured the figures before, 4.3 times less than the 1,668 s here. The run of c2835d1 less its shift sampling, the 70 s of new tests and about 30 s for the three new faults puts the CI before this change at about 41 minutes on this machine. With it, CI stays inside the 45 minutes that the budget keeps, by under 2 minutes. The next change that adds CI work must take time out elsewhere first.
+This machine is the slower kind. The same characterisation took 384 s at commit 2e0bc02 on the machine that measured the figures before, 4.3 times less than the 1,668 s here. The run of c2835d1 less its shift sampling, the 70 s of new tests and about 30 s for the three new faults puts the CI before this change at about 41 minutes on this machine. With it, CI stays inside the 45 minutes that the budget keeps, by about 3 minutes. The next change that adds CI work must take time out elsewhere first.

@@ -50,7 +50,7 @@ VARIATION_REPORT_SOURCES := $(addprefix mutad/variation/,report.py handcheck.py 
 SAMPLING_SOURCES := $(addprefix mutad/variation/,params.py mismatch.py samplers.py samplercheck.py distributions.py) \
 	mutad/decks/mismatch.sp.j2
 VARIATION_SOURCES := $(filter-out $(VARIATION_REPORT_SOURCES) $(SAMPLING_SOURCES),$(wildcard mutad/variation/*.py)) \
-	$(addprefix mutad/decks/,delvto.sp.j2 shift.sp.j2 chain.sp.j2)
+	$(addprefix mutad/decks/,delvto.sp.j2 shift.sp.j2 chain.sp.j2 heavy.sp.j2)
 SOURCES := $(filter-out $(REPORT_SOURCES) $(BEYOND_SOURCES) $(VARIATION_SOURCES) $(SAMPLING_SOURCES),\
 	$(wildcard mutad/*.py mutad/decks/*.j2 mutad/templates/*.j2)) $(LIMITS)
 
@@ -69,13 +69,26 @@ $(VENV)/done: pyproject.toml
 	$(PY) -m pip install --no-cache-dir --quiet -e '.[test]'
 	touch $@
 
+# Driver waveforms of each corner, the input edge of every simulated table point: the output edges
+# of inv_1 loaded to each base slew, made for each build like the fan-out record. A corner belongs to
+# one configuration of a build, so the record is kept per corner and does not follow the limits file.
+WAVEFORMS := $(OUT)/waveforms
+drive = $(WAVEFORMS)/$(1).json
+
+$(WAVEFORMS)/%.json: $(VENV)/done $(filter-out $(LIMITS),$(SOURCES)) config/grids/%.toml
+	$(MUTAD) waveforms --corner $* --limits $(LIMITS) --run-dir $(WAVEFORMS)/run/$* --out $@
+
 # Run folders are $(OUT)/run/CORNER/CELL. One ngspice process per cell and corner for the grid,
 # one more for its unseen points
-$(OUT)/run/%/result.json: $(VENV)/done $(SOURCES) config/grids/$$(*D).toml
-	$(MUTAD) characterise --corner $(*D) --limits $(LIMITS) --cell $(*F) --run-dir $(@D)
+$(OUT)/run/%/result.json: $(VENV)/done $(SOURCES) config/grids/$$(*D).toml $$(call drive,$$(*D))
+	$(MUTAD) characterise --corner $(*D) --limits $(LIMITS) --cell $(*F) --run-dir $(@D) --drive $(call drive,$(*D))
 
-$(OUT)/run/%/unseen.json: $(OUT)/run/%/result.json
-	$(MUTAD) unseen --corner $(*D) --limits $(LIMITS) --cell $(*F) --run-dir $(@D)
+# Points that earlier draws of unseen points left beyond the bound stay in the unseen runs of their cell
+HELD := tests/cases/held_points.toml
+
+$(OUT)/run/%/unseen.json: $(OUT)/run/%/result.json $(HELD)
+	$(MUTAD) unseen --corner $(*D) --limits $(LIMITS) --cell $(*F) --run-dir $(@D) --drive $(call drive,$(*D)) \
+		--held $(HELD)
 
 # Writes CELL.lib, or CELL.miss for a cell left out by the unseen-point gate
 $(OUT)/lib/%.status: $(OUT)/run/%/unseen.json
@@ -98,8 +111,8 @@ $(FANOUT)/%.json: $(VENV)/done $(SOURCES) config/grids/%.toml $(FANOUT)/$(NOMINA
 	$(MUTAD) fanout --corner $* --limits $(LIMITS) --check --run-dir $(FANOUT)/$* --nominal $(FANOUT)/$(NOMINAL).json \
 		--out $@
 
-$(OUT)/lib/%/header.lib: $(VENV)/done $(SOURCES) config/grids/%.toml
-	$(MUTAD) header --corner $* --limits $(LIMITS) --out $@
+$(OUT)/lib/%/header.lib: $(VENV)/done $(SOURCES) config/grids/%.toml $(WAVEFORMS)/%.json
+	$(MUTAD) header --corner $* --limits $(LIMITS) --drive $(WAVEFORMS)/$*.json --out $@
 
 $(OUT)/lib/%.lib: $(OUT)/lib/%/header.lib $$(foreach cell,$$(CELLS),$(OUT)/lib/$$*/$$(cell).status) \
 		$$(if $$(filter $$*,$$(SCALED_CORNERS)),$(FANOUT)/$$*.json)
@@ -150,9 +163,14 @@ $(REFINE)/fanout_nominal.json: $(VENV)/done $(SOURCES)
 $(REFINE)/fanout.json: $(REFINE)/fanout_nominal.json
 	$(MUTAD) fanout --corner $(CORNER) --limits $(LIMITS) --run-dir $(REFINE)/fanout --nominal $< --out $@
 
-$(REFINE)/%.json: $(VENV)/done $(SOURCES) $(REFINE_FANOUT)
+# The driver waveforms on the axes that this refinement stands on
+$(REFINE)/waveforms.json: $(VENV)/done $(SOURCES) $(REFINE_FANOUT)
+	$(MUTAD) waveforms --corner $(CORNER) --limits $(LIMITS) --run-dir $(REFINE)/waveforms \
+		$(if $(REFINE_FANOUT),--fanout $(REFINE_FANOUT),--refine) --out $@
+
+$(REFINE)/%.json: $(VENV)/done $(SOURCES) $(REFINE_FANOUT) $(REFINE)/waveforms.json
 	$(MUTAD) refine --corner $(CORNER) --limits $(LIMITS) --cell $(*D) --pin $(*F) --run-dir $(REFINE)/$* \
-		$(if $(REFINE_FANOUT),--fanout $(REFINE_FANOUT)) --out $@
+		$(if $(REFINE_FANOUT),--fanout $(REFINE_FANOUT)) --drive $(REFINE)/waveforms.json --out $@
 
 # Id-Vg thresholds at every temperature of the specification's corners; fails unless the lowest
 # supply lies below them
@@ -184,8 +202,8 @@ $(FIT_REPORT): $(DEVICES)/thresholds.json $(DEVICES)/currents.json $(FIT_RESULTS
 
 # Threshold variation at the specification's seven supplies: the delvto check, then per cell and
 # supply the chain points and the sensitivities at them and at a 3 by 3 subset of the base axes,
-# the nor3_1 chain against its chain point, and the report with the inv_1 hand check. ARCS=ci keeps
-# the fixed arcs that CI runs.
+# the chains against their chain points, and the report with the inv_1 hand check. ARCS=ci keeps the
+# fixed arcs that CI runs.
 VARIATION := $(OUT)/variation
 ARCS ?= all
 CI_ARCS := sg13g2_inv_1/A sg13g2_nand2_1/A__B1 sg13g2_nor3_1/A__B0_C0 sg13g2_xnor2_1/A__B0
@@ -195,23 +213,36 @@ VARIATION_CELLS := $(if $(filter ci,$(ARCS)),$(filter $(foreach arc,$(CI_ARCS),$
 VARIATION_RECORDS := $(foreach corner,$(SWEEP_CORNERS),$(foreach cell,$(VARIATION_CELLS),\
 	$(VARIATION)/$(ARCS)/$(corner)/$(cell).json))
 VARIATION_REPORT := $(OUT)/reports/sensitivities.$(CONFIG).md
-CHAIN_CELL := sg13g2_nor3_1
-CHAIN_STATE := A__B0_C0
 
 $(VARIATION)/delvto.json: $(VENV)/done $(VARIATION_SOURCES) $(SPEC_LIMITS)
 	$(MUTAD) delvto --limits $(SPEC_LIMITS) --run-dir $(VARIATION)/delvto --out $@ --report $(VARIATION)/delvto.md
 
-$(VARIATION)/$(ARCS)/%.json: $(VARIATION)/delvto.json $(OUT)/run/%/result.json
+$(VARIATION)/$(ARCS)/%.json: $(VARIATION)/delvto.json $(OUT)/run/%/result.json $$(call drive,$$(*D))
 	$(MUTAD) sensitivities --corner $(*D) --limits $(SPEC_LIMITS) --cell $(*F) $(call arc_states,$(*F)) \
-		--result $(OUT)/run/$*/result.json --delvto $< --run-dir $(VARIATION)/run/$(ARCS)/$* --out $@
+		--result $(OUT)/run/$*/result.json --delvto $< --drive $(call drive,$(*D)) \
+		--run-dir $(VARIATION)/run/$(ARCS)/$* --out $@
 
-# Each cell's arcs as ten-stage chains at the nominal supply; only the chain of DR-37 is gated
-CHAIN_RECORDS := $(foreach cell,$(VARIATION_CELLS),$(VARIATION)/chain_$(ARCS)/$(cell).json)
+# Ten-stage chains, one record per cell and supply, every chain gated: with ARCS=all every arc of
+# every cell at the nominal supply, and the CI arcs at all seven supplies
+CHAIN_CI_CELLS := $(filter $(foreach arc,$(CI_ARCS),$(call arc_cell,$(arc))),$(CELLS))
+chain_cells = $(if $(and $(filter all,$(ARCS)),$(filter $(NOMINAL),$(1))),$(VARIATION_CELLS),$(CHAIN_CI_CELLS))
+chain_states = $(if $(and $(filter all,$(ARCS)),$(filter $(NOMINAL),$(1))),,\
+	--states $(patsubst $(2)/%,%,$(filter $(2)/%,$(CI_ARCS))))
+CHAIN_RECORDS := $(foreach corner,$(SWEEP_CORNERS),$(foreach cell,$(call chain_cells,$(corner)),\
+	$(VARIATION)/chain_$(ARCS)/$(corner)/$(cell).json))
 
-$(VARIATION)/chain_$(ARCS)/%.json: $(VENV)/done $(VARIATION_SOURCES) $(OUT)/run/$(NOMINAL)/%/result.json
-	$(MUTAD) chain-check --corner $(NOMINAL) --limits $(SPEC_LIMITS) $(call arc_states,$*) \
-		$(if $(filter $(CHAIN_CELL),$*),--gate $(CHAIN_STATE)) --result $(OUT)/run/$(NOMINAL)/$*/result.json \
-		--run-dir $(VARIATION)/run/$(ARCS)/chain/$* --out $@
+$(VARIATION)/chain_$(ARCS)/%.json: $(VENV)/done $(VARIATION_SOURCES) $(OUT)/run/%/result.json
+	$(MUTAD) chain-check --corner $(*D) --limits $(SPEC_LIMITS) $(call chain_states,$(*D),$(*F)) --gate-all \
+		--result $(OUT)/run/$*/result.json --run-dir $(VARIATION)/run/$(ARCS)/chain/$* --out $@
+
+# inv_1 behind 0.3 pF drives a stage into the chain load, at the highest and the lowest supply
+CHAIN_HEAVY_CELL := sg13g2_inv_1
+CHAIN_HEAVY_CORNERS := $(NOMINAL) typ_0p30V_25C
+CHAIN_HEAVY_RECORDS := $(foreach corner,$(CHAIN_HEAVY_CORNERS),$(VARIATION)/heavy/$(corner)/$(CHAIN_HEAVY_CELL).json)
+
+$(VARIATION)/heavy/%.json: $(VENV)/done $(VARIATION_SOURCES) $(OUT)/run/%/result.json
+	$(MUTAD) heavy-check --corner $(*D) --limits $(SPEC_LIMITS) --result $(OUT)/run/$*/result.json \
+		--run-dir $(VARIATION)/run/heavy/$* --out $@
 
 # WID sigma per device size, predicted from the kit's mismatch terms and held to the kit's own Monte
 # Carlo; the samplers of the arcs' device classes against their stated distributions, with eq. 11;
@@ -241,10 +272,10 @@ variation: $(VARIATION_REPORT) $(PARAMS_REPORT)
 # A configuration with the supply sweep runs the variation stage in its main job
 all: $(if $(FITS),variation)
 
-$(VARIATION_REPORT): $(VARIATION_RECORDS) $(CHAIN_RECORDS) $(DEVICES)/thresholds.json $(DEVICES)/currents.json \
-		$(VARIATION_REPORT_SOURCES)
+$(VARIATION_REPORT): $(VARIATION_RECORDS) $(CHAIN_RECORDS) $(CHAIN_HEAVY_RECORDS) $(DEVICES)/thresholds.json \
+		$(DEVICES)/currents.json $(VARIATION_REPORT_SOURCES)
 	$(MUTAD) variation-report --limits $(SPEC_LIMITS) --delvto $(VARIATION)/delvto.json \
-		--chain-checks $(CHAIN_RECORDS) --thresholds $(DEVICES)/thresholds.json \
+		--chain-checks $(CHAIN_RECORDS) --heavy-checks $(CHAIN_HEAVY_RECORDS) --thresholds $(DEVICES)/thresholds.json \
 		--currents $(DEVICES)/currents.json --command "make OUT=$(OUT) CONFIG=$(CONFIG) ARCS=$(ARCS) variation" \
 		--out $@ $(VARIATION_RECORDS)
 
@@ -269,10 +300,10 @@ report: signoff
 
 # Cells whose output transitions at the last load pass the last slew index, each with the error of
 # the extrapolated lookup at one such point against ngspice: a listed figure, not a gate
-$(OUT)/run/%/extrapolation.json: $(VENV)/done $(SOURCES) $(BEYOND_SOURCES) \
+$(OUT)/run/%/extrapolation.json: $(VENV)/done $(SOURCES) $(BEYOND_SOURCES) $$(call drive,$$*) \
 		$$(foreach cell,$$(CELLS),$(OUT)/run/$$*/$$(cell)/result.json)
 	$(MUTAD) extrapolation --corner $* --limits $(LIMITS) --cells $(CELLS) --run-root $(OUT)/run \
-		--run-dir $(OUT)/run/$*/extrapolation --out $@
+		--run-dir $(OUT)/run/$*/extrapolation --drive $(call drive,$*) --out $@
 
 # Per corner: unseen points, grid points, CPU time and lookups past the last slew index; where the
 # kit ships tables, also the errors against them
@@ -304,8 +335,9 @@ ci-library-%:
 	$(MAKE) OUT=build/ci CONFIG=$* library
 
 # Production bench against one process per point and against a ten times smaller step cap
-bench: $(VENV)/done
-	$(MUTAD) bench --corner $(NOMINAL) --limits $(SPEC_LIMITS) --run-dir build/bench/$(NOMINAL) --out build/reports/bench_$(NOMINAL).md
+bench: $(VENV)/done $(call drive,$(NOMINAL))
+	$(MUTAD) bench --corner $(NOMINAL) --limits $(SPEC_LIMITS) --run-dir build/bench/$(NOMINAL) \
+		--drive $(call drive,$(NOMINAL)) --out build/reports/bench_$(NOMINAL).md
 
 test: setup
 	$(PY) -m pytest -q

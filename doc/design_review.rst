@@ -19,7 +19,12 @@ library's own transitions. DR-37 to DR-41 come from a third review, of the
 change that adds kit corners, the sweep slew range, variation and the worst
 of N, by one reviewer with the requirements and the whole plan, using short
 ngspice probes. DR-52 to DR-54 were found while the sensitivities were
-built, and DR-61 while the WID Monte Carlo check was built. The table keeps the result, together with the
+built, and DR-61 while the WID Monte Carlo check was built. DR-55 to DR-60
+come from a fourth review, of the change that adds the driven-edge bench,
+the kit corners' last index, k tables for SDF instances and the timed
+paths, by one reviewer with the requirements and the whole plan, using
+short ngspice probes. DR-55, DR-56 and DR-60 are in the table; DR-57 to
+DR-59 belong to SDF and the timed paths, which are not built yet. The table keeps the result, together with the
 test or run that covers each fix today.
 
 .. list-table::
@@ -728,12 +733,13 @@ test or run that covers each fix today.
        0.3 pF, the extrapolated fall_transition lookup misses ngspice by
        -14.05% and -13.66% (2.81 and 2.73 times the bound). At nominal the
        worst such lookup is nor3_1's cell_fall, +3.38% (0.68 of the bound).
-     - None to the axis in this change: the kit corners keep the kit's axis
-       (DR-45), and a spanning last index there is not chosen yet. Every
-       corner's report lists the cells past the last index with this error,
-       and the pending row project:kit_slew_range holds the miss.
-     - The section "Lookups beyond the last slew index" of each corner's
-       report (``make CONFIG=kit`` at 64d2e29), and tests/test_extrapolation.py.
+     - Closed. At a kit corner other than nominal where the library's
+       slowest transition at the last load passes the kit's last index by
+       more than 5%, the axis gains one more last index that spans it, by
+       the sweep corners' rule (DR-60). The refinement on the driven-edge
+       bench gave @KITAXES@.
+     - tests/test_kit_axis.py, and the section "Lookups beyond the last
+       slew index" of each kit corner's report (reports/kit.md).
    * - DR-51
      - low
      - The first whole build on the spanning axes listed a221oi_1 at 0.30 V
@@ -752,20 +758,21 @@ test or run that covers each fix today.
      - medium
      - The chain point loads each stage with four Liberty pin capacitances.
        A ten-stage ngspice chain, each stage driving the next one's input
-       and three pin capacitances, is slower in some arcs: at 1.20 V the
-       middle stages of inv_1 A miss the chain point's cell_fall by -8.6%
-       (1.71 times the bound), and 10 of the library's 43 arcs miss by 1.01
-       to 1.71 times (o21ai_1 B1, nand2_1, four a221oi_1 states). A single
-       inv_1 stage driven by a ramp into the lumped load gives the table's
-       values (71.47 against 71.46 ps), so the difference lies in the real
-       input of the next stage and its waveform.
-     - None in this change. The chain of DR-37 (nor3_1 A) is gated and
-       passes. Every build runs the other arcs' chains at 1.20 V and
-       reports them, and the pending row project:chain_point_load holds
-       the misses until a load rule for the chain point is chosen.
-     - tests/test_chaincheck.py, test_inv_chain_middle_stages_match_chain_point
-       (a strict expected failure), and the section "Chain points against
-       a chain of cells" of reports/sensitivities.md.
+       and three pin capacitances, was slower in some arcs on the ramp
+       bench: at 1.20 V the middle stages of inv_1 A missed the chain
+       point's cell_fall by -8.6% (1.71 times the bound), 10 of the
+       library's 43 arcs missed by 1.01 to 1.71 times, and at 0.30 V inv_1
+       A missed its rise by -14.4% (2.89 times). Taken apart, that rising
+       stage gives 158.9 ns from a straight ramp and 194.6 ns from the
+       chain's own falling edge of the same 20% to 80% time, both into four
+       lumped pin capacitances, against 189.4 ns in the chain, so the
+       difference lies in the shape of the input edge.
+     - Closed. Every table point is driven by the corner's driver
+       waveform (DR-55, DR-56). Every chain check is gated: every arc at
+       1.20 V in ``make`` and the four CI arcs at all seven supplies in CI
+       and ``make``. @CHAINS@
+     - tests/test_chaincheck.py, the section "Chain points against a chain
+       of cells" of reports/sensitivities.md, and CI's variation stage.
    * - DR-53
      - low
      - A sign rule over every point of the 3 by 3 subset fails on a correct
@@ -797,6 +804,56 @@ test or run that covers each fix today.
        project:sdf says.
      - The section "Interpolation from the 3 by 3 subset" of
        reports/sensitivities.md.
+   * - DR-55
+     - high
+     - With ``[models] waveform`` set, signoff uses that one rising shape
+       for every pin, edge, slew and corner, mirrors it for falling inputs
+       and ignores the library's own waveforms. At 0.30 V an inv_1 driven
+       by the mirrored shape of the other edge gives 164.6 ns against
+       188.8 ns with its own falling edge (-12.8%), and 188.5 ns against
+       175.2 ns on the rising input (+7.6%). A 1.20 V shape used at 0.30 V
+       is off by up to 13%.
+     - ``[models] waveform`` is never set. Each corner's library holds a
+       rise and a fall ``normalized_driver_waveform`` on a plain
+       ``lu_table_template`` (normalized_voltage 0 to 1), named on every
+       input pin by ``driver_waveform_rise`` and ``driver_waveform_fall``.
+       The bench builds its PWL from the same rounded rows by signoff's
+       rule (nearest row, the faster of two at the same distance, end
+       voltages stretched to 0 and 1, 20% to 80% time equal to slew times
+       derate, 50% at the edge time).
+     - tests/test_waveforms.py (rise and fall rows that differ per edge
+       and row, between rows and past the last), tests/test_driven_edge.py
+       (the bench against a pre-driver in the same deck, which a swapped
+       edge misses), signoff's arcs check on every library, and the chain
+       checks of the CI arcs at every supply.
+   * - DR-56
+     - medium
+     - One shape scaled to every slew is wrong at the slow end. At 1.20 V,
+       2.5074 ns and 0.3 pF the shape of an inverter into four pin
+       capacitances recovers only 29 of the 130 ps between ramp and kit
+       (4.9% short), while the edge of an inverter loaded to make that slew
+       lands within 0.5%. At 0.30 V, 3,000 ns and 64.8 fF the two shapes
+       differ by 11%.
+     - One row per slew of the corner's base axis, each the edge of inv_1
+       loaded so that its own transition is that slew and driven by the
+       record's other edge at that slew. Rows are added halfway between
+       neighbours that move a delay or transition of inv_1 A or nor3_1 A at
+       the first, middle or last base load by more than a tenth of the
+       bound (@ROWS@).
+     - The stage behind a heavy load at 1.20 V and 0.30 V
+       (``mutad heavy-check``), the kit median per arc class at every kit
+       corner (reports/errors_CORNER.md), and tests/test_waveforms.py.
+   * - DR-60
+     - low
+     - The library's slowest transition at 0.3 pF lies below the kit's last
+       slew index at the fast corners (1.93 ns at fast_1p65V_m40C and
+       2.45 ns at fast_1p32V_m40C in our committed estimates, against
+       2.5074 ns), so one more last index by the sweep rule would not grow
+       the axis or would make a sliver of an interval.
+     - The index is added only where the slowest transition passes the last
+       index by more than 5%.
+     - tests/test_kit_axis.py, with the slowest transition just below and
+       just above 1.05 times the kit's last index.
    * - DR-61
      - low
      - The Monte Carlo check of 200 kit draws per size cannot always tell a

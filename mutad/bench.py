@@ -8,10 +8,12 @@ from pathlib import Path
 from types import SimpleNamespace
 
 import jinja2
+import numpy as np
 
 from .cells import Cell, State
 from .grids import Estimates
 from .kit import Corner, Kit
+from . import waveforms
 
 DECKS = Path(__file__).resolve().parent / "decks"
 RELTOL = 1e-3
@@ -44,20 +46,30 @@ OVERRUN = 0.02
 
 @dataclass
 class Point:
-    """One slew and load of a state. settle and tmax hold one value per input edge, rising first."""
+    """One slew and load of a state. settle, tmax and edges hold one value per input edge, rising
+    first. Each edge is the driver waveform's PWL at the point's slew: times relative to its 50%
+    point and shares of the swing (waveforms.DriverWaveforms.edge)."""
 
     state: State
     slew: float
     load: float
-    ramp: float
+    edges: tuple[tuple[np.ndarray, np.ndarray], tuple[np.ndarray, np.ndarray]]
     settle: tuple[float, float]
     tmax: tuple[float, float]
     vdd: float
     tag: str = "grid"
     pace: float = 1.0
 
+    def before(self, edge: int) -> float:
+        """From the start of the input edge to its 50% point."""
+        return -float(self.edges[edge][0][0])
+
+    def after(self, edge: int) -> float:
+        """From the input's 50% point to the end of its edge."""
+        return float(self.edges[edge][0][-1])
+
     def window(self, edge: int) -> float:
-        return LEAD_TIME + self.ramp / 2 + self.settle[edge]
+        return LEAD_TIME + self.before(edge) + self.settle[edge]
 
     def tsim(self, edge: int) -> float:
         """ngspice 45 can abort with a tiny step at the very end of a run, so every run goes past
@@ -72,20 +84,35 @@ class Point:
     def sides(self) -> dict[str, str]:
         return {pin: f"0 {level * self.vdd} 1 {level * self.vdd}" for pin, level in self.state.side.items()}
 
+    def input_time(self, edge: int, share: float) -> float:
+        """When the switching input passes the share of its swing, from its PWL."""
+        times, shares = self.edges[edge]
+        return LEAD_TIME + self.before(edge) + waveforms.share_time(times, shares, share)
+
     def wave(self, edge: int) -> str:
-        """The switching input's ramp. Its corners are breakpoints, along the ramp and at growing
+        """The switching input's PWL. Its corners are breakpoints, with more put on its straight
+        pieces so that no piece spans more than 1/RAMP_CORNERS of the swing, and more at growing
         gaps after it, so the solver steps finely while the input moves and while the inner stages
         of a cell follow it. With these models its truncation-error control hardly limits the step,
         and a step cap that follows a slow output edge would skip a fast inner stage. The gaps after
-        the ramp grow with the corner's pace, the factor of its slew axis over nominal."""
+        the edge grow with the corner's pace, the factor of its slew axis over nominal."""
         low, high = (0.0, self.vdd) if edge == 0 else (self.vdd, 0.0)
+        start = LEAD_TIME + self.before(edge)
+        shape_times, shares = self.edges[edge]
         times, levels = [0.0], [low]
-        for k in range(RAMP_CORNERS + 1):
-            times.append(LEAD_TIME + self.ramp * k / RAMP_CORNERS)
-            levels.append(low + (high - low) * k / RAMP_CORNERS)
+        for k in range(len(shares)):
+            if k:
+                pieces = int(np.ceil((shares[k] - shares[k - 1]) * RAMP_CORNERS - 1e-9))
+                for j in range(1, pieces):
+                    u = j / pieces
+                    times.append(start + shape_times[k - 1] + u * (shape_times[k] - shape_times[k - 1]))
+                    levels.append(low + (high - low) * (shares[k - 1] + u * (shares[k] - shares[k - 1])))
+            times.append(start + shape_times[k])
+            levels.append(low + (high - low) * shares[k])
+        end = times[-1]
         after = AFTER_FIRST * self.pace
-        while LEAD_TIME + self.ramp + after < self.window(edge):
-            times.append(LEAD_TIME + self.ramp + after)
+        while end + after < self.window(edge):
+            times.append(end + after)
             levels.append(high)
             after *= AFTER_GROWTH
         return " ".join(f"{_number(t)} {v:.6g}" for t, v in zip(times, levels))
@@ -102,25 +129,29 @@ def transition_floor(slew: float, load: float, slew_band: float) -> float:
 
 def make_point(state: State, slew: float, load: float, corner: Corner, slew_band: float,
                estimates: Estimates | None = None, tag: str = "grid", step_fraction: float = STEP_FRACTION,
-               pace: float = 1.0) -> Point:
+               pace: float = 1.0, *, drive: waveforms.DriverWaveforms) -> Point:
     """Window after the input's midpoint and step cap of each input edge, from the state's
-    estimates where it has them. A window covers the rest of the ramp at least."""
+    estimates where it has them. The input is the corner's driver waveform at the slew, and a
+    window covers the rest of its edge at least."""
+    edges = tuple(drive.edge(edge == 0, slew) for edge in (0, 1))
+    after = [float(times[-1]) for times, _ in edges]
     ramp = slew / slew_band
     floor = transition_floor(slew, load, slew_band)
     if estimates is None:
-        fallback = ramp / 2 + SETTLE_TAUS * supply_scale(corner) * (SETTLE_INTRINSIC + SETTLE_RESISTANCE * load)
+        fallback = [tail + SETTLE_TAUS * supply_scale(corner) * (SETTLE_INTRINSIC + SETTLE_RESISTANCE * load)
+                    for tail in after]
         cap = FLOOR_FRACTION * min(ramp, floor)
-        return Point(state, slew, load, ramp, (fallback, fallback), (cap, cap), corner.vdd, tag, pace)
+        return Point(state, slew, load, edges, tuple(fallback), (cap, cap), corner.vdd, tag, pace)
 
     found = estimates.at(slew, load)
     outputs = ("rise", "fall") if state.sense == "positive_unate" else ("fall", "rise")
     settle, tmax = [], []
-    for edge in outputs:
-        tail = found[f"cell_{edge}"] + SETTLE_TRANSITIONS * found[f"{edge}_transition"]
-        settle.append(max(ESTIMATE_MARGIN * tail, ramp / 2 + (ESTIMATE_MARGIN - 1) * tail + FAST_INTRINSIC))
-        full = estimates.transition(f"{edge}_transition", slew, load) / slew_band
+    for edge, name in enumerate(outputs):
+        tail = found[f"cell_{name}"] + SETTLE_TRANSITIONS * found[f"{name}_transition"]
+        settle.append(max(ESTIMATE_MARGIN * tail, after[edge] + (ESTIMATE_MARGIN - 1) * tail + FAST_INTRINSIC))
+        full = estimates.transition(f"{name}_transition", slew, load) / slew_band
         tmax.append(max(FLOOR_FRACTION * floor, step_fraction * full))
-    return Point(state, slew, load, ramp, tuple(settle), tuple(tmax), corner.vdd, tag, pace)
+    return Point(state, slew, load, edges, tuple(settle), tuple(tmax), corner.vdd, tag, pace)
 
 
 def stretched(point: Point, factor: float) -> Point:

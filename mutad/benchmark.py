@@ -50,7 +50,7 @@ def draw(slews: list[float], loads: list[float], count: int, rng: np.random.Gene
     return corners + inner
 
 
-def bench_points(kit: Kit, corner: Corner, run_dir: Path, grid_path: Path) -> dict[str, tuple]:
+def bench_points(kit: Kit, corner: Corner, run_dir: Path, grid_path: Path, drive) -> dict[str, tuple]:
     """Per cell: the cell and its points, sized by the committed estimates."""
     header = kit.header()
     if corner.name != kit.header_corner:
@@ -72,7 +72,7 @@ def bench_points(kit: Kit, corner: Corner, run_dir: Path, grid_path: Path) -> di
         for index, (slew, load) in enumerate(draw(base.slews, base.loads, count - len(wanted), rng)):
             wanted.append((keys[index % len(keys)], slew, load))
         points = [bench.make_point(by_key[key], slew, load, corner, header.slew_band, grids[key].estimates,
-                                   tag="bench") for key, slew, load in wanted]
+                                   tag="bench", drive=drive) for key, slew, load in wanted]
         chosen[name] = (cell, points, grids)
     return chosen
 
@@ -100,10 +100,10 @@ def worst_share(points, results, reference) -> tuple[float, str]:
     return worst, where
 
 
-def run_bench(kit: Kit, corner: Corner, run_dir: Path, grid_path: Path) -> dict:
+def run_bench(kit: Kit, corner: Corner, run_dir: Path, grid_path: Path, drive) -> dict:
     limits = thresholds(kit.header())
     rows = []
-    for name, (cell, points, _) in bench_points(kit, corner, run_dir, grid_path).items():
+    for name, (cell, points, _) in bench_points(kit, corner, run_dir, grid_path, drive).items():
         folder = run_dir / name
         together = timed(kit, corner, cell, points, folder, "together", limits)
         alone_results, alone_cpu = [], 0.0
@@ -149,16 +149,16 @@ def format_bench(result: dict, stamp: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def step_study(kit: Kit, corner: Corner, run_dir: Path, grid_path: Path, fractions: list[float]) -> dict:
+def step_study(kit: Kit, corner: Corner, run_dir: Path, grid_path: Path, fractions: list[float], drive) -> dict:
     """Each step fraction against a ten times smaller cap on the bench's points, for choosing the
     production fraction."""
     header = kit.header()
     limits = thresholds(header)
     rows = []
-    for name, (cell, points, grids) in bench_points(kit, corner, run_dir, grid_path).items():
+    for name, (cell, points, grids) in bench_points(kit, corner, run_dir, grid_path, drive).items():
         for fraction in fractions:
             chosen = [bench.make_point(p.state, p.slew, p.load, corner, header.slew_band, grids[p.state.key].estimates,
-                                       tag="study", step_fraction=fraction) for p in points]
+                                       tag="study", step_fraction=fraction, drive=drive) for p in points]
             finer = [bench.finer(point, FINER) for point in chosen]
             coarse = timed(kit, corner, cell, chosen, run_dir / name, f"study{fraction:g}", limits)
             fine = timed(kit, corner, cell, finer, run_dir / name, f"study{fraction:g}_finer", limits)

@@ -5,12 +5,13 @@ from __future__ import annotations
 from . import MutadError
 
 import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import bench, cells, measure, rawfile
+from . import bench, cells, measure, rawfile, waveforms
 from .grids import Axes, corner_axes, read_grid
 from .kit import Corner, Header, Kit
 from .ngspice import cpu_seconds, run_deck
@@ -103,7 +104,8 @@ def measure_point(point: bench.Point, pair: list[rawfile.Plot], cell: cells.Cell
         output_rising = point.output_rising(edge)
         measured = measure.measure_edge(plot["time"], plot[f"v({point.state.pin.lower()})"],
                                         plot[f"v({cell.output.lower()})"], plot[f"i(v{point.state.pin.lower()})"],
-                                        point.vdd, 0.0, point.window(edge), input_rising, output_rising, limits)
+                                        point.vdd, 0.0, point.window(edge), input_rising, output_rising, limits,
+                                        input_time=point.input_time(edge, limits["input"]))
         if not measured.settled:
             return None
         edges[output_rising] = (measured, input_rising)
@@ -151,7 +153,8 @@ def run_with_retry(kit, corner, cell, points, run_dir, name, limits):
     return results, loads, retries
 
 
-def characterise(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, grid_path: Path) -> dict:
+def characterise(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, grid_path: Path,
+                 drive: waveforms.DriverWaveforms) -> dict:
     started = cpu_seconds()
     header = kit.header()
     limits = thresholds(header)
@@ -160,7 +163,7 @@ def characterise(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, grid_p
     grids = read_grid(grid_path, cell.name, [state.key for state in cell.states], header, axes,
                       corner.name == kit.header_corner)
     points = [bench.make_point(state, slew, load, corner, header.slew_band, grids[state.key].estimates,
-                               pace=axes.scale)
+                               pace=axes.scale, drive=drive)
               for state in cell.states for slew in grids[state.key].slews for load in grids[state.key].loads]
     results, loads_used, retries = run_with_retry(kit, corner, cell, points, run_dir, "grid", limits)
     states = {}
@@ -232,7 +235,38 @@ def load(path: Path) -> dict:
         raise CharacteriseError(f"cannot read result {path}: {problem}") from None
 
 
-def unseen(kit: Kit, corner: Corner, result: dict, run_dir: Path, grid_path: Path) -> dict:
+def held_points(path: Path, cell: str, corner: str, header) -> list[tuple[str, float, float]]:
+    """The points of a held-points file for one cell and corner: (state, slew, load) in SI units."""
+    import tomllib
+
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except OSError as problem:
+        raise CharacteriseError(f"held points {path}: {problem.strerror or problem}") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise CharacteriseError(f"held points {path}: {problem}") from None
+    points = data.get("point", [])
+    if not isinstance(points, list):
+        raise CharacteriseError(f"held points {path}: point must be an array of tables")
+    found = []
+    for index, entry in enumerate(points):
+        try:
+            names = [entry[key] for key in ("cell", "corner", "state")]
+            values = [entry[key] for key in ("slew_ns", "load_pf")]
+        except (KeyError, TypeError) as problem:
+            raise CharacteriseError(f"held points {path}: point {index} lacks {problem}") from None
+        if not all(isinstance(name, str) for name in names):
+            raise CharacteriseError(f"held points {path}: point {index} needs names for cell, corner and state")
+        if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                   and value > 0 for value in values):
+            raise CharacteriseError(f"held points {path}: point {index} needs a positive finite slew and load")
+        if names[0] == cell and names[1] == corner:
+            found.append((names[2], values[0] * 1e-9, values[1] * 1e-12))
+    return found
+
+
+def unseen(kit: Kit, corner: Corner, result: dict, run_dir: Path, grid_path: Path,
+           drive: waveforms.DriverWaveforms, held: list[tuple[str, float, float]] = ()) -> dict:
     """Simulates the unseen points of every state in their own run and compares them with lookup."""
     from . import tables
 
@@ -248,7 +282,12 @@ def unseen(kit: Kit, corner: Corner, result: dict, run_dir: Path, grid_path: Pat
         rng = np.random.default_rng(tables.state_seed(cell.name, corner.name, key))
         for slew, load in tables.unseen_points(record["index_1"], record["index_2"], rng):
             points.append(bench.make_point(by_key[key], slew, load, corner, header.slew_band,
-                                           grids[key].estimates, tag="unseen", pace=axes.scale))
+                                           grids[key].estimates, tag="unseen", pace=axes.scale, drive=drive))
+    for key, slew, load in held:
+        if key not in by_key:
+            raise CharacteriseError(f"{cell.name} has no state {key} for a held point")
+        points.append(bench.make_point(by_key[key], slew, load, corner, header.slew_band, grids[key].estimates,
+                                       tag="held", pace=axes.scale, drive=drive))
     results, loads_used, retries = run_with_retry(kit, corner, cell, points, run_dir, "unseen", limits)
     worst = {name: tables.Worst(name) for name in ARC_CLASSES}
     rows = []
@@ -260,12 +299,14 @@ def unseen(kit: Kit, corner: Corner, result: dict, run_dir: Path, grid_path: Pat
             looked_up = tables.bilinear(record["index_1"], record["index_2"], record["tables"][name],
                                         point.slew, point.load)
             ratio = tables.bound_ratio(looked_up, simulated[name])
-            where = f"{point.state.key} slew {point.slew * 1e9:.4f} ns load {point.load * 1e12:.4f} pF"
+            where = (f"{point.state.key} slew {point.slew * 1e9:.4f} ns load {point.load * 1e12:.4f} pF"
+                     + (" (held point)" if point.tag == "held" else ""))
             worst[name].offer(ratio, looked_up, simulated[name], where)
             rows.append({"state": point.state.key, "class": name, "slew": point.slew, "load": point.load,
+                         "held": point.tag == "held",
                          "table": looked_up, "ngspice": simulated[name], "ratio": ratio})
     return {
-        "cell": cell.name, "corner": corner.name, "points": len(points), "retries": retries,
+        "cell": cell.name, "corner": corner.name, "points": len(points), "held": len(held), "retries": retries,
         "model_loads": {"unseen": loads_used["main"], "retry": loads_used["retry"]},
         "worst": {name: vars(w) for name, w in worst.items()},
         "passed": all(w.passed for w in worst.values()),

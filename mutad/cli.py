@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from . import (benchmark, cells, characterise, devices, extrapolation, grids, histograms, liberty, mapping, pending,
-               refine, report)
+               refine, report, waveforms)
 from . import scaling, summary, sweepfits
 from . import MutadError
 from .kit import Kit, read_corners
@@ -23,11 +23,22 @@ def _corner(kit: Kit, args):
     return kit.corner(args.corner, Path(args.limits))
 
 
+def _drive(args, corner):
+    """The corner's driver waveform record, which every simulated table point takes its input from."""
+    return waveforms.read(Path(args.drive), corner.name)
+
+
+def drive_argument(step) -> None:
+    step.add_argument("--drive", required=True, help="the corner's driver waveform record, from mutad waveforms")
+
+
 def command_characterise(args) -> None:
     kit = Kit(args.kit)
     corner = _corner(kit, args)
     run_dir = Path(args.run_dir)
-    result = characterise.characterise(kit, corner, args.cell, run_dir, grids.grid_file(corner.name))
+    result = characterise.characterise(kit, corner, args.cell, run_dir, grids.grid_file(corner.name),
+                                       _drive(args, corner))
+    result["drive"] = args.drive
     characterise.save(result, run_dir / "result.json")
     if corner.extrapolated:
         print(f"{args.cell} {corner.name}: {corner.temp} C lies outside -40 to 125 C, extrapolated")
@@ -40,7 +51,9 @@ def command_unseen(args) -> None:
     corner = _corner(kit, args)
     run_dir = Path(args.run_dir)
     result = characterise.load(run_dir / "result.json")
-    checked = characterise.unseen(kit, corner, result, run_dir, grids.grid_file(corner.name))
+    held = characterise.held_points(Path(args.held), args.cell, corner.name, kit.header()) if args.held else []
+    checked = characterise.unseen(kit, corner, result, run_dir, grids.grid_file(corner.name), _drive(args, corner),
+                                  held)
     characterise.save(checked, run_dir / "unseen.json")
     for name, worst in checked["worst"].items():
         print(f"{args.cell} {corner.name} {name}: worst {worst['error_pct']:+.2f}% ({worst['error_ps']:+.2f} ps), "
@@ -71,7 +84,7 @@ def command_refine(args) -> None:
     kit = Kit(args.kit)
     corner = _corner(kit, args)
     result = refine.refine_cell(kit, corner, args.cell, Path(args.run_dir), max_levels=args.levels, pin=args.pin,
-                                fanout=Path(args.fanout) if args.fanout else None)
+                                fanout=Path(args.fanout) if args.fanout else None, drive=_drive(args, corner))
     characterise.save(result, Path(args.out))
     for key, record in result["states"].items():
         steps = ", ".join(f"level {e['level']}: {e['missed']} of {e['probed']} missed" for e in record["log"])
@@ -89,6 +102,40 @@ def run_stamp() -> str:
         commit, dirty = "unknown", ""
     where = f"the working tree of commit {commit}, with changes" if dirty else f"commit {commit}"
     return f"{where}, on {datetime.date.today().isoformat()}"
+
+
+def command_waveforms(args) -> None:
+    """The corner's driver waveforms: on the committed base axes for a build, or with --fanout on the
+    axes that a refinement of the corner stands on."""
+    from . import drivergen
+
+    kit = Kit(args.kit)
+    corner = _corner(kit, args)
+    header = kit.header()
+    path = grids.grid_file(corner.name)
+    committed = grids.corner_axes(path, header, kit.ships_tables(corner))
+    if args.fanout or (corner.name == kit.header_corner and args.refine):
+        axes = refine.refine_axes(kit, corner, header, Path(args.fanout) if args.fanout else None)
+    else:
+        axes = committed
+
+    def estimates(cell, key):
+        found = grids.committed_estimates(path, cell, [key], header, committed)
+        if key not in found:
+            raise drivergen.DriverError(f"{path} holds no estimates of {cell} {key}; refine the corner first")
+        own = found[key]
+        return own if grids.same_slews(own.slews, axes.slews) else own.rebased(axes.slews)
+
+    checks = {cell: estimates(cell, key) for cell, key in drivergen.CHECK_STATES}
+    record, made = drivergen.generate(kit, corner, axes, estimates(waveforms.DRIVER_CELL, waveforms.DRIVER_STATE),
+                                      checks, Path(args.run_dir), characterise.thresholds(header))
+    waveforms.save(record, Path(args.out), {"made": made})
+    slews = [row.slew for row in record.rise]
+    final = [check for check in made["checks"] if tuple(check["between"]) in set(zip(slews, slews[1:]))]
+    worst = max(final, key=lambda check: check["ratio"])
+    print(f"{corner.name}: driver rows at {len(record.rise)} slews after {made['passes']} passes, "
+          f"{len(made['added'])} added; neighbours move an entry by {worst['ratio']:.3f} of the bound at most "
+          f"({worst['where']} at {worst['slew']:.4g} s); CPU {made['cpu_seconds']}")
 
 
 def command_pins(args) -> None:
@@ -121,8 +168,10 @@ def command_refine_merge(args) -> None:
         written = [float(f"{value:.{grids.AXIS_DIGITS}g}") * header.time_scale for value in base_slews]
         if committed.scale != scale or not grids.same_slews(committed.slews, written):
             raise refine.RefineError(f"{', '.join(kept)} of {out} stand on another slew axis; refine them too")
+    kit_slews = list(header.index_1)
+    stated = None if kit_axis and grids.same_slews(base_slews, kit_slews) else list(base_slews)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(grids.format_grid(cells, scale, None if kit_axis else list(base_slews)))
+    out.write_text(grids.format_grid(cells, scale, stated, kit_slews if kit_axis else None))
     print(f"wrote {out}" + (f", keeping {', '.join(kept)}" if kept else ""))
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
@@ -133,6 +182,13 @@ def command_refine_merge(args) -> None:
         if misses:
             raise refine.RefineError(f"{out} was written, but {'; '.join(misses)}: run make refine "
                                      f"CORNER={args.corner} again, which starts from these estimates")
+    elif corner.name != kit.header_corner:
+        written = grids.corner_axes(out, header, True)
+        wanted = grids.kit_corner_slews(grids.header_axes(header), grids.library_estimates(out, header, written).values())
+        if not grids.same_slews(written.slews, wanted):
+            raise refine.RefineError(f"{out} was written, but its own estimates ask for the last slew index "
+                                     f"{wanted[-1]:.4g} s, not {written.slews[-1]:.4g} s: run make refine "
+                                     f"CORNER={args.corner} again, which starts from these estimates")
 
 
 def command_bench(args) -> None:
@@ -140,10 +196,11 @@ def command_bench(args) -> None:
     corner = _corner(kit, args)
     if args.study:
         fractions = [float(value) for value in args.study.split(",")]
-        result = benchmark.step_study(kit, corner, Path(args.run_dir), grids.grid_file(corner.name), fractions)
+        result = benchmark.step_study(kit, corner, Path(args.run_dir), grids.grid_file(corner.name), fractions,
+                                      _drive(args, corner))
         text = benchmark.format_study(result, run_stamp())
     else:
-        result = benchmark.run_bench(kit, corner, Path(args.run_dir), grids.grid_file(corner.name))
+        result = benchmark.run_bench(kit, corner, Path(args.run_dir), grids.grid_file(corner.name), _drive(args, corner))
         text = benchmark.format_bench(result, run_stamp())
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
@@ -186,7 +243,7 @@ def command_header(args) -> None:
     corner = _corner(kit, args)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(liberty.render_header(kit, corner, grids.grid_file(corner.name)))
+    out.write_text(liberty.render_header(kit, corner, grids.grid_file(corner.name), _drive(args, corner)))
 
 
 def command_pending(args) -> None:
@@ -279,7 +336,8 @@ def command_extrapolation(args) -> None:
     kit = Kit(args.kit)
     corner = _corner(kit, args)
     results = {cell: characterise.load(Path(args.run_root) / corner.name / cell / "result.json") for cell in args.cells}
-    made = extrapolation.measure_beyond(kit, corner, results, Path(args.run_dir), grids.grid_file(corner.name))
+    made = extrapolation.measure_beyond(kit, corner, results, Path(args.run_dir), grids.grid_file(corner.name),
+                                       _drive(args, corner))
     characterise.save(made, Path(args.out))
     print(extrapolation.format_section(made))
 
@@ -300,7 +358,8 @@ def command_sensitivities(args) -> None:
         raise VariationError(f"{args.result} holds {result['cell']} at {result['corner']}, not {args.cell} at "
                              f"{corner.name}")
     signs = delvto.read_signs(Path(args.delvto))
-    record = sensitivity.sensitivities(kit, corner, result, signs, Path(args.run_dir), args.states or None)
+    record = sensitivity.sensitivities(kit, corner, result, signs, Path(args.run_dir), args.states or None,
+                                       drive=_drive(args, corner))
     characterise.save(record, Path(args.out))
     for key, entry in record["states"].items():
         for edge, figures in entry["edges"].items():
@@ -333,7 +392,8 @@ def command_variation_report(args) -> None:
     record = characterise.load(Path(args.delvto))
     delvto.judge(record)
     chained = [characterise.load(Path(path)) for path in args.chain_checks]
-    chain_text = variation_report.chain_section(chained)
+    heavy = [characterise.load(Path(path)) for path in args.heavy_checks]
+    chain_text = variation_report.chain_section(chained, heavy)
     hand = handcheck.check(kit, corners, records, kit.header_corner, _records(Path(args.thresholds), "threshold"),
                            _records(Path(args.currents), "on-current"))
     models = {name: {device.name: device.model for device in cells.parse_subckt(kit.subckt(name)).devices}
@@ -348,9 +408,9 @@ def command_variation_report(args) -> None:
         raise VariationError(f"hand check of {hand['cell']} {hand['edge']}: k {hand['k']:.4g} s/V is "
                              f"{hand['ratio']:.3f} times the hand estimate {hand['hand']:.4g} s/V, outside a factor "
                              f"of {hand['factor']:g}")
-    missed = [record["cell"] for record in chained if not record["passed"]]
+    missed = [f"{record['cell']} at {record['corner']}" for record in chained + heavy if not record["passed"]]
     if missed:
-        raise VariationError(f"the gated chain check of {', '.join(missed)} did not pass")
+        raise VariationError(f"the gated chain checks of {', '.join(missed)} did not pass")
     if not passed:
         raise VariationError("a sensitivity record did not pass the conducting-path rule")
 
@@ -359,8 +419,11 @@ def command_chain_check(args) -> None:
     kit = Kit(args.kit)
     corner = _corner(kit, args)
     result = characterise.load(Path(args.result))
+    if not isinstance(result, dict) or not isinstance(result.get("states"), dict) or "cell" not in result:
+        raise VariationError(f"{args.result} is not a characterisation result")
     states = args.states or list(result["states"])
-    unknown = sorted(set(args.gate) - set(states))
+    gate = list(states) if args.gate_all else list(args.gate)
+    unknown = sorted(set(gate) - set(states))
     if unknown:
         raise VariationError(f"gated states {unknown} are not among the states checked")
     checks = []
@@ -368,16 +431,36 @@ def command_chain_check(args) -> None:
         checks.append(chaincheck.run_check(kit, corner, result, key, Path(args.run_dir) / key))
         check = checks[-1]
         print(f"{result['cell']} {key} at {corner.name}: worst middle stage {check['worst_ratio']:.2f} of its "
-              f"bound{' (gated)' if key in args.gate else ''}")
-    gated = [check for check in checks if check["state"] in args.gate]
-    record = {"cell": result["cell"], "corner": corner.name, "gated": list(args.gate), "checks": checks,
+              f"bound{' (gated)' if key in gate else ''}, ngspice {check['cpu_seconds']:.1f} CPU s")
+    gated = [check for check in checks if check["state"] in gate]
+    record = {"cell": result["cell"], "corner": corner.name, "gated": gate, "checks": checks,
               "passed": all(check["passed"] for check in gated)}
     characterise.save(record, Path(args.out))
     for check in gated:
         print(chaincheck.format_report(check))
     if not record["passed"]:
-        raise VariationError(f"{result['cell']} at {corner.name}: the middle stages of a gated chain miss the chain "
-                             f"point's delays; the record is written to {args.out}")
+        misses = [chaincheck.gate_message(check) for check in gated if not check["passed"]]
+        raise VariationError(f"the middle stages of {len(misses)} gated chains miss the chain point: "
+                             f"{'; '.join(misses)}; the record is written to {args.out}")
+
+
+def command_heavy_check(args) -> None:
+    kit = Kit(args.kit)
+    corner = _corner(kit, args)
+    result = characterise.load(Path(args.result))
+    if not isinstance(result, dict) or not isinstance(result.get("states"), dict) or not result["states"]:
+        raise VariationError(f"{args.result} is not a characterisation result with states")
+    checks = [chaincheck.run_heavy(kit, corner, result, key, Path(args.run_dir) / key) for key in result["states"]]
+    record = {"cell": result["cell"], "corner": corner.name, "checks": checks,
+              "passed": all(check["passed"] for check in checks)}
+    characterise.save(record, Path(args.out))
+    for check in checks:
+        print(chaincheck.format_heavy(check))
+        print(f"ngspice {check['cpu_seconds']:.1f} CPU s")
+    if not record["passed"]:
+        misses = [miss for check in checks for miss in chaincheck.heavy_misses(check)]
+        raise VariationError(f"the stage behind a heavy load misses its table: {'; '.join(misses)}; the record "
+                             f"is written to {args.out}")
 
 
 def command_wid(args) -> None:
@@ -455,6 +538,9 @@ def main(argv: list[str] | None = None) -> None:
         corner_arguments(step)
         step.add_argument("--cell", required=True)
         step.add_argument("--run-dir", required=True)
+        drive_argument(step)
+        if name == "unseen":
+            step.add_argument("--held", help="points that earlier draws left beyond the bound, run with the drawn ones")
         step.set_defaults(function=function)
 
     step = sub.add_parser("liberty")
@@ -472,7 +558,16 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--levels", type=int, default=refine.MAX_LEVELS)
     step.add_argument("--fanout", help="inv_1 fan-out-of-four record of a non-nominal corner, from mutad fanout")
     step.add_argument("--out", required=True)
+    drive_argument(step)
     step.set_defaults(function=command_refine)
+
+    step = sub.add_parser("waveforms")
+    corner_arguments(step)
+    step.add_argument("--run-dir", required=True)
+    step.add_argument("--fanout", help="fan-out-of-four record: the axes of a refinement of this corner")
+    step.add_argument("--refine", action="store_true", help="the axes of a refinement of the nominal corner")
+    step.add_argument("--out", required=True)
+    step.set_defaults(function=command_waveforms)
 
     step = sub.add_parser("pins")
     step.add_argument("cells", nargs="+")
@@ -489,6 +584,7 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--run-dir", required=True)
     step.add_argument("--out", required=True)
     step.add_argument("--study", help="step fractions to compare, separated by commas")
+    drive_argument(step)
     step.set_defaults(function=command_bench)
 
     step = sub.add_parser("fanout")
@@ -502,6 +598,7 @@ def main(argv: list[str] | None = None) -> None:
     step = sub.add_parser("header")
     corner_arguments(step)
     step.add_argument("--out", required=True)
+    drive_argument(step)
     step.set_defaults(function=command_header)
 
     step = sub.add_parser("pending")
@@ -565,6 +662,7 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--run-root", required=True)
     step.add_argument("--run-dir", required=True)
     step.add_argument("--out", required=True)
+    drive_argument(step)
     step.set_defaults(function=command_extrapolation)
 
     step = sub.add_parser("summary")
@@ -583,6 +681,7 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--delvto", required=True, help="record of mutad delvto")
     step.add_argument("--run-dir", required=True)
     step.add_argument("--out", required=True)
+    drive_argument(step)
     step.set_defaults(function=command_sensitivities)
 
     step = sub.add_parser("delvto")
@@ -596,6 +695,7 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--limits", required=True, help="limits file that names the supplies of the records")
     step.add_argument("--delvto", required=True)
     step.add_argument("--chain-checks", nargs="+", required=True, help="records of mutad chain-check")
+    step.add_argument("--heavy-checks", nargs="*", default=[], help="records of mutad heavy-check")
     step.add_argument("--thresholds", required=True)
     step.add_argument("--currents", required=True)
     step.add_argument("--command", required=True)
@@ -607,10 +707,18 @@ def main(argv: list[str] | None = None) -> None:
     corner_arguments(step)
     step.add_argument("--states", nargs="*", help="state keys of the cell; every state if none")
     step.add_argument("--gate", nargs="*", default=[], help="states whose middle stages must meet the bound")
+    step.add_argument("--gate-all", action="store_true", help="gate every state checked")
     step.add_argument("--result", required=True, help="the cell's characterisation result at this corner")
     step.add_argument("--run-dir", required=True)
     step.add_argument("--out", required=True)
     step.set_defaults(function=command_chain_check)
+
+    step = sub.add_parser("heavy-check")
+    corner_arguments(step)
+    step.add_argument("--result", required=True, help="the cell's characterisation result at this corner")
+    step.add_argument("--run-dir", required=True)
+    step.add_argument("--out", required=True)
+    step.set_defaults(function=command_heavy_check)
 
     step = sub.add_parser("wid")
     step.add_argument("--limits", required=True, help="limits file whose temperatures the decks run at")

@@ -11,7 +11,7 @@ from __future__ import annotations
 
 import numpy as np
 
-from . import MutadError, bench, tables
+from . import MutadError, bench, tables, waveforms
 from .characterise import ARC_CLASSES, cell_from_result, run_with_retry, spent, thresholds
 from .grids import TRANSITIONS, corner_axes, read_grid
 from .kit import Corner, Kit
@@ -69,7 +69,8 @@ def beyond_last_slew(results: dict[str, dict], last_slew: float, last_load: floa
     return listed
 
 
-def measure_beyond(kit: Kit, corner: Corner, results: dict[str, dict], run_dir, grid_path) -> dict:
+def measure_beyond(kit: Kit, corner: Corner, results: dict[str, dict], run_dir, grid_path,
+                   drive: waveforms.DriverWaveforms) -> dict:
     """Lists the cells past the last slew index and, for each, simulates its slowest state driven
     by its own slowest transition at the last load, against the extrapolated lookup of its table."""
     started = cpu_seconds()
@@ -91,7 +92,7 @@ def measure_beyond(kit: Kit, corner: Corner, results: dict[str, dict], run_dir, 
         if estimates is not None:
             estimates = estimates.rebased([*estimates.slews, slew])
         point = bench.make_point(state, slew, last_load, corner, header.slew_band, estimates, tag="beyond",
-                                 pace=axes.scale)
+                                 pace=axes.scale, drive=drive)
         (measured,), _, used = run_with_retry(kit, corner, cell, [point], run_dir / cell.name, "beyond", limits)
         retries += used
         simulated = {"cell_rise": measured.rise_delay, "cell_fall": measured.fall_delay,

@@ -12,6 +12,7 @@ import jinja2
 from .characterise import ARC_CLASSES
 from .grids import corner_axes, grid_sizes
 from .kit import Corner, Header, Kit
+from . import waveforms
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
@@ -128,7 +129,7 @@ def templates(kit: Kit, corner: Corner, grid_path: Path) -> list[dict]:
              "index_2": ", ".join(number(v) for v in indices[1])} for size, indices in sorted(sizes.items())]
 
 
-def render_header(kit: Kit, corner: Corner, grid_path: Path) -> str:
+def render_header(kit: Kit, corner: Corner, grid_path: Path, drive: waveforms.DriverWaveforms) -> str:
     """The kit's header attributes for this corner. The kit's largest transition is its last slew
     index, so a sweep corner's grows with its last base slew."""
     header = kit.header()
@@ -136,7 +137,7 @@ def render_header(kit: Kit, corner: Corner, grid_path: Path) -> str:
     scale = last / header.index_1[-1]
     return environment().get_template("header.lib.j2").render(
         header=header, corner=corner, kit_name=kit.name, library_name=library_name(kit, corner),
-        templates=templates(kit, corner, grid_path),
+        templates=templates(kit, corner, grid_path), drive=waveforms.liberty_groups(drive, header.time_scale),
         max_transition=float(f"{header.default_max_transition * scale:.6g}"))
 
 
@@ -153,7 +154,7 @@ def render_cell(kit: Kit, corner: Corner, result: dict) -> str:
         "max_capacitance": number(header.default_max_capacitance),
         "groups": timing_groups(result, header),
     }
-    return environment().get_template("cell.lib.j2").render(cell=cell)
+    return environment().get_template("cell.lib.j2").render(cell=cell, drive_names=waveforms.NAMES)
 
 
 def merge(header_text: str, cell_texts: list[str]) -> str:

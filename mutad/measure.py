@@ -59,8 +59,11 @@ class Edge:
 
 
 def measure_edge(time, vin, vout, iin, vdd, start, stop, input_rising, output_rising, thresholds,
-                 settle_tolerance=0.02) -> Edge:
+                 settle_tolerance=0.02, input_time: float | None = None) -> Edge:
     """One input edge of a point: delay, slew, input charge and settling.
+
+    input_time is the input's threshold crossing where the caller knows it from the source's PWL;
+    without it the crossing is taken from vin, as in a chain whose inputs are other cells' outputs.
 
     thresholds holds fractions (input, output, slew_lower, slew_upper) and the library's slew derate.
     Liberty defines the derate as table slew times derate equals the trip-point time, so we divide.
@@ -75,7 +78,8 @@ def measure_edge(time, vin, vout, iin, vdd, start, stop, input_rising, output_ri
     if not settled:
         return Edge(float("nan"), float("nan"), False, False, charge)
 
-    input_cross = last_crossing(time, vin, thresholds["input"] * vdd, input_rising, start, stop)
+    if input_time is None:
+        input_time = last_crossing(time, vin, thresholds["input"] * vdd, input_rising, start, stop).time
     output_cross = last_crossing(time, vout, thresholds["output"] * vdd, output_rising, start, stop)
     low = last_crossing(time, vout, thresholds["slew_lower"] * vdd, output_rising, start, stop)
     high = last_crossing(time, vout, thresholds["slew_upper"] * vdd, output_rising, start, stop)
@@ -83,4 +87,4 @@ def measure_edge(time, vin, vout, iin, vdd, start, stop, input_rising, output_ri
     if span <= 0:
         raise MeasureError("slew thresholds crossed out of order")
     glitch = output_cross.glitch or low.glitch or high.glitch
-    return Edge(output_cross.time - input_cross.time, span / thresholds["derate"], glitch, True, charge)
+    return Edge(output_cross.time - input_time, span / thresholds["derate"], glitch, True, charge)

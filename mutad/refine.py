@@ -5,10 +5,10 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import MutadError, bench, scaling, tables
+from . import MutadError, bench, scaling, tables, waveforms
 from .characterise import ARC_CLASSES, PointResult, run_with_retry, thresholds, truth_table
 from .grids import (ESTIMATE_CLASSES, Axes, Estimates, committed_estimates, corner_axes, grid_file, header_axes,
-                    library_estimates, read_estimates, spanning_slews)
+                    kit_corner_slews, library_estimates, read_estimates, spanning_slews)
 from .kit import Corner, Header, Kit
 
 MAX_LEVELS = 3
@@ -17,6 +17,8 @@ MAX_LEVELS = 3
 # unseen point inside a cell whose centre had passed), so the generator works to a tighter target.
 SPLIT_SHARE = 0.5
 SIGNIFICANT = 5
+STEEP_FACTOR = 3.0
+STEEP_SECONDS = 20e-12
 
 
 class RefineError(MutadError):
@@ -96,6 +98,36 @@ def edge_midpoints(box: tuple, header: Header) -> dict[str, list[tuple[float, fl
     return {"slew": [(slew, c0), (slew, c1)], "load": [(s0, load), (s1, load)]}
 
 
+def steep(first: dict[str, float], second: dict[str, float]) -> bool:
+    """Two ends of a cell edge between which some class of one sign grows by more than STEEP_FACTOR
+    and by more than STEEP_SECONDS. A delay that changes sign is near zero, where no added probe
+    brings a lookup within 5%."""
+    for name in ARC_CLASSES:
+        a, b = first[name], second[name]
+        if a * b <= 0:
+            continue
+        low, high = sorted((abs(a), abs(b)))
+        if high > STEEP_FACTOR * low and high - low > STEEP_SECONDS:
+            return True
+    return False
+
+
+def quarter_points(grid: StateGrid, box: tuple, header: Header) -> list[tuple[float, float]]:
+    """Points a quarter and three quarters along each axis on the cell's middle line, for each axis
+    along which an edge of the cell is steep. A centre probe misses a bend near the edge of such a
+    cell: at 0.30 V inv_1's cell_rise at a 7,207 ns input climbs from 31.5 to 459.8 ns between 1 and
+    3.8 fF, and the lookup at 1.6 fF was 12% short while the centre passed."""
+    s0, s1, c0, c1 = box
+    slew, load = midpoints(box, header)
+    value = lambda s, c: results_by_class(grid.values[(s, c)])
+    points = []
+    if steep(value(s0, c0), value(s0, c1)) or steep(value(s1, c0), value(s1, c1)):
+        points += [(slew, rounded(c0 + share * (c1 - c0), header.cap_scale)) for share in (0.25, 0.75)]
+    if steep(value(s0, c0), value(s1, c0)) or steep(value(s0, c1), value(s1, c1)):
+        points += [(rounded(s0 + share * (s1 - s0), header.time_scale), load) for share in (0.25, 0.75)]
+    return points
+
+
 def split_axes(grid: StateGrid, box: tuple, header: Header) -> tuple[str, ...]:
     """The axes to split a missing cell along. Along one axis bilinear lookup is linear
     interpolation, so an edge midpoint shows that axis's share of the centre's error alone."""
@@ -124,7 +156,17 @@ def refine_levels(grids: dict[str, StateGrid], simulate, header: Header, max_lev
         for (key, slew, load), result in zip(wanted, simulate(wanted)):
             grids[key].values[(slew, load)] = result
 
-        missed = {key: [box for box in probe[key] if centre_ratio(grid, box) > SPLIT_SHARE]
+        # Quarter points of steep cells
+        quarters = {key: {box: quarter_points(grid, box, header) for box in probe[key]} for key, grid in grids.items()}
+        extra = list(dict.fromkeys((key, s, c) for key, boxes in quarters.items() for points in boxes.values()
+                                   for s, c in points if (s, c) not in grids[key].values))
+        if extra:
+            for (key, slew, load), result in zip(extra, simulate(extra)):
+                grids[key].values[(slew, load)] = result
+
+        missed = {key: [box for box in probe[key]
+                        if max([centre_ratio(grid, box)] + [point_ratio(grid, *where) for where in quarters[key][box]])
+                        > SPLIT_SHARE]
                   for key, grid in grids.items()}
         for key in grids:
             probed[key].update(probe[key])
@@ -153,6 +195,7 @@ def refine_levels(grids: dict[str, StateGrid], simulate, header: Header, max_lev
             # cell that was never probed is probed next, wherever it lies.
             following[key] = [cell for cell in all_boxes(grid.slews, grid.loads) if cell not in probed[key]]
             grid.log.append({"level": level + 1, "probed": len(probe[key]), "missed": len(missed[key]),
+                             "steep": sum(1 for points in quarters[key].values() if points),
                              "split_slew": counts["slew"], "split_load": counts["load"]})
         probe = following
         # Centres and edge midpoints off the new grid are lookups, not grid points
@@ -199,14 +242,39 @@ def sweep_axes(kit: Kit, corner: Corner, header: Header, record: dict) -> Axes:
     return Axes(scaled.scale, spanning_slews(scaled, tables), scaled.loads)
 
 
+def refine_axes(kit: Kit, corner: Corner, header: Header, fanout: Path | None) -> Axes:
+    """The base axes that a refinement of the corner stands on (corner_start). A kit corner other
+    than nominal takes its last slew index by kit_corner_slews from the same estimates as a sweep
+    corner: its own committed ones, or the nominal ones times the inv_1 ratio of each class where
+    it has none yet."""
+    if corner.name == kit.header_corner:
+        return header_axes(header)
+    if fanout is None:
+        raise RefineError(f"{corner.name} needs the inv_1 fan-out-of-four record that scales its estimates")
+    record = scaling.read_record(fanout, corner.name, kit.header_corner)
+    if not kit.ships_tables(corner):
+        return sweep_axes(kit, corner, header, record)
+
+    kit_axes = header_axes(header)
+    path = grid_file(corner.name)
+    own = library_estimates(path, header, corner_axes(path, header, True)) if path.is_file() else {}
+    nominal = library_estimates(grid_file(kit.header_corner), header)
+    lacking = sorted(set(nominal) - set(own))
+    tables = list(own.values()) + [nominal[key].scaled(record["ratios"], list(kit_axes.slews)) for key in lacking]
+    if not tables:
+        raise RefineError(f"{corner.name} has no estimates of its own or at nominal; refine the nominal corner first")
+    return Axes(kit_axes.scale, kit_corner_slews(kit_axes, tables), kit_axes.loads)
+
+
 def corner_start(kit: Kit, corner: Corner, cell_name: str, states: list[str], header: Header,
                  fanout: Path | None) -> tuple[Axes, dict | None, dict[str, Estimates]]:
     """Base axes, inv_1 fan-out-of-four record and the estimates that size the base points.
 
-    A corner where the kit ships tables keeps the kit's slew axis; a sweep corner scales it by the
-    fan-out-of-four ratio and spans the library's own transitions there. Either way a first
-    refinement starts from the nominal estimates times the ratio of each class, and estimates
-    committed on other base slews are moved onto the new ones."""
+    A corner where the kit ships tables keeps the kit's slew axis, with one more last index where
+    the library's transitions there pass it; a sweep corner scales it by the fan-out-of-four ratio
+    and spans the library's own transitions there. Either way a first refinement starts from the
+    nominal estimates times the ratio of each class, and estimates committed on other base slews
+    are moved onto the new ones."""
     path = grid_file(corner.name)
     if corner.name == kit.header_corner:
         return header_axes(header), None, committed_estimates(path, cell_name, states, header)
@@ -214,19 +282,22 @@ def corner_start(kit: Kit, corner: Corner, cell_name: str, states: list[str], he
         raise RefineError(f"{corner.name} needs the inv_1 fan-out-of-four record that scales its estimates")
     record = scaling.read_record(fanout, corner.name, kit.header_corner)
     kit_axis = kit.ships_tables(corner)
-    axes = header_axes(header) if kit_axis else sweep_axes(kit, corner, header, record)
+    axes = refine_axes(kit, corner, header, fanout)
     committed = {}
     if path.is_file():
-        committed_axes = corner_axes(path, header, kit_axis)
-        committed = {key: estimates if committed_axes.slews == axes.slews else estimates.rebased(axes.slews)
-                     for key, estimates in committed_estimates(path, cell_name, states, header, committed_axes).items()}
+        committed = committed_estimates(path, cell_name, states, header, corner_axes(path, header, kit_axis))
     nominal_estimates = committed_estimates(grid_file(kit.header_corner), cell_name, states, header)
-    return axes, record, scaled_estimates(committed, nominal_estimates, states, record["ratios"], list(axes.slews),
-                                          f"{cell_name} at {corner.name}")
+
+    # Nominal estimates stand on the kit's seven slews, which a kit corner keeps below its last index
+    scaled_onto = header_axes(header).slews if kit_axis else axes.slews
+    found = scaled_estimates(committed, nominal_estimates, states, record["ratios"], list(scaled_onto),
+                             f"{cell_name} at {corner.name}")
+    return axes, record, {key: estimates if list(estimates.slews) == list(axes.slews) else estimates.rebased(axes.slews)
+                          for key, estimates in found.items()}
 
 
 def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_levels: int = MAX_LEVELS,
-                pin: str | None = None, fanout: Path | None = None) -> dict:
+                pin: str | None = None, fanout: Path | None = None, *, drive: waveforms.DriverWaveforms) -> dict:
     """Refines every state of the cell, or only those of one input pin so that pins run in parallel.
 
     The base points run first, sized by the committed estimates where the grid file has them, by
@@ -248,7 +319,7 @@ def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_lev
     def simulate(wanted):
         counter["level"] += 1
         points = [bench.make_point(states[key], slew, load, corner, header.slew_band, estimates.get(key),
-                                   tag="refine", pace=axes.scale) for key, slew, load in wanted]
+                                   tag="refine", pace=axes.scale, drive=drive) for key, slew, load in wanted]
         results, _, retries = run_with_retry(kit, corner, cell, points, run_dir, f"refine{counter['level']}", limits)
         counter["points"] += len(points)
         counter["retries"] += retries
@@ -313,7 +384,10 @@ def format_report(results: list[dict], command: str, stamp: str, grid_bytes: int
              "estimates. Each level then probes the centres of the grid cells named by the level before (all",
              f"cells at level 1). A centre whose error exceeds {SPLIT_SHARE:g} of 5% or 2 ps has the midpoints of its",
              "edges probed as well, and the cell is split along each axis whose edge midpoint misses, or along",
-             f"both where neither does. Splitting stops after {MAX_LEVELS} levels.", "",
+             "both where neither does. A cell with a steep edge, along which some class keeps its sign and grows",
+             f"more than {STEEP_FACTOR:g} times and by more than {STEEP_SECONDS * 1e12:g} ps, is also probed a quarter and",
+             "three quarters along that axis on its middle line, because a bend near its edge passes the",
+             f"centre. Splitting stops after {MAX_LEVELS} levels.", "",
              f"The refined cells hold {total} grid points. The grid file is {grid_bytes} bytes."]
     if kept:
         lines.append(f"Cells that this run did not refine keep their committed grids: {', '.join(kept)}.")
@@ -323,7 +397,12 @@ def format_report(results: list[dict], command: str, stamp: str, grid_bytes: int
         ratios = ", ".join(f"{name} {fanout['ratios'][name]:.4g}" for name in scaling.CLASSES)
         pace = (f"The mean inv_1 fan-out-of-four delay here is {mean['corner']:.1f} ps against {mean['nominal']:.1f} ps "
                 "at nominal.")
-        if results[0]["slew_scale"] == 1.0:
+        if results[0]["slew_scale"] == 1.0 and len(results[0]["base_slews"]) > len(results[0]["scaled_ends"]) + 5:
+            axis = ("The kit ships tables at this corner. Its base slews are the header's, with one more last index "
+                    f"of {results[0]['base_slews'][-1]:.6g} ns, because the library's slowest output transition at "
+                    "the last load, taken from the committed estimates, passes the kit's last index by more than 5% "
+                    "(architecture, Tables and grids).")
+        elif results[0]["slew_scale"] == 1.0:
             axis = "The kit ships tables at this corner, so the base slews are the header's own."
         else:
             base, ends = results[0]["base_slews"], results[0]["scaled_ends"]
@@ -338,7 +417,8 @@ def format_report(results: list[dict], command: str, stamp: str, grid_bytes: int
     lines += ["", "| Cell | State | Slews | Loads | Missed per level | Splits along slew, load |", "|---|---|---|---|---|---|"]
     for result in results:
         for key, record in result["states"].items():
-            misses = ", ".join(f"{entry['missed']} of {entry['probed']}" for entry in record["log"])
+            misses = ", ".join(f"{entry['missed']} of {entry['probed']} ({entry.get('steep', 0)} steep)"
+                               for entry in record["log"])
             splits = sum(entry["split_slew"] for entry in record["log"]), sum(entry["split_load"] for entry in record["log"])
             lines.append(f"| {result['cell']} | {key} | {len(record['index_1'])} | {len(record['index_2'])} | {misses} | "
                          f"{splits[0]}, {splits[1]} |")

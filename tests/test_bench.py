@@ -22,39 +22,56 @@ def flat_estimates(delay, rise, fall):
 # Windows and step caps
 
 @pytest.mark.parametrize("sense", ["negative_unate", "positive_unate"])
-def test_each_half_follows_its_own_output_edge(nominal, header, sense):
+def test_each_half_follows_its_own_output_edge(nominal, header, drive, sense):
     state = State("A", sense, {})
-    point = bench.make_point(state, 40 * PS, 10 * FF, nominal, header.slew_band, flat_estimates(50 * PS, 40 * PS, 20 * PS))
+    point = bench.make_point(state, 40 * PS, 10 * FF, nominal, header.slew_band,
+                             flat_estimates(50 * PS, 40 * PS, 20 * PS), drive=drive)
     rise = bench.ESTIMATE_MARGIN * (50 * PS + bench.SETTLE_TRANSITIONS * 40 * PS)
-    fall = bench.ESTIMATE_MARGIN * (25 * PS + bench.SETTLE_TRANSITIONS * 20 * PS)
-    assert point.settle == pytest.approx((fall, rise) if sense == "negative_unate" else (rise, fall))
-    assert point.window(0) == pytest.approx(bench.LEAD_TIME + point.ramp / 2 + point.settle[0])
+    fall_tail = 25 * PS + bench.SETTLE_TRANSITIONS * 20 * PS
+
+    # The rising input is the record's 38.1 ps rise row scaled to 40 ps, which goes on for 83.7 ps
+    # after its 50% point. Behind a fast fall output that rest of the input edge sets the window.
+    rising_rest = (114.425 - 34.7063) * PS * 40 / (55.2955 - 17.2134)
+    if sense == "negative_unate":
+        expected = (rising_rest + (bench.ESTIMATE_MARGIN - 1) * fall_tail + bench.FAST_INTRINSIC, rise)
+    else:
+        expected = (rise, bench.ESTIMATE_MARGIN * fall_tail)
+    assert point.settle == pytest.approx(expected, rel=1e-6, abs=0)
+    for edge in (0, 1):
+        assert point.window(edge) == pytest.approx(bench.LEAD_TIME + point.before(edge) + point.settle[edge], rel=1e-9,
+                                                   abs=0)
     assert point.output_rising(0) is (sense == "positive_unate")
 
 
-def test_window_covers_the_rest_of_a_slow_ramp(nominal, header):
-    point = bench.make_point(STATE, 1000 * PS, 10 * FF, nominal, header.slew_band, flat_estimates(-20 * PS, 5 * PS, 5 * PS))
-    assert min(point.window(0), point.window(1)) > bench.LEAD_TIME + point.ramp
+def test_window_covers_the_rest_of_a_slow_edge(nominal, header, drive):
+    point = bench.make_point(STATE, 1000 * PS, 10 * FF, nominal, header.slew_band,
+                             flat_estimates(-20 * PS, 5 * PS, 5 * PS), drive=drive)
+    for edge in (0, 1):
+        assert point.window(edge) > bench.LEAD_TIME + point.before(edge) + point.after(edge)
 
 
 @pytest.mark.parametrize("rise, fall", [(40 * PS, 20 * PS), (20 * PS, 40 * PS)])
-def test_step_cap_of_each_edge_follows_its_own_transition(nominal, header, rise, fall):
-    point = bench.make_point(STATE, 10 * PS, 1 * FF, nominal, header.slew_band, flat_estimates(30 * PS, rise, fall))
+def test_step_cap_of_each_edge_follows_its_own_transition(nominal, header, drive, rise, fall):
+    point = bench.make_point(STATE, 10 * PS, 1 * FF, nominal, header.slew_band, flat_estimates(30 * PS, rise, fall),
+                             drive=drive)
     # A negative-unate state: the rising input makes the falling output
     assert point.tmax == pytest.approx((bench.STEP_FRACTION * fall / header.slew_band,
                                         bench.STEP_FRACTION * rise / header.slew_band))
 
 
-def test_step_cap_never_below_a_tenth_of_the_floor(nominal, header):
+def test_step_cap_never_below_a_tenth_of_the_floor(nominal, header, drive):
     slew, load = 1000 * PS, 300 * FF
-    point = bench.make_point(STATE, slew, load, nominal, header.slew_band, flat_estimates(30 * PS, 0.1 * PS, 0.1 * PS))
+    point = bench.make_point(STATE, slew, load, nominal, header.slew_band, flat_estimates(30 * PS, 0.1 * PS, 0.1 * PS),
+                             drive=drive)
     assert point.tmax == pytest.approx((bench.FLOOR_FRACTION * bench.transition_floor(slew, load, header.slew_band),) * 2)
 
 
-def test_point_without_estimates_takes_the_fallback(nominal, header):
-    point = bench.make_point(STATE, 100 * PS, 10 * FF, nominal, header.slew_band)
+def test_point_without_estimates_takes_the_fallback(nominal, header, drive):
+    point = bench.make_point(STATE, 100 * PS, 10 * FF, nominal, header.slew_band, drive=drive)
     settle = bench.SETTLE_TAUS * (bench.SETTLE_INTRINSIC + bench.SETTLE_RESISTANCE * 10 * FF)
-    assert (point.window(0), point.window(1)) == pytest.approx((bench.LEAD_TIME + point.ramp + settle,) * 2)
+    for edge in (0, 1):
+        expected = bench.LEAD_TIME + point.before(edge) + point.after(edge) + settle
+        assert point.window(edge) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 # Retries
@@ -75,14 +92,14 @@ def fake_runs(monkeypatch, failures):
     return calls
 
 
-def points(nominal, header):
-    return [bench.make_point(STATE, 100 * PS, load * FF, nominal, header.slew_band) for load in (1, 10)]
+def points(nominal, header, drive):
+    return [bench.make_point(STATE, 100 * PS, load * FF, nominal, header.slew_band, drive=drive) for load in (1, 10)]
 
 
 @pytest.mark.parametrize("failures", [1, 3])
-def test_unsettled_point_is_retried_with_longer_windows(monkeypatch, nominal, header, failures):
+def test_unsettled_point_is_retried_with_longer_windows(monkeypatch, nominal, header, drive, failures):
     calls = fake_runs(monkeypatch, failures)
-    wanted = points(nominal, header)
+    wanted = points(nominal, header, drive)
     results, loads, retries = characterise.run_with_retry(None, nominal, None, wanted, None, "grid", None)
     assert retries == failures and loads == {"main": 1, "retry": failures}
     assert all(result is not None for result in results)
@@ -92,14 +109,14 @@ def test_unsettled_point_is_retried_with_longer_windows(monkeypatch, nominal, he
         assert settles == [pytest.approx(tuple(settle * bench.RETRY_STRETCH ** attempt for settle in wanted[0].settle))]
 
 
-def test_point_unsettled_after_the_last_retry_fails(monkeypatch, nominal, header):
+def test_point_unsettled_after_the_last_retry_fails(monkeypatch, nominal, header, drive):
     fake_runs(monkeypatch, bench.RETRIES + 1)
 
     class Cell:
         name = "sg13g2_inv_1"
 
     with pytest.raises(CharacteriseError):
-        characterise.run_with_retry(None, nominal, Cell(), points(nominal, header), None, "grid", None)
+        characterise.run_with_retry(None, nominal, Cell(), points(nominal, header, drive), None, "grid", None)
 
 
 def test_floor_lies_below_every_committed_transition(header):
@@ -119,15 +136,21 @@ def test_floor_lies_below_every_committed_transition(header):
 
 
 @pytest.mark.parametrize("edge", [0, 1])
-def test_wave_ramps_once_and_holds_through_its_breakpoints(nominal, header, edge):
-    point = bench.make_point(STATE, 100 * PS, 10 * FF, nominal, header.slew_band, flat_estimates(50 * PS, 40 * PS, 20 * PS))
+def test_wave_moves_once_and_holds_through_its_breakpoints(nominal, header, drive, edge):
+    point = bench.make_point(STATE, 100 * PS, 10 * FF, nominal, header.slew_band,
+                             flat_estimates(50 * PS, 40 * PS, 20 * PS), drive=drive)
     words = [float(word) for word in point.wave(edge).split()]
     times, levels = words[0::2], words[1::2]
     start, stop = (0.0, nominal.vdd) if edge == 0 else (nominal.vdd, 0.0)
     assert all(b > a for a, b in zip(times, times[1:]))
     assert levels[0] == start and levels[-1] == pytest.approx(stop)
-    end = times.index(pytest.approx(bench.LEAD_TIME + point.ramp))
-    assert end == bench.RAMP_CORNERS + 1
+
+    # Of the record's fourteen intervals the six of at most a twentieth of the swing stay whole and
+    # the eight of a tenth are halved: 22 pieces after the point at time 0
+    end = times.index(pytest.approx(bench.LEAD_TIME + point.before(edge) + point.after(edge)))
+    assert end == 1 + 22
+    moving = levels[:end + 1] if edge == 0 else [-level for level in levels[:end + 1]]
+    assert all(b > a for a, b in zip(moving[1:], moving[2:]))
     assert all(level == pytest.approx(stop) for level in levels[end:])
     assert times[end + 1] - times[end] == pytest.approx(bench.AFTER_FIRST, rel=1e-4)
     assert times[-1] < point.window(edge)

@@ -13,9 +13,9 @@ def result(delay):
     return PointResult(delay, delay, delay, delay, False, 1e-15, 1e-15)
 
 
-def test_worst_share_keeps_the_larger_difference_in_either_order(nominal, header):
+def test_worst_share_keeps_the_larger_difference_in_either_order(nominal, header, drive):
     state = State("A", "negative_unate", {})
-    points = [bench.make_point(state, 100 * PS, load * FF, nominal, header.slew_band) for load in (1, 2)]
+    points = [bench.make_point(state, 100 * PS, load * FF, nominal, header.slew_band, drive=drive) for load in (1, 2)]
     reference = [result(100 * PS), result(100 * PS)]
     small, large = result(100.5 * PS), result(103 * PS)
     for order in ((small, large), (large, small)):
@@ -42,11 +42,11 @@ def test_bench_without_rows_fails():
         benchmark.judge([])
 
 
-def test_bench_needs_committed_estimates(kit, nominal, tmp_path):
+def test_bench_needs_committed_estimates(kit, nominal, drive, tmp_path):
     grid = tmp_path / "grid.toml"
     grid.write_text(grids.FIRST_LINE + "\n")
     with pytest.raises(BenchError):
-        benchmark.bench_points(kit, nominal, tmp_path / "run", grid)
+        benchmark.bench_points(kit, nominal, tmp_path / "run", grid, drive)
 
 
 def test_draw_starts_at_the_four_corners():

@@ -1,9 +1,13 @@
 import dataclasses
+import json
+import time
 
 import pytest
 
+from mutad import cli, tables
 from mutad.cells import State
 from mutad.kit import LIMITS_FILE
+from mutad.ngspice import cpu_seconds
 from mutad.variation import VariationError, chain, chaincheck
 
 PS = 1e-12
@@ -100,7 +104,9 @@ NOR3_STATE = State("A", "negative_unate", {"B": 0, "C": 0})
 def nor3_chain(kit, tmp_path_factory):
     corner = kit.corner("typ_1p20V_25C", LIMITS_FILE)
     run_dir = tmp_path_factory.mktemp("chain")
+    wall, before = time.perf_counter(), cpu_seconds()["ngspice"]
     record = chaincheck.check_chain(kit, corner, "sg13g2_nor3_1", NOR3_STATE, NOR3_POINT, PIN_CAPACITANCE, run_dir)
+    record["spent"] = {"wall": time.perf_counter() - wall, "ngspice": cpu_seconds()["ngspice"] - before}
     plan = chaincheck.plan_chain("sg13g2_nor3_1", NOR3_STATE, NOR3_POINT, PIN_CAPACITANCE, corner,
                                  kit.header().slew_band)
     return record, plan, run_dir / chaincheck.RAW
@@ -111,6 +117,12 @@ def test_nor3_chain_middle_stages_match_chain_point(nor3_chain):
     middle = [(row["stage"], row["edge"]) for row in record["rows"] if row["gated"]]
     assert sorted(middle) == sorted((stage, edge) for stage in range(4, 8) for edge in ("rise", "fall"))
     assert record["passed"], chaincheck.format_report(record)
+
+
+def test_nor3_chain_cpu_is_this_run_alone(nor3_chain):
+    record, _, _ = nor3_chain
+    assert record["cpu_seconds"] == pytest.approx(record["spent"]["ngspice"], rel=0.01)
+    assert 0 < record["cpu_seconds"] <= record["spent"]["wall"]
 
 
 @pytest.mark.parametrize("damage", ["missing", "truncated", "doubled"])
@@ -151,3 +163,109 @@ def test_inv_chain_middle_stages_match_chain_point(kit, tmp_path):
     record = chaincheck.check_chain(kit, corner, "sg13g2_inv_1", State("A", "negative_unate", {}), INV_POINT,
                                     INV_CAPACITANCE, tmp_path)
     assert record["passed"], chaincheck.format_report(record)
+
+
+# The gate and its message, with the ngspice run replaced
+
+def stage_row(stage, edge, chain_delay, ngspice_delay):
+    return {"stage": stage, "edge": edge, "gated": 4 <= stage <= 7, "chain_delay": chain_delay,
+            "ngspice_delay": ngspice_delay, "error": chain_delay - ngspice_delay,
+            "ratio": tables.bound_ratio(chain_delay, ngspice_delay),
+            "within": tables.within_bound(chain_delay, ngspice_delay)}
+
+
+def synthetic_check(state, rows, corner="typ_0p30V_25C", vdd=0.3):
+    gated = [row for row in rows if row["gated"]]
+    return {"cell": "sg13g2_nor3_1", "state": state, "corner": corner, "vdd": vdd, "rows": rows,
+            "worst_ratio": max(row["ratio"] for row in gated), "passed": all(row["within"] for row in gated),
+            "cpu_seconds": 1.0}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gate_message_names_the_worst_middle_stage_in_either_order(order):
+    # Stage 2 misses by more, but it is an outer stage
+    rows = [stage_row(2, "fall", 200 * PS, 300 * PS), stage_row(5, "fall", 295.2 * PS, 324.6 * PS),
+            stage_row(6, "rise", 390 * PS, 400 * PS)]
+    check = synthetic_check("A__B0_C0", rows[::order])
+
+    message = chaincheck.gate_message(check)
+
+    assert message == ("sg13g2_nor3_1 A__B0_C0 at typ_0p30V_25C (0.30 V): stage 5 fall chain point 295.2 ps against "
+                       "ngspice 324.6 ps (-9.1%, 1.81 of the bound)")
+
+
+def chain_result(path, corner="typ_0p30V_25C"):
+    states = {key: dict(synthetic("negative_unate"), side=side, rise_charge=1e-15, fall_charge=1e-15)
+              for key, side in (("A__B0_C0", {"B": 0, "C": 0}), ("A__B1_C0", {"B": 1, "C": 0}))}
+    path.write_text(json.dumps({"cell": "sg13g2_nor3_1", "corner": corner, "vdd": 0.3, "states": states}))
+    return path
+
+
+def chain_command(tmp_path, result, *gate):
+    return ["chain-check", "--corner", "typ_0p30V_25C", "--limits", str(LIMITS_FILE), "--result", str(result),
+            "--run-dir", str(tmp_path / "run"), "--out", str(tmp_path / "chain.json"), *gate]
+
+
+@pytest.fixture
+def replaced_runs(monkeypatch):
+    """The B1 chain just inside the bound at every middle stage, the B0 chain just past it at stage 5."""
+    def run_check(kit, corner, result, key, run_dir):
+        inside = [stage_row(stage, "fall", 104.99 * PS, 100 * PS) for stage in range(1, 11)]
+        if key == "A__B1_C0":
+            return synthetic_check(key, inside)
+        return synthetic_check(key, inside[:4] + [stage_row(5, "fall", 105.01 * PS, 100 * PS)] + inside[5:])
+
+    monkeypatch.setattr(chaincheck, "run_check", run_check)
+    monkeypatch.setattr(chaincheck, "format_report", lambda check: "")
+
+
+def test_gate_all_fails_with_arc_supply_and_error(tmp_path, replaced_runs, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(chain_command(tmp_path, chain_result(tmp_path / "result.json"), "--gate-all"))
+
+    assert stop.value.code == 1
+    message = capsys.readouterr().err
+    assert ("sg13g2_nor3_1 A__B0_C0 at typ_0p30V_25C (0.30 V): stage 5 fall chain point 105 ps against ngspice "
+            "100 ps (+5.0%, 1.00 of the bound)") in message
+    assert "A__B1_C0" not in message
+    record = json.loads((tmp_path / "chain.json").read_text())
+    assert record["gated"] == ["A__B0_C0", "A__B1_C0"] and record["passed"] is False
+
+
+def test_gate_just_inside_passes(tmp_path, replaced_runs):
+    cli.main(chain_command(tmp_path, chain_result(tmp_path / "result.json"), "--gate", "A__B1_C0"))
+
+    record = json.loads((tmp_path / "chain.json").read_text())
+    assert record["gated"] == ["A__B1_C0"] and record["passed"] is True
+
+
+def test_gated_state_not_checked_fails(tmp_path, replaced_runs, capsys):
+    with pytest.raises(SystemExit):
+        cli.main(chain_command(tmp_path, chain_result(tmp_path / "result.json"), "--states", "A__B1_C0",
+                               "--gate", "A__B0_C0"))
+    assert "not among the states checked" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no states", "short table", "no charge", "other corner"])
+def test_missing_or_garbled_result_fails(tmp_path, capsys, damage):
+    result = chain_result(tmp_path / "result.json", "typ_1p20V_25C" if damage == "other corner" else "typ_0p30V_25C")
+    content = json.loads(result.read_text())
+    if damage == "missing":
+        result.unlink()
+    elif damage == "garbled":
+        result.write_bytes(result.read_bytes()[:300])
+    elif damage == "no states":
+        result.write_text(json.dumps({"cell": "sg13g2_nor3_1"}))
+    elif damage == "short table":
+        content["states"]["A__B0_C0"]["tables"]["rise_transition"].pop()
+        result.write_text(json.dumps(content))
+    elif damage == "no charge":
+        del content["states"]["A__B1_C0"]["fall_charge"]
+        result.write_text(json.dumps(content))
+
+    with pytest.raises(SystemExit) as stop:
+        cli.main(chain_command(tmp_path, result, "--gate-all"))
+
+    assert stop.value.code == 1
+    assert capsys.readouterr().err.startswith("mutad: ")
+    assert not (tmp_path / "run").exists()

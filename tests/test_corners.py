@@ -13,6 +13,7 @@ from mutad.kit import Corner, KitError, read_corners
 from mutad.refine import RefineError
 
 ROOT = kitmodule.PROJECT_ROOT
+CASES = ROOT / "tests" / "cases"
 KIT_SAMPLE = ROOT / "signoff" / "kit_sample.limits.toml"
 KIT_CORNERS = ROOT / "signoff" / "kit.limits.toml"
 PS = 1e-12
@@ -36,7 +37,7 @@ def test_corner_of_another_configuration_is_refused(kit):
 def test_unknown_corner_fails_on_the_command_line(tmp_path, capsys):
     with pytest.raises(SystemExit) as stop:
         cli.main(["header", "--corner", "slow_1p08V_125C", "--limits", str(ROOT / "signoff" / "sweep.limits.toml"),
-                  "--out", str(tmp_path / "header.lib")])
+                  "--drive", str(CASES / "driver_typ_1p20V_25C.json"), "--out", str(tmp_path / "header.lib")])
     assert stop.value.code == 1
     assert "'slow_1p08V_125C' is not in configuration 'sweep'" in capsys.readouterr().err
     assert not (tmp_path / "header.lib").exists()
@@ -158,7 +159,7 @@ def test_list_of_garbled_limits_fails(tmp_path, capsys):
 
 # First estimates at a kit corner
 
-def test_kit_corner_keeps_the_kit_axis_and_scales_the_nominal_estimates(kit, header, tmp_path, monkeypatch):
+def test_kit_corner_extends_the_kit_axis_and_scales_the_nominal_estimates(kit, header, tmp_path, monkeypatch):
     corner = kit.corner("slow_1p08V_125C", KIT_CORNERS)
     nominal_grid = grids.grid_file(kit.header_corner)
     monkeypatch.setattr(grids, "GRID_DIR", tmp_path)
@@ -171,12 +172,29 @@ def test_kit_corner_keeps_the_kit_axis_and_scales_the_nominal_estimates(kit, hea
     record.write_text(json.dumps({"corner": here, "nominal": there}))
 
     axes, chain, estimates = refine.corner_start(kit, corner, "sg13g2_inv_1", ["A"], header, record)
-    assert axes == grids.header_axes(header)
     assert chain["ratios"]["slew"] == 1.72
+
+    # The slowest nominal transition at 0.3 pF is a221oi_1's rise, 3.69 ns, which the rise ratio
+    # of 1.5 makes 5.535 ns, passing 2.5074 ns by far more than 5%; half a unit of its last figure
+    # and rounding up give 5.54 ns. Read at 5.54 ns, nor3_1 A's rise (3.65 and 3.67 ns at 1.263
+    # and 2.5074 ns, so 5.475 and 5.505 ns here) extends to 5.578 ns, and with half a unit to
+    # 5.583 ns, so 5.59 ns; at 5.59 ns it reads 5.579 ns and rounds to 5.59 ns again
+    kit_axes = grids.header_axes(header)
+    assert axes.scale == kit_axes.scale and axes.loads == kit_axes.loads
+    assert axes.slews[:-1] == kit_axes.slews
+    assert axes.slews[-1] == pytest.approx(5.59e-9, rel=1e-12, abs=0)
+
+    # The kit's seven slews keep the nominal estimates times each ratio, and the eighth extends the
+    # last interval, never below the last row for a delay and never below half of it for a transition
     nominal = grids.committed_estimates(tmp_path / nominal_grid.name, "sg13g2_inv_1", ["A"], header)["A"]
-    assert list(estimates["A"].slews) == list(nominal.slews)
+    assert list(estimates["A"].slews) == list(axes.slews)
+    reach = (5.59e-9 - nominal.slews[-1]) / (nominal.slews[-1] - nominal.slews[-2])
     for name, ratio in (("cell_rise", 1.5), ("cell_fall", 2.0), ("rise_transition", 1.5), ("fall_transition", 2.0)):
-        assert np.allclose(estimates["A"].values[name], nominal.values[name] * ratio)
+        scaled = nominal.values[name] * ratio
+        assert np.allclose(estimates["A"].values[name][:-1], scaled, rtol=1e-9)
+        extended = scaled[-1] + reach * (scaled[-1] - scaled[-2])
+        floor = scaled[-1] / 2 if name.endswith("transition") else scaled[-1]
+        assert np.allclose(estimates["A"].values[name][-1], np.maximum(extended, floor), rtol=1e-9)
 
 
 def test_kit_corner_refinement_needs_the_record(kit, header):

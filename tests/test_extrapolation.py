@@ -124,7 +124,7 @@ def test_garbled_section_record_fails():
 
 # One point against a second simulation, at the nominal corner
 
-def test_point_beyond_the_table_against_a_second_run(kit, nominal, header, limits, run_dir):
+def test_point_beyond_the_table_against_a_second_run(kit, nominal, header, limits, drive, run_dir):
     from mutad import bench, characterise, grids
 
     # nand2_1 has two states; the second one's table is made to pass the last index, so it is the
@@ -137,7 +137,7 @@ def test_point_beyond_the_table_against_a_second_run(kit, nominal, header, limit
              "fall_transition": "fall_slew"}
     states, tables = {}, {}
     for state in cell.states:
-        points = [bench.make_point(state, s, c, nominal, header.slew_band, found[state.key].estimates)
+        points = [bench.make_point(state, s, c, nominal, header.slew_band, found[state.key].estimates, drive=drive)
                   for s in slews for c in loads]
         simulated, _ = characterise.simulate_points(kit, nominal, cell, points, run_dir, f"table_{state.pin}", limits)
         tables[state.key] = {name: np.array([getattr(r, field) for r in simulated]).reshape(2, 2).tolist()
@@ -149,14 +149,14 @@ def test_point_beyond_the_table_against_a_second_run(kit, nominal, header, limit
     own = {"cell": cell.name, "corner": nominal.name, "inputs": cell.inputs, "output": cell.output,
            "function": cell.function, "states": states}
     made = extrapolation.measure_beyond(kit, nominal, {cell.name: own}, run_dir / "beyond",
-                                        grids.grid_file(nominal.name))
+                                        grids.grid_file(nominal.name), drive)
     (row,) = made["rows"]
     assert (row["cell"], row["state"], row["class"]) == (cell.name, chosen.key, "fall_transition")
     assert row["slew"] == pytest.approx(3.0 * NS) and row["load"] == axes.loads[-1]
 
     estimates = found[chosen.key].estimates
     point = bench.make_point(chosen, 3.0 * NS, axes.loads[-1], nominal, header.slew_band,
-                             estimates.rebased([*estimates.slews, 3.0 * NS]))
+                             estimates.rebased([*estimates.slews, 3.0 * NS]), drive=drive)
     (second,), _ = characterise.simulate_points(kit, nominal, cell, [point], run_dir, "second", limits)
     for name, field in names.items():
         assert row["errors"][name]["ngspice"] == pytest.approx(getattr(second, field), rel=1e-3), name

@@ -50,10 +50,10 @@ def test_unknown_kit_fails():
 # Temperature flag
 
 @pytest.mark.parametrize("temp, flagged", [(-40.0, False), (125.0, False), (-40.1, True), (125.1, True), (25.0, False)])
-def test_temperature_outside_model_range_is_flagged(kit, header, temp, flagged, tmp_path):
+def test_temperature_outside_model_range_is_flagged(kit, header, made_up_drive, temp, flagged, tmp_path):
     corner = Corner("typ_1p20V_hot", "tt", 1.2, temp)
     assert corner.extrapolated is flagged
     grid = tmp_path / "grid.toml"
     grid.write_text(grids.format_grid({}, 1.5, [value * 1.5 for value in header.index_1]))
-    header = liberty.render_header(kit, corner, grid)
+    header = liberty.render_header(kit, corner, grid, made_up_drive(corner.name))
     assert ("extrapolated" in header) is flagged

@@ -54,7 +54,14 @@ def test_centre_miss_adds_both_midpoints_where_both_axes_curve(header):
     assert first["split_slew"] > 0 and first["split_load"] > 0
     assert len(grid.slews) > 7 and len(grid.loads) > 7
     assert (1.263e-9 + 2.5074e-9) / 2 == pytest.approx(grid.slews[-2], rel=1e-4)
-    assert len(calls) == 3
+
+    # Level 1 runs the 49 grid points and 36 centres, then the quarter points of its steep cells,
+    # then the edge midpoints of its misses; level 2 runs its new points and its quarter points.
+    # The steep cells are the first one (along load), the six of the last slew interval and the
+    # two lightest of the interval before (along slew), each with two quarter points
+    assert first["steep"] == 9
+    assert calls[:2] == [49 + 36, 18]
+    assert len(calls) == 5
 
 
 def test_curvature_along_slew_splits_only_slew(header):
@@ -93,12 +100,20 @@ def test_centre_miss_without_edge_miss_splits_both(header):
 
 def test_depth_limit_stops_refinement(header):
     needed = levels_needed(header)
-    assert needed >= 2
+    assert needed == 4
     enough, _ = run(header, needed)
     assert enough.log[-1]["missed"] == 0
     short, calls = run(header, needed - 1)
     assert short.log[-1]["missed"] > 0 and short.log[-1]["split_slew"] == 0 and short.log[-1]["split_load"] == 0
-    assert len(calls) == 2 * (needed - 1) + 1
+
+    # Levels 1 and 2 each run their points, the quarter points of their steep cells and the edge
+    # midpoints of their misses. Level 3 has no steep cell, and level 4 splits nothing. The steep
+    # cells of level 1 are the three fastest of the first load interval (along load), the six of the
+    # last slew interval and the four lightest of the interval before (along slew)
+    assert [entry["steep"] > 0 for entry in short.log] == [True, True, False, False]
+    assert short.log[0]["steep"] == 13
+    assert calls[:2] == [49 + 36, 26]
+    assert len(calls) == 3 + 3 + 2 + 1
 
 
 def test_refined_grid_meets_bound_at_new_centres(header):
@@ -184,3 +199,135 @@ def test_boxes_cut_by_a_line_from_elsewhere_are_probed(header):
     assert (first["probed"], first["missed"], first["split_load"]) == (2, 1, 1)
     assert second["probed"] == 4
     assert second["missed"] == 1
+
+
+# Steep edges
+
+PS = 1e-12
+
+
+def ends(name, first, second):
+    """Two edge ends that differ in one class only."""
+    one = {other: 100 * PS for other in refine.ARC_CLASSES}
+    two = dict(one)
+    one[name], two[name] = first, second
+    return one, two
+
+
+@pytest.mark.parametrize("name", refine.ARC_CLASSES)
+@pytest.mark.parametrize("low, high, expected", [
+    (20 * PS, refine.STEEP_FACTOR * 20 * PS * 1.001, True),
+    (20 * PS, refine.STEEP_FACTOR * 20 * PS * 0.999, False),
+    (5 * PS, 5 * PS + refine.STEEP_SECONDS + 0.02 * PS, True),
+    (5 * PS, 5 * PS + refine.STEEP_SECONDS - 0.02 * PS, False),
+    (-20 * PS, -refine.STEEP_FACTOR * 20 * PS * 1.001, True),
+])
+def test_steep_limits_in_both_orders(name, low, high, expected):
+    assert refine.steep(*ends(name, low, high)) is expected
+    assert refine.steep(*ends(name, high, low)) is expected
+
+
+@pytest.mark.parametrize("first, second", [(-5 * PS, 100 * PS), (0.0, 100 * PS)])
+def test_sign_change_is_not_steep(first, second):
+    assert not refine.steep(*ends("cell_rise", first, second))
+    assert not refine.steep(*ends("cell_rise", second, first))
+
+
+def test_missing_class_is_not_read_as_gentle():
+    first, second = ends("cell_fall", 100 * PS, 110 * PS)
+    del second["fall_transition"]
+    with pytest.raises(KeyError):
+        refine.steep(first, second)
+
+
+# Quarter points
+
+BOX = (0.1e-9, 0.2e-9, 0.01e-12, 0.03e-12)
+
+
+def corner_grid(values):
+    """A one-cell grid with the given delays at its corners, keyed (slew end, load end)."""
+    s0, s1, c0, c1 = BOX
+    grid = StateGrid([s0, s1], [c0, c1])
+    for (i, j), delay in values.items():
+        grid.values[((s0, s1)[i], (c0, c1)[j])] = result(delay)
+    return grid
+
+
+def in_liberty_units(points):
+    return [(round(slew / 1e-9, 9), round(load / 1e-12, 9)) for slew, load in points]
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({(0, 0): 10 * PS, (0, 1): 100 * PS, (1, 0): 12 * PS, (1, 1): 102 * PS}, [(0.15, 0.015), (0.15, 0.025)]),
+    ({(0, 0): 10 * PS, (0, 1): 12 * PS, (1, 0): 100 * PS, (1, 1): 102 * PS}, [(0.125, 0.02), (0.175, 0.02)]),
+    ({(0, 0): 10 * PS, (0, 1): 100 * PS, (1, 0): 100 * PS, (1, 1): 1000 * PS},
+     [(0.15, 0.015), (0.15, 0.025), (0.125, 0.02), (0.175, 0.02)]),
+    ({(0, 0): 100 * PS, (0, 1): 110 * PS, (1, 0): 105 * PS, (1, 1): 115 * PS}, []),
+], ids=["load", "slew", "both", "neither"])
+def test_quarter_points_lie_along_each_steep_axis(header, values, expected):
+    grid = corner_grid(values)
+    assert in_liberty_units(refine.quarter_points(grid, BOX, header)) == expected
+
+
+@pytest.mark.parametrize("values", [
+    {(0, 0): 10 * PS, (0, 1): 100 * PS, (1, 0): 100 * PS, (1, 1): 110 * PS},
+    {(0, 0): 100 * PS, (0, 1): 110 * PS, (1, 0): 100 * PS, (1, 1): 10 * PS},
+], ids=["fast light corner", "slow heavy corner"])
+def test_one_steep_corner_gives_both_axes(header, values):
+    grid = corner_grid(values)
+    points = in_liberty_units(refine.quarter_points(grid, BOX, header))
+    assert points == [(0.15, 0.015), (0.15, 0.025), (0.125, 0.02), (0.175, 0.02)]
+
+
+def test_quarter_points_of_an_unsimulated_corner_fail(header):
+    grid = corner_grid({(0, 0): 10 * PS, (0, 1): 100 * PS, (1, 0): 12 * PS})
+    with pytest.raises(KeyError):
+        refine.quarter_points(grid, BOX, header)
+
+
+# A bend near the light-load edge
+
+LIGHT, HEAVY = 1e-15, 3.8e-15
+BEND_SLEWS = [3.6e-6, 7.2e-6]
+
+
+def bent(slew, load):
+    """Like inv_1's cell_rise at 0.30 V, from 31.5 ns at 1 fF to 459.8 ns at 3.8 fF and 10% slower at
+    the slower slew, with a bend that peaks a quarter along load and is gone at the centre. Lookup
+    from the corners falls about 11% short at 1.7 fF."""
+    chord = 31.5e-9 + (459.8e-9 - 31.5e-9) * (load - LIGHT) / (HEAVY - LIGHT)
+    slower = 1 + 0.1 * (slew - BEND_SLEWS[0]) / (BEND_SLEWS[1] - BEND_SLEWS[0])
+    return result(chord * slower + 18.9e-9 * tent(load, LIGHT, (LIGHT + HEAVY) / 2))
+
+
+def test_bend_near_the_light_load_edge_passes_the_centre_alone(header):
+    grid = StateGrid(list(BEND_SLEWS), [LIGHT, HEAVY])
+    box = refine.all_boxes(grid.slews, grid.loads)[0]
+    for point in [(s, c) for s in grid.slews for c in grid.loads] + [refine.centre(box)]:
+        grid.values[point] = bent(*point)
+    assert refine.centre_ratio(grid, box) <= 1e-9
+
+    quarters = refine.quarter_points(grid, box, header)
+    assert in_liberty_units(quarters) == [(5400.0, 0.0017), (5400.0, 0.0031)]
+    grid.values[quarters[0]] = bent(*quarters[0])
+    assert refine.point_ratio(grid, *quarters[0]) > 1
+
+
+def test_bend_near_the_light_load_edge_is_split(header, monkeypatch):
+    def simulate(wanted):
+        return [bent(slew, load) for _, slew, load in wanted]
+
+    grids = {"A": StateGrid(list(BEND_SLEWS), [LIGHT, HEAVY])}
+    refine_levels(grids, simulate, header, max_levels=1)
+    first = grids["A"].log[0]
+    assert (first["probed"], first["steep"], first["missed"]) == (1, 1, 1)
+    assert first["split_load"] == 1
+    assert [round(load / 1e-12, 9) for load in grids["A"].loads] == [0.001, 0.0024, 0.0038]
+
+    # Without its quarter points the same cell passes
+    monkeypatch.setattr(refine, "quarter_points", lambda grid, box, header: [])
+    grids = {"A": StateGrid(list(BEND_SLEWS), [LIGHT, HEAVY])}
+    refine_levels(grids, simulate, header, max_levels=1)
+    assert grids["A"].log[0]["missed"] == 0
+    assert grids["A"].loads == [LIGHT, HEAVY]

@@ -54,8 +54,8 @@ def test_vectors_move_one_device_at_a_time():
     assert found == [{}, {"XN0": 0.01}, {"XN0": -0.01}, {"XP0": 0.01}, {"XP0": -0.01}]
 
 
-def test_alters_only_where_the_vector_changes(inverter, kit, nominal, header):
-    point = bench.make_point(inverter.states[0], 50e-12, 15e-15, nominal, header.slew_band)
+def test_alters_only_where_the_vector_changes(inverter, kit, nominal, header, drive):
+    point = bench.make_point(inverter.states[0], 50e-12, 15e-15, nominal, header.slew_band, drive=drive)
     target = Target("A", "chain", "fall", 50e-12, 15e-15)
     runs = [Run(target, vector, point, 0) for vector in ({}, {"XN0": 0.01}, {"XN0": -0.01}, {"XP0": 0.01})]
     sensitivity.with_alters(runs, inverter, INVERTER_DEVICES, SIGNS)
@@ -139,9 +139,9 @@ def test_sign_rule_gates_the_chain_point(chain_k, subset_k, misses, exceptions):
 @pytest.mark.parametrize("content, message", [(None, "cannot read the shifted runs"),
                                               (b"Title: garbled\nNo. Variables: x\n", "cannot read the shifted runs"),
                                               (b"", "cannot read the shifted runs")])
-def test_missing_or_garbled_raw_file_fails(inverter, nominal, header, run_dir, limits, monkeypatch, kit, content,
+def test_missing_or_garbled_raw_file_fails(inverter, nominal, header, drive, run_dir, limits, monkeypatch, kit, content,
                                            message):
-    point = bench.make_point(inverter.states[0], 50e-12, 15e-15, nominal, header.slew_band)
+    point = bench.make_point(inverter.states[0], 50e-12, 15e-15, nominal, header.slew_band, drive=drive)
     runs = [Run(Target("A", "chain", "fall", 50e-12, 15e-15), {}, point, 0)]
 
     def fake_run(kit, deck, aborts_checked):
@@ -175,10 +175,10 @@ quit
 """
 
 
-def test_k_against_meas(inverter, kit, nominal, header, limits, tmp_path):
+def test_k_against_meas(inverter, kit, nominal, header, limits, drive, tmp_path):
     slew, load = 66.87e-12, 15e-15
     state = inverter.states[0]
-    point = bench.make_point(state, slew, load, nominal, header.slew_band)
+    point = bench.make_point(state, slew, load, nominal, header.slew_band, drive=drive)
     target = Target("A", "chain", "fall", slew, load)
     runs = [Run(target, vector, point, 0) for vector in ({}, {"XN0": 0.01}, {"XN0": -0.01})]
     found, loads = sensitivity.simulate(kit, nominal, inverter, runs, INVERTER_DEVICES, SIGNS, tmp_path / "ours",
@@ -186,7 +186,7 @@ def test_k_against_meas(inverter, kit, nominal, header, limits, tmp_path):
     assert loads == 1
     ours = (found[1].delay - found[2].delay) / 0.02
 
-    # Same ramp, own deck, delvto set directly and ngspice's .meas as the timer
+    # Same input edge, own deck, delvto set directly and ngspice's .meas as the timer
     half = nominal.vdd / 2
     blocks = []
     for name, value in (("d0", 0.0), ("dp", 0.01), ("dm", -0.01)):
@@ -296,8 +296,8 @@ def test_report_reader_fails_on_garbled_records(tmp_path):
 
 # Retries
 
-def test_unsettled_runs_are_retried_and_counted(inverter, nominal, header, monkeypatch, kit, run_dir, limits):
-    point = bench.make_point(inverter.states[0], 50e-12, 15e-15, nominal, header.slew_band)
+def test_unsettled_runs_are_retried_and_counted(inverter, nominal, header, drive, monkeypatch, kit, run_dir, limits):
+    point = bench.make_point(inverter.states[0], 50e-12, 15e-15, nominal, header.slew_band, drive=drive)
     target = Target("A", "chain", "fall", 50e-12, 15e-15)
     runs = [Run(target, vector, point, 0) for vector in ({}, {"XN0": 0.01}, {"XN0": -0.01})]
     windows = []

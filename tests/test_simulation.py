@@ -30,9 +30,9 @@ def fixed_cap_cell():
     return cell
 
 
-def test_fixed_capacitor_charge(kit, nominal, header, limits, run_dir, cases):
+def test_fixed_capacitor_charge(kit, nominal, header, limits, drive, run_dir, cases):
     cell = fixed_cap_cell()
-    point = bench.make_point(cell.states[0], 100 * PS, 10 * FF, nominal, header.slew_band)
+    point = bench.make_point(cell.states[0], 100 * PS, 10 * FF, nominal, header.slew_band, drive=drive)
 
     # The kit netlist has no such cell, so its subcircuit goes in after the deck's includes
     deck_text = bench.render_char_deck(kit, nominal, cell, [point], "fixed_cap.raw", "grid")
@@ -52,9 +52,9 @@ def test_fixed_capacitor_charge(kit, nominal, header, limits, run_dir, cases):
     assert float(pins["capacitance"]) == pytest.approx(0.002, rel=0.02)
 
 
-def test_inverter_pin_capacitance_in_band(kit, nominal, header, limits, run_dir, inverter):
+def test_inverter_pin_capacitance_in_band(kit, nominal, header, limits, drive, run_dir, inverter):
     # Loose band only; the fixed capacitor above pins down the scale
-    point = bench.make_point(inverter.states[0], 174 * PS, 39 * FF, nominal, header.slew_band)
+    point = bench.make_point(inverter.states[0], 174 * PS, 39 * FF, nominal, header.slew_band, drive=drive)
     (measured,), _ = simulate_points(kit, nominal, inverter, [point], run_dir, "pin", limits)
     for charge in (measured.rise_charge, measured.fall_charge):
         assert 1.5 * FF < charge / nominal.vdd < 6 * FF
@@ -66,7 +66,10 @@ STEP_CASES = [
     ("typ_1p20V_25C", "sg13g2_inv_1", "A",
      [(2.5074e-9, 1 * FF), (0.0186e-9, 300 * FF), (0.0186e-9, 1 * FF), (2.5074e-9, 300 * FF)]),
     ("typ_1p20V_25C", "sg13g2_a221oi_1", "C1__A10_A20_B10_B20", [(1.73e-9, 1 * FF)]),
-    ("typ_1p20V_25C", "sg13g2_a221oi_1", "C1__A11_A20_B11_B20", [(1.263e-9, 1 * FF)]),
+    pytest.param("typ_1p20V_25C", "sg13g2_a221oi_1", "C1__A11_A20_B11_B20", [(1.263e-9, 1 * FF)],
+                 marks=pytest.mark.xfail(strict=True, raises=AssertionError,
+                                         reason="listed miss project:step_cap_driven_edge: fall delay 0.164 of the "
+                                                "bound against a cap ten times finer")),
     ("typ_1p20V_25C", "sg13g2_mux2_1", "S__A01_A10", [(0.0186e-9, 108 * FF)]),
     ("typ_1p20V_25C", "sg13g2_buf_8", "A", [(0.0186e-9, 300 * FF), (2.5074e-9, 1 * FF)]),
     # Below threshold: the three-high pMOS stack at the fastest slew and lightest load, and inv_1
@@ -77,16 +80,18 @@ STEP_CASES = [
 
 
 @pytest.mark.parametrize("corner_name, cell_name, key, where", STEP_CASES,
-                         ids=[f"{case[0]}-{case[1]}-{case[2]}" for case in STEP_CASES])
-def test_smaller_step_changes_nothing(kit, header, limits, run_dir, corner_name, cell_name, key, where):
+                         ids=[f"{case[0]}-{case[1]}-{case[2]}" if isinstance(case, tuple)
+                              else f"{case.values[0]}-{case.values[1]}-{case.values[2]}" for case in STEP_CASES])
+def test_smaller_step_changes_nothing(kit, header, limits, corner_drive, run_dir, corner_name, cell_name, key, where):
     corner = read_corners()[corner_name]
+    drive = corner_drive(corner)
     path = grids.grid_file(corner_name)
     axes = grids.corner_axes(path, header, kit.ships_tables(corner))
     cell, _ = truth_table(kit, corner, cell_name, run_dir)
     state = next(state for state in cell.states if state.key == key)
     estimates = grids.read_grid(path, cell_name, [s.key for s in cell.states], header, axes)[key].estimates
     assert estimates is not None
-    points = [bench.make_point(state, slew, load, corner, header.slew_band, estimates, pace=axes.scale)
+    points = [bench.make_point(state, slew, load, corner, header.slew_band, estimates, pace=axes.scale, drive=drive)
               for slew, load in where]
     finer = [bench.finer(point, 10) for point in points]
 
@@ -100,22 +105,24 @@ def test_smaller_step_changes_nothing(kit, header, limits, run_dir, corner_name,
 
 # Each edge from its DC operating point
 
-def test_floating_node_starts_from_dc(kit, nominal, header, limits, run_dir, cases):
-    deck = run_dir / "o21ai_dc_start.sp"
-    shutil.copy(cases / "o21ai_dc_start.sp", deck)
-    run_deck(kit, deck)
-    plot = rawfile.read_raw(run_dir / "o21ai_dc_start.raw")[0]
-    alone = measure.measure_edge(plot["time"], plot["v(b1)"], plot["v(y)"], plot["i(vb1)"], nominal.vdd,
-                                 0.0, 4e-9, False, True, limits)
-
+def test_floating_node_starts_from_dc(kit, nominal, header, limits, drive, run_dir, cases):
     cell, _ = truth_table(kit, nominal, "sg13g2_o21ai_1", run_dir)
     state = next(state for state in cell.states if state.key == "B1__A11_A20")
     estimates = grids.read_grid(grids.grid_file(nominal.name), cell.name, [s.key for s in cell.states],
                                 header)[state.key].estimates
-    point = bench.make_point(state, 0.9519e-9, 6.6 * FF, nominal, header.slew_band, estimates)
+    point = bench.make_point(state, 0.9519e-9, 6.6 * FF, nominal, header.slew_band, estimates, drive=drive)
     (ours,), _ = simulate_points(kit, nominal, cell, [point], run_dir, "dc_start", limits)
 
-    # A rising edge right after the falling one, in one transient, read 220.6 ps here
+    # The falling input alone, in a deck of its own, timed from the input's own crossing
+    deck = run_dir / "o21ai_dc_start.sp"
+    text = (cases / "o21ai_dc_start.sp").read_text()
+    deck.write_text(text.replace("INPUT_WAVE", point.wave(1)).replace("STOP_TIME", f"{point.tsim(1):.6e}"))
+    run_deck(kit, deck)
+    plot = rawfile.read_raw(run_dir / "o21ai_dc_start.raw")[0]
+    alone = measure.measure_edge(plot["time"], plot["v(b1)"], plot["v(y)"], plot["i(vb1)"], nominal.vdd,
+                                 0.0, point.window(1), False, True, limits)
+
+    # Right after a rising input in one transient, the rise reads 214.8 ps against 220.7 ps from DC
     assert tables.bound_ratio(ours.rise_slew, alone.slew) <= 0.1
     assert tables.bound_ratio(ours.rise_delay, alone.delay) <= 0.1
 

@@ -36,7 +36,7 @@ def assert_line_meets_ngspice(slew, low, high, at_low, at_high, measured):
         assert tables.bound_ratio(looked_up, getattr(measured, name)) <= 1.0, name
 
 
-def receiver_lookup(kit, corner, header, limits, run_dir, slew, load):
+def receiver_lookup(kit, corner, drive, header, limits, run_dir, slew, load):
     """An inv_1 at load driven by slew, in ngspice and by linear lookup between the two grid slews of
     its committed table around slew, simulated as well. load must be an index of the table."""
     axes, cell, found = state_grid(kit, header, corner, "sg13g2_inv_1", run_dir)
@@ -48,47 +48,51 @@ def receiver_lookup(kit, corner, header, limits, run_dir, slew, load):
     low, high = grid.slews[i], grid.slews[i + 1]
 
     def point(s):
-        return bench.make_point(state, s, load, corner, header.slew_band, grid.estimates, pace=axes.scale)
+        return bench.make_point(state, s, load, corner, header.slew_band, grid.estimates, pace=axes.scale, drive=drive)
 
     measured, at_low, at_high = simulate_points(kit, corner, cell, [point(slew), point(low), point(high)], run_dir,
                                                 "receiver", limits)[0]
     assert_line_meets_ngspice(slew, low, high, at_low, at_high, measured)
 
 
-def test_inverter_driven_by_an_inverter_stays_within_the_bound(kit, header, limits, run_dir):
+def test_inverter_driven_by_an_inverter_stays_within_the_bound(kit, header, limits, corner_drive, run_dir):
     corner = read_corners()["typ_0p30V_25C"]
+    drive = corner_drive(corner)
     axes, cell, found = state_grid(kit, header, corner, "sg13g2_inv_1", run_dir)
     state = cell.states[0]
     first = axes.slews[0]
     point = bench.make_point(state, first, 3.8 * FF, corner, header.slew_band, found[state.key].estimates,
-                             pace=axes.scale)
+                             pace=axes.scale, drive=drive)
     # The driver sees the fastest slew of the axis and drives 3.8 fF; its rising output is the
     # input slew of a receiving inv_1 at 1 fF, the first load
     (driver,), _ = simulate_points(kit, corner, cell, [point], run_dir, "driver", limits)
     assert driver.rise_slew >= first
-    receiver_lookup(kit, corner, header, limits, run_dir, driver.rise_slew, axes.loads[0])
+    receiver_lookup(kit, corner, drive, header, limits, run_dir, driver.rise_slew, axes.loads[0])
 
 
-def test_nand_at_the_last_load_drives_an_inverter_within_its_table(kit, header, limits, run_dir):
+def test_nand_at_the_last_load_drives_an_inverter_within_its_table(kit, header, limits, corner_drive, run_dir):
     corner = read_corners()["typ_0p30V_25C"]
+    drive = corner_drive(corner)
     axes, cell, found = state_grid(kit, header, corner, "sg13g2_nand2_1", run_dir)
     last_slew, last_load = axes.slews[-1], axes.loads[-1]
     key = slowest_fall_state(found, last_load)
     state = next(state for state in cell.states if state.key == key)
     point = bench.make_point(state, last_slew, last_load, corner, header.slew_band, found[key].estimates,
-                             pace=axes.scale)
+                             pace=axes.scale, drive=drive)
     # The slowest input of the axis into the heaviest load gives nand2_1's slowest fall, which a
     # receiving inv_1 at the same load sees
     (driver,), _ = simulate_points(kit, corner, cell, [point], run_dir, "driver", limits)
     assert driver.fall_slew <= last_slew
-    receiver_lookup(kit, corner, header, limits, run_dir, driver.fall_slew, last_load)
+    receiver_lookup(kit, corner, drive, header, limits, run_dir, driver.fall_slew, last_load)
 
 
 @pytest.mark.xfail(strict=True, reason="project:kit_slew_range: slow_1p08V_125C keeps the kit's slew axis, which nor3_1's "
                                        "rise at 0.3 pF passes 2.26 times, and lookup extrapolated from the last interval "
-                                       "misses fall_transition (DR-50)")
-def test_nor_at_the_last_load_of_a_kit_corner_drives_a_nor_within_the_bound(kit, header, limits, run_dir):
+                                       "misses fall_transition (DR-50)", raises=AssertionError)
+def test_nor_at_the_last_load_of_a_kit_corner_drives_a_nor_within_the_bound(kit, header, limits, corner_drive,
+                                                                            run_dir):
     corner = kit.corner("slow_1p08V_125C", grids.PROJECT_ROOT / "signoff" / "kit.limits.toml")
+    drive = corner_drive(corner)
     axes, cell, found = state_grid(kit, header, corner, "sg13g2_nor3_1", run_dir)
     state = next(state for state in cell.states if state.key == "A__B0_C0")
     grid = found[state.key]
@@ -98,7 +102,8 @@ def test_nor_at_the_last_load_of_a_kit_corner_drives_a_nor_within_the_bound(kit,
         estimates = grid.estimates
         if slew > estimates.slews[-1]:
             estimates = estimates.rebased([*estimates.slews, slew])
-        return bench.make_point(state, slew, last_load, corner, header.slew_band, estimates, pace=axes.scale)
+        return bench.make_point(state, slew, last_load, corner, header.slew_band, estimates, pace=axes.scale,
+                                drive=drive)
 
     (driver,), _ = simulate_points(kit, corner, cell, [point(last_slew)], run_dir, "driver", limits)
     slew = driver.rise_slew

@@ -168,11 +168,11 @@ def test_hand_check_needs_its_cell_and_table():
 
 # Against ngspice
 
-def test_inverter_fall_current_from_ngspice(kit, nominal, header, limits, run_dir):
+def test_inverter_fall_current_from_ngspice(kit, nominal, header, limits, drive, run_dir):
     cell, _ = truth_table(kit, nominal, "sg13g2_inv_1", run_dir)
     state = cell.states[0]
     grid = grids.read_grid(grids.grid_file(nominal.name), cell.name, [state.key], header)[state.key]
-    points = [bench.make_point(state, grid.slews[0], load, nominal, header.slew_band, grid.estimates)
+    points = [bench.make_point(state, grid.slews[0], load, nominal, header.slew_band, grid.estimates, drive=drive)
               for load in grid.loads]
     measured, _ = simulate_points(kit, nominal, cell, points, run_dir, "stage", limits)
     assert all(point is not None for point in measured)

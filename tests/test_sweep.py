@@ -199,12 +199,12 @@ def test_scaled_estimates_prefer_committed_ones():
 # Pace of a sweep corner's points
 
 @pytest.mark.parametrize("pace", [1, SCALE])
-def test_first_gap_after_the_ramp_follows_the_pace(nominal, sweep, header, pace):
+def test_first_gap_after_the_edge_follows_the_pace(nominal, sweep, header, made_up_drive, pace):
     corner = nominal if pace == 1 else sweep
-    point = bench.make_point(STATE, 100 * PS * pace, 10 * FF, corner, header.slew_band, flat_estimates(pace), pace=pace)
+    point = bench.make_point(STATE, 100 * PS * pace, 10 * FF, corner, header.slew_band, flat_estimates(pace), pace=pace,
+                             drive=made_up_drive(corner.name))
     times = [float(word) for word in point.wave(0).split()[0::2]]
-    end = bench.RAMP_CORNERS + 1
-    assert times[end] == pytest.approx(bench.LEAD_TIME + point.ramp)
+    end = times.index(pytest.approx(bench.LEAD_TIME + point.before(0) + point.after(0)))
     assert times[end + 1] - times[end] == pytest.approx(bench.AFTER_FIRST * pace, rel=1e-4)
 
 
@@ -224,11 +224,12 @@ def test_capacitance_point_is_the_scaled_middle(header):
 # Liberty header of a sweep corner
 
 @pytest.mark.parametrize("ends", [None, (0.005, 9.0)], ids=["scaled", "spanning"])
-def test_sweep_header_scales_the_base_template(kit, header, sweep, tmp_path, ends):
+def test_sweep_header_scales_the_base_template(kit, header, sweep, made_up_drive, tmp_path, ends):
     slews = scaled_slews(header, 2.5)
     if ends:
         slews[0], slews[-1] = ends
-    text = liberty.render_header(kit, sweep, grid_text(tmp_path, grids.format_grid({}, 2.5, slews)))
+    text = liberty.render_header(kit, sweep, grid_text(tmp_path, grids.format_grid({}, 2.5, slews)),
+                                 made_up_drive(sweep.name))
     name = liberty.template_name(len(header.index_1), len(header.index_2))
     block = re.search(rf"lu_table_template \({name}\) \{{(.*?)\}}", text, re.S).group(1)
     index_1 = [float(value) for value in re.search(r'index_1 \("([^"]*)"\)', block).group(1).split(",")]
@@ -243,27 +244,27 @@ def test_sweep_header_scales_the_base_template(kit, header, sweep, tmp_path, end
 
 # Fan-out of four against the bench
 
-def test_fanout_of_four_agrees_with_the_bench(kit, nominal, header, limits, run_dir):
+def test_fanout_of_four_agrees_with_the_bench(kit, nominal, header, limits, drive, run_dir):
     chain = scaling.fanout_of_four(kit, nominal, run_dir / "fo4", limits, nominal.vdd)
     cell, _ = characterise.truth_table(kit, nominal, "sg13g2_inv_1", run_dir)
     state = cell.states[0]
 
     # Load of four inputs
-    probe = bench.make_point(state, chain["rise_transition"], 39 * FF, nominal, header.slew_band)
+    probe = bench.make_point(state, chain["rise_transition"], 39 * FF, nominal, header.slew_band, drive=drive)
     (charged,), _ = characterise.simulate_points(kit, nominal, cell, [probe], run_dir, "pin", limits)
     load = scaling.FANOUT * charged.rise_charge / nominal.vdd
 
     # Each output edge driven at the slew of the opposite edge
-    points = [bench.make_point(state, chain[f"{edge}_transition"], load, nominal, header.slew_band)
+    points = [bench.make_point(state, chain[f"{edge}_transition"], load, nominal, header.slew_band, drive=drive)
               for edge in ("fall", "rise")]
     (rising, falling), _ = characterise.simulate_points(kit, nominal, cell, points, run_dir, "fo4", limits)
 
-    # The chain drives stage 3 with the curved edge of stage 2 and loads it with four inverters, whose
-    # input capacitance varies along the swing and couples to their switching outputs (Miller). The
-    # bench uses a linear ramp and a fixed capacitor of the same total charge. Delays agree within 8%
-    # and bench transitions run 20 to 26% short. inv_1 rise and fall delays lie within 6% of each
-    # other, so a swap is caught only by the transitions' rise-to-fall ratio (1.19 in the chain,
-    # 1.28 on the bench, 0.84 if swapped).
+    # The chain drives stage 3 with the edge of stage 2 and loads it with four inverters, whose input
+    # capacitance varies along the swing and couples to their switching outputs (Miller). The bench
+    # drives the record's edge into a fixed capacitor of the same total charge. Its delays run 14%
+    # (rise) and 8% (fall) long and its transitions 14% and 12% short. inv_1 rise and fall delays
+    # lie within 6% of each other, so a swap is caught only by the transitions' rise-to-fall ratio
+    # (1.19 in the chain, 1.17 on the bench, 0.86 if swapped).
     assert rising.rise_delay == pytest.approx(chain["cell_rise"], rel=0.15)
     assert falling.fall_delay == pytest.approx(chain["cell_fall"], rel=0.15)
     assert rising.rise_slew == pytest.approx(chain["rise_transition"], rel=0.35)

@@ -16,6 +16,8 @@
       capacitance : {{ pin.capacitance }};
       rise_capacitance : {{ pin.rise_capacitance }};
       fall_capacitance : {{ pin.fall_capacitance }};
+      driver_waveform_rise : "{{ drive_names.rise }}";
+      driver_waveform_fall : "{{ drive_names.fall }}";
     }
 {% endfor %}
     pin ({{ cell.output }}) {

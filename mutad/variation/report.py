@@ -13,8 +13,6 @@ from .chain import EDGES
 
 CI_ARCS = (("sg13g2_inv_1", "A"), ("sg13g2_nand2_1", "A__B1"), ("sg13g2_nor3_1", "A__B0_C0"),
            ("sg13g2_xnor2_1", "A__B0"))
-# The chain of DR-37, whose middle stages must meet the bound
-GATED_CHAIN = ("sg13g2_nor3_1", "A__B0_C0")
 FIELDS = ("cell", "corner", "vdd", "temp", "states", "large", "runs", "retries", "model_loads", "cpu_seconds",
           "passed", "sign_misses")
 
@@ -195,25 +193,32 @@ def runs_table(records: list[dict]) -> list[str]:
     return lines
 
 
-def chain_section(records: list[dict]) -> str:
+def chain_section(records: list[dict], heavy: list[dict] = ()) -> str:
     checks = [(check, check["state"] in record["gated"]) for record in records for check in record["checks"]]
-    if not any((check["cell"], check["state"]) == GATED_CHAIN and gated for check, gated in checks):
-        raise VariationError(f"no gated chain check of {' '.join(GATED_CHAIN)}")
-    lines = ["## Chain points against a chain of cells", ""]
-    lines += [chaincheck.format_report(check) for check, gated in checks if gated]
-    lines += ["Every arc that was run as a chain, with the worst middle stage as a share of the bound. Only the "
-              f"chain of {' '.join(GATED_CHAIN)} is gated. The others are reported, and those that miss stand in "
-              "signoff/pending.", "",
-              "| arc | supply (V) | worst middle stage (share of bound) | its edge | its error (%) "
-              "| 10-stage path error (%) | gated |",
-              "| --- | ---: | ---: | --- | ---: | ---: | --- |"]
+    if not checks:
+        raise VariationError("no chain checks")
+    checks.sort(key=lambda item: (item[0]["cell"], item[0]["state"], -item[0]["vdd"]))
+    lines = ["## Chain points against a chain of cells", "",
+             "Each arc below ran in ngspice as a chain of ten stages, each driving the next stage's input and three "
+             "pin capacitances. Stages 4 to 7 must match the chain point's delays within 5% or 2 ps. The table gives "
+             "the worst middle stage as a share of that bound and the error of the whole ten-stage path, first "
+             "output falling and first output rising.", "",
+             "| arc | supply (V) | worst middle stage (share of bound) | its edge | its error (%) "
+             "| 10-stage path error, fall first / rise first (%) | gated | result |",
+             "| --- | ---: | ---: | --- | ---: | ---: | --- | --- |"]
     for check, gated in checks:
         middle = [row for row in check["rows"] if row["gated"]]
         worst = max(middle, key=lambda row: row["ratio"])
-        path = check["paths"][0]
+        paths = " / ".join(f"{100 * path['error'] / path['ngspice']:+.1f}" for path in check["paths"])
+        verdict = ("pass" if check["passed"] else "MISS") if gated else "-"
         lines.append(f"| {check['cell']} {check['state']} | {check['vdd']:.2f} | {worst['ratio']:.2f} "
                      f"| {worst['edge']} | {100 * worst['error'] / worst['ngspice_delay']:+.1f} "
-                     f"| {100 * path['error'] / path['ngspice']:+.1f} | {'yes' if gated else 'no'} |")
+                     f"| {paths} | {'yes' if gated else 'no'} | {verdict} |")
+    lines.append("")
+    lines += [chaincheck.format_report(check) for check, gated in checks if gated and not check["passed"]]
+    if heavy:
+        lines += ["### A stage behind a heavy load", ""]
+        lines += [chaincheck.format_heavy(check) for record in heavy for check in record["checks"]]
     return "\n".join(lines) + "\n"
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import bench, characterise, measure, rawfile, tables
+from .. import bench, characterise, measure, rawfile, tables, waveforms
 from ..cells import Cell, State
 from ..currents import thermal_voltage
 from ..grids import corner_axes, grid_file, read_grid
@@ -148,7 +148,7 @@ def measure_run(run: Run, plot: rawfile.Plot, cell: Cell, limits: dict) -> measu
     pin = point.state.pin.lower()
     found = measure.measure_edge(plot["time"], plot[f"v({pin})"], plot[f"v({cell.output.lower()})"],
                                  plot[f"i(v{pin})"], point.vdd, 0.0, point.window(edge), edge == 0,
-                                 point.output_rising(edge), limits)
+                                 point.output_rising(edge), limits, input_time=point.input_time(edge, limits["input"]))
     return found if found.settled else None
 
 
@@ -197,7 +197,7 @@ def judge_signs(figures: dict[str, dict], conducting) -> tuple[list[str], list[s
 
 
 def sensitivities(kit: Kit, corner: Corner, result: dict, signs: dict[str, int], run_dir: Path,
-                  states: list[str] | None = None) -> dict:
+                  states: list[str] | None = None, *, drive: waveforms.DriverWaveforms) -> dict:
     started = cpu_seconds()
     header = kit.header()
     limits = characterise.thresholds(header)
@@ -224,7 +224,7 @@ def sensitivities(kit: Kit, corner: Corner, result: dict, signs: dict[str, int],
             raise VariationError(f"{cell.name} {corner.name} {state.key}: no committed window estimates")
         for target in targets(state, points[state.key], axes):
             base = bench.make_point(state, target.slew, target.load, corner, header.slew_band, estimates,
-                                    pace=axes.scale)
+                                    pace=axes.scale, drive=drive)
             edge = input_edge(state, target.edge)
             for vector in vectors(devices):
                 runs.append(Run(target, vector, bench.stretched(base, slowdown(vector, corner.temp)), edge))
@@ -232,7 +232,7 @@ def sensitivities(kit: Kit, corner: Corner, result: dict, signs: dict[str, int],
             if name == cell.name and key == state.key:
                 target = Target(key, "large", edge_name, points[key].slews[edge_name], points[key].load)
                 base = bench.make_point(state, target.slew, target.load, corner, header.slew_band, estimates,
-                                        pace=axes.scale)
+                                        pace=axes.scale, drive=drive)
                 # Its nominal run is the chain point's own
                 vector = {device: shift}
                 runs.append(Run(target, vector, bench.stretched(base, slowdown(vector, corner.temp)),

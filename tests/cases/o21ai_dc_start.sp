@@ -9,15 +9,15 @@ VVDD VDD 0 1.2
 VVSS VSS 0 0
 VA1 A1 0 1.2
 VA2 A2 0 0
-* 0.9519 ns table slew over the 20% to 80% band is a 1.5865 ns ramp
-VB1 B1 0 PWL(0 1.2 5p 1.2 1.5915n 0)
+* The test puts in the bench's falling input at 0.9519 ns and a stop time past its window
+VB1 B1 0 PWL(INPUT_WAVE)
 Cload Y 0 6.6f
 Xdut Y A1 A2 B1 VDD VSS sg13g2_o21ai_1
 
 .control
 set num_threads=1
 set filetype=binary
-tran 0.5p 4n 0 0.5p
+tran 0.5p STOP_TIME 0 0.5p
 write o21ai_dc_start.raw time v(b1) v(y) i(vb1)
 quit
 .endc

@@ -1,0 +1,12 @@
+# Unseen points that a draw left beyond the bound. Each runs with the drawn unseen points of its
+# cell and corner and is judged the same way, so the cell stays out of the library while it misses.
+
+# A draw with seed 20261222 in place of 20261219 on the CI build of f46588d (ramp bench): cell_rise
+# 102.7 ns in the table against 117.2 ns from ngspice (-12.4%, 2.48 of the bound), near the
+# light-load edge of the grid cell from 1 to 3.8 fF whose centre passed
+[[point]]
+cell = "sg13g2_inv_1"
+corner = "typ_0p30V_25C"
+state = "A"
+slew_ns = 7207.4
+load_pf = 0.001595

@@ -64,35 +64,45 @@ CI also runs the mapping check on every library it wrote, the thresholds, the un
 | Shift sampling | `config/variation.toml`, `mutad/variation/params.py`, `mismatch.py`, `samplers.py`, `samplercheck.py`, `distributions.py`, `mutad/decks/mismatch.sp.j2` | WID sigma per device size held to the kit's Monte Carlo, shift vectors per cell and supply, the sampler check with eq. 11, and `build/reports/variation_params.CONFIG.md` |
 | Bench | `mutad/benchmark.py` | CPU seconds a point in one process and in one process per point, and the step cap's error |
 
-The input is a straight ramp whose full swing is the table slew over the slew band (20% to 80%, derate 1). Each point runs the rising and then the falling input, each as a transient of its own that starts from the DC operating point, and every point of a cell runs in one ngspice process with `alter`, so the models load once per cell for all grid points. The DC start matters where a cell has a floating internal node. In o21ai_1 with A1 high and A2 low, the node between the A1 and A2 pMOS is only partly discharged when a falling edge is followed at once by a rising one, and rise_transition at 0.95 ns and 6.6 fF reads 220.6 ps that way against 227.1 ps from a DC start, which is how signoff simulates. The truth table is a short run of its own, and the unseen points and any retries are separate runs.
+The input of every simulated table point is a driven edge, not a straight ramp (see Driver waveforms below). Its 20% to 80% time is the table slew (derate 1). Each point runs the rising and then the falling input, each as a transient of its own that starts from the DC operating point, and every point of a cell runs in one ngspice process with `alter`, so the models load once per cell for all grid points. The DC start matters where a cell has a floating internal node. In o21ai_1 with A1 high and A2 low, the node between the A1 and A2 pMOS is only partly discharged when a falling edge is followed at once by a rising one, and rise_transition at 0.95 ns and 6.6 fF reads 214.8 ps that way against 220.7 ps from a DC start, which is how signoff simulates. The truth table is a short run of its own, and the unseen points and any retries are separate runs.
 
-Each point sizes its own windows and time steps from estimates that `mutad refine` commits for every state: the delay and output transition of both edges at the kit's 7 by 7 base points. A point interpolates them in log slew and log load. Each transient lasts from the input's midpoint for 1.5 times the delay plus 2.5 output transitions of the output edge that it causes, and at least to the end of the ramp. Its step cap is a twentieth of that edge's full-swing output transition, interpolated linearly because a transition grows about linearly with slew and load. It never drops below a tenth of a lower bound on any arc's transition (4 ps plus 300 ohms times the load plus 0.4% of the ramp), and `tests/test_bench.py` holds that bound below every committed estimate. With the PSP models the solver's own error control hardly limits the step (a tighter truncation-error tolerance left the step count unchanged), so the cap sets the accuracy. The input source has corners that are breakpoints, 20 along the ramp and more after it at gaps that start at 5 ps and grow 1.5 times each, so the solver steps finely while the input moves and while the inner stages of a cell follow it (mux2_1 drives a slow output from a fast inner stage). `make bench` runs its points again with a cap ten times smaller, and the production rule must stay within a tenth of the specification's bound of that run. When `mutad refine` runs the base points of a state, it sizes them by the committed estimates, and where there are none (a new cell or corner) by a fallback window from a drive resistance larger than any arc's.
+Each point sizes its own windows and time steps from estimates that `mutad refine` commits for every state: the delay and output transition of both edges at the kit's 7 by 7 base points. A point interpolates them in log slew and log load. Each transient lasts from the input's midpoint for 1.5 times the delay plus 2.5 output transitions of the output edge that it causes, and at least to the end of the input edge. Its step cap is a twentieth of that edge's full-swing output transition, interpolated linearly because a transition grows about linearly with slew and load. It never drops below a tenth of a lower bound on any arc's transition (4 ps plus 300 ohms times the load plus 0.4% of the slew over the slew band), and `tests/test_bench.py` holds that bound below every committed estimate. With the PSP models the solver's own error control hardly limits the step (a tighter truncation-error tolerance left the step count unchanged), so the cap sets the accuracy. The input source has corners that are breakpoints, at the driver waveform's own points and more between them so that no piece spans more than 5% of the swing, then more after the edge at gaps that start at 5 ps and grow 1.5 times each, so the solver steps finely while the input moves and while the inner stages of a cell follow it (mux2_1 drives a slow output from a fast inner stage). `make bench` runs its points again with a cap ten times smaller, and the production rule must stay within a tenth of the specification's bound of that run. When `mutad refine` runs the base points of a state, it sizes them by the committed estimates, and where there are none (a new cell or corner) by a fallback window from a drive resistance larger than any arc's.
 
 A point whose output has not settled within 2% of its rail, or whose run stopped before the end of its window, is run again in a process of its own with a window four times as long, up to three times. A grid point that still has not settled fails the cell. Each retry is counted in the run's output.
 
 Delay is measured from the input's 50% crossing to the output's 50% crossing and slew from 20% to 80%, both by linear interpolation between solver points. Where the output crosses 50% more than once, the last crossing is taken and the point is flagged. Pin capacitance is the input source's charge over the swing at the header grid's middle point, largest over the pin's states, for each edge.
 
-The grids start from the kit header's 7 by 7 delay template. `mutad refine` first simulates the base points, whose results become the window estimates. It then simulates the centre of every grid cell of every sensitised state. A cell whose bilinear lookup at the centre uses more than half of the bound (5% or 2 ps) has the midpoints of its four edges simulated too. Along one axis bilinear lookup is plain linear interpolation, so the edge midpoints show each axis's share of the miss. The cell is split along each axis whose edge midpoint uses more than half of the bound, or along both where neither does, and the new cells are probed again, down to three levels of splitting. Each refined table carries its own `index_1` and `index_2`, and the header has one template per table size, because ABC reads a table only when its indices have the template's size. Refinement output is merged into the committed grid file by cell.
+The grids start from the kit header's 7 by 7 delay template. `mutad refine` first simulates the base points, whose results become the window estimates. It then simulates the centre of every grid cell of every sensitised state. A cell whose bilinear lookup at the centre uses more than half of the bound (5% or 2 ps) has the midpoints of its four edges simulated too. Along one axis bilinear lookup is plain linear interpolation, so the edge midpoints show each axis's share of the miss. The cell is split along each axis whose edge midpoint uses more than half of the bound, or along both where neither does, and the new cells are probed again, down to three levels of splitting. A centre probe misses a bend near the edge of a cell, so a cell with a steep edge, along which some class keeps its sign and grows more than 3 times and by more than 20 ps, is also probed a quarter and three quarters along that axis on its middle line, and it counts as missed if any of those points uses more than half of the bound. This was found at 0.30 V, where inv_1's cell_rise at a 7,207 ns input climbs from 31.5 to 459.8 ns between 1 and 3.8 fF: the cell's centre passed and a point at 1.6 fF was 12.4% short. Each refined table carries its own `index_1` and `index_2`, and the header has one template per table size, because ABC reads a table only when its indices have the template's size. Refinement output is merged into the committed grid file by cell.
 
-Every table is checked against unseen points, as many as its longer axis has intervals, so that every slew interval and every load interval holds one and one lies in the last-slew, last-load cell. They are drawn with a fixed seed per table and simulated after characterisation. Their bilinear lookup must be within 5% or 2 ps (the larger) of ngspice. A cell that misses is left out of the library and listed in `signoff/pending` with its error.
+Every table is checked against unseen points, as many as its longer axis has intervals, so that every slew interval and every load interval holds one and one lies in the last-slew, last-load cell. They are drawn with a fixed seed per table and simulated after characterisation. Their bilinear lookup must be within 5% or 2 ps (the larger) of ngspice. A cell that misses is left out of the library and listed in `signoff/pending` with its error. Points that a draw with another seed once left beyond the bound are kept in `tests/cases/held_points.toml` and run with the unseen points of their cell and corner, under the same gate.
 
 At the six sweep corners the loads stay and the slew axis is scaled. The factor is the mean delay of both edges of an inv_1 that drives four inv_1 inputs, at the corner over the same at nominal, rounded to three significant figures. It is measured on a chain of four inv_1 stages, each loaded by the next and three more inverters, with the third stage timed. `mutad refine` writes the factor into the corner's grid file (`[axes] slew_scale`), and every build runs the chain again and fails if it no longer gives the committed factor, or if the chain does not settle. Without the scaling every lookup at 0.30 V would fall beyond the last slew index, because transitions there reach microseconds (the factor at 0.30 V is about 2,500).
 
-One factor cannot cover both ends of the axis, because stacks slow down more than inv_1 and rising edges less: at 0.30 V the scaled last index (6,218 ns) lies below the 8,170 ns fall transition of a221oi_1 at 0.3 pF, and the scaled first index (46.1 ns) above the 12.9 ns rise of inv_1 at 1 fF. So at a sweep corner `mutad refine` moves the first index down to the fastest output transition of any cell of the whole library at the first load and first slew, and the last index up to the slowest at the last load, both taken from the corner's committed estimates (the nominal ones times each class's ratio where the corner has none yet) and rounded outward to three significant figures. The five indices between stay on the scaled axis. Both ends are taken at the new ends themselves, so the rule repeats until they settle, and it reads each transition at the estimates' own base points (the one at or below the first index, at or above the last), because a chord across a wide interval lies above a transition that is flat at fast inputs. Beyond a table's own axis it extends the end interval. Estimates are written to three figures, so each bound is widened by half a unit of the last one before it is rounded (at 0.30 V a221oi_1's fall transition at 0.3 pF is written as 8,170 ns and simulates at 8,171 ns). The axis goes into the grid file (`[axes] index_1`). `mutad refine-merge` fails, after writing the grid, when the estimates that it has just made are not spanned by their axis, so that one more refinement starts from them, and every build's fan-out check fails on the same condition. The header's `default_max_transition`, which the kit sets to its last slew index, follows the last index. At the kit's own corners the kit's axis stays, as the requirements ask. Every corner's report has a section that lists the cells whose slowest output transition at the last load passes the last slew index. For each such cell it drives the cell's slowest state with that transition at the last load, once in ngspice and once by linear extrapolation from the table's last interval, as OpenSTA does. That error is a listed figure, not a gate (`mutad extrapolation`).
+One factor cannot cover both ends of the axis, because stacks slow down more than inv_1 and rising edges less: at 0.30 V the scaled last index (6,218 ns) lies below the 8,170 ns fall transition of a221oi_1 at 0.3 pF, and the scaled first index (46.1 ns) above the 12.9 ns rise of inv_1 at 1 fF. So at a sweep corner `mutad refine` moves the first index down to the fastest output transition of any cell of the whole library at the first load and first slew, and the last index up to the slowest at the last load, both taken from the corner's committed estimates (the nominal ones times each class's ratio where the corner has none yet) and rounded outward to three significant figures. The five indices between stay on the scaled axis. Both ends are taken at the new ends themselves, so the rule repeats until they settle, and it reads each transition at the estimates' own base points (the one at or below the first index, at or above the last), because a chord across a wide interval lies above a transition that is flat at fast inputs. Beyond a table's own axis it extends the end interval. Estimates are written to three figures, so each bound is widened by half a unit of the last one before it is rounded (at 0.30 V a221oi_1's fall transition at 0.3 pF is written as 8,170 ns and simulates at 8,171 ns). The axis goes into the grid file (`[axes] index_1`). `mutad refine-merge` fails, after writing the grid, when the estimates that it has just made are not spanned by their axis, so that one more refinement starts from them, and every build's fan-out check fails on the same condition. The header's `default_max_transition`, which the kit sets to its last slew index, follows the last index. At the nominal corner the kit's axis stays, as the requirements ask. At the kit's other corners the axis gains one more last index where the library's slowest output transition at the last load, taken from the corner's committed estimates, passes the kit's last index (2.5074 ns) by more than 5%, rounded up to three figures by the same rule. Where it passes by less, as at the fast corners, one more index would make a sliver of an interval, so the axis stays. Every corner's report has a section that lists the cells whose slowest output transition at the last load passes the last slew index. For each such cell it drives the cell's slowest state with that transition at the last load, once in ngspice and once by linear extrapolation from the table's last interval, as OpenSTA does. That error is a listed figure, not a gate (`mutad extrapolation`).
 
-The first refinement of a sweep corner has no estimates of its own, so its base points take the nominal estimates of the same state, each class (delay and transition of either edge) times the chain's ratio of that class. The two edges scale differently below threshold (at 0.30 V about 2,800 for the rise delay against 1,100 for the rise transition and 2,900 for the fall transition), so one ratio for all four would leave some step caps several times too coarse. A sweep corner never falls back to the nominal-supply window rule, which is about a hundred times too short at 0.30 V, and refinement fails there for a state that has no nominal estimates. The gaps between breakpoints after the input ramp start at 5 ps times the slew factor. Retries, the unseen-point gate and the rules for windows and step caps are the same as at nominal.
+The first refinement of a sweep corner has no estimates of its own, so its base points take the nominal estimates of the same state, each class (delay and transition of either edge) times the chain's ratio of that class. The two edges scale differently below threshold (at 0.30 V about 2,800 for the rise delay against 1,100 for the rise transition and 2,900 for the fall transition), so one ratio for all four would leave some step caps several times too coarse. A sweep corner never falls back to the nominal-supply window rule, which is about a hundred times too short at 0.30 V, and refinement fails there for a state that has no nominal estimates. The gaps between breakpoints after the input edge start at 5 ps times the slew factor. Retries, the unseen-point gate and the rules for windows and step caps are the same as at nominal.
 
-Every stage takes its corner from the locked limits file of the configuration that is built (`--limits` on each `mutad` command, which make passes), and a corner that the file does not name is refused with a message that names the configuration. A corner fails before any deck is written if its supply is not a positive finite number, its temperature is not a finite number, or its process has no `mos_PROCESS` section in the kit's `cornerMOSlv.lib`. The nominal corner of the specification stays the reference of every fan-out ratio, whichever configuration is built. Where the kit ships a Liberty file of the corner's name, its `nom_voltage` and `nom_temperature` must be the corner's, and the corner keeps the kit's slew axis, because the kit's templates are the same at all six of its corners. Its first refinement still starts from the nominal estimates times the chain's ratio of each class (at slow_1p08V_125C the fan-out-of-four delay is 1.55 times nominal), and it never falls back to the nominal window rule. Only the sweep corners run the chain again at build time, because only their axis depends on it. The thresholds and the sweep fits belong to the specification's sweep, so a configuration without a sweep corner (`kit`, `kit_sample`) neither runs nor fits them.
+Every stage takes its corner from the locked limits file of the configuration that is built (`--limits` on each `mutad` command, which make passes), and a corner that the file does not name is refused with a message that names the configuration. A corner fails before any deck is written if its supply is not a positive finite number, its temperature is not a finite number, or its process has no `mos_PROCESS` section in the kit's `cornerMOSlv.lib`. The nominal corner of the specification stays the reference of every fan-out ratio, whichever configuration is built. Where the kit ships a Liberty file of the corner's name, its `nom_voltage` and `nom_temperature` must be the corner's, and the corner keeps the kit's slew axis, with one more last index where its own transitions need it, because the kit's templates are the same at all six of its corners. Its first refinement still starts from the nominal estimates times the chain's ratio of each class (at slow_1p08V_125C the fan-out-of-four delay is 1.55 times nominal), and it never falls back to the nominal window rule. Only the sweep corners run the chain again at build time, because only their axis depends on it. The thresholds and the sweep fits belong to the specification's sweep, so a configuration without a sweep corner (`kit`, `kit_sample`) neither runs nor fits them.
 
 Thresholds are extracted from Id-Vg sweeps of every sg13_lv_nmos and sg13_lv_pmos size that the cells use, at 50 mV and at full drain bias, in one ngspice run for each temperature of the specification's corners, with the full drain bias at the highest supply of that temperature. The constant-current threshold is the gate voltage where the drain current reaches W/L times 100 nA. The second figure extrapolates the tangent at peak transconductance to zero current (less half the drain bias), or at full drain bias the tangent of the square root of the current. `make thresholds` writes the table for every temperature and fails unless the lowest supply of the specification lies below every constant-current threshold at 50 mV at that corner's temperature.
 
 The sweep fits show where the current models of the Islam and Onodera paper hold. A second run for each temperature ties gate and drain of every device size to a supply swept from 0 V in 5 mV steps, so each point is the on current at VGS = VDS = VDD. The alpha-power law (eq. 20) is fitted on the supplies at least 0.1 V above the constant-current threshold at 50 mV (1.20 V to 0.60 V today) and the modified EKV model (eq. 22) on all seven, each with VT within 50 mV of the threshold and by least squares on the logarithm of the current. Only two supplies lie below the threshold, as many as the weak-inversion exponential (eq. 21) has parameters, so it is fitted on the sweep points between the lowest supply and the threshold, less the supplies, with VT held at the threshold. Every model is then evaluated at every supply, and a prediction more than 5% off ngspice, or not finite (eq. 20 below its VT), is a miss. The stage-delay model (eq. 18) assumes a step input, so it is fitted to each slew row of each table on its own: the delay is an intrinsic part plus C_L VDD over an effective current, fitted on the even load points and tested on the odd ones against 5% or 2 ps. The fastest-slew row gives each arc's effective current, which is set against each current model's change with supply. `make sweep-fits` writes the report of the configuration's cells, and `make` runs it on the whole library (`reports/sweep_fits.md` is a copy). It fails on a missing supply or a garbled record, and unless the inv_1 cell_fall current from two table entries agrees with the fit within 2%. The misses are listed in the report and are findings about the models, not failures of the build.
 
+### Driver waveforms
+
+A straight ramp is not the edge that a cell sees from another cell. Driven edges have long tails, and below threshold the tail sets much of the next stage's delay: on the ramp bench the middle stages of a ten-stage inv_1 chain at 0.30 V were 14% slower than the tables said. So every simulated table point (grid, unseen and held points, refinement, the lookups past the last slew index and the shifted runs of the variation stage) is driven by the corner's driver waveform.
+
+`mutad waveforms` makes one record per corner and build (`build/waveforms/CORNER.json`, and `build/refine/CORNER/waveforms.json` for a refinement). Each row belongs to one slew of the corner's base axis and is the output edge of sg13g2_inv_1 whose load makes its own transition equal that slew. The loaded inverter is itself driven by the record's other edge at the same slew, which is the edge that one stage of a chain of such inverters gets from the stage before. Load and shape are found together in passes. The first pass drives the inverter with a straight ramp and a load read from the committed estimates, and each later pass drives it with the shapes of the pass before and moves each load by the secant of its last two transitions. A slew is done when both of its rows are within 0.5% of the slew and no time of either shape moved by more than 0.5% of the slew since the pass before. Where the unloaded inverter is slower than the slew, as the falling edge at 0.30 V is at the first index, the row is the unloaded edge and the record says so. We tried one shape scaled to every slew first, which is 4.9% short of the kit at 2.5074 ns and 0.3 pF, and the mirrored shape of the other edge, which misses inv_1's own delay at 0.30 V by -12.8% and +7.6% (design review DR-55 and DR-56).
+
+Rows are added where two neighbours would move a table entry by more than a tenth of the bound. At the slew halfway between them, where the nearest row changes, inv_1 A and nor3_1 A (B and C low) run at the first, middle and last base load with each neighbour's shape, and a new row is made there when any delay or transition of either edge differs by more than that. The check repeats on the new halves, up to six rounds. The fast end needs most of them, because there the shape of a lightly loaded inverter changes quickly with its load.
+
+A row holds the times at which the edge passes 0, 2, 5, 10, 20 and so on up to 98 and 100% of its swing, where 0 and 100% stand for the crossings of 0.5% and 99.5%, since a real edge reaches its rail only after an infinite time. For either edge the normalized voltage is the share of the swing travelled. The Liberty header holds the rows as two `normalized_driver_waveform` groups on a plain `lu_table_template` (input_net_transition against normalized_voltage), and every input pin names them with `driver_waveform_rise` and `driver_waveform_fall`. signoff simulates again with these waveforms. It takes the row nearest a point's slew (the faster of two at the same distance), stretches its first and last normalized voltage to 0 and 1, scales its times so that the 20% to 80% time is the slew times the derate, and puts the 50% point at the edge time. The bench builds its PWL by the same rule from the same rounded numbers, and takes the input's 50% crossing from that PWL. signoff's `[models] waveform` must stay unset, because it would replace both groups with one mirrored shape for every pin, edge and corner.
+
 ### Threshold variation
 
 A threshold shift is the increase of a transistor's threshold magnitude, so a positive shift slows both device types. It reaches the PSP instance inside each kit transistor through delvto, as in `alter @n.xdut.xn0.nsg13_lv_nmos[delvto] = 0.01`, and every shift that the flow applies passes through one mapping (`mutad/variation/shifts.py`) with the sign that delvto needs per device type. `mutad delvto` measures that sign on the inv_1 nMOS and pMOS from Id-Vg sweeps at 50 mV, 0.30 V and 1.20 V drain bias. It then applies plus and minus 50 mV once through the mapping and once through a DC source in series with the gate, and the constant-current threshold must move by the shift within 2% in both. Any miss stops the variation stage with a message that names the device type and the shift. Both signs are +1, and the worst error is 0.45% of the shift, on the pMOS (`reports/sensitivities.md`). Because delvto passes, the cell netlists are not rewritten with series gate sources.
 
-Every variation figure of an arc is taken at its chain point, one per arc, edge and supply. The path is a chain of identical stages of the arc, each loaded by four times the related pin's Liberty capacitance. In a positive-unate chain every stage switches the same way, so each edge is driven by its own output transition, solved as a fixed point of the table lookup. In an inverting chain the edges alternate, so the rising stage is driven by the fall transition of the stage before and the other way round, and the two slews are solved together (`mutad/variation/chain.py`). For nor3_1 A with B and C low at 1.20 V and 14.76 fF, cell_fall is 142.9 ps behind a 221.8 ps rise and cell_rise 225.2 ps behind an 87.1 ps fall. `mutad chain-check` runs ten stages of an arc in ngspice, each stage driving the next one's input and a capacitor of three pin capacitances, and compares stages 4 to 7 with the chain point's delays against 5% or 2 ps. The chain of nor3_1 A is gated. The others are reported, because a lumped load of four pin capacitances is faster than the real input of the next stage in some arcs (inv_1 by 8.6% on the fall), and those misses stand in `signoff/pending`.
+Every variation figure of an arc is taken at its chain point, one per arc, edge and supply. The path is a chain of identical stages of the arc, each loaded by four times the related pin's Liberty capacitance. In a positive-unate chain every stage switches the same way, so each edge is driven by its own output transition, solved as a fixed point of the table lookup. In an inverting chain the edges alternate, so the rising stage is driven by the fall transition of the stage before and the other way round, and the two slews are solved together (`mutad/variation/chain.py`). For nor3_1 A with B and C low at 1.20 V and 14.76 fF, cell_fall is 142.9 ps behind a 221.8 ps rise and cell_rise 225.2 ps behind an 87.1 ps fall. `mutad chain-check` runs ten stages of an arc in ngspice, each stage driving the next one's input and a capacitor of three pin capacitances, and compares stages 4 to 7 with the chain point's delays against 5% or 2 ps. Every chain is gated: `make` runs every arc of the library at 1.20 V and the four CI arcs (inv_1 A, nand2_1 A with B high, nor3_1 A with B and C low, xnor2_1 A with B low) at all seven supplies, and CI runs the CI arcs at all seven. On the ramp bench a lumped load of four pin capacitances looked faster than the real next stage in some arcs (inv_1 by 8.6% on the fall at 1.20 V and 14.4% on the rise at 0.30 V); the driven edge closed that gap, because the difference lay in the shape of the input and not in the load. `mutad heavy-check` holds a stage behind a heavy load to its table the same way: inv_1 driving 0.3 pF and the next inv_1, which drives a third inv_1 and three pin capacitances, at 1.20 V and 0.30 V. The second stage is looked up at the first stage's table transition and must match ngspice within 5% or 2 ps for both edges.
 
 `mutad sensitivities` finds k for every arc, edge and transistor by central differences of plus and minus 10 mV on one transistor at a time, at the chain point and at the first, middle and last slew and load of the supply's base axes. The figures are kept in seconds per volt, because at a slow input and a light load a delay can be near zero, and the relative k of eq. 3 is k over the nominal delay at the chain point. All runs of one cell and supply go into one ngspice process (`mutad/decks/shift.sp.j2`), and each run alters delvto only where its vector differs from the run before. A run sizes its window from the committed estimates times exp(shift/vT), an upper bound on the slowdown because a device's current cannot fall faster than its weak-inversion exponential. Unsettled runs are retried as in characterisation and counted.
 

@@ -253,9 +253,11 @@ def test_kit_corner_without_any_estimates_fails(kit, header, tmp_path, monkeypat
 
 # The merged grid file and the Liberty header
 
-def merge(tmp_path, header, base):
+def merge(tmp_path, header, base, slope=0.5, offset=0.05):
+    """Merges one inv_1 result whose estimates, in ns, are offset plus slope times the slew plus 10 ps
+    per load index."""
     loads = list(header.index_2)
-    estimate = {name: [[0.05 + 0.5 * i + 0.01 * j for j in range(len(loads))] for i in range(len(base))]
+    estimate = {name: [[offset + slope * slew + 0.01 * j for j in range(len(loads))] for slew in base]
                 for name in grids.ESTIMATE_CLASSES}
     result = {"cell": "sg13g2_inv_1", "corner": SLOW, "points": 56, "retries": 0, "slew_scale": 1.0,
               "base_slews": base, "scaled_ends": [base[0], base[-1]], "fanout_of_four": None,
@@ -267,7 +269,9 @@ def merge(tmp_path, header, base):
 
 
 def test_merge_states_the_added_index_and_the_header_follows_it(kit, header, tmp_path, grid_dir, slow):
-    path = merge(tmp_path, header, [*header.index_1, 5.73])
+    # At 5.73 ns and 0.3 pF the transition is 0.5 + 0.9 x 5.73 + 0.06 = 5.717 ns, written 5.72 ns, which
+    # with half a unit rounds up to the same index
+    path = merge(tmp_path, header, [*header.index_1, 5.73], slope=0.9, offset=0.5)
     assert "[axes]" in path.read_text()
     axes = grids.corner_axes(path, header, kit_axis=True)
     assert [value / header.time_scale for value in axes.slews] == pytest.approx([*header.index_1, 5.73], rel=1e-12)
@@ -281,3 +285,13 @@ def test_merge_on_the_kit_axis_states_nothing(kit, header, tmp_path, grid_dir):
     path = merge(tmp_path, header, list(header.index_1))
     assert "[axes]" not in path.read_text()
     assert grids.corner_axes(path, header, kit_axis=True) == grids.header_axes(header)
+
+
+def test_merge_fails_where_the_new_estimates_ask_for_another_last_index(kit, header, tmp_path, grid_dir, capsys):
+    # On the kit's seven slews the transition at 2.5074 ns and 0.3 pF is 0.5 + 0.9 x 2.5074 + 0.06 =
+    # 2.817 ns, 1.12 times the last index, so the written axis is no longer the rule's
+    with pytest.raises(SystemExit):
+        merge(tmp_path, header, list(header.index_1), slope=0.9, offset=0.5)
+    assert "ask for one more last slew index, 5.61e-09 s" in capsys.readouterr().err
+    # The grid is written before the check, so that the next refinement starts from its estimates
+    assert grids.grid_file(SLOW).is_file()

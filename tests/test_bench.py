@@ -29,9 +29,9 @@ def test_each_half_follows_its_own_output_edge(nominal, header, drive, sense):
     rise = bench.ESTIMATE_MARGIN * (50 * PS + bench.SETTLE_TRANSITIONS * 40 * PS)
     fall_tail = 25 * PS + bench.SETTLE_TRANSITIONS * 20 * PS
 
-    # The rising input is the record's 38.1 ps rise row scaled to 40 ps, which goes on for 83.7 ps
+    # The rising input is the record's 38.1 ps rise row scaled to 40 ps, which goes on for 83.8 ps
     # after its 50% point. Behind a fast fall output that rest of the input edge sets the window.
-    rising_rest = (114.425 - 34.7063) * PS * 40 / (55.2955 - 17.2134)
+    rising_rest = (114.523 - 34.7226) * PS * 40 / (55.3269 - 17.2189)
     if sense == "negative_unate":
         expected = (rising_rest + (bench.ESTIMATE_MARGIN - 1) * fall_tail + bench.FAST_INTRINSIC, rise)
     else:

@@ -145,19 +145,17 @@ def test_unsettled_stage_fails(nor3_chain, limits):
         chaincheck.measure_chain(plots, dataclasses.replace(plan, window=plan.window / 10), limits)
 
 
-# inv_1 A at 1.20 V: the real gate load of the next stage slows a chain more than four pin
-# capacitances do, a listed miss
+# inv_1 A at 1.20 V. On the ramp bench the chain point missed the middle stages' cell_fall by -8.6%;
+# the chain point of the driven-edge tables (CI build of the nominal sample, 2026-12-21) meets them
 INV_CAPACITANCE = 3.749 * FF
 INV_POINT = {
     "sense": "negative_unate", "load": chain.FANOUT * INV_CAPACITANCE,
-    "slews": {"rise": 51.10 * PS, "fall": 66.87 * PS},
-    "delays": {"rise": 72.99 * PS, "fall": 71.46 * PS},
-    "transitions": {"rise": 66.87 * PS, "fall": 51.10 * PS},
+    "slews": {"rise": 59.56 * PS, "fall": 70.95 * PS},
+    "delays": {"rise": 81.27 * PS, "fall": 80.36 * PS},
+    "transitions": {"rise": 70.95 * PS, "fall": 59.56 * PS},
 }
 
 
-@pytest.mark.xfail(strict=True, reason="project:chain_point_load: the middle stages of an inv_1 chain miss the chain "
-                                       "point's cell_fall by -8.6%")
 def test_inv_chain_middle_stages_match_chain_point(kit, tmp_path):
     corner = kit.corner("typ_1p20V_25C", LIMITS_FILE)
     record = chaincheck.check_chain(kit, corner, "sg13g2_inv_1", State("A", "negative_unate", {}), INV_POINT,

@@ -174,21 +174,22 @@ def test_kit_corner_extends_the_kit_axis_and_scales_the_nominal_estimates(kit, h
     axes, chain, estimates = refine.corner_start(kit, corner, "sg13g2_inv_1", ["A"], header, record)
     assert chain["ratios"]["slew"] == 1.72
 
-    # The slowest nominal transition at 0.3 pF is a221oi_1's rise, 3.69 ns, which the rise ratio
-    # of 1.5 makes 5.535 ns, passing 2.5074 ns by far more than 5%; half a unit of its last figure
-    # and rounding up give 5.54 ns. Read at 5.54 ns, nor3_1 A's rise (3.65 and 3.67 ns at 1.263
-    # and 2.5074 ns, so 5.475 and 5.505 ns here) extends to 5.578 ns, and with half a unit to
-    # 5.583 ns, so 5.59 ns; at 5.59 ns it reads 5.579 ns and rounds to 5.59 ns again
+    # The slowest nominal transition at 0.3 pF is a221oi_1 C1's rise with A1 and B1 high, 3.795 ns
+    # at 2.5074 ns, which the rise ratio of 1.5 makes 5.6925 ns, passing 2.5074 ns by far more than
+    # 5%; half a unit of its fourth figure (0.0005 ns) and rounding up to three figures give 5.70 ns.
+    # Beyond the kit's axis that rise extends its last interval (3.695 ns at 1.263 ns, so 5.5425 ns
+    # here, 0.15 ns per 1.2444 ns): 6.0773 ns at 5.70 ns, so 6.08 ns; 6.1231 ns at 6.08 ns, so
+    # 6.13 ns; and 6.1292 ns at 6.13 ns, which with half a unit rounds up to 6.13 ns again
     kit_axes = grids.header_axes(header)
     assert axes.scale == kit_axes.scale and axes.loads == kit_axes.loads
     assert axes.slews[:-1] == kit_axes.slews
-    assert axes.slews[-1] == pytest.approx(5.59e-9, rel=1e-12, abs=0)
+    assert axes.slews[-1] == pytest.approx(6.13e-9, rel=1e-12, abs=0)
 
     # The kit's seven slews keep the nominal estimates times each ratio, and the eighth extends the
     # last interval, never below the last row for a delay and never below half of it for a transition
     nominal = grids.committed_estimates(tmp_path / nominal_grid.name, "sg13g2_inv_1", ["A"], header)["A"]
     assert list(estimates["A"].slews) == list(axes.slews)
-    reach = (5.59e-9 - nominal.slews[-1]) / (nominal.slews[-1] - nominal.slews[-2])
+    reach = (6.13e-9 - nominal.slews[-1]) / (nominal.slews[-1] - nominal.slews[-2])
     for name, ratio in (("cell_rise", 1.5), ("cell_fall", 2.0), ("rise_transition", 1.5), ("fall_transition", 2.0)):
         scaled = nominal.values[name] * ratio
         assert np.allclose(estimates["A"].values[name][:-1], scaled, rtol=1e-9)

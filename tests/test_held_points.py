@@ -63,9 +63,6 @@ def test_word_where_a_number_goes_fails(tmp_path, header, key):
         held_points(written(tmp_path, **{key: '"slow"'}), INV, LOW, header)
 
 
-@pytest.mark.xfail(strict=True, reason="held_points passes slew_ns and load_pf through float(), which reads a "
-                                       "quoted number such as \"7207.4\" as 7207.4 and true as 1 instead of "
-                                       "refusing what is not a number")
 @pytest.mark.parametrize("key", ["slew_ns", "load_pf"])
 @pytest.mark.parametrize("value", ["quoted", "true"])
 def test_quoted_number_or_boolean_fails(tmp_path, header, key, value):
@@ -79,12 +76,10 @@ def test_quoted_number_or_boolean_fails(tmp_path, header, key, value):
 @pytest.mark.parametrize("key", ["slew_ns", "load_pf"])
 @pytest.mark.parametrize("value", ["0.0", "-0.001595", "-7207.4"])
 def test_zero_or_negative_slew_or_load_fails(tmp_path, header, key, value):
-    with pytest.raises(CharacteriseError, match="positive slew and load"):
+    with pytest.raises(CharacteriseError, match="positive finite slew and load"):
         held_points(written(tmp_path, **{key: value}), INV, LOW, header)
 
 
-@pytest.mark.xfail(strict=True, reason="held_points checks only that slew and load are above zero, so an "
-                                       "infinite slew or load passes")
 @pytest.mark.parametrize("key", ["slew_ns", "load_pf"])
 def test_infinite_slew_or_load_fails(tmp_path, header, key):
     with pytest.raises(CharacteriseError, match="point 0"):

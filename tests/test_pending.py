@@ -62,3 +62,33 @@ def test_left_out_cell_without_row_reported(tmp_path, lib_dir):
 def test_left_out_cell_with_row_passes(tmp_path, lib_dir):
     path = pending_list(tmp_path, f"{MISSING_ROW}  misses the unseen-point bound")
     assert pending.check(path, lib_dir) == []
+
+
+# Gated chains that still miss
+
+NAND = pending.chain_key("sg13g2_nand2_1", "A__B1", "typ_1p20V_25C")
+HEAVY = pending.chain_key("sg13g2_inv_1", "A", "typ_0p30V_25C", heavy=True)
+
+
+def test_chain_keys():
+    assert NAND == "project:chain_point_load:sg13g2_nand2_1/A__B1/typ_1p20V_25C"
+    assert HEAVY == "project:chain_point_load:sg13g2_inv_1/A/typ_0p30V_25C/heavy"
+
+
+def test_listed_miss_is_held_and_an_unlisted_one_is_a_problem(tmp_path):
+    path = pending_list(tmp_path, f"{NAND}  misses by 5.4%")
+    listed, problems = pending.listed_misses(path, [(NAND, False), (HEAVY, False)])
+    assert listed == [NAND]
+    assert problems == [f"'{HEAVY}' misses and is not on {path}"]
+
+
+def test_row_of_a_passing_check_must_go(tmp_path):
+    path = pending_list(tmp_path, f"{HEAVY}  misses by 17%")
+    listed, problems = pending.listed_misses(path, [(HEAVY, True), (NAND, True)])
+    assert listed == []
+    assert problems == [f"'{HEAVY}' stands on {path} but that check passes; remove the row"]
+
+
+def test_listed_misses_without_a_list_fails(tmp_path):
+    with pytest.raises(PendingError, match="is missing"):
+        pending.listed_misses(tmp_path / "absent", [(NAND, False)])

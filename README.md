@@ -78,7 +78,7 @@ Every table is checked against unseen points, as many as its longer axis has int
 
 At the six sweep corners the loads stay and the slew axis is scaled. The factor is the mean delay of both edges of an inv_1 that drives four inv_1 inputs, at the corner over the same at nominal, rounded to three significant figures. It is measured on a chain of four inv_1 stages, each loaded by the next and three more inverters, with the third stage timed. `mutad refine` writes the factor into the corner's grid file (`[axes] slew_scale`), and every build runs the chain again and fails if it no longer gives the committed factor, or if the chain does not settle. Without the scaling every lookup at 0.30 V would fall beyond the last slew index, because transitions there reach microseconds (the factor at 0.30 V is about 2,500).
 
-One factor cannot cover both ends of the axis, because stacks slow down more than inv_1 and rising edges less: at 0.30 V the scaled last index (6,218 ns) lies below the 8,170 ns fall transition of a221oi_1 at 0.3 pF, and the scaled first index (46.1 ns) above the 12.9 ns rise of inv_1 at 1 fF. So at a sweep corner `mutad refine` moves the first index down to the fastest output transition of any cell of the whole library at the first load and first slew, and the last index up to the slowest at the last load, both taken from the corner's committed estimates (the nominal ones times each class's ratio where the corner has none yet) and rounded outward to three significant figures. The five indices between stay on the scaled axis. Both ends are taken at the new ends themselves, so the rule repeats until they settle, and it reads each transition at the estimates' own base points (the one at or below the first index, at or above the last), because a chord across a wide interval lies above a transition that is flat at fast inputs. Beyond a table's own axis it extends the end interval. Estimates are written to three figures, so each bound is widened by half a unit of the last one before it is rounded (at 0.30 V a221oi_1's fall transition at 0.3 pF is written as 8,170 ns and simulates at 8,171 ns). The axis goes into the grid file (`[axes] index_1`). `mutad refine-merge` fails, after writing the grid, when the estimates that it has just made are not spanned by their axis, so that one more refinement starts from them, and every build's fan-out check fails on the same condition. The header's `default_max_transition`, which the kit sets to its last slew index, follows the last index. At the nominal corner the kit's axis stays, as the requirements ask. At the kit's other corners the axis gains one more last index where the library's slowest output transition at the last load, taken from the corner's committed estimates, passes the kit's last index (2.5074 ns) by more than 5%, rounded up to three figures by the same rule. Where it passes by less, as at the fast corners, one more index would make a sliver of an interval, so the axis stays. Every corner's report has a section that lists the cells whose slowest output transition at the last load passes the last slew index. For each such cell it drives the cell's slowest state with that transition at the last load, once in ngspice and once by linear extrapolation from the table's last interval, as OpenSTA does. That error is a listed figure, not a gate (`mutad extrapolation`).
+One factor cannot cover both ends of the axis, because stacks slow down more than inv_1 and rising edges less: at 0.30 V the scaled last index (6,218 ns) lies below the 8,170 ns fall transition of a221oi_1 at 0.3 pF, and the scaled first index (46.1 ns) above the 12.9 ns rise of inv_1 at 1 fF. So at a sweep corner `mutad refine` moves the first index down to the fastest output transition of any cell of the whole library at the first load and first slew, and the last index up to the slowest at the last load, both taken from the corner's committed estimates (the nominal ones times each class's ratio where the corner has none yet) and rounded outward to three significant figures. The five indices between stay on the scaled axis. Both ends are taken at the new ends themselves, so the rule repeats until they settle, and it reads each transition at the estimates' own base points (the one at or below the first index, at or above the last), because a chord across a wide interval lies above a transition that is flat at fast inputs. Beyond a table's own axis it extends the end interval. Estimates are written to four figures (`estimate_figures` in the grid file, three in files that do not say), so each bound is widened by half a unit of the last one before it is rounded. With three figures a transition that lies within half a unit of the last index asked for one more refinement each time: on the driven-edge bench typ_0p40V_25C's a221oi_1 read 7.20 ns against a last index of 7.20 ns. The axis goes into the grid file (`[axes] index_1`). `mutad refine-merge` fails, after writing the grid, when the estimates that it has just made are not spanned by their axis, so that one more refinement starts from them, and every build's fan-out check fails on the same condition. The header's `default_max_transition`, which the kit sets to its last slew index, follows the last index. At the nominal corner the kit's axis stays, as the requirements ask. At the kit's other corners the axis gains one more last index where the library's slowest output transition at the last load, taken from the corner's committed estimates, passes the kit's last index (2.5074 ns) by more than 5%, rounded up to three figures by the same rule. Where it passes by less, as at the fast corners, one more index would make a sliver of an interval, so the axis stays. Every corner's report has a section that lists the cells whose slowest output transition at the last load passes the last slew index. For each such cell it drives the cell's slowest state with that transition at the last load, once in ngspice and once by linear extrapolation from the table's last interval, as OpenSTA does. That error is a listed figure, not a gate (`mutad extrapolation`).
 
 The first refinement of a sweep corner has no estimates of its own, so its base points take the nominal estimates of the same state, each class (delay and transition of either edge) times the chain's ratio of that class. The two edges scale differently below threshold (at 0.30 V about 2,800 for the rise delay against 1,100 for the rise transition and 2,900 for the fall transition), so one ratio for all four would leave some step caps several times too coarse. A sweep corner never falls back to the nominal-supply window rule, which is about a hundred times too short at 0.30 V, and refinement fails there for a state that has no nominal estimates. The gaps between breakpoints after the input edge start at 5 ps times the slew factor. Retries, the unseen-point gate and the rules for windows and step caps are the same as at nominal.
 

@@ -1,6 +1,6 @@
 # Grid refinement at slow_1p35V_125C
 
-Made by `make refine` in the working tree of commit ad1516a, with changes, on 2026-12-21. The base points of every state run first and give the window
+Made by `make refine` in the working tree of commit f774c13, with changes, on 2026-12-21. The base points of every state run first and give the window
 estimates. Each level then probes the centres of the grid cells named by the level before (all
 cells at level 1). A centre whose error exceeds 0.5 of 5% or 2 ps has the midpoints of its
 edges probed as well, and the cell is split along each axis whose edge midpoint misses, or along
@@ -9,14 +9,14 @@ more than 3 times and by more than 20 ps, is also probed a quarter and
 three quarters along that axis on its middle line, because a bend near its edge passes the
 centre. Splitting stops after 3 levels.
 
-The refined cells hold 5888 grid points. The grid file is 82072 bytes.
+The refined cells hold 5888 grid points. The grid file is 91728 bytes.
 
-The mean inv_1 fan-out-of-four delay here is 79.4 ps against 78.2 ps at nominal. The kit ships tables at this corner. Its base slews are the header's, with one more last index of 4.23 ns, because the library's slowest output transition at the last load, taken from the committed estimates, passes the kit's last index by more than 5% (architecture, Tables and grids). States without estimates of their own at this corner started from the nominal estimates times the ratio of each class (cell_rise 1.024, cell_fall 1.008, rise_transition 1.055, fall_transition 1.097).
+The mean inv_1 fan-out-of-four delay here is 79.4 ps against 78.2 ps at nominal. The kit ships tables at this corner. Its base slews are the header's, with one more last index of 4.25 ns, because the library's slowest output transition at the last load, taken from the committed estimates, passes the kit's last index by more than 5% (architecture, Tables and grids). States without estimates of their own at this corner started from the nominal estimates times the ratio of each class (cell_rise 1.024, cell_fall 1.008, rise_transition 1.055, fall_transition 1.097).
 
 | Cell | Points simulated | Retried points |
 |---|---|---|
 | sg13g2_o21ai_1 | 1775 | 0 |
-| sg13g2_a221oi_1 | 7925 | 0 |
+| sg13g2_a221oi_1 | 7927 | 0 |
 | sg13g2_mux2_1 | 1724 | 0 |
 | sg13g2_xnor2_1 | 1118 | 0 |
 | sg13g2_nor3_1 | 1369 | 0 |
@@ -43,8 +43,8 @@ The mean inv_1 fan-out-of-four delay here is 79.4 ps against 78.2 ps at nominal.
 | sg13g2_a221oi_1 | B2__A10_A20_B11_C10 | 11 | 10 | 7 of 42 (4 steep), 5 of 26 (0 steep), 1 of 30 (0 steep), 0 of 34 (0 steep) | 3, 13 |
 | sg13g2_a221oi_1 | B2__A10_A21_B11_C10 | 13 | 10 | 7 of 42 (4 steep), 5 of 26 (0 steep), 3 of 30 (0 steep), 0 of 66 (0 steep) | 5, 15 |
 | sg13g2_a221oi_1 | B2__A11_A20_B11_C10 | 11 | 10 | 7 of 42 (4 steep), 5 of 26 (0 steep), 1 of 30 (0 steep), 0 of 34 (0 steep) | 3, 13 |
-| sg13g2_a221oi_1 | C1__A10_A20_B10_B20 | 14 | 11 | 7 of 42 (7 steep), 10 of 38 (4 steep), 10 of 50 (0 steep), 1 of 74 (0 steep) | 6, 27 |
-| sg13g2_a221oi_1 | C1__A10_A20_B10_B21 | 15 | 12 | 8 of 42 (7 steep), 11 of 64 (6 steep), 11 of 56 (2 steep), 2 of 82 (0 steep) | 8, 30 |
+| sg13g2_a221oi_1 | C1__A10_A20_B10_B20 | 14 | 11 | 7 of 42 (7 steep), 10 of 38 (4 steep), 10 of 50 (1 steep), 1 of 74 (0 steep) | 6, 27 |
+| sg13g2_a221oi_1 | C1__A10_A20_B10_B21 | 15 | 12 | 8 of 42 (7 steep), 11 of 64 (6 steep), 11 of 56 (2 steep), 3 of 82 (0 steep) | 8, 30 |
 | sg13g2_a221oi_1 | C1__A10_A20_B11_B20 | 16 | 12 | 8 of 42 (7 steep), 10 of 52 (2 steep), 10 of 52 (0 steep), 1 of 120 (0 steep) | 8, 28 |
 | sg13g2_a221oi_1 | C1__A10_A21_B10_B20 | 15 | 12 | 8 of 42 (7 steep), 11 of 64 (6 steep), 11 of 56 (2 steep), 3 of 82 (0 steep) | 8, 30 |
 | sg13g2_a221oi_1 | C1__A10_A21_B10_B21 | 15 | 12 | 8 of 42 (7 steep), 11 of 64 (6 steep), 11 of 56 (2 steep), 4 of 82 (1 steep) | 8, 30 |

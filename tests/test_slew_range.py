@@ -86,9 +86,8 @@ def test_nand_at_the_last_load_drives_an_inverter_within_its_table(kit, header, 
     receiver_lookup(kit, corner, drive, header, limits, run_dir, driver.fall_slew, last_load)
 
 
-@pytest.mark.xfail(strict=True, reason="project:kit_slew_range: slow_1p08V_125C keeps the kit's slew axis, which nor3_1's "
-                                       "rise at 0.3 pF passes 2.26 times, and lookup extrapolated from the last interval "
-                                       "misses fall_transition (DR-50)", raises=AssertionError)
+# slow_1p08V_125C gained a last index of 6.21 ns that spans nor3_1's rise at 0.3 pF, which passed the
+# kit's last index 2.26 times on the ramp bench and was then looked up by extrapolation (DR-50)
 def test_nor_at_the_last_load_of_a_kit_corner_drives_a_nor_within_the_bound(kit, header, limits, corner_drive,
                                                                             run_dir):
     corner = kit.corner("slow_1p08V_125C", grids.PROJECT_ROOT / "signoff" / "kit.limits.toml")
@@ -107,7 +106,7 @@ def test_nor_at_the_last_load_of_a_kit_corner_drives_a_nor_within_the_bound(kit,
 
     (driver,), _ = simulate_points(kit, corner, cell, [point(last_slew)], run_dir, "driver", limits)
     slew = driver.rise_slew
-    assert slew > last_slew
+    assert grid.slews[-2] < slew <= last_slew
     low, high = grid.slews[-2], grid.slews[-1]
     measured, at_low, at_high = simulate_points(kit, corner, cell, [point(slew), point(low), point(high)], run_dir,
                                                 "receiver", limits)[0]

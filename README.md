@@ -72,7 +72,7 @@ A point whose output has not settled within 2% of its rail, or whose run stopped
 
 Delay is measured from the input's 50% crossing to the output's 50% crossing and slew from 20% to 80%, both by linear interpolation between solver points. Where the output crosses 50% more than once, the last crossing is taken and the point is flagged. Pin capacitance is the input source's charge over the swing at the header grid's middle point, largest over the pin's states, for each edge.
 
-The grids start from the kit header's 7 by 7 delay template. `mutad refine` first simulates the base points, whose results become the window estimates. It then simulates the centre of every grid cell of every sensitised state. A cell whose bilinear lookup at the centre uses more than half of the bound (5% or 2 ps) has the midpoints of its four edges simulated too. Along one axis bilinear lookup is plain linear interpolation, so the edge midpoints show each axis's share of the miss. The cell is split along each axis whose edge midpoint uses more than half of the bound, or along both where neither does, and the new cells are probed again, down to three levels of splitting. A centre probe misses a bend near the edge of a cell, so a cell with a steep edge, along which some class keeps its sign and grows more than 3 times and by more than 20 ps, is also probed a quarter and three quarters along that axis on its middle line, and it counts as missed if any of those points uses more than half of the bound. This was found at 0.30 V, where inv_1's cell_rise at a 7,207 ns input climbs from 31.5 to 459.8 ns between 1 and 3.8 fF: the cell's centre passed and a point at 1.6 fF was 12.4% short. Each refined table carries its own `index_1` and `index_2`, and the header has one template per table size, because ABC reads a table only when its indices have the template's size. Refinement output is merged into the committed grid file by cell.
+The grids start from the kit header's 7 by 7 delay template. `mutad refine` first simulates the base points, whose results become the window estimates. It then simulates the centre of every grid cell of every sensitised state. A cell whose bilinear lookup at the centre uses more than half of the bound (5% or 2 ps) has the midpoints of its four edges simulated too. Along one axis bilinear lookup is plain linear interpolation, so the edge midpoints show each axis's share of the miss. The cell is split along each axis whose edge midpoint uses more than half of the bound, or along both where neither does, and the new cells are probed again, down to three levels of splitting (six for inv_1 at typ_0p30V_25C, whose bend near a cell's edge needed them). A centre probe misses a bend near the edge of a cell, so a cell with a steep edge, along which some class keeps its sign and grows more than 3 times and by more than 20 ps, is also probed a quarter and three quarters along that axis on its middle line, and it counts as missed if any of those points uses more than half of the bound. This was found at 0.30 V, where inv_1's cell_rise at a 7,207 ns input climbs from 31.5 to 459.8 ns between 1 and 3.8 fF: the cell's centre passed and a point at 1.6 fF was 12.4% short. Each refined table carries its own `index_1` and `index_2`, and the header has one template per table size, because ABC reads a table only when its indices have the template's size. Refinement output is merged into the committed grid file by cell.
 
 Every table is checked against unseen points, as many as its longer axis has intervals, so that every slew interval and every load interval holds one and one lies in the last-slew, last-load cell. They are drawn with a fixed seed per table and simulated after characterisation. Their bilinear lookup must be within 5% or 2 ps (the larger) of ngspice. A cell that misses is left out of the library and listed in `signoff/pending` with its error. Points that a draw with another seed once left beyond the bound are kept in `tests/cases/held_points.toml` and run with the unseen points of their cell and corner, under the same gate.
 

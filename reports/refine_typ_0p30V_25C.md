@@ -69,3 +69,5 @@ The mean inv_1 fan-out-of-four delay here is 193776.4 ps against 78.2 ps at nomi
 | sg13g2_xnor2_1 | A__B1 | 11 | 10 | 6 of 36 (6 steep), 4 of 36 (5 steep), 2 of 16 (0 steep), 0 of 48 (0 steep) | 6, 10 |
 | sg13g2_xnor2_1 | B__A0 | 15 | 12 | 11 of 36 (5 steep), 12 of 48 (6 steep), 9 of 96 (1 steep), 1 of 64 (0 steep) | 15, 26 |
 | sg13g2_xnor2_1 | B__A1 | 12 | 10 | 7 of 36 (6 steep), 4 of 36 (5 steep), 1 of 44 (0 steep), 0 of 36 (0 steep) | 7, 10 |
+
+sg13g2_inv_1 A was refined again on the same axes and driver waveforms with `mutad refine --levels 6` (make refine's pin command with its depth raised), because the three-level grid left the held point of tests/cases/held_points.toml (7,207.4 ns, 1.595 fF) at 1.58 times the bound on cell_rise (150.6 ns in the table against 163.6 ns from ngspice). Its grid became 24 by 16, and the held point then read 0.019 of the bound. Its rows above are those of the three-level run; the other cells keep their three-level grids.

@@ -148,7 +148,10 @@ update-samples: samples
 # Every other corner's pins share one fan-out-of-four record, made here against a nominal run of its
 # own, which scales their first estimates and, at a sweep corner, the slew axis.
 CORNER ?= $(NOMINAL)
-REFINE := build/refine/$(CORNER)
+REFINE ?= build/refine/$(CORNER)
+# REFINE_LEVELS=0 runs the base points and cell centres alone, which renews the estimates that place
+# a corner's slew axis before a whole refinement starts from them
+REFINE_LEVELS ?=
 PINS = $(shell $(MUTAD) pins $(CELLS))
 REFINE_FANOUT := $(if $(filter $(NOMINAL),$(CORNER)),,$(REFINE)/fanout.json)
 
@@ -170,7 +173,8 @@ $(REFINE)/waveforms.json: $(VENV)/done $(SOURCES) $(REFINE_FANOUT)
 
 $(REFINE)/%.json: $(VENV)/done $(SOURCES) $(REFINE_FANOUT) $(REFINE)/waveforms.json
 	$(MUTAD) refine --corner $(CORNER) --limits $(LIMITS) --cell $(*D) --pin $(*F) --run-dir $(REFINE)/$* \
-		$(if $(REFINE_FANOUT),--fanout $(REFINE_FANOUT)) --drive $(REFINE)/waveforms.json --out $@
+		$(if $(REFINE_FANOUT),--fanout $(REFINE_FANOUT)) $(if $(REFINE_LEVELS),--levels $(REFINE_LEVELS)) \
+		--drive $(REFINE)/waveforms.json --out $@
 
 # Id-Vg thresholds at every temperature of the specification's corners; fails unless the lowest
 # supply lies below them
@@ -231,7 +235,7 @@ chain_states = $(if $(and $(filter all,$(ARCS)),$(filter $(NOMINAL),$(1))),,\
 CHAIN_RECORDS := $(foreach corner,$(SWEEP_CORNERS),$(foreach cell,$(call chain_cells,$(corner)),\
 	$(VARIATION)/chain_$(ARCS)/$(corner)/$(cell).json))
 
-$(VARIATION)/chain_$(ARCS)/%.json: $(VENV)/done $(VARIATION_SOURCES) $(OUT)/run/%/result.json
+$(VARIATION)/chain_$(ARCS)/%.json: $(VENV)/done $(VARIATION_SOURCES) $(OUT)/run/%/result.json signoff/pending
 	$(MUTAD) chain-check --corner $(*D) --limits $(SPEC_LIMITS) $(call chain_states,$(*D),$(*F)) --gate-all \
 		--result $(OUT)/run/$*/result.json --run-dir $(VARIATION)/run/$(ARCS)/chain/$* --out $@
 
@@ -240,7 +244,7 @@ CHAIN_HEAVY_CELL := sg13g2_inv_1
 CHAIN_HEAVY_CORNERS := $(NOMINAL) typ_0p30V_25C
 CHAIN_HEAVY_RECORDS := $(foreach corner,$(CHAIN_HEAVY_CORNERS),$(VARIATION)/heavy/$(corner)/$(CHAIN_HEAVY_CELL).json)
 
-$(VARIATION)/heavy/%.json: $(VENV)/done $(VARIATION_SOURCES) $(OUT)/run/%/result.json
+$(VARIATION)/heavy/%.json: $(VENV)/done $(VARIATION_SOURCES) $(OUT)/run/%/result.json signoff/pending
 	$(MUTAD) heavy-check --corner $(*D) --limits $(SPEC_LIMITS) --result $(OUT)/run/$*/result.json \
 		--run-dir $(VARIATION)/run/heavy/$* --out $@
 
@@ -310,7 +314,7 @@ $(OUT)/run/%/extrapolation.json: $(VENV)/done $(SOURCES) $(BEYOND_SOURCES) $$(ca
 report-only: $(VENV)/done $(foreach corner,$(CORNERS),$(OUT)/run/$(corner)/extrapolation.json)
 	$(foreach corner,$(CORNERS),$(MUTAD) report --corner $(corner) --limits $(LIMITS) --cells $(CELLS) --run-root $(OUT)/run \
 		--signoff build/signoff/$(CONFIG) --extrapolation $(OUT)/run/$(corner)/extrapolation.json \
-		--out $(OUT)/reports/$(corner).md &&) true
+		--drive $(call drive,$(corner)) --out $(OUT)/reports/$(corner).md &&) true
 	$(MUTAD) summary --corners $(CORNERS) --cells $(CELLS) --run-root $(OUT)/run \
 		--command "make OUT=$(OUT) CONFIG=$(CONFIG)" --out $(OUT)/reports/$(CONFIG).md
 	$(foreach corner,$(KIT_CORNERS),$(MUTAD) histograms --corner $(corner) --cells $(CELLS) \

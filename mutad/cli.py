@@ -183,12 +183,24 @@ def command_refine_merge(args) -> None:
             raise refine.RefineError(f"{out} was written, but {'; '.join(misses)}: run make refine "
                                      f"CORNER={args.corner} again, which starts from these estimates")
     elif corner.name != kit.header_corner:
+        # As at a sweep corner, the new estimates must still lie inside the axis, and they must still
+        # ask for one more last index exactly where the axis has one
         written = grids.corner_axes(out, header, True)
-        wanted = grids.kit_corner_slews(grids.header_axes(header), grids.library_estimates(out, header, written).values())
-        if not grids.same_slews(written.slews, wanted):
-            raise refine.RefineError(f"{out} was written, but its own estimates ask for the last slew index "
-                                     f"{wanted[-1]:.4g} s, not {written.slews[-1]:.4g} s: run make refine "
-                                     f"CORNER={args.corner} again, which starts from these estimates")
+        estimates = list(grids.library_estimates(out, header, written).values())
+        kit_axes = grids.header_axes(header)
+        wanted = grids.kit_corner_slews(kit_axes, estimates)
+        _, slowest = grids.fastest_and_slowest(written, estimates)
+        extra = len(written.slews) > len(kit_axes.slews)
+        problem = None
+        if len(wanted) > len(kit_axes.slews) and not extra:
+            problem = f"its own estimates ask for one more last slew index, {wanted[-1]:.4g} s"
+        elif extra and len(wanted) == len(kit_axes.slews):
+            problem = f"its own estimates no longer ask for the last slew index {written.slews[-1]:.4g} s"
+        elif extra and slowest > written.slews[-1] * (1 + 1e-9):
+            problem = f"the last slew index {written.slews[-1]:.4g} s lies below the slowest transition {slowest:.4g} s"
+        if problem:
+            raise refine.RefineError(f"{out} was written, but {problem}: run make refine CORNER={args.corner} "
+                                     "again, which starts from these estimates")
 
 
 def command_bench(args) -> None:
@@ -324,7 +336,7 @@ def command_report(args) -> None:
     kit = Kit(args.kit)
     kit_tables = kit.ships_tables(_corner(kit, args))
     text = report.build_report(Path(args.run_root), args.corner, args.cells, Path(args.signoff) if args.signoff else None,
-                               kit_tables, Path(args.extrapolation))
+                               kit_tables, Path(args.extrapolation), Path(args.drive))
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     print(text)
@@ -433,15 +445,20 @@ def command_chain_check(args) -> None:
         print(f"{result['cell']} {key} at {corner.name}: worst middle stage {check['worst_ratio']:.2f} of its "
               f"bound{' (gated)' if key in gate else ''}, ngspice {check['cpu_seconds']:.1f} CPU s")
     gated = [check for check in checks if check["state"] in gate]
-    record = {"cell": result["cell"], "corner": corner.name, "gated": gate, "checks": checks,
-              "passed": all(check["passed"] for check in gated)}
+    listed, problems = pending.listed_misses(
+        Path(args.pending), [(pending.chain_key(result["cell"], check["state"], corner.name), check["passed"])
+                             for check in gated])
+    record = {"cell": result["cell"], "corner": corner.name, "gated": gate, "checks": checks, "listed": listed,
+              "passed": not problems}
     characterise.save(record, Path(args.out))
     for check in gated:
         print(chaincheck.format_report(check))
-    if not record["passed"]:
+    for key in listed:
+        print(f"listed miss: {key}")
+    if problems:
         misses = [chaincheck.gate_message(check) for check in gated if not check["passed"]]
-        raise VariationError(f"the middle stages of {len(misses)} gated chains miss the chain point: "
-                             f"{'; '.join(misses)}; the record is written to {args.out}")
+        raise VariationError(f"{'; '.join(problems)}. Misses: {'; '.join(misses) or 'none'}; the record is written "
+                             f"to {args.out}")
 
 
 def command_heavy_check(args) -> None:
@@ -451,16 +468,21 @@ def command_heavy_check(args) -> None:
     if not isinstance(result, dict) or not isinstance(result.get("states"), dict) or not result["states"]:
         raise VariationError(f"{args.result} is not a characterisation result with states")
     checks = [chaincheck.run_heavy(kit, corner, result, key, Path(args.run_dir) / key) for key in result["states"]]
-    record = {"cell": result["cell"], "corner": corner.name, "checks": checks,
-              "passed": all(check["passed"] for check in checks)}
+    listed, problems = pending.listed_misses(
+        Path(args.pending), [(pending.chain_key(result["cell"], check["state"], corner.name, heavy=True),
+                              check["passed"]) for check in checks])
+    record = {"cell": result["cell"], "corner": corner.name, "checks": checks, "listed": listed,
+              "passed": not problems}
     characterise.save(record, Path(args.out))
     for check in checks:
         print(chaincheck.format_heavy(check))
         print(f"ngspice {check['cpu_seconds']:.1f} CPU s")
-    if not record["passed"]:
+    for key in listed:
+        print(f"listed miss: {key}")
+    if problems:
         misses = [miss for check in checks for miss in chaincheck.heavy_misses(check)]
-        raise VariationError(f"the stage behind a heavy load misses its table: {'; '.join(misses)}; the record "
-                             f"is written to {args.out}")
+        raise VariationError(f"{'; '.join(problems)}. Misses: {'; '.join(misses) or 'none'}; the record is written "
+                             f"to {args.out}")
 
 
 def command_wid(args) -> None:
@@ -654,6 +676,7 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--signoff")
     step.add_argument("--extrapolation", required=True, help="record of mutad extrapolation at this corner")
     step.add_argument("--out", required=True)
+    drive_argument(step)
     step.set_defaults(function=command_report)
 
     step = sub.add_parser("extrapolation")
@@ -711,6 +734,7 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--result", required=True, help="the cell's characterisation result at this corner")
     step.add_argument("--run-dir", required=True)
     step.add_argument("--out", required=True)
+    step.add_argument("--pending", default="signoff/pending", help="the pending list, where a gated miss may stand")
     step.set_defaults(function=command_chain_check)
 
     step = sub.add_parser("heavy-check")
@@ -718,6 +742,7 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--result", required=True, help="the cell's characterisation result at this corner")
     step.add_argument("--run-dir", required=True)
     step.add_argument("--out", required=True)
+    step.add_argument("--pending", default="signoff/pending", help="the pending list, where a miss may stand")
     step.set_defaults(function=command_heavy_check)
 
     step = sub.add_parser("wid")

@@ -68,6 +68,26 @@ def check(path: Path, lib_dir: Path | None = None) -> list[str]:
     return problems
 
 
+def chain_key(cell: str, state: str, corner: str, heavy: bool = False) -> str:
+    """The row of a gated chain, or of a stage behind a heavy load, that still misses."""
+    return f"project:chain_point_load:{cell}/{state}/{corner}" + ("/heavy" if heavy else "")
+
+
+def listed_misses(path: Path, checks: list[tuple[str, bool]]) -> tuple[list[str], list[str]]:
+    """For (row key, passed) pairs: the misses that the list holds, and the problems, which are misses
+    it lacks and rows under which nothing fails."""
+    keys = {row.key for row in read_rows(path)}
+    listed, problems = [], []
+    for key, passed in checks:
+        if passed and key in keys:
+            problems.append(f"'{key}' stands on {path} but that check passes; remove the row")
+        elif not passed and key in keys:
+            listed.append(key)
+        elif not passed:
+            problems.append(f"'{key}' misses and is not on {path}")
+    return listed, problems
+
+
 def miss_text(checked: dict) -> str:
     """One line naming the arc classes that missed the unseen-point bound, worst first."""
     missed = sorted((w for w in checked["worst"].values() if w["ratio"] > 1.0), key=lambda w: -w["ratio"])

@@ -194,6 +194,8 @@ def runs_table(records: list[dict]) -> list[str]:
 
 
 def chain_section(records: list[dict], heavy: list[dict] = ()) -> str:
+    listed = {(record["cell"], key.split("/")[1], record["corner"]) for record in records
+              for key in record.get("listed", [])}
     checks = [(check, check["state"] in record["gated"]) for record in records for check in record["checks"]]
     if not checks:
         raise VariationError("no chain checks")
@@ -210,7 +212,12 @@ def chain_section(records: list[dict], heavy: list[dict] = ()) -> str:
         middle = [row for row in check["rows"] if row["gated"]]
         worst = max(middle, key=lambda row: row["ratio"])
         paths = " / ".join(f"{100 * path['error'] / path['ngspice']:+.1f}" for path in check["paths"])
-        verdict = ("pass" if check["passed"] else "MISS") if gated else "-"
+        if not gated:
+            verdict = "-"
+        elif check["passed"]:
+            verdict = "pass"
+        else:
+            verdict = ("listed miss" if (check["cell"], check["state"], check["corner"]) in listed else "MISS")
         lines.append(f"| {check['cell']} {check['state']} | {check['vdd']:.2f} | {worst['ratio']:.2f} "
                      f"| {worst['edge']} | {100 * worst['error'] / worst['ngspice_delay']:+.1f} "
                      f"| {paths} | {'yes' if gated else 'no'} | {verdict} |")

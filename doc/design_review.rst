@@ -772,7 +772,12 @@ test or run that covers each fix today.
      - Closed. Every table point is driven by the corner's driver
        waveform (DR-55, DR-56). Every chain check is gated: every arc at
        1.20 V in ``make`` and the four CI arcs at all seven supplies in CI
-       and ``make``. @CHAINS@
+       and ``make``. On the new bench the chain point is slower than
+       the chain instead (nand2_1 A with B high +5.4% at 1.20 V to +10.1%
+       at 0.30 V), because four Liberty pin capacitances overstate the
+       next stage's input. Those misses stand in the pending list by arc
+       and supply until a load rule for the chain point is chosen; the
+       gate fails on a miss without its row.
      - tests/test_chaincheck.py, the section "Chain points against a chain
        of cells" of reports/sensitivities.md, and CI's variation stage.
    * - DR-53
@@ -841,7 +846,8 @@ test or run that covers each fix today.
        record's other edge at that slew. Rows are added halfway between
        neighbours that move a delay or transition of inv_1 A or nor3_1 A at
        the first, middle or last base load by more than a tenth of the
-       bound (@ROWS@).
+       bound. The records of the twelve corners hold 7 to 17 rows per
+       edge, 0 to 10 of them added, most at the fast end of the axis.
      - The stage behind a heavy load at 1.20 V and 0.30 V
        (``mutad heavy-check``), the kit median per arc class at every kit
        corner (reports/errors_CORNER.md), and tests/test_waveforms.py.

@@ -386,7 +386,7 @@ def test_committed_sweep_axis_spans_its_own_estimates(header, corner):
 
 
 # At these two the rule, run again on the estimates of the last refinement, moves the first index one
-# figure down (24.5 to 24.4 ps, 243 to 242 ps) while the committed axis still spans every estimate
+# figure up (24.4 to 24.5 ps, 242 to 243 ps) while the committed axis still spans every estimate
 NOT_SETTLED = {"typ_0p80V_25C", "typ_0p50V_25C"}
 
 

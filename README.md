@@ -102,7 +102,7 @@ A row holds the times at which the edge passes 0, 2, 5, 10, 20 and so on up to 9
 
 A threshold shift is the increase of a transistor's threshold magnitude, so a positive shift slows both device types. It reaches the PSP instance inside each kit transistor through delvto, as in `alter @n.xdut.xn0.nsg13_lv_nmos[delvto] = 0.01`, and every shift that the flow applies passes through one mapping (`mutad/variation/shifts.py`) with the sign that delvto needs per device type. `mutad delvto` measures that sign on the inv_1 nMOS and pMOS from Id-Vg sweeps at 50 mV, 0.30 V and 1.20 V drain bias. It then applies plus and minus 50 mV once through the mapping and once through a DC source in series with the gate, and the constant-current threshold must move by the shift within 2% in both. Any miss stops the variation stage with a message that names the device type and the shift. Both signs are +1, and the worst error is 0.45% of the shift, on the pMOS (`reports/sensitivities.md`). Because delvto passes, the cell netlists are not rewritten with series gate sources.
 
-Every variation figure of an arc is taken at its chain point, one per arc, edge and supply. The path is a chain of identical stages of the arc, each loaded by four times the related pin's Liberty capacitance. In a positive-unate chain every stage switches the same way, so each edge is driven by its own output transition, solved as a fixed point of the table lookup. In an inverting chain the edges alternate, so the rising stage is driven by the fall transition of the stage before and the other way round, and the two slews are solved together (`mutad/variation/chain.py`). For nor3_1 A with B and C low at 1.20 V and 14.76 fF, cell_fall is 142.9 ps behind a 221.8 ps rise and cell_rise 225.2 ps behind an 87.1 ps fall. `mutad chain-check` runs ten stages of an arc in ngspice, each stage driving the next one's input and a capacitor of three pin capacitances, and compares stages 4 to 7 with the chain point's delays against 5% or 2 ps. Every chain is gated: `make` runs every arc of the library at 1.20 V and the four CI arcs (inv_1 A, nand2_1 A with B high, nor3_1 A with B and C low, xnor2_1 A with B low) at all seven supplies, and CI runs the CI arcs at all seven. On the ramp bench a lumped load of four pin capacitances looked faster than the real next stage in some arcs (inv_1 by 8.6% on the fall at 1.20 V and 14.4% on the rise at 0.30 V); the driven edge closed that gap, because the difference lay in the shape of the input and not in the load. `mutad heavy-check` holds a stage behind a heavy load to its table the same way: inv_1 driving 0.3 pF and the next inv_1, which drives a third inv_1 and three pin capacitances, at 1.20 V and 0.30 V. The second stage is looked up at the first stage's table transition and must match ngspice within 5% or 2 ps for both edges.
+Every variation figure of an arc is taken at its chain point, one per arc, edge and supply. The path is a chain of identical stages of the arc, each loaded by four times the related pin's Liberty capacitance. In a positive-unate chain every stage switches the same way, so each edge is driven by its own output transition, solved as a fixed point of the table lookup. In an inverting chain the edges alternate, so the rising stage is driven by the fall transition of the stage before and the other way round, and the two slews are solved together (`mutad/variation/chain.py`). For nor3_1 A with B and C low at 1.20 V and 14.76 fF, cell_fall is 142.9 ps behind a 221.8 ps rise and cell_rise 225.2 ps behind an 87.1 ps fall. `mutad chain-check` runs ten stages of an arc in ngspice, each stage driving the next one's input and a capacitor of three pin capacitances, and compares stages 4 to 7 with the chain point's delays against 5% or 2 ps. Every chain is gated: `make` runs every arc of the library at 1.20 V and the four CI arcs (inv_1 A, nand2_1 A with B high, nor3_1 A with B and C low, xnor2_1 A with B low) at all seven supplies, and CI runs the CI arcs at all seven. On the ramp bench the chain point was faster than the real chain in some arcs (inv_1 by 8.6% on the fall at 1.20 V and 14.4% on the rise at 0.30 V), because the ramp lacks the long tail of a driven edge. On the driven-edge bench it is slower instead, by 1.5% to 10% in the CI arcs, because four Liberty pin capacitances, charge over swing at the middle of the grid, overstate what the next stage's input draws before the edge's 50% point. The chains that still miss (nand2_1 A with B high at every supply, and a few arcs at 0.50 V and below) stand in `signoff/pending` by arc and supply, keyed `project:chain_point_load:CELL/STATE/CORNER`, and the check fails on a miss without its row and on a row whose chain passes. `mutad heavy-check` holds a stage behind a heavy load to its table the same way: inv_1 driving 0.3 pF and the next inv_1, which drives a third inv_1 and three pin capacitances, at 1.20 V and 0.30 V. The second stage is looked up at the first stage's table transition and must match ngspice within 5% or 2 ps for both edges.
 
 `mutad sensitivities` finds k for every arc, edge and transistor by central differences of plus and minus 10 mV on one transistor at a time, at the chain point and at the first, middle and last slew and load of the supply's base axes. The figures are kept in seconds per volt, because at a slow input and a light load a delay can be near zero, and the relative k of eq. 3 is k over the nominal delay at the chain point. All runs of one cell and supply go into one ngspice process (`mutad/decks/shift.sp.j2`), and each run alters delvto only where its vector differs from the run before. A run sizes its window from the committed estimates times exp(shift/vT), an upper bound on the slowdown because a device's current cannot fall faster than its weak-inversion exponential. Unsettled runs are retried as in characterisation and counted.
 

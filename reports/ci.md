@@ -1,6 +1,25 @@
 # CI time on 2 cores
 
-`.ci/run` builds three fixed samples under `build/ci/` and signs each off whole: `signoff/nominal.toml` (all eight cells at typ_1p20V_25C), `signoff/sweep.toml` (inv_1, nand2_1, nor3_1 and xnor2_1 at the six sweep corners) and `signoff/kit_sample.toml` (the same four cells at slow_1p08V_125C and fast_1p32V_m40C). All three libraries are built by one `make -j 2 ci-library ci-sampling`. The tests (pytest) run beside it in a process of their own, and so does the shift sampling, which needs no library: the WID check of every device size against the kit's Monte Carlo, the sampler check of the device classes of the four CI arcs, and their shift vectors. The variation stage then runs the delvto check, the ten-stage chains and the sensitivities of the four arcs (inv_1 A, nand2_1 A with B high, nor3_1 A with B and C low, xnor2_1 A with B low) at all seven supplies.
+`.ci/run` builds three fixed samples under `build/ci/` and signs each off whole: `signoff/nominal.toml` (all eight cells at typ_1p20V_25C), `signoff/sweep.toml` (inv_1, nand2_1, nor3_1 and xnor2_1 at the six sweep corners) and `signoff/kit_sample.toml` (the same four cells at slow_1p08V_125C and fast_1p32V_m40C). All three libraries are built by one `make -j nproc ci-library ci-sampling`, and each corner first makes its driver waveform record. The tests run beside it, and so does the shift sampling. The variation stage runs the delvto check, the gated ten-stage chains of the four CI arcs and the stage behind a heavy load, and the sensitivities of the four arcs at all seven supplies. Mapping and the reports of the three configurations run side by side.
+
+## Driven-edge bench (this change)
+
+A run of `CI=true HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a clean clone of commit b68c33d, on 2026-12-21, while builds of the whole library ran on the other six cores of the 8-core machine, reached these stages before it was stopped:
+
+| Stage | Time (s) |
+|---|---|
+| installs (virtual environment, pip) | 36 |
+| tests, characterisation and shift sampling side by side | 1,989 |
+| mapping (nine libraries, three configurations side by side) | 46 |
+| thresholds | 8 |
+| sweep fits | 17 |
+| total to the end of the sweep fits | 2,096 (34.9 minutes) |
+
+It was stopped in its variation stage because that commit's sample of nor3_1 at typ_0p30V_25C still had the header of the three-level inv_1 grid, so its `rebuilt` check would have failed; commit 00b108a renews the sample. The same stages took 1,929 s at 6579be6 on the ramp bench (48 + 1,814 + 47 + 7 + 13 s, the previous table below). The characterisation grew by 175 s although the new grids hold fewer points, because each corner now makes its driver waveform record first (17 to 56 CPU seconds a corner, nine corners) and its points have longer input edges. The variation stage now gates the chains of the four CI arcs at all seven supplies (about 250 CPU seconds against 32 at nominal alone, measured one chain at a time) and adds two heavy-load stages (about 2 CPU seconds each). On the ramp bench the variation, signoff and report stages took 587 s, so this change puts CI at roughly 2,096 + 587 + about 110 s on this machine with the other cores busy, about 46 minutes, just past the 45 minutes that the budget keeps. A full 2-core timing run of 00b108a with the other cores idle was not made in this session.
+
+The run that CI's verdict stands on is a clean clone of commit 00b108a with an empty HOME and all eight cores (`make -j 8`), which took 1,050 s in all (installs 53, tests, characterisation and shift sampling 636, mapping 28, thresholds 6, sweep fits 12, variation 175, signoff 88, report 52) and ended in SIGNOFF PASS for nominal, sweep and kit_sample, with 894 tests passed and 4 listed misses. Those figures are of eight cores and say nothing of the 2-core budget.
+
+## Ramp bench, commit 6579be6 (the previous figures)
 
 These figures come from one run of `CI=true HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a clean clone of commit 6579be6, on 2026-12-21, on an 8-core machine held to two of its cores while the other six stood idle. It ended in SIGNOFF PASS for all three configurations, with the lock check passing 2 of 2 items in each. For `nominal`, arcs passed 452 of 452 items, logic 8 of 8, liberty 28 of 28, reference and rebuilt passed, and the planted faults (`faults`, 4 of 4: pmos_sign, mv_as_v, mv_as_v_spread and rtn_dropped) were caught. For `sweep`, arcs passed 630 of 630, logic 24 of 24, liberty 96 of 96 and rebuilt 2 of 2. For `kit_sample`, arcs passed 208 of 208, logic 8 of 8, liberty 32 of 32, rebuilt 1 of 1 and reference 2 of 2. The tests ended with 697 passed and 3 listed misses.
 

@@ -49,13 +49,17 @@ VARIATION_REPORT_SOURCES := $(addprefix mutad/variation/,report.py handcheck.py 
 # The WID Monte Carlo, the samplers and their check never touch the shifted transients
 SAMPLING_SOURCES := $(addprefix mutad/variation/,params.py mismatch.py samplers.py samplercheck.py distributions.py) \
 	mutad/decks/mismatch.sp.j2
-VARIATION_SOURCES := $(filter-out $(VARIATION_REPORT_SOURCES) $(SAMPLING_SOURCES),$(wildcard mutad/variation/*.py)) \
+# The response models only read the sensitivity records and the shift vectors and run shifted points
+# of their own, so editing them runs no sensitivity again
+RESPONSE_SOURCES := $(addprefix mutad/variation/,response.py responsereport.py)
+VARIATION_SOURCES := $(filter-out $(VARIATION_REPORT_SOURCES) $(SAMPLING_SOURCES) $(RESPONSE_SOURCES),\
+	$(wildcard mutad/variation/*.py)) \
 	$(addprefix mutad/decks/,delvto.sp.j2 shift.sp.j2 chain.sp.j2 heavy.sp.j2)
 SOURCES := $(filter-out $(REPORT_SOURCES) $(BEYOND_SOURCES) $(VARIATION_SOURCES) $(SAMPLING_SOURCES),\
 	$(wildcard mutad/*.py mutad/decks/*.j2 mutad/templates/*.j2)) $(LIMITS)
 
 .PHONY: all library samples update-samples mapping thresholds sweep-fits signoff report test pending setup refine \
-	report-only bench ci ci-library ci-sampling clean variation sampling
+	report-only bench ci ci-library ci-sampling clean variation sampling response
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -254,6 +258,8 @@ $(VARIATION)/heavy/%.json: $(VENV)/done $(VARIATION_SOURCES) $(OUT)/run/%/result
 PARAMS := config/variation.toml
 SAMPLER_ARCS := $(if $(filter ci,$(ARCS)),$(CI_ARCS),$(VARIATION_CELLS))
 SAMPLE_RECORDS := $(foreach cell,$(VARIATION_CELLS),$(VARIATION)/samples/$(ARCS)/$(cell).json)
+# CI draws the parameter file's 100 vectors per cell and temperature, the whole library 200
+SAMPLE_VECTORS := $(if $(filter ci,$(ARCS)),,--vectors 200)
 PARAMS_REPORT := $(OUT)/reports/variation_params.$(CONFIG).md
 
 $(VARIATION)/wid.json: $(VENV)/done $(SAMPLING_SOURCES) $(SPEC_LIMITS) $(PARAMS)
@@ -263,7 +269,8 @@ $(VARIATION)/samplers_$(ARCS).json: $(VARIATION)/wid.json
 	$(MUTAD) sampler-check --limits $(SPEC_LIMITS) --params $(PARAMS) --wid $< --arcs $(SAMPLER_ARCS) --out $@
 
 $(VARIATION)/samples/$(ARCS)/%.json: $(VARIATION)/wid.json
-	$(MUTAD) samples --limits $(SPEC_LIMITS) --cell $* $(call arc_states,$*) --params $(PARAMS) --wid $< --out $@
+	$(MUTAD) samples --limits $(SPEC_LIMITS) --cell $* $(call arc_states,$*) --params $(PARAMS) --wid $< \
+		$(SAMPLE_VECTORS) --out $@
 
 $(PARAMS_REPORT): $(VARIATION)/wid.json $(VARIATION)/samplers_$(ARCS).json $(SAMPLE_RECORDS) $(VARIATION_REPORT_SOURCES)
 	$(MUTAD) variation-params-report --wid $(VARIATION)/wid.json --samplers $(VARIATION)/samplers_$(ARCS).json \
@@ -271,7 +278,26 @@ $(PARAMS_REPORT): $(VARIATION)/wid.json $(VARIATION)/samplers_$(ARCS).json $(SAM
 
 sampling: $(PARAMS_REPORT)
 
-variation: $(VARIATION_REPORT) $(PARAMS_REPORT)
+# The response models against full ngspice: per cell and supply one process runs every arc's new
+# device-curve points, sampled vectors and tail vectors at the chain point, and the report holds the
+# nominal gate and the pending rows of arcs and supplies that no model meets
+RESPONSE_RECORDS := $(foreach corner,$(SWEEP_CORNERS),$(foreach cell,$(VARIATION_CELLS),\
+	$(VARIATION)/response_$(ARCS)/$(corner)/$(cell).json))
+RESPONSE_REPORT := $(OUT)/reports/response.$(CONFIG).md
+
+$(VARIATION)/response_$(ARCS)/%.json: $(VARIATION)/$(ARCS)/%.json $(VARIATION)/samples/$(ARCS)/$$(*F).json \
+		$(RESPONSE_SOURCES) $(PARAMS)
+	$(MUTAD) response --corner $(*D) --limits $(SPEC_LIMITS) --cell $(*F) --result $(OUT)/run/$*/result.json \
+		--sensitivities $< --samples $(VARIATION)/samples/$(ARCS)/$(*F).json --params $(PARAMS) \
+		--drive $(call drive,$(*D)) --run-dir $(VARIATION)/run/$(ARCS)/response/$* --out $@
+
+$(RESPONSE_REPORT): $(RESPONSE_RECORDS) signoff/pending $(RESPONSE_SOURCES)
+	$(MUTAD) response-report --limits $(SPEC_LIMITS) --command "make OUT=$(OUT) CONFIG=$(CONFIG) ARCS=$(ARCS) variation" \
+		$(if $(filter ci,$(ARCS)),,--strict-rows) --out $@ $(RESPONSE_RECORDS)
+
+response: $(RESPONSE_REPORT)
+
+variation: $(VARIATION_REPORT) $(PARAMS_REPORT) $(RESPONSE_REPORT)
 
 # A configuration with the supply sweep runs the variation stage in its main job
 all: $(if $(FITS),variation)

@@ -14,7 +14,7 @@ from . import scaling, summary, sweepfits
 from . import MutadError
 from .kit import Kit, read_corners
 from .variation import VariationError, chaincheck, delvto, handcheck, mismatch, samplercheck, samplers, sensitivity
-from .variation import paramsreport
+from .variation import paramsreport, response, responsereport
 from .variation import report as variation_report
 from .variation.params import read_parameters
 
@@ -526,7 +526,8 @@ def command_samples(args) -> None:
     temps = sorted({corner.temp for corner in read_corners(Path(args.limits)).values()})
     arcs = " ".join(args.states) if args.states else "every arc"
     try:
-        record = samplers.sample_cell(kit, params, args.cell, temps, Path(args.wid) if args.wid else None, arcs)
+        record = samplers.sample_cell(kit, params, args.cell, temps, Path(args.wid) if args.wid else None, arcs,
+                                      args.vectors)
     except VariationError as problem:
         print(problem)
         raise
@@ -534,6 +535,45 @@ def command_samples(args) -> None:
     for temp, found in record["temps"].items():
         print(f"{args.cell} {arcs} at {temp} C: {len(found['vectors'])} shift vectors of "
               f"{len(found['transistors'])} transistors")
+
+
+def command_response(args) -> None:
+    kit = Kit(args.kit)
+    corner = _corner(kit, args)
+    result = characterise.load(Path(args.result))
+    if (result.get("cell"), result.get("corner")) != (args.cell, corner.name):
+        raise VariationError(f"{args.result} holds {result.get('cell')} at {result.get('corner')}, not {args.cell} at "
+                             f"{corner.name}")
+    record = response.response(kit, corner, result, characterise.load(Path(args.sensitivities)),
+                               characterise.load(Path(args.samples)), read_parameters(Path(args.params)),
+                               Path(args.run_dir), drive=_drive(args, corner))
+    characterise.save(record, Path(args.out))
+    for key, entry in record["states"].items():
+        if entry["worst"] is None:
+            text = "; ".join(f"{edge} {len(labels)} runs, the first {labels[0]}" for edge, labels in entry["unsettled"].items())
+            print(f"{args.cell} {corner.name} {key}: runs that did not settle after their retries: {text}")
+            continue
+        text = ", ".join(f"{model} {figures['sampled']:+.2f}% / {figures['tail']:+.2f}%"
+                         for model, figures in entry["worst"].items())
+        print(f"{args.cell} {corner.name} {key}: worst on sampled / tail vectors: {text}; chosen "
+              f"{entry['chosen'] or 'none'}")
+    print(f"{args.cell} {corner.name}: {record['vectors']} sampled vectors, {record['runs']} runs, "
+          f"{record['retries']} retried, model loads {record['model_loads']}")
+
+
+def command_response_report(args) -> None:
+    records = [characterise.load(Path(path)) for path in args.records]
+    corners = list(read_corners(Path(args.limits)).values())
+    text, problems = responsereport.build(records, corners, Kit(args.kit).header_corner, Path(args.pending),
+                                          run_stamp(), args.command, args.strict_rows)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"response report written to {out}")
+    if problems:
+        for problem in problems:
+            print(f"response: {problem}")
+        raise VariationError(f"{len(problems)} response checks fail; the report is written to {out}")
 
 
 def command_variation_params_report(args) -> None:
@@ -767,7 +807,31 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--params", required=True, help="variation parameter file")
     step.add_argument("--wid", help="record of mutad wid, needed where the WID source is the kit")
     step.add_argument("--out", required=True)
+    step.add_argument("--vectors", type=int, help="vectors per temperature; the parameter file's count if not given")
     step.set_defaults(function=command_samples)
+
+    step = sub.add_parser("response")
+    corner_arguments(step)
+    step.add_argument("--cell", required=True)
+    step.add_argument("--result", required=True, help="the cell's characterisation result at this corner")
+    step.add_argument("--sensitivities", required=True, help="record of mutad sensitivities, whose states are run")
+    step.add_argument("--samples", required=True, help="record of mutad samples for the cell")
+    step.add_argument("--params", required=True, help="variation parameter file")
+    step.add_argument("--run-dir", required=True)
+    step.add_argument("--out", required=True)
+    drive_argument(step)
+    step.set_defaults(function=command_response)
+
+    step = sub.add_parser("response-report")
+    step.add_argument("--limits", required=True, help="limits file that names the supplies of the records")
+    step.add_argument("--pending", default="signoff/pending", help="the pending list, where an arc without a model "
+                      "must stand")
+    step.add_argument("--strict-rows", action="store_true", help="fail on a listed row whose arc meets the bound; "
+                      "for the build with the most vectors")
+    step.add_argument("--command", required=True)
+    step.add_argument("--out", required=True)
+    step.add_argument("records", nargs="+")
+    step.set_defaults(function=command_response_report)
 
     step = sub.add_parser("variation-params-report")
     step.add_argument("--wid", required=True)

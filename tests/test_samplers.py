@@ -125,6 +125,11 @@ def test_cell_vectors(kit, params, tmp_path):
     found = record["temps"]["25"]
     assert np.asarray(found["vectors"]).shape == (params.vectors, 6)
     assert {entry["sigma"] for entry in found["transistors"]} == {10 * MV}
+    # The whole library's count, given on the command line
+    more = sample_cell(kit, params, "sg13g2_nor3_1", [25.0], path, "A__B0_C0", 200)
+    assert np.asarray(more["temps"]["25"]["vectors"]).shape == (200, 6)
+    with pytest.raises(VariationError, match="0 draws asked for"):
+        sample_cell(kit, params, "sg13g2_nor3_1", [25.0], path, "A__B0_C0", 0)
     with pytest.raises(VariationError, match="no predicted WID sigma .* at 125 C"):
         sample_cell(kit, params, "sg13g2_nor3_1", [25.0, 125.0], path, "A__B0_C0")
 

@@ -302,7 +302,7 @@ def test_unsettled_runs_are_retried_and_counted(inverter, nominal, header, drive
     runs = [Run(target, vector, point, 0) for vector in ({}, {"XN0": 0.01}, {"XN0": -0.01})]
     windows = []
 
-    def settles_late(kit, corner, cell, items, devices, signs, run_dir, name, limits):
+    def settles_late(kit, corner, cell, items, devices, signs, run_dir, name, limits, measure_with=None):
         windows.append((name, [item.point.settle[0] for item in items]))
         return [object() if item.point.settle[0] > 10 * point.settle[0] or not item.shifts else None
                 for item in items], 1

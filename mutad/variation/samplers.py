@@ -119,16 +119,17 @@ def sample_shifts(params: Parameters, transistors: list[Transistor], sigmas: np.
 # Vectors of one cell
 
 def sample_cell(kit: Kit, params: Parameters, cell: str, temps: list[float], wid_record: Path | None,
-                arcs: str) -> dict:
-    """The cell's vectors at each temperature. Every supply of one temperature takes the same vectors,
-    as one die does."""
+                arcs: str, count: int | None = None) -> dict:
+    """The cell's vectors at each temperature, count of them or the parameter file's number. Every
+    supply of one temperature takes the same vectors, as one die does."""
+    count = params.vectors if count is None else count
     transistors = cell_transistors(kit, cell)
     predicted = read_sigmas(wid_record) if params.wid_source == "kit" and wid_record else None
     record = {"cell": cell, "arcs": arcs, "seed": params.seed, "wid_source": params.wid_source,
               "rtn_source": params.rtn_source, "temps": {}}
     for temp in temps:
         sigmas = wid_sigmas(params, transistors, predicted, temp)
-        shifts = sample_shifts(params, transistors, sigmas, params.vectors, params.seed, f"{cell} {arcs} at {temp:g} C")
+        shifts = sample_shifts(params, transistors, sigmas, count, params.seed, f"{cell} {arcs} at {temp:g} C")
         record["temps"][f"{temp:g}"] = {
             "transistors": [{"name": transistor.name, "model": transistor.model, "w": transistor.size.w,
                              "l": transistor.size.l, "ng": transistor.size.ng, "sigma": float(sigma)}

@@ -122,7 +122,9 @@ def with_alters(runs: list[Run], cell: Cell, devices: list[tuple[str, str]], sig
 
 
 def simulate(kit: Kit, corner: Corner, cell: Cell, runs: list[Run], devices, signs, run_dir: Path, name: str,
-             limits: dict) -> tuple[list[measure.Edge | None], int]:
+             limits: dict, measure_with=None) -> tuple[list, int]:
+    """The runs in one process, each measured by measure_with (measure_run unless given)."""
+    measure_with = measure_with or measure_run
     run_dir.mkdir(parents=True, exist_ok=True)
     raw = run_dir / f"{name}.raw"
     raw.unlink(missing_ok=True)
@@ -138,7 +140,7 @@ def simulate(kit: Kit, corner: Corner, cell: Cell, runs: list[Run], devices, sig
         raise VariationError(f"{cell.name} {name}: cannot read the shifted runs ({problem})") from None
     if len(plots) != len(runs):
         raise VariationError(f"{cell.name} {name}: raw file holds {len(plots)} transients for {len(runs)} runs")
-    return [measure_run(run, plot, cell, limits) for run, plot in zip(runs, plots)], used.model_loads
+    return [measure_with(run, plot, cell, limits) for run, plot in zip(runs, plots)], used.model_loads
 
 
 def measure_run(run: Run, plot: rawfile.Plot, cell: Cell, limits: dict) -> measure.Edge | None:
@@ -152,12 +154,14 @@ def measure_run(run: Run, plot: rawfile.Plot, cell: Cell, limits: dict) -> measu
     return found if found.settled else None
 
 
-def run_all(kit, corner, cell, runs, devices, signs, run_dir, limits):
-    """Retries as in characterisation. A run that never settles fails its arc with its vector."""
+def run_all(kit, corner, cell, runs, devices, signs, run_dir, limits, measure_with=None, keep_unsettled=False):
+    """Retries as in characterisation. A run that never settles fails its arc with its vector: here,
+    or with keep_unsettled in the caller, which gets None for it."""
     results, loads, retried, missing = characterise.retry_unsettled(
-        lambda items, suffix: simulate(kit, corner, cell, items, devices, signs, run_dir, "shifted" + suffix, limits),
+        lambda items, suffix: simulate(kit, corner, cell, items, devices, signs, run_dir, "shifted" + suffix, limits,
+                                       measure_with),
         runs, lambda run, factor: Run(run.target, run.shifts, bench.stretched(run.point, factor), run.edge))
-    if missing:
+    if missing and not keep_unsettled:
         raise VariationError(f"{cell.name} {corner.name}: {runs[missing[0]].label} and {len(missing) - 1} more runs "
                              f"did not settle after {bench.RETRIES} retries")
     return results, loads, retried

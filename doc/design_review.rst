@@ -19,7 +19,8 @@ library's own transitions. DR-37 to DR-41 come from a third review, of the
 change that adds kit corners, the sweep slew range, variation and the worst
 of N, by one reviewer with the requirements and the whole plan, using short
 ngspice probes. DR-52 to DR-54 were found while the sensitivities were
-built, and DR-61 while the WID Monte Carlo check was built. DR-55 to DR-60
+built, DR-61 while the WID Monte Carlo check was built, and DR-62 to DR-64
+while the response models were built. DR-55 to DR-60
 come from a fourth review, of the change that adds the driven-edge bench,
 the kit corners' last index, k tables for SDF instances and the timed
 paths, by one reviewer with the requirements and the whole plan, using
@@ -212,8 +213,14 @@ test or run that covers each fix today.
        Kolmogorov-Smirnov distance, each at a two-sided level of 1e-4). The
        ``[[fault]]`` entry rtn_dropped plants tests/faults/rtn_dropped.patch
        and the check then misses on every class of nor3_1 (mean z of -10 to
-       -21). The linear-model part is not built yet and waits for the
-       response check (project:linear_model_check).
+       -21). The linear-model part is ``mutad response`` with its report
+       (``make variation``): at the nominal supply the linear model must
+       meet 5% on each sampled vector and 10% of ngspice's change wherever
+       that exceeds 2%, and every device also runs a tail vector at its
+       77 mV RTN quantile. tests/test_response.py,
+       test_nominal_gate_on_ngspice_runs_of_inv_1, holds the committed
+       ngspice runs of inv_1 at 1.20 V: with its own k the gate passes, and
+       with every k halved the change rule misses on both edges.
    * - DR-12
      - medium
      - Moment-based LVF read as skew-normal cannot go past a skewness of
@@ -293,8 +300,14 @@ test or run that covers each fix today.
      - The response follows the curvature, with ln d tabulated from ngspice
        against each device's shift. Worst-of-N and SDF figures are withheld
        for any arc and supply where the chosen response misses its bound.
-     - Not built yet. It waits for variation and worst of N, and the
-       withholding rule is on the pending list.
+     - The tabulated response is built: ``mutad response`` runs each
+       device's curve from -50 to +150 mV, and the report chooses per arc
+       and supply the simplest model that meets 5% on the sampled and tail
+       vectors, or lists the arc and supply in signoff/pending
+       (project:response_model:CELL/STATE/CORNER), which the report
+       requires. At 0.50 V on the CI build the device-curve model is chosen
+       for every CI arc (reports/response.md). Withholding the figures
+       themselves waits for the worst of N (project:worst_of_n).
    * - DR-17
      - high
      - Relative sensitivities fail where the nominal delay is near zero or
@@ -305,8 +318,13 @@ test or run that covers each fix today.
      - Sensitivities are stored and interpolated in seconds per volt. SDF
        min and max are typ plus a per-stage delay increment, and the
        log-linear response is used only where delays are positive.
-     - Not built yet. It waits for variation and SDF, and the rule is on the
-       pending list.
+     - The sensitivities are stored in seconds per volt
+       (mutad/variation/sensitivity.py). The log-linear and device-curve
+       models are undefined wherever a delay of the edge's runs is not
+       positive, which leaves only the linear one to be chosen there
+       (tests/test_response.py,
+       test_log_models_are_undefined_where_a_delay_is_not_positive). The SDF
+       part waits for SDF (project:sdf).
    * - DR-18
      - high
      - The CI budget leaves out the sensitivity runs that the LVF tables
@@ -341,7 +359,16 @@ test or run that covers each fix today.
        from above until the response models exist: nor3_1 A falling at
        0.30 V with +100 mV on XN0 settles without a retry and slows 8.62
        times (reports/sensitivities.md, "Large shift on the conducting
-       nMOS", in every build that runs nor3_1 A).
+       nMOS", in every build that runs nor3_1 A). The response stage sizes
+       every shifted run by a quadratic in ln d from the slope and bend of
+       the sensitivity runs, capped by exp(shift/vT), and runs each
+       device's curve to +150 mV: on the whole-library build nor3_1 A
+       falling at 0.30 V slows 7.82 times at +100 mV and 29.3 times at
+       +150 mV on XN0 alone, both measured (reports/response.md, "Large
+       shifts"). Where a shift leaves the output at a ratioed level off
+       its rail the run is judged by DR-63, and a run that still does not
+       settle fails its arc by name (tests/test_response.py,
+       test_unsettled_arc_needs_its_row_and_fails_the_nominal_gate).
    * - DR-20
      - medium
      - Window estimates per state, slew and load would be the delay and
@@ -594,7 +621,13 @@ test or run that covers each fix today.
        ngspice by -5.7% at -25 mV and by -37% at a 77 mV RTN tail.
      - A third model sums per-device response curves in ln d, and the
        simplest model that meets 5% on sampled and tail vectors is used.
-     - Not built yet. It waits for the response models.
+     - ``mutad response`` and reports/response.md. At 0.30 V on the CI
+       build, inv_1 A misses by -16.6% / -58.1% with the linear model and
+       by -7.4% / -32.1% with the log-linear one (sampled / tail), and the
+       device-curve model meets the bound at -0.3% / +0.4%.
+       tests/test_response.py, test_synthetic_quadratic_response: on ln d
+       quadratic in each shift the device-curve model stays within 0.5%
+       and both straight ones miss 5%.
    * - DR-39
      - medium
      - The 10%-of-change rule fails on correct code at a tail vector: for
@@ -603,7 +636,12 @@ test or run that covers each fix today.
        per-sample error is 1.8%.
      - The change rule applies to sampled vectors. Tail vectors hold the
        response model to 5% per sample.
-     - Not built yet. It waits for the response models.
+     - ``mutad response``: the change rule is judged on the sampled vectors
+       only, and each device's tail vector at its 77 mV RTN quantile holds
+       every model to 5% per sample. On inv_1 at 1.20 V the linear model is
+       -1.43% on the tail vectors and within 0.22% on the sampled ones
+       (reports/response.md); tests/test_response.py,
+       test_change_rule_limits and test_nominal_gate_on_ngspice_runs_of_inv_1.
    * - DR-40
      - medium
      - A WID sigma from A_VT alone misses the kit's Monte Carlo spread on
@@ -876,3 +914,52 @@ test or run that covers each fix today.
      - tests/test_mismatch.py, test_length_term_with_1000_draws, and
        test_dropped_length_term_fails_at_200_draws, a strict expected
        failure listed as project:wid_length_at_200.
+   * - DR-62
+     - low
+     - The device curves were first interpolated with the Fritsch and
+       Carlson monotone cubic, whose node slopes are harmonic means of the
+       neighbouring secants. On the unequal spacing of the curve's shifts
+       (-50, -10, 0, +10, +50, +100, +150 mV) it misses ln d = 15.1 s +
+       93.5 s^2, the inv_1 fall of DR-38, by up to 1.1% in delay between
+       the points, a fifth of the bound spent on interpolation alone.
+     - Steffen's monotone cubic takes each node's slope from the parabola
+       through it and its neighbours, limited to twice the smaller secant,
+       and so reproduces a parabola wherever the limit does not act. On the
+       same 0.30 V runs inv_1 A moved from +0.48% to -0.29% on the sampled
+       vectors.
+     - tests/test_response.py: test_curve_reproduces_a_parabola_on_unequal_spacing,
+       the hand value in the last interval, the flat slope at a local
+       extremum and test_synthetic_quadratic_response.
+   * - DR-63
+     - medium
+     - A large shift can leave a cell's output at a ratioed level off its
+       rail. nand2_1 A with B high at 0.30 V, +150 mV on the lower nMOS:
+       the output falls in time and then stays at 6.06 mV, 2.02% of the
+       supply, because the off pMOS leaks against the weakened stack. The
+       bench's rule (within 2% of the supply from the rail) never passes,
+       and three retries ran windows of 10 ms with 293,151 solver points
+       before the cell failed.
+     - A shifted run also counts as settled where its output ends past the
+       far slew threshold (20% or 80% of the supply) and moves by no more
+       than 0.2% of the supply over the last fifth of its window. Such runs
+       are counted in the record and the report names the furthest.
+     - tests/test_response.py, test_ratioed_rule_limits (just past and
+       just short of the threshold and of the drift) and the rising case;
+       the response stage of every build.
+   * - DR-64
+     - medium
+     - The device-curve model sums per-device curves in ln d, which is
+       right for devices that share one conducting path but not for
+       devices whose effects add in delay. xnor2_1 A with B low at 0.30 V,
+       falling output, sampled vector 71: XN3 at +26.1 mV alone moves the
+       delay 1.276 times and XN2 at -30.7 mV alone 0.722 times; ngspice
+       gives 0.985 with both, the product 0.922 (-6.4%) and the sum of the
+       two changes 0.999 (+1.4%).
+     - None yet. The arc and supply get no worst-of-N figure and stand in
+       signoff/pending with the measured errors of all three models, as the
+       plan asks where no model meets the bound. A model that combines the
+       curves of such devices in delay is a candidate for the worst-of-N
+       change.
+     - reports/response.md and the pending row
+       project:response_model:sg13g2_xnor2_1/A__B0/typ_0p30V_25C, which
+       the response report requires while the arc misses.

@@ -128,7 +128,7 @@ def test_log_models_are_undefined_where_a_delay_is_not_positive():
 
 
 @pytest.mark.parametrize("damage, message", [
-    (lambda f, c: f.__setitem__("delay", float("nan")), "not finite"),
+    (lambda f, c: f.__setitem__("delay", float("nan")), "not a finite number"),
     (lambda f, c: f.__setitem__("delay", -1e-12), "not positive"),
     (lambda f, c: f["plus"].pop("XN0"), "no sensitivity figures"),
     (lambda f, c: c["XN0"].__setitem__(0.05, "garbled"), "not a number"),

@@ -142,13 +142,16 @@ class Models:
 
 
 def _delay(value, where: str) -> float:
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise VariationError(f"{where}: delay {value!r} is not a number") from None
-    if not math.isfinite(value):
-        raise VariationError(f"{where}: delay {value!r} is not finite")
-    return value
+    return distributions._finite(f"{where}: delay", value)
+
+
+def log_slope(figures: dict, name: str, step: float) -> float:
+    """The central difference of ln d over the sensitivity runs, per volt; k over the nominal delay
+    where a delay of those runs is not positive, which only sizes windows."""
+    plus, minus = figures["plus"][name], figures["minus"][name]
+    if min(plus, minus) > 0:
+        return (math.log(plus) - math.log(minus)) / (2 * step)
+    return figures["k"][name] / figures["delay"]
 
 
 def build_models(figures: dict, curve_delays: dict[str, dict[float, float]], devices: list[str], step: float,
@@ -173,8 +176,7 @@ def build_models(figures: dict, curve_delays: dict[str, dict[float, float]], dev
     positive = all(delay > 0 for found in points.values() for delay in found.values())
     slopes = curves = None
     if positive:
-        slopes = {name: (math.log(points[name][step]) - math.log(points[name][-step])) / (2 * step)
-                  for name in devices}
+        slopes = {name: log_slope(figures, name, step) for name in devices}
         curves = {}
         for name in devices:
             shifts = sorted(points[name])
@@ -449,8 +451,8 @@ def response(kit: Kit, corner: Corner, result: dict, record: dict, samples: dict
                              f"{cell.name} at {corner.name}")
     step = float(record["step"])
     signs = record["signs"]
-    devices = [name for name, _ in sensitivity.shifted_devices(cell)]
     device_models = sensitivity.shifted_devices(cell)
+    devices = [name for name, _ in device_models]
     vectors = sampled_vectors(samples, corner.temp, devices, cell.name)
     tails = tail_shifts(kit, params, cell.name)
     axes = corner_axes(grid_file(corner.name), header, kit.ships_tables(corner))
@@ -469,9 +471,7 @@ def response(kit: Kit, corner: Corner, result: dict, record: dict, samples: dict
             raise VariationError(f"{cell.name} {corner.name} {key}: no committed window estimates")
         for edge in chain.EDGES:
             figures = entry["edges"][edge]["points"]["chain"]
-            slopes = {name: (math.log(figures["plus"][name]) - math.log(figures["minus"][name])) / (2 * step)
-                      if min(figures["plus"][name], figures["minus"][name]) > 0 else figures["k"][name] / figures["delay"]
-                      for name in devices}
+            slopes = {name: log_slope(figures, name, step) for name in devices}
             bends = curvatures(figures, devices, step)
             target = sensitivity.Target(key, "response", edge, figures["slew"], figures["load"])
             base = bench.make_point(state, target.slew, target.load, corner, header.slew_band, estimates,

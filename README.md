@@ -19,7 +19,8 @@ Make creates `build/venv` (with the system's packages) and installs the package 
 | `make ci` | builds the three samples that CI signs off under `build/ci/` (all eight cells at typ_1p20V_25C, inv_1, nand2_1, nor3_1 and xnor2_1 at the six sweep corners, and the same four cells at slow_1p08V_125C and fast_1p32V_m40C) and runs `signoff run` on `signoff/nominal.toml`, `signoff/sweep.toml` and `signoff/kit_sample.toml`; `.ci/run` does the same stage by stage |
 | `make refine CORNER=typ_0p30V_25C` | generator that rewrites `config/grids/CORNER.toml` and `reports/refine_CORNER.md` (nominal by default); `CELLS=sg13g2_inv_1` refines one cell and keeps the others' grids |
 | `make bench` | runs a fixed list of inv_1, a221oi_1 and mux2_1 points three ways and writes `build/reports/bench_typ_1p20V_25C.md` (see `reports/bench.md`) |
-| `make variation` | the delvto check, the chain points and the per-transistor sensitivities of every arc at the seven supplies, the chain check and `build/reports/sensitivities.CONFIG.md` (see `reports/sensitivities.md`); the WID sigma of every device size against the kit's Monte Carlo, the sampler check, the shift vectors of every cell and supply and `build/reports/variation_params.CONFIG.md` (see `reports/variation_params.md`); `ARCS=ci` keeps the four arcs that CI runs |
+| `make variation` | the delvto check, the chain points and the per-transistor sensitivities of every arc at the seven supplies, the chain check and `build/reports/sensitivities.CONFIG.md` (see `reports/sensitivities.md`); the WID sigma of every device size against the kit's Monte Carlo, the sampler check, the shift vectors of every cell and supply and `build/reports/variation_params.CONFIG.md` (see `reports/variation_params.md`); the response models against full ngspice on the same shift vectors and `build/reports/response.CONFIG.md` (see `reports/response.md`); `ARCS=ci` keeps the four arcs that CI runs |
+| `make response` | the response part of `make variation` alone: per cell and supply one ngspice process runs each arc's device-curve points, sampled vectors (100 per arc and supply with `ARCS=ci`, 200 otherwise) and tail vectors at the chain point, and the report chooses each arc's model and holds the nominal gate |
 | `make sampling` | the shift-sampling part of `make variation` alone: the WID check, the sampler check, the shift vectors and their report |
 | `make update-samples` | copies the one-cell libraries of the configuration (nor3_1 and o21ai_1 at nominal, nor3_1 at 0.60 V, 0.30 V and slow_1p08V_125C) into `samples/`, which signoff holds to the fresh build |
 
@@ -62,6 +63,7 @@ CI also runs the mapping check on every library it wrote, the thresholds, the un
 | Sweep fits | `mutad/currents.py`, `mutad/stagefit.py`, `mutad/sweepfits.py` | eqs. 20 to 22 of the Islam and Onodera paper fitted to the on current, eq. 18 fitted per arc, slew row and supply, and `build/reports/sweep_fits.CONFIG.md` with a plot under `build/plots/` |
 | Variation | `mutad/variation/`, `mutad/decks/delvto.sp.j2`, `shift.sp.j2`, `chain.sp.j2` | the delvto check, chain points, per-transistor sensitivities at them, ten-stage chains against them and `build/reports/sensitivities.CONFIG.md` |
 | Shift sampling | `config/variation.toml`, `mutad/variation/params.py`, `mismatch.py`, `samplers.py`, `samplercheck.py`, `distributions.py`, `mutad/decks/mismatch.sp.j2` | WID sigma per device size held to the kit's Monte Carlo, shift vectors per cell and supply, the sampler check with eq. 11, and `build/reports/variation_params.CONFIG.md` |
+| Response models | `mutad/variation/response.py`, `responsereport.py` | per arc and supply: the linear (eq. 3), log-linear and device-curve models against ngspice on the sampled and tail shift vectors, the chosen model, the supply where the linear model first breaks, and `build/reports/response.CONFIG.md` |
 | Bench | `mutad/benchmark.py` | CPU seconds a point in one process and in one process per point, and the step cap's error |
 
 The input of every simulated table point is a driven edge, not a straight ramp (see Driver waveforms below). Its 20% to 80% time is the table slew (derate 1). Each point runs the rising and then the falling input, each as a transient of its own that starts from the DC operating point, and every point of a cell runs in one ngspice process with `alter`, so the models load once per cell for all grid points. The DC start matters where a cell has a floating internal node. In o21ai_1 with A1 high and A2 low, the node between the A1 and A2 pMOS is only partly discharged when a falling edge is followed at once by a rising one, and rise_transition at 0.95 ns and 6.6 fF reads 214.8 ps that way against 220.7 ps from a DC start, which is how signoff simulates. The truth table is a short run of its own, and the unseen points and any retries are separate runs.
@@ -117,6 +119,14 @@ A shift vector holds one shift per transistor of a cell, in volts: a normal WID 
 The RTN part is lognormal by default, with the parameters that section II-D of the Islam and Onodera paper extracted (ln of the shift in mV normal with mean -0.15 and deviation 0.90). The alternative is the trap model of the Takeuchi paper: a Poisson number of traps (mean 1.2, the figure that the same section of the Islam and Onodera paper takes) with exponential amplitudes whose mean, 0.967 mV, is the mean of that section's single-trap lognormal. The kit gives no RTN data, so both apply unscaled to every size, and `scale_with_area` turns on the area scaling of eq. 4 of the Islam and Onodera paper and eq. 14 of the Takeuchi paper. Every draw takes an explicit seed. A shift beyond 0.3 V fails its arc by name, because no physical shift of these devices comes near it. `mutad samples` writes the vectors of one cell at each temperature for the response models, and every supply of that temperature takes the same vectors, as one die does.
 
 `mutad sampler-check` draws 10,000 shifts of every device class of the arcs it is given, with each RTN source, and compares the sum of WID and RTN with its numerical convolution and the RTN part with its own distribution. Mean and variance are judged by their z scores, seven quantiles by the binomial interval of the count below each, and the whole by the Kolmogorov-Smirnov distance, each at a two-sided level of 1e-4. The Poisson-exponential mixture is the sum over trap counts of eqs. 8 to 11 of the Takeuchi paper with its atom at zero. The same command checks eq. 11 against eq. 10 convolved with itself numerically (eq. 7), for N from 1 to 10, in x over Lambda: the density within 1e-4 of its peak and the survival function within 1% down to 3e-7. It also writes the QQ points of each class for the datasheet. Two planted patches go with these parts. `tests/faults/mv_as_v.patch` makes the reader take millivolts as volts, and signoff's `[[fault]]` entries `mv_as_v` and `mv_as_v_spread` hold that the shift bound then fails on the vectors of nor3_1 A and that the spread test, whose expected sigma is a literal of `tests/cases/variation_spread_expected.toml`, misses. `tests/faults/rtn_dropped.patch` leaves the RTN part out, and the entry `rtn_dropped` holds that the sampler check misses on the device classes of nor3_1 A.
+
+### Response models
+
+`mutad response` turns a shift vector into the stage delay of each edge at an arc's chain point in three ways and holds each against full ngspice on the same vectors. The linear model is eq. 3, the nominal delay plus k times each shift with k in seconds per volt from the sensitivity runs. The log-linear model moves ln d by the central difference of ln d over the same plus and minus 10 mV runs, because the sub-threshold current is exponential in the threshold. The device-curve model moves ln d by each device's own curve, tabulated at -50, -10, 0, +10, +50, +100 and +150 mV (the middle three from the sensitivity runs) and interpolated with Steffen's monotone cubic, which reproduces a parabola where the Fritsch and Carlson rule missed one by 1.1% on these unequal steps (DR-62); beyond the ends it is straight. Per cell and supply one ngspice process runs the new curve points, the cell's sampled vectors (from `mutad samples`, 100 per temperature in CI and 200 in `make`, the same at every supply of a temperature) and the tail vectors: one device at a time at its RTN shift of upper tail probability (1 - q) / N for the largest N of the parameter file, 76.9 mV for the lognormal default. Every process also repeats the nominal run of each chain point, which must agree with the sensitivity record within 1e-4, so a record of another point or build fails.
+
+A shifted run sizes its window from the committed estimates times the slowdown of a quadratic in ln d, from the slope and bend of the sensitivity runs, capped by exp(shift/vT). Unsettled runs are retried as everywhere and counted. A large shift can leave the output at a ratioed level off its rail (nand2_1 at 0.30 V with +150 mV on its lower nMOS ends at 6.06 mV, 2.02% of the supply), so a shifted run also counts as settled where its output ends past the far slew threshold and moves by no more than 0.2% of the supply over the last fifth of its window (DR-63); the report counts such runs. A run that still does not settle fails its arc by name, and the arc gets no model.
+
+The report (`build/reports/response.CONFIG.md`, committed as `reports/response.md`) gives per arc and supply each model's worst per-sample error on the sampled and the tail vectors, over both edges, the chosen model, which is the simplest that meets 5% on both, and the supply from the highest down where the linear model first misses 5% on the sampled vectors. At the nominal supply the linear model is gated: 5% on every sampled vector, and within 10% of ngspice's change wherever that change exceeds 2% of the nominal delay, so a model with every k halved fails (DR-11, DR-39). An arc and supply where no model meets the bound, or whose runs did not settle, must stand in `signoff/pending` as `project:response_model:CELL/STATE/CORNER`, and it will get no worst-of-N figure. A row whose arc meets the bound fails only the build with the most vectors (`make`), because an arc can miss on 200 vectors and pass on CI's 100.
 
 Every Python job runs with one BLAS thread (`OPENBLAS_NUM_THREADS=1`), as every ngspice run has one thread. A threaded BLAS made the sampler check of five classes take 13 CPU minutes on 8 cores.
 

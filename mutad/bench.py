@@ -179,7 +179,12 @@ def render_truth_deck(kit: Kit, corner: Corner, cell_name: str, ports: list[str]
         cell_spice=kit.cell_spice.name, reltol=RELTOL)
 
 
-def render_char_deck(kit: Kit, corner: Corner, cell: Cell, points: list[Point], raw: str, kind: str) -> str:
+def render_char_deck(kit: Kit, corner: Corner, cell: Cell, points: list[Point], raw: str, kind: str,
+                     edges: list[tuple[int, ...]] | None = None) -> str:
+    """Every point's input edges in one process, both of each point unless edges names them."""
+    edges = edges or [(0, 1)] * len(points)
+    if len(edges) != len(points):
+        raise ValueError(f"{len(edges)} edge lists for {len(points)} points")
     return environment().get_template("char.sp.j2").render(
-        corner=corner, cell=cell, points=points, raw=raw, kind=kind,
+        corner=corner, cell=cell, points=points, edges=edges, raw=raw, kind=kind,
         cell_spice=kit.cell_spice.name, reltol=RELTOL)

@@ -4,19 +4,41 @@ from __future__ import annotations
 
 import argparse
 import datetime
+import importlib.util
 import subprocess
 import sys
 from pathlib import Path
 
-from . import (benchmark, cells, characterise, devices, extrapolation, grids, histograms, liberty, mapping, pending,
-               refine, report, waveforms)
-from . import scaling, summary, sweepfits
 from . import MutadError
 from .kit import Kit, read_corners
-from .variation import VariationError, chaincheck, delvto, handcheck, mismatch, samplercheck, samplers, sensitivity
-from .variation import paramsreport, response, responsereport
-from .variation import report as variation_report
+from .variation import VariationError
 from .variation.params import read_parameters
+
+
+def _lazy(name: str):
+    """The module, loaded on its first use, so that each command imports only what it runs. Importing
+    every stage took 3.6 CPU seconds a process (SciPy's statistics and Matplotlib), against 0.5 s for
+    what characterisation needs, in each of the 256 processes of a CI run."""
+    if name in sys.modules:
+        return sys.modules[name]
+    spec = importlib.util.find_spec(name)
+    if spec is None:
+        raise ImportError(f"no module {name}")
+    spec.loader = importlib.util.LazyLoader(spec.loader)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+(benchmark, cells, characterise, devices, extrapolation, grids, histograms, liberty, mapping, pending, refine, report,
+ waveforms, scaling, summary, sweepfits) = (_lazy(f"mutad.{name}") for name in (
+    "benchmark", "cells", "characterise", "devices", "extrapolation", "grids", "histograms", "liberty", "mapping",
+    "pending", "refine", "report", "waveforms", "scaling", "summary", "sweepfits"))
+(chaincheck, delvto, handcheck, mismatch, samplercheck, samplers, sensitivity, paramsreport, response, responsereport,
+ variation_report) = (_lazy(f"mutad.variation.{name}") for name in (
+    "chaincheck", "delvto", "handcheck", "mismatch", "samplercheck", "samplers", "sensitivity", "paramsreport",
+    "response", "responsereport", "report"))
 
 
 def _corner(kit: Kit, args):

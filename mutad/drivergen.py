@@ -99,14 +99,15 @@ def run_rows(kit: Kit, corner: Corner, cell: cells.Cell, rows: list[Row], drive:
         raw = run_dir / f"{suffix}.raw"
         raw.unlink(missing_ok=True)
         deck = run_dir / f"{suffix}.sp"
-        deck.write_text(bench.render_char_deck(kit, corner, cell, [p for _, _, p in points], raw.name, suffix))
+        # Only the edge that makes the row's output runs
+        deck.write_text(bench.render_char_deck(kit, corner, cell, [p for _, _, p in points], raw.name, suffix,
+                                               [(edge,) for _, edge, _ in points]))
         run_deck(kit, deck, aborts_checked=True)
         plots = rawfile.read_raw(raw)
-        if len(plots) != 2 * len(points):
+        if len(plots) != len(points):
             raise DriverError(f"{deck}: {len(plots)} transients for {len(points)} points")
         missing = []
-        for k, (index, edge, point) in enumerate(points):
-            plot = plots[2 * k + edge]
+        for (index, edge, point), plot in zip(points, plots):
             row = rows[index]
             if plot["time"][-1] < point.window(edge):
                 missing.append(index)
@@ -246,6 +247,7 @@ def generate(kit: Kit, corner: Corner, axes: Axes, inverter_estimates: Estimates
     pairs = list(zip(slews, slews[1:]))
     log = []
     added = []
+    retried, added_passes = first["retried"], []
     for round_number in range(MAX_ROW_ROUNDS + 1):
         misses = []
         results = check_pairs(kit, corner, record, pairs, checks, axes, header, limits, run_dir / "check",
@@ -266,13 +268,15 @@ def generate(kit: Kit, corner: Corner, axes: Axes, inverter_estimates: Estimates
         new_slews = [m for _, _, m in misses]
         new_rows, info = solve_rows(kit, corner, inverter, new_slews, record, inverter_estimates, header,
                                     run_dir / "inverter", f"added{round_number}")
+        retried += info["retried"]
+        added_passes.append(info["passes"])
         all_rows += new_rows
         added += new_slews
         record = merged(record, waveforms.build(corner.name, [r.shape for r in new_rows if r.rising],
                                                 [r.shape for r in new_rows if not r.rising], limits))
         pairs = [pair for a, b, m in misses for pair in ((a, m), (m, b))]
     report = {
-        "driver": waveforms.DRIVER_CELL, "passes": first["passes"], "retried": first["retried"],
+        "driver": waveforms.DRIVER_CELL, "passes": first["passes"], "added_passes": added_passes, "retried": retried,
         "rows": [{"slew": r.slew, "edge": "rise" if r.rising else "fall", "load": r.load, "transition": r.measured,
                   "unloaded": r.unloaded} for r in sorted(all_rows, key=lambda r: (r.slew, not r.rising))],
         "added": added, "checks": log,

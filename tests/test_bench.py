@@ -74,6 +74,23 @@ def test_point_without_estimates_takes_the_fallback(nominal, header, drive):
         assert point.window(edge) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
+def test_char_deck_runs_the_named_edges(kit, nominal, header, drive):
+    """The driver rows run only the edge that makes their output: one transient for each named edge."""
+    from types import SimpleNamespace
+    from mutad.cells import parse_subckt
+    cell = SimpleNamespace(name="sg13g2_inv_1", inputs=["A"], output="Y", netlist=parse_subckt(kit.subckt("sg13g2_inv_1")))
+    both = points(nominal, header, drive)
+    text = bench.render_char_deck(kit, nominal, cell, both, "x.raw", "test")
+    assert text.count("\ntran ") == 4
+    text = bench.render_char_deck(kit, nominal, cell, both, "x.raw", "test", [(1,), (0,)])
+    assert text.count("\ntran ") == 2
+    first, second = text.split("\n* point ")[1:]
+    assert both[0].wave(1) in first and both[0].wave(0) not in first
+    assert both[1].wave(0) in second and both[1].wave(1) not in second
+    with pytest.raises(ValueError, match="1 edge lists for 2 points"):
+        bench.render_char_deck(kit, nominal, cell, both, "x.raw", "test", [(1,)])
+
+
 # Retries
 
 def fake_runs(monkeypatch, failures):

@@ -273,6 +273,23 @@ def test_tail_shift_by_hand():
     assert found == pytest.approx(hand, rel=1e-6)
 
 
+def test_tail_shift_of_the_trap_source():
+    """The trap model's 3e-7 upper quantile against the Poisson sum of Erlang survivals, solved here."""
+    from dataclasses import replace
+    from scipy.optimize import brentq
+    from scipy.stats import gamma, poisson
+    params = replace(read_parameters(), rtn_source="traps")
+    lam, amplitude = 1.2, 0.967e-3
+
+    def survival(x):
+        return sum(poisson.pmf(n, lam) * gamma.sf(x, n, scale=amplitude) for n in range(1, 60))
+
+    hand = brentq(lambda x: survival(x) - 3e-7, 1e-3, 0.1, xtol=1e-9)
+    found = response.rtn_distribution(params, "sg13_lv_pmos", 1e-12).quantile(1 - 3e-7)
+    assert found == pytest.approx(hand, rel=1e-4)
+    assert 0.010 < found < 0.020
+
+
 def samples_record(names, vectors, cell="sg13g2_inv_1"):
     return {"cell": cell, "temps": {"25": {"transistors": [{"name": name} for name in names], "vectors": vectors}}}
 

@@ -14,7 +14,7 @@ set appendwrite
 alter @V{{ pin }}[pwl] = [ {{ wave }} ]
 {% endfor %}
 alter Cload = {{ "%.6e"|format(point.load) }}
-{% for edge in (0, 1) %}
+{% for edge in edges[loop.index0] %}
 alter @V{{ point.state.pin }}[pwl] = [ {{ point.wave(edge) }} ]
 tran {{ "%.4e"|format(point.tmax[edge]) }} {{ "%.6e"|format(point.tsim(edge)) }} 0 {{ "%.4e"|format(point.tmax[edge]) }}
 write {{ raw }} time v({{ point.state.pin|lower }}) v({{ cell.output|lower }}) i(v{{ point.state.pin|lower }})

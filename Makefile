@@ -293,7 +293,7 @@ $(VARIATION)/response_$(ARCS)/%.json: $(VARIATION)/$(ARCS)/%.json $(VARIATION)/s
 
 $(RESPONSE_REPORT): $(RESPONSE_RECORDS) signoff/pending $(RESPONSE_SOURCES)
 	$(MUTAD) response-report --limits $(SPEC_LIMITS) --command "make OUT=$(OUT) CONFIG=$(CONFIG) ARCS=$(ARCS) variation" \
-		$(if $(filter ci,$(ARCS)),,--strict-rows) --out $@ $(RESPONSE_RECORDS)
+		$(if $(filter ci,$(ARCS)),,--strict-rows) --gated-arcs $(CI_ARCS) --out $@ $(RESPONSE_RECORDS)
 
 response: $(RESPONSE_REPORT)
 

@@ -19,7 +19,7 @@ library's own transitions. DR-37 to DR-41 come from a third review, of the
 change that adds kit corners, the sweep slew range, variation and the worst
 of N, by one reviewer with the requirements and the whole plan, using short
 ngspice probes. DR-52 to DR-54 were found while the sensitivities were
-built, DR-61 while the WID Monte Carlo check was built, and DR-62 to DR-64
+built, DR-61 while the WID Monte Carlo check was built, and DR-62 to DR-65
 while the response models were built. DR-55 to DR-60
 come from a fourth review, of the change that adds the driven-edge bench,
 the kit corners' last index, k tables for SDF instances and the timed
@@ -963,3 +963,27 @@ test or run that covers each fix today.
      - reports/response.md and the pending row
        project:response_model:sg13g2_xnor2_1/A__B0/typ_0p30V_25C, which
        the response report requires while the arc misses.
+   * - DR-65
+     - medium
+     - The nominal rule that the linear model's change lie within 10% of
+       ngspice's wherever that exceeds 2% fails a linear model of correct
+       k on a 3 sigma draw. nand2_1 B with A high at 1.20 V, falling
+       output, sampled vector 120 of the whole library's 200: XN0 at
+       -38.6 mV, the linear change -2.913% against ngspice's -2.637%
+       (10.5% of the change beyond it) while the per-sample error is
+       -0.28%. A second-order bend c in ln d gives a change error of about
+       c s / (2 k), which passes 10% at some shift, and 200 vectors of ten
+       devices reach 3 sigma. CI's 100 vectors of its four arcs stay within
+       the rule (the worst 5.9% of the change, nand2_1 A with B high).
+     - The gate is kept as it is. On the four fixed arcs that CI runs a
+       miss fails the build, and no row can stand for it. On every other
+       arc of the whole library a miss leaves that arc's linear model out
+       of the choice at the nominal supply, and the arc stands in
+       signoff/pending by name (project:linear_model:CELL/STATE/CORNER)
+       with its measured error, as a model that misses does. How the rule
+       should tell a wrong k from a bend (for example by the change of the
+       quadratic through the sensitivity runs) is not settled.
+     - tests/test_response.py,
+       test_nominal_miss_off_the_gated_arcs_stands_on_the_list and
+       test_linear_model_left_out_where_it_misses_the_nominal_gate; the
+       pending row project:linear_model:sg13g2_nand2_1/B__A1/typ_1p20V_25C.

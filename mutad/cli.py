@@ -586,8 +586,11 @@ def command_response(args) -> None:
 def command_response_report(args) -> None:
     records = [characterise.load(Path(path)) for path in args.records]
     corners = list(read_corners(Path(args.limits)).values())
+    gated = {tuple(arc.split("/", 1)) for arc in args.gated_arcs} if args.gated_arcs is not None else None
+    if gated is not None and any(len(arc) != 2 for arc in gated):
+        raise VariationError(f"gated arcs {args.gated_arcs} are not CELL/STATE")
     text, problems = responsereport.build(records, corners, Kit(args.kit).header_corner, Path(args.pending),
-                                          run_stamp(), args.command, args.strict_rows)
+                                          run_stamp(), args.command, args.strict_rows, gated)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -850,6 +853,8 @@ def main(argv: list[str] | None = None) -> None:
                       "must stand")
     step.add_argument("--strict-rows", action="store_true", help="fail on a listed row whose arc meets the bound; "
                       "for the build with the most vectors")
+    step.add_argument("--gated-arcs", nargs="*", help="CELL/STATE arcs whose nominal gate no row can stand for; "
+                      "every arc if not given")
     step.add_argument("--command", required=True)
     step.add_argument("--out", required=True)
     step.add_argument("records", nargs="+")

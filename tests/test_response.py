@@ -457,6 +457,35 @@ def test_unsettled_arc_needs_its_row_and_fails_the_nominal_gate(tmp_path):
     assert "1 runs did not settle, the first curve XN0" in text
 
 
+def test_nominal_miss_off_the_gated_arcs_stands_on_the_list(tmp_path):
+    """On the whole library an arc outside the gated list whose linear model misses the nominal gate
+    must stand on the list by name; on a gated arc no row stands for the miss."""
+    pending = tmp_path / "pending"
+    edge = dict(gate_edge(0.3, 100.0, [102.9], [102.6]), nominal=1e-10, curves={})   # the change misses by 11.5%
+    records = [record_of("sg13g2_nand2_1", "typ_1p20V_25C", 1.2, "log-linear", (0.3, 1.0), gate_edge_entry=edge)]
+    records[0]["states"]["B__A1"] = records[0]["states"].pop("A")
+    key = response.linear_key("sg13g2_nand2_1", "B__A1", "typ_1p20V_25C")
+    gated = {("sg13g2_inv_1", "A")}
+    pending.write_text("")
+    _, problems = responsereport.build(records, CORNERS, "typ_1p20V_25C", pending, "stamp", "make", gated_arcs=gated)
+    assert problems == [f"'{key}' misses and is not on {pending}"]
+    pending.write_text(f"{key} the linear change misses by 11.5%\n")
+    text, problems = responsereport.build(records, CORNERS, "typ_1p20V_25C", pending, "stamp", "make", gated_arcs=gated)
+    assert problems == [] and key in text
+    _, problems = responsereport.build(records, CORNERS, "typ_1p20V_25C", pending, "stamp", "make",
+                                       gated_arcs=gated | {("sg13g2_nand2_1", "B__A1")})
+    assert len(problems) == 3 and all("linear change misses" in problem for problem in problems[:2])
+    assert "cannot stand on the list" in problems[2]
+
+
+@pytest.mark.parametrize("errors", [{"linear": (1.0, 1.0), "log-linear": (2.0, 2.0), "device-curve": (0.5, 0.5)},
+                                    {"linear": (2.0, 2.0), "log-linear": (1.0, 1.0), "device-curve": (0.5, 0.5)}])
+def test_linear_model_left_out_where_it_misses_the_nominal_gate(errors):
+    worsts = {model: {"sampled": pair[0], "tail": pair[1]} for model, pair in errors.items()}
+    assert response.choose(worsts) == "linear"
+    assert response.choose(worsts, linear_allowed=False) == "log-linear"
+
+
 def test_report_fails_on_the_nominal_gate_and_on_extra_model_loads(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("")

@@ -248,9 +248,12 @@ def state_worst(edges: dict[str, dict]) -> dict[str, dict[str, float]]:
     return found
 
 
-def choose(worsts: dict[str, dict[str, float]]) -> str | None:
-    """The simplest model that meets the bound on both sampled and tail vectors, or None."""
+def choose(worsts: dict[str, dict[str, float]], linear_allowed: bool = True) -> str | None:
+    """The simplest model that meets the bound on both sampled and tail vectors, or None. At the
+    nominal supply the linear model must also meet the nominal gate (linear_allowed)."""
     for model in MODELS:
+        if model == "linear" and not linear_allowed:
+            continue
         errors = worsts[model]
         if abs(errors["sampled"]) <= BOUND_PCT and abs(errors["tail"]) <= BOUND_PCT:
             return model
@@ -525,8 +528,9 @@ def response(kit: Kit, corner: Corner, result: dict, record: dict, samples: dict
                               "curves": curve_table(figures, slot["curve"], devices, step)})
             edges[edge] = evaluated
         worsts = state_worst(edges)
+        gate = nominal_gate(edges) if corner.name == kit.header_corner else []
         out["states"][key] = {"pin": entry["pin"], "sense": entry["sense"], "chain": entry["chain"], "edges": edges,
-                              "worst": worsts, "chosen": choose(worsts)}
+                              "worst": worsts, "nominal_gate": gate, "chosen": choose(worsts, not gate)}
     out["cpu_seconds"] = characterise.spent(started)
     return out
 
@@ -536,3 +540,8 @@ def response(kit: Kit, corner: Corner, result: dict, record: dict, samples: dict
 def pending_key(cell: str, state: str, corner: str) -> str:
     """The row of an arc and supply where no response model meets the bound."""
     return f"project:response_model:{cell}/{state}/{corner}"
+
+
+def linear_key(cell: str, state: str, corner: str) -> str:
+    """The row of an arc outside the fixed gated list whose linear model misses the nominal gate."""
+    return f"project:linear_model:{cell}/{state}/{corner}"

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import pending
 from . import VariationError
-from .response import BOUND_PCT, CHANGE_BOUND_PCT, CHANGE_FLOOR_PCT, MODELS, nominal_gate, pending_key
+from .response import BOUND_PCT, CHANGE_BOUND_PCT, CHANGE_FLOOR_PCT, MODELS, linear_key, nominal_gate, pending_key
 
 FIELDS = ("cell", "corner", "vdd", "states", "devices", "vectors", "tail_probability", "tail_shifts", "runs",
           "retries", "model_loads", "cpu_seconds")
@@ -77,28 +77,41 @@ def first_break(records: list[dict], cell: str, key: str) -> tuple[str | None, l
     return first, missed
 
 
-def gate_problems(records: list[dict], nominal: str, pending_path: Path, strict_rows: bool = True
-                  ) -> tuple[list[str], list[str], list[str]]:
-    """The nominal gate's misses, the rows of arcs without a model that the list holds, and the problems:
-    gate misses, unlisted arcs without a model, listed rows whose arc has one (only with strict_rows),
-    and runs that took more than one model load. The whole library runs more vectors than CI, so an
-    arc can miss there and meet the bound on CI's fewer vectors; its row is judged stale only by the
-    build with the most vectors."""
-    gate, checks, problems = [], [], []
+def gate_problems(records: list[dict], nominal: str, pending_path: Path, strict_rows: bool = True,
+                  gated_arcs: set[tuple[str, str]] | None = None) -> tuple[list[str], list[str], list[str]]:
+    """The nominal gate's misses, the rows that the list holds, and the problems.
+
+    At the nominal supply the linear model is gated. On the gated arcs (the fixed list that CI runs,
+    or every arc where none is given) a miss is a problem that no row can stand for. On any other arc
+    of the whole library the arc's linear model is left out of the choice and must stand on the list
+    by name (linear_key) with its measured error. An arc and supply where no model meets the bound
+    must stand on the list too (pending_key). Listed rows whose arc meets its bound are problems only
+    with strict_rows: the whole library runs more vectors than CI, so an arc can miss there and meet
+    the bound on CI's fewer vectors, and its row is judged stale only by the build with the most
+    vectors. A record whose main runs took more than one model load is a problem."""
+    gate, checks, problems, gated_rows = [], [], [], []
     for record in records:
         for key, entry in record["states"].items():
-            if record["corner"] == nominal and entry["worst"] is None:
-                gate.append(f"{record['cell']} {key} at {nominal}: {unsettled_text(entry)}")
-            elif record["corner"] == nominal:
-                gate += [f"{record['cell']} {key} at {nominal} {miss}" for miss in nominal_gate(entry["edges"])]
+            if record["corner"] == nominal:
+                misses = ([unsettled_text(entry)] if entry["worst"] is None else nominal_gate(entry["edges"]))
+                texts = [f"{record['cell']} {key} at {nominal} {miss}" for miss in misses]
+                gate += texts
+                if gated_arcs is None or (record["cell"], key) in gated_arcs:
+                    problems += texts
+                    gated_rows.append(linear_key(record["cell"], key, nominal))
+                else:
+                    checks.append((linear_key(record["cell"], key, nominal), not misses))
             checks.append((pending_key(record["cell"], key, record["corner"]), entry["chosen"] is not None))
         if record["model_loads"].get("main") != 1:
             problems.append(f"{record['cell']} at {record['corner']}: {record['model_loads'].get('main')} model loads "
                             f"for the main runs, not one")
+    rows = {row.key for row in pending.read_rows(pending_path)}
+    problems += [f"'{key}' stands on {pending_path}, but the nominal gate of a gated arc cannot stand on the list"
+                 for key in gated_rows if key in rows]
     listed, misses = pending.listed_misses(pending_path, checks)
     if not strict_rows:
         misses = [miss for miss in misses if not miss.endswith("but that check passes; remove the row")]
-    return gate, listed, gate + misses + problems
+    return gate, listed, problems + misses
 
 
 def model_table(records: list[dict]) -> list[str]:
@@ -211,9 +224,9 @@ def tail_lines(records: list[dict]) -> list[str]:
 
 
 def build(records: list[dict], corners, nominal: str, pending_path: Path, stamp: str, command: str,
-          strict_rows: bool = True) -> tuple[str, list[str]]:
+          strict_rows: bool = True, gated_arcs: set[tuple[str, str]] | None = None) -> tuple[str, list[str]]:
     records = check_records(records, corners)
-    gate, listed, problems = gate_problems(records, nominal, pending_path, strict_rows)
+    gate, listed, problems = gate_problems(records, nominal, pending_path, strict_rows, gated_arcs)
     vectors = sorted({record["vectors"] for record in records})
     lines = ["# Response models against full ngspice", "",
              f"Made by `{command}` on {stamp}. Each arc's stage delay at its chain point is run in ngspice for "
@@ -231,10 +244,15 @@ def build(records: list[dict], corners, nominal: str, pending_path: Path, stamp:
               f"ngspice's.", ""]
     lines += gate_table(records, nominal) + [""]
     lines += ([f"Gate misses: {'; '.join(gate)}."] if gate else ["Every arc at the nominal supply meets the gate."])
+    if gated_arcs is not None:
+        lines += ["", f"The gate fails the build on the fixed arcs {', '.join(f'{c} {k}' for c, k in sorted(gated_arcs))}. "
+                  "On every other arc a miss leaves the arc's linear model out of the choice below, and the arc must "
+                  "stand in signoff/pending with its measured error."]
     lines += ["", "## Worst error per model (%)", ""] + model_table(records) + [""] + summary(records) + [""]
     if listed:
-        lines += ["Arcs and supplies where no model meets the bound, listed in signoff/pending and given no "
-                  f"worst-of-N figure: {', '.join(listed)}.", ""]
+        lines += ["Rows of signoff/pending that stand for these records (arcs and supplies where no model meets the "
+                  "bound, which get no worst-of-N figure, and arcs whose linear model misses the nominal gate): "
+                  f"{', '.join(listed)}.", ""]
     lines += ["## Where the linear model breaks", "",
               f"Supplies from the highest down; a miss is a sampled vector beyond {BOUND_PCT:g}%.", ""]
     lines += break_table(records) + [""]

@@ -362,10 +362,10 @@ test or run that covers each fix today.
        nMOS", in every build that runs nor3_1 A). The response stage sizes
        every shifted run by a quadratic in ln d from the slope and bend of
        the sensitivity runs, capped by exp(shift/vT), and runs each
-       device's curve to +150 mV: on the whole-library build nor3_1 A
+       device's curve to +150 mV: in CI's build at commit 7605a88 nor3_1 A
        falling at 0.30 V slows 7.82 times at +100 mV and 29.3 times at
-       +150 mV on XN0 alone, both measured (reports/response.md, "Large
-       shifts"). Where a shift leaves the output at a ratioed level off
+       +150 mV on XN0 alone, both settled without a retry
+       (reports/response.md, "Large shifts"). Where a shift leaves the output at a ratioed level off
        its rail the run is judged by DR-63, and a run that still does not
        settle fails its arc by name (tests/test_response.py,
        test_unsettled_arc_needs_its_row_and_fails_the_nominal_gate).

@@ -126,7 +126,7 @@ The RTN part is lognormal by default, with the parameters that section II-D of t
 
 A shifted run sizes its window from the committed estimates times the slowdown of a quadratic in ln d, from the slope and bend of the sensitivity runs, capped by exp(shift/vT). Unsettled runs are retried as everywhere and counted. A large shift can leave the output at a ratioed level off its rail (nand2_1 at 0.30 V with +150 mV on its lower nMOS ends at 6.06 mV, 2.02% of the supply), so a shifted run also counts as settled where its output ends past the far slew threshold and moves by no more than 0.2% of the supply over the last fifth of its window (DR-63); the report counts such runs. A run that still does not settle fails its arc by name, and the arc gets no model.
 
-The report (`build/reports/response.CONFIG.md`, committed as `reports/response.md`) gives per arc and supply each model's worst per-sample error on the sampled and the tail vectors, over both edges, the chosen model, which is the simplest that meets 5% on both, and the supply from the highest down where the linear model first misses 5% on the sampled vectors. At the nominal supply the linear model is gated: 5% on every sampled vector, and within 10% of ngspice's change wherever that change exceeds 2% of the nominal delay, so a model with every k halved fails (DR-11, DR-39). An arc and supply where no model meets the bound, or whose runs did not settle, must stand in `signoff/pending` as `project:response_model:CELL/STATE/CORNER`, and it will get no worst-of-N figure. A row whose arc meets the bound fails only the build with the most vectors (`make`), because an arc can miss on 200 vectors and pass on CI's 100.
+The report (`build/reports/response.CONFIG.md`, committed as `reports/response.md`) gives per arc and supply each model's worst per-sample error on the sampled and the tail vectors, over both edges, the chosen model, which is the simplest that meets 5% on both, and the supply from the highest down where the linear model first misses 5% on the sampled vectors. At the nominal supply the linear model is gated: 5% on every sampled vector, and within 10% of ngspice's change wherever that change exceeds 2% of the nominal delay, so a model with every k halved fails (DR-11, DR-39). On the four CI arcs a miss of this gate fails the build. On the rest of the whole library a miss leaves that arc's linear model out of the choice at nominal, and the arc must stand in `signoff/pending` as `project:linear_model:CELL/STATE/CORNER` with its measured error, because the rule also fails a correct k on a 3 sigma draw where the delay bends (DR-65: nand2_1 B falling, XN0 at -38.6 mV, change 10.5% beyond ngspice's while the per-sample error is -0.28%). An arc and supply where no model meets the bound, or whose runs did not settle, must stand in `signoff/pending` as `project:response_model:CELL/STATE/CORNER`, and it will get no worst-of-N figure. A row whose arc meets the bound fails only the build with the most vectors (`make`), because an arc can miss on 200 vectors and pass on CI's 100.
 
 Every Python job runs with one BLAS thread (`OPENBLAS_NUM_THREADS=1`), as every ngspice run has one thread. A threaded BLAS made the sampler check of five classes take 13 CPU minutes on 8 cores.
 

@@ -1,8 +1,30 @@
 # CI time on 2 cores
 
-`.ci/run` builds three fixed samples under `build/ci/` and signs each off whole: `signoff/nominal.toml` (all eight cells at typ_1p20V_25C), `signoff/sweep.toml` (inv_1, nand2_1, nor3_1 and xnor2_1 at the six sweep corners) and `signoff/kit_sample.toml` (the same four cells at slow_1p08V_125C and fast_1p32V_m40C). All three libraries are built by one `make -j nproc ci-library ci-sampling`, and each corner first makes its driver waveform record. The tests run beside it, and so does the shift sampling. The variation stage runs the delvto check, the gated ten-stage chains of the four CI arcs and the stage behind a heavy load, and the sensitivities of the four arcs at all seven supplies. Mapping and the reports of the three configurations run side by side.
+`.ci/run` builds three fixed samples under `build/ci/` and signs each off whole: `signoff/nominal.toml` (all eight cells at typ_1p20V_25C), `signoff/sweep.toml` (inv_1, nand2_1, nor3_1 and xnor2_1 at the six sweep corners) and `signoff/kit_sample.toml` (the same four cells at slow_1p08V_125C and fast_1p32V_m40C). All three libraries are built by one `make -j nproc ci-library ci-sampling`, and each corner first makes its driver waveform record. The tests run beside it, and so does the shift sampling. The variation stage runs the delvto check, the gated ten-stage chains of the four CI arcs and the stage behind a heavy load, the sensitivities of the four arcs at all seven supplies, and the response models of those arcs against ngspice on 100 sampled shift vectors and the tail vectors at each supply. Mapping and the reports of the three configurations run side by side.
 
-## Driven-edge bench (this change)
+## Response models (this change)
+
+A run of `CI=true HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a clean clone of commit 7605a88, on 2026-12-21, on the 8-core machine held to two cores while the other six stood idle, ended in SIGNOFF PASS for nominal, sweep and kit_sample, with 968 tests passed and 4 listed misses:
+
+| Stage | Time (s) |
+|---|---|
+| installs (virtual environment, pip) | 48 |
+| tests, characterisation and shift sampling side by side | 1,756 |
+| mapping (nine libraries, three configurations side by side) | 12 |
+| thresholds | 3 |
+| sweep fits | 8 |
+| variation (delvto check, chains, heavy stages, sensitivities and response models of four arcs at seven supplies, reports) | 652 |
+| signoff (three configurations, with four planted faults) | 125 |
+| report | 39 |
+| total | 2,643 (44.1 minutes) |
+
+The response stage is not timed on its own. Its 28 records (one per cell and supply) hold 7,196 shifted runs and 430 CPU seconds, against 458 for the sensitivities and 230 for the chains, so it is about 38% of the variation stage's simulation time, about 250 of its 652 s on two cores.
+
+Two changes in this commit take time out. Every command now loads only the modules that it runs (`mutad/cli.py`): importing all of them took 3.6 CPU seconds a process, and a CI run starts 256 of them, against 0.2 s now. The driver records run only the input edge that makes each row's output, which gives the same record (compared field by field at typ_1p20V_25C) for 29 instead of 34 CPU seconds there.
+
+An earlier run of commit 9e08f84, which had neither change, on the same machine held to two cores while a whole-library response run filled the other six, also passed and took 3,141 s (52.4 minutes): installs 48, tests, characterisation and sampling 2,027, mapping 36, thresholds 6, sweep fits 15, variation 766, signoff 160, report 83. The margin under 45 minutes is now about a minute on this machine, so the next change that adds CI work must take time out first.
+
+## Driven-edge bench (the change before)
 
 A run of `CI=true HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a clean clone of commit b68c33d, on 2026-12-21, while builds of the whole library ran on the other six cores of the 8-core machine, reached these stages before it was stopped:
 

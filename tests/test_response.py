@@ -7,10 +7,12 @@ import numpy as np
 import pytest
 from scipy.stats import norm
 
+from mutad import cli
 from mutad.variation import VariationError, response, responsereport
 from mutad.variation.params import read_parameters
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parents[1]
 STEP = 0.010
 
 
@@ -497,6 +499,17 @@ def test_report_fails_on_the_nominal_gate_and_on_extra_model_loads(tmp_path):
     assert any("2 model loads" in problem for problem in problems)
 
 
+@pytest.mark.parametrize("offsets", [(0.021, 0.035), (0.035, 0.021)])
+def test_report_names_the_furthest_ratioed_run_in_both_orders(offsets):
+    records = [record_of("sg13g2_nand2_1", "typ_0p30V_25C", 0.3, "device-curve")]
+    records[0]["ratioed"] = [{"state": "A", "edge": "fall", "run": f"curve XN{i}", "offset": offset}
+                             for i, offset in enumerate(offsets)]
+    text = responsereport.ratioed_lines(records)[0]
+    assert text.startswith("2 shifted runs") and f"curve XN{offsets.index(0.035)} at typ_0p30V_25C, ended 3.50%" in text
+    assert responsereport.ratioed_lines([record_of("sg13g2_inv_1", "typ_1p20V_25C", 1.2, "linear")]) == [
+        "Every shifted run ended within 2% of the supply from its rail."]
+
+
 @pytest.mark.parametrize("order", [(1.2, 0.6, 0.3), (0.3, 0.6, 1.2)])
 def test_first_break_from_the_highest_supply_down(order):
     linear = {1.2: (1.0, 1.0), 0.6: (6.0, 1.0), 0.3: (4.0, 1.0)}
@@ -519,3 +532,34 @@ def test_garbled_records_fail(tmp_path, damage, message):
     damage(records)
     with pytest.raises(VariationError, match=message):
         responsereport.build(records, CORNERS, "typ_1p20V_25C", pending, "stamp", "make")
+
+
+# The command
+
+def response_command(tmp_path, result, record):
+    paths = {}
+    for name, content in (("result", result), ("sensitivities", record),
+                          ("samples", samples_record(["XN0", "XP0"], [[0.001, 0.002]]))):
+        paths[name] = tmp_path / f"{name}.json"
+        paths[name].write_text(json.dumps(content))
+    return ["response", "--corner", "typ_1p20V_25C", "--limits", str(ROOT / "signoff" / "mutad.limits.toml"), "--cell", "sg13g2_inv_1",
+            "--result", str(paths["result"]), "--sensitivities", str(paths["sensitivities"]), "--samples",
+            str(paths["samples"]), "--params", str(ROOT / "config" / "variation.toml"), "--drive",
+            str(CASES / "driver_typ_1p20V_25C.json"), "--run-dir", str(tmp_path / "run"), "--out",
+            str(tmp_path / "out.json")]
+
+
+INVERTER_RESULT = {"cell": "sg13g2_inv_1", "corner": "typ_1p20V_25C", "inputs": ["A"], "output": "Y", "function": "!A",
+                   "states": {"A": {"pin": "A", "sense": "negative_unate", "side": {}}}}
+
+
+@pytest.mark.parametrize("result, record, message", [
+    (INVERTER_RESULT, {"cell": "sg13g2_nand2_1", "corner": "typ_1p20V_25C"}, "the sensitivity record is of sg13g2_nand2_1"),
+    (INVERTER_RESULT, {"cell": "sg13g2_inv_1", "corner": "typ_0p30V_25C"}, "at typ_0p30V_25C, not sg13g2_inv_1 at typ_1p20V_25C"),
+    (dict(INVERTER_RESULT, corner="typ_0p30V_25C"), {}, "holds sg13g2_inv_1 at typ_0p30V_25C"),
+])
+def test_records_of_another_cell_or_corner_fail(tmp_path, capsys, result, record, message):
+    with pytest.raises(SystemExit):
+        cli.main(response_command(tmp_path, result, record))
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "out.json").exists()

@@ -22,7 +22,7 @@ The response stage is not timed on its own. Its 28 records (one per cell and sup
 
 Two changes in this commit take time out. Every command now loads only the modules that it runs (`mutad/cli.py`): importing all of them took 3.6 CPU seconds a process, and a CI run starts 256 of them, against 0.2 s now. The driver records run only the input edge that makes each row's output, which gives the same record (compared field by field at typ_1p20V_25C) for 29 instead of 34 CPU seconds there.
 
-The whole library's response stage (every arc of the eight cells at the seven supplies, 200 vectors each) ran as `make -j6 ARCS=all response` on six cores of the same machine while the other two held a CI run: 147,882 shifted runs in 56 processes, 11,872 CPU seconds, 2,511 s of wall time, 153 runs retried (reports/response_library.md names the run).
+The whole library's response stage (every arc of the eight cells at the seven supplies, 200 vectors each) ran as `make -j6 ARCS=all response` on six cores of the same machine while the other two held a CI run for all but its first six minutes: 147,882 shifted runs in 56 processes, 11,872 CPU seconds, 2,511 s of wall time, 153 runs retried (reports/response_library.md names the run).
 
 An earlier run of commit 9e08f84, which had neither change, on the same machine held to two cores while a whole-library response run filled the other six, also passed and took 3,141 s (52.4 minutes): installs 48, tests, characterisation and sampling 2,027, mapping 36, thresholds 6, sweep fits 15, variation 766, signoff 160, report 83. The margin under 45 minutes is now about a minute on this machine, so the next change that adds CI work must take time out first.
 

@@ -49,6 +49,10 @@ def last_crossing(time, wave, level, rising, start, stop) -> Crossing:
     return Crossing(float(wanted[-1]), len(wanted) + len(against))
 
 
+# The output must end within this share of the supply from its final rail for a run to count as settled
+SETTLE_TOLERANCE = 0.02
+
+
 @dataclass
 class Edge:
     delay: float
@@ -59,7 +63,7 @@ class Edge:
 
 
 def measure_edge(time, vin, vout, iin, vdd, start, stop, input_rising, output_rising, thresholds,
-                 settle_tolerance=0.02, input_time: float | None = None) -> Edge:
+                 settle_tolerance=SETTLE_TOLERANCE, input_time: float | None = None) -> Edge:
     """One input edge of a point: delay, slew, input charge and settling.
 
     input_time is the input's threshold crossing where the caller knows it from the source's PWL;

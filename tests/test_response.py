@@ -116,6 +116,9 @@ def test_synthetic_quadratic_response():
     assert abs(errors["linear"]["sampled"]) > response.BOUND_PCT
     edges = {"rise": found, "fall": found}
     assert response.choose(response.state_worst(edges)) == "device-curve"
+    table = models.curve_table()["XN0"]
+    assert table["shifts"] == list(response.CURVE_SHIFTS)
+    assert table["delays"][2] == 137e-9 and table["delays"][3] == figures["plus"]["XN0"]
 
 
 def test_log_models_are_undefined_where_a_delay_is_not_positive():

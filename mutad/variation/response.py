@@ -112,6 +112,12 @@ class Models:
     k: dict[str, float]
     slopes: dict[str, float] | None
     curves: dict[str, Curve] | None
+    points: dict[str, dict[float, float]]
+
+    def curve_table(self) -> dict:
+        """Each device's curve points, from the sensitivity runs and the new runs, by rising shift."""
+        return {name: {"shifts": sorted(found), "delays": [found[shift] for shift in sorted(found)]}
+                for name, found in self.points.items()}
 
     def columns(self, vectors) -> np.ndarray:
         vectors = np.asarray(vectors, dtype=float)
@@ -181,7 +187,7 @@ def build_models(figures: dict, curve_delays: dict[str, dict[float, float]], dev
         for name in devices:
             shifts = sorted(points[name])
             curves[name] = Curve(np.array(shifts), np.log([points[name][shift] for shift in shifts]))
-    return Models(list(devices), nominal, k, slopes, curves)
+    return Models(list(devices), nominal, k, slopes, curves, points)
 
 
 # Errors and choices
@@ -320,13 +326,12 @@ def sampled_vectors(samples: dict, temp: float, devices: list[str], cell: str) -
 
 # Settling of a shifted run
 
-# The bench's rule: the output ends within SETTLE_TOLERANCE of the supply from its rail. A large shift
+# The bench's rule: the output ends within measure.SETTLE_TOLERANCE of the supply from its rail. A large shift
 # can leave the output at a ratioed level off the rail (nand2_1 at 0.30 V with +150 mV on its lower
 # nMOS settles at 6.06 mV, 2.02% of the supply, because the off pMOS leaks against the weakened
 # stack), and no window meets that rule. Such a run counts as settled where its output ends past
 # the far slew threshold and moved by no more than RATIOED_DRIFT of the supply over the last
 # RATIOED_TAIL of its window.
-SETTLE_TOLERANCE = 0.02
 RATIOED_DRIFT = 0.002
 RATIOED_TAIL = 0.2
 
@@ -364,7 +369,7 @@ def measure_run(run: sensitivity.Run, plot: rawfile.Plot, cell, limits: dict) ->
     rising = point.output_rising(edge)
     final = float(out[time <= window][-1])
     offset = abs(final - (point.vdd if rising else 0.0)) / point.vdd
-    if offset > SETTLE_TOLERANCE and not settled_off_rail(time, out, window, point.vdd, rising, limits):
+    if offset > measure.SETTLE_TOLERANCE and not settled_off_rail(time, out, window, point.vdd, rising, limits):
         return None
     found = measure.measure_edge(time, plot[f"v({pin})"], out, plot[f"i(v{pin})"], point.vdd, 0.0, window, edge == 0,
                                  rising, limits, settle_tolerance=1.0, input_time=point.input_time(edge, limits["input"]))
@@ -395,16 +400,6 @@ def window_factor(vector: dict[str, float], slopes: dict[str, float], bends: dic
 
 
 # Runs
-
-def curve_table(figures: dict, new: dict[str, dict[float, float]], devices: list[str], step: float) -> dict:
-    """Each device's curve points, from the sensitivity runs and the new runs, by rising shift."""
-    found = {}
-    for name in devices:
-        points = {-step: figures["minus"][name], 0.0: figures["delay"], step: figures["plus"][name], **new[name]}
-        shifts = sorted(points)
-        found[name] = {"shifts": shifts, "delays": [points[shift] for shift in shifts]}
-    return found
-
 
 def collate(slots: list[tuple], results: list, where: str) -> dict:
     """Delays by state, edge and kind of run. A run that did not settle after its retries (None) is
@@ -499,7 +494,7 @@ def response(kit: Kit, corner: Corner, result: dict, record: dict, samples: dict
     results, model_loads, retried = sensitivity.run_all(kit, corner, cell, runs, device_models, signs, run_dir, limits,
                                                         measure_run, keep_unsettled=True)
     ratioed = [(slot, result.offset) for slot, result in zip(slots, results)
-               if result is not None and result.offset > SETTLE_TOLERANCE]
+               if result is not None and result.offset > measure.SETTLE_TOLERANCE]
 
     found = collate(slots, results, f"{cell.name} {corner.name}")
 
@@ -525,7 +520,7 @@ def response(kit: Kit, corner: Corner, result: dict, record: dict, samples: dict
             models = build_models(figures, slot["curve"], devices, step, where)
             evaluated = evaluate(models, vectors, slot["sampled"], tail_vectors, slot["tail"])
             evaluated.update({"slew": figures["slew"], "load": figures["load"], "nominal_here": here,
-                              "curves": curve_table(figures, slot["curve"], devices, step)})
+                              "curves": models.curve_table()})
             edges[edge] = evaluated
         worsts = state_worst(edges)
         gate = nominal_gate(edges) if corner.name == kit.header_corner else []

@@ -252,6 +252,17 @@ $(VARIATION)/heavy/%.json: $(VENV)/done $(VARIATION_SOURCES) $(OUT)/run/%/result
 	$(MUTAD) heavy-check --corner $(*D) --limits $(SPEC_LIMITS) --result $(OUT)/run/$*/result.json \
 		--run-dir $(VARIATION)/run/heavy/$* --out $@
 
+# Pin capacitance against a delay-matched lumped load: nand2_1 A at the highest and the lowest
+# supply, and nor3_1 C, whose whole-swing charge is furthest from the kit's
+PIN_MATCHES := $(NOMINAL)/sg13g2_nand2_1/A__B1 typ_0p30V_25C/sg13g2_nand2_1/A__B1 $(NOMINAL)/sg13g2_nor3_1/C__A0_B0
+PIN_MATCH_RECORDS := $(foreach match,$(PIN_MATCHES),$(VARIATION)/pinmatch/$(match).json)
+match_part = $(word $(1),$(subst /, ,$(2)))
+
+$(VARIATION)/pinmatch/%.json: $(VENV)/done $(SOURCES) $$(call drive,$$(call match_part,1,$$*))
+	$(MUTAD) pin-match --corner $(call match_part,1,$*) --limits $(SPEC_LIMITS) --cell $(call match_part,2,$*) \
+		--state $(call match_part,3,$*) --drive $(call drive,$(call match_part,1,$*)) \
+		--run-dir $(VARIATION)/run/pinmatch/$* --out $@
+
 # WID sigma per device size, predicted from the kit's mismatch terms and held to the kit's own Monte
 # Carlo; the samplers of the arcs' device classes against their stated distributions, with eq. 11;
 # and the shift vectors of every cell, which all supplies of one temperature share
@@ -302,10 +313,11 @@ variation: $(VARIATION_REPORT) $(PARAMS_REPORT) $(RESPONSE_REPORT)
 # A configuration with the supply sweep runs the variation stage in its main job
 all: $(if $(FITS),variation)
 
-$(VARIATION_REPORT): $(VARIATION_RECORDS) $(CHAIN_RECORDS) $(CHAIN_HEAVY_RECORDS) $(DEVICES)/thresholds.json \
-		$(DEVICES)/currents.json $(VARIATION_REPORT_SOURCES)
+$(VARIATION_REPORT): $(VARIATION_RECORDS) $(CHAIN_RECORDS) $(CHAIN_HEAVY_RECORDS) $(PIN_MATCH_RECORDS) \
+		$(DEVICES)/thresholds.json $(DEVICES)/currents.json $(VARIATION_REPORT_SOURCES)
 	$(MUTAD) variation-report --limits $(SPEC_LIMITS) --delvto $(VARIATION)/delvto.json \
-		--chain-checks $(CHAIN_RECORDS) --heavy-checks $(CHAIN_HEAVY_RECORDS) --thresholds $(DEVICES)/thresholds.json \
+		--chain-checks $(CHAIN_RECORDS) --heavy-checks $(CHAIN_HEAVY_RECORDS) --pin-matches $(PIN_MATCH_RECORDS) \
+		--thresholds $(DEVICES)/thresholds.json \
 		--currents $(DEVICES)/currents.json --command "make OUT=$(OUT) CONFIG=$(CONFIG) ARCS=$(ARCS) variation" \
 		--out $@ $(VARIATION_RECORDS)
 

@@ -62,13 +62,19 @@ def thresholds(header: Header) -> dict[str, float]:
 
 @dataclass
 class PointResult:
+    """Delays and slews of both output edges, and the switching pin's capacitance for each input edge:
+    the charge to the input's delay threshold over the voltage step to it, and the charge over the
+    whole swing, which also holds the Miller charge, for the reports."""
+
     rise_delay: float
     fall_delay: float
     rise_slew: float
     fall_slew: float
     glitch: bool
-    rise_charge: float
-    fall_charge: float
+    rise_capacitance: float
+    fall_capacitance: float
+    rise_swing_capacitance: float
+    fall_swing_capacitance: float
 
 
 def simulate_points(kit: Kit, corner: Corner, cell: cells.Cell, points: list[bench.Point], run_dir: Path,
@@ -96,26 +102,44 @@ def simulate_points(kit: Kit, corner: Corner, cell: cells.Cell, points: list[ben
     return results, run.model_loads
 
 
+def capacitance(charge: float, input_rising: bool, travelled: float, vdd: float) -> float:
+    """Charge delivered while the input travels a share of its swing, over the voltage step. A
+    falling input delivers negative charge over a negative step."""
+    return charge / (travelled * vdd if input_rising else -travelled * vdd)
+
+
 def measure_point(point: bench.Point, pair: list[rawfile.Plot], cell: cells.Cell, limits) -> PointResult | None:
     """Both input edges of a point, each from its own transient: rising input first."""
+    pin = point.state.pin.lower()
     edges = {}
     for edge, plot in enumerate(pair):
         input_rising = edge == 0
         output_rising = point.output_rising(edge)
-        measured = measure.measure_edge(plot["time"], plot[f"v({point.state.pin.lower()})"],
-                                        plot[f"v({cell.output.lower()})"], plot[f"i(v{point.state.pin.lower()})"],
+        try:
+            current = plot[f"i(v{pin})"]
+        except KeyError as problem:
+            raise CharacteriseError(f"{cell.name} {point.state.key}: no input current to measure the pin's charge "
+                                    f"({problem.args[0]})") from None
+        measured = measure.measure_edge(plot["time"], plot[f"v({pin})"], plot[f"v({cell.output.lower()})"], current,
                                         point.vdd, 0.0, point.window(edge), input_rising, output_rising, limits,
                                         input_time=point.input_time(edge, limits["input"]))
         if not measured.settled:
             return None
         edges[output_rising] = (measured, input_rising)
-    rise, rise_input = edges[True]
-    fall, fall_input = edges[False]
-    charge = {True: None, False: None}
-    charge[rise_input] = rise.charge
-    charge[fall_input] = fall.charge
+    rise, fall = edges[True][0], edges[False][0]
+    loads = {}
+    for measured, input_rising in edges.values():
+        name = "rise" if input_rising else "fall"
+        travelled = limits["input"] if input_rising else 1 - limits["input"]
+        loads[name] = capacitance(measured.charge, input_rising, travelled, point.vdd)
+        loads[f"{name}_swing"] = capacitance(measured.swing_charge, input_rising, 1.0, point.vdd)
+    for name, value in loads.items():
+        if not value > 0:
+            raise CharacteriseError(
+                f"{cell.name} {point.state.key} slew {point.slew:.4g} s load {point.load:.4g} F: {name.replace('_', ' ')} "
+                f"input charge gives {value:.4g} F, not a positive capacitance")
     return PointResult(rise.delay, fall.delay, rise.slew, fall.slew, rise.glitch or fall.glitch,
-                       charge[True], -charge[False])
+                       loads["rise"], loads["fall"], loads["rise_swing"], loads["fall_swing"])
 
 
 def retry_unsettled(simulate, items: list, stretch) -> tuple[list, dict[str, int], int, list[int]]:
@@ -179,14 +203,17 @@ def characterise(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, grid_p
             "rise_transition": np.array([r.rise_slew for r in chunk]).reshape(shape),
             "fall_transition": np.array([r.fall_slew for r in chunk]).reshape(shape),
         }
-        middle = capacitance_point(slews, loads, axes)
+        middle = chunk[capacitance_point(slews, loads, axes)]
         states[state.key] = {
             "pin": state.pin, "sense": state.sense, "side": state.side,
             "when": state.when, "sdf_cond": state.sdf_cond,
             "index_1": list(slews), "index_2": list(loads),
             "tables": {name: values.tolist() for name, values in table.items()},
             "glitches": int(sum(r.glitch for r in chunk)),
-            "rise_charge": chunk[middle].rise_charge, "fall_charge": chunk[middle].fall_charge,
+            "rise_capacitance": middle.rise_capacitance, "fall_capacitance": middle.fall_capacitance,
+            "rise_swing_capacitance": middle.rise_swing_capacitance,
+            "fall_swing_capacitance": middle.fall_swing_capacitance,
+            "capacitance_spread": capacitance_spread(chunk, slews, loads),
         }
     return {
         "cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
@@ -200,6 +227,19 @@ def characterise(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, grid_p
 def spent(started: dict[str, float]) -> dict[str, float]:
     now = cpu_seconds()
     return {name: round(now[name] - started[name], 2) for name in now}
+
+
+def capacitance_spread(chunk: list[PointResult], slews: list[float], loads: list[float]) -> dict:
+    """Least and greatest capacitance of each input edge over a state's grid, with where they lie."""
+    spread = {}
+    for edge in ("rise", "fall"):
+        values = [getattr(result, f"{edge}_capacitance") for result in chunk]
+        low, high = int(np.argmin(values)), int(np.argmax(values))
+        spread[edge] = {
+            "low": values[low], "low_slew": slews[low // len(loads)], "low_load": loads[low % len(loads)],
+            "high": values[high], "high_slew": slews[high // len(loads)], "high_load": loads[high % len(loads)],
+        }
+    return spread
 
 
 def capacitance_point(slews: list[float], loads: list[float], axes: Axes) -> int:

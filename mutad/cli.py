@@ -31,10 +31,10 @@ def _lazy(name: str):
     return module
 
 
-(benchmark, cells, characterise, devices, extrapolation, grids, histograms, liberty, mapping, pending, refine, report,
- waveforms, scaling, summary, sweepfits) = (_lazy(f"mutad.{name}") for name in (
+(benchmark, cells, characterise, devices, extrapolation, grids, histograms, liberty, mapping, pending, pinmatch, refine,
+ report, waveforms, scaling, summary, sweepfits) = (_lazy(f"mutad.{name}") for name in (
     "benchmark", "cells", "characterise", "devices", "extrapolation", "grids", "histograms", "liberty", "mapping",
-    "pending", "refine", "report", "waveforms", "scaling", "summary", "sweepfits"))
+    "pending", "pinmatch", "refine", "report", "waveforms", "scaling", "summary", "sweepfits"))
 (chaincheck, delvto, handcheck, mismatch, samplercheck, samplers, sensitivity, paramsreport, response, responsereport,
  variation_report) = (_lazy(f"mutad.variation.{name}") for name in (
     "chaincheck", "delvto", "handcheck", "mismatch", "samplercheck", "samplers", "sensitivity", "paramsreport",
@@ -358,7 +358,8 @@ def command_report(args) -> None:
     kit = Kit(args.kit)
     kit_tables = kit.ships_tables(_corner(kit, args))
     text = report.build_report(Path(args.run_root), args.corner, args.cells, Path(args.signoff) if args.signoff else None,
-                               kit_tables, Path(args.extrapolation), Path(args.drive))
+                               kit_tables, Path(args.extrapolation), Path(args.drive), kit.liberty(args.corner),
+                               kit.header().cap_scale)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     print(text)
@@ -427,7 +428,8 @@ def command_variation_report(args) -> None:
     delvto.judge(record)
     chained = [characterise.load(Path(path)) for path in args.chain_checks]
     heavy = [characterise.load(Path(path)) for path in args.heavy_checks]
-    chain_text = variation_report.chain_section(chained, heavy)
+    matches = [characterise.load(Path(path)) for path in args.pin_matches]
+    chain_text = variation_report.chain_section(chained, heavy, matches)
     hand = handcheck.check(kit, corners, records, kit.header_corner, _records(Path(args.thresholds), "threshold"),
                            _records(Path(args.currents), "on-current"))
     models = {name: {device.name: device.model for device in cells.parse_subckt(kit.subckt(name)).devices}
@@ -445,6 +447,9 @@ def command_variation_report(args) -> None:
     missed = [f"{record['cell']} at {record['corner']}" for record in chained + heavy if not record["passed"]]
     if missed:
         raise VariationError(f"the gated chain checks of {', '.join(missed)} did not pass")
+    unmatched = [line for record in matches for line in pinmatch.failures(record)]
+    if unmatched:
+        raise VariationError("; ".join(unmatched))
     if not passed:
         raise VariationError("a sensitivity record did not pass the conducting-path rule")
 
@@ -460,6 +465,9 @@ def command_chain_check(args) -> None:
     unknown = sorted(set(gate) - set(states))
     if unknown:
         raise VariationError(f"gated states {unknown} are not among the states checked")
+    # Every record is read before the first chain runs
+    for key in states:
+        chaincheck.state_record(result, key, corner)
     checks = []
     for key in states:
         checks.append(chaincheck.run_check(kit, corner, result, key, Path(args.run_dir) / key))
@@ -481,6 +489,17 @@ def command_chain_check(args) -> None:
         misses = [chaincheck.gate_message(check) for check in gated if not check["passed"]]
         raise VariationError(f"{'; '.join(problems)}. Misses: {'; '.join(misses) or 'none'}; the record is written "
                              f"to {args.out}")
+
+
+def command_pin_match(args) -> None:
+    kit = Kit(args.kit)
+    corner = _corner(kit, args)
+    record = pinmatch.match(kit, corner, args.cell, args.state, Path(args.drive), Path(args.run_dir))
+    characterise.save(record, Path(args.out))
+    print(pinmatch.format_record(record))
+    problems = pinmatch.failures(record)
+    if problems:
+        raise pinmatch.PinMatchError("; ".join(problems) + f"; the record is written to {args.out}")
 
 
 def command_heavy_check(args) -> None:
@@ -784,6 +803,7 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--delvto", required=True)
     step.add_argument("--chain-checks", nargs="+", required=True, help="records of mutad chain-check")
     step.add_argument("--heavy-checks", nargs="*", default=[], help="records of mutad heavy-check")
+    step.add_argument("--pin-matches", nargs="*", default=[], help="records of mutad pin-match")
     step.add_argument("--thresholds", required=True)
     step.add_argument("--currents", required=True)
     step.add_argument("--command", required=True)
@@ -801,6 +821,15 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--out", required=True)
     step.add_argument("--pending", default="signoff/pending", help="the pending list, where a gated miss may stand")
     step.set_defaults(function=command_chain_check)
+
+    step = sub.add_parser("pin-match")
+    corner_arguments(step)
+    step.add_argument("--cell", required=True)
+    step.add_argument("--state", required=True, help="the sensitised state whose pin is matched")
+    step.add_argument("--run-dir", required=True)
+    step.add_argument("--out", required=True)
+    drive_argument(step)
+    step.set_defaults(function=command_pin_match)
 
     step = sub.add_parser("heavy-check")
     corner_arguments(step)

@@ -216,6 +216,46 @@ class Kit:
         return self.corner(self.header_corner, LIMITS_FILE)
 
 
+def group_body(text: str, start: int) -> str:
+    """The body of the Liberty group whose opening brace is the first one at or after start."""
+    opening = text.index("{", start)
+    depth = 0
+    for index in range(opening, len(text)):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[opening + 1:index]
+    raise KitError("a Liberty group has no closing brace")
+
+
+def pin_capacitances(path: Path, cell: str) -> dict[str, dict[str, float]]:
+    """capacitance, rise_capacitance and fall_capacitance of each input pin of a cell in a shipped
+    Liberty file, in the file's capacitance unit."""
+    text = Path(path).read_text()
+    found = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text, re.M)
+    if not found:
+        raise KitError(f"cell {cell} not in {path}")
+    body = group_body(text, found.end())
+    pins = {}
+    for match in re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)', body):
+        pin_body = group_body(body, match.end())
+        if not re.search(r"direction\s*:\s*\"?input\"?\s*;", pin_body):
+            continue
+        own = re.sub(r"\w+\s*\([^)]*\)\s*\{.*", "", pin_body, flags=re.S)
+        values = {}
+        for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            value = re.search(rf"^\s*{name}\s*:\s*([-0-9.eE+]+)\s*;", own, re.M)
+            if not value:
+                raise KitError(f"{path}: pin {match.group(1)} of {cell} has no {name}")
+            values[name] = float(value.group(1))
+        pins[match.group(1)] = values
+    if not pins:
+        raise KitError(f"{path}: cell {cell} has no input pins")
+    return pins
+
+
 def subckt_text(text: str, cell: str) -> str:
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b.*?$", text, re.M | re.S | re.I)
     if not match:

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 from . import MutadError
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -93,20 +94,32 @@ def timing_groups(result: dict, header: Header) -> list[Group]:
     return groups
 
 
-def capacitances(result: dict, pin: str, vdd: float) -> tuple[float, float]:
-    """Largest charge over swing among the pin's states, for each edge, in farads."""
-    records = [record for record in result["states"].values() if record["pin"] == pin]
+def state_capacitances(record: dict, where: str) -> tuple[float, float]:
+    """A state's own rise and fall capacitance at the middle base point, in farads."""
+    values = []
+    for edge in ("rise", "fall"):
+        value = record.get(f"{edge}_capacitance") if isinstance(record, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise LibertyError(f"{where}: the state record has no {edge}_capacitance")
+        if not (math.isfinite(value) and value > 0):
+            raise LibertyError(f"{where}: {edge}_capacitance {value!r} is not a positive capacitance")
+        values.append(float(value))
+    return values[0], values[1]
+
+
+def capacitances(result: dict, pin: str) -> tuple[float, float]:
+    """Largest capacitance over the pin's states, for each edge, in farads."""
+    records = {key: record for key, record in result["states"].items() if record["pin"] == pin}
     if not records:
         raise LibertyError(f"{result['cell']} has no states of pin {pin}")
-    rise = max(record["rise_charge"] for record in records) / vdd
-    fall = max(record["fall_charge"] for record in records) / vdd
-    if rise <= 0 or fall <= 0:
-        raise LibertyError(f"{result['cell']} pin {pin}: capacitance not positive ({rise:.3g}, {fall:.3g} F)")
-    return rise, fall
+    values = [state_capacitances(record, f"{result['cell']} {key}") for key, record in records.items()]
+    return max(rise for rise, _ in values), max(fall for _, fall in values)
 
 
-def pin_capacitance(result: dict, pin: str, vdd: float, header: Header) -> dict[str, str]:
-    rise, fall = capacitances(result, pin, vdd)
+def pin_capacitance(result: dict, pin: str, header: Header) -> dict[str, str]:
+    """Liberty's capacitance is the mean of the two edges. No capacitance ranges are written, because
+    OpenSTA takes a range's ends in place of rise_capacitance and fall_capacitance."""
+    rise, fall = capacitances(result, pin)
     scale = header.cap_scale
     return {"name": pin, "rise_capacitance": number(rise / scale), "fall_capacitance": number(fall / scale),
             "capacitance": number((rise + fall) / 2 / scale)}
@@ -148,7 +161,7 @@ def render_cell(kit: Kit, corner: Corner, result: dict) -> str:
     cell = {
         "name": result["cell"],
         "area": number(kit.cell_area(result["cell"])),
-        "inputs": [pin_capacitance(result, pin, corner.vdd, header) for pin in result["inputs"]],
+        "inputs": [pin_capacitance(result, pin, header) for pin in result["inputs"]],
         "output": result["output"],
         "function": result["function"],
         "max_capacitance": number(header.default_max_capacitance),

@@ -55,11 +55,32 @@ SETTLE_TOLERANCE = 0.02
 
 @dataclass
 class Edge:
+    """charge runs from the start of the window to the input's delay threshold, swing_charge over the
+    whole window; both are what the input source delivered, negative on a falling input."""
+
     delay: float
     slew: float
     glitch: bool
     settled: bool
     charge: float
+    swing_charge: float
+
+
+def delivered(time: np.ndarray, current: np.ndarray, start: float, stop: float) -> float:
+    """Charge that a source delivers from start to stop, trapezoidal on the solver's points and
+    linear in the current up to stop. ngspice's branch current flows into the source's positive
+    node, so the delivered charge is its negative."""
+    if not start <= stop <= time[-1]:
+        raise MeasureError(f"charge window {start:.4g} to {stop:.4g} s leaves the run (0 to {time[-1]:.4g} s)")
+    inside = (time >= start) & (time <= stop)
+    t, i = time[inside], current[inside]
+    if len(t) == 0 or t[-1] < stop:
+        t = np.append(t, stop)
+        i = np.append(i, np.interp(stop, time, current))
+    if t[0] > start:
+        t = np.insert(t, 0, start)
+        i = np.insert(i, 0, np.interp(start, time, current))
+    return -float(np.trapezoid(i, t))
 
 
 def measure_edge(time, vin, vout, iin, vdd, start, stop, input_rising, output_rising, thresholds,
@@ -68,6 +89,8 @@ def measure_edge(time, vin, vout, iin, vdd, start, stop, input_rising, output_ri
 
     input_time is the input's threshold crossing where the caller knows it from the source's PWL;
     without it the crossing is taken from vin, as in a chain whose inputs are other cells' outputs.
+    The charge to the input's threshold counts what the driving stage must deliver before its own
+    delay is measured; the Miller charge that flows back later while the output swings does not.
 
     thresholds holds fractions (input, output, slew_lower, slew_upper) and the library's slew derate.
     Liberty defines the derate as table slew times derate equals the trip-point time, so we divide.
@@ -77,13 +100,13 @@ def measure_edge(time, vin, vout, iin, vdd, start, stop, input_rising, output_ri
         raise MeasureError("window holds no solver points")
     final = vdd if output_rising else 0.0
     settled = abs(vout[inside][-1] - final) <= settle_tolerance * vdd
-    # The source's branch current flows into its positive node, so delivered charge is its negative
-    charge = -float(np.trapezoid(iin[inside], time[inside]))
+    swing_charge = delivered(time, iin, start, min(stop, float(time[-1])))
     if not settled:
-        return Edge(float("nan"), float("nan"), False, False, charge)
+        return Edge(float("nan"), float("nan"), False, False, float("nan"), swing_charge)
 
     if input_time is None:
         input_time = last_crossing(time, vin, thresholds["input"] * vdd, input_rising, start, stop).time
+    charge = delivered(time, iin, start, input_time)
     output_cross = last_crossing(time, vout, thresholds["output"] * vdd, output_rising, start, stop)
     low = last_crossing(time, vout, thresholds["slew_lower"] * vdd, output_rising, start, stop)
     high = last_crossing(time, vout, thresholds["slew_upper"] * vdd, output_rising, start, stop)
@@ -91,4 +114,4 @@ def measure_edge(time, vin, vout, iin, vdd, start, stop, input_rising, output_ri
     if span <= 0:
         raise MeasureError("slew thresholds crossed out of order")
     glitch = output_cross.glitch or low.glitch or high.glitch
-    return Edge(output_cross.time - input_time, span / thresholds["derate"], glitch, True, charge)
+    return Edge(output_cross.time - input_time, span / thresholds["derate"], glitch, True, charge, swing_charge)

@@ -9,8 +9,8 @@ from pathlib import Path
 
 from .characterise import ARC_CLASSES, CharacteriseError, load
 from .extrapolation import format_section
-from .kit import extrapolated
-from . import waveforms
+from .kit import extrapolated, pin_capacitances
+from . import liberty, waveforms
 
 
 def kit_errors(csv_path: Path) -> dict[tuple[str, str], list[float]]:
@@ -65,8 +65,64 @@ def driver_section(path: Path, corner: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+def fempto(value: float) -> str:
+    return f"{value * 1e15:.3f}"
+
+
+def capacitance_section(results: dict[str, dict], kit_liberty: Path | None, cap_unit: float) -> str:
+    """Each pin's capacitance against the whole-swing charge and, where the kit ships tables, the
+    kit's own, and the spread of each state's value over its grid. cap_unit is the kit Liberty's
+    capacitance unit in farads."""
+    lines = ["## Pin capacitance", "",
+             "A pin's capacitance for an edge is the input charge from the start of the edge to the input's 50% "
+             "crossing over half the swing, at the middle point of the base grid, and Liberty takes the largest over "
+             "the pin's states for `rise_capacitance` and `fall_capacitance` and their mean for `capacitance`. The "
+             "whole-swing column is the charge over the whole edge over the swing, which also holds the Miller "
+             "charge that flows back while the output swings, reduced the same way.", "",
+             "| Cell | Pin | Rise (fF) | Fall (fF) | Capacitance (fF) | Whole swing (fF) | Over whole swing "
+             "| Kit (fF) | Over kit |",
+             "|---|---|---:|---:|---:|---:|---:|---:|---:|"]
+    over_swing, over_kit = [], []
+    for cell, result in results.items():
+        kit_pins = pin_capacitances(kit_liberty, cell) if kit_liberty is not None else {}
+        for pin in result["inputs"]:
+            rise, fall = liberty.capacitances(result, pin)
+            records = [record for record in result["states"].values() if record["pin"] == pin]
+            whole = (max(record["rise_swing_capacitance"] for record in records)
+                     + max(record["fall_swing_capacitance"] for record in records)) / 2
+            mean = (rise + fall) / 2
+            over_swing.append(mean / whole)
+            kit_text, ratio_text = "-", "-"
+            if kit_liberty is not None:
+                if pin not in kit_pins:
+                    raise CharacteriseError(f"{kit_liberty} has no input pin {pin} of {cell}")
+                kit_value = kit_pins[pin]["capacitance"] * cap_unit
+                over_kit.append(mean / kit_value)
+                kit_text, ratio_text = fempto(kit_value), f"{mean / kit_value:.3f}"
+            lines.append(f"| {cell} | {pin} | {fempto(rise)} | {fempto(fall)} | {fempto(mean)} | {fempto(whole)} "
+                         f"| {mean / whole:.3f} | {kit_text} | {ratio_text} |")
+    lines += ["", f"Median over the {len(over_swing)} pins: {statistics.median(over_swing):.3f} of the whole-swing "
+              "charge" + (f" and {statistics.median(over_kit):.3f} of the kit's capacitance." if over_kit else
+                          "; the kit ships no tables at this corner.")]
+    lines += ["", "Spread of each state's value over its grid, least to greatest, with the slew and load of the "
+              "greatest.", "",
+              "| Cell | State | Rise (fF) | Rise spread (fF) | Greatest rise at | Fall (fF) | Fall spread (fF) "
+              "| Greatest fall at |",
+              "|---|---|---:|---|---|---:|---|---|"]
+    for cell, result in results.items():
+        for key, record in result["states"].items():
+            cells = []
+            for edge in ("rise", "fall"):
+                spread = record["capacitance_spread"][edge]
+                cells += [fempto(record[f"{edge}_capacitance"]), f"{fempto(spread['low'])} to {fempto(spread['high'])}",
+                          f"{spread['high_slew'] * 1e9:.4g} ns, {spread['high_load'] * 1e15:.4g} fF"]
+            lines.append(f"| {cell} | {key} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def build_report(run_root: Path, corner: str, cells: list[str], signoff_dir: Path | None,
-                 kit_tables: bool = True, beyond: Path | None = None, drive: Path | None = None) -> str:
+                 kit_tables: bool = True, beyond: Path | None = None, drive: Path | None = None,
+                 kit_liberty: Path | None = None, cap_unit: float = 1e-12) -> str:
     """The kit median column needs signoff's comparison, which exists only where the kit ships tables.
     beyond is the record of the lookups past the last slew index, a section of its own."""
     kit = {}
@@ -115,6 +171,8 @@ def build_report(run_root: Path, corner: str, cells: list[str], signoff_dir: Pat
         lines.append("")
         lines.append(f"Signoff's kit median over the written library at {corner}: {overall:.2f}%.")
     text = "\n".join(lines) + "\n"
+    results = {cell: load(run_root / corner / cell / "result.json") for cell in cells}
+    text += "\n" + capacitance_section(results, kit_liberty if kit_tables else None, cap_unit)
     if beyond is not None:
         record = load(beyond)
         if record.get("corner") != corner or record.get("cells") != list(cells):

@@ -33,7 +33,7 @@ def fake_result(cell):
             "when": state.when, "sdf_cond": state.sdf_cond,
             "index_1": [1e-11, 1e-10], "index_2": [1e-15, 1e-13],
             "tables": {name: delay for name in ARC_CLASSES},
-            "glitches": 0, "rise_charge": 2e-15, "fall_charge": 2e-15,
+            "glitches": 0, "rise_capacitance": 2e-15, "fall_capacitance": 2e-15,
         }
     return {"cell": cell.name, "inputs": cell.inputs, "output": cell.output, "function": cell.function,
             "states": records}

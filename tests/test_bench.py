@@ -100,7 +100,7 @@ def fake_runs(monkeypatch, failures):
     def simulate(kit, corner, cell, points, run_dir, name, limits):
         calls.append((name, [point.settle for point in points]))
         settled = len(calls) > failures
-        results = [PointResult(1.0, 1.0, 1.0, 1.0, False, 1.0, 1.0) for _ in points]
+        results = [PointResult(1.0, 1.0, 1.0, 1.0, False, 1.0, 1.0, 1.0, 1.0) for _ in points]
         if not settled:
             results[0] = None
         return results, 1

@@ -10,7 +10,7 @@ FF = 1e-15
 
 
 def result(delay):
-    return PointResult(delay, delay, delay, delay, False, 1e-15, 1e-15)
+    return PointResult(delay, delay, delay, delay, False, 1e-15, 1e-15, 1e-15, 1e-15)
 
 
 def test_worst_share_keeps_the_larger_difference_in_either_order(nominal, header, drive):

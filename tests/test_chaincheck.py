@@ -193,7 +193,7 @@ def test_gate_message_names_the_worst_middle_stage_in_either_order(order):
 
 
 def chain_result(path, corner="typ_0p30V_25C"):
-    states = {key: dict(synthetic("negative_unate"), side=side, rise_charge=1e-15, fall_charge=1e-15)
+    states = {key: dict(synthetic("negative_unate"), side=side, rise_capacitance=1e-15, fall_capacitance=1e-15)
               for key, side in (("A__B0_C0", {"B": 0, "C": 0}), ("A__B1_C0", {"B": 1, "C": 0}))}
     path.write_text(json.dumps({"cell": "sg13g2_nor3_1", "corner": corner, "vdd": 0.3, "states": states}))
     return path
@@ -244,7 +244,7 @@ def test_gated_state_not_checked_fails(tmp_path, replaced_runs, capsys):
     assert "not among the states checked" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "no states", "short table", "no charge", "other corner"])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no states", "short table", "no capacitance", "other corner"])
 def test_missing_or_garbled_result_fails(tmp_path, capsys, damage):
     result = chain_result(tmp_path / "result.json", "typ_1p20V_25C" if damage == "other corner" else "typ_0p30V_25C")
     content = json.loads(result.read_text())
@@ -257,8 +257,8 @@ def test_missing_or_garbled_result_fails(tmp_path, capsys, damage):
     elif damage == "short table":
         content["states"]["A__B0_C0"]["tables"]["rise_transition"].pop()
         result.write_text(json.dumps(content))
-    elif damage == "no charge":
-        del content["states"]["A__B1_C0"]["fall_charge"]
+    elif damage == "no capacitance":
+        del content["states"]["A__B1_C0"]["fall_capacitance"]
         result.write_text(json.dumps(content))
 
     with pytest.raises(SystemExit) as stop:

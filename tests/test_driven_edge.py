@@ -82,9 +82,9 @@ def test_bench_edge_against_a_real_driver(kit, nominal, header, limits, drive, c
     # load, less the DUT's own input capacitance from the bench's pin charge
     point = points[0]
     runs = []
-    for tag, dut_rising, charge in (("r", True, ours.rise_charge), ("f", False, ours.fall_charge)):
+    for tag, dut_rising, pin in (("r", True, ours.rise_capacitance), ("f", False, ours.fall_capacitance)):
         edge = 1 if dut_rising else 0
-        driver_load = loads["rise" if dut_rising else "fall"] - charge / nominal.vdd
+        driver_load = loads["rise" if dut_rising else "fall"] - pin
         runs.append(predriver_run(tag, point.wave(edge), driver_load, 2 * point.tsim(edge), dut_rising, nominal.vdd,
                                   limits))
     deck = run_dir / "predriver.sp"

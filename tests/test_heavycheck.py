@@ -133,7 +133,7 @@ def test_worst_figure_in_either_order(order):
 
 def write_result(path, corner="typ_1p20V_25C"):
     result = {"cell": "sg13g2_inv_1", "corner": corner, "vdd": 1.2 if corner == "typ_1p20V_25C" else 0.3,
-              "states": {"A": dict(synthetic(), rise_charge=6 * PIN, fall_charge=6 * PIN)}}
+              "states": {"A": dict(synthetic(), rise_capacitance=PIN, fall_capacitance=PIN)}}
     path.write_text(json.dumps(result))
     return path
 

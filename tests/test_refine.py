@@ -8,7 +8,7 @@ from mutad.refine import StateGrid, refine_levels
 
 
 def result(delay):
-    return PointResult(delay, delay, delay, delay, False, 1e-15, 1e-15)
+    return PointResult(delay, delay, delay, delay, False, 1e-15, 1e-15, 1e-15, 1e-15)
 
 
 def curved(slew, load):
@@ -89,7 +89,7 @@ def test_centre_miss_without_edge_miss_splits_both(header):
         values = []
         for _, slew, load in wanted:
             delay = flat + bump * (tent(slew, *slews) + tent(load, *loads))
-            values.append(PointResult(delay, delay, delay, delay, False, 1e-15, 1e-15))
+            values.append(PointResult(delay, delay, delay, delay, False, 1e-15, 1e-15, 1e-15, 1e-15))
         return values
 
     grids = {"A": StateGrid(list(slews), list(loads))}
@@ -141,7 +141,7 @@ def test_split_share_is_a_sharp_limit(header, share, splits):
         values = []
         for _, slew, load in wanted:
             delay = flat + (offset if (slew, load) == middle else 0.0)
-            values.append(PointResult(delay, delay, delay, delay, False, 1e-15, 1e-15))
+            values.append(PointResult(delay, delay, delay, delay, False, 1e-15, 1e-15, 1e-15, 1e-15))
         return values
 
     grids = {"A": StateGrid(list(slews), list(loads))}

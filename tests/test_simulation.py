@@ -43,12 +43,13 @@ def test_fixed_capacitor_charge(kit, nominal, header, limits, drive, run_dir, ca
 
     pair = rawfile.read_raw(run_dir / "fixed_cap.raw")
     measured = characterise.measure_point(point, pair, cell, limits)
-    assert measured.rise_charge / nominal.vdd == pytest.approx(2 * FF, rel=0.02)
-    assert measured.fall_charge / nominal.vdd == pytest.approx(2 * FF, rel=0.02)
+    for value in (measured.rise_capacitance, measured.fall_capacitance, measured.rise_swing_capacitance,
+                  measured.fall_swing_capacitance):
+        assert value == pytest.approx(2 * FF, rel=0.02)
 
-    record = {"pin": "A", "rise_charge": measured.rise_charge, "fall_charge": measured.fall_charge}
+    record = {"pin": "A", "rise_capacitance": measured.rise_capacitance, "fall_capacitance": measured.fall_capacitance}
     result = {"cell": cell.name, "states": {"A": record}}
-    pins = liberty.pin_capacitance(result, "A", nominal.vdd, header)
+    pins = liberty.pin_capacitance(result, "A", header)
     assert float(pins["capacitance"]) == pytest.approx(0.002, rel=0.02)
 
 
@@ -56,8 +57,8 @@ def test_inverter_pin_capacitance_in_band(kit, nominal, header, limits, drive, r
     # Loose band only; the fixed capacitor above pins down the scale
     point = bench.make_point(inverter.states[0], 174 * PS, 39 * FF, nominal, header.slew_band, drive=drive)
     (measured,), _ = simulate_points(kit, nominal, inverter, [point], run_dir, "pin", limits)
-    for charge in (measured.rise_charge, measured.fall_charge):
-        assert 1.5 * FF < charge / nominal.vdd < 6 * FF
+    for value in (measured.rise_capacitance, measured.fall_capacitance):
+        assert 1.5 * FF < value < 6 * FF
 
 
 # Step cap

@@ -14,7 +14,7 @@ def record(pin, when, rise, fall):
         "tables": {"cell_rise": rise, "cell_fall": fall,
                    "rise_transition": (np.asarray(rise) * 1.5).tolist(),
                    "fall_transition": (np.asarray(fall) * 1.2).tolist()},
-        "glitches": 0, "rise_charge": 2e-15, "fall_charge": 2e-15,
+        "glitches": 0, "rise_capacitance": 2e-15, "fall_capacitance": 2e-15,
     }
 
 

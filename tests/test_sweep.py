@@ -252,7 +252,7 @@ def test_fanout_of_four_agrees_with_the_bench(kit, nominal, header, limits, driv
     # Load of four inputs
     probe = bench.make_point(state, chain["rise_transition"], 39 * FF, nominal, header.slew_band, drive=drive)
     (charged,), _ = characterise.simulate_points(kit, nominal, cell, [probe], run_dir, "pin", limits)
-    load = scaling.FANOUT * charged.rise_charge / nominal.vdd
+    load = scaling.FANOUT * charged.rise_capacitance
 
     # Each output edge driven at the slew of the opposite edge
     points = [bench.make_point(state, chain[f"{edge}_transition"], load, nominal, header.slew_band, drive=drive)
@@ -261,10 +261,12 @@ def test_fanout_of_four_agrees_with_the_bench(kit, nominal, header, limits, driv
 
     # The chain drives stage 3 with the edge of stage 2 and loads it with four inverters, whose input
     # capacitance varies along the swing and couples to their switching outputs (Miller). The bench
-    # drives the record's edge into a fixed capacitor of the same total charge. Its delays run 14%
-    # (rise) and 8% (fall) long and its transitions 14% and 12% short. inv_1 rise and fall delays
-    # lie within 6% of each other, so a swap is caught only by the transitions' rise-to-fall ratio
-    # (1.19 in the chain, 1.17 on the bench, 0.86 if swapped).
+    # drives the record's edge into a fixed capacitor of four pin capacitances, each the charge to
+    # the input's 50% crossing. Its delays run 2% (rise) and 6% (fall) short, and its transitions
+    # 30% and 27% short, because the inverters' Miller charge still flows after their inputs pass
+    # 50% and drags out the tail of the chain's edge. inv_1 rise and fall delays lie within 6% of
+    # each other, so a swap is caught only by the transitions' rise-to-fall ratio (1.19 in the
+    # chain, 1.13 on the bench, 0.88 if swapped).
     assert rising.rise_delay == pytest.approx(chain["cell_rise"], rel=0.15)
     assert falling.fall_delay == pytest.approx(chain["cell_fall"], rel=0.15)
     assert rising.rise_slew == pytest.approx(chain["rise_transition"], rel=0.35)

@@ -40,9 +40,16 @@ class ChainPoint:
         return asdict(self)
 
 
-def chain_load(result: dict, pin: str) -> float:
-    """Four times the pin's Liberty capacitance, the mean of its rise and fall values."""
-    rise, fall = liberty.capacitances(result, pin, result["vdd"])
+def chain_load(result: dict, state_key: str) -> float:
+    """Four times the state's own pin capacitance, the mean of its rise and fall values. A chain drives
+    the same pin in the same state, so the largest over the pin's states, which Liberty carries, would
+    load a lighter state too heavily."""
+    if state_key not in result.get("states", {}):
+        raise VariationError(f"{result.get('cell', '?')} has no state {state_key}")
+    try:
+        rise, fall = liberty.state_capacitances(result["states"][state_key], f"{result['cell']} {state_key}")
+    except liberty.LibertyError as problem:
+        raise VariationError(str(problem)) from None
     return FANOUT * (rise + fall) / 2
 
 

@@ -299,10 +299,8 @@ def state_record(result, state_key: str, corner: Corner) -> dict:
                 or not all(isinstance(row, list) and len(row) == len(index_2) and all(_finite(v) for v in row)
                            for row in values)):
             raise VariationError(f"{where}: table {name} is missing or does not fit its indices")
-    for other in states.values():
-        if isinstance(other, dict) and other.get("pin") == record["pin"]:
-            if not (_finite(other.get("rise_charge")) and _finite(other.get("fall_charge"))):
-                raise VariationError(f"{where}: a state of pin {record['pin']} lacks its input charge")
+    if not (_finite(record.get("rise_capacitance")) and _finite(record.get("fall_capacitance"))):
+        raise VariationError(f"{where}: the state record lacks its pin capacitance")
     return record
 
 
@@ -310,7 +308,7 @@ def run_check(kit: Kit, corner: Corner, result: dict, state_key: str, run_dir: P
     """The check at the chain point that a characterisation result gives for one of its states."""
     record = state_record(result, state_key, corner)
     state = cells.State(record["pin"], record["sense"], record["side"])
-    load = chain.chain_load(result, state.pin)
+    load = chain.chain_load(result, state_key)
     point = chain.chain_point(record, load, f"{result['cell']} {state_key}")
     return check_chain(kit, corner, result["cell"], state, point, load / chain.FANOUT, run_dir, stages)
 
@@ -519,7 +517,7 @@ def check_heavy(kit: Kit, corner: Corner, cell_name: str, state: cells.State, re
 def run_heavy(kit: Kit, corner: Corner, result: dict, state_key: str, run_dir: Path) -> dict:
     record = state_record(result, state_key, corner)
     state = cells.State(record["pin"], record["sense"], record["side"])
-    capacitance = chain.chain_load(result, state.pin) / chain.FANOUT
+    capacitance = chain.chain_load(result, state_key) / chain.FANOUT
     return check_heavy(kit, corner, result["cell"], state, record, capacitance, run_dir)
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import pinmatch
 from . import VariationError, chaincheck
 from .chain import EDGES
 
@@ -193,7 +194,7 @@ def runs_table(records: list[dict]) -> list[str]:
     return lines
 
 
-def chain_section(records: list[dict], heavy: list[dict] = ()) -> str:
+def chain_section(records: list[dict], heavy: list[dict] = (), matches: list[dict] = ()) -> str:
     listed = {(record["cell"], key.split("/")[1], record["corner"]) for record in records
               for key in record.get("listed", [])}
     checks = [(check, check["state"] in record["gated"]) for record in records for check in record["checks"]]
@@ -226,6 +227,13 @@ def chain_section(records: list[dict], heavy: list[dict] = ()) -> str:
     if heavy:
         lines += ["### A stage behind a heavy load", ""]
         lines += [chaincheck.format_heavy(check) for record in heavy for check in record["checks"]]
+    if matches:
+        lines += ["### Pin capacitance against a delay-matched load", "",
+                  "The chains are loaded by each state's pin capacitance, the input charge to the 50% crossing over "
+                  "half the swing. Here a library inv_1, loaded by its driver row's load less the pin, drives the real "
+                  "pin, and a copy of it drives a lumped capacitor that a secant moves until both reach 50% at the "
+                  f"same time. The two must agree within {100 * pinmatch.BOUND:g}%.", ""]
+        lines += [pinmatch.format_record(record) for record in matches]
     return "\n".join(lines) + "\n"
 
 

@@ -221,7 +221,7 @@ def sensitivities(kit: Kit, corner: Corner, result: dict, signs: dict[str, int],
     points, runs = {}, []
     for state in chosen:
         record = result["states"][state.key]
-        load = chain.chain_load(result, state.pin)
+        load = chain.chain_load(result, state.key)
         points[state.key] = chain.chain_point(record, load, f"{cell.name} {corner.name} {state.key}")
         estimates = grids[state.key].estimates
         if estimates is None:

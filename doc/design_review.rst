@@ -25,8 +25,14 @@ come from a fourth review, of the change that adds the driven-edge bench,
 the kit corners' last index, k tables for SDF instances and the timed
 paths, by one reviewer with the requirements and the whole plan, using
 short ngspice probes. DR-55, DR-56 and DR-60 are in the table; DR-57 to
-DR-59 belong to SDF and the timed paths, which are not built yet. The table keeps the result, together with the
-test or run that covers each fix today.
+DR-59 belong to SDF and the timed paths, which are not built yet. DR-66
+was found by a probe of the chain checks, and DR-67 to DR-69 come from a
+fifth review, of the change that takes pin capacitance to the delay
+threshold, sums the device curves' changes in delay, moves the package to
+one sub-package per stage and starts step 4, by one reviewer with the
+requirements and the whole plan, using OpenSTA, Icarus and ngspice probes.
+DR-68 belongs to SDF, which is not built yet. The table keeps the result,
+together with the test or run that covers each fix today.
 
 .. list-table::
    :header-rows: 1
@@ -807,15 +813,18 @@ test or run that covers each fix today.
        chain's own falling edge of the same 20% to 80% time, both into four
        lumped pin capacitances, against 189.4 ns in the chain, so the
        difference lies in the shape of the input edge.
-     - Closed. Every table point is driven by the corner's driver
+     - Open. Every table point is driven by the corner's driver
        waveform (DR-55, DR-56). Every chain check is gated: every arc at
        1.20 V in ``make`` and the four CI arcs at all seven supplies in CI
-       and ``make``. On the new bench the chain point is slower than
-       the chain instead (nand2_1 A with B high +5.4% at 1.20 V to +10.1%
-       at 0.30 V), because four Liberty pin capacitances overstate the
-       next stage's input. Those misses stand in the pending list by arc
-       and supply until a load rule for the chain point is chosen; the
-       gate fails on a miss without its row.
+       and ``make``. On the new bench the chain point became slower than
+       the chain (nand2_1 A with B high +5.4% at 1.20 V to +10.1% at
+       0.30 V), because four pin capacitances of whole-swing charge
+       overstated the next stage's input; DR-66 gives the load rule. With
+       it the load is right, and the chains that still miss are faster
+       than ngspice because the chain's own edges are slower and longer
+       in the tail than the driver waveform's rows. Those misses stand in
+       the pending list by arc and supply, and the gate fails on a miss
+       without its row.
      - tests/test_chaincheck.py, the section "Chain points against a chain
        of cells" of reports/sensitivities.md, and CI's variation stage.
    * - DR-53
@@ -987,3 +996,69 @@ test or run that covers each fix today.
        test_nominal_miss_off_the_gated_arcs_stands_on_the_list and
        test_linear_model_left_out_where_it_misses_the_nominal_gate; the
        pending row project:linear_model:sg13g2_nand2_1/B__A1/typ_1p20V_25C.
+   * - DR-66
+     - high
+     - Pin capacitance as the input charge over the whole swing counts the
+       Miller charge that flows back through the gate after the driving
+       stage has passed its 50% point. Our pins were a median 1.22 times
+       the kit's at nominal (1.03 to 1.32), and on the driven-edge bench
+       every chain point became slower than the real chain: nand2_1 A with
+       B high was +9.8% a stage at 0.40 V and its ten-stage path +10.3%,
+       past the 10% for timed paths. A delay-matched lumped load of the
+       real next input is 2.71 fF at 1.20 V and 2.18 fF at 0.40 V against
+       3.75 and 3.20 fF of whole-swing charge.
+     - The capacitance of an edge is the input charge from the start of
+       the edge to the input's 50% crossing over half the swing, at the
+       middle base point, largest over the pin's states in Liberty and each
+       state's own value on its chain. nand2_1 A at 1.20 V is now 2.761 fF
+       (rise) and 2.669 fF (fall) against a delay-matched 2.775 and
+       2.683 fF, and the pins are a median 0.939 of the kit's. Every
+       ten-stage path of the CI arcs lies within 5.1% of ngspice. The
+       chains that still miss are faster than ngspice (inv_1 A by 6.9% to
+       8.1% at 0.60 V and below, nand2_1 A with B high by 5.5% at 0.80 V
+       and 0.60 V). Taken apart, those stages give the same delay within
+       0.7% into four lumped pins or into the real next input and three,
+       and match the chain within 0.1% when fed the chain's own input
+       edge, which is slower and has a longer tail than the driver
+       waveform's row at the table's slew. They stand in the pending list
+       by arc and supply with these figures. The stage behind 0.3 pF meets
+       its delays but its transitions are 6% to 8% short, half from the
+       Miller charge after 50% and half from the input edge, and stands in
+       the list too.
+     - ``mutad pin-match`` of nand2_1 A with B high at 1.20 V and 0.30 V
+       and of nor3_1 C at 1.20 V, within 2% in CI and ``make``;
+       tests/test_pin_match.py, whose planted patch
+       tests/faults/whole_swing.patch takes the whole-swing charge and
+       must fail the match; tests/test_pin_capacitance.py (a linear pin, a
+       Miller pulse after and before the crossing, a falling input, a
+       record without the input current and a charge of the wrong sign);
+       the chain checks of reports/sensitivities.md.
+   * - DR-67
+     - high
+     - OpenSTA 3.1 reads ``rise_capacitance_range`` and
+       ``fall_capacitance_range`` as the pin's least and greatest
+       capacitance in place of ``rise_capacitance`` and
+       ``fall_capacitance``, without a warning, and loads its max
+       analysis with the top of the range. Over the grid the 50% charge
+       of nand2_1 A reaches 3.17 fF at 1.20 V (slowest slew, lightest
+       load, where the output switches before the input reaches 50%),
+       which would make a stage into four pins 7.1% slow.
+     - No range attributes are written. The spread of each state's value
+       over its grid is a table of the corner's report.
+     - tests/test_pin_capacitance.py,
+       test_opensta_loads_rise_and_fall_capacitance: OpenSTA's
+       ``report_net`` on a written library gives exactly the two figures,
+       and the same library with ranges gives others.
+   * - DR-69
+     - low
+     - A chain drives the same pin in the same state, but loading it with
+       the largest capacitance over the pin's states overloads a lighter
+       state: xnor2_1 B rises with 4.84 fF with A low and 4.30 fF with A
+       high, so the A-high chain's rising stages carried 12.6% too much
+       load and cell_rise came out 3.7 to 4.6% slow.
+     - Each state's own capacitance stays in the records and loads that
+       state's chain point, chain check, sensitivities and response runs;
+       Liberty keeps the largest.
+     - tests/test_pin_capacitance.py (the chain of each of two states
+       takes its own value, in both orders); the chain checks of xnor2_1 B
+       with A high and mux2_1 S in both states at 1.20 V in ``make``.

@@ -200,8 +200,11 @@ def chain_result(path, corner="typ_0p30V_25C"):
 
 
 def chain_command(tmp_path, result, *gate):
+    """The command with an empty pending list of its own, so that no row of the project's list stands."""
+    pending = tmp_path / "pending"
+    pending.write_text("")
     return ["chain-check", "--corner", "typ_0p30V_25C", "--limits", str(LIMITS_FILE), "--result", str(result),
-            "--run-dir", str(tmp_path / "run"), "--out", str(tmp_path / "chain.json"), *gate]
+            "--run-dir", str(tmp_path / "run"), "--out", str(tmp_path / "chain.json"), "--pending", str(pending), *gate]
 
 
 @pytest.fixture

@@ -139,8 +139,11 @@ def write_result(path, corner="typ_1p20V_25C"):
 
 
 def heavy_command(tmp_path, result, corner="typ_1p20V_25C"):
+    """The command with an empty pending list of its own, so that no row of the project's list stands."""
+    pending = tmp_path / "pending"
+    pending.write_text("")
     return ["heavy-check", "--corner", corner, "--limits", str(LIMITS_FILE), "--result", str(result),
-            "--run-dir", str(tmp_path / "run"), "--out", str(tmp_path / "heavy.json")]
+            "--run-dir", str(tmp_path / "run"), "--out", str(tmp_path / "heavy.json"), "--pending", str(pending)]
 
 
 def test_command_fails_with_arc_supply_and_error(tmp_path, monkeypatch, capsys):

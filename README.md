@@ -42,6 +42,8 @@ The project needs the command `signoff`, which is installed on the machine. Only
 
 CI also runs the mapping check on every library it wrote, the thresholds, the unseen-point gate, the sweep fits of its four sweep cells at all seven supplies (`make OUT=build/ci CONFIG=sweep sweep-fits`) and the variation stage on four arcs at all seven supplies (`make OUT=build/ci CONFIG=sweep ARCS=ci variation`). The kit ships tables at typ_1p20V_25C and at the five corners of `signoff/kit.limits.toml`, and signoff compares our tables with the kit's at each of them. The sweep corners have no kit tables.
 
+Every configuration names our definition of pin capacitance with `[models] differs`, so signoff prints its capacitance items as not compared. signoff compares pin capacitance only roughly, within a factor of 1.35 of its own charge over the whole swing, and ours is the charge to the input's 50% crossing (see Flow). inv_1 A, whose one state leaves no range of side inputs to fall into, is 1.36 to 1.46 times apart by that measure (3.748 against 2.728 fF at nominal, 3.203 against 2.201 fF at 0.40 V), while every other pin of the CI build lay inside the factor. Our own checks stand in for the comparison: `mutad pin-match` and the chain checks.
+
 `signoff/pending` holds one row per figure not yet met and per part of the requirements not yet built. Rows keyed `mutad:liberty:CELL/CORNER/present` list a cell that is left out, with its measured error. Rows keyed `project:PART` list a part that does not exist yet. An accuracy gate never stands on the list: `make pending` fails on a row that names signoff's `arcs` or `reference` checks, our unseen-point gate or any own gate (`mutad:gate:...`), and on a cell that was left out without its row.
 
 ## Flow
@@ -72,7 +74,7 @@ Each point sizes its own windows and time steps from estimates that `mutad refin
 
 A point whose output has not settled within 2% of its rail, or whose run stopped before the end of its window, is run again in a process of its own with a window four times as long, up to three times. A grid point that still has not settled fails the cell. Each retry is counted in the run's output.
 
-Delay is measured from the input's 50% crossing to the output's 50% crossing and slew from 20% to 80%, both by linear interpolation between solver points. Where the output crosses 50% more than once, the last crossing is taken and the point is flagged. Pin capacitance is the input source's charge over the swing at the header grid's middle point, largest over the pin's states, for each edge.
+Delay is measured from the input's 50% crossing to the output's 50% crossing and slew from 20% to 80%, both by linear interpolation between solver points. Where the output crosses 50% more than once, the last crossing is taken and the point is flagged. Pin capacitance is the load that a pin puts on the stage that drives it, and that stage's delay is set by the charge it delivers until the input reaches 50%. So the capacitance of an edge is the input source's charge from the start of the edge to the input's 50% crossing, divided by half the swing, at the middle point of the corner's base grid (0.3294 ns and 64.8 fF at nominal). Liberty gets the largest over the pin's sensitised states as `rise_capacitance` and `fall_capacitance` and their mean as `capacitance`, and each state keeps its own value in the records, which loads that state's chain point. The charge over the whole swing, which the bench once used, also holds the Miller charge that flows back through the gate while the cell's own output swings, after the driver has passed its 50% point. It made our pins a median 1.32 times the new figure at nominal (nand2_1 A 3.75 against 2.72 fF), where the delay-matched load of that pin is 2.78 fF (rise) and 2.68 fF (fall). No `rise_capacitance_range` or `fall_capacitance_range` is written, because OpenSTA 3.1 would load its max analysis with the top of the range in place of the two figures (DR-67); the spread over each state's grid goes into the corner's report instead. `mutad pin-match` is the second simulation: a library inv_1, loaded by its driver row's load less the pin, drives the real pin, and a copy of it drives a lumped capacitor that a secant moves until both reach 50% at the same time. The two must agree within 2% for nand2_1 A with B high at 1.20 V and 0.30 V and for nor3_1 C at 1.20 V, and a planted patch that takes the whole-swing charge (`tests/faults/whole_swing.patch`) must fail it.
 
 The grids start from the kit header's 7 by 7 delay template. `mutad refine` first simulates the base points, whose results become the window estimates. It then simulates the centre of every grid cell of every sensitised state. A cell whose bilinear lookup at the centre uses more than half of the bound (5% or 2 ps) has the midpoints of its four edges simulated too. Along one axis bilinear lookup is plain linear interpolation, so the edge midpoints show each axis's share of the miss. The cell is split along each axis whose edge midpoint uses more than half of the bound, or along both where neither does, and the new cells are probed again, down to three levels of splitting (six for inv_1 at typ_0p30V_25C, whose bend near a cell's edge needed them). A centre probe misses a bend near the edge of a cell, so a cell with a steep edge, along which some class keeps its sign and grows more than 3 times and by more than 20 ps, is also probed a quarter and three quarters along that axis on its middle line, and it counts as missed if any of those points uses more than half of the bound. This was found at 0.30 V, where inv_1's cell_rise at a 7,207 ns input climbs from 31.5 to 459.8 ns between 1 and 3.8 fF: the cell's centre passed and a point at 1.6 fF was 12.4% short. Each refined table carries its own `index_1` and `index_2`, and the header has one template per table size, because ABC reads a table only when its indices have the template's size. Refinement output is merged into the committed grid file by cell.
 
@@ -104,7 +106,7 @@ A row holds the times at which the edge passes 0, 2, 5, 10, 20 and so on up to 9
 
 A threshold shift is the increase of a transistor's threshold magnitude, so a positive shift slows both device types. It reaches the PSP instance inside each kit transistor through delvto, as in `alter @n.xdut.xn0.nsg13_lv_nmos[delvto] = 0.01`, and every shift that the flow applies passes through one mapping (`mutad/variation/shifts.py`) with the sign that delvto needs per device type. `mutad delvto` measures that sign on the inv_1 nMOS and pMOS from Id-Vg sweeps at 50 mV, 0.30 V and 1.20 V drain bias. It then applies plus and minus 50 mV once through the mapping and once through a DC source in series with the gate, and the constant-current threshold must move by the shift within 2% in both. Any miss stops the variation stage with a message that names the device type and the shift. Both signs are +1, and the worst error is 0.45% of the shift, on the pMOS (`reports/sensitivities.md`). Because delvto passes, the cell netlists are not rewritten with series gate sources.
 
-Every variation figure of an arc is taken at its chain point, one per arc, edge and supply. The path is a chain of identical stages of the arc, each loaded by four times the related pin's Liberty capacitance. In a positive-unate chain every stage switches the same way, so each edge is driven by its own output transition, solved as a fixed point of the table lookup. In an inverting chain the edges alternate, so the rising stage is driven by the fall transition of the stage before and the other way round, and the two slews are solved together (`mutad/variation/chain.py`). For nor3_1 A with B and C low at 1.20 V and 14.76 fF, cell_fall is 142.9 ps behind a 221.8 ps rise and cell_rise 225.2 ps behind an 87.1 ps fall. `mutad chain-check` runs ten stages of an arc in ngspice, each stage driving the next one's input and a capacitor of three pin capacitances, and compares stages 4 to 7 with the chain point's delays against 5% or 2 ps. Every chain is gated: `make` runs every arc of the library at 1.20 V and the four CI arcs (inv_1 A, nand2_1 A with B high, nor3_1 A with B and C low, xnor2_1 A with B low) at all seven supplies, and CI runs the CI arcs at all seven. On the ramp bench the chain point was faster than the real chain in some arcs (inv_1 by 8.6% on the fall at 1.20 V and 14.4% on the rise at 0.30 V), because the ramp lacks the long tail of a driven edge. On the driven-edge bench it is slower instead, by 1.5% to 10% in the CI arcs, because four Liberty pin capacitances, charge over swing at the middle of the grid, overstate what the next stage's input draws before the edge's 50% point. The chains that still miss (nand2_1 A with B high at every supply, and a few arcs at 0.50 V and below) stand in `signoff/pending` by arc and supply, keyed `project:chain_point_load:CELL/STATE/CORNER`, and the check fails on a miss without its row and on a row whose chain passes. `mutad heavy-check` holds a stage behind a heavy load to its table the same way: inv_1 driving 0.3 pF and the next inv_1, which drives a third inv_1 and three pin capacitances, at 1.20 V and 0.30 V. The second stage is looked up at the first stage's table transition and must match ngspice within 5% or 2 ps for both edges.
+Every variation figure of an arc is taken at its chain point, one per arc, edge and supply. The path is a chain of identical stages of the arc, each loaded by four times the related pin's Liberty capacitance. In a positive-unate chain every stage switches the same way, so each edge is driven by its own output transition, solved as a fixed point of the table lookup. In an inverting chain the edges alternate, so the rising stage is driven by the fall transition of the stage before and the other way round, and the two slews are solved together (`mutad/variation/chain.py`). For nor3_1 A with B and C low at 1.20 V and 14.76 fF, cell_fall is 142.9 ps behind a 221.8 ps rise and cell_rise 225.2 ps behind an 87.1 ps fall. `mutad chain-check` runs ten stages of an arc in ngspice, each stage driving the next one's input and a capacitor of three pin capacitances, and compares stages 4 to 7 with the chain point's delays against 5% or 2 ps. Every chain is gated: `make` runs every arc of the library at 1.20 V and the four CI arcs (inv_1 A, nand2_1 A with B high, nor3_1 A with B and C low, xnor2_1 A with B low) at all seven supplies, and CI runs the CI arcs at all seven. Each stage is loaded by its own state's pin capacitance, because the chain drives the same pin in the same state. With pins of the charge to the 50% crossing every ten-stage path of the CI arcs lies within 5.1% of ngspice. The middle stages that still miss are faster than the chain, inv_1 A by up to 8.1% at 0.60 V and below and nand2_1 A with B high by 5.5% at 0.80 V and 0.60 V. Taken apart, the same stage gives the same delay within 0.7% into four lumped pins or into the real next input and three, so the load is right, while its input edge is not: the chain's edges run slower and with longer tails than the rows of the driver waveform, and fed its own input edge the stage matches the chain within 0.1%. These chains stand in `signoff/pending` by arc and supply, keyed `project:chain_point_load:CELL/STATE/CORNER`, and the check fails on a miss without its row and on a row whose chain passes. `mutad heavy-check` holds a stage behind a heavy load to its table the same way: inv_1 driving 0.3 pF and the next inv_1, which drives a third inv_1 and three pin capacitances, at 1.20 V and 0.30 V. The second stage is looked up at the first stage's table transition and must match ngspice within 5% or 2 ps for both edges. Its delays do, but its transitions run 6% to 8% short of ngspice's at both supplies. About half of that is the Miller charge that the real next input draws after its 50% crossing, which a pin capacitance of the charge to 50% leaves out, and half is the input edge, so both stand in the list with the key ending in `/heavy`.
 
 `mutad sensitivities` finds k for every arc, edge and transistor by central differences of plus and minus 10 mV on one transistor at a time, at the chain point and at the first, middle and last slew and load of the supply's base axes. The figures are kept in seconds per volt, because at a slow input and a light load a delay can be near zero, and the relative k of eq. 3 is k over the nominal delay at the chain point. All runs of one cell and supply go into one ngspice process (`mutad/decks/shift.sp.j2`), and each run alters delvto only where its vector differs from the run before. A run sizes its window from the committed estimates times exp(shift/vT), an upper bound on the slowdown because a device's current cannot fall faster than its weak-inversion exponential. Unsettled runs are retried as in characterisation and counted.
 

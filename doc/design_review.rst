@@ -1013,18 +1013,22 @@ together with the test or run that covers each fix today.
        state's own value on its chain. nand2_1 A at 1.20 V is now 2.761 fF
        (rise) and 2.669 fF (fall) against a delay-matched 2.775 and
        2.683 fF, and the pins are a median 0.939 of the kit's. Every
-       ten-stage path of the CI arcs lies within 5.1% of ngspice. The
-       chains that still miss are faster than ngspice (inv_1 A by 6.9% to
-       8.1% at 0.60 V and below, nand2_1 A with B high by 5.5% at 0.80 V
-       and 0.60 V). Taken apart, those stages give the same delay within
-       0.7% into four lumped pins or into the real next input and three,
-       and match the chain within 0.1% when fed the chain's own input
-       edge, which is slower and has a longer tail than the driver
-       waveform's row at the table's slew. They stand in the pending list
-       by arc and supply with these figures. The stage behind 0.3 pF meets
-       its delays but its transitions are 6% to 8% short, half from the
-       Miller charge after 50% and half from the input edge, and stands in
-       the list too.
+       ten-stage path of the CI arcs lies within 5.1% of ngspice, and at
+       1.20 V 38 of the 43 arcs pass against 34 before. The chains that
+       still miss are faster than ngspice (inv_1 A by 6.9% to 8.1% at
+       0.60 V and below, nand2_1 A with B high by 5.5% at 0.80 V and
+       0.60 V, nor3_1 C and four states of a221oi_1 C1 by 5.3% to 6.1% at
+       1.20 V). Taken apart, those stages give the same delay within 0.7%
+       into four lumped pins or into the real next input and three, and
+       match the chain within 0.4% when fed the chain's own input edge. In
+       the inv_1 and nand2_1 chains that edge is slower and has a longer
+       tail than the driver waveform's row at the table's slew; in nor3_1 C
+       and a221oi_1 C1 the rising stage before is 5% to 8% slower than its
+       table because the real next input's Miller charge after its 50%
+       crossing drags the tail. They stand in the pending list by arc and
+       supply with these figures. The stage behind 0.3 pF meets its delays
+       but its transitions are 6% to 8% short, half from that Miller
+       charge and half from the input edge, and stands in the list too.
      - ``mutad pin-match`` of nand2_1 A with B high at 1.20 V and 0.30 V
        and of nor3_1 C at 1.20 V, within 2% in CI and ``make``;
        tests/test_pin_match.py, whose planted patch

@@ -106,7 +106,7 @@ A row holds the times at which the edge passes 0, 2, 5, 10, 20 and so on up to 9
 
 A threshold shift is the increase of a transistor's threshold magnitude, so a positive shift slows both device types. It reaches the PSP instance inside each kit transistor through delvto, as in `alter @n.xdut.xn0.nsg13_lv_nmos[delvto] = 0.01`, and every shift that the flow applies passes through one mapping (`mutad/variation/shifts.py`) with the sign that delvto needs per device type. `mutad delvto` measures that sign on the inv_1 nMOS and pMOS from Id-Vg sweeps at 50 mV, 0.30 V and 1.20 V drain bias. It then applies plus and minus 50 mV once through the mapping and once through a DC source in series with the gate, and the constant-current threshold must move by the shift within 2% in both. Any miss stops the variation stage with a message that names the device type and the shift. Both signs are +1, and the worst error is 0.45% of the shift, on the pMOS (`reports/sensitivities.md`). Because delvto passes, the cell netlists are not rewritten with series gate sources.
 
-Every variation figure of an arc is taken at its chain point, one per arc, edge and supply. The path is a chain of identical stages of the arc, each loaded by four times the related pin's Liberty capacitance. In a positive-unate chain every stage switches the same way, so each edge is driven by its own output transition, solved as a fixed point of the table lookup. In an inverting chain the edges alternate, so the rising stage is driven by the fall transition of the stage before and the other way round, and the two slews are solved together (`mutad/variation/chain.py`). For nor3_1 A with B and C low at 1.20 V and 14.76 fF, cell_fall is 142.9 ps behind a 221.8 ps rise and cell_rise 225.2 ps behind an 87.1 ps fall. `mutad chain-check` runs ten stages of an arc in ngspice, each stage driving the next one's input and a capacitor of three pin capacitances, and compares stages 4 to 7 with the chain point's delays against 5% or 2 ps. Every chain is gated: `make` runs every arc of the library at 1.20 V and the four CI arcs (inv_1 A, nand2_1 A with B high, nor3_1 A with B and C low, xnor2_1 A with B low) at all seven supplies, and CI runs the CI arcs at all seven. Each stage is loaded by its own state's pin capacitance, because the chain drives the same pin in the same state. With pins of the charge to the 50% crossing every ten-stage path of the CI arcs lies within 5.1% of ngspice. The middle stages that still miss are faster than the chain, inv_1 A by up to 8.1% at 0.60 V and below and nand2_1 A with B high by 5.5% at 0.80 V and 0.60 V. Taken apart, the same stage gives the same delay within 0.7% into four lumped pins or into the real next input and three, so the load is right, while its input edge is not: the chain's edges run slower and with longer tails than the rows of the driver waveform, and fed its own input edge the stage matches the chain within 0.1%. These chains stand in `signoff/pending` by arc and supply, keyed `project:chain_point_load:CELL/STATE/CORNER`, and the check fails on a miss without its row and on a row whose chain passes. `mutad heavy-check` holds a stage behind a heavy load to its table the same way: inv_1 driving 0.3 pF and the next inv_1, which drives a third inv_1 and three pin capacitances, at 1.20 V and 0.30 V. The second stage is looked up at the first stage's table transition and must match ngspice within 5% or 2 ps for both edges. Its delays do, but its transitions run 6% to 8% short of ngspice's at both supplies. About half of that is the Miller charge that the real next input draws after its 50% crossing, which a pin capacitance of the charge to 50% leaves out, and half is the input edge, so both stand in the list with the key ending in `/heavy`.
+Every variation figure of an arc is taken at its chain point, one per arc, edge and supply. The path is a chain of identical stages of the arc, each loaded by four times the related pin's Liberty capacitance. In a positive-unate chain every stage switches the same way, so each edge is driven by its own output transition, solved as a fixed point of the table lookup. In an inverting chain the edges alternate, so the rising stage is driven by the fall transition of the stage before and the other way round, and the two slews are solved together (`mutad/variation/chain.py`). For nor3_1 A with B and C low at 1.20 V and 14.76 fF, cell_fall is 142.9 ps behind a 221.8 ps rise and cell_rise 225.2 ps behind an 87.1 ps fall. `mutad chain-check` runs ten stages of an arc in ngspice, each stage driving the next one's input and a capacitor of three pin capacitances, and compares stages 4 to 7 with the chain point's delays against 5% or 2 ps. Every chain is gated: `make` runs every arc of the library at 1.20 V and the four CI arcs (inv_1 A, nand2_1 A with B high, nor3_1 A with B and C low, xnor2_1 A with B low) at all seven supplies, and CI runs the CI arcs at all seven. Each stage is loaded by its own state's pin capacitance, because the chain drives the same pin in the same state. With pins of the charge to the 50% crossing every ten-stage path of the CI arcs lies within 5.1% of ngspice. The middle stages that still miss are faster than the chain, by 5.3% to 8.1%: inv_1 A at 0.60 V and below, nand2_1 A with B high at 0.80 V and 0.60 V, and at 1.20 V the falls of nor3_1 C and of four states of a221oi_1 C1. Taken apart, every such stage matches the chain within 0.4% when it is fed the chain's own input edge, and it gives the same delay within 0.7% into four lumped pins or into the real next input and three, so its delay is loaded right. What differs is the edge that it receives. In the inv_1 and nand2_1 chains the edges run slower and with longer tails than the driver waveform's rows at the table's slew. In nor3_1 C and a221oi_1 C1 the rise of the stage before is 5% to 8% slower than its table, because the real next input draws Miller charge after its own 50% crossing, which a pin capacitance of the charge to 50% leaves out and which drags the tail of the edge. These chains stand in `signoff/pending` by arc and supply, keyed `project:chain_point_load:CELL/STATE/CORNER`, and the check fails on a miss without its row and on a row whose chain passes. `mutad heavy-check` holds a stage behind a heavy load to its table the same way: inv_1 driving 0.3 pF and the next inv_1, which drives a third inv_1 and three pin capacitances, at 1.20 V and 0.30 V. The second stage is looked up at the first stage's table transition and must match ngspice within 5% or 2 ps for both edges. Its delays do, but its transitions run 6% to 8% short of ngspice's at both supplies. About half of that is the Miller charge that the real next input draws after its 50% crossing, which a pin capacitance of the charge to 50% leaves out, and half is the input edge, so both stand in the list with the key ending in `/heavy`.
 
 `mutad sensitivities` finds k for every arc, edge and transistor by central differences of plus and minus 10 mV on one transistor at a time, at the chain point and at the first, middle and last slew and load of the supply's base axes. The figures are kept in seconds per volt, because at a slow input and a light load a delay can be near zero, and the relative k of eq. 3 is k over the nominal delay at the chain point. All runs of one cell and supply go into one ngspice process (`mutad/decks/shift.sp.j2`), and each run alters delvto only where its vector differs from the run before. A run sizes its window from the committed estimates times exp(shift/vT), an upper bound on the slowdown because a device's current cannot fall faster than its weak-inversion exponential. Unsettled runs are retried as in characterisation and counted.
 

@@ -2,7 +2,25 @@
 
 `.ci/run` builds three fixed samples under `build/ci/` and signs each off whole: `signoff/nominal.toml` (all eight cells at typ_1p20V_25C), `signoff/sweep.toml` (inv_1, nand2_1, nor3_1 and xnor2_1 at the six sweep corners) and `signoff/kit_sample.toml` (the same four cells at slow_1p08V_125C and fast_1p32V_m40C). All three libraries are built by one `make -j nproc ci-library ci-sampling`, and each corner first makes its driver waveform record. The tests run beside it, and so does the shift sampling. The variation stage runs the delvto check, the gated ten-stage chains of the four CI arcs and the stage behind a heavy load, the sensitivities of the four arcs at all seven supplies, and the response models of those arcs against ngspice on 100 sampled shift vectors and the tail vectors at each supply. Mapping and the reports of the three configurations run side by side.
 
-## Response models (this change)
+## Pin capacitance to the 50% crossing (this change)
+
+A run of `CI=true HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a clean clone of commit 916bc03, on 2026-12-21, held to two cores of the 8-core machine while `make -k -j8` of the whole library and then `make -k -j8 CONFIG=kit` ran on the other six, ended in SIGNOFF PASS for nominal, sweep and kit_sample, with 1009 tests passed and 4 listed misses:
+
+| Stage | Time (s) |
+|---|---|
+| installs (virtual environment, pip) | 39 |
+| tests, characterisation and shift sampling side by side | 1,354 |
+| mapping (nine libraries, three configurations side by side) | 9 |
+| thresholds | 3 |
+| sweep fits | 7 |
+| variation (delvto check, chains, heavy stages, pin matches, sensitivities and response models of four arcs at seven supplies, reports) | 575 |
+| signoff (three configurations, with four planted faults) | 95 |
+| report | 33 |
+| total | 2,115 (35.3 minutes) |
+
+The three delay-matched pin loads (`mutad pin-match`) took 15 ngspice CPU seconds together, and the planted whole-swing patch of `tests/test_pin_match.py` 8.5 s of the tests. The run before it, on commit 532dfa7, stopped at signoff on the committed samples, whose capacitances this change renews; its stages up to there took 53, 1,589, 13, 2, 9 and 584 s while the whole library's characterisation filled the other six cores. The two runs differ by 235 s in the characterisation stage alone, which is what the load on the other cores does to two cores of this machine, so neither figure is one of an idle machine. A run with the other six cores idle was not made for this change.
+
+## Response models (the change before)
 
 A run of `CI=true HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a clean clone of commit 7605a88, on 2026-12-21, on the 8-core machine held to two cores while the other six stood idle, ended in SIGNOFF PASS for nominal, sweep and kit_sample, with 968 tests passed and 4 listed misses:
 
@@ -26,7 +44,7 @@ The whole library's response stage (every arc of the eight cells at the seven su
 
 An earlier run of commit 9e08f84, which had neither change, on the same machine held to two cores while a whole-library response run filled the other six, also passed and took 3,141 s (52.4 minutes): installs 48, tests, characterisation and sampling 2,027, mapping 36, thresholds 6, sweep fits 15, variation 766, signoff 160, report 83. The margin under 45 minutes is now about a minute on this machine, so the next change that adds CI work must take time out first.
 
-## Driven-edge bench (the change before)
+## Driven-edge bench (two changes before)
 
 A run of `CI=true HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a clean clone of commit b68c33d, on 2026-12-21, while builds of the whole library ran on the other six cores of the 8-core machine, reached these stages before it was stopped:
 

@@ -1,42 +1,42 @@
 # Timing error per arc class at typ_1p20V_25C
 
-Made by `mutad histograms` in the run of `typ_1p20V_25C.md` (build of commit e91c6e7, reports at commit 64d2e29, 2026-12-20). Errors are relative, ours against the reference, in percent. The kit columns compare our tables with the kit's shipped tables (signoff's reference CSV). The arcs columns are signoff's own ngspice runs at one grid point, one point between grid points and any sharp bend per table, where the error is the distance to the nearer end of the range of ngspice values that signoff allows. The unseen columns are our unseen-point gate. The histograms themselves are drawn under `build/plots/` and are not committed.
+Made by `mutad histograms` in the whole library's run with the code of commit 532939e, on 2026-12-21 (see `typ_1p20V_25C.md`). Errors are relative, ours against the reference, in percent. The kit columns compare our tables with the kit's shipped tables (signoff's reference CSV). The arcs columns are signoff's own ngspice runs at one grid point, one point between grid points and any sharp bend per table, where the error is the distance to the nearer end of the range of ngspice values that signoff allows. The unseen columns are our unseen-point gate. The histograms themselves are drawn under `build/plots/` and are not committed.
 
 | Cell | Arc class | Kit entries | Kit median abs error (%) | Arcs entries | Arcs worst abs error (%) | Unseen entries | Unseen worst abs error (%) |
 |---|---|---|---|---|---|---|---|
-| all | cell_rise | 7038 | 3.25 | 108 | 1.96 | 472 | 2.00 |
-| all | cell_fall | 7038 | 4.71 | 108 | 1.94 | 472 | 1.88 |
-| all | rise_transition | 7038 | 3.36 | 108 | 1.53 | 472 | 3.07 |
-| all | fall_transition | 7038 | 5.16 | 108 | 2.46 | 472 | 1.72 |
-| sg13g2_o21ai_1 | cell_rise | 793 | 4.27 | 12 | 1.25 | 54 | 1.47 |
-| sg13g2_o21ai_1 | cell_fall | 793 | 6.13 | 12 | 1.72 | 54 | 1.88 |
-| sg13g2_o21ai_1 | rise_transition | 793 | 5.09 | 12 | 1.39 | 54 | 1.71 |
-| sg13g2_o21ai_1 | fall_transition | 793 | 6.87 | 12 | 1.58 | 54 | 1.54 |
-| sg13g2_a221oi_1 | cell_rise | 3633 | 3.67 | 52 | 0.96 | 237 | 1.83 |
-| sg13g2_a221oi_1 | cell_fall | 3633 | 5.02 | 52 | 1.20 | 237 | 1.75 |
-| sg13g2_a221oi_1 | rise_transition | 3633 | 3.83 | 52 | 1.06 | 237 | 1.25 |
-| sg13g2_a221oi_1 | fall_transition | 3633 | 5.62 | 52 | 2.46 | 237 | 1.72 |
-| sg13g2_mux2_1 | cell_rise | 792 | 1.88 | 18 | 1.96 | 54 | 1.62 |
-| sg13g2_mux2_1 | cell_fall | 792 | 1.86 | 18 | 1.27 | 54 | 1.34 |
-| sg13g2_mux2_1 | rise_transition | 792 | 1.45 | 18 | 0.56 | 54 | 1.23 |
-| sg13g2_mux2_1 | fall_transition | 792 | 2.27 | 18 | 0.53 | 54 | 1.52 |
-| sg13g2_xnor2_1 | cell_rise | 613 | 2.65 | 12 | 1.71 | 36 | 1.70 |
-| sg13g2_xnor2_1 | cell_fall | 613 | 3.82 | 12 | 1.94 | 36 | 1.85 |
-| sg13g2_xnor2_1 | rise_transition | 613 | 2.31 | 12 | 1.53 | 36 | 1.64 |
-| sg13g2_xnor2_1 | fall_transition | 613 | 3.05 | 12 | 1.21 | 36 | 1.30 |
-| sg13g2_nor3_1 | cell_rise | 508 | 2.02 | 6 | 0.21 | 38 | 1.12 |
-| sg13g2_nor3_1 | cell_fall | 508 | 5.81 | 6 | 0.21 | 38 | 1.75 |
-| sg13g2_nor3_1 | rise_transition | 508 | 1.25 | 6 | 0.60 | 38 | 0.94 |
-| sg13g2_nor3_1 | fall_transition | 508 | 7.03 | 6 | 0.81 | 38 | 1.66 |
-| sg13g2_buf_8 | cell_rise | 49 | 8.22 | 2 | 1.31 | 6 | 1.52 |
-| sg13g2_buf_8 | cell_fall | 49 | 8.62 | 2 | 0.25 | 6 | 1.58 |
-| sg13g2_buf_8 | rise_transition | 49 | 9.46 | 2 | 0.33 | 6 | 3.07 |
-| sg13g2_buf_8 | fall_transition | 49 | 10.17 | 2 | 0.33 | 6 | 1.30 |
-| sg13g2_inv_1 | cell_rise | 210 | 3.85 | 2 | 0.54 | 14 | 1.92 |
-| sg13g2_inv_1 | cell_fall | 210 | 5.61 | 2 | 0.27 | 14 | 1.80 |
-| sg13g2_inv_1 | rise_transition | 210 | 5.14 | 2 | 0.82 | 14 | 1.58 |
-| sg13g2_inv_1 | fall_transition | 210 | 7.46 | 2 | 0.85 | 14 | 1.69 |
-| sg13g2_nand2_1 | cell_rise | 440 | 4.96 | 4 | 0.10 | 33 | 2.00 |
-| sg13g2_nand2_1 | cell_fall | 440 | 4.26 | 4 | 0.35 | 33 | 1.66 |
-| sg13g2_nand2_1 | rise_transition | 440 | 5.96 | 4 | 0.42 | 33 | 1.19 |
-| sg13g2_nand2_1 | fall_transition | 440 | 5.02 | 4 | 0.96 | 33 | 0.81 |
+| all | cell_rise | 6217 | 2.25 | 108 | 1.82 | 458 | 2.29 |
+| all | cell_fall | 6217 | 2.04 | 108 | 1.82 | 458 | 2.21 |
+| all | rise_transition | 6217 | 1.87 | 108 | 1.32 | 458 | 2.18 |
+| all | fall_transition | 6217 | 1.79 | 108 | 1.77 | 458 | 1.60 |
+| sg13g2_o21ai_1 | cell_rise | 664 | 2.80 | 12 | 1.82 | 50 | 1.90 |
+| sg13g2_o21ai_1 | cell_fall | 664 | 4.11 | 12 | 1.16 | 50 | 1.98 |
+| sg13g2_o21ai_1 | rise_transition | 664 | 1.87 | 12 | 1.32 | 50 | 1.53 |
+| sg13g2_o21ai_1 | fall_transition | 664 | 2.45 | 12 | 1.03 | 50 | 1.41 |
+| sg13g2_a221oi_1 | cell_rise | 3194 | 2.49 | 52 | 1.07 | 232 | 1.82 |
+| sg13g2_a221oi_1 | cell_fall | 3194 | 1.94 | 52 | 1.82 | 232 | 2.21 |
+| sg13g2_a221oi_1 | rise_transition | 3194 | 2.39 | 52 | 0.84 | 232 | 1.08 |
+| sg13g2_a221oi_1 | fall_transition | 3194 | 1.57 | 52 | 1.77 | 232 | 1.60 |
+| sg13g2_mux2_1 | cell_rise | 759 | 1.03 | 18 | 1.36 | 55 | 1.85 |
+| sg13g2_mux2_1 | cell_fall | 759 | 1.96 | 18 | 1.25 | 55 | 1.48 |
+| sg13g2_mux2_1 | rise_transition | 759 | 1.31 | 18 | 0.64 | 55 | 2.18 |
+| sg13g2_mux2_1 | fall_transition | 759 | 1.91 | 18 | 0.55 | 55 | 1.54 |
+| sg13g2_xnor2_1 | cell_rise | 640 | 1.58 | 12 | 1.38 | 39 | 1.86 |
+| sg13g2_xnor2_1 | cell_fall | 640 | 1.94 | 12 | 0.52 | 39 | 2.13 |
+| sg13g2_xnor2_1 | rise_transition | 640 | 0.87 | 12 | 0.40 | 39 | 1.82 |
+| sg13g2_xnor2_1 | fall_transition | 640 | 1.82 | 12 | 0.35 | 39 | 1.38 |
+| sg13g2_nor3_1 | cell_rise | 429 | 1.56 | 6 | 0.35 | 36 | 1.03 |
+| sg13g2_nor3_1 | cell_fall | 429 | 2.27 | 6 | 1.20 | 36 | 1.84 |
+| sg13g2_nor3_1 | rise_transition | 429 | 0.62 | 6 | 0.47 | 36 | 0.71 |
+| sg13g2_nor3_1 | fall_transition | 429 | 2.17 | 6 | 0.83 | 36 | 0.97 |
+| sg13g2_buf_8 | cell_rise | 56 | 7.63 | 2 | 0.95 | 7 | 1.99 |
+| sg13g2_buf_8 | cell_fall | 56 | 8.23 | 2 | 0.57 | 7 | 1.90 |
+| sg13g2_buf_8 | rise_transition | 56 | 10.56 | 2 | 0.53 | 7 | 1.71 |
+| sg13g2_buf_8 | fall_transition | 56 | 11.22 | 2 | 0.18 | 7 | 1.25 |
+| sg13g2_inv_1 | cell_rise | 121 | 3.17 | 2 | 1.38 | 10 | 2.29 |
+| sg13g2_inv_1 | cell_fall | 121 | 2.64 | 2 | 1.12 | 10 | 2.09 |
+| sg13g2_inv_1 | rise_transition | 121 | 3.25 | 2 | 1.16 | 10 | 1.48 |
+| sg13g2_inv_1 | fall_transition | 121 | 2.71 | 2 | 1.11 | 10 | 1.45 |
+| sg13g2_nand2_1 | cell_rise | 354 | 2.98 | 4 | 0.23 | 29 | 1.84 |
+| sg13g2_nand2_1 | cell_fall | 354 | 1.79 | 4 | 0.84 | 29 | 1.49 |
+| sg13g2_nand2_1 | rise_transition | 354 | 2.83 | 4 | 0.22 | 29 | 1.19 |
+| sg13g2_nand2_1 | fall_transition | 354 | 1.48 | 4 | 1.05 | 29 | 1.24 |

@@ -1,57 +1,149 @@
 # Library at fast_1p65V_m40C
 
-These figures come from one run of `make CONFIG=kit -j8` (all eight cells at the kit's five other shipped corners, on an 8-core machine) at commit 64d2e29, on 2026-12-20, with no run folders of these corners beforehand. It ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/fast_1p65V_m40C.toml`. The unseen-point columns are our own gate, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's fast_1p65V_m40C tables, from signoff's `models/reference.fast_1p65V_m40C.csv`. The same figures with signoff's arcs items are in `errors_fast_1p65V_m40C.md`. The kit's slew axis is kept here, and the last section lists the cells whose output transitions at the last load pass its last index, with the error of the extrapolated lookup at one point each, measured against ngspice in the same build.
+These figures come from one run of `make -k -j8 CONFIG=kit` (all eight cells at the kit's five other shipped corners, on cores 2 to 7 of an 8-core machine) with the code of commit 532939e, on 2026-12-21, right after the whole library's run in the same build folder. It ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/fast_1p65V_m40C.toml`, which `make refine` generated (see `refine_fast_1p65V_m40C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's fast_1p65V_m40C tables, from signoff's `models/reference.fast_1p65V_m40C.csv`, and the same figures with signoff's arcs items are in `errors_fast_1p65V_m40C.md`.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -1.96 | -5.77 | 0.39 | 4.76 |
-| sg13g2_o21ai_1 | cell_fall | -2.04 | -5.56 | 0.41 | 4.83 |
-| sg13g2_o21ai_1 | rise_transition | -1.14 | -0.69 | 0.23 | 4.23 |
-| sg13g2_o21ai_1 | fall_transition | +1.67 | +0.41 | 0.21 | 4.63 |
-| sg13g2_a221oi_1 | cell_rise | -1.53 | -2.11 | 0.31 | 4.22 |
-| sg13g2_a221oi_1 | cell_fall | +7.97 | -1.18 | 0.59 | 3.91 |
-| sg13g2_a221oi_1 | rise_transition | -1.32 | -0.56 | 0.26 | 4.61 |
-| sg13g2_a221oi_1 | fall_transition | +1.85 | +0.63 | 0.31 | 4.60 |
-| sg13g2_mux2_1 | cell_rise | -1.95 | -2.27 | 0.39 | 1.10 |
-| sg13g2_mux2_1 | cell_fall | -1.35 | -2.24 | 0.27 | 2.08 |
-| sg13g2_mux2_1 | rise_transition | -1.39 | -0.51 | 0.25 | 1.60 |
-| sg13g2_mux2_1 | fall_transition | -1.47 | -0.53 | 0.26 | 2.35 |
-| sg13g2_xnor2_1 | cell_rise | -1.19 | -0.99 | 0.24 | 2.21 |
-| sg13g2_xnor2_1 | cell_fall | -1.87 | -0.78 | 0.37 | 3.36 |
-| sg13g2_xnor2_1 | rise_transition | -0.90 | -1.86 | 0.18 | 1.67 |
-| sg13g2_xnor2_1 | fall_transition | -1.00 | -0.51 | 0.20 | 2.81 |
-| sg13g2_nor3_1 | cell_rise | -0.62 | -0.66 | 0.12 | 2.59 |
-| sg13g2_nor3_1 | cell_fall | -1.30 | -0.53 | 0.26 | 4.86 |
-| sg13g2_nor3_1 | rise_transition | -1.51 | -0.64 | 0.30 | 2.30 |
-| sg13g2_nor3_1 | fall_transition | +0.81 | +0.33 | 0.16 | 5.68 |
-| sg13g2_buf_8 | cell_rise | -1.45 | -1.63 | 0.29 | 8.91 |
-| sg13g2_buf_8 | cell_fall | -1.37 | -1.66 | 0.27 | 6.66 |
-| sg13g2_buf_8 | rise_transition | -0.91 | -0.34 | 0.17 | 10.08 |
-| sg13g2_buf_8 | fall_transition | -0.97 | -0.35 | 0.18 | 8.94 |
-| sg13g2_inv_1 | cell_rise | -2.50 | -0.72 | 0.36 | 4.28 |
-| sg13g2_inv_1 | cell_fall | -2.68 | -0.72 | 0.36 | 4.86 |
-| sg13g2_inv_1 | rise_transition | -1.42 | -0.52 | 0.26 | 5.11 |
-| sg13g2_inv_1 | fall_transition | -1.74 | -0.63 | 0.31 | 5.17 |
-| sg13g2_nand2_1 | cell_rise | -2.97 | -0.99 | 0.49 | 4.75 |
-| sg13g2_nand2_1 | cell_fall | -1.91 | -0.96 | 0.38 | 3.83 |
-| sg13g2_nand2_1 | rise_transition | -1.63 | -0.76 | 0.33 | 5.91 |
-| sg13g2_nand2_1 | fall_transition | -1.49 | -0.72 | 0.30 | 3.36 |
+| sg13g2_o21ai_1 | cell_rise | -1.84 | -0.65 | 0.33 | 2.24 |
+| sg13g2_o21ai_1 | cell_fall | -2.00 | -0.62 | 0.31 | 3.44 |
+| sg13g2_o21ai_1 | rise_transition | -1.20 | -0.42 | 0.21 | 2.39 |
+| sg13g2_o21ai_1 | fall_transition | -1.06 | -0.38 | 0.19 | 2.48 |
+| sg13g2_a221oi_1 | cell_rise | -1.17 | -2.16 | 0.23 | 2.54 |
+| sg13g2_a221oi_1 | cell_fall | -9.37 | -1.06 | 0.53 | 2.48 |
+| sg13g2_a221oi_1 | rise_transition | -0.60 | -0.96 | 0.12 | 2.74 |
+| sg13g2_a221oi_1 | fall_transition | -0.97 | -0.55 | 0.19 | 2.37 |
+| sg13g2_mux2_1 | cell_rise | -1.92 | -2.20 | 0.38 | 1.30 |
+| sg13g2_mux2_1 | cell_fall | -1.30 | -2.09 | 0.26 | 1.42 |
+| sg13g2_mux2_1 | rise_transition | -1.33 | -0.47 | 0.23 | 2.06 |
+| sg13g2_mux2_1 | fall_transition | -1.49 | -0.52 | 0.26 | 2.28 |
+| sg13g2_xnor2_1 | cell_rise | -1.16 | -1.16 | 0.23 | 1.44 |
+| sg13g2_xnor2_1 | cell_fall | -1.83 | -1.08 | 0.37 | 2.55 |
+| sg13g2_xnor2_1 | rise_transition | -0.91 | -0.85 | 0.18 | 1.29 |
+| sg13g2_xnor2_1 | fall_transition | -1.34 | -0.99 | 0.27 | 2.14 |
+| sg13g2_nor3_1 | cell_rise | -0.56 | -1.09 | 0.11 | 1.24 |
+| sg13g2_nor3_1 | cell_fall | -1.50 | -0.50 | 0.25 | 2.60 |
+| sg13g2_nor3_1 | rise_transition | -0.36 | -0.16 | 0.07 | 0.89 |
+| sg13g2_nor3_1 | fall_transition | +0.61 | +0.26 | 0.12 | 2.89 |
+| sg13g2_buf_8 | cell_rise | -1.44 | -1.58 | 0.29 | 10.18 |
+| sg13g2_buf_8 | cell_fall | -1.36 | -1.61 | 0.27 | 7.69 |
+| sg13g2_buf_8 | rise_transition | -0.94 | -0.33 | 0.17 | 11.23 |
+| sg13g2_buf_8 | fall_transition | -0.83 | -0.29 | 0.14 | 10.42 |
+| sg13g2_inv_1 | cell_rise | -1.74 | -2.25 | 0.35 | 2.38 |
+| sg13g2_inv_1 | cell_fall | -1.83 | -2.21 | 0.37 | 3.17 |
+| sg13g2_inv_1 | rise_transition | -1.05 | -1.34 | 0.21 | 2.76 |
+| sg13g2_inv_1 | fall_transition | -1.03 | -1.20 | 0.21 | 2.87 |
+| sg13g2_nand2_1 | cell_rise | -2.21 | -0.80 | 0.40 | 2.23 |
+| sg13g2_nand2_1 | cell_fall | -1.21 | -0.73 | 0.24 | 2.18 |
+| sg13g2_nand2_1 | rise_transition | -0.93 | -0.56 | 0.19 | 2.43 |
+| sg13g2_nand2_1 | fall_transition | -1.07 | -0.66 | 0.21 | 1.65 |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 766 | 62 | 0 | 0 | 1, 1, 1, 0 | 24, 2 |
-| sg13g2_a221oi_1 | 21 | 3811 | 280 | 0 | 0 | 1, 1, 1, 0 | 183, 13 |
-| sg13g2_mux2_1 | 6 | 732 | 71 | 0 | 0 | 1, 1, 1, 0 | 68, 6 |
-| sg13g2_xnor2_1 | 4 | 480 | 45 | 0 | 0 | 1, 1, 1, 0 | 28, 3 |
-| sg13g2_nor3_1 | 3 | 770 | 48 | 0 | 0 | 1, 1, 1, 0 | 23, 2 |
-| sg13g2_buf_8 | 1 | 72 | 8 | 0 | 0 | 1, 1, 1, 0 | 2, 0 |
-| sg13g2_inv_1 | 1 | 132 | 11 | 0 | 0 | 1, 1, 1, 0 | 2, 0 |
-| sg13g2_nand2_1 | 2 | 323 | 25 | 0 | 0 | 1, 1, 1, 0 | 7, 1 |
+| sg13g2_o21ai_1 | 5 | 663 | 56 | 0 | 0 | 1, 1, 1, 0 | 66, 6 |
+| sg13g2_a221oi_1 | 21 | 3430 | 265 | 0 | 0 | 1, 1, 1, 0 | 541, 45 |
+| sg13g2_mux2_1 | 6 | 745 | 71 | 0 | 0 | 1, 1, 1, 0 | 270, 23 |
+| sg13g2_xnor2_1 | 4 | 448 | 42 | 0 | 0 | 1, 1, 1, 0 | 86, 10 |
+| sg13g2_nor3_1 | 3 | 619 | 42 | 0 | 0 | 1, 1, 1, 0 | 57, 4 |
+| sg13g2_buf_8 | 1 | 72 | 8 | 0 | 0 | 1, 1, 1, 0 | 11, 1 |
+| sg13g2_inv_1 | 1 | 121 | 10 | 0 | 0 | 1, 1, 1, 0 | 6, 1 |
+| sg13g2_nand2_1 | 2 | 296 | 25 | 0 | 0 | 1, 1, 1, 0 | 23, 2 |
 
-Characterisation of the corner took 365 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 1154 CPU seconds, ngspice and Python together.
 
-Signoff's kit median over the written library at fast_1p65V_m40C: 3.75%.
+Signoff's kit median over the written library at fast_1p65V_m40C: 2.35%.
+
+## Pin capacitance
+
+A pin's capacitance for an edge is the input charge from the start of the edge to the input's 50% crossing over half the swing, at the middle point of the base grid, and Liberty takes the largest over the pin's states for `rise_capacitance` and `fall_capacitance` and their mean for `capacitance`. The whole-swing column is the charge over the whole edge over the swing, which also holds the Miller charge that flows back while the output swings, reduced the same way.
+
+| Cell | Pin | Rise (fF) | Fall (fF) | Capacitance (fF) | Whole swing (fF) | Over whole swing | Kit (fF) | Over kit |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_o21ai_1 | A1 | 3.764 | 3.665 | 3.714 | 4.264 | 0.871 | 3.832 | 0.969 |
+| sg13g2_o21ai_1 | A2 | 3.782 | 3.147 | 3.464 | 4.353 | 0.796 | 3.728 | 0.929 |
+| sg13g2_o21ai_1 | B1 | 3.402 | 3.291 | 3.347 | 4.429 | 0.756 | 3.536 | 0.946 |
+| sg13g2_a221oi_1 | A1 | 2.942 | 3.334 | 3.138 | 3.919 | 0.801 | 3.309 | 0.948 |
+| sg13g2_a221oi_1 | A2 | 3.357 | 3.336 | 3.347 | 3.844 | 0.871 | 3.421 | 0.978 |
+| sg13g2_a221oi_1 | B1 | 2.953 | 3.249 | 3.101 | 3.927 | 0.790 | 3.237 | 0.958 |
+| sg13g2_a221oi_1 | B2 | 3.365 | 3.239 | 3.302 | 3.853 | 0.857 | 3.409 | 0.969 |
+| sg13g2_a221oi_1 | C1 | 3.049 | 2.843 | 2.946 | 4.018 | 0.733 | 3.141 | 0.938 |
+| sg13g2_mux2_1 | A0 | 3.053 | 2.869 | 2.961 | 3.777 | 0.784 | 3.142 | 0.943 |
+| sg13g2_mux2_1 | A1 | 3.053 | 2.869 | 2.961 | 3.777 | 0.784 | 3.244 | 0.913 |
+| sg13g2_mux2_1 | S | 5.739 | 5.594 | 5.666 | 6.621 | 0.856 | 5.849 | 0.969 |
+| sg13g2_xnor2_1 | A | 5.936 | 5.834 | 5.885 | 6.342 | 0.928 | 6.447 | 0.913 |
+| sg13g2_xnor2_1 | B | 5.442 | 5.715 | 5.578 | 5.840 | 0.955 | 5.653 | 0.987 |
+| sg13g2_nor3_1 | A | 3.054 | 3.465 | 3.259 | 3.992 | 0.816 | 3.393 | 0.961 |
+| sg13g2_nor3_1 | B | 3.074 | 3.267 | 3.171 | 4.001 | 0.792 | 3.375 | 0.939 |
+| sg13g2_nor3_1 | C | 3.098 | 2.840 | 2.969 | 4.089 | 0.726 | 3.200 | 0.928 |
+| sg13g2_buf_8 | A | 8.660 | 8.282 | 8.471 | 10.493 | 0.807 | 9.727 | 0.871 |
+| sg13g2_inv_1 | A | 3.035 | 2.961 | 2.998 | 4.017 | 0.746 | 3.168 | 0.946 |
+| sg13g2_nand2_1 | A | 2.964 | 2.976 | 2.970 | 4.017 | 0.739 | 3.174 | 0.936 |
+| sg13g2_nand2_1 | B | 3.376 | 2.953 | 3.165 | 3.941 | 0.803 | 3.331 | 0.950 |
+
+Median over the 20 pins: 0.798 of the whole-swing charge and 0.946 of the kit's capacitance.
+
+Spread of each state's value over its grid, least to greatest, with the slew and load of the greatest.
+
+| Cell | State | Rise (fF) | Rise spread (fF) | Greatest rise at | Fall (fF) | Fall spread (fF) | Greatest fall at |
+|---|---|---:|---|---|---:|---|---|
+| sg13g2_o21ai_1 | A1__A20_B11 | 3.764 | 3.210 to 4.314 | 2.507 ns, 1 fF | 3.665 | 3.082 to 3.838 | 2.507 ns, 1 fF |
+| sg13g2_o21ai_1 | A2__A10_B11 | 3.782 | 2.975 to 5.045 | 2.507 ns, 1 fF | 3.147 | 2.965 to 3.332 | 2.507 ns, 1 fF |
+| sg13g2_o21ai_1 | B1__A10_A21 | 3.364 | 3.087 to 4.056 | 2.507 ns, 1 fF | 3.291 | 2.980 to 3.877 | 2.507 ns, 1 fF |
+| sg13g2_o21ai_1 | B1__A11_A20 | 3.359 | 3.122 to 3.947 | 2.507 ns, 1 fF | 3.291 | 2.980 to 3.870 | 2.507 ns, 1 fF |
+| sg13g2_o21ai_1 | B1__A11_A21 | 3.402 | 3.126 to 4.323 | 2.507 ns, 1 fF | 3.287 | 3.048 to 3.719 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | A1__A21_B10_B20_C10 | 2.942 | 2.800 to 3.329 | 2.507 ns, 1 fF | 3.286 | 2.741 to 3.776 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | A1__A21_B10_B21_C10 | 2.940 | 2.796 to 3.349 | 2.507 ns, 1 fF | 3.334 | 2.740 to 3.801 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | A1__A21_B11_B20_C10 | 2.940 | 2.796 to 3.348 | 2.507 ns, 1 fF | 3.334 | 2.755 to 3.761 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | A2__A11_B10_B20_C10 | 3.357 | 2.843 to 3.647 | 2.507 ns, 1 fF | 3.287 | 2.817 to 3.582 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | A2__A11_B10_B21_C10 | 3.355 | 2.838 to 3.649 | 2.507 ns, 1 fF | 3.336 | 2.816 to 3.618 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | A2__A11_B11_B20_C10 | 3.355 | 2.838 to 3.648 | 2.507 ns, 1 fF | 3.336 | 2.819 to 3.607 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | B1__A10_A20_B21_C10 | 2.952 | 2.696 to 3.499 | 2.507 ns, 1 fF | 3.249 | 2.657 to 3.573 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | B1__A10_A21_B21_C10 | 2.953 | 2.644 to 3.642 | 2.507 ns, 1 fF | 3.191 | 2.617 to 3.446 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | B1__A11_A20_B21_C10 | 2.953 | 2.644 to 3.638 | 2.507 ns, 1 fF | 3.191 | 2.632 to 3.431 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | B2__A10_A20_B11_C10 | 3.365 | 2.765 to 3.819 | 2.507 ns, 1 fF | 3.239 | 2.733 to 3.422 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | B2__A10_A21_B11_C10 | 3.365 | 2.722 to 3.940 | 2.507 ns, 1 fF | 3.185 | 2.693 to 3.336 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | B2__A11_A20_B11_C10 | 3.365 | 2.723 to 3.925 | 2.507 ns, 1 fF | 3.185 | 2.696 to 3.331 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A20_B10_B20 | 3.045 | 2.669 to 4.348 | 2.507 ns, 1 fF | 2.843 | 2.710 to 3.099 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A20_B10_B21 | 3.047 | 2.609 to 4.595 | 2.507 ns, 1 fF | 2.807 | 2.674 to 3.008 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A20_B11_B20 | 3.048 | 2.609 to 4.353 | 2.507 ns, 1 fF | 2.805 | 2.678 to 2.999 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A21_B10_B20 | 3.046 | 2.637 to 4.595 | 2.507 ns, 1 fF | 2.810 | 2.695 to 3.009 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A21_B10_B21 | 3.048 | 2.586 to 4.800 | 2.507 ns, 1 fF | 2.780 | 2.663 to 2.946 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A21_B11_B20 | 3.049 | 2.586 to 4.538 | 2.507 ns, 1 fF | 2.779 | 2.667 to 2.940 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A11_A20_B10_B20 | 3.047 | 2.637 to 4.353 | 2.507 ns, 1 fF | 2.809 | 2.698 to 3.000 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A11_A20_B10_B21 | 3.049 | 2.586 to 4.538 | 2.507 ns, 1 fF | 2.779 | 2.667 to 2.940 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A11_A20_B11_B20 | 3.049 | 2.587 to 4.360 | 2.507 ns, 1 fF | 2.778 | 2.672 to 2.935 | 2.507 ns, 1 fF |
+| sg13g2_mux2_1 | A0__A10_S0 | 3.004 | 2.472 to 3.436 | 2.507 ns, 64.8 fF | 2.869 | 2.468 to 3.037 | 2.507 ns, 1 fF |
+| sg13g2_mux2_1 | A0__A11_S0 | 3.053 | 2.434 to 3.513 | 2.507 ns, 64.8 fF | 2.850 | 2.484 to 3.018 | 2.507 ns, 1 fF |
+| sg13g2_mux2_1 | A1__A00_S1 | 3.004 | 2.473 to 3.436 | 2.507 ns, 64.8 fF | 2.869 | 2.467 to 3.037 | 2.507 ns, 1 fF |
+| sg13g2_mux2_1 | A1__A01_S1 | 3.053 | 2.435 to 3.513 | 2.507 ns, 64.8 fF | 2.850 | 2.483 to 3.018 | 2.507 ns, 1 fF |
+| sg13g2_mux2_1 | S__A00_A11 | 5.739 | 4.751 to 6.214 | 2.507 ns, 6.6 fF | 5.594 | 4.758 to 5.946 | 2.507 ns, 6.6 fF |
+| sg13g2_mux2_1 | S__A01_A10 | 5.382 | 4.753 to 5.651 | 2.507 ns, 6.6 fF | 5.318 | 4.779 to 5.572 | 2.507 ns, 1 fF |
+| sg13g2_xnor2_1 | A__B0 | 5.853 | 5.116 to 6.207 | 2.507 ns, 1 fF | 5.834 | 5.206 to 6.086 | 2.507 ns, 1 fF |
+| sg13g2_xnor2_1 | A__B1 | 5.936 | 5.207 to 6.140 | 2.507 ns, 23.4 fF | 5.631 | 5.129 to 5.820 | 2.507 ns, 6.6 fF |
+| sg13g2_xnor2_1 | B__A0 | 5.442 | 4.698 to 6.187 | 2.507 ns, 1 fF | 4.682 | 4.450 to 4.962 | 2.507 ns, 1 fF |
+| sg13g2_xnor2_1 | B__A1 | 4.694 | 4.278 to 4.902 | 2.507 ns, 1 fF | 5.715 | 4.950 to 6.076 | 2.507 ns, 64.8 fF |
+| sg13g2_nor3_1 | A__B0_C0 | 3.054 | 2.886 to 3.735 | 2.507 ns, 1 fF | 3.465 | 2.849 to 3.705 | 2.507 ns, 1 fF |
+| sg13g2_nor3_1 | B__A0_C0 | 3.074 | 2.726 to 4.223 | 2.507 ns, 1 fF | 3.267 | 2.705 to 3.409 | 2.507 ns, 1 fF |
+| sg13g2_nor3_1 | C__A0_B0 | 3.098 | 2.598 to 4.949 | 2.507 ns, 1 fF | 2.840 | 2.701 to 3.000 | 2.507 ns, 1 fF |
+| sg13g2_buf_8 | A | 8.660 | 7.590 to 9.512 | 2.507 ns, 180 fF | 8.282 | 7.476 to 8.979 | 2.507 ns, 64.8 fF |
+| sg13g2_inv_1 | A | 3.035 | 2.839 to 3.815 | 2.507 ns, 1 fF | 2.961 | 2.816 to 3.601 | 2.507 ns, 1 fF |
+| sg13g2_nand2_1 | A__B1 | 2.964 | 2.759 to 3.373 | 2.507 ns, 1 fF | 2.976 | 2.724 to 4.036 | 2.507 ns, 1 fF |
+| sg13g2_nand2_1 | B__A1 | 3.376 | 2.812 to 3.755 | 2.507 ns, 1 fF | 2.953 | 2.810 to 3.499 | 2.507 ns, 1 fF |
 
 ## Lookups beyond the last slew index
 
 No output transition of the 8 cells at the last load (0.3 pF) passes the last slew index (2.5074 ns).
+
+## Driver waveforms
+
+7 rows per edge from 0.0186 ns to 2.507 ns, 0 of them added between base slews, after 5 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.085 of the bound (sg13g2_inv_1 A load 64.8 fF at 0.0576 ns). The generator took 12 CPU seconds.
+
+Times from the 50% point in units of the row's 20% to 80% time, and the load of the inverter whose edge the row is.
+
+| Edge | Slew (ns) | Load (fF) | 2% | 5% | 10% | 20% | 50% | 80% | 90% | 95% | 98% |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| rise | 0.0186 | 6.746 | -0.866 | -0.766 | -0.644 | -0.456 | +0.000 | +0.544 | +0.877 | +1.188 | +1.590 |
+| rise | 0.3294 | 145.9 | -0.976 | -0.822 | -0.671 | -0.465 | +0.000 | +0.535 | +0.858 | +1.162 | +1.554 |
+| rise | 2.507 | 1122 | -0.983 | -0.825 | -0.672 | -0.465 | +0.000 | +0.535 | +0.858 | +1.161 | +1.553 |
+| fall | 0.0186 | 8.907 | -0.885 | -0.793 | -0.672 | -0.479 | +0.000 | +0.521 | +0.808 | +1.069 | +1.396 |
+| fall | 0.3294 | 181.5 | -0.992 | -0.847 | -0.697 | -0.486 | +0.000 | +0.514 | +0.794 | +1.047 | +1.368 |
+| fall | 2.507 | 1393 | -1.000 | -0.850 | -0.699 | -0.486 | +0.000 | +0.514 | +0.793 | +1.046 | +1.367 |

@@ -1,66 +1,149 @@
 # Library at slow_1p35V_125C
 
-These figures come from one run of `make CONFIG=kit -j8` (all eight cells at the kit's five other shipped corners, on an 8-core machine) at commit 64d2e29, on 2026-12-20, with no run folders of these corners beforehand. It ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/slow_1p35V_125C.toml`. The unseen-point columns are our own gate, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's slow_1p35V_125C tables, from signoff's `models/reference.slow_1p35V_125C.csv`. The same figures with signoff's arcs items are in `errors_slow_1p35V_125C.md`. The kit's slew axis is kept here, and the last section lists the cells whose output transitions at the last load pass its last index, with the error of the extrapolated lookup at one point each, measured against ngspice in the same build.
+These figures come from one run of `make -k -j8 CONFIG=kit` (all eight cells at the kit's five other shipped corners, on cores 2 to 7 of an 8-core machine) with the code of commit 532939e, on 2026-12-21, right after the whole library's run in the same build folder. It ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/slow_1p35V_125C.toml`, which `make refine` generated (see `refine_slow_1p35V_125C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's slow_1p35V_125C tables, from signoff's `models/reference.slow_1p35V_125C.csv`, and the same figures with signoff's arcs items are in `errors_slow_1p35V_125C.md`.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -2.12 | -1.33 | 0.42 | 3.56 |
-| sg13g2_o21ai_1 | cell_fall | -2.13 | -1.26 | 0.43 | 5.22 |
-| sg13g2_o21ai_1 | rise_transition | -2.14 | -1.00 | 0.43 | 3.49 |
-| sg13g2_o21ai_1 | fall_transition | -1.95 | -0.86 | 0.39 | 5.84 |
-| sg13g2_a221oi_1 | cell_rise | -1.17 | -2.81 | 0.23 | 3.47 |
-| sg13g2_a221oi_1 | cell_fall | -1.70 | -4.43 | 0.34 | 4.31 |
-| sg13g2_a221oi_1 | rise_transition | +1.03 | +3.45 | 0.21 | 3.24 |
-| sg13g2_a221oi_1 | fall_transition | +1.67 | +25.90 | 0.33 | 4.99 |
-| sg13g2_mux2_1 | cell_rise | -1.92 | -2.96 | 0.38 | 2.06 |
-| sg13g2_mux2_1 | cell_fall | -2.26 | -4.05 | 0.45 | 1.19 |
-| sg13g2_mux2_1 | rise_transition | -1.24 | -0.58 | 0.25 | 1.35 |
-| sg13g2_mux2_1 | fall_transition | -1.77 | -0.79 | 0.35 | 1.46 |
-| sg13g2_xnor2_1 | cell_rise | -1.69 | -5.15 | 0.34 | 2.18 |
-| sg13g2_xnor2_1 | cell_fall | -2.14 | -4.93 | 0.43 | 3.25 |
-| sg13g2_xnor2_1 | rise_transition | -1.49 | -3.94 | 0.30 | 1.23 |
-| sg13g2_xnor2_1 | fall_transition | -1.20 | -2.37 | 0.24 | 2.45 |
-| sg13g2_nor3_1 | cell_rise | -0.70 | -1.62 | 0.14 | 1.73 |
-| sg13g2_nor3_1 | cell_fall | -1.30 | -9.71 | 0.26 | 4.89 |
-| sg13g2_nor3_1 | rise_transition | -0.89 | -1.07 | 0.18 | 0.94 |
-| sg13g2_nor3_1 | fall_transition | +1.21 | +1.06 | 0.24 | 5.85 |
-| sg13g2_buf_8 | cell_rise | -2.02 | -1.41 | 0.40 | 8.19 |
-| sg13g2_buf_8 | cell_fall | -1.55 | -1.17 | 0.31 | 8.80 |
-| sg13g2_buf_8 | rise_transition | +5.13 | +0.83 | 0.42 | 8.18 |
-| sg13g2_buf_8 | fall_transition | +2.82 | +0.47 | 0.24 | 9.45 |
-| sg13g2_inv_1 | cell_rise | -2.28 | -0.85 | 0.42 | 3.60 |
-| sg13g2_inv_1 | cell_fall | -2.20 | -0.78 | 0.39 | 4.86 |
-| sg13g2_inv_1 | rise_transition | -2.20 | -0.61 | 0.30 | 3.92 |
-| sg13g2_inv_1 | fall_transition | -2.08 | -0.49 | 0.24 | 6.37 |
-| sg13g2_nand2_1 | cell_rise | -1.52 | -1.35 | 0.30 | 4.59 |
-| sg13g2_nand2_1 | cell_fall | -1.17 | -6.21 | 0.23 | 4.08 |
-| sg13g2_nand2_1 | rise_transition | +2.31 | +0.54 | 0.27 | 3.64 |
-| sg13g2_nand2_1 | fall_transition | +1.15 | +0.95 | 0.23 | 4.05 |
+| sg13g2_o21ai_1 | cell_rise | -2.07 | -6.35 | 0.41 | 2.40 |
+| sg13g2_o21ai_1 | cell_fall | -2.06 | -5.94 | 0.41 | 4.65 |
+| sg13g2_o21ai_1 | rise_transition | -1.49 | -4.58 | 0.30 | 1.83 |
+| sg13g2_o21ai_1 | fall_transition | -1.44 | -4.53 | 0.29 | 2.19 |
+| sg13g2_a221oi_1 | cell_rise | -1.60 | -3.58 | 0.32 | 2.28 |
+| sg13g2_a221oi_1 | cell_fall | -2.58 | -2.34 | 0.52 | 1.56 |
+| sg13g2_a221oi_1 | rise_transition | -1.05 | -2.11 | 0.21 | 2.06 |
+| sg13g2_a221oi_1 | fall_transition | -1.44 | -2.64 | 0.29 | 1.42 |
+| sg13g2_mux2_1 | cell_rise | -1.23 | -1.43 | 0.25 | 1.39 |
+| sg13g2_mux2_1 | cell_fall | -0.91 | -2.05 | 0.18 | 1.29 |
+| sg13g2_mux2_1 | rise_transition | -1.29 | -0.73 | 0.26 | 1.35 |
+| sg13g2_mux2_1 | fall_transition | -1.54 | -0.48 | 0.24 | 1.40 |
+| sg13g2_xnor2_1 | cell_rise | -1.55 | -14.14 | 0.31 | 1.64 |
+| sg13g2_xnor2_1 | cell_fall | -1.68 | -12.03 | 0.34 | 1.56 |
+| sg13g2_xnor2_1 | rise_transition | -1.09 | -2.22 | 0.22 | 0.69 |
+| sg13g2_xnor2_1 | fall_transition | -1.25 | -1.93 | 0.25 | 1.55 |
+| sg13g2_nor3_1 | cell_rise | -0.72 | -1.83 | 0.14 | 1.46 |
+| sg13g2_nor3_1 | cell_fall | -1.58 | -3.75 | 0.32 | 1.80 |
+| sg13g2_nor3_1 | rise_transition | -0.45 | -1.48 | 0.09 | 0.64 |
+| sg13g2_nor3_1 | fall_transition | -0.75 | -10.60 | 0.15 | 1.88 |
+| sg13g2_buf_8 | cell_rise | -1.51 | -1.45 | 0.30 | 8.09 |
+| sg13g2_buf_8 | cell_fall | -1.46 | -1.48 | 0.29 | 9.23 |
+| sg13g2_buf_8 | rise_transition | +0.89 | +1.47 | 0.18 | 9.28 |
+| sg13g2_buf_8 | fall_transition | -1.17 | -0.28 | 0.14 | 10.32 |
+| sg13g2_inv_1 | cell_rise | -1.96 | -2.73 | 0.39 | 3.06 |
+| sg13g2_inv_1 | cell_fall | -1.96 | -2.58 | 0.39 | 2.22 |
+| sg13g2_inv_1 | rise_transition | -1.62 | -1.96 | 0.32 | 2.93 |
+| sg13g2_inv_1 | fall_transition | -1.43 | -1.58 | 0.29 | 2.47 |
+| sg13g2_nand2_1 | cell_rise | -2.23 | -3.23 | 0.45 | 2.89 |
+| sg13g2_nand2_1 | cell_fall | -1.74 | -2.95 | 0.35 | 1.54 |
+| sg13g2_nand2_1 | rise_transition | -1.51 | -2.00 | 0.30 | 2.00 |
+| sg13g2_nand2_1 | fall_transition | -1.41 | -2.03 | 0.28 | 1.20 |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 573 | 51 | 0 | 0 | 1, 1, 1, 0 | 18, 2 |
-| sg13g2_a221oi_1 | 21 | 3183 | 246 | 0 | 0 | 1, 1, 1, 0 | 154, 12 |
-| sg13g2_mux2_1 | 6 | 622 | 58 | 0 | 0 | 1, 1, 1, 0 | 51, 4 |
-| sg13g2_xnor2_1 | 4 | 382 | 37 | 0 | 0 | 1, 1, 1, 0 | 21, 2 |
-| sg13g2_nor3_1 | 3 | 604 | 42 | 0 | 0 | 1, 1, 1, 0 | 18, 1 |
-| sg13g2_buf_8 | 1 | 49 | 6 | 0 | 0 | 1, 1, 1, 0 | 2, 0 |
-| sg13g2_inv_1 | 1 | 154 | 13 | 0 | 0 | 1, 1, 1, 0 | 2, 0 |
-| sg13g2_nand2_1 | 2 | 296 | 25 | 0 | 0 | 1, 1, 1, 0 | 6, 1 |
+| sg13g2_o21ai_1 | 5 | 675 | 60 | 0 | 0 | 1, 1, 1, 0 | 58, 7 |
+| sg13g2_a221oi_1 | 21 | 3073 | 265 | 0 | 0 | 1, 1, 1, 0 | 494, 39 |
+| sg13g2_mux2_1 | 6 | 686 | 64 | 0 | 0 | 1, 1, 1, 0 | 201, 19 |
+| sg13g2_xnor2_1 | 4 | 446 | 43 | 0 | 0 | 1, 1, 1, 0 | 89, 8 |
+| sg13g2_nor3_1 | 3 | 521 | 43 | 0 | 0 | 1, 1, 1, 0 | 53, 5 |
+| sg13g2_buf_8 | 1 | 63 | 8 | 0 | 0 | 1, 1, 1, 0 | 9, 2 |
+| sg13g2_inv_1 | 1 | 121 | 10 | 0 | 0 | 1, 1, 1, 0 | 6, 1 |
+| sg13g2_nand2_1 | 2 | 303 | 27 | 0 | 0 | 1, 1, 1, 0 | 22, 2 |
 
-Characterisation of the corner took 295 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 1016 CPU seconds, ngspice and Python together.
 
-Signoff's kit median over the written library at slow_1p35V_125C: 3.35%.
+Signoff's kit median over the written library at slow_1p35V_125C: 1.70%.
+
+## Pin capacitance
+
+A pin's capacitance for an edge is the input charge from the start of the edge to the input's 50% crossing over half the swing, at the middle point of the base grid, and Liberty takes the largest over the pin's states for `rise_capacitance` and `fall_capacitance` and their mean for `capacitance`. The whole-swing column is the charge over the whole edge over the swing, which also holds the Miller charge that flows back while the output swings, reduced the same way.
+
+| Cell | Pin | Rise (fF) | Fall (fF) | Capacitance (fF) | Whole swing (fF) | Over whole swing | Kit (fF) | Over kit |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_o21ai_1 | A1 | 3.375 | 3.262 | 3.319 | 3.817 | 0.869 | 3.342 | 0.993 |
+| sg13g2_o21ai_1 | A2 | 3.374 | 2.847 | 3.110 | 3.915 | 0.795 | 3.288 | 0.946 |
+| sg13g2_o21ai_1 | B1 | 3.069 | 2.927 | 2.998 | 3.997 | 0.750 | 3.146 | 0.953 |
+| sg13g2_a221oi_1 | A1 | 2.685 | 2.900 | 2.793 | 3.528 | 0.792 | 2.911 | 0.959 |
+| sg13g2_a221oi_1 | A2 | 3.036 | 2.903 | 2.969 | 3.449 | 0.861 | 2.972 | 0.999 |
+| sg13g2_a221oi_1 | B1 | 2.689 | 2.899 | 2.794 | 3.541 | 0.789 | 2.864 | 0.976 |
+| sg13g2_a221oi_1 | B2 | 3.038 | 2.898 | 2.968 | 3.463 | 0.857 | 2.983 | 0.995 |
+| sg13g2_a221oi_1 | C1 | 2.731 | 2.574 | 2.653 | 3.644 | 0.728 | 2.793 | 0.950 |
+| sg13g2_mux2_1 | A0 | 2.703 | 2.555 | 2.629 | 3.426 | 0.767 | 2.729 | 0.963 |
+| sg13g2_mux2_1 | A1 | 2.703 | 2.555 | 2.629 | 3.426 | 0.767 | 2.848 | 0.923 |
+| sg13g2_mux2_1 | S | 5.070 | 4.935 | 5.003 | 5.972 | 0.838 | 4.979 | 1.005 |
+| sg13g2_xnor2_1 | A | 5.267 | 5.187 | 5.227 | 5.674 | 0.921 | 5.592 | 0.935 |
+| sg13g2_xnor2_1 | B | 4.971 | 4.994 | 4.982 | 5.308 | 0.939 | 5.017 | 0.993 |
+| sg13g2_nor3_1 | A | 2.759 | 3.027 | 2.893 | 3.595 | 0.805 | 2.967 | 0.975 |
+| sg13g2_nor3_1 | B | 2.765 | 2.956 | 2.860 | 3.609 | 0.793 | 2.969 | 0.963 |
+| sg13g2_nor3_1 | C | 2.771 | 2.590 | 2.681 | 3.708 | 0.723 | 2.836 | 0.945 |
+| sg13g2_buf_8 | A | 7.580 | 7.206 | 7.393 | 9.373 | 0.789 | 8.457 | 0.874 |
+| sg13g2_inv_1 | A | 2.733 | 2.641 | 2.687 | 3.643 | 0.738 | 2.809 | 0.956 |
+| sg13g2_nand2_1 | A | 2.697 | 2.643 | 2.670 | 3.643 | 0.733 | 2.823 | 0.946 |
+| sg13g2_nand2_1 | B | 3.043 | 2.637 | 2.840 | 3.561 | 0.798 | 2.937 | 0.967 |
+
+Median over the 20 pins: 0.792 of the whole-swing charge and 0.961 of the kit's capacitance.
+
+Spread of each state's value over its grid, least to greatest, with the slew and load of the greatest.
+
+| Cell | State | Rise (fF) | Rise spread (fF) | Greatest rise at | Fall (fF) | Fall spread (fF) | Greatest fall at |
+|---|---|---:|---|---|---:|---|---|
+| sg13g2_o21ai_1 | A1__A20_B11 | 3.375 | 2.843 to 3.710 | 4.25 ns, 1 fF | 3.262 | 2.713 to 3.418 | 4.25 ns, 1 fF |
+| sg13g2_o21ai_1 | A2__A10_B11 | 3.374 | 2.612 to 4.001 | 4.25 ns, 1 fF | 2.847 | 2.620 to 3.029 | 4.25 ns, 1 fF |
+| sg13g2_o21ai_1 | B1__A10_A21 | 3.047 | 2.685 to 3.615 | 4.25 ns, 1 fF | 2.927 | 2.554 to 3.350 | 4.25 ns, 1 fF |
+| sg13g2_o21ai_1 | B1__A11_A20 | 3.045 | 2.768 to 3.511 | 4.25 ns, 1 fF | 2.926 | 2.558 to 3.346 | 4.25 ns, 1 fF |
+| sg13g2_o21ai_1 | B1__A11_A21 | 3.069 | 2.707 to 3.739 | 4.25 ns, 1 fF | 2.926 | 2.615 to 3.282 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | A1__A21_B10_B20_C10 | 2.685 | 2.545 to 2.993 | 4.25 ns, 1 fF | 2.880 | 2.427 to 3.209 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | A1__A21_B10_B21_C10 | 2.684 | 2.537 to 3.006 | 4.25 ns, 1 fF | 2.900 | 2.425 to 3.232 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | A1__A21_B11_B20_C10 | 2.684 | 2.537 to 3.005 | 4.25 ns, 1 fF | 2.900 | 2.446 to 3.211 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | A2__A11_B10_B20_C10 | 3.036 | 2.528 to 3.225 | 4.25 ns, 1 fF | 2.881 | 2.502 to 3.140 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | A2__A11_B10_B21_C10 | 3.035 | 2.517 to 3.226 | 4.25 ns, 1 fF | 2.903 | 2.501 to 3.166 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | A2__A11_B11_B20_C10 | 3.035 | 2.517 to 3.226 | 4.25 ns, 1 fF | 2.903 | 2.505 to 3.156 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | B1__A10_A20_B21_C10 | 2.689 | 2.419 to 3.109 | 4.25 ns, 1 fF | 2.899 | 2.353 to 3.131 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | B1__A10_A21_B21_C10 | 2.687 | 2.381 to 3.177 | 4.25 ns, 1 fF | 2.859 | 2.327 to 3.070 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | B1__A11_A20_B21_C10 | 2.687 | 2.381 to 3.176 | 4.25 ns, 1 fF | 2.859 | 2.347 to 3.056 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | B2__A10_A20_B11_C10 | 3.038 | 2.437 to 3.307 | 4.25 ns, 1 fF | 2.898 | 2.428 to 3.067 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | B2__A10_A21_B11_C10 | 3.036 | 2.401 to 3.353 | 4.25 ns, 1 fF | 2.860 | 2.402 to 3.018 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | B2__A11_A20_B11_C10 | 3.034 | 2.402 to 3.352 | 4.25 ns, 1 fF | 2.860 | 2.406 to 3.012 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A20_B10_B20 | 2.731 | 2.319 to 3.520 | 4.25 ns, 1 fF | 2.574 | 2.379 to 2.835 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A20_B10_B21 | 2.730 | 2.275 to 3.632 | 4.25 ns, 1 fF | 2.553 | 2.355 to 2.768 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A20_B11_B20 | 2.730 | 2.277 to 3.609 | 4.25 ns, 1 fF | 2.552 | 2.380 to 2.749 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A21_B10_B20 | 2.730 | 2.309 to 3.632 | 4.25 ns, 1 fF | 2.555 | 2.373 to 2.769 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A21_B10_B21 | 2.729 | 2.268 to 3.733 | 4.25 ns, 1 fF | 2.537 | 2.350 to 2.720 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A21_B11_B20 | 2.729 | 2.270 to 3.685 | 4.25 ns, 1 fF | 2.536 | 2.376 to 2.705 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A11_A20_B10_B20 | 2.730 | 2.310 to 3.609 | 4.25 ns, 1 fF | 2.554 | 2.399 to 2.750 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A11_A20_B10_B21 | 2.729 | 2.270 to 3.685 | 4.25 ns, 1 fF | 2.536 | 2.376 to 2.705 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A11_A20_B11_B20 | 2.729 | 2.273 to 3.656 | 4.25 ns, 1 fF | 2.535 | 2.394 to 2.695 | 4.25 ns, 1 fF |
+| sg13g2_mux2_1 | A0__A10_S0 | 2.665 | 2.208 to 2.989 | 4.25 ns, 1 fF | 2.555 | 2.176 to 2.700 | 4.25 ns, 1 fF |
+| sg13g2_mux2_1 | A0__A11_S0 | 2.703 | 2.159 to 3.062 | 4.25 ns, 1 fF | 2.539 | 2.208 to 2.679 | 4.25 ns, 1 fF |
+| sg13g2_mux2_1 | A1__A00_S1 | 2.665 | 2.209 to 2.989 | 4.25 ns, 1 fF | 2.555 | 2.176 to 2.700 | 4.25 ns, 1 fF |
+| sg13g2_mux2_1 | A1__A01_S1 | 2.703 | 2.159 to 3.062 | 4.25 ns, 1 fF | 2.539 | 2.207 to 2.679 | 4.25 ns, 1 fF |
+| sg13g2_mux2_1 | S__A00_A11 | 5.070 | 4.183 to 5.443 | 4.25 ns, 1 fF | 4.935 | 4.164 to 5.250 | 4.25 ns, 3.8 fF |
+| sg13g2_mux2_1 | S__A01_A10 | 4.767 | 4.158 to 4.985 | 4.25 ns, 1 fF | 4.683 | 4.175 to 4.912 | 4.25 ns, 1 fF |
+| sg13g2_xnor2_1 | A__B0 | 5.256 | 4.530 to 5.501 | 4.25 ns, 1 fF | 5.187 | 4.537 to 5.376 | 4.25 ns, 1 fF |
+| sg13g2_xnor2_1 | A__B1 | 5.267 | 4.563 to 5.432 | 4.25 ns, 1 fF | 4.962 | 4.531 to 5.127 | 4.25 ns, 12.2 fF |
+| sg13g2_xnor2_1 | B__A0 | 4.971 | 4.175 to 5.366 | 4.25 ns, 1 fF | 4.238 | 3.914 to 4.497 | 4.25 ns, 1 fF |
+| sg13g2_xnor2_1 | B__A1 | 4.246 | 3.795 to 4.454 | 4.25 ns, 1 fF | 4.994 | 4.335 to 5.243 | 4.25 ns, 1 fF |
+| sg13g2_nor3_1 | A__B0_C0 | 2.759 | 2.587 to 3.222 | 4.25 ns, 1 fF | 3.027 | 2.492 to 3.257 | 4.25 ns, 1 fF |
+| sg13g2_nor3_1 | B__A0_C0 | 2.765 | 2.409 to 3.459 | 4.25 ns, 1 fF | 2.956 | 2.391 to 3.095 | 4.25 ns, 1 fF |
+| sg13g2_nor3_1 | C__A0_B0 | 2.771 | 2.268 to 3.848 | 4.25 ns, 1 fF | 2.590 | 2.382 to 2.766 | 4.25 ns, 1 fF |
+| sg13g2_buf_8 | A | 7.580 | 6.670 to 8.253 | 4.25 ns, 180 fF | 7.206 | 6.520 to 7.761 | 4.25 ns, 108 fF |
+| sg13g2_inv_1 | A | 2.733 | 2.426 to 3.337 | 4.25 ns, 1 fF | 2.641 | 2.433 to 3.161 | 4.25 ns, 1 fF |
+| sg13g2_nand2_1 | A__B1 | 2.697 | 2.414 to 3.097 | 4.25 ns, 1 fF | 2.643 | 2.329 to 3.282 | 4.25 ns, 1 fF |
+| sg13g2_nand2_1 | B__A1 | 3.043 | 2.475 to 3.307 | 4.25 ns, 1 fF | 2.637 | 2.470 to 3.047 | 4.25 ns, 1 fF |
 
 ## Lookups beyond the last slew index
 
-These cells' slowest output transition at the last load (0.3 pF) passes the last slew index (2.5074 ns), so a stage that such a cell drives is looked up beyond its table, and a reader such as OpenSTA extrapolates from the last interval. Each row drives the cell's slowest state with that transition at the last load, once in ngspice and once by linear extrapolation of the written table. This is a listed figure, not a gate; the share of bound is the error over 5% or 2 ps.
+No output transition of the 8 cells at the last load (0.3 pF) passes the last slew index (4.25 ns).
 
-| Cell | State | Slowest transition (ns) | Times last index | cell_rise (%) | cell_fall (%) | rise_transition (%) | fall_transition (%) | Worst share of bound |
-|---|---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | A1__A20_B11 (rise_transition) | 3.069 | 1.22 | -0.04 | +0.25 | -0.38 | -0.77 | 0.15 |
-| sg13g2_a221oi_1 | A2__A11_B11_B20_C10 (rise_transition) | 3.898 | 1.55 | -0.19 | +1.42 | -1.34 | -2.98 | 0.60 |
-| sg13g2_xnor2_1 | B__A0 (rise_transition) | 2.657 | 1.06 | -0.01 | +0.02 | -0.14 | -0.21 | 0.04 |
-| sg13g2_nor3_1 | A__B0_C0 (rise_transition) | 3.862 | 1.54 | -0.23 | +4.53 | -1.23 | -2.71 | 0.91 |
+## Driver waveforms
 
-The 4 points took 0 retries and 1 CPU seconds.
+11 rows per edge from 0.0186 ns to 4.25 ns, 3 of them added between base slews, after 5 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.090 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.02348 ns). The generator took 26 CPU seconds.
+
+Times from the 50% point in units of the row's 20% to 80% time, and the load of the inverter whose edge the row is.
+
+| Edge | Slew (ns) | Load (fF) | 2% | 5% | 10% | 20% | 50% | 80% | 90% | 95% | 98% |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| rise | 0.0186 | 2.311 | -0.787 | -0.718 | -0.616 | -0.446 | +0.000 | +0.554 | +0.891 | +1.209 | +1.619 |
+| rise | 0.6408 | 132.7 | -0.978 | -0.827 | -0.675 | -0.466 | +0.000 | +0.534 | +0.851 | +1.147 | +1.526 |
+| rise | 4.25 | 890.3 | -0.987 | -0.831 | -0.676 | -0.466 | +0.000 | +0.534 | +0.850 | +1.146 | +1.524 |
+| fall | 0.0186 | 3.277 | -0.856 | -0.784 | -0.675 | -0.486 | +0.000 | +0.514 | +0.769 | +0.987 | +1.258 |
+| fall | 0.6408 | 161.4 | -1.028 | -0.880 | -0.724 | -0.502 | +0.000 | +0.498 | +0.739 | +0.944 | +1.199 |
+| fall | 4.25 | 1079 | -1.037 | -0.884 | -0.726 | -0.503 | +0.000 | +0.497 | +0.738 | +0.943 | +1.198 |

@@ -1,55 +1,147 @@
 # Library at typ_0p60V_25C
 
-These figures come from one run of `make -j8` (the whole library at seven corners, on an 8-core machine) at commit e91c6e7, on 2026-12-20, with every build folder but the virtual environment and the refinement runs emptied first. Its signoff failed only on the committed samples of nor3_1 at 0.30 V and 0.60 V, which `make update-samples` then renewed (commit 64d2e29), and a second `make -j8` re-ran signoff and these reports on the same build, ending in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/typ_0p60V_25C.toml`, which `make refine` generated (see `refine_typ_0p60V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table. The share of bound is the error over 5% or 2 ps, whichever is larger. The kit ships no tables at 0.60 V, so there is no kit median. The slew axis is the nominal one times the factor in `refine_typ_0p60V_25C.md`. Its first and last index are moved out to span the output transitions of every cell here (architecture, Tables and grids), and the last section checks that no built transition at the last load passes the last index.
+These figures come from one run of `make -k -j8` (the whole library at seven corners, on cores 2 to 7 of an 8-core machine while a CI run held the other two) with the code of commit 532939e, on 2026-12-21, with nothing under build/ but the virtual environment and the CI samples of build/ci beforehand. Its signoff ended in SIGNOFF PASS. The make itself stopped on the chain checks and response rows that the new rule moved, and a second `make -k -j8` on the same build, run once `signoff/pending` held them, finished it and wrote these reports. All eight cells were characterised on the grids in `config/grids/typ_0p60V_25C.toml`, which `make refine` generated (see `refine_typ_0p60V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit ships no tables at this supply.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -1.37 | -73.54 | 0.27 | no kit tables |
-| sg13g2_o21ai_1 | cell_fall | -1.37 | -73.15 | 0.27 | no kit tables |
-| sg13g2_o21ai_1 | rise_transition | +1.66 | +157.87 | 0.33 | no kit tables |
-| sg13g2_o21ai_1 | fall_transition | +1.32 | +160.74 | 0.26 | no kit tables |
-| sg13g2_a221oi_1 | cell_rise | -1.33 | -48.99 | 0.27 | no kit tables |
-| sg13g2_a221oi_1 | cell_fall | -1.32 | -48.43 | 0.26 | no kit tables |
-| sg13g2_a221oi_1 | rise_transition | +2.20 | +41.74 | 0.44 | no kit tables |
-| sg13g2_a221oi_1 | fall_transition | +2.42 | +41.22 | 0.48 | no kit tables |
-| sg13g2_mux2_1 | cell_rise | -1.37 | -200.94 | 0.27 | no kit tables |
-| sg13g2_mux2_1 | cell_fall | -1.46 | -78.05 | 0.29 | no kit tables |
-| sg13g2_mux2_1 | rise_transition | -2.25 | -9.72 | 0.45 | no kit tables |
-| sg13g2_mux2_1 | fall_transition | -1.18 | -4.08 | 0.24 | no kit tables |
-| sg13g2_xnor2_1 | cell_rise | -0.88 | -56.25 | 0.18 | no kit tables |
-| sg13g2_xnor2_1 | cell_fall | -0.86 | -50.58 | 0.17 | no kit tables |
-| sg13g2_xnor2_1 | rise_transition | +1.26 | +5.13 | 0.25 | no kit tables |
-| sg13g2_xnor2_1 | fall_transition | +1.16 | +7.35 | 0.23 | no kit tables |
-| sg13g2_nor3_1 | cell_rise | -1.18 | -90.08 | 0.24 | no kit tables |
-| sg13g2_nor3_1 | cell_fall | -1.13 | -82.65 | 0.23 | no kit tables |
-| sg13g2_nor3_1 | rise_transition | +0.98 | +5.66 | 0.20 | no kit tables |
-| sg13g2_nor3_1 | fall_transition | +1.79 | +167.97 | 0.36 | no kit tables |
-| sg13g2_buf_8 | cell_rise | -1.26 | -71.40 | 0.25 | no kit tables |
-| sg13g2_buf_8 | cell_fall | -1.36 | -70.84 | 0.27 | no kit tables |
-| sg13g2_buf_8 | rise_transition | +1.16 | +1.64 | 0.23 | no kit tables |
-| sg13g2_buf_8 | fall_transition | +2.16 | +3.21 | 0.43 | no kit tables |
-| sg13g2_inv_1 | cell_rise | -1.77 | -34.04 | 0.35 | no kit tables |
-| sg13g2_inv_1 | cell_fall | -1.56 | -33.33 | 0.31 | no kit tables |
-| sg13g2_inv_1 | rise_transition | -1.15 | -8.44 | 0.23 | no kit tables |
-| sg13g2_inv_1 | fall_transition | -1.13 | -8.68 | 0.23 | no kit tables |
-| sg13g2_nand2_1 | cell_rise | -1.72 | -97.44 | 0.34 | no kit tables |
-| sg13g2_nand2_1 | cell_fall | -1.35 | -103.81 | 0.27 | no kit tables |
-| sg13g2_nand2_1 | rise_transition | +1.59 | +153.21 | 0.32 | no kit tables |
-| sg13g2_nand2_1 | fall_transition | -1.06 | -22.21 | 0.21 | no kit tables |
+| sg13g2_o21ai_1 | cell_rise | -2.23 | -119.14 | 0.45 | no kit tables |
+| sg13g2_o21ai_1 | cell_fall | -1.52 | -90.51 | 0.30 | no kit tables |
+| sg13g2_o21ai_1 | rise_transition | +2.59 | +3.71 | 0.52 | no kit tables |
+| sg13g2_o21ai_1 | fall_transition | -1.26 | -35.76 | 0.25 | no kit tables |
+| sg13g2_a221oi_1 | cell_rise | -1.46 | -50.99 | 0.29 | no kit tables |
+| sg13g2_a221oi_1 | cell_fall | -1.77 | -58.94 | 0.35 | no kit tables |
+| sg13g2_a221oi_1 | rise_transition | -1.89 | -25.44 | 0.38 | no kit tables |
+| sg13g2_a221oi_1 | fall_transition | +2.29 | +5.28 | 0.46 | no kit tables |
+| sg13g2_mux2_1 | cell_rise | -1.44 | -86.28 | 0.29 | no kit tables |
+| sg13g2_mux2_1 | cell_fall | -1.49 | -80.78 | 0.30 | no kit tables |
+| sg13g2_mux2_1 | rise_transition | -2.05 | -9.61 | 0.41 | no kit tables |
+| sg13g2_mux2_1 | fall_transition | +1.17 | +7.70 | 0.23 | no kit tables |
+| sg13g2_xnor2_1 | cell_rise | -1.99 | -78.39 | 0.40 | no kit tables |
+| sg13g2_xnor2_1 | cell_fall | -1.52 | -78.33 | 0.30 | no kit tables |
+| sg13g2_xnor2_1 | rise_transition | -1.15 | -18.59 | 0.23 | no kit tables |
+| sg13g2_xnor2_1 | fall_transition | +1.06 | +9.34 | 0.21 | no kit tables |
+| sg13g2_nor3_1 | cell_rise | -0.97 | -47.00 | 0.19 | no kit tables |
+| sg13g2_nor3_1 | cell_fall | -1.44 | -28.31 | 0.29 | no kit tables |
+| sg13g2_nor3_1 | rise_transition | +0.71 | +169.38 | 0.14 | no kit tables |
+| sg13g2_nor3_1 | fall_transition | -1.59 | -10.95 | 0.32 | no kit tables |
+| sg13g2_buf_8 | cell_rise | -1.18 | -65.58 | 0.24 | no kit tables |
+| sg13g2_buf_8 | cell_fall | -1.29 | -64.56 | 0.26 | no kit tables |
+| sg13g2_buf_8 | rise_transition | +1.12 | +2.15 | 0.22 | no kit tables |
+| sg13g2_buf_8 | fall_transition | +1.16 | +2.22 | 0.23 | no kit tables |
+| sg13g2_inv_1 | cell_rise | -2.34 | -74.47 | 0.47 | no kit tables |
+| sg13g2_inv_1 | cell_fall | -2.07 | -76.01 | 0.41 | no kit tables |
+| sg13g2_inv_1 | rise_transition | -1.14 | -16.44 | 0.23 | no kit tables |
+| sg13g2_inv_1 | fall_transition | -0.90 | -14.30 | 0.18 | no kit tables |
+| sg13g2_nand2_1 | cell_rise | -1.70 | -73.88 | 0.34 | no kit tables |
+| sg13g2_nand2_1 | cell_fall | -1.42 | -74.35 | 0.28 | no kit tables |
+| sg13g2_nand2_1 | rise_transition | +0.89 | +8.77 | 0.18 | no kit tables |
+| sg13g2_nand2_1 | fall_transition | -0.64 | -15.47 | 0.13 | no kit tables |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 911 | 64 | 0 | 0 | 1, 1, 1, 0 | 27, 2 |
-| sg13g2_a221oi_1 | 21 | 3476 | 257 | 0 | 0 | 1, 1, 1, 0 | 177, 14 |
-| sg13g2_mux2_1 | 6 | 481 | 50 | 0 | 0 | 1, 1, 1, 0 | 40, 4 |
-| sg13g2_xnor2_1 | 4 | 468 | 41 | 0 | 0 | 1, 1, 1, 0 | 27, 3 |
-| sg13g2_nor3_1 | 3 | 591 | 41 | 0 | 0 | 1, 1, 1, 0 | 18, 2 |
-| sg13g2_buf_8 | 1 | 80 | 9 | 0 | 0 | 1, 1, 1, 0 | 3, 1 |
-| sg13g2_inv_1 | 1 | 225 | 14 | 0 | 0 | 1, 1, 1, 0 | 3, 0 |
-| sg13g2_nand2_1 | 2 | 528 | 31 | 0 | 0 | 1, 1, 1, 0 | 11, 1 |
+| sg13g2_o21ai_1 | 5 | 678 | 55 | 0 | 0 | 1, 1, 1, 0 | 74, 6 |
+| sg13g2_a221oi_1 | 21 | 2414 | 231 | 0 | 0 | 1, 1, 1, 0 | 416, 40 |
+| sg13g2_mux2_1 | 6 | 482 | 52 | 0 | 0 | 1, 1, 1, 0 | 161, 15 |
+| sg13g2_xnor2_1 | 4 | 362 | 35 | 0 | 0 | 1, 1, 1, 0 | 85, 8 |
+| sg13g2_nor3_1 | 3 | 369 | 35 | 0 | 0 | 1, 1, 1, 0 | 47, 5 |
+| sg13g2_buf_8 | 1 | 63 | 8 | 0 | 0 | 1, 1, 1, 0 | 9, 2 |
+| sg13g2_inv_1 | 1 | 144 | 11 | 0 | 0 | 1, 1, 1, 0 | 8, 1 |
+| sg13g2_nand2_1 | 2 | 300 | 24 | 0 | 0 | 1, 1, 1, 0 | 24, 3 |
 
-Characterisation of the corner took 333 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 903 CPU seconds, ngspice and Python together.
+
+## Pin capacitance
+
+A pin's capacitance for an edge is the input charge from the start of the edge to the input's 50% crossing over half the swing, at the middle point of the base grid, and Liberty takes the largest over the pin's states for `rise_capacitance` and `fall_capacitance` and their mean for `capacitance`. The whole-swing column is the charge over the whole edge over the swing, which also holds the Miller charge that flows back while the output swings, reduced the same way.
+
+| Cell | Pin | Rise (fF) | Fall (fF) | Capacitance (fF) | Whole swing (fF) | Over whole swing | Kit (fF) | Over kit |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_o21ai_1 | A1 | 2.624 | 2.372 | 2.498 | 3.313 | 0.754 | - | - |
+| sg13g2_o21ai_1 | A2 | 2.622 | 2.482 | 2.552 | 3.460 | 0.738 | - | - |
+| sg13g2_o21ai_1 | B1 | 2.689 | 2.485 | 2.587 | 3.593 | 0.720 | - | - |
+| sg13g2_a221oi_1 | A1 | 2.455 | 2.257 | 2.356 | 3.206 | 0.735 | - | - |
+| sg13g2_a221oi_1 | A2 | 2.345 | 2.258 | 2.301 | 3.080 | 0.747 | - | - |
+| sg13g2_a221oi_1 | B1 | 2.453 | 2.233 | 2.343 | 3.227 | 0.726 | - | - |
+| sg13g2_a221oi_1 | B2 | 2.344 | 2.234 | 2.289 | 3.103 | 0.738 | - | - |
+| sg13g2_a221oi_1 | C1 | 2.454 | 2.300 | 2.377 | 3.384 | 0.702 | - | - |
+| sg13g2_mux2_1 | A0 | 2.260 | 2.143 | 2.202 | 3.180 | 0.692 | - | - |
+| sg13g2_mux2_1 | A1 | 2.260 | 2.143 | 2.202 | 3.179 | 0.692 | - | - |
+| sg13g2_mux2_1 | S | 3.974 | 3.756 | 3.865 | 5.436 | 0.711 | - | - |
+| sg13g2_xnor2_1 | A | 4.306 | 4.069 | 4.187 | 5.033 | 0.832 | - | - |
+| sg13g2_xnor2_1 | B | 4.213 | 4.036 | 4.125 | 4.935 | 0.836 | - | - |
+| sg13g2_nor3_1 | A | 2.495 | 2.240 | 2.368 | 3.268 | 0.725 | - | - |
+| sg13g2_nor3_1 | B | 2.493 | 2.237 | 2.365 | 3.293 | 0.718 | - | - |
+| sg13g2_nor3_1 | C | 2.489 | 2.344 | 2.417 | 3.444 | 0.702 | - | - |
+| sg13g2_buf_8 | A | 6.293 | 5.829 | 6.061 | 8.593 | 0.705 | - | - |
+| sg13g2_inv_1 | A | 2.457 | 2.306 | 2.382 | 3.384 | 0.704 | - | - |
+| sg13g2_nand2_1 | A | 2.454 | 2.303 | 2.378 | 3.384 | 0.703 | - | - |
+| sg13g2_nand2_1 | B | 2.345 | 2.305 | 2.325 | 3.249 | 0.716 | - | - |
+
+Median over the 20 pins: 0.719 of the whole-swing charge; the kit ships no tables at this corner.
+
+Spread of each state's value over its grid, least to greatest, with the slew and load of the greatest.
+
+| Cell | State | Rise (fF) | Rise spread (fF) | Greatest rise at | Fall (fF) | Fall spread (fF) | Greatest fall at |
+|---|---|---:|---|---|---:|---|---|
+| sg13g2_o21ai_1 | A1__A20_B11 | 2.624 | 2.544 to 2.740 | 33.1 ns, 64.8 fF | 2.372 | 2.320 to 2.525 | 33.1 ns, 64.8 fF |
+| sg13g2_o21ai_1 | A2__A10_B11 | 2.622 | 2.433 to 2.740 | 33.1 ns, 64.8 fF | 2.482 | 2.306 to 2.534 | 33.1 ns, 1 fF |
+| sg13g2_o21ai_1 | B1__A10_A21 | 2.688 | 2.392 to 2.763 | 33.1 ns, 1 fF | 2.485 | 2.201 to 2.556 | 33.1 ns, 1 fF |
+| sg13g2_o21ai_1 | B1__A11_A20 | 2.688 | 2.499 to 2.745 | 33.1 ns, 1 fF | 2.484 | 2.204 to 2.555 | 33.1 ns, 1 fF |
+| sg13g2_o21ai_1 | B1__A11_A21 | 2.689 | 2.403 to 2.764 | 33.1 ns, 1 fF | 2.485 | 2.224 to 2.556 | 33.1 ns, 1 fF |
+| sg13g2_a221oi_1 | A1__A21_B10_B20_C10 | 2.455 | 2.357 to 2.480 | 33.1 ns, 1 fF | 2.257 | 2.169 to 2.345 | 33.1 ns, 39 fF |
+| sg13g2_a221oi_1 | A1__A21_B10_B21_C10 | 2.454 | 2.350 to 2.481 | 33.1 ns, 1 fF | 2.257 | 2.169 to 2.345 | 33.1 ns, 39 fF |
+| sg13g2_a221oi_1 | A1__A21_B11_B20_C10 | 2.454 | 2.350 to 2.480 | 33.1 ns, 1 fF | 2.257 | 2.187 to 2.345 | 33.1 ns, 39 fF |
+| sg13g2_a221oi_1 | A2__A11_B10_B20_C10 | 2.345 | 2.301 to 2.449 | 33.1 ns, 39 fF | 2.258 | 2.211 to 2.345 | 33.1 ns, 39 fF |
+| sg13g2_a221oi_1 | A2__A11_B10_B21_C10 | 2.344 | 2.292 to 2.449 | 33.1 ns, 39 fF | 2.258 | 2.210 to 2.345 | 33.1 ns, 39 fF |
+| sg13g2_a221oi_1 | A2__A11_B11_B20_C10 | 2.344 | 2.292 to 2.449 | 33.1 ns, 39 fF | 2.258 | 2.215 to 2.345 | 33.1 ns, 39 fF |
+| sg13g2_a221oi_1 | B1__A10_A20_B21_C10 | 2.453 | 2.274 to 2.485 | 33.1 ns, 1 fF | 2.233 | 2.122 to 2.349 | 33.1 ns, 39 fF |
+| sg13g2_a221oi_1 | B1__A10_A21_B21_C10 | 2.452 | 2.252 to 2.485 | 33.1 ns, 1 fF | 2.232 | 2.107 to 2.348 | 33.1 ns, 64.8 fF |
+| sg13g2_a221oi_1 | B1__A11_A20_B21_C10 | 2.452 | 2.253 to 2.485 | 33.1 ns, 1 fF | 2.232 | 2.125 to 2.349 | 33.1 ns, 64.8 fF |
+| sg13g2_a221oi_1 | B2__A10_A20_B11_C10 | 2.344 | 2.256 to 2.449 | 33.1 ns, 64.8 fF | 2.234 | 2.164 to 2.349 | 33.1 ns, 39 fF |
+| sg13g2_a221oi_1 | B2__A10_A21_B11_C10 | 2.343 | 2.235 to 2.449 | 33.1 ns, 64.8 fF | 2.233 | 2.148 to 2.349 | 33.1 ns, 64.8 fF |
+| sg13g2_a221oi_1 | B2__A11_A20_B11_C10 | 2.343 | 2.236 to 2.449 | 33.1 ns, 64.8 fF | 2.233 | 2.153 to 2.349 | 33.1 ns, 64.8 fF |
+| sg13g2_a221oi_1 | C1__A10_A20_B10_B20 | 2.454 | 2.165 to 2.495 | 33.1 ns, 1 fF | 2.300 | 2.070 to 2.383 | 33.1 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A20_B10_B21 | 2.453 | 2.141 to 2.494 | 33.1 ns, 1 fF | 2.299 | 2.056 to 2.382 | 33.1 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A20_B11_B20 | 2.453 | 2.143 to 2.494 | 33.1 ns, 1 fF | 2.300 | 2.114 to 2.363 | 33.1 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A21_B10_B20 | 2.453 | 2.157 to 2.494 | 33.1 ns, 1 fF | 2.299 | 2.066 to 2.382 | 33.1 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A21_B10_B21 | 2.451 | 2.136 to 2.494 | 33.1 ns, 1 fF | 2.298 | 2.053 to 2.381 | 33.1 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A21_B11_B20 | 2.451 | 2.138 to 2.494 | 33.1 ns, 1 fF | 2.299 | 2.111 to 2.362 | 33.1 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A11_A20_B10_B20 | 2.453 | 2.158 to 2.494 | 33.1 ns, 1 fF | 2.300 | 2.124 to 2.363 | 33.1 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A11_A20_B10_B21 | 2.451 | 2.138 to 2.494 | 33.1 ns, 1 fF | 2.299 | 2.111 to 2.362 | 33.1 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A11_A20_B11_B20 | 2.451 | 2.139 to 2.493 | 33.1 ns, 1 fF | 2.299 | 2.144 to 2.352 | 33.1 ns, 1 fF |
+| sg13g2_mux2_1 | A0__A10_S0 | 2.260 | 2.103 to 2.320 | 33.1 ns, 1 fF | 2.135 | 1.969 to 2.232 | 33.1 ns, 1 fF |
+| sg13g2_mux2_1 | A0__A11_S0 | 2.253 | 2.057 to 2.324 | 33.1 ns, 1 fF | 2.143 | 2.005 to 2.223 | 33.1 ns, 3.8 fF |
+| sg13g2_mux2_1 | A1__A00_S1 | 2.260 | 2.103 to 2.320 | 33.1 ns, 39 fF | 2.135 | 1.970 to 2.232 | 33.1 ns, 1 fF |
+| sg13g2_mux2_1 | A1__A01_S1 | 2.253 | 2.056 to 2.324 | 33.1 ns, 1 fF | 2.143 | 2.005 to 2.223 | 33.1 ns, 3.8 fF |
+| sg13g2_mux2_1 | S__A00_A11 | 3.974 | 3.808 to 4.140 | 33.1 ns, 1 fF | 3.755 | 3.617 to 4.006 | 33.1 ns, 1 fF |
+| sg13g2_mux2_1 | S__A01_A10 | 3.969 | 3.744 to 4.088 | 33.1 ns, 1 fF | 3.756 | 3.568 to 3.949 | 33.1 ns, 1 fF |
+| sg13g2_xnor2_1 | A__B0 | 4.246 | 4.132 to 4.356 | 33.1 ns, 12.2 fF | 4.069 | 3.904 to 4.266 | 33.1 ns, 39 fF |
+| sg13g2_xnor2_1 | A__B1 | 4.306 | 4.112 to 4.431 | 33.1 ns, 12.2 fF | 4.047 | 3.952 to 4.206 | 33.1 ns, 1 fF |
+| sg13g2_xnor2_1 | B__A0 | 4.213 | 3.933 to 4.292 | 33.1 ns, 12.2 fF | 3.914 | 3.593 to 3.985 | 33.1 ns, 1 fF |
+| sg13g2_xnor2_1 | B__A1 | 3.899 | 3.607 to 3.967 | 33.1 ns, 1 fF | 4.036 | 3.833 to 4.214 | 33.1 ns, 1 fF |
+| sg13g2_nor3_1 | A__B0_C0 | 2.495 | 2.385 to 2.523 | 33.1 ns, 1 fF | 2.240 | 2.171 to 2.408 | 33.1 ns, 64.8 fF |
+| sg13g2_nor3_1 | B__A0_C0 | 2.493 | 2.287 to 2.527 | 33.1 ns, 1 fF | 2.237 | 2.128 to 2.407 | 33.1 ns, 39 fF |
+| sg13g2_nor3_1 | C__A0_B0 | 2.489 | 2.153 to 2.534 | 33.1 ns, 1 fF | 2.344 | 2.083 to 2.426 | 33.1 ns, 1 fF |
+| sg13g2_buf_8 | A | 6.293 | 6.041 to 6.429 | 33.1 ns, 108 fF | 5.829 | 5.639 to 6.034 | 33.1 ns, 1 fF |
+| sg13g2_inv_1 | A | 2.457 | 2.140 to 2.502 | 33.1 ns, 1 fF | 2.306 | 2.009 to 2.415 | 33.1 ns, 1 fF |
+| sg13g2_nand2_1 | A__B1 | 2.454 | 2.181 to 2.495 | 33.1 ns, 1 fF | 2.303 | 2.020 to 2.396 | 33.1 ns, 1 fF |
+| sg13g2_nand2_1 | B__A1 | 2.345 | 2.247 to 2.449 | 33.1 ns, 64.8 fF | 2.305 | 2.150 to 2.371 | 33.1 ns, 1 fF |
 
 ## Lookups beyond the last slew index
 
-No output transition of the 8 cells at the last load (0.3 pF) passes the last slew index (31.9 ns).
+No output transition of the 8 cells at the last load (0.3 pF) passes the last slew index (33.1 ns).
+
+## Driver waveforms
+
+17 rows per edge from 0.085 ns to 33.1 ns, 10 of them added between base slews, after 5 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.090 of the bound (sg13g2_inv_1 A load 1 fF at 0.3814 ns). The generator took 45 CPU seconds.
+
+Times from the 50% point in units of the row's 20% to 80% time, and the load of the inverter whose edge the row is.
+
+| Edge | Slew (ns) | Load (fF) | 2% | 5% | 10% | 20% | 50% | 80% | 90% | 95% | 98% |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| rise | 0.085 | 0.9972 | -0.720 | -0.674 | -0.599 | -0.450 | +0.000 | +0.550 | +0.822 | +1.049 | +1.322 |
+| rise | 3.525 | 104.5 | -0.947 | -0.813 | -0.674 | -0.476 | +0.000 | +0.524 | +0.775 | +0.980 | +1.224 |
+| rise | 33.1 | 993.5 | -0.974 | -0.825 | -0.678 | -0.477 | +0.000 | +0.523 | +0.773 | +0.977 | +1.220 |
+| fall | 0.085 | 0.6968 | -0.734 | -0.688 | -0.610 | -0.458 | +0.000 | +0.542 | +0.790 | +0.983 | +1.207 |
+| fall | 3.525 | 89.68 | -0.970 | -0.834 | -0.692 | -0.488 | +0.000 | +0.512 | +0.742 | +0.919 | +1.122 |
+| fall | 33.1 | 853.9 | -0.999 | -0.848 | -0.697 | -0.489 | +0.000 | +0.511 | +0.740 | +0.916 | +1.118 |

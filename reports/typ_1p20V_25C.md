@@ -1,56 +1,133 @@
 # Nominal library at typ_1p20V_25C
 
-These figures come from one run of `make -j8` (the whole library at seven corners, on an 8-core machine) at commit e91c6e7, on 2026-12-20, with every build folder but the virtual environment and the refinement runs emptied first. Its signoff failed only on the committed samples of nor3_1 at 0.30 V and 0.60 V, which `make update-samples` then renewed (commit 64d2e29), and a second `make -j8` re-ran signoff and these reports on the same build, ending in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/typ_1p20V_25C.toml`, which `make refine` generated (see `refine_typ_1p20V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table. The share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's typ_1p20V_25C tables, taken from signoff's `models/reference.typ_1p20V_25C.csv`. The same figures with signoff's arcs items are in `errors_typ_1p20V_25C.md`. The kit's slew axis is kept here, as the requirements ask, and the last section lists the cells whose output transitions at the last load pass its last index, with the error of the extrapolated lookup at one point each, measured against ngspice in the same build.
+These figures come from one run of `make -k -j8` (the whole library at seven corners, on cores 2 to 7 of an 8-core machine while a CI run held the other two) with the code of commit 532939e, on 2026-12-21, with nothing under build/ but the virtual environment and the CI samples of build/ci beforehand. Its signoff ended in SIGNOFF PASS. The make itself stopped on the chain checks and response rows that the new rule moved, and a second `make -k -j8` on the same build, run once `signoff/pending` held them, finished it and wrote these reports. All eight cells were characterised on the grids in `config/grids/typ_1p20V_25C.toml`, which `make refine` generated (see `refine_typ_1p20V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's typ_1p20V_25C tables, from signoff's `models/reference.typ_1p20V_25C.csv`, and the same figures with signoff's arcs items are in `errors_typ_1p20V_25C.md`.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -1.47 | -1.39 | 0.29 | 4.27 |
-| sg13g2_o21ai_1 | cell_fall | -1.88 | -2.80 | 0.38 | 6.13 |
-| sg13g2_o21ai_1 | rise_transition | +1.71 | +2.93 | 0.34 | 5.09 |
-| sg13g2_o21ai_1 | fall_transition | +1.54 | +2.93 | 0.31 | 6.87 |
-| sg13g2_a221oi_1 | cell_rise | -1.83 | -3.48 | 0.37 | 3.67 |
-| sg13g2_a221oi_1 | cell_fall | -1.75 | -3.06 | 0.35 | 5.02 |
-| sg13g2_a221oi_1 | rise_transition | -1.25 | -1.39 | 0.25 | 3.83 |
-| sg13g2_a221oi_1 | fall_transition | +1.72 | +2.27 | 0.34 | 5.62 |
-| sg13g2_mux2_1 | cell_rise | -1.62 | -4.54 | 0.32 | 1.88 |
-| sg13g2_mux2_1 | cell_fall | -1.34 | -4.30 | 0.27 | 1.86 |
-| sg13g2_mux2_1 | rise_transition | -1.23 | -0.46 | 0.23 | 1.45 |
-| sg13g2_mux2_1 | fall_transition | -1.52 | -0.88 | 0.30 | 2.27 |
-| sg13g2_xnor2_1 | cell_rise | -1.70 | -4.32 | 0.34 | 2.65 |
-| sg13g2_xnor2_1 | cell_fall | -1.85 | -4.05 | 0.37 | 3.82 |
-| sg13g2_xnor2_1 | rise_transition | -1.64 | -3.54 | 0.33 | 2.31 |
-| sg13g2_xnor2_1 | fall_transition | -1.30 | -2.06 | 0.26 | 3.05 |
-| sg13g2_nor3_1 | cell_rise | -1.12 | -2.28 | 0.22 | 2.02 |
-| sg13g2_nor3_1 | cell_fall | -1.75 | -2.24 | 0.35 | 5.81 |
-| sg13g2_nor3_1 | rise_transition | -0.94 | -1.70 | 0.19 | 1.25 |
-| sg13g2_nor3_1 | fall_transition | +1.66 | +1.86 | 0.33 | 7.03 |
-| sg13g2_buf_8 | cell_rise | -1.52 | -3.67 | 0.30 | 8.22 |
-| sg13g2_buf_8 | cell_fall | -1.58 | -3.77 | 0.32 | 8.62 |
-| sg13g2_buf_8 | rise_transition | +3.07 | +0.58 | 0.29 | 9.46 |
-| sg13g2_buf_8 | fall_transition | -1.30 | -0.71 | 0.26 | 10.17 |
-| sg13g2_inv_1 | cell_rise | -1.92 | -1.11 | 0.38 | 3.85 |
-| sg13g2_inv_1 | cell_fall | -1.80 | -1.04 | 0.36 | 5.61 |
-| sg13g2_inv_1 | rise_transition | -1.58 | -0.74 | 0.32 | 5.14 |
-| sg13g2_inv_1 | fall_transition | -1.69 | -0.69 | 0.34 | 7.46 |
-| sg13g2_nand2_1 | cell_rise | -2.00 | -0.96 | 0.40 | 4.96 |
-| sg13g2_nand2_1 | cell_fall | -1.66 | -0.95 | 0.33 | 4.26 |
-| sg13g2_nand2_1 | rise_transition | -1.14 | -0.61 | 0.23 | 5.96 |
-| sg13g2_nand2_1 | fall_transition | -0.81 | -1.16 | 0.16 | 5.02 |
+| sg13g2_o21ai_1 | cell_rise | -1.90 | -2.25 | 0.38 | 2.80 |
+| sg13g2_o21ai_1 | cell_fall | -1.98 | -2.08 | 0.40 | 4.11 |
+| sg13g2_o21ai_1 | rise_transition | -1.53 | -1.44 | 0.31 | 1.87 |
+| sg13g2_o21ai_1 | fall_transition | -1.41 | -1.24 | 0.28 | 2.45 |
+| sg13g2_a221oi_1 | cell_rise | -1.82 | -2.17 | 0.36 | 2.49 |
+| sg13g2_a221oi_1 | cell_fall | -2.21 | -1.83 | 0.44 | 1.94 |
+| sg13g2_a221oi_1 | rise_transition | -1.08 | -1.07 | 0.22 | 2.39 |
+| sg13g2_a221oi_1 | fall_transition | -1.60 | -0.95 | 0.32 | 1.57 |
+| sg13g2_mux2_1 | cell_rise | -1.85 | -3.45 | 0.37 | 1.03 |
+| sg13g2_mux2_1 | cell_fall | -1.48 | -3.34 | 0.30 | 1.96 |
+| sg13g2_mux2_1 | rise_transition | -2.18 | -1.02 | 0.44 | 1.31 |
+| sg13g2_mux2_1 | fall_transition | -1.54 | -0.89 | 0.31 | 1.91 |
+| sg13g2_xnor2_1 | cell_rise | -1.86 | -3.69 | 0.37 | 1.58 |
+| sg13g2_xnor2_1 | cell_fall | -2.13 | -3.54 | 0.43 | 1.94 |
+| sg13g2_xnor2_1 | rise_transition | -1.82 | -3.11 | 0.36 | 0.87 |
+| sg13g2_xnor2_1 | fall_transition | -1.38 | -1.74 | 0.28 | 1.82 |
+| sg13g2_nor3_1 | cell_rise | -1.03 | -2.74 | 0.21 | 1.56 |
+| sg13g2_nor3_1 | cell_fall | -1.84 | -2.92 | 0.37 | 2.27 |
+| sg13g2_nor3_1 | rise_transition | -0.71 | -1.77 | 0.14 | 0.62 |
+| sg13g2_nor3_1 | fall_transition | -0.97 | -1.92 | 0.19 | 2.17 |
+| sg13g2_buf_8 | cell_rise | -1.99 | -2.61 | 0.40 | 7.63 |
+| sg13g2_buf_8 | cell_fall | -1.90 | -2.60 | 0.38 | 8.23 |
+| sg13g2_buf_8 | rise_transition | -1.71 | -0.46 | 0.23 | 10.56 |
+| sg13g2_buf_8 | fall_transition | -0.92 | -0.55 | 0.18 | 11.22 |
+| sg13g2_inv_1 | cell_rise | -2.29 | -2.13 | 0.46 | 3.17 |
+| sg13g2_inv_1 | cell_fall | -2.09 | -2.15 | 0.42 | 2.64 |
+| sg13g2_inv_1 | rise_transition | -1.48 | -1.58 | 0.30 | 3.25 |
+| sg13g2_inv_1 | fall_transition | -1.45 | -1.44 | 0.29 | 2.71 |
+| sg13g2_nand2_1 | cell_rise | -1.84 | -1.15 | 0.37 | 2.98 |
+| sg13g2_nand2_1 | cell_fall | -1.49 | -1.60 | 0.30 | 1.79 |
+| sg13g2_nand2_1 | rise_transition | -1.19 | -0.84 | 0.24 | 2.83 |
+| sg13g2_nand2_1 | fall_transition | -1.24 | -0.64 | 0.25 | 1.48 |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 650 | 54 | 0 | 0 | 1, 1, 1, 0 | 20, 2 |
-| sg13g2_a221oi_1 | 21 | 2986 | 237 | 0 | 0 | 1, 1, 1, 0 | 140, 12 |
-| sg13g2_mux2_1 | 6 | 502 | 54 | 0 | 0 | 1, 1, 1, 0 | 41, 4 |
-| sg13g2_xnor2_1 | 4 | 392 | 36 | 0 | 0 | 1, 1, 1, 0 | 21, 2 |
-| sg13g2_nor3_1 | 3 | 508 | 38 | 0 | 0 | 1, 1, 1, 0 | 15, 1 |
-| sg13g2_buf_8 | 1 | 49 | 6 | 0 | 0 | 1, 1, 1, 0 | 2, 0 |
-| sg13g2_inv_1 | 1 | 210 | 14 | 0 | 0 | 1, 1, 1, 0 | 3, 0 |
-| sg13g2_nand2_1 | 2 | 440 | 33 | 0 | 0 | 1, 1, 1, 0 | 9, 1 |
+| sg13g2_o21ai_1 | 5 | 574 | 50 | 0 | 0 | 1, 1, 1, 0 | 60, 5 |
+| sg13g2_a221oi_1 | 21 | 2622 | 232 | 0 | 0 | 1, 1, 1, 0 | 444, 31 |
+| sg13g2_mux2_1 | 6 | 499 | 55 | 0 | 0 | 1, 1, 1, 0 | 148, 13 |
+| sg13g2_xnor2_1 | 4 | 410 | 39 | 0 | 0 | 1, 1, 1, 0 | 78, 6 |
+| sg13g2_nor3_1 | 3 | 429 | 36 | 0 | 0 | 1, 1, 1, 0 | 43, 4 |
+| sg13g2_buf_8 | 1 | 56 | 7 | 0 | 0 | 1, 1, 1, 0 | 6, 1 |
+| sg13g2_inv_1 | 1 | 121 | 10 | 0 | 0 | 1, 1, 1, 0 | 6, 1 |
+| sg13g2_nand2_1 | 2 | 354 | 29 | 0 | 0 | 1, 1, 1, 0 | 28, 2 |
 
-Characterisation of the corner took 274 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 874 CPU seconds, ngspice and Python together.
 
-Signoff's kit median over the written library at typ_1p20V_25C: 4.05%.
+Signoff's kit median over the written library at typ_1p20V_25C: 1.98%.
+
+## Pin capacitance
+
+A pin's capacitance for an edge is the input charge from the start of the edge to the input's 50% crossing over half the swing, at the middle point of the base grid, and Liberty takes the largest over the pin's states for `rise_capacitance` and `fall_capacitance` and their mean for `capacitance`. The whole-swing column is the charge over the whole edge over the swing, which also holds the Miller charge that flows back while the output swings, reduced the same way.
+
+| Cell | Pin | Rise (fF) | Fall (fF) | Capacitance (fF) | Whole swing (fF) | Over whole swing | Kit (fF) | Over kit |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_o21ai_1 | A1 | 3.273 | 3.056 | 3.165 | 3.898 | 0.812 | 3.372 | 0.939 |
+| sg13g2_o21ai_1 | A2 | 3.261 | 2.901 | 3.081 | 4.006 | 0.769 | 3.341 | 0.922 |
+| sg13g2_o21ai_1 | B1 | 3.125 | 2.951 | 3.038 | 4.098 | 0.741 | 3.210 | 0.946 |
+| sg13g2_a221oi_1 | A1 | 2.756 | 2.751 | 2.754 | 3.625 | 0.760 | 2.967 | 0.928 |
+| sg13g2_a221oi_1 | A2 | 2.907 | 2.755 | 2.831 | 3.535 | 0.801 | 3.002 | 0.943 |
+| sg13g2_a221oi_1 | B1 | 2.753 | 2.736 | 2.744 | 3.636 | 0.755 | 2.925 | 0.938 |
+| sg13g2_a221oi_1 | B2 | 2.903 | 2.740 | 2.821 | 3.548 | 0.795 | 3.021 | 0.934 |
+| sg13g2_a221oi_1 | C1 | 2.771 | 2.630 | 2.700 | 3.750 | 0.720 | 2.856 | 0.946 |
+| sg13g2_mux2_1 | A0 | 2.622 | 2.551 | 2.587 | 3.524 | 0.734 | 2.781 | 0.930 |
+| sg13g2_mux2_1 | A1 | 2.622 | 2.551 | 2.587 | 3.524 | 0.734 | 2.885 | 0.897 |
+| sg13g2_mux2_1 | S | 4.840 | 4.737 | 4.789 | 6.130 | 0.781 | 5.050 | 0.948 |
+| sg13g2_xnor2_1 | A | 5.145 | 5.081 | 5.113 | 5.810 | 0.880 | 5.622 | 0.910 |
+| sg13g2_xnor2_1 | B | 4.890 | 4.940 | 4.915 | 5.463 | 0.900 | 5.088 | 0.966 |
+| sg13g2_nor3_1 | A | 2.816 | 2.883 | 2.849 | 3.694 | 0.771 | 3.011 | 0.946 |
+| sg13g2_nor3_1 | B | 2.808 | 2.798 | 2.803 | 3.706 | 0.756 | 3.022 | 0.927 |
+| sg13g2_nor3_1 | C | 2.803 | 2.660 | 2.731 | 3.817 | 0.716 | 2.899 | 0.942 |
+| sg13g2_buf_8 | A | 7.502 | 7.182 | 7.342 | 9.690 | 0.758 | 8.566 | 0.857 |
+| sg13g2_inv_1 | A | 2.782 | 2.674 | 2.728 | 3.749 | 0.728 | 2.867 | 0.951 |
+| sg13g2_nand2_1 | A | 2.761 | 2.669 | 2.715 | 3.749 | 0.724 | 2.886 | 0.941 |
+| sg13g2_nand2_1 | B | 2.909 | 2.672 | 2.790 | 3.656 | 0.763 | 2.978 | 0.937 |
+
+Median over the 20 pins: 0.759 of the whole-swing charge and 0.939 of the kit's capacitance.
+
+Spread of each state's value over its grid, least to greatest, with the slew and load of the greatest.
+
+| Cell | State | Rise (fF) | Rise spread (fF) | Greatest rise at | Fall (fF) | Fall spread (fF) | Greatest fall at |
+|---|---|---:|---|---|---:|---|---|
+| sg13g2_o21ai_1 | A1__A20_B11 | 3.273 | 2.918 to 3.689 | 2.507 ns, 1 fF | 3.056 | 2.753 to 3.466 | 2.507 ns, 1 fF |
+| sg13g2_o21ai_1 | A2__A10_B11 | 3.261 | 2.675 to 3.817 | 2.507 ns, 1 fF | 2.901 | 2.678 to 3.071 | 2.507 ns, 1 fF |
+| sg13g2_o21ai_1 | B1__A10_A21 | 3.112 | 2.755 to 3.555 | 2.507 ns, 1 fF | 2.948 | 2.599 to 3.264 | 2.507 ns, 1 fF |
+| sg13g2_o21ai_1 | B1__A11_A20 | 3.111 | 2.850 to 3.466 | 2.507 ns, 1 fF | 2.949 | 2.603 to 3.260 | 2.507 ns, 1 fF |
+| sg13g2_o21ai_1 | B1__A11_A21 | 3.125 | 2.773 to 3.615 | 2.507 ns, 1 fF | 2.951 | 2.661 to 3.235 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | A1__A21_B10_B20_C10 | 2.756 | 2.631 to 2.963 | 2.507 ns, 1 fF | 2.749 | 2.479 to 3.163 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | A1__A21_B10_B21_C10 | 2.756 | 2.622 to 2.971 | 2.507 ns, 1 fF | 2.751 | 2.478 to 3.190 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | A1__A21_B11_B20_C10 | 2.755 | 2.623 to 2.970 | 2.507 ns, 1 fF | 2.751 | 2.499 to 3.176 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | A2__A11_B10_B20_C10 | 2.907 | 2.596 to 3.241 | 2.507 ns, 1 fF | 2.752 | 2.554 to 3.139 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | A2__A11_B10_B21_C10 | 2.906 | 2.585 to 3.242 | 2.507 ns, 1 fF | 2.755 | 2.552 to 3.166 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | A2__A11_B11_B20_C10 | 2.906 | 2.585 to 3.242 | 2.507 ns, 1 fF | 2.755 | 2.557 to 3.158 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | B1__A10_A20_B21_C10 | 2.753 | 2.500 to 3.028 | 2.507 ns, 1 fF | 2.736 | 2.408 to 3.179 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | B1__A10_A21_B21_C10 | 2.747 | 2.457 to 3.054 | 2.507 ns, 1 fF | 2.707 | 2.383 to 3.143 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | B1__A11_A20_B21_C10 | 2.747 | 2.458 to 3.053 | 2.507 ns, 1 fF | 2.707 | 2.404 to 3.127 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | B2__A10_A20_B11_C10 | 2.903 | 2.504 to 3.282 | 2.507 ns, 1 fF | 2.740 | 2.483 to 3.142 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | B2__A10_A21_B11_C10 | 2.898 | 2.465 to 3.297 | 2.507 ns, 1 fF | 2.710 | 2.457 to 3.110 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | B2__A11_A20_B11_C10 | 2.898 | 2.465 to 3.296 | 2.507 ns, 1 fF | 2.710 | 2.462 to 3.101 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A20_B10_B20 | 2.771 | 2.375 to 3.209 | 2.507 ns, 1 fF | 2.630 | 2.428 to 2.908 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A20_B10_B21 | 2.767 | 2.326 to 3.250 | 2.507 ns, 1 fF | 2.615 | 2.404 to 2.858 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A20_B11_B20 | 2.767 | 2.329 to 3.247 | 2.507 ns, 1 fF | 2.615 | 2.435 to 2.824 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A21_B10_B20 | 2.767 | 2.361 to 3.249 | 2.507 ns, 1 fF | 2.618 | 2.421 to 2.859 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A21_B10_B21 | 2.763 | 2.317 to 3.287 | 2.507 ns, 1 fF | 2.605 | 2.399 to 2.819 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A21_B11_B20 | 2.763 | 2.320 to 3.284 | 2.507 ns, 1 fF | 2.605 | 2.429 to 2.792 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A11_A20_B10_B20 | 2.766 | 2.364 to 3.246 | 2.507 ns, 1 fF | 2.618 | 2.451 to 2.826 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A11_A20_B10_B21 | 2.763 | 2.320 to 3.284 | 2.507 ns, 1 fF | 2.605 | 2.429 to 2.792 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A11_A20_B11_B20 | 2.763 | 2.323 to 3.280 | 2.507 ns, 1 fF | 2.605 | 2.450 to 2.774 | 2.507 ns, 1 fF |
+| sg13g2_mux2_1 | A0__A10_S0 | 2.604 | 2.283 to 2.848 | 2.507 ns, 1 fF | 2.551 | 2.238 to 2.730 | 2.507 ns, 1 fF |
+| sg13g2_mux2_1 | A0__A11_S0 | 2.622 | 2.230 to 2.890 | 2.507 ns, 1 fF | 2.540 | 2.271 to 2.705 | 2.507 ns, 1 fF |
+| sg13g2_mux2_1 | A1__A00_S1 | 2.604 | 2.284 to 2.848 | 2.507 ns, 1 fF | 2.551 | 2.238 to 2.730 | 2.507 ns, 1 fF |
+| sg13g2_mux2_1 | A1__A01_S1 | 2.622 | 2.230 to 2.890 | 2.507 ns, 1 fF | 2.540 | 2.270 to 2.705 | 2.507 ns, 1 fF |
+| sg13g2_mux2_1 | S__A00_A11 | 4.840 | 4.295 to 5.357 | 2.507 ns, 1 fF | 4.737 | 4.244 to 5.269 | 2.507 ns, 3.8 fF |
+| sg13g2_mux2_1 | S__A01_A10 | 4.730 | 4.260 to 4.977 | 2.507 ns, 1 fF | 4.641 | 4.243 to 4.933 | 2.507 ns, 1 fF |
+| sg13g2_xnor2_1 | A__B0 | 5.089 | 4.652 to 5.566 | 2.507 ns, 1 fF | 5.081 | 4.620 to 5.479 | 2.507 ns, 1 fF |
+| sg13g2_xnor2_1 | A__B1 | 5.145 | 4.683 to 5.501 | 2.507 ns, 1 fF | 4.941 | 4.618 to 5.182 | 2.507 ns, 6.6 fF |
+| sg13g2_xnor2_1 | B__A0 | 4.890 | 4.300 to 5.358 | 2.507 ns, 1 fF | 4.320 | 3.997 to 4.583 | 2.507 ns, 1 fF |
+| sg13g2_xnor2_1 | B__A1 | 4.256 | 3.894 to 4.441 | 2.507 ns, 1 fF | 4.940 | 4.430 to 5.250 | 2.507 ns, 1 fF |
+| sg13g2_nor3_1 | A__B0_C0 | 2.816 | 2.664 to 3.097 | 2.507 ns, 1 fF | 2.883 | 2.536 to 3.305 | 2.507 ns, 1 fF |
+| sg13g2_nor3_1 | B__A0_C0 | 2.808 | 2.480 to 3.196 | 2.507 ns, 1 fF | 2.798 | 2.446 to 3.198 | 2.507 ns, 1 fF |
+| sg13g2_nor3_1 | C__A0_B0 | 2.803 | 2.316 to 3.361 | 2.507 ns, 1 fF | 2.660 | 2.434 to 2.868 | 2.507 ns, 1 fF |
+| sg13g2_buf_8 | A | 7.502 | 6.902 to 8.016 | 2.507 ns, 64.8 fF | 7.182 | 6.689 to 7.729 | 2.507 ns, 39 fF |
+| sg13g2_inv_1 | A | 2.782 | 2.482 to 3.165 | 2.507 ns, 1 fF | 2.674 | 2.468 to 3.154 | 2.507 ns, 1 fF |
+| sg13g2_nand2_1 | A__B1 | 2.761 | 2.483 to 3.052 | 2.507 ns, 1 fF | 2.669 | 2.373 to 3.171 | 2.507 ns, 1 fF |
+| sg13g2_nand2_1 | B__A1 | 2.909 | 2.536 to 3.296 | 2.507 ns, 1 fF | 2.672 | 2.517 to 3.020 | 2.507 ns, 1 fF |
 
 ## Lookups beyond the last slew index
 
@@ -58,8 +135,24 @@ These cells' slowest output transition at the last load (0.3 pF) passes the last
 
 | Cell | State | Slowest transition (ns) | Times last index | cell_rise (%) | cell_fall (%) | rise_transition (%) | fall_transition (%) | Worst share of bound |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | A1__A20_B11 (rise_transition) | 2.924 | 1.17 | +0.00 | +0.16 | -0.29 | -0.68 | 0.14 |
-| sg13g2_a221oi_1 | A2__A11_B11_B20_C10 (rise_transition) | 3.695 | 1.47 | -0.02 | +0.83 | -1.26 | -2.74 | 0.55 |
-| sg13g2_nor3_1 | A__B0_C0 (rise_transition) | 3.665 | 1.46 | -0.06 | +3.38 | -1.17 | -2.63 | 0.68 |
+| sg13g2_o21ai_1 | A2__A10_B11 (rise_transition) | 3.057 | 1.22 | +0.33 | +0.55 | -0.57 | -0.05 | 0.11 |
+| sg13g2_a221oi_1 | C1__A11_A20_B11_B20 (rise_transition) | 3.794 | 1.51 | +0.77 | +2.74 | -1.62 | +0.28 | 0.55 |
+| sg13g2_xnor2_1 | B__A0 (rise_transition) | 2.654 | 1.06 | +0.18 | +0.21 | -0.26 | -0.15 | 0.05 |
+| sg13g2_nor3_1 | C__A0_B0 (rise_transition) | 3.765 | 1.50 | +0.83 | +3.31 | -1.55 | +0.78 | 0.66 |
 
-The 3 points took 0 retries and 1 CPU seconds.
+The 4 points took 0 retries and 4 CPU seconds.
+
+## Driver waveforms
+
+11 rows per edge from 0.0186 ns to 2.507 ns, 4 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.064 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.04785 ns). The generator took 28 CPU seconds.
+
+Times from the 50% point in units of the row's 20% to 80% time, and the load of the inverter whose edge the row is.
+
+| Edge | Slew (ns) | Load (fF) | 2% | 5% | 10% | 20% | 50% | 80% | 90% | 95% | 98% |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| rise | 0.0186 | 2.656 | -0.785 | -0.717 | -0.616 | -0.450 | +0.000 | +0.550 | +0.879 | +1.185 | +1.578 |
+| rise | 0.3294 | 72.49 | -0.970 | -0.828 | -0.678 | -0.469 | +0.000 | +0.531 | +0.839 | +1.125 | +1.489 |
+| rise | 2.507 | 562.1 | -0.989 | -0.837 | -0.682 | -0.470 | +0.000 | +0.530 | +0.837 | +1.121 | +1.484 |
+| fall | 0.0186 | 4.001 | -0.843 | -0.772 | -0.664 | -0.482 | +0.000 | +0.518 | +0.780 | +1.007 | +1.290 |
+| fall | 0.3294 | 94.47 | -1.009 | -0.868 | -0.716 | -0.496 | +0.000 | +0.504 | +0.754 | +0.970 | +1.238 |
+| fall | 2.507 | 727.8 | -1.030 | -0.878 | -0.719 | -0.497 | +0.000 | +0.503 | +0.752 | +0.967 | +1.235 |

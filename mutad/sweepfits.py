@@ -499,8 +499,8 @@ def build(kit: Kit, corners: list[Corner], cells: list[str], thresholds: list[di
         "",
         "## Hand check",
         "",
-        f"The effective current of the {HAND_CELL} {HAND_TABLE} arc at {nominal.name}, fastest row, taken by "
-        f"hand from its first and last even load points as VDD times the load step over the delay step, is "
+        f"The effective current of the {HAND_CELL} {HAND_TABLE} arc at {nominal.name}, fastest row, as VDD times "
+        f"the load step over the delay step between its first and last even load points, is "
         f"{two_point * 1e6:.1f} µA. The fit gives {fitted * 1e6:.1f} µA ({percent(two_point / fitted - 1)}%, "
         f"within the 2% that the check allows).",
         "",

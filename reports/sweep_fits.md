@@ -1,6 +1,6 @@
 # Supply sweep fits
 
-Made by `make OUT=build CONFIG=mutad sweep-fits` in a build with the code of commit 532939e, on 2026-12-21 (the report itself ran at commit 916bc03 with only the pending list and documents changed). It read the tables of 8 cells at 7 supplies (o21ai_1, a221oi_1, mux2_1, xnor2_1, nor3_1, buf_8, inv_1, nand2_1) and one on-current run per temperature (25 C). No table was simulated again for this report.
+Made by `make OUT=build CONFIG=mutad sweep-fits` on a build with the code of commit 532939e, on 2026-12-21 (this report reran at commit 2244ffb with only its own wording changed). It read the tables of 8 cells at 7 supplies (o21ai_1, a221oi_1, mux2_1, xnor2_1, nor3_1, buf_8, inv_1, nand2_1) and one on-current run per temperature (25 C). No table was simulated again for this report.
 
 ## On current
 
@@ -378,4 +378,4 @@ Rows are numbered from the fastest slew of each corner's own axis (row 1).
 
 ## Hand check
 
-The effective current of the sg13g2_inv_1 cell_fall arc at typ_1p20V_25C, fastest row, taken by hand from its first and last even load points as VDD times the load step over the delay step, is 545.0 µA. The fit gives 546.5 µA (-0.3%, within the 2% that the check allows).
+The effective current of the sg13g2_inv_1 cell_fall arc at typ_1p20V_25C, fastest row, as VDD times the load step over the delay step between its first and last even load points, is 545.0 µA. The fit gives 546.5 µA (-0.3%, within the 2% that the check allows).

@@ -52,14 +52,16 @@ SAMPLING_SOURCES := $(addprefix mutad/variation/,params.py mismatch.py samplers.
 # The response models only read the sensitivity records and the shift vectors and run shifted points
 # of their own, so editing them runs no sensitivity again
 RESPONSE_SOURCES := $(addprefix mutad/variation/,response.py responsereport.py)
-VARIATION_SOURCES := $(filter-out $(VARIATION_REPORT_SOURCES) $(SAMPLING_SOURCES) $(RESPONSE_SOURCES),\
+# The worst of N reads the response records and runs no deck
+WORST_SOURCES := $(addprefix mutad/variation/,worst.py worstreport.py)
+VARIATION_SOURCES := $(filter-out $(VARIATION_REPORT_SOURCES) $(SAMPLING_SOURCES) $(RESPONSE_SOURCES) $(WORST_SOURCES),\
 	$(wildcard mutad/variation/*.py)) \
 	$(addprefix mutad/decks/,delvto.sp.j2 shift.sp.j2 chain.sp.j2 heavy.sp.j2)
 SOURCES := $(filter-out $(REPORT_SOURCES) $(BEYOND_SOURCES) $(VARIATION_SOURCES) $(SAMPLING_SOURCES),\
 	$(wildcard mutad/*.py mutad/decks/*.j2 mutad/templates/*.j2)) $(LIMITS)
 
 .PHONY: all library samples update-samples mapping thresholds sweep-fits signoff report test pending setup refine \
-	report-only bench ci ci-library ci-sampling clean variation sampling response
+	report-only bench ci ci-library ci-sampling clean variation sampling response worst
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -308,7 +310,23 @@ $(RESPONSE_REPORT): $(RESPONSE_RECORDS) signoff/pending $(RESPONSE_SOURCES)
 
 response: $(RESPONSE_REPORT)
 
-variation: $(VARIATION_REPORT) $(PARAMS_REPORT) $(RESPONSE_REPORT)
+# Worst of N paths per cell and supply, from each arc's chosen response model, and the headline report
+# with its plot of the worst case against N
+WORST_RECORDS := $(foreach corner,$(SWEEP_CORNERS),$(foreach cell,$(VARIATION_CELLS),\
+	$(VARIATION)/worst_$(ARCS)/$(corner)/$(cell).json))
+WORST_REPORT := $(OUT)/reports/worst_of_n.$(CONFIG).md
+
+$(VARIATION)/worst_$(ARCS)/%.json: $(VARIATION)/response_$(ARCS)/%.json $(VARIATION)/samples/$(ARCS)/$$(*F).json \
+		mutad/variation/worst.py $(PARAMS)
+	$(MUTAD) worst-of-n --response $< --samples $(VARIATION)/samples/$(ARCS)/$(*F).json --params $(PARAMS) --out $@
+
+$(WORST_REPORT): $(WORST_RECORDS) mutad/variation/worstreport.py
+	$(MUTAD) worst-report --command "make OUT=$(OUT) CONFIG=$(CONFIG) ARCS=$(ARCS) variation" \
+		--plot $(OUT)/plots/worst_of_n.$(CONFIG).png --out $@ $(WORST_RECORDS)
+
+worst: $(WORST_REPORT)
+
+variation: $(VARIATION_REPORT) $(PARAMS_REPORT) $(RESPONSE_REPORT) $(WORST_REPORT)
 
 # A configuration with the supply sweep runs the variation stage in its main job
 all: $(if $(FITS),variation)

@@ -106,8 +106,15 @@ together with the test or run that covers each fix today.
        then convolved over the L_d stages by FFT. Sampled and numerical
        estimates must agree within 2% where both hold, and the quantile must
        never fall as N grows.
-     - Not built yet. It waits for worst of N (test at 0.30 V or on a
-       synthetic log-linear model for N from 1 to 10,000).
+     - ``mutad worst-of-n`` convolves in the chosen model's own domain:
+       the devices' changes in delay for the linear and device-curve
+       models, in ln d for the log-linear one, each stage taken to delay
+       and the stages convolved by FFT. The sampled and numerical
+       quantiles must agree within 2% where both stand and a figure must
+       never fall as N grows, in CI on the four CI arcs at seven supplies
+       and in ``make`` on every arc. tests/test_worst.py runs a synthetic
+       arc with each of the three models from N = 1 to 100, and the
+       gates' limits just past 2% and with a falling figure.
    * - DR-5
      - high
      - If each arc's SDF max is its own worst-of-N quantile, static timing
@@ -312,8 +319,9 @@ together with the test or run that covers each fix today.
        vectors, or lists the arc and supply in signoff/pending
        (project:response_model:CELL/STATE/CORNER), which the report
        requires. At 0.50 V on the CI build the device-curve model is chosen
-       for every CI arc (reports/response.md). Withholding the figures
-       themselves waits for the worst of N (project:worst_of_n).
+       for every CI arc (reports/response.md). ``mutad worst-of-n`` writes no
+       figure for an arc and supply without a chosen model, and its report
+       marks them (reports/worst_of_n.md).
    * - DR-17
      - high
      - Relative sensitivities fail where the nominal delay is near zero or
@@ -964,14 +972,20 @@ together with the test or run that covers each fix today.
        delay 1.276 times and XN2 at -30.7 mV alone 0.722 times; ngspice
        gives 0.985 with both, the product 0.922 (-6.4%) and the sum of the
        two changes 0.999 (+1.4%).
-     - None yet. The arc and supply get no worst-of-N figure and stand in
-       signoff/pending with the measured errors of all three models, as the
-       plan asks where no model meets the bound. A model that combines the
-       curves of such devices in delay is a candidate for the worst-of-N
-       change.
-     - reports/response.md and the pending row
-       project:response_model:sg13g2_xnor2_1/A__B0/typ_0p30V_25C, which
-       the response report requires while the arc misses.
+     - The device-curve model adds the devices' changes in delay, each
+       curve still interpolated in ln d, and the report keeps the sum in
+       ln d as a column. Over the whole library's 301 arc-supplies at 200
+       vectors the model now meets 5% on 299, the sum in ln d on 281, and that
+       arc on its sampled vectors goes from -6.97% to -1.77%. The two left
+       are o21ai_1 B1 with A1 and A2 high at 0.30 V (+8.74%) and 0.40 V
+       (-6.77%), where the A1 and A2 nMOS conduct in parallel and their
+       currents add; combining that pair as conductances gave -7.1% and
+       -5.6% and was not kept. Both stand in the pending list with a
+       vector taken apart.
+     - tests/test_response.py (a stage whose delay is a sum of two
+       exponentials, exact in delay and 8.67% off as a product; one device
+       dominating; changes of opposite sign; a record without a device's
+       curve); reports/response_library.md.
    * - DR-65
      - medium
      - The nominal rule that the linear model's change lie within 10% of
@@ -984,18 +998,20 @@ together with the test or run that covers each fix today.
        c s / (2 k), which passes 10% at some shift, and 200 vectors of ten
        devices reach 3 sigma. CI's 100 vectors of its four arcs stay within
        the rule (the worst 5.9% of the change, nand2_1 A with B high).
-     - The gate is kept as it is. On the four fixed arcs that CI runs a
-       miss fails the build, and no row can stand for it. On every other
-       arc of the whole library a miss leaves that arc's linear model out
-       of the choice at the nominal supply, and the arc stands in
-       signoff/pending by name (project:linear_model:CELL/STATE/CORNER)
-       with its measured error, as a model that misses does. How the rule
-       should tell a wrong k from a bend (for example by the change of the
-       quadratic through the sensitivity runs) is not settled.
-     - tests/test_response.py,
-       test_nominal_miss_off_the_gated_arcs_stands_on_the_list and
-       test_linear_model_left_out_where_it_misses_the_nominal_gate; the
-       pending row project:linear_model:sg13g2_nand2_1/B__A1/typ_1p20V_25C.
+     - The linear change is compared with ngspice's change less its
+       second-order part, c s^2 / 2 summed over the devices with c each
+       device's second difference of the delay over the plus and minus
+       10 mV runs, which comes from the curve points and not from k, and
+       the miss is taken in units of ngspice's change. On that vector the
+       correct k now meets the rule, and every k halved still misses it on
+       both edges. The whole library meets the gate at 1.20 V, so the rows
+       of nand2_1 B and of a221oi_1 A2 (11.5% by the old rule) are gone. A
+       miss off the four CI arcs would still leave that arc's linear model
+       out of the choice and need its row.
+     - tests/test_response.py, test_nominal_gate_where_the_delay_bends (the
+       committed case of nand2_1 B with A high, 200 vectors) and
+       test_change_rule_takes_off_the_second_order_part (limits just
+       inside and past 10%); the nominal gate of every build.
    * - DR-66
      - high
      - Pin capacitance as the input charge over the whole swing counts the

@@ -36,9 +36,9 @@ def _lazy(name: str):
     "benchmark", "cells", "characterise", "devices", "extrapolation", "grids", "histograms", "liberty", "mapping",
     "pending", "pinmatch", "refine", "report", "waveforms", "scaling", "summary", "sweepfits"))
 (chaincheck, delvto, handcheck, mismatch, samplercheck, samplers, sensitivity, paramsreport, response, responsereport,
- variation_report) = (_lazy(f"mutad.variation.{name}") for name in (
+ variation_report, worst, worstreport) = (_lazy(f"mutad.variation.{name}") for name in (
     "chaincheck", "delvto", "handcheck", "mismatch", "samplercheck", "samplers", "sensitivity", "paramsreport",
-    "response", "responsereport", "report"))
+    "response", "responsereport", "report", "worst", "worstreport"))
 
 
 def _corner(kit: Kit, args):
@@ -620,6 +620,41 @@ def command_response_report(args) -> None:
         raise VariationError(f"{len(problems)} response checks fail; the report is written to {out}")
 
 
+def command_worst_of_n(args) -> None:
+    kit = Kit(args.kit)
+    record = characterise.load(Path(args.response))
+    samples = characterise.load(Path(args.samples))
+    if not isinstance(record, dict) or "cell" not in record or "states" not in record:
+        raise VariationError(f"{args.response} is not a response record")
+    found = worst.run_cell(read_parameters(Path(args.params)), record, samples,
+                           samplers.cell_transistors(kit, record["cell"]), args.states, args.stages, args.counts,
+                           args.quantile, worst.PATHS if args.paths is None else args.paths)
+    characterise.save(found, Path(args.out))
+    for key, entry in found["states"].items():
+        if entry["chosen"] is None:
+            print(f"{found['cell']} {key} at {found['corner']}: no response model meets the bound, no figure")
+            continue
+        figures = ", ".join(f"N {wid['count']} {wid['figure'] * 1e9:.4g} / {both['figure'] * 1e9:.4g} ns"
+                            for wid, both in zip(entry["variants"]["wid"]["rows"], entry["variants"]["wid_rtn"]["rows"]))
+        print(f"{found['cell']} {key} at {found['corner']} ({entry['chosen']}), WID / WID and RTN: {figures}")
+    failed = [problem for entry in found["states"].values() if entry["chosen"] for problem in entry["problems"]]
+    if failed:
+        raise VariationError("; ".join(failed) + f"; the record is written to {args.out}")
+
+
+def command_worst_report(args) -> None:
+    records = [characterise.load(Path(path)) for path in args.records]
+    text, problems = worstreport.build(records, run_stamp(), args.command)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    if args.plot:
+        worstreport.plot(records, Path(args.plot))
+    print(f"worst-of-N report written to {out}")
+    if problems:
+        raise VariationError(f"{len(problems)} worst-of-N checks fail: {'; '.join(problems)}")
+
+
 def command_variation_params_report(args) -> None:
     text = paramsreport.build(characterise.load(Path(args.wid)), characterise.load(Path(args.samplers)),
                               [characterise.load(Path(path)) for path in args.samples], run_stamp(), args.command)
@@ -888,6 +923,25 @@ def main(argv: list[str] | None = None) -> None:
     step.add_argument("--out", required=True)
     step.add_argument("records", nargs="+")
     step.set_defaults(function=command_response_report)
+
+    step = sub.add_parser("worst-of-n")
+    step.add_argument("--response", required=True, help="record of mutad response for the cell and supply")
+    step.add_argument("--samples", required=True, help="record of mutad samples for the cell, for its WID sigmas")
+    step.add_argument("--params", required=True, help="variation parameter file, whose [paths] the options override")
+    step.add_argument("--states", nargs="*", help="state keys; every state of the record if none")
+    step.add_argument("--stages", type=int, help="L_d, the stages of a path")
+    step.add_argument("--counts", type=int, nargs="+", help="the path counts N")
+    step.add_argument("--quantile", type=float, help="the quantile q of the worst of N")
+    step.add_argument("--paths", type=int, help="sampled paths per arc, supply and variant (400,000 if not given)")
+    step.add_argument("--out", required=True)
+    step.set_defaults(function=command_worst_of_n)
+
+    step = sub.add_parser("worst-report")
+    step.add_argument("--command", required=True)
+    step.add_argument("--out", required=True)
+    step.add_argument("--plot", help="PNG of the worst case against N")
+    step.add_argument("records", nargs="+")
+    step.set_defaults(function=command_worst_report)
 
     step = sub.add_parser("variation-params-report")
     step.add_argument("--wid", required=True)

@@ -5,10 +5,11 @@ from types import SimpleNamespace
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 from scipy.stats import norm
 
 from mutad import cli
-from mutad.variation import VariationError, response, responsereport
+from mutad.variation import VariationError, distributions, response, responsereport
 from mutad.variation.params import read_parameters
 
 CASES = Path(__file__).parent / "cases"
@@ -94,8 +95,8 @@ def test_linear_model_by_hand():
 
 
 def test_synthetic_quadratic_response():
-    """ln d quadratic in each shift, as at 0.30 V (DR-38): the device-curve model follows it and the
-    straight models miss the bound on the tail vectors."""
+    """Each device's ln d quadratic in its shift, as at 0.30 V (DR-38), and the devices' changes adding in
+    delay: the device-curve model follows it, and the straight models miss the bound on the tail vectors."""
     devices = ["XN0", "XP0"]
     slope, bend = {"XN0": 15.1, "XP0": 9.0}, {"XN0": 187.0, "XP0": 120.0}
 
@@ -107,7 +108,7 @@ def test_synthetic_quadratic_response():
     rng = np.random.default_rng(1)
     sampled = rng.normal(0, 0.0125, (200, 2)) + rng.lognormal(math.log(0.00086), 0.9, (200, 2))
     tails = np.diag([0.0769, 0.0769])
-    truth = lambda vectors: 137e-9 * np.exp(sum(law(name, vectors[:, i]) for i, name in enumerate(devices)))
+    truth = lambda vectors: 137e-9 * (1 + sum(np.exp(law(name, vectors[:, i])) - 1 for i, name in enumerate(devices)))
     found = response.evaluate(models, sampled, truth(sampled), tails, truth(tails))
     errors = found["errors"]
     assert abs(errors["device-curve"]["sampled"]) < 0.5 and abs(errors["device-curve"]["tail"]) < 0.5
@@ -119,6 +120,77 @@ def test_synthetic_quadratic_response():
     table = models.curve_table()["XN0"]
     assert table["shifts"] == list(response.CURVE_SHIFTS)
     assert table["delays"][2] == 137e-9 and table["delays"][3] == figures["plus"]["XN0"]
+
+
+# Device changes summed in delay, against the same curves multiplied (DR-64)
+
+def two_exponentials(a=15.1, b=9.0, nominal=100e-12):
+    """d = d0 (exp(a s1) + exp(b s2)) / 2: each device's change adds in delay."""
+    law = {"XN0": a, "XN1": b}
+    delay = lambda vectors: nominal * (np.exp(a * vectors[:, 0]) + np.exp(b * vectors[:, 1])) / 2
+    alone = lambda name, shift: math.log((math.exp(law[name] * shift) + 1) / 2)
+    figures, curves = figures_of(alone, ["XN0", "XN1"], nominal)
+    return response.build_models(figures, curves, ["XN0", "XN1"], STEP, "two exponentials"), delay
+
+
+def test_sum_in_delay_is_exact_where_changes_add():
+    models, delay = two_exponentials()
+    # On the curves' own points the interpolation is exact
+    vectors = np.array([[0.05, 0.05], [-0.05, 0.10], [0.15, -0.01], [0.0, 0.15]])
+    assert models.predict("device-curve", vectors) == pytest.approx(delay(vectors), rel=1e-12)
+    # Multiplied, the factors (1 + e^0.755) / 2 = 1.5639 and (1 + e^0.45) / 2 = 1.2842 give 2.0083 against
+    # (e^0.755 + e^0.45) / 2 = 1.8480: 8.67% high at the first vector
+    product = models.predict(response.LOG_CURVES, vectors[:1])[0] / delay(vectors[:1])[0] - 1
+    assert product == pytest.approx(((1 + math.exp(0.755)) * (1 + math.exp(0.45)) / 4)
+                                    / ((math.exp(0.755) + math.exp(0.45)) / 2) - 1, rel=1e-9)
+    assert product == pytest.approx(0.0867, abs=5e-4)
+
+
+def test_both_sums_agree_where_one_device_dominates():
+    models, _ = two_exponentials(a=15.1, b=0.05)
+    vectors = np.array([[0.05, 0.05], [0.10, -0.05], [-0.05, 0.15]])
+    summed, multiplied = models.predict("device-curve", vectors), models.predict(response.LOG_CURVES, vectors)
+    assert summed == pytest.approx(multiplied, rel=2e-3)
+
+
+def test_changes_of_opposite_sign_cancel_in_delay():
+    """One device's change passes zero with its shift and another's goes the other way: their sum in
+    delay returns the nominal delay, their product does not."""
+    nominal = 50e-12
+    alone = {"XN0": lambda shift: math.log(1 + 4 * shift), "XP0": lambda shift: math.log(1 - 4 * shift)}
+    figures, curves = figures_of(lambda name, shift: alone[name](shift), ["XN0", "XP0"], nominal)
+    models = response.build_models(figures, curves, ["XN0", "XP0"], STEP, "opposite")
+    vectors = np.array([[0.05, 0.05], [-0.05, -0.05], [0.10, 0.10]])
+    assert models.predict("device-curve", vectors) == pytest.approx([nominal] * 3, rel=1e-12)
+    # (1 + 0.2)(1 - 0.2) = 0.96 at the first vector
+    assert models.predict(response.LOG_CURVES, vectors[:1])[0] == pytest.approx(0.96 * nominal, rel=1e-12)
+
+
+def record_edge(models):
+    return {"nominal": models.nominal, "k": models.k, "curves": models.curve_table()}
+
+
+def test_models_rebuilt_from_a_record():
+    models, _ = two_exponentials()
+    rebuilt = response.models_of(record_edge(models), ["XN0", "XN1"], "record")
+    vectors = np.array([[0.03, -0.02], [0.12, 0.07]])
+    for model in response.COLUMNS:
+        assert rebuilt.predict(model, vectors) == pytest.approx(models.predict(model, vectors), rel=1e-12)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda entry: entry["curves"].pop("XN1"), "lacks its curve points"),
+    (lambda entry: entry["curves"]["XN1"].__setitem__("shifts", [0.0, 0.01, 0.05]), "plus and minus step"),
+    (lambda entry: entry.pop("k"), "lacks its curve points"),
+])
+def test_record_missing_a_curve_fails(damage, message):
+    models, _ = two_exponentials()
+    entry = record_edge(models)
+    if "XN1" in entry["curves"]:
+        entry["curves"]["XN1"] = dict(entry["curves"]["XN1"])
+    damage(entry)
+    with pytest.raises(VariationError, match=message):
+        response.models_of(entry, ["XN0", "XN1"], "record")
 
 
 def test_log_models_are_undefined_where_a_delay_is_not_positive():
@@ -172,7 +244,7 @@ def test_missing_simulated_delay_fails():
 
 
 def edge_with(errors):
-    return {"errors": {model: {"sampled": errors[model][0], "tail": errors[model][1]} for model in response.MODELS}}
+    return {"errors": {model: {"sampled": errors[model][0], "tail": errors[model][1]} for model in response.COLUMNS}}
 
 
 @pytest.mark.parametrize("rise, fall, expected", [
@@ -180,7 +252,7 @@ def edge_with(errors):
     ((2.0, -6.0), (-4.0, 1.0), (-4.0, -6.0)),
 ])
 def test_state_worst_over_edges_in_both_orders(rise, fall, expected):
-    errors = lambda pair: {model: pair for model in response.MODELS}
+    errors = lambda pair: {model: pair for model in response.COLUMNS}
     found = response.state_worst({"rise": edge_with(errors(rise)), "fall": edge_with(errors(fall))})
     assert (found["linear"]["sampled"], found["linear"]["tail"]) == expected
 
@@ -231,8 +303,28 @@ def test_change_rule_takes_the_worst_in_both_orders():
     assert (first["at"], second["at"]) == (1, 0)
 
 
-def nominal_case():
-    case = json.loads((CASES / "response_inv_1_typ_1p20V_25C.json").read_text())
+def test_change_rule_takes_off_the_second_order_part():
+    # ngspice changes 3 ps, of which 0.4 ps is second order: a linear change of 2.35 ps lies 0.25 ps,
+    # 8.3% of the change, from the first-order 2.6 ps; 2.29 ps lies 10.3% from it
+    assert response.change_check(100.0, [102.35], [103.0], [0.4])["passed"]
+    assert not response.change_check(100.0, [102.29], [103.0], [0.4])["passed"]
+    # Without the second-order part the same 2.35 ps misses by 21.7%
+    assert not response.change_check(100.0, [102.35], [103.0])["passed"]
+    with pytest.raises(VariationError, match="second-order"):
+        response.change_check(100.0, [102.35], [103.0], [0.4, 0.1])
+
+
+def test_second_order_part_by_hand():
+    # The plus and minus step runs 102 and 98.1 ps around 100 ps: c = 0.1 ps / (10 mV)^2, so c s^2 / 2 at
+    # 30 mV is 0.45 ps
+    figures = {"delay": 100e-12, "k": {"XN0": 195e-12 / 1}, "plus": {"XN0": 102e-12}, "minus": {"XN0": 98.1e-12}}
+    curves = {"XN0": {shift: 100e-12 + 195e-12 * shift for shift in response.NEW_CURVE_SHIFTS}}
+    models = response.build_models(figures, curves, ["XN0"], STEP, "hand")
+    assert models.second_order([[0.03], [-0.03]]) == pytest.approx([0.45e-12, 0.45e-12], rel=1e-9)
+
+
+def nominal_case(name="response_inv_1_typ_1p20V_25C.json"):
+    case = json.loads((CASES / name).read_text())
     assert case["generated_by"].startswith("tests/cases/make_response_case.py")
     return case
 
@@ -264,6 +356,129 @@ def test_nominal_gate_on_ngspice_runs_of_inv_1():
     misses = response.nominal_gate(halved)
     assert misses and all("linear change misses" in miss for miss in misses)
     assert {miss.split(":")[0] for miss in misses} == {"rise", "fall"}
+
+
+def test_nominal_gate_where_the_delay_bends():
+    """nand2_1 B with A high at 1.20 V, 200 vectors of the whole library: on sampled vector 120 (XN0 at
+    -38.6 mV) the linear change was 10.8% of the change away from ngspice's, past the old rule, while its
+    per-sample error is -0.29% (DR-65). Less the second-order part of the curve points it meets the rule,
+    and every k halved still fails it."""
+    case = nominal_case("response_nand2_1_typ_1p20V_25C.json")
+    assert len(case["sampled_vectors"]) == 200
+    edges = case_edges(case)
+    assert response.nominal_gate(edges) == []
+    fall = edges["fall"]
+    old = response.change_check(fall["nominal"], fall["sampled"]["predicted"]["linear"], fall["sampled"]["delays"])
+    assert not old["passed"] and old["at"] == 120 and old["worst_pct"] == pytest.approx(10.8, abs=0.05)
+    misses = response.nominal_gate(case_edges(case, 0.5))
+    assert misses and all("linear change misses" in miss for miss in misses)
+
+
+# The delay change of one device, for the numerical worst of N
+
+def inverter_curve():
+    """XN0's fall curve of inv_1 at 0.30 V from the whole library's build, and its nominal delay."""
+    case = nominal_case("response_inv_1_typ_0p30V_25C.json")
+    data = case["edges"]["fall"]
+    points = {float(shift): delay for shift, delay in data["curves"]["XN0"].items()}
+    shifts = sorted(points)
+    return response.Curve(np.array(shifts), np.log([points[shift] for shift in shifts])), data["nominal"]
+
+
+# WID sigma of inv_1's nMOS (0.74/0.13 um) at 25 C, predicted from the kit's mismatch terms (mutad wid)
+NMOS_SIGMA = 12.855e-3
+
+
+def ks_distance(centres, density, step, changes):
+    cumulative = np.cumsum(density) * step
+    found = np.searchsorted(changes, centres + step / 2, side="right") / len(changes)
+    return float(np.max(np.abs(found - cumulative)))
+
+
+def test_change_density_against_draws():
+    """The density of XN0's fall delay change at 0.30 V against 100,000 draws of the same shifts through
+    the same curve: the Kolmogorov-Smirnov distance within its two-sided level of 1e-4, plus one cell's
+    share for the grid, and the mean within 4.5 standard errors. The density of a WID sigma twice as
+    large misses the same bound."""
+    curve, nominal = inverter_curve()
+    params = read_parameters()
+    rtn = params.rtn_lognormal("sg13_lv_nmos", 0.74e-6 * 0.13e-6)
+    shift = distributions.with_normal(NMOS_SIGMA, distributions.lognormal(rtn.mu, rtn.sigma), "lognormal")
+    step = nominal / 500
+    centres, density, left = response.change_density(response.curve_change(curve, nominal), response.shift_axis(shift), step)
+    assert 0 <= left < 1e-8
+
+    rng = np.random.default_rng(20261221)
+    draws = rng.normal(0, NMOS_SIGMA, 100_000) + rng.lognormal(rtn.mu, rtn.sigma, 100_000)
+    changes = np.sort(np.exp(curve(draws)) - nominal)
+    bound = math.sqrt(-0.5 * math.log(1e-4 / 2)) / math.sqrt(len(changes)) + step * density.max()
+    assert ks_distance(centres, density, step, changes) < bound
+    mean = float(np.sum(centres * density) * step)
+    assert abs(mean - changes.mean()) < 4.5 * changes.std() / math.sqrt(len(changes))
+
+    wider = distributions.with_normal(2 * NMOS_SIGMA, distributions.lognormal(rtn.mu, rtn.sigma), "lognormal")
+    centres, density, _ = response.change_density(response.curve_change(curve, nominal), response.shift_axis(wider), step)
+    assert ks_distance(centres, density, step, changes) > bound
+
+
+def test_change_density_of_a_flat_and_a_falling_curve():
+    """A curve that falls and then stays flat: the flat part is an atom of the change, and the density
+    holds its probability in the one cell around zero change."""
+    curve = response.Curve(np.array([-0.05, -0.01, 0.0, 0.01, 0.05]), np.log([1.3, 1.05, 1.0, 1.0, 1.0]))
+    shift = distributions.with_normal(0.01, distributions.lognormal(math.log(1e-4), 0.5), "lognormal")
+    centres, density, left = response.change_density(response.curve_change(curve, 1.0), response.shift_axis(shift), 1e-3)
+    total = density.sum() * 1e-3
+    assert total == pytest.approx(1 - left, abs=1e-10)
+    # The cell centred on zero change, up to 0.5 ms, holds every shift above the one whose change is
+    # 0.5 ms: the atom of every shift above 0 V and a little below it, where the curve flattens into its
+    # minimum
+    first = int(np.argmin(np.abs(centres)))
+    edge = brentq(lambda value: math.exp(float(curve(value))) - 1 - 0.5e-3, -0.01, 0.0)
+    atom = 1 - float(shift.cdf(np.array([0.0]))[0])
+    expected = 1 - float(shift.cdf(np.array([edge]))[0])
+    assert density[first] * 1e-3 == pytest.approx(expected, abs=2e-4) and expected > atom
+    assert np.all(density >= 0)
+
+
+def test_change_density_needs_a_positive_step_and_slices():
+    curve, nominal = inverter_curve()
+    shift = distributions.with_normal(NMOS_SIGMA, distributions.lognormal(-0.15 + math.log(1e-3), 0.9), "lognormal")
+    change = response.curve_change(curve, nominal)
+    axis = response.shift_axis(shift, slices=2000)
+    with pytest.raises(VariationError, match="not a positive number"):
+        response.change_density(change, axis, 0.0)
+    with pytest.raises(VariationError, match="two at least"):
+        response.shift_axis(shift, slices=1)
+    with pytest.raises(VariationError, match="not finite"):
+        response.change_density(lambda values: np.full_like(values, np.nan), axis, nominal / 100)
+    with pytest.raises(VariationError, match="no shift between"):
+        response.shift_axis(shift, highest=-1.0)
+
+
+def test_spread_by_hand():
+    # Half the probability spread over -0.5 to 1.5, a quarter as an atom at 2.2 and a quarter over 0.5
+    # to 1.0, on cells of 1 centred on 0, 1 and 2: [-0.5, 0.5) holds 0.25, [0.5, 1.5) 0.25 + 0.25 and
+    # [1.5, 2.5) the atom
+    centres, density = response.spread([-0.5, 2.2, 0.5], [1.5, 2.2, 1.0], [0.5, 0.25, 0.25], 1.0)
+    assert list(centres) == [0.0, 1.0, 2.0]
+    assert density == pytest.approx([0.25, 0.5, 0.25], abs=1e-12)
+    # A change a hair either side of zero lands on the cell centred on zero
+    centres, density = response.spread([-1e-9, 0.0], [0.0, 1e-9], [0.5, 0.5], 1.0)
+    assert list(centres) == [0.0] and density[0] == pytest.approx(1.0)
+    with pytest.raises(VariationError, match="finite, ordered"):
+        response.spread([1.0], [0.5], [1.0], 1.0)
+
+
+def test_spread_keeps_the_probability_of_slices_far_narrower_than_a_cell():
+    """Thousands of slices a million times narrower than a cell, each across a cell edge, lose none of
+    their probability."""
+    rng = np.random.default_rng(2)
+    lows = 2.5e-12 - rng.uniform(1e-21, 3e-19, 20000)
+    highs = 2.5e-12 + rng.uniform(1e-22, 3e-20, 20000)
+    masses = np.full(20000, 1 / 20000)
+    centres, density = response.spread(lows, highs, masses, 5e-12)
+    assert len(centres) == 2
+    assert density.sum() * 5e-12 == pytest.approx(1.0, abs=1e-14)
 
 
 # Shift vectors, tails and windows
@@ -407,7 +622,7 @@ def test_ratioed_rule_for_a_rising_output():
 # Report and pending rows
 
 def record_of(cell, corner, vdd, chosen, linear=(1.0, 1.0), loads=1, gate_edge_entry=None):
-    worst = {model: {"sampled": 1.0, "tail": 1.0} for model in response.MODELS}
+    worst = {model: {"sampled": 1.0, "tail": 1.0} for model in response.COLUMNS}
     worst["linear"] = {"sampled": linear[0], "tail": linear[1]}
     edge = gate_edge_entry or {"errors": {"linear": {"sampled": linear[0], "sampled_at": 0}},
                                "change": {"counted": 0, "worst_pct": 0.0, "at": None, "passed": True},

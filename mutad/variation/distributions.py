@@ -153,6 +153,22 @@ def _largest_count(lam: float) -> int:
     return count
 
 
+class _Normal:
+    atoms = ()
+
+    def __init__(self, sigma: float):
+        self.sigma = sigma
+
+    def __call__(self, x):
+        return ndtr(np.asarray(x, dtype=float) / self.sigma)
+
+
+def normal(sigma: float) -> ShiftDistribution:
+    """The WID part alone: Normal(0, sigma)."""
+    sigma = _positive("WID sigma", sigma)
+    return ShiftDistribution(f"normal {sigma * 1e3:.3g} mV", 0.0, sigma ** 2, 3 * sigma ** 4, _Normal(sigma))
+
+
 # RTN parts
 
 def lognormal(mu: float, s: float) -> ShiftDistribution:

@@ -3,10 +3,11 @@
 Three models turn one shift per transistor into the stage delay of one output edge at the chain
 point. The linear model is eq. 3: the delay moves by k_i times each shift, with k_i in seconds per
 volt from the central differences of the sensitivity runs. The log-linear model moves ln d by the
-central difference of ln d over the same runs. The device-curve model moves ln d by each device's
-own curve, tabulated at -50, -10, 0, +10, +50, +100 and +150 mV and interpolated monotonically, so
-that it follows the curvature that the straight models lack. One ngspice process per cell and
-supply runs the new curve points, the sampled vectors and the tail vectors of every arc."""
+central difference of ln d over the same runs. The device-curve model reads each device's own curve,
+tabulated at -50, -10, 0, +10, +50, +100 and +150 mV and interpolated monotonically in ln d, and adds
+the devices' changes in delay, because each device's on-resistance adds its own share to the stage's
+delay. One ngspice process per cell and supply runs the new curve points, the sampled vectors and the
+tail vectors of every arc."""
 
 from __future__ import annotations
 
@@ -24,18 +25,25 @@ from ..ngspice import cpu_seconds
 from . import VariationError, chain, distributions, sensitivity
 from .mismatch import area
 from .params import Parameters
+from . import samplers
 from .samplers import cell_transistors
 
 MODELS = ("linear", "log-linear", "device-curve")
+# The same curves multiplied, their changes summed in ln d: a column of the report, never chosen
+LOG_CURVES = "curves in ln d"
+COLUMNS = MODELS + (LOG_CURVES,)
 # Shifts of each device's curve in volts; the sensitivity runs give -10, 0 and +10 mV
 CURVE_SHIFTS = (-0.050, -0.010, 0.0, 0.010, 0.050, 0.100, 0.150)
 NEW_CURVE_SHIFTS = tuple(shift for shift in CURVE_SHIFTS if abs(shift) > sensitivity.STEP * 1.0001)
 # Per-sample bound of every model, in percent of ngspice's delay
 BOUND_PCT = 5.0
 # At the nominal supply, where ngspice's change exceeds CHANGE_FLOOR_PCT of the nominal delay, the
-# linear model's change must lie within CHANGE_BOUND_PCT of it
+# linear model's change must lie within CHANGE_BOUND_PCT of that change, less the second-order part
+# that the curve points measure
 CHANGE_FLOOR_PCT = 2.0
 CHANGE_BOUND_PCT = 10.0
+# The longest grid of a density, so that a step far too fine for its range fails instead of filling memory
+MOST_CELLS = 20_000_000
 # The nominal run of this process against the sensitivity record's nominal run of the same point
 NOMINAL_AGREEMENT = 1e-4
 
@@ -138,13 +146,28 @@ class Models:
             if self.slopes is None:
                 return np.full(len(vectors), np.nan)
             return self.nominal * np.exp(vectors @ np.array([self.slopes[name] for name in self.devices]))
-        if model == "device-curve":
+        if model in ("device-curve", LOG_CURVES):
             if self.curves is None:
                 return np.full(len(vectors), np.nan)
-            moved = sum(self.curves[name](vectors[:, column]) - math.log(self.nominal)
-                        for column, name in enumerate(self.devices))
-            return self.nominal * np.exp(moved)
-        raise VariationError(f"no response model {model!r}; the models are {', '.join(MODELS)}")
+            logs = [self.curves[name](vectors[:, column]) for column, name in enumerate(self.devices)]
+            if model == LOG_CURVES:
+                return self.nominal * np.exp(sum(log - math.log(self.nominal) for log in logs))
+            return self.nominal + sum(np.exp(log) - self.nominal for log in logs)
+        raise VariationError(f"no response model {model!r}; the models are {', '.join(COLUMNS)}")
+
+    def second_order(self, vectors) -> np.ndarray:
+        """Per vector, the sum over devices of c s^2 / 2, with c each device's second difference of
+        the delay over the plus and minus step runs, in seconds."""
+        vectors = self.columns(vectors)
+        found = np.zeros(len(vectors))
+        for column, name in enumerate(self.devices):
+            points = self.points[name]
+            step = min(shift for shift in points if shift > 0)
+            if -step not in points:
+                raise VariationError(f"{name}: no curve point at {-step * 1e3:g} mV beside {step * 1e3:+g} mV")
+            bend = (points[step] + points[-step] - 2 * self.nominal) / step ** 2
+            found += 0.5 * bend * vectors[:, column] ** 2
+        return found
 
 
 def _delay(value, where: str) -> float:
@@ -190,6 +213,101 @@ def build_models(figures: dict, curve_delays: dict[str, dict[float, float]], dev
     return Models(list(devices), nominal, k, slopes, curves, points)
 
 
+def models_of(entry: dict, devices: list[str], where: str) -> Models:
+    """The models of one edge of a response record, from its nominal delay, k and curve points."""
+    try:
+        points = {name: dict(zip(map(float, entry["curves"][name]["shifts"]), entry["curves"][name]["delays"]))
+                  for name in devices}
+        nominal, k = entry["nominal"], entry["k"]
+    except (KeyError, TypeError) as problem:
+        raise VariationError(f"{where}: the record lacks its curve points ({problem})") from None
+    step = min((shift for shift in points[devices[0]] if shift > 0), default=None) if devices else None
+    if step is None or any(-step not in found or step not in found for found in points.values()):
+        raise VariationError(f"{where}: a curve lacks the plus and minus step points")
+    figures = {"delay": nominal, "k": k, "plus": {name: points[name][step] for name in devices},
+               "minus": {name: points[name][-step] for name in devices}}
+    new = {name: {shift: delay for shift, delay in points[name].items() if abs(shift) > step * 1.0001}
+           for name in devices}
+    return build_models(figures, new, devices, step, where)
+
+
+def spread(lows: np.ndarray, highs: np.ndarray, masses: np.ndarray, step: float) -> tuple[np.ndarray, np.ndarray]:
+    """Slices of probability, each spread evenly between its low and high value (an atom where they
+    meet), gathered on a uniform grid whose cells are centred on whole multiples of the step: the
+    cells' centres and the density on them. A change that is nearly zero then lands on a centre of
+    zero, where a grid with an edge at zero would move it half a cell, and a sum of many devices'
+    changes would gather those halves."""
+    if not (math.isfinite(step) and step > 0):
+        raise VariationError(f"density grid step {step!r} is not a positive number")
+    lows, highs, masses = (np.asarray(values, dtype=float) for values in (lows, highs, masses))
+    if not (np.all(np.isfinite(lows)) and np.all(np.isfinite(highs))) or np.any(highs < lows):
+        raise VariationError("a slice of probability has no finite, ordered ends")
+    lows, highs = lows + step / 2, highs + step / 2
+    first = math.floor(lows.min() / step)
+    count = math.floor(highs.max() / step) - first + 1
+    if count > MOST_CELLS:
+        raise VariationError(f"a density from {lows.min():.4g} to {highs.max():.4g} on a step of {step:.4g} takes "
+                             f"{count} cells, more than {MOST_CELLS}")
+    low_cells = np.floor(lows / step).astype(np.int64) - first
+    high_cells = np.minimum(np.floor(highs / step).astype(np.int64) - first, count - 1)
+    cells = np.zeros(count)
+
+    # A slice inside one cell, an atom among them, puts its whole probability there
+    inside = low_cells == high_cells
+    cells += np.bincount(low_cells[inside], weights=masses[inside], minlength=count)
+
+    # A wider one fills its end cells in part and the cells between in full, these by a running sum
+    wide = ~inside
+    rates = masses[wide] / (highs[wide] - lows[wide])
+    low_ends = (first + low_cells[wide] + 1) * step
+    high_ends = (first + high_cells[wide]) * step
+    cells += np.bincount(low_cells[wide], weights=rates * (low_ends - lows[wide]), minlength=count)
+    cells += np.bincount(high_cells[wide], weights=rates * (highs[wide] - high_ends), minlength=count)
+    middle = high_cells[wide] > low_cells[wide] + 1
+    steps = np.zeros(count + 1)
+    np.add.at(steps, low_cells[wide][middle] + 1, rates[middle] * step)
+    np.add.at(steps, high_cells[wide][middle], -rates[middle] * step)
+    cells += np.cumsum(steps[:-1])
+    centres = (first + np.arange(count)) * step
+    return centres, np.clip(cells, 0.0, None) / step
+
+
+def shift_axis(shift: distributions.ShiftDistribution, tail: float = 1e-12, highest: float = samplers.BOUND,
+               slices: int = 20_000) -> tuple[np.ndarray, np.ndarray]:
+    """Equal slices of a shift's axis from its lower tail quantile to its upper one or to highest (by
+    default the bound beyond which no shift is physical), whichever is lower: the slices' ends and the
+    cdf at them. Devices of one size share it, so it is made once for all of them."""
+    if not (isinstance(slices, int) and slices >= 2):
+        raise VariationError(f"change density: {slices!r} slices of the shift axis; two at least")
+    low, high = shift.quantile(tail), min(shift.quantile(1 - tail), highest)
+    if not high > low:
+        raise VariationError(f"{shift.name}: no shift between {low:.4g} and {high:.4g} V")
+    edges = np.linspace(low, high, slices + 1)
+    cdf = np.asarray(shift.cdf(edges), dtype=float)
+    if not np.all(np.isfinite(cdf)) or np.any(np.diff(cdf) < -1e-15):
+        raise VariationError(f"{shift.name}: its cdf is not finite and rising between {low:.4g} and {high:.4g} V")
+    return edges, cdf
+
+
+def change_density(change, axis: tuple[np.ndarray, np.ndarray], step: float) -> tuple[np.ndarray, np.ndarray, float]:
+    """A device's shift, sliced on its axis (shift_axis), carried through change(shift), its change of
+    delay or of ln d: the centres of a grid of the given step, the density on it, and the probability
+    that the axis leaves out. Each slice's probability spreads evenly over the changes between its
+    ends, so a curve that turns back or stays flat is carried too."""
+    edges, cdf = axis
+    changes = np.asarray(change(edges), dtype=float)
+    if changes.shape != edges.shape or not np.all(np.isfinite(changes)):
+        raise VariationError(f"the change of delay is not finite between {edges[0]:.4g} and {edges[-1]:.4g} V")
+    lows, highs = np.minimum(changes[:-1], changes[1:]), np.maximum(changes[:-1], changes[1:])
+    centres, density = spread(lows, highs, np.clip(np.diff(cdf), 0.0, None), step)
+    return centres, density, float(1 - (cdf[-1] - cdf[0]))
+
+
+def curve_change(curve: Curve, nominal: float):
+    """A device's change of delay against its shift, from its curve in ln d."""
+    return lambda shift: np.exp(curve(shift)) - nominal
+
+
 # Errors and choices
 
 def errors_pct(predicted, simulated) -> np.ndarray:
@@ -212,14 +330,21 @@ def worst(errors) -> tuple[float, int | None]:
     return float(errors[index]), index
 
 
-def change_check(nominal: float, linear, simulated) -> dict:
+def change_check(nominal: float, linear, simulated, second=None) -> dict:
     """The change rule: where ngspice's delay change exceeds CHANGE_FLOOR_PCT of the nominal delay,
-    the model's change must lie within CHANGE_BOUND_PCT of it. worst_pct is the largest miss of the
-    change in percent of ngspice's change, over the vectors that count."""
+    the model's change must lie within CHANGE_BOUND_PCT of ngspice's change less its second-order
+    part (second, per vector, from the curve points; none without it). A correct k then meets the
+    rule where the delay bends on a 3 sigma draw (DR-65), while a halved k misses by half the change.
+    worst_pct is the largest miss in percent of ngspice's change, over the vectors that count."""
     linear, simulated = np.asarray(linear, dtype=float), np.asarray(simulated, dtype=float)
+    second = np.zeros_like(simulated) if second is None else np.asarray(second, dtype=float)
+    if not (linear.shape == simulated.shape == second.shape):
+        raise VariationError(f"change rule: {linear.shape} linear, {simulated.shape} simulated and {second.shape} "
+                             f"second-order delays")
     change = simulated - nominal
     counted = np.abs(change) > CHANGE_FLOOR_PCT / 100 * nominal
-    misses = np.where(counted, 100 * np.abs((linear - nominal) - change) / np.where(counted, np.abs(change), 1.0), 0.0)
+    first = change - second
+    misses = np.where(counted, 100 * np.abs((linear - nominal) - first) / np.where(counted, np.abs(change), 1.0), 0.0)
     value, index = worst(misses[counted]) if counted.any() else (0.0, None)
     at = int(np.flatnonzero(counted)[index]) if index is not None else None
     return {"counted": int(counted.sum()), "worst_pct": value, "at": at, "passed": value <= CHANGE_BOUND_PCT}
@@ -231,14 +356,15 @@ def evaluate(models: Models, sampled_vectors, sampled_delays, tail_vectors, tail
     found = {"nominal": models.nominal, "k": models.k, "slopes": models.slopes,
              "sampled": {"delays": [float(d) for d in sampled_delays], "predicted": {}},
              "tail": {"delays": [float(d) for d in tail_delays], "predicted": {}}, "errors": {}}
-    for model in MODELS:
+    for model in COLUMNS:
         entry = {}
         for kind, vectors, delays in (("sampled", sampled_vectors, sampled_delays), ("tail", tail_vectors, tail_delays)):
             predicted = models.predict(model, vectors) if len(delays) else np.zeros(0)
             found[kind]["predicted"][model] = [float(value) for value in predicted]
             entry[kind], entry[f"{kind}_at"] = worst(errors_pct(predicted, delays))
         found["errors"][model] = entry
-    found["change"] = change_check(models.nominal, found["sampled"]["predicted"]["linear"], sampled_delays)
+    second = models.second_order(sampled_vectors) if len(sampled_delays) else np.zeros(0)
+    found["change"] = change_check(models.nominal, found["sampled"]["predicted"]["linear"], sampled_delays, second)
     return found
 
 
@@ -246,7 +372,7 @@ def state_worst(edges: dict[str, dict]) -> dict[str, dict[str, float]]:
     """Per model, the worst error over both edges on sampled and on tail vectors (largest magnitude,
     the first edge on a tie)."""
     found = {}
-    for model in MODELS:
+    for model in COLUMNS:
         found[model] = {}
         for kind in ("sampled", "tail"):
             values = [edges[edge]["errors"][model][kind] for edge in edges]
@@ -268,7 +394,7 @@ def choose(worsts: dict[str, dict[str, float]], linear_allowed: bool = True) -> 
 
 def nominal_gate(edges: dict[str, dict]) -> list[str]:
     """At the nominal supply, the linear model on the sampled vectors: within BOUND_PCT per sample
-    and within CHANGE_BOUND_PCT of every change past CHANGE_FLOOR_PCT."""
+    and within CHANGE_BOUND_PCT of every change past CHANGE_FLOOR_PCT, less its second-order part."""
     misses = []
     for edge, entry in edges.items():
         error, at = entry["errors"]["linear"]["sampled"], entry["errors"]["linear"]["sampled_at"]
@@ -276,7 +402,8 @@ def nominal_gate(edges: dict[str, dict]) -> list[str]:
             misses.append(f"{edge}: linear model {error:+.2f}% on sampled vector {at}, beyond {BOUND_PCT:g}%")
         change = entry["change"]
         if not change["passed"]:
-            misses.append(f"{edge}: linear change misses ngspice's by {change['worst_pct']:.1f}% on sampled vector "
+            misses.append(f"{edge}: linear change misses ngspice's, less its second-order part, by "
+                          f"{change['worst_pct']:.1f}% of ngspice's change on sampled vector "
                           f"{change['at']}, beyond {CHANGE_BOUND_PCT:g}% ({change['counted']} vectors change the "
                           f"delay by more than {CHANGE_FLOOR_PCT:g}%)")
     return misses

@@ -7,7 +7,8 @@ from pathlib import Path
 
 from .. import pending
 from . import VariationError
-from .response import BOUND_PCT, CHANGE_BOUND_PCT, CHANGE_FLOOR_PCT, MODELS, linear_key, nominal_gate, pending_key
+from .response import (BOUND_PCT, CHANGE_BOUND_PCT, CHANGE_FLOOR_PCT, COLUMNS, LOG_CURVES, MODELS, linear_key,
+                       nominal_gate, pending_key)
 
 FIELDS = ("cell", "corner", "vdd", "states", "devices", "vectors", "tail_probability", "tail_shifts", "runs",
           "retries", "model_loads", "cpu_seconds")
@@ -33,7 +34,7 @@ def check_records(records: list[dict], corners) -> list[dict]:
         for key, entry in record["states"].items():
             if entry.get("unsettled") and entry.get("chosen") is None:
                 continue
-            if set(entry.get("edges", {})) != {"rise", "fall"} or set(entry.get("worst") or {}) != set(MODELS):
+            if set(entry.get("edges", {})) != {"rise", "fall"} or set(entry.get("worst") or {}) != set(COLUMNS):
                 raise VariationError(f"response record of {record['cell']} {key} at {record['corner']} lacks an edge or "
                                      f"a model")
     return records
@@ -115,9 +116,9 @@ def gate_problems(records: list[dict], nominal: str, pending_path: Path, strict_
 
 
 def model_table(records: list[dict]) -> list[str]:
-    head = " | ".join(f"{model} sampled | {model} tail" for model in MODELS)
+    head = " | ".join(f"{model} sampled | {model} tail" for model in COLUMNS)
     lines = [f"| arc | supply (V) | nominal rise / fall (ps) | {head} | chosen |",
-             "| --- | ---: | ---: | " + " | ".join("---: | ---:" for _ in MODELS) + " | --- |"]
+             "| --- | ---: | ---: | " + " | ".join("---: | ---:" for _ in COLUMNS) + " | --- |"]
     order = {corner: vdd for vdd, corner in supplies(records)}
     for cell, key in arcs_of(records):
         for corner in sorted(order, key=lambda name: -order[name]):
@@ -126,10 +127,10 @@ def model_table(records: list[dict]) -> list[str]:
                 continue
             if entry["worst"] is None:
                 lines.append(f"| {cell} {key} | {order[corner]:.2f} | | {unsettled_text(entry)} | "
-                             + " | ".join("" for _ in range(2 * len(MODELS) - 1)) + " | none |")
+                             + " | ".join("" for _ in range(2 * len(COLUMNS) - 1)) + " | none |")
                 continue
             errors = " | ".join(f"{cell_text(entry['worst'][model]['sampled'])} | {cell_text(entry['worst'][model]['tail'])}"
-                                for model in MODELS)
+                                for model in COLUMNS)
             nominal = " / ".join(f"{entry['edges'][edge]['nominal'] * 1e12:.4g}" for edge in ("rise", "fall"))
             lines.append(f"| {cell} {key} | {order[corner]:.2f} | {nominal} | {errors} | {entry['chosen'] or 'none'} |")
     return lines
@@ -234,14 +235,19 @@ def build(records: list[dict], corners, nominal: str, pending_path: Path, stamp:
              f"supply of a temperature) and for its tail vectors, and the same vectors go to three response "
              f"models: linear (eq. 3, k in seconds per volt), log-linear (ln d linear in the shifts) and "
              f"device-curve (each device's curve at -50, -10, 0, +10, +50, +100 and +150 mV, monotone cubic in "
-             f"ln d, summed over the devices in ln d). Errors are per sample, 100 (model - ngspice) / ngspice, "
-             f"the largest magnitude over both edges. The chosen model is the simplest that meets "
-             f"{BOUND_PCT:g}% on both the sampled and the tail vectors.", ""]
+             f"ln d, with the devices' changes of delay added). The column {LOG_CURVES} takes the same curves and "
+             f"adds their changes of ln d instead, which multiplies the devices' factors; it is shown beside the "
+             f"device-curve model and never chosen. Errors are per sample, 100 (model - ngspice) / ngspice, "
+             f"the largest magnitude over both edges. The chosen model is the first of "
+             f"{', '.join(MODELS)}, in that order, that meets {BOUND_PCT:g}% on both the sampled and the tail "
+             f"vectors, with the linear model left out at the nominal supply where it misses the nominal gate.", ""]
     lines += tail_lines(records) + [""]
     lines += [f"## Nominal gate ({nominal})", "",
               f"The linear model must meet {BOUND_PCT:g}% on every sampled vector, and where ngspice's change exceeds "
               f"{CHANGE_FLOOR_PCT:g}% of the nominal delay its change must lie within {CHANGE_BOUND_PCT:g}% of "
-              f"ngspice's.", ""]
+              f"ngspice's change, less the second-order part that the curve points measure (c s^2 / 2 per device, "
+              f"c the second difference of the delay over the plus and minus 10 mV runs), in units of ngspice's "
+              f"change. The miss column gives the largest such miss.", ""]
     lines += gate_table(records, nominal) + [""]
     lines += ([f"Gate misses: {'; '.join(gate)}."] if gate else ["Every arc at the nominal supply meets the gate."])
     if gated_arcs is not None:

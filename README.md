@@ -19,9 +19,10 @@ Make creates `build/venv` (with the system's packages) and installs the package 
 | `make ci` | builds the three samples that CI signs off under `build/ci/` (all eight cells at typ_1p20V_25C, inv_1, nand2_1, nor3_1 and xnor2_1 at the six sweep corners, and the same four cells at slow_1p08V_125C and fast_1p32V_m40C) and runs `signoff run` on `signoff/nominal.toml`, `signoff/sweep.toml` and `signoff/kit_sample.toml`; `.ci/run` does the same stage by stage |
 | `make refine CORNER=typ_0p30V_25C` | generator that rewrites `config/grids/CORNER.toml` and `reports/refine_CORNER.md` (nominal by default); `CELLS=sg13g2_inv_1` refines one cell and keeps the others' grids |
 | `make bench` | runs a fixed list of inv_1, a221oi_1 and mux2_1 points three ways and writes `build/reports/bench_typ_1p20V_25C.md` (see `reports/bench.md`) |
-| `make variation` | the delvto check, the chain points and the per-transistor sensitivities of every arc at the seven supplies, the chain check and `build/reports/sensitivities.CONFIG.md` (see `reports/sensitivities.md`); the WID sigma of every device size against the kit's Monte Carlo, the sampler check, the shift vectors of every cell and supply and `build/reports/variation_params.CONFIG.md` (see `reports/variation_params.md`); the response models against full ngspice on the same shift vectors and `build/reports/response.CONFIG.md` (see `reports/response.md`); `ARCS=ci` keeps the four arcs that CI runs |
+| `make variation` | the delvto check, the chain points and the per-transistor sensitivities of every arc at the seven supplies, the chain check and `build/reports/sensitivities.CONFIG.md` (see `reports/sensitivities.md`); the WID sigma of every device size against the kit's Monte Carlo, the sampler check, the shift vectors of every cell and supply and `build/reports/variation_params.CONFIG.md` (see `reports/variation_params.md`); the response models against full ngspice on the same shift vectors and `build/reports/response.CONFIG.md` (see `reports/response.md`); the worst of N paths and `build/reports/worst_of_n.CONFIG.md` (see `reports/worst_of_n.md`); `ARCS=ci` keeps the four arcs that CI runs |
 | `make response` | the response part of `make variation` alone: per cell and supply one ngspice process runs each arc's device-curve points, sampled vectors (100 per arc and supply with `ARCS=ci`, 200 otherwise) and tail vectors at the chain point, and the report chooses each arc's model and holds the nominal gate |
 | `make sampling` | the shift-sampling part of `make variation` alone: the WID check, the sampler check, the shift vectors and their report |
+| `make worst` | the worst-of-N part of `make variation` alone: per cell and supply, the worst of N paths of every arc with a chosen response model, WID alone and with RTN, its checks, `build/reports/worst_of_n.CONFIG.md` (see `reports/worst_of_n.md`) and a plot under `build/plots/` |
 | `make update-samples` | copies the one-cell libraries of the configuration (nor3_1 and o21ai_1 at nominal, nor3_1 at 0.60 V, 0.30 V and slow_1p08V_125C) into `samples/`, which signoff holds to the fresh build |
 
 `make refine` is run when the models, cells or corners change, and its output is committed. A corner outside the specification is refined with its configuration, as in `make CONFIG=kit refine CORNER=slow_1p08V_125C`. Every build target takes `OUT=DIR` for its build root (`build` by default).
@@ -66,6 +67,7 @@ Every configuration names our definition of pin capacitance with `[models] diffe
 | Variation | `mutad/variation/`, `mutad/decks/delvto.sp.j2`, `shift.sp.j2`, `chain.sp.j2` | the delvto check, chain points, per-transistor sensitivities at them, ten-stage chains against them and `build/reports/sensitivities.CONFIG.md` |
 | Shift sampling | `config/variation.toml`, `mutad/variation/params.py`, `mismatch.py`, `samplers.py`, `samplercheck.py`, `distributions.py`, `mutad/decks/mismatch.sp.j2` | WID sigma per device size held to the kit's Monte Carlo, shift vectors per cell and supply, the sampler check with eq. 11, and `build/reports/variation_params.CONFIG.md` |
 | Response models | `mutad/variation/response.py`, `responsereport.py` | per arc and supply: the linear (eq. 3), log-linear and device-curve models against ngspice on the sampled and tail shift vectors, the chosen model, the supply where the linear model first breaks, and `build/reports/response.CONFIG.md` |
+| Worst of N | `mutad/variation/worst.py`, `worstreport.py` | per arc, supply and N: the q quantile of the worst of N paths by eq. 14, sampled and numerical, WID alone and with RTN, the cost of RTN, the paper's outliers, and `build/reports/worst_of_n.CONFIG.md` |
 | Bench | `mutad/benchmark.py` | CPU seconds a point in one process and in one process per point, and the step cap's error |
 
 The input of every simulated table point is a driven edge, not a straight ramp (see Driver waveforms below). Its 20% to 80% time is the table slew (derate 1). Each point runs the rising and then the falling input, each as a transient of its own that starts from the DC operating point, and every point of a cell runs in one ngspice process with `alter`, so the models load once per cell for all grid points. The DC start matters where a cell has a floating internal node. In o21ai_1 with A1 high and A2 low, the node between the A1 and A2 pMOS is only partly discharged when a falling edge is followed at once by a rising one, and rise_transition at 0.95 ns and 6.6 fF reads 214.8 ps that way against 220.7 ps from a DC start, which is how signoff simulates. The truth table is a short run of its own, and the unseen points and any retries are separate runs.
@@ -124,11 +126,19 @@ The RTN part is lognormal by default, with the parameters that section II-D of t
 
 ### Response models
 
-`mutad response` turns a shift vector into the stage delay of each edge at an arc's chain point in three ways and holds each against full ngspice on the same vectors. The linear model is eq. 3, the nominal delay plus k times each shift with k in seconds per volt from the sensitivity runs. The log-linear model moves ln d by the central difference of ln d over the same plus and minus 10 mV runs, because the sub-threshold current is exponential in the threshold. The device-curve model moves ln d by each device's own curve, tabulated at -50, -10, 0, +10, +50, +100 and +150 mV (the middle three from the sensitivity runs) and interpolated with Steffen's monotone cubic, which reproduces a parabola where the Fritsch and Carlson rule missed one by 1.1% on these unequal steps (DR-62); beyond the ends it is straight. Per cell and supply one ngspice process runs the new curve points, the cell's sampled vectors (from `mutad samples`, 100 per temperature in CI and 200 in `make`, the same at every supply of a temperature) and the tail vectors: one device at a time at its RTN shift of upper tail probability (1 - q) / N for the largest N of the parameter file, 76.9 mV for the lognormal default. Every process also repeats the nominal run of each chain point, which must agree with the sensitivity record within 1e-4, so a record of another point or build fails.
+`mutad response` turns a shift vector into the stage delay of each edge at an arc's chain point in three ways and holds each against full ngspice on the same vectors. The linear model is eq. 3, the nominal delay plus k times each shift with k in seconds per volt from the sensitivity runs. The log-linear model moves ln d by the central difference of ln d over the same plus and minus 10 mV runs, because the sub-threshold current is exponential in the threshold. The device-curve model reads each device's own curve, tabulated at -50, -10, 0, +10, +50, +100 and +150 mV (the middle three from the sensitivity runs) and interpolated in ln d with Steffen's monotone cubic, which reproduces a parabola where the Fritsch and Carlson rule missed one by 1.1% on these unequal steps (DR-62); beyond the ends it is straight. It adds the devices' changes in delay, d = d0 + sum of (d_i(s_i) - d0), because each device's on-resistance adds its own share to the stage's delay. Summing the curves in ln d instead multiplies the devices' factors: for xnor2_1 A with B low at 0.30 V, XN3 at +26.1 mV alone moves the delay 1.276 times and XN2 at -30.7 mV 0.722 times, ngspice gives 0.985 with both, the product 0.922 and the sum of the changes 0.999 (DR-64). The report keeps that form as a column (`curves in ln d`) beside the three models, and it is never chosen. Where devices conduct in parallel their conductances add, and neither sum describes them: o21ai_1 B1 with A1 and A2 high misses 5% at 0.30 V and 0.40 V (see the pending list). For the numerical worst of N, `change_density` carries one device's shift density through its curve into a density of its delay change on a grid of delay, and `models_of` rebuilds an edge's models from its response record. Per cell and supply one ngspice process runs the new curve points, the cell's sampled vectors (from `mutad samples`, 100 per temperature in CI and 200 in `make`, the same at every supply of a temperature) and the tail vectors: one device at a time at its RTN shift of upper tail probability (1 - q) / N for the largest N of the parameter file, 76.9 mV for the lognormal default. Every process also repeats the nominal run of each chain point, which must agree with the sensitivity record within 1e-4, so a record of another point or build fails.
 
 A shifted run sizes its window from the committed estimates times the slowdown of a quadratic in ln d, from the slope and bend of the sensitivity runs, capped by exp(shift/vT). Unsettled runs are retried as everywhere and counted. A large shift can leave the output at a ratioed level off its rail (nand2_1 at 0.30 V with +150 mV on its lower nMOS ends at 6.06 mV, 2.02% of the supply), so a shifted run also counts as settled where its output ends past the far slew threshold and moves by no more than 0.2% of the supply over the last fifth of its window (DR-63); the report counts such runs. A run that still does not settle fails its arc by name, and the arc gets no model.
 
-The report (`build/reports/response.CONFIG.md`, committed as `reports/response.md`) gives per arc and supply each model's worst per-sample error on the sampled and the tail vectors, over both edges, the chosen model, which is the simplest that meets 5% on both, and the supply from the highest down where the linear model first misses 5% on the sampled vectors. At the nominal supply the linear model is gated: 5% on every sampled vector, and within 10% of ngspice's change wherever that change exceeds 2% of the nominal delay, so a model with every k halved fails (DR-11, DR-39). On the four CI arcs a miss of this gate fails the build. On the rest of the whole library a miss leaves that arc's linear model out of the choice at nominal, and the arc must stand in `signoff/pending` as `project:linear_model:CELL/STATE/CORNER` with its measured error, because the rule also fails a correct k on a 3 sigma draw where the delay bends (DR-65: nand2_1 B falling, XN0 at -38.6 mV, change 10.5% beyond ngspice's while the per-sample error is -0.28%). An arc and supply where no model meets the bound, or whose runs did not settle, must stand in `signoff/pending` as `project:response_model:CELL/STATE/CORNER`, and it will get no worst-of-N figure. A row whose arc meets the bound fails only the build with the most vectors (`make`), because an arc can miss on 200 vectors and pass on CI's 100.
+The report (`build/reports/response.CONFIG.md`, committed as `reports/response.md`) gives per arc and supply each model's worst per-sample error on the sampled and the tail vectors, over both edges, the chosen model, which is the first of linear, log-linear and device-curve, in that order, that meets 5% on both, and the supply from the highest down where the linear model first misses 5% on the sampled vectors. At the nominal supply the linear model is gated: 5% on every sampled vector, and wherever ngspice's change exceeds 2% of the nominal delay, the linear change must lie within 10% of ngspice's change less its second-order part, in units of ngspice's change. The second-order part is c s^2 / 2 summed over the devices, with c each device's second difference of the delay over the plus and minus 10 mV runs, so it comes from the curve points and not from k. A model with every k halved then still misses by about half the change (DR-11, DR-39), and a correct k meets the rule where the delay bends on a 3 sigma draw, where the plain change rule failed it (DR-65: nand2_1 B with A high falling, XN0 at -38.6 mV, 10.8% of the change off while the per-sample error is -0.29%). On the four CI arcs a miss of this gate fails the build. On the rest of the whole library a miss leaves that arc's linear model out of the choice at nominal, and the arc must stand in `signoff/pending` as `project:linear_model:CELL/STATE/CORNER` with its measured error. An arc and supply where no model meets the bound, or whose runs did not settle, must stand in `signoff/pending` as `project:response_model:CELL/STATE/CORNER`, and it will get no worst-of-N figure. A row whose arc meets the bound fails only the build with the most vectors (`make`), because an arc can miss on 200 vectors and pass on CI's 100.
+
+### Worst of N
+
+`mutad worst-of-n` answers the users' question, how much worst-case margin the RTN tail costs once N paths run in parallel. A path is L_d stages of one arc at its chain point (10 by default, an inverting arc alternating its edges), each stage a cell of its own with its own shift vector, and N paths run side by side. L_d, the counts N and the quantile q come from `[paths]` in `config/variation.toml` (10 stages, N of 1 to 10,000, q of 0.997) and can be given on the command line. The path delay distribution P comes from the response model chosen for the arc and supply, and an arc and supply where no model meets the bound gets no figure. The worst of N follows eq. 14 of the Islam and Onodera paper, P(x)^N, and each figure is its q quantile, once with WID alone and once with WID and RTN, from the same WID draws.
+
+P is estimated twice. The sampled estimate draws 400,000 paths through the model and stands while at least 100 of them lie beyond the quantile q^(1/N) that a count needs, which at q = 0.997 covers N of 1 and 10. The numerical estimate carries each device's shift density through the model into a density of its change (in delay for the linear and device-curve models, in ln d for the log-linear one, taken to delay per stage), convolves the devices of a stage and the stages of the path by FFT, and serves every N. Each device's shift axis is cut where a tail holds less than 1e-11 or at the 0.3 V bound, and the probability left out, below 1e-8 a path, is reported. The grid's cell is the smaller of the nominal stage delay over 200 and the spread of the sampled WID paths over 100. Three gates hold every figure: the two estimates within 2% where both stand, a figure that never falls as N grows, and eq. 14 against the maxima of disjoint groups of N sampled paths, whose Kolmogorov-Smirnov distance from P(x)^N must lie within the critical distance of a two-sided level of 1e-4 plus one grid cell's share, for every N with 100 groups or more. A planted patch (`tests/faults/min_for_max.patch`) takes the distribution of the smallest of N instead, and signoff's `[[fault]]` entry `min_for_max` holds that the maxima of inv_1 A at 0.30 V then miss it.
+
+`mutad worst-report` writes `build/reports/worst_of_n.CONFIG.md` (committed as `reports/worst_of_n.md`) with the headline table (per arc, supply and N, the worst case with WID alone and with WID and RTN and what RTN costs), the highest supply where RTN first costs more than 10%, the paper's outliers (worst-of-N delays beyond 1.5 times the worst case, per 50,000 draws), the checks, and a plot of the worst case against N per arc under `build/plots/`.
 
 Every Python job runs with one BLAS thread (`OPENBLAS_NUM_THREADS=1`), as every ngspice run has one thread. A threaded BLAS made the sampler check of five classes take 13 CPU minutes on 8 cores.
 

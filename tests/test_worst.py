@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mutad.variation import VariationError, response, samplers, worst
+from mutad.variation import VariationError, response, samplers, worst, worstreport
 from mutad.variation.params import PARAMETERS, read_parameters
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -210,3 +210,74 @@ def test_sampled_and_numerical_agree_on_a_synthetic_arc(chosen):
     # The RTN tail makes every worst case slower
     for wid, both in zip(result["variants"]["wid"]["rows"], result["variants"]["wid_rtn"]["rows"]):
         assert both["figure"] > wid["figure"]
+
+
+# The report
+
+
+def state_result(figures_wid, figures_rtn, agreement=0.001, share=0.5, outliers=0.0):
+    counts = (1, 10, 100)
+    variants = {}
+    for variant, figures in (("wid", figures_wid), ("wid_rtn", figures_rtn)):
+        rows = [{"count": count, "figure": figure, "agreement": agreement if count == 1 else None,
+                 "outliers": outliers if variant == "wid_rtn" else 0.0} for count, figure in zip(counts, figures)]
+        variants[variant] = {"rows": rows, "maxima": [{"count": 10, "distance": share, "bound": 1.0, "groups": 100,
+                                                       "passed": True}]}
+    return {"chosen": "device-curve", "variants": variants, "problems": [], "nominal_path": 1.0}
+
+
+def report_record(corner, vdd, states):
+    return {"cell": "sg13g2_inv_1", "corner": corner, "vdd": vdd, "parameters": "config/variation.toml",
+            "rtn_source": "lognormal", "scale_with_area": False, "stages": 10, "counts": [1, 10, 100],
+            "quantile": 0.997, "paths": 400000, "states": states}
+
+
+def test_report_names_where_rtn_first_costs_ten_percent():
+    records = [report_record("typ_1p20V_25C", 1.2, {"A": state_result([1e-9, 1.1e-9, 1.2e-9], [1e-9, 1.11e-9, 1.21e-9])}),
+               report_record("typ_0p50V_25C", 0.5, {"A": state_result([1e-8, 1.1e-8, 1.2e-8],
+                                                                      [1.01e-8, 1.15e-8, 1.4e-8])}),
+               report_record("typ_0p30V_25C", 0.3, {"A": state_result([1e-7, 1.1e-7, 1.2e-7],
+                                                                      [1.2e-7, 1.3e-7, 1.5e-7])})]
+    for order in (1, -1):
+        text, problems = worstreport.build(records[::order], "stamp", "make")
+        assert problems == []
+        # 0.50 V is the highest supply past 10%, first at N = 100 (+16.7%); N = 10 there costs 4.5%
+        assert "| sg13g2_inv_1 A | 0.50 | 100 |" in text
+        assert "| sg13g2_inv_1 A | 0.50 | device-curve | 10 / 10.1, +1.00 | 11 / 11.5, +4.55 | 12 / 14, +16.67 |" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_checks_take_the_largest_in_either_order(order):
+    records = [report_record("typ_1p20V_25C", 1.2, {"A": state_result([1, 2, 3], [1, 2, 3], 0.004, 0.3)}),
+               report_record("typ_0p30V_25C", 0.3, {"A": state_result([1, 2, 3], [1, 2, 3], -0.009, 0.8, 2.0)})][::order]
+    text, _ = worstreport.build(records, "stamp", "make")
+    assert "| sg13g2_inv_1 A | -0.900 | 0.30 V wid N 1 | 0.80 | 0.30 V wid N 10 |" in text
+    # Only the supply with outliers has a row in that table
+    assert "| sg13g2_inv_1 A | 0.30 | 0 / 2 |" in text and "| sg13g2_inv_1 A | 1.20 | 0 / 0 |" not in text
+
+
+def test_report_lists_arcs_without_a_model_and_fails_on_a_gate():
+    records = [report_record("typ_0p30V_25C", 0.3, {"A": {"chosen": None}}),
+               report_record("typ_1p20V_25C", 1.2, {"A": dict(state_result([1, 2, 3], [1, 2, 3]),
+                                                               problems=["hand-over: planted"])})]
+    text, problems = worstreport.build(records, "stamp", "make")
+    assert "no model meets the bound, see the pending list" in text
+    assert problems == ["hand-over: planted"]
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda record: record.pop("quantile"), "lacks quantile"),
+    (lambda record: record["states"]["A"]["variants"].pop("wid"), "lacks a variant"),
+])
+def test_garbled_report_records_fail(damage, message):
+    record = report_record("typ_1p20V_25C", 1.2, {"A": state_result([1, 2, 3], [1, 2, 3])})
+    damage(record)
+    with pytest.raises(VariationError, match=message):
+        worstreport.build([record], "stamp", "make")
+
+
+def test_records_of_two_parameter_files_fail():
+    first = report_record("typ_1p20V_25C", 1.2, {"A": state_result([1, 2, 3], [1, 2, 3])})
+    second = dict(report_record("typ_0p30V_25C", 0.3, {"A": state_result([1, 2, 3], [1, 2, 3])}), quantile=0.99)
+    with pytest.raises(VariationError, match="different quantile"):
+        worstreport.build([first, second], "stamp", "make")

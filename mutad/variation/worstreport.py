@@ -76,32 +76,43 @@ def first_costly(records: list[dict], share: float = 0.10) -> list[str]:
     return lines
 
 
-def outlier_table(records: list[dict]) -> list[str]:
+def outlier_table(records: list[dict], least: float = 0.01) -> list[str]:
+    """The arcs and supplies where any count expects at least least outliers per OUTLIER_DRAWS draws."""
     counts = records[0]["counts"]
     lines = ["| arc | supply (V) | " + " | ".join(f"N = {count}: WID / WID+RTN" for count in counts) + " |",
              "| --- | ---: | " + " | ".join("---" for _ in counts) + " |"]
     for record, key, entry in ordered(records):
         if entry.get("chosen") is None:
             continue
-        cells = [f"{wid['outliers']:.3g} / {both['outliers']:.3g}"
-                 for wid, both in zip(entry["variants"]["wid"]["rows"], entry["variants"]["wid_rtn"]["rows"])]
+        pairs = list(zip(entry["variants"]["wid"]["rows"], entry["variants"]["wid_rtn"]["rows"]))
+        if max(max(wid["outliers"], both["outliers"]) for wid, both in pairs) < least:
+            continue
+        cells = [f"{wid['outliers']:.3g} / {both['outliers']:.3g}" for wid, both in pairs]
         lines.append(f"| {record['cell']} {key} | {record['vdd']:.2f} | " + " | ".join(cells) + " |")
     return lines
 
 
 def check_table(records: list[dict]) -> list[str]:
-    lines = ["| arc | supply (V) | variant | sampled against numerical, where both stand (%) | eq. 14: distance / bound "
-             "(groups) |", "| --- | ---: | --- | --- | --- |"]
+    """Per arc, over its supplies and both variants, the largest gap between the two estimates and the
+    largest eq. 14 distance as a share of its bound, each with where it lies."""
+    found: dict = {}
     for record, key, entry in ordered(records):
         if entry.get("chosen") is None:
             continue
+        arc = found.setdefault((record["cell"], key), {"agreement": (0.0, "-"), "share": (0.0, "-")})
         for variant in VARIANTS:
             data = entry["variants"][variant]
-            agreement = ", ".join(f"N {row['count']}: {100 * row['agreement']:+.3f}" for row in data["rows"]
-                                  if row["agreement"] is not None)
-            maxima = ", ".join(f"N {check['count']}: {check['distance']:.4f} / {check['bound']:.4f} ({check['groups']})"
-                               for check in data["maxima"])
-            lines.append(f"| {record['cell']} {key} | {record['vdd']:.2f} | {variant} | {agreement} | {maxima} |")
+            for row in data["rows"]:
+                if row["agreement"] is not None and abs(row["agreement"]) > abs(arc["agreement"][0]):
+                    arc["agreement"] = (row["agreement"], f"{record['vdd']:.2f} V {variant} N {row['count']}")
+            for check in data["maxima"]:
+                if check["distance"] / check["bound"] > arc["share"][0]:
+                    arc["share"] = (check["distance"] / check["bound"], f"{record['vdd']:.2f} V {variant} N {check['count']}")
+    lines = ["| arc | largest sampled against numerical (%) | at | largest eq. 14 distance over its bound | at |",
+             "| --- | ---: | --- | ---: | --- |"]
+    for (cell, key), arc in sorted(found.items()):
+        lines.append(f"| {cell} {key} | {100 * arc['agreement'][0]:+.3f} | {arc['agreement'][1]} | "
+                     f"{arc['share'][0]:.2f} | {arc['share'][1]} |")
     return lines
 
 
@@ -134,8 +145,9 @@ def build(records: list[dict], stamp: str, command: str) -> tuple[str, list[str]
     lines += ["## Where RTN costs more than 10%", ""] + first_costly(records) + [""]
     lines += ["## Outliers", "",
               f"The paper's outliers: worst-of-N path delays beyond {OUTLIER_FACTOR:g} times the worst-case figure, "
-              f"expected per {OUTLIER_DRAWS:,} worst-of-N draws, from the numerical P. Probability that the grid leaves "
-              f"out (below 1e-8 a path) is not counted.", ""]
+              f"expected per {OUTLIER_DRAWS:,} worst-of-N draws, from the numerical P, for the arcs and supplies where "
+              f"any count expects 0.01 or more. Probability that the grid leaves out (below 1e-8 a path) is not "
+              f"counted.", ""]
     lines += outlier_table(records) + [""]
     lines += ["## Checks", ""] + check_table(records) + [""]
     if problems:
@@ -157,14 +169,17 @@ def plot(records: list[dict], path: Path) -> None:
     columns = min(4, len(arcs))
     rows = (len(arcs) + columns - 1) // columns
     figure, axes = plt.subplots(rows, columns, figsize=(4 * columns, 3.2 * rows), squeeze=False)
+    colours = {vdd: f"C{index}" for index, vdd in enumerate(sorted({record["vdd"] for record in records}, reverse=True))}
     for axis, (cell, key) in zip(axes.flat, arcs):
         for record, state, entry in ordered(records):
             if (record["cell"], state) != (cell, key) or not entry.get("chosen"):
                 continue
+            # One colour per supply, dashed for WID alone
             for variant, style in (("wid", "--"), ("wid_rtn", "-")):
                 data = entry["variants"][variant]["rows"]
                 axis.plot([row["count"] for row in data], [row["figure"] / entry["nominal_path"] for row in data],
-                          style, marker="o", markersize=3, label=f"{record['vdd']:.2f} V {variant}")
+                          style, color=colours[record["vdd"]], marker="o", markersize=3,
+                          label=f"{record['vdd']:.2f} V {variant}")
         axis.set_xscale("log")
         axis.set_title(f"{cell} {key}", fontsize=9)
         axis.set_xlabel("N")

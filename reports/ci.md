@@ -1,8 +1,28 @@
 # CI time on 2 cores
 
-`.ci/run` builds three fixed samples under `build/ci/` and signs each off whole: `signoff/nominal.toml` (all eight cells at typ_1p20V_25C), `signoff/sweep.toml` (inv_1, nand2_1, nor3_1 and xnor2_1 at the six sweep corners) and `signoff/kit_sample.toml` (the same four cells at slow_1p08V_125C and fast_1p32V_m40C). All three libraries are built by one `make -j nproc ci-library ci-sampling`, and each corner first makes its driver waveform record. The tests run beside it, and so does the shift sampling. The variation stage runs the delvto check, the gated ten-stage chains of the four CI arcs and the stage behind a heavy load, the sensitivities of the four arcs at all seven supplies, and the response models of those arcs against ngspice on 100 sampled shift vectors and the tail vectors at each supply. Mapping and the reports of the three configurations run side by side.
+`.ci/run` builds three fixed samples under `build/ci/` and signs each off whole: `signoff/nominal.toml` (all eight cells at typ_1p20V_25C), `signoff/sweep.toml` (inv_1, nand2_1, nor3_1 and xnor2_1 at the six sweep corners) and `signoff/kit_sample.toml` (the same four cells at slow_1p08V_125C and fast_1p32V_m40C). All three libraries are built by one `make -j nproc ci-library ci-sampling`, and each corner first makes its driver waveform record. The tests run beside it, and so does the shift sampling. The variation stage runs the delvto check, the gated ten-stage chains of the four CI arcs and the stage behind a heavy load, three delay-matched pin loads, the sensitivities of the four arcs at all seven supplies, the response models of those arcs against ngspice on 100 sampled shift vectors and the tail vectors at each supply, and their worst of N. Mapping and the reports of the three configurations run side by side.
 
-## Pin capacitance to the 50% crossing (this change)
+## Pin capacitance, device changes summed in delay and the worst of N (this change)
+
+A run of `CI=true HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a clean clone of commit 6c6021c, on 2026-12-21, on the 8-core machine held to two cores while the other six stood idle, ended in SIGNOFF PASS for nominal, sweep and kit_sample, with 1061 tests passed and 4 listed misses, and signoff's faults check caught all five planted faults of nominal, min_for_max among them:
+
+| Stage | Time (s) |
+|---|---|
+| installs (virtual environment, pip) | 38 |
+| tests, characterisation and shift sampling side by side | 1,463 |
+| mapping (nine libraries, three configurations side by side) | 11 |
+| thresholds | 3 |
+| sweep fits | 8 |
+| variation (delvto check, chains, heavy stages, pin matches, sensitivities, response models and the worst of N of four arcs at seven supplies, reports) | 700 |
+| signoff (three configurations, with five planted faults) | 129 |
+| report | 32 |
+| total | 2,384 (39.7 minutes) |
+
+The worst of N ran last in the variation stage: its 28 records were written from 18:50:14 to 18:52:39 and its report at 18:52:41, after the last response record at 18:50:25, so it takes about 150 s of the stage's 700 s. The tests took 261 s of one core beside the characterisation, 62 s more than before this change (the planted whole-swing and min-for-max patches, the change densities against 100,000 draws and the synthetic worst-of-N arcs), and the min_for_max fault adds about 20 s to signoff.
+
+The whole library's worst of N (`make ARCS=all worst`, 56 records of 301 arcs and supplies, every arc with a model) took 11 min 19 s of wall time and 3,751 CPU seconds on eight cores, and its response stage (`make ARCS=all response`) 38 min 27 s and 10,786 CPU seconds on six.
+
+## Pin capacitance to the 50% crossing (the runs before it)
 
 A run of `CI=true HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a clean clone of commit 916bc03, on 2026-12-21, held to two cores of the 8-core machine while `make -k -j8` of the whole library and then `make -k -j8 CONFIG=kit` ran on the other six, ended in SIGNOFF PASS for nominal, sweep and kit_sample, with 1009 tests passed and 4 listed misses:
 
@@ -18,7 +38,7 @@ A run of `CI=true HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a clean cl
 | report | 33 |
 | total | 2,115 (35.3 minutes) |
 
-The three delay-matched pin loads (`mutad pin-match`) took 15 ngspice CPU seconds together, and the planted whole-swing patch of `tests/test_pin_match.py` 8.5 s of the tests. The run before it, on commit 532dfa7, stopped at signoff on the committed samples, whose capacitances this change renews; its stages up to there took 53, 1,589, 13, 2, 9 and 584 s while the whole library's characterisation filled the other six cores. The two runs differ by 235 s in the characterisation stage alone, which is what the load on the other cores does to two cores of this machine, so neither figure is one of an idle machine. A run with the other six cores idle was not made for this change.
+The three delay-matched pin loads (`mutad pin-match`) took 15 ngspice CPU seconds together, and the planted whole-swing patch of `tests/test_pin_match.py` 8.5 s of the tests. The run before it, on commit 532dfa7, stopped at signoff on the committed samples, whose capacitances this change renews; its stages up to there took 53, 1,589, 13, 2, 9 and 584 s while the whole library's characterisation filled the other six cores. The two runs differ by 235 s in the characterisation stage alone, which is what the load on the other cores does to two cores of this machine, so neither figure is one of an idle machine; the run of 6c6021c above is.
 
 ## Response models (the change before)
 

@@ -152,7 +152,7 @@ def sampled_quantile(delays: np.ndarray, probability: float) -> float | None:
 @dataclass
 class Density:
     """A density on a uniform grid: the first cell's centre, the step and the values, with the
-    probability that lies beyond the grid's end."""
+    probability that the grid leaves out beyond either end."""
 
     start: float
     step: float

@@ -22,10 +22,9 @@ from .. import bench, characterise, measure, rawfile, waveforms
 from ..grids import corner_axes, grid_file, read_grid
 from ..kit import Corner, Kit
 from ..ngspice import cpu_seconds
-from . import VariationError, chain, distributions, sensitivity
+from . import VariationError, chain, distributions, samplers, sensitivity
 from .mismatch import area
 from .params import Parameters
-from . import samplers
 from .samplers import cell_transistors
 
 MODELS = ("linear", "log-linear", "device-curve")

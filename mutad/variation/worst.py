@@ -172,11 +172,17 @@ class Density:
         if probability > below[-1]:
             raise VariationError(f"the density holds {below[-1]:.12g} of the probability, below its {probability!r} "
                                  "quantile")
-        index = int(np.searchsorted(below, probability, side="left"))
-        before = below[index - 1] if index else 0.0
-        mass = below[index] - before
-        share = (probability - before) / mass if mass > 0 else 1.0
-        return float(edges[index] - self.step + share * self.step)
+        return crossing(edges, below, probability, self.step)
+
+
+def crossing(edges: np.ndarray, cumulative: np.ndarray, probability: float, step: float) -> float:
+    """Where a cumulative probability, given at the upper edges of cells of one step and linear within
+    each, first reaches probability."""
+    index = int(np.searchsorted(cumulative, probability, side="left"))
+    before = cumulative[index - 1] if index else 0.0
+    mass = cumulative[index] - before
+    share = (probability - before) / mass if mass > 0 else 1.0
+    return float(edges[index] - step + share * step)
 
 
 def convolve(first: Density, second: Density) -> Density:
@@ -276,10 +282,7 @@ def worst_quantile(density: Density, count: int, quantile: float) -> float:
     worst = worst_cdf(below, count)
     if quantile > worst[-1]:
         raise VariationError(f"the worst of {count} reaches only {worst[-1]:.12g} on its grid, below {quantile!r}")
-    index = int(np.searchsorted(worst, quantile, side="left"))
-    before = worst[index - 1] if index else 0.0
-    share = (quantile - before) / (worst[index] - before) if worst[index] > before else 1.0
-    return float(edges[index] - density.step + share * density.step)
+    return crossing(edges, worst, quantile, density.step)
 
 
 # Eq. 14 against the empirical maxima

@@ -31,7 +31,8 @@ fifth review, of the change that takes pin capacitance to the delay
 threshold, sums the device curves' changes in delay, moves the package to
 one sub-package per stage and starts step 4, by one reviewer with the
 requirements and the whole plan, using OpenSTA, Icarus and ngspice probes.
-DR-68 belongs to SDF, which is not built yet. The table keeps the result,
+DR-68 belongs to SDF, which is not built yet. DR-70 and DR-71 come from
+issues filed after that review. The table keeps the result,
 together with the test or run that covers each fix today.
 
 .. list-table::
@@ -79,13 +80,15 @@ together with the test or run that covers each fix today.
      - ``mutad refine`` probes the centre of every grid cell of every state.
        A cell that misses has its edge midpoints probed and is split along
        the axis whose edge misses, or along both where neither does, and its
-       new cells are probed again, down to three levels. Splitting both axes
-       of every missing cell, as first built, gave 14,087 grid points at
+       new cells are probed again until none misses. A refinement whose
+       states still miss after eight levels fails. Splitting both axes of
+       every missing cell, as first built, gave 14,087 grid points at
        nominal. The grids are committed and CI does not refine.
      - tests/test_refine.py (curvature along one axis splits only that
        axis, along both splits both, a centre miss that neither edge
-       explains splits both, and the depth and split limits each just past
-       their values), the committed refine report
+       explains splits both, the depth and split limits each just past
+       their values, and a refinement left with misses fails), the
+       committed refine report
        reports/refine_typ_1p20V_25C.md, and the unseen-point gate (``mutad
        unseen``), which ``make`` and CI run for every cell. A cell that
        misses is left out of the library and listed in signoff/pending with
@@ -1082,3 +1085,16 @@ together with the test or run that covers each fix today.
      - tests/test_pin_capacitance.py (the chain of each of two states
        takes its own value, in both orders); the chain checks of xnor2_1 B
        with A high and mux2_1 S in both states at 1.20 V in ``make``.
+   * - DR-70
+     - high
+     - Refinement stopped after three levels with cells beyond half the
+       bound; nand2_1 A at 0.30 V read 5.5% short at 8,500 ns and 1.7 fF.
+     - Split until no probe misses; fail after eight levels unless at a
+       sign change.
+     - tests/test_refine.py; tests/cases/held_points.toml.
+   * - DR-71
+     - medium
+     - Worst of N takes stages as independent at nominal edges; at 0.30 V a
+       direct Monte Carlo of inv_1 paths spread 10% against 7%.
+     - Report and README say the 0.30 V figures are optimistic.
+     - Not covered: no flow runs the direct Monte Carlo.

@@ -5,6 +5,7 @@ from __future__ import annotations
 import argparse
 import datetime
 import importlib.util
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -193,7 +194,11 @@ def command_refine_merge(args) -> None:
     kit_slews = list(header.index_1)
     stated = None if kit_axis and grids.same_slews(base_slews, kit_slews) else list(base_slews)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(grids.format_grid(cells, scale, stated, kit_slews if kit_axis else None))
+    # Other corners' refinements read the nominal grid file while this one is written, so it is
+    # replaced whole
+    partial = out.with_name(out.name + ".partial")
+    partial.write_text(grids.format_grid(cells, scale, stated, kit_slews if kit_axis else None))
+    os.replace(partial, out)
     print(f"wrote {out}" + (f", keeping {', '.join(kept)}" if kept else ""))
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)

@@ -11,7 +11,10 @@ from .grids import (ESTIMATE_CLASSES, Axes, Estimates, committed_estimates, corn
                     kit_corner_slews, library_estimates, read_estimates, spanning_slews)
 from .kit import Corner, Header, Kit
 
-MAX_LEVELS = 3
+# Splitting goes on until no probe of a state uses more than SPLIT_SHARE of the bound. This count
+# only guards against a surface that never meets it: a refinement whose states still miss after
+# MAX_LEVELS splits fails (require_met). At typ_0p30V_25C inv_1 A needed six.
+MAX_LEVELS = 8
 # A cell is split when its centre uses more than this share of the bound. Lookup error peaks off
 # the centre where the curvature changes across a cell (inv_1 missed at 1.02 of the bound at an
 # unseen point inside a cell whose centre had passed), so the generator works to a tighter target.
@@ -41,6 +44,8 @@ class StateGrid:
     loads: list[float]
     values: dict[tuple[float, float], PointResult] = field(default_factory=dict)
     log: list[dict] = field(default_factory=list)
+    # The cells that the last level found beyond SPLIT_SHARE, with the share of the bound they used
+    misses: list[tuple[tuple, float]] = field(default_factory=list)
 
     def missing_points(self) -> list[tuple[float, float]]:
         return [(s, c) for s in self.slews for c in self.loads if (s, c) not in self.values]
@@ -142,7 +147,8 @@ def refine_levels(grids: dict[str, StateGrid], simulate, header: Header, max_lev
     centre misses or max_levels splits were made.
 
     simulate takes a list of (state key, slew, load) and returns one PointResult each. After the
-    last allowed split the new cells are probed once more, and what still misses stays in the log.
+    last allowed split the new cells are probed once more, and what still misses stays in the log,
+    where require_met finds it.
     """
     probe = {key: all_boxes(grid.slews, grid.loads) for key, grid in grids.items()}
     probed: dict[str, set] = {key: set() for key in grids}
@@ -164,10 +170,12 @@ def refine_levels(grids: dict[str, StateGrid], simulate, header: Header, max_lev
             for (key, slew, load), result in zip(extra, simulate(extra)):
                 grids[key].values[(slew, load)] = result
 
-        missed = {key: [box for box in probe[key]
-                        if max([centre_ratio(grid, box)] + [point_ratio(grid, *where) for where in quarters[key][box]])
-                        > SPLIT_SHARE]
+        ratios = {key: {box: max([centre_ratio(grid, box)] + [point_ratio(grid, *where) for where in quarters[key][box]])
+                        for box in probe[key]}
                   for key, grid in grids.items()}
+        missed = {key: [box for box in probe[key] if ratios[key][box] > SPLIT_SHARE] for key in grids}
+        for key, grid in grids.items():
+            grid.misses = [(box, ratios[key][box]) for box in missed[key]]
         for key in grids:
             probed[key].update(probe[key])
         splitting = level < max_levels
@@ -203,6 +211,51 @@ def refine_levels(grids: dict[str, StateGrid], simulate, header: Header, max_lev
             for s, c in list(grid.values):
                 if s not in grid.slews or c not in grid.loads:
                     del grid.values[(s, c)]
+
+
+def changes_sign(grid: StateGrid, box: tuple) -> bool:
+    """A cell across whose corners some class takes both signs, or zero. Near a zero the relative
+    part of the bound vanishes, so no split brings every lookup there within 5%."""
+    s0, s1, c0, c1 = box
+    corners = [results_by_class(grid.values[point]) for point in ((s0, c0), (s0, c1), (s1, c0), (s1, c1))]
+    return any(min(values[name] for values in corners) * max(values[name] for values in corners) <= 0
+               for name in ARC_CLASSES)
+
+
+def unmet(grids: dict[str, StateGrid]) -> dict[str, int]:
+    """The states whose last level still had cells beyond SPLIT_SHARE of the bound, with their count."""
+    found = {}
+    for key, grid in grids.items():
+        if not grid.log:
+            raise RefineError(f"state {key} was never probed")
+        if grid.log[-1]["missed"]:
+            found[key] = grid.log[-1]["missed"]
+    return found
+
+
+def describe(box: tuple, ratio: float) -> str:
+    return f"slew {box[0]:.6g} to {box[1]:.6g} s, load {box[2]:.6g} to {box[3]:.6g} F at {ratio:.3g}"
+
+
+def require_met(grids: dict[str, StateGrid], max_levels: int, where: str) -> dict[str, list[dict]]:
+    """Fails a refinement that stopped at its level limit with cells still beyond SPLIT_SHARE of the
+    bound, unless every such cell has a class that changes sign across it. Those are split to the
+    limit like any other and returned by state, for the report and the pending list. A run of zero
+    levels probes the base grid's centres for the estimates alone and is not a refined grid, so it
+    is exempt."""
+    missing = unmet(grids)
+    if not missing or max_levels == 0:
+        return {}
+    failing = {key: [(box, ratio) for box, ratio in grids[key].misses if not changes_sign(grids[key], box)]
+               for key in missing}
+    failing = {key: boxes for key, boxes in failing.items() if boxes}
+    if failing:
+        states = "; ".join(f"{key} ({len(boxes)}: " + ", ".join(describe(box, ratio) for box, ratio in boxes) + ")"
+                           for key, boxes in failing.items())
+        raise RefineError(f"{where}: after {max_levels} levels these states still have cells beyond "
+                          f"{SPLIT_SHARE:g} of the bound where no class changes sign: {states}")
+    return {key: [{"slews": [box[0], box[1]], "loads": [box[2], box[3]], "ratio": ratio}
+                  for box, ratio in grids[key].misses] for key in missing}
 
 
 def estimate_tables(grid: StateGrid, slews: list[float], loads: list[float], scale: float) -> dict[str, list]:
@@ -333,6 +386,7 @@ def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_lev
         estimates[key] = read_estimates({"estimate": record}, header, f"{cell_name}.{key}", axes)
 
     refine_levels(grids, simulate, header, max_levels)
+    left = require_met(grids, max_levels, f"{cell_name} at {corner.name}")
     for grid in grids.values():
         missing = grid.missing_points()
         if missing:
@@ -345,7 +399,11 @@ def refine_cell(kit: Kit, corner: Corner, cell_name: str, run_dir: Path, max_lev
         "states": {key: {"index_1": [s / header.time_scale for s in grid.slews],
                          "index_2": [c / header.cap_scale for c in grid.loads],
                          "estimate": found[key],
-                         "log": grid.log} for key, grid in grids.items()},
+                         "log": grid.log,
+                         "sign_change_misses": [{"slews": [v / header.time_scale for v in cell["slews"]],
+                                                 "loads": [v / header.cap_scale for v in cell["loads"]],
+                                                 "ratio": cell["ratio"]} for cell in left.get(key, [])]}
+                    for key, grid in grids.items()},
     }
 
 
@@ -387,7 +445,9 @@ def format_report(results: list[dict], command: str, stamp: str, grid_bytes: int
              "both where neither does. A cell with a steep edge, along which some class keeps its sign and grows",
              f"more than {STEEP_FACTOR:g} times and by more than {STEEP_SECONDS * 1e12:g} ps, is also probed a quarter and",
              "three quarters along that axis on its middle line, because a bend near its edge passes the",
-             f"centre. Splitting stops after {MAX_LEVELS} levels.", "",
+             "centre. Splitting goes on until no probe of a state misses. A refinement whose states still miss",
+             f"after {MAX_LEVELS} levels fails, unless some class changes sign across each cell left, where the",
+             "relative part of the bound vanishes; those cells are listed at the end.", "",
              f"The refined cells hold {total} grid points. The grid file is {grid_bytes} bytes."]
     if kept:
         lines.append(f"Cells that this run did not refine keep their committed grids: {', '.join(kept)}.")
@@ -422,4 +482,11 @@ def format_report(results: list[dict], command: str, stamp: str, grid_bytes: int
             splits = sum(entry["split_slew"] for entry in record["log"]), sum(entry["split_load"] for entry in record["log"])
             lines.append(f"| {result['cell']} | {key} | {len(record['index_1'])} | {len(record['index_2'])} | {misses} | "
                          f"{splits[0]}, {splits[1]} |")
+    left = [(result["cell"], key, cell) for result in results for key, record in result["states"].items()
+            for cell in record.get("sign_change_misses", [])]
+    if left:
+        lines += ["", f"Cells left beyond {SPLIT_SHARE:g} of the bound after {MAX_LEVELS} levels, each across a sign change "
+                  "of a class:", "", "| Cell | State | Slews (ns) | Loads (pF) | Share of the bound |", "|---|---|---|---|---|"]
+        lines += [f"| {cell} | {key} | {entry['slews'][0]:.6g} to {entry['slews'][1]:.6g} | "
+                  f"{entry['loads'][0]:.6g} to {entry['loads'][1]:.6g} | {entry['ratio']:.3g} |" for cell, key, entry in left]
     return "\n".join(lines) + "\n"

@@ -27,7 +27,17 @@ def test_committed_point_reads_in_si_units(cases, header):
     assert load == pytest.approx(1.595e-15, rel=1e-12, abs=0)
 
 
-@pytest.mark.parametrize("cell, corner", [("sg13g2_nand2_1", LOW), (INV, "typ_1p20V_25C")])
+def test_committed_nand2_point_reads_in_si_units(cases, header):
+    points = held_points(cases / "held_points.toml", "sg13g2_nand2_1", LOW, header)
+    assert len(points) == 1
+    state, slew, load = points[0]
+    assert state == "A__B1"
+    assert slew == pytest.approx(8500e-9, rel=1e-12, abs=0)
+    assert load == pytest.approx(1.7e-15, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("cell, corner", [("sg13g2_nor3_1", LOW), (INV, "typ_1p20V_25C"),
+                                          ("sg13g2_nand2_1", "typ_1p20V_25C")])
 def test_committed_file_holds_nothing_for_another_cell_or_corner(cases, header, cell, corner):
     assert held_points(cases / "held_points.toml", cell, corner, header) == []
 

@@ -331,3 +331,94 @@ def test_bend_near_the_light_load_edge_is_split(header, monkeypatch):
     refine_levels(grids, simulate, header, max_levels=1)
     assert grids["A"].log[0]["missed"] == 0
     assert grids["A"].loads == [LIGHT, HEAVY]
+
+
+# Levels left with misses
+
+def test_refinement_that_stops_with_misses_fails(header):
+    needed = levels_needed(header)
+    short, _ = run(header, needed - 1)
+    with pytest.raises(refine.RefineError, match=r"after 3 levels .* sign: A \(\d+: slew "):
+        refine.require_met({"A": short}, needed - 1, "curved")
+    enough, _ = run(header, needed)
+    refine.require_met({"A": enough}, needed, "curved")
+
+
+def test_estimates_only_run_is_not_held_to_the_bound(header):
+    base, _ = run(header, 0)
+    assert refine.unmet({"A": base}) == {"A": base.log[-1]["missed"]} and base.log[-1]["missed"] > 0
+    refine.require_met({"A": base}, 0, "curved")
+
+
+def test_unmet_names_each_state_in_either_order(header):
+    short, _ = run(header, 1)
+    enough, _ = run(header, levels_needed(header))
+    assert refine.unmet({"A": short, "B": enough}) == {"A": short.log[-1]["missed"]}
+    assert refine.unmet({"B": enough, "A": short}) == {"A": short.log[-1]["missed"]}
+
+
+def test_unprobed_state_fails(header):
+    slews = [value * header.time_scale for value in header.index_1]
+    loads = [value * header.cap_scale for value in header.index_2]
+    with pytest.raises(refine.RefineError, match="never probed"):
+        refine.unmet({"A": StateGrid(slews, loads)})
+
+
+def test_level_limit_converges_on_the_test_surface(header):
+    grid, _ = run(header, refine.MAX_LEVELS)
+    assert grid.log[-1]["missed"] == 0 and len(grid.log) == levels_needed(header) + 1
+
+
+# Cells left at a sign change
+
+def left_grid(values, ratio=0.8):
+    """A one-cell grid whose last level left its cell beyond half the bound."""
+    grid = corner_grid(values)
+    grid.log = [{"level": 1, "probed": 1, "missed": 1, "steep": 0, "split_slew": 0, "split_load": 0}]
+    grid.misses = [(BOX, ratio)]
+    return grid
+
+
+CROSSING = {(0, 0): 30 * PS, (0, 1): 90 * PS, (1, 0): -40 * PS, (1, 1): 20 * PS}
+ONE_SIGN = {(0, 0): 30 * PS, (0, 1): 90 * PS, (1, 0): 40 * PS, (1, 1): 120 * PS}
+
+
+@pytest.mark.parametrize("values, expected", [
+    (CROSSING, True),
+    ({(0, 0): -30 * PS, (0, 1): -90 * PS, (1, 0): 40 * PS, (1, 1): -20 * PS}, True),
+    ({(0, 0): 0.0, (0, 1): 90 * PS, (1, 0): 40 * PS, (1, 1): 120 * PS}, True),
+    (ONE_SIGN, False),
+    ({(0, 0): -30 * PS, (0, 1): -90 * PS, (1, 0): -40 * PS, (1, 1): -120 * PS}, False),
+])
+def test_changes_sign(values, expected):
+    assert refine.changes_sign(corner_grid(values), BOX) is expected
+
+
+def test_cell_left_across_a_sign_change_is_returned():
+    left = refine.require_met({"A": left_grid(CROSSING, 1.93)}, 8, "crossing")
+    assert left == {"A": [{"slews": [BOX[0], BOX[1]], "loads": [BOX[2], BOX[3]], "ratio": 1.93}]}
+
+
+def test_cell_left_of_one_sign_fails():
+    with pytest.raises(refine.RefineError, match="where no class changes sign: A"):
+        refine.require_met({"A": left_grid(ONE_SIGN)}, 8, "one sign")
+
+
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+def test_one_failing_state_fails_whatever_the_order(order):
+    grids = {"A": left_grid(ONE_SIGN), "B": left_grid(CROSSING)}
+    with pytest.raises(refine.RefineError, match=r"sign: A \(1: ") as raised:
+        refine.require_met({key: grids[key] for key in order}, 8, "mixed")
+    assert "B (" not in str(raised.value)
+
+
+def test_report_lists_cells_left_at_a_sign_change():
+    record = {"index_1": [0.1, 0.2], "index_2": [0.01, 0.03], "estimate": {},
+              "log": [{"level": 1, "probed": 1, "missed": 1, "steep": 0, "split_slew": 0, "split_load": 0}],
+              "sign_change_misses": [{"slews": [0.1, 0.2], "loads": [0.01, 0.03], "ratio": 1.93}]}
+    result = {"cell": "sg13g2_inv_1", "corner": "typ_0p30V_25C", "points": 10, "retries": 0, "slew_scale": 1.0,
+              "base_slews": [0.1, 0.2], "scaled_ends": [0.1, 0.2], "fanout_of_four": None, "states": {"A": record}}
+    text = refine.format_report([result], "make refine", "a test", 100, [])
+    assert "| sg13g2_inv_1 | A | 0.1 to 0.2 | 0.01 to 0.03 | 1.93 |" in text
+    record["sign_change_misses"] = []
+    assert "sign change of a class:" not in refine.format_report([result], "make refine", "a test", 100, [])

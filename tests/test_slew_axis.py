@@ -385,15 +385,7 @@ def test_committed_sweep_axis_spans_its_own_estimates(header, corner):
     assert grids.committed_span_misses(grids.grid_file(corner), header) == []
 
 
-# At these two the rule, run again on the estimates of the last refinement, moves the first index one
-# figure up (24.4 to 24.5 ps, 242 to 243 ps) while the committed axis still spans every estimate
-NOT_SETTLED = {"typ_0p80V_25C", "typ_0p50V_25C"}
-
-
-@pytest.mark.parametrize("corner", [
-    pytest.param(corner, marks=pytest.mark.xfail(strict=True, raises=AssertionError,
-                                                 reason="listed miss project:sweep_axis_fixed_point"))
-    if corner in NOT_SETTLED else corner for corner in SWEEP_CORNERS])
+@pytest.mark.parametrize("corner", SWEEP_CORNERS)
 def test_committed_sweep_axis_is_the_rule_applied_to_its_estimates(header, corner):
     path = grids.grid_file(corner)
     axes = grids.corner_axes(path, header, kit_axis=False)

@@ -133,7 +133,9 @@ def build(records: list[dict], stamp: str, command: str) -> tuple[str, list[str]
              f"response model chosen for the arc and supply (see the response report), and the worst of N paths "
              f"follows eq. 14 of the Islam and Onodera paper, P(x)^N. Each figure is the {first['quantile']:g} "
              f"quantile of the worst of N, with WID alone and with WID and RTN, and the cost of RTN is the second over "
-             f"the first. {rtn_text}", "",
+             f"the first. {rtn_text} Stages are independent and each takes its chain point's nominal input edge, "
+             "so the slowing that a slow stage's edge passes to the next is left out. At 0.30 V this understates the "
+             "spread of a real path, and the worst-of-N figures there are optimistic.", "",
              f"P is estimated from {first['paths']:,} sampled paths, the estimate used while at least {BEYOND} of them "
              f"lie beyond the quantile that an N needs, and numerically beyond that, by carrying each device's shift "
              f"density through the model into a density of its stage's delay and convolving the devices and the "

@@ -10,3 +10,16 @@ corner = "typ_0p30V_25C"
 state = "A"
 slew_ns = 7207.4
 load_pf = 0.001595
+
+# nand2_1 A with B high at 8,500 ns and 1.7 fF, in the last slew interval at a light load, where
+# cell_rise bends sharply between the first two load indices. On the grid of a refinement that
+# stopped after three levels with 9 of 48 cells of this state still beyond half the bound, the
+# unseen run of the CI build of commit 3c1ba4d read cell_rise 196.9 ns in the table against
+# 208.4 ns from ngspice (-5.5%, 1.10 of the bound). It catches a refinement that stops while
+# cells still miss.
+[[point]]
+cell = "sg13g2_nand2_1"
+corner = "typ_0p30V_25C"
+state = "A__B1"
+slew_ns = 8500
+load_pf = 0.0017

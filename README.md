@@ -78,7 +78,7 @@ A point whose output has not settled within 2% of its rail, or whose run stopped
 
 Delay is measured from the input's 50% crossing to the output's 50% crossing and slew from 20% to 80%, both by linear interpolation between solver points. Where the output crosses 50% more than once, the last crossing is taken and the point is flagged. Pin capacitance is the load that a pin puts on the stage that drives it, and that stage's delay is set by the charge it delivers until the input reaches 50%. So the capacitance of an edge is the input source's charge from the start of the edge to the input's 50% crossing, divided by half the swing, at the middle point of the corner's base grid (0.3294 ns and 64.8 fF at nominal). Liberty gets the largest over the pin's sensitised states as `rise_capacitance` and `fall_capacitance` and their mean as `capacitance`, and each state keeps its own value in the records, which loads that state's chain point. The charge over the whole swing, which the bench once used, also holds the Miller charge that flows back through the gate while the cell's own output swings, after the driver has passed its 50% point. It made our pins a median 1.32 times the new figure at nominal (nand2_1 A 3.75 against 2.72 fF), where the delay-matched load of that pin is 2.78 fF (rise) and 2.68 fF (fall). No `rise_capacitance_range` or `fall_capacitance_range` is written, because OpenSTA 3.1 would load its max analysis with the top of the range in place of the two figures (DR-67); the spread over each state's grid goes into the corner's report instead. `mutad pin-match` is the second simulation: a library inv_1, loaded by its driver row's load less the pin, drives the real pin, and a copy of it drives a lumped capacitor that a secant moves until both reach 50% at the same time. The two must agree within 2% for nand2_1 A with B high at 1.20 V and 0.30 V and for nor3_1 C at 1.20 V, and a planted patch that takes the whole-swing charge (`tests/faults/whole_swing.patch`) must fail it.
 
-The grids start from the kit header's 7 by 7 delay template. `mutad refine` first simulates the base points, whose results become the window estimates. It then simulates the centre of every grid cell of every sensitised state. A cell whose bilinear lookup at the centre uses more than half of the bound (5% or 2 ps) has the midpoints of its four edges simulated too. Along one axis bilinear lookup is plain linear interpolation, so the edge midpoints show each axis's share of the miss. The cell is split along each axis whose edge midpoint uses more than half of the bound, or along both where neither does, and the new cells are probed again, down to three levels of splitting (six for inv_1 at typ_0p30V_25C, whose bend near a cell's edge needed them). A centre probe misses a bend near the edge of a cell, so a cell with a steep edge, along which some class keeps its sign and grows more than 3 times and by more than 20 ps, is also probed a quarter and three quarters along that axis on its middle line, and it counts as missed if any of those points uses more than half of the bound. This was found at 0.30 V, where inv_1's cell_rise at a 7,207 ns input climbs from 31.5 to 459.8 ns between 1 and 3.8 fF: the cell's centre passed and a point at 1.6 fF was 12.4% short. Each refined table carries its own `index_1` and `index_2`, and the header has one template per table size, because ABC reads a table only when its indices have the template's size. Refinement output is merged into the committed grid file by cell.
+The grids start from the kit header's 7 by 7 delay template. `mutad refine` first simulates the base points, whose results become the window estimates. It then simulates the centre of every grid cell of every sensitised state. A cell whose bilinear lookup at the centre uses more than half of the bound (5% or 2 ps) has the midpoints of its four edges simulated too. Along one axis bilinear lookup is plain linear interpolation, so the edge midpoints show each axis's share of the miss. The cell is split along each axis whose edge midpoint uses more than half of the bound, or along both where neither does, and the new cells are probed again until no probe misses. A refinement that still misses after eight levels of splitting fails, unless some class changes sign across every cell left: near a zero the relative part of the bound vanishes and only the 2 ps floor is left, so those cells are listed at the end of the corner's refine report and stand in `signoff/pending`. The committed grids needed at most five levels, apart from inv_1 A at typ_0p30V_25C, whose cell_rise changes sign at the slowest slews between 1 and 1.2 fF and which kept two such cells after eight. A centre probe misses a bend near the edge of a cell, so a cell with a steep edge, along which some class keeps its sign and grows more than 3 times and by more than 20 ps, is also probed a quarter and three quarters along that axis on its middle line, and it counts as missed if any of those points uses more than half of the bound. This was found at 0.30 V, where inv_1's cell_rise at a 7,207 ns input climbs from 31.5 to 459.8 ns between 1 and 3.8 fF: the cell's centre passed and a point at 1.6 fF was 12.4% short. Each refined table carries its own `index_1` and `index_2`, and the header has one template per table size, because ABC reads a table only when its indices have the template's size. Refinement output is merged into the committed grid file by cell.
 
 Every table is checked against unseen points, as many as its longer axis has intervals, so that every slew interval and every load interval holds one and one lies in the last-slew, last-load cell. They are drawn with a fixed seed per table and simulated after characterisation. Their bilinear lookup must be within 5% or 2 ps (the larger) of ngspice. A cell that misses is left out of the library and listed in `signoff/pending` with its error. Points that a draw with another seed once left beyond the bound are kept in `tests/cases/held_points.toml` and run with the unseen points of their cell and corner, under the same gate.
 
@@ -134,7 +134,7 @@ The report (`build/reports/response.CONFIG.md`, committed as `reports/response.m
 
 ### Worst of N
 
-`mutad worst-of-n` answers the users' question, how much worst-case margin the RTN tail costs once N paths run in parallel. A path is L_d stages of one arc at its chain point (10 by default, an inverting arc alternating its edges), each stage a cell of its own with its own shift vector, and N paths run side by side. L_d, the counts N and the quantile q come from `[paths]` in `config/variation.toml` (10 stages, N of 1 to 10,000, q of 0.997) and can be given on the command line. The path delay distribution P comes from the response model chosen for the arc and supply, and an arc and supply where no model meets the bound gets no figure. The worst of N follows eq. 14 of the Islam and Onodera paper, P(x)^N, and each figure is its q quantile, once with WID alone and once with WID and RTN, from the same WID draws.
+`mutad worst-of-n` answers the users' question, how much worst-case margin the RTN tail costs once N paths run in parallel. A path is L_d stages of one arc at its chain point (10 by default, an inverting arc alternating its edges), each stage a cell of its own with its own shift vector, and N paths run side by side. Stages are independent and each takes its chain point's nominal input edge, so the slowing that a slow stage's edge passes to the next is left out. At 0.30 V this understates the spread of a real path, and the worst-of-N figures there are optimistic. L_d, the counts N and the quantile q come from `[paths]` in `config/variation.toml` (10 stages, N of 1 to 10,000, q of 0.997) and can be given on the command line. The path delay distribution P comes from the response model chosen for the arc and supply, and an arc and supply where no model meets the bound gets no figure. The worst of N follows eq. 14 of the Islam and Onodera paper, P(x)^N, and each figure is its q quantile, once with WID alone and once with WID and RTN, from the same WID draws.
 
 P is estimated twice. The sampled estimate draws 400,000 paths through the model and stands while at least 100 of them lie beyond the quantile q^(1/N) that a count needs, which at q = 0.997 covers N of 1 and 10. The numerical estimate carries each device's shift density through the model into a density of its change (in delay for the linear and device-curve models, in ln d for the log-linear one, taken to delay per stage), convolves the devices of a stage and the stages of the path by FFT, and serves every N. Each device's shift axis is cut where a tail holds less than 1e-11 or at the 0.3 V bound, and the probability left out, below 1e-8 a path, is reported. The grid's cell is the smaller of the nominal stage delay over 200 and the spread of the sampled WID paths over 100. Three gates hold every figure: the two estimates within 2% where both stand, a figure that never falls as N grows, and eq. 14 against the maxima of disjoint groups of N sampled paths, whose Kolmogorov-Smirnov distance from P(x)^N must lie within the critical distance of a two-sided level of 1e-4 plus one grid cell's share, for every N with 100 groups or more. A planted patch (`tests/faults/min_for_max.patch`) takes the distribution of the smallest of N instead, and signoff's `[[fault]]` entry `min_for_max` holds that the maxima of inv_1 A at 0.30 V then miss it.
 

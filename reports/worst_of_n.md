@@ -1,6 +1,6 @@
 # Worst of N parallel paths
 
-Made by `make OUT=build CONFIG=mutad ARCS=all variation` on a build with the code of commit dde79b6 (this report rewritten at the next commit with its checks and outliers condensed), on 2026-12-21, with the parameters of `config/variation.toml`. A path is 10 stages of one arc at its chain point, an inverting arc alternating its edges, and each stage is a cell of its own with its own shift vector. The path delay distribution P comes from the response model chosen for the arc and supply (see the response report), and the worst of N paths follows eq. 14 of the Islam and Onodera paper, P(x)^N. Each figure is the 0.997 quantile of the worst of N, with WID alone and with WID and RTN, and the cost of RTN is the second over the first. The RTN part is the lognormal source of the parameter file, with the parameters of the papers unscaled, because the kit gives no RTN data.
+Made by `make OUT=build CONFIG=mutad ARCS=all variation` on a build with the code of commit dde79b6 (this report rewritten at the next commit with its checks and outliers condensed), on 2026-12-21, with the parameters of `config/variation.toml`. A path is 10 stages of one arc at its chain point, an inverting arc alternating its edges, and each stage is a cell of its own with its own shift vector. The path delay distribution P comes from the response model chosen for the arc and supply (see the response report), and the worst of N paths follows eq. 14 of the Islam and Onodera paper, P(x)^N. Each figure is the 0.997 quantile of the worst of N, with WID alone and with WID and RTN, and the cost of RTN is the second over the first. The RTN part is the lognormal source of the parameter file, with the parameters of the papers unscaled, because the kit gives no RTN data. Stages are independent and each takes its chain point's nominal input edge, so the slowing that a slow stage's edge passes to the next is left out. At 0.30 V this understates the spread of a real path, and the worst-of-N figures there are optimistic.
 
 P is estimated from 400,000 sampled paths, the estimate used while at least 100 of them lie beyond the quantile that an N needs, and numerically beyond that, by carrying each device's shift density through the model into a density of its stage's delay and convolving the devices and the stages. Both must agree within 2% where both stand, a figure must never fall as N grows, and the maxima of groups of N sampled paths must follow P(x)^N within the Kolmogorov-Smirnov distance of a two-sided level of 0.0001, plus one cell's share of the grid.
 

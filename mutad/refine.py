@@ -13,7 +13,8 @@ from .kit import Corner, Header, Kit
 
 # Splitting goes on until no probe of a state uses more than SPLIT_SHARE of the bound. This count
 # only guards against a surface that never meets it: a refinement whose states still miss after
-# MAX_LEVELS splits fails (require_met). At typ_0p30V_25C inv_1 A needed six.
+# MAX_LEVELS splits fails (require_met). The committed grids needed at most five; inv_1 A at
+# typ_0p30V_25C reaches it with cells left across the sign change of its cell_rise.
 MAX_LEVELS = 8
 # A cell is split when its centre uses more than this share of the bound. Lookup error peaks off
 # the centre where the curvature changes across a cell (inv_1 missed at 1.02 of the bound at an

@@ -1,56 +1,56 @@
 # Library at fast_1p32V_m40C
 
-These figures come from one run of `make -k -j8 CONFIG=kit` (all eight cells at the kit's five other shipped corners, on cores 2 to 7 of an 8-core machine) with the code of commit 532939e, on 2026-12-21, right after the whole library's run in the same build folder. It ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/fast_1p32V_m40C.toml`, which `make refine` generated (see `refine_fast_1p32V_m40C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's fast_1p32V_m40C tables, from signoff's `models/reference.fast_1p32V_m40C.csv`, and the same figures with signoff's arcs items are in `errors_fast_1p32V_m40C.md`.
+These figures come from the kit configuration's build (all eight cells at the kit's five other shipped corners) with the code of commit 242fcd1, on 2026-12-22, in the whole library's build folder: `make -k -j2 CONFIG=kit` on two cores beside the whole library's run, then, after an edit to a comment in a source file made make start some corners over, `make -k -j8 CONFIG=kit` twice; the first of those failed on two cells whose raw files also held transients of the stopped run, and the second rebuilt them and ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/fast_1p32V_m40C.toml`, which `make refine` generated (see `refine_fast_1p32V_m40C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's fast_1p32V_m40C tables, from signoff's `models/reference.fast_1p32V_m40C.csv`, and the same figures with signoff's arcs items are in `errors_fast_1p32V_m40C.md`.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -2.13 | -3.49 | 0.43 | 2.43 |
-| sg13g2_o21ai_1 | cell_fall | -2.27 | -1.94 | 0.45 | 3.55 |
-| sg13g2_o21ai_1 | rise_transition | -1.65 | -2.29 | 0.33 | 2.25 |
-| sg13g2_o21ai_1 | fall_transition | -1.43 | -2.09 | 0.29 | 2.30 |
-| sg13g2_a221oi_1 | cell_rise | -1.24 | -1.60 | 0.25 | 2.58 |
-| sg13g2_a221oi_1 | cell_fall | -1.77 | -4.61 | 0.35 | 2.09 |
-| sg13g2_a221oi_1 | rise_transition | -0.94 | -1.90 | 0.19 | 2.60 |
-| sg13g2_a221oi_1 | fall_transition | -1.15 | -1.94 | 0.23 | 2.04 |
+| sg13g2_o21ai_1 | cell_rise | -1.65 | -2.86 | 0.33 | 2.60 |
+| sg13g2_o21ai_1 | cell_fall | -1.65 | -2.72 | 0.33 | 4.07 |
+| sg13g2_o21ai_1 | rise_transition | -1.30 | -0.44 | 0.22 | 2.52 |
+| sg13g2_o21ai_1 | fall_transition | -1.11 | -0.39 | 0.19 | 2.42 |
+| sg13g2_a221oi_1 | cell_rise | -1.24 | -1.60 | 0.25 | 2.60 |
+| sg13g2_a221oi_1 | cell_fall | -1.80 | -6.30 | 0.36 | 2.10 |
+| sg13g2_a221oi_1 | rise_transition | -0.97 | -1.94 | 0.19 | 2.64 |
+| sg13g2_a221oi_1 | fall_transition | -1.15 | -1.94 | 0.23 | 2.02 |
 | sg13g2_mux2_1 | cell_rise | -1.16 | -1.35 | 0.23 | 1.12 |
 | sg13g2_mux2_1 | cell_fall | -1.08 | -1.11 | 0.22 | 1.89 |
-| sg13g2_mux2_1 | rise_transition | -1.29 | -0.50 | 0.25 | 1.48 |
+| sg13g2_mux2_1 | rise_transition | -1.29 | -0.50 | 0.25 | 1.47 |
 | sg13g2_mux2_1 | fall_transition | -1.74 | -0.44 | 0.22 | 2.34 |
-| sg13g2_xnor2_1 | cell_rise | -1.35 | -9.66 | 0.27 | 1.51 |
-| sg13g2_xnor2_1 | cell_fall | -1.36 | -3.14 | 0.27 | 2.23 |
-| sg13g2_xnor2_1 | rise_transition | -1.12 | -0.40 | 0.20 | 1.07 |
-| sg13g2_xnor2_1 | fall_transition | -1.02 | -2.70 | 0.20 | 2.22 |
-| sg13g2_nor3_1 | cell_rise | -1.24 | -1.74 | 0.25 | 1.67 |
-| sg13g2_nor3_1 | cell_fall | -1.90 | -1.56 | 0.38 | 2.58 |
-| sg13g2_nor3_1 | rise_transition | +0.75 | +0.30 | 0.15 | 0.71 |
-| sg13g2_nor3_1 | fall_transition | -1.19 | -0.75 | 0.24 | 2.56 |
-| sg13g2_buf_8 | cell_rise | -1.40 | -1.83 | 0.28 | 7.79 |
-| sg13g2_buf_8 | cell_fall | -1.45 | -1.87 | 0.29 | 8.09 |
-| sg13g2_buf_8 | rise_transition | -0.98 | -0.46 | 0.20 | 9.91 |
-| sg13g2_buf_8 | fall_transition | -0.89 | -0.39 | 0.18 | 11.08 |
-| sg13g2_inv_1 | cell_rise | -2.57 | -1.28 | 0.51 | 2.97 |
-| sg13g2_inv_1 | cell_fall | -2.27 | -1.22 | 0.45 | 2.75 |
-| sg13g2_inv_1 | rise_transition | -1.82 | -0.94 | 0.36 | 3.37 |
-| sg13g2_inv_1 | fall_transition | -1.86 | -0.88 | 0.37 | 3.25 |
-| sg13g2_nand2_1 | cell_rise | -1.64 | -1.09 | 0.33 | 2.59 |
-| sg13g2_nand2_1 | cell_fall | -1.39 | -0.62 | 0.28 | 1.87 |
-| sg13g2_nand2_1 | rise_transition | -1.07 | -0.64 | 0.21 | 3.04 |
-| sg13g2_nand2_1 | fall_transition | -0.98 | -0.66 | 0.20 | 1.60 |
+| sg13g2_xnor2_1 | cell_rise | -1.21 | -2.94 | 0.24 | 1.59 |
+| sg13g2_xnor2_1 | cell_fall | -1.35 | -3.13 | 0.27 | 2.30 |
+| sg13g2_xnor2_1 | rise_transition | -1.13 | -0.40 | 0.20 | 1.21 |
+| sg13g2_xnor2_1 | fall_transition | -1.02 | -2.70 | 0.20 | 2.26 |
+| sg13g2_nor3_1 | cell_rise | -1.20 | -1.34 | 0.24 | 1.76 |
+| sg13g2_nor3_1 | cell_fall | -1.91 | -1.29 | 0.38 | 2.63 |
+| sg13g2_nor3_1 | rise_transition | +0.66 | +0.28 | 0.13 | 0.81 |
+| sg13g2_nor3_1 | fall_transition | -1.03 | -0.58 | 0.21 | 2.50 |
+| sg13g2_buf_8 | cell_rise | -1.39 | -1.83 | 0.28 | 7.79 |
+| sg13g2_buf_8 | cell_fall | -1.45 | -1.86 | 0.29 | 8.09 |
+| sg13g2_buf_8 | rise_transition | -0.99 | -0.46 | 0.20 | 9.91 |
+| sg13g2_buf_8 | fall_transition | -0.88 | -0.39 | 0.18 | 11.08 |
+| sg13g2_inv_1 | cell_rise | -2.33 | -0.65 | 0.32 | 2.98 |
+| sg13g2_inv_1 | cell_fall | -2.19 | -0.60 | 0.30 | 2.73 |
+| sg13g2_inv_1 | rise_transition | -0.67 | -0.38 | 0.13 | 3.47 |
+| sg13g2_inv_1 | fall_transition | -0.71 | -0.37 | 0.14 | 3.17 |
+| sg13g2_nand2_1 | cell_rise | -1.02 | -0.54 | 0.20 | 2.64 |
+| sg13g2_nand2_1 | cell_fall | -0.99 | -0.71 | 0.20 | 1.97 |
+| sg13g2_nand2_1 | rise_transition | -0.91 | -0.55 | 0.18 | 3.10 |
+| sg13g2_nand2_1 | fall_transition | -0.82 | -0.28 | 0.14 | 1.72 |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 602 | 55 | 0 | 0 | 1, 1, 1, 0 | 61, 9 |
-| sg13g2_a221oi_1 | 21 | 2860 | 242 | 0 | 0 | 1, 1, 1, 0 | 448, 41 |
-| sg13g2_mux2_1 | 6 | 647 | 60 | 0 | 0 | 1, 1, 1, 0 | 210, 18 |
-| sg13g2_xnor2_1 | 4 | 399 | 38 | 0 | 0 | 1, 1, 1, 0 | 84, 7 |
-| sg13g2_nor3_1 | 3 | 464 | 38 | 0 | 0 | 1, 1, 1, 0 | 53, 5 |
-| sg13g2_buf_8 | 1 | 72 | 8 | 0 | 0 | 1, 1, 1, 0 | 11, 1 |
-| sg13g2_inv_1 | 1 | 121 | 10 | 0 | 0 | 1, 1, 1, 0 | 7, 1 |
-| sg13g2_nand2_1 | 2 | 321 | 26 | 0 | 0 | 1, 1, 1, 0 | 25, 2 |
+| sg13g2_o21ai_1 | 5 | 703 | 59 | 0 | 0 | 1, 1, 1, 0 | 37, 3 |
+| sg13g2_a221oi_1 | 21 | 2940 | 245 | 0 | 0 | 1, 1, 1, 0 | 203, 17 |
+| sg13g2_mux2_1 | 6 | 647 | 60 | 0 | 0 | 1, 1, 1, 0 | 101, 8 |
+| sg13g2_xnor2_1 | 4 | 420 | 39 | 0 | 0 | 1, 1, 1, 0 | 35, 3 |
+| sg13g2_nor3_1 | 3 | 491 | 39 | 0 | 0 | 1, 1, 1, 0 | 22, 2 |
+| sg13g2_buf_8 | 1 | 72 | 8 | 0 | 0 | 1, 1, 1, 0 | 4, 1 |
+| sg13g2_inv_1 | 1 | 192 | 15 | 0 | 0 | 1, 1, 1, 0 | 4, 1 |
+| sg13g2_nand2_1 | 2 | 383 | 29 | 0 | 0 | 1, 1, 1, 0 | 12, 1 |
 
-Characterisation of the corner took 983 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 453 CPU seconds, ngspice and Python together.
 
-Signoff's kit median over the written library at fast_1p32V_m40C: 2.21%.
+Signoff's kit median over the written library at fast_1p32V_m40C: 2.26%.
 
 ## Pin capacitance
 
@@ -62,17 +62,17 @@ A pin's capacitance for an edge is the input charge from the start of the edge t
 | sg13g2_o21ai_1 | A2 | 3.632 | 3.079 | 3.355 | 4.251 | 0.789 | 3.579 | 0.938 |
 | sg13g2_o21ai_1 | B1 | 3.317 | 3.159 | 3.238 | 4.339 | 0.746 | 3.421 | 0.947 |
 | sg13g2_a221oi_1 | A1 | 2.904 | 3.114 | 3.009 | 3.838 | 0.784 | 3.185 | 0.945 |
-| sg13g2_a221oi_1 | A2 | 3.272 | 3.118 | 3.195 | 3.752 | 0.851 | 3.259 | 0.980 |
+| sg13g2_a221oi_1 | A2 | 3.272 | 3.117 | 3.195 | 3.752 | 0.851 | 3.259 | 0.980 |
 | sg13g2_a221oi_1 | B1 | 2.904 | 3.107 | 3.006 | 3.849 | 0.781 | 3.134 | 0.959 |
 | sg13g2_a221oi_1 | B2 | 3.268 | 3.111 | 3.189 | 3.764 | 0.847 | 3.266 | 0.977 |
 | sg13g2_a221oi_1 | C1 | 2.942 | 2.790 | 2.866 | 3.956 | 0.725 | 3.035 | 0.944 |
 | sg13g2_mux2_1 | A0 | 2.846 | 2.763 | 2.804 | 3.718 | 0.754 | 2.993 | 0.937 |
 | sg13g2_mux2_1 | A1 | 2.846 | 2.763 | 2.805 | 3.718 | 0.754 | 3.097 | 0.906 |
 | sg13g2_mux2_1 | S | 5.389 | 5.320 | 5.354 | 6.487 | 0.825 | 5.527 | 0.969 |
-| sg13g2_xnor2_1 | A | 5.669 | 5.648 | 5.659 | 6.181 | 0.915 | 6.126 | 0.924 |
+| sg13g2_xnor2_1 | A | 5.669 | 5.648 | 5.659 | 6.180 | 0.916 | 6.126 | 0.924 |
 | sg13g2_xnor2_1 | B | 5.317 | 5.419 | 5.368 | 5.755 | 0.933 | 5.440 | 0.987 |
 | sg13g2_nor3_1 | A | 2.980 | 3.284 | 3.132 | 3.911 | 0.801 | 3.249 | 0.964 |
-| sg13g2_nor3_1 | B | 2.979 | 3.193 | 3.086 | 3.922 | 0.787 | 3.246 | 0.951 |
+| sg13g2_nor3_1 | B | 2.979 | 3.192 | 3.086 | 3.922 | 0.787 | 3.246 | 0.951 |
 | sg13g2_nor3_1 | C | 2.979 | 2.808 | 2.894 | 4.026 | 0.719 | 3.082 | 0.939 |
 | sg13g2_buf_8 | A | 8.141 | 7.874 | 8.007 | 10.307 | 0.777 | 9.246 | 0.866 |
 | sg13g2_inv_1 | A | 2.949 | 2.859 | 2.904 | 3.955 | 0.734 | 3.058 | 0.950 |
@@ -94,8 +94,8 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 | sg13g2_a221oi_1 | A1__A21_B10_B21_C10 | 2.903 | 2.763 to 3.188 | 2.507 ns, 1 fF | 3.114 | 2.640 to 3.565 | 2.507 ns, 1 fF |
 | sg13g2_a221oi_1 | A1__A21_B11_B20_C10 | 2.902 | 2.763 to 3.187 | 2.507 ns, 1 fF | 3.114 | 2.659 to 3.536 | 2.507 ns, 1 fF |
 | sg13g2_a221oi_1 | A2__A11_B10_B20_C10 | 3.272 | 2.751 to 3.474 | 2.507 ns, 1 fF | 3.102 | 2.720 to 3.453 | 2.507 ns, 1 fF |
-| sg13g2_a221oi_1 | A2__A11_B10_B21_C10 | 3.271 | 2.743 to 3.475 | 2.507 ns, 1 fF | 3.118 | 2.718 to 3.481 | 2.507 ns, 1 fF |
-| sg13g2_a221oi_1 | A2__A11_B11_B20_C10 | 3.272 | 2.743 to 3.474 | 2.507 ns, 1 fF | 3.118 | 2.722 to 3.468 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | A2__A11_B10_B21_C10 | 3.271 | 2.743 to 3.475 | 2.507 ns, 1 fF | 3.117 | 2.718 to 3.481 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | A2__A11_B11_B20_C10 | 3.272 | 2.743 to 3.474 | 2.507 ns, 1 fF | 3.117 | 2.722 to 3.468 | 2.507 ns, 1 fF |
 | sg13g2_a221oi_1 | B1__A10_A20_B21_C10 | 2.904 | 2.648 to 3.267 | 2.507 ns, 1 fF | 3.107 | 2.567 to 3.451 | 2.507 ns, 1 fF |
 | sg13g2_a221oi_1 | B1__A10_A21_B21_C10 | 2.900 | 2.598 to 3.322 | 2.507 ns, 1 fF | 3.061 | 2.537 to 3.381 | 2.507 ns, 1 fF |
 | sg13g2_a221oi_1 | B1__A11_A20_B21_C10 | 2.900 | 2.600 to 3.320 | 2.507 ns, 1 fF | 3.061 | 2.556 to 3.360 | 2.507 ns, 1 fF |
@@ -105,11 +105,11 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 | sg13g2_a221oi_1 | C1__A10_A20_B10_B20 | 2.942 | 2.552 to 3.594 | 2.507 ns, 1 fF | 2.790 | 2.609 to 3.136 | 2.507 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A10_A20_B10_B21 | 2.939 | 2.493 to 3.687 | 2.507 ns, 1 fF | 2.764 | 2.580 to 3.053 | 2.507 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A10_A20_B11_B20 | 2.939 | 2.496 to 3.681 | 2.507 ns, 1 fF | 2.763 | 2.600 to 3.022 | 2.507 ns, 1 fF |
-| sg13g2_a221oi_1 | C1__A10_A21_B10_B20 | 2.939 | 2.526 to 3.686 | 2.507 ns, 1 fF | 2.767 | 2.598 to 3.054 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A21_B10_B20 | 2.938 | 2.526 to 3.686 | 2.507 ns, 1 fF | 2.767 | 2.597 to 3.054 | 2.507 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A10_A21_B10_B21 | 2.936 | 2.475 to 3.774 | 2.507 ns, 1 fF | 2.750 | 2.572 to 2.993 | 2.507 ns, 1 fF |
-| sg13g2_a221oi_1 | C1__A10_A21_B11_B20 | 2.936 | 2.477 to 3.767 | 2.507 ns, 1 fF | 2.750 | 2.591 to 2.970 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A21_B11_B20 | 2.936 | 2.477 to 3.766 | 2.507 ns, 1 fF | 2.750 | 2.591 to 2.970 | 2.507 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A11_A20_B10_B20 | 2.938 | 2.528 to 3.681 | 2.507 ns, 1 fF | 2.766 | 2.617 to 3.023 | 2.507 ns, 1 fF |
-| sg13g2_a221oi_1 | C1__A11_A20_B10_B21 | 2.936 | 2.477 to 3.767 | 2.507 ns, 1 fF | 2.750 | 2.591 to 2.970 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A11_A20_B10_B21 | 2.936 | 2.477 to 3.766 | 2.507 ns, 1 fF | 2.750 | 2.591 to 2.970 | 2.507 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A11_A20_B11_B20 | 2.935 | 2.481 to 3.760 | 2.507 ns, 1 fF | 2.749 | 2.606 to 2.953 | 2.507 ns, 1 fF |
 | sg13g2_mux2_1 | A0__A10_S0 | 2.817 | 2.424 to 3.108 | 2.507 ns, 1 fF | 2.763 | 2.392 to 2.975 | 2.507 ns, 1 fF |
 | sg13g2_mux2_1 | A0__A11_S0 | 2.846 | 2.375 to 3.159 | 2.507 ns, 1 fF | 2.745 | 2.419 to 2.945 | 2.507 ns, 1 fF |
@@ -122,9 +122,9 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 | sg13g2_xnor2_1 | B__A0 | 5.317 | 4.579 to 5.736 | 2.507 ns, 1 fF | 4.577 | 4.291 to 4.913 | 2.507 ns, 1 fF |
 | sg13g2_xnor2_1 | B__A1 | 4.535 | 4.148 to 4.725 | 2.507 ns, 1 fF | 5.419 | 4.748 to 5.764 | 2.507 ns, 1 fF |
 | sg13g2_nor3_1 | A__B0_C0 | 2.980 | 2.822 to 3.380 | 2.507 ns, 1 fF | 3.284 | 2.715 to 3.586 | 2.507 ns, 1 fF |
-| sg13g2_nor3_1 | B__A0_C0 | 2.979 | 2.645 to 3.566 | 2.507 ns, 1 fF | 3.193 | 2.613 to 3.399 | 2.507 ns, 1 fF |
+| sg13g2_nor3_1 | B__A0_C0 | 2.979 | 2.645 to 3.566 | 2.507 ns, 1 fF | 3.192 | 2.613 to 3.399 | 2.507 ns, 1 fF |
 | sg13g2_nor3_1 | C__A0_B0 | 2.979 | 2.480 to 3.875 | 2.507 ns, 1 fF | 2.808 | 2.612 to 3.042 | 2.507 ns, 1 fF |
-| sg13g2_buf_8 | A | 8.141 | 7.382 to 8.741 | 2.507 ns, 108 fF | 7.874 | 7.200 to 8.618 | 2.507 ns, 1 fF |
+| sg13g2_buf_8 | A | 8.141 | 7.382 to 8.741 | 2.507 ns, 180 fF | 7.874 | 7.200 to 8.618 | 2.507 ns, 1 fF |
 | sg13g2_inv_1 | A | 2.949 | 2.700 to 3.439 | 2.507 ns, 1 fF | 2.859 | 2.682 to 3.541 | 2.507 ns, 1 fF |
 | sg13g2_nand2_1 | A__B1 | 2.913 | 2.668 to 3.248 | 2.507 ns, 1 fF | 2.858 | 2.569 to 3.676 | 2.507 ns, 1 fF |
 | sg13g2_nand2_1 | B__A1 | 3.274 | 2.703 to 3.539 | 2.507 ns, 1 fF | 2.853 | 2.697 to 3.371 | 2.507 ns, 1 fF |
@@ -135,14 +135,14 @@ These cells' slowest output transition at the last load (0.3 pF) passes the last
 
 | Cell | State | Slowest transition (ns) | Times last index | cell_rise (%) | cell_fall (%) | rise_transition (%) | fall_transition (%) | Worst share of bound |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_a221oi_1 | C1__A11_A20_B11_B20 (rise_transition) | 2.587 | 1.03 | +0.04 | +0.09 | +0.04 | -0.04 | 0.02 |
-| sg13g2_nor3_1 | C__A0_B0 (rise_transition) | 2.57 | 1.02 | +0.03 | +0.08 | +0.12 | +0.13 | 0.03 |
+| sg13g2_a221oi_1 | C1__A11_A20_B11_B20 (rise_transition) | 2.589 | 1.03 | +0.03 | +0.09 | +0.10 | -0.04 | 0.02 |
+| sg13g2_nor3_1 | C__A0_B0 (rise_transition) | 2.57 | 1.02 | +0.01 | +0.04 | +0.12 | +0.10 | 0.02 |
 
-The 2 points took 0 retries and 3 CPU seconds.
+The 2 points took 0 retries and 1 CPU seconds.
 
 ## Driver waveforms
 
-9 rows per edge from 0.0186 ns to 2.507 ns, 2 of them added between base slews, after 5 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.088 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.02835 ns). The generator took 21 CPU seconds.
+9 rows per edge from 0.0186 ns to 2.507 ns, 2 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.088 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.02835 ns). The generator took 9 CPU seconds.
 
 Times from the 50% point in units of the row's 20% to 80% time, and the load of the inverter whose edge the row is.
 

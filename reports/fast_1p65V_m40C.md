@@ -1,56 +1,56 @@
 # Library at fast_1p65V_m40C
 
-These figures come from one run of `make -k -j8 CONFIG=kit` (all eight cells at the kit's five other shipped corners, on cores 2 to 7 of an 8-core machine) with the code of commit 532939e, on 2026-12-21, right after the whole library's run in the same build folder. It ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/fast_1p65V_m40C.toml`, which `make refine` generated (see `refine_fast_1p65V_m40C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's fast_1p65V_m40C tables, from signoff's `models/reference.fast_1p65V_m40C.csv`, and the same figures with signoff's arcs items are in `errors_fast_1p65V_m40C.md`.
+These figures come from the kit configuration's build (all eight cells at the kit's five other shipped corners) with the code of commit 242fcd1, on 2026-12-22, in the whole library's build folder: `make -k -j2 CONFIG=kit` on two cores beside the whole library's run, then, after an edit to a comment in a source file made make start some corners over, `make -k -j8 CONFIG=kit` twice; the first of those failed on two cells whose raw files also held transients of the stopped run, and the second rebuilt them and ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/fast_1p65V_m40C.toml`, which `make refine` generated (see `refine_fast_1p65V_m40C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's fast_1p65V_m40C tables, from signoff's `models/reference.fast_1p65V_m40C.csv`, and the same figures with signoff's arcs items are in `errors_fast_1p65V_m40C.md`.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -1.84 | -0.65 | 0.33 | 2.24 |
-| sg13g2_o21ai_1 | cell_fall | -2.00 | -0.62 | 0.31 | 3.44 |
-| sg13g2_o21ai_1 | rise_transition | -1.20 | -0.42 | 0.21 | 2.39 |
-| sg13g2_o21ai_1 | fall_transition | -1.06 | -0.38 | 0.19 | 2.48 |
-| sg13g2_a221oi_1 | cell_rise | -1.17 | -2.16 | 0.23 | 2.54 |
-| sg13g2_a221oi_1 | cell_fall | -9.37 | -1.06 | 0.53 | 2.48 |
-| sg13g2_a221oi_1 | rise_transition | -0.60 | -0.96 | 0.12 | 2.74 |
-| sg13g2_a221oi_1 | fall_transition | -0.97 | -0.55 | 0.19 | 2.37 |
-| sg13g2_mux2_1 | cell_rise | -1.92 | -2.20 | 0.38 | 1.30 |
-| sg13g2_mux2_1 | cell_fall | -1.30 | -2.09 | 0.26 | 1.42 |
+| sg13g2_o21ai_1 | cell_rise | -1.54 | -1.92 | 0.31 | 2.42 |
+| sg13g2_o21ai_1 | cell_fall | -1.47 | -1.85 | 0.29 | 4.26 |
+| sg13g2_o21ai_1 | rise_transition | -1.02 | -0.46 | 0.20 | 2.52 |
+| sg13g2_o21ai_1 | fall_transition | -0.86 | -0.40 | 0.17 | 2.57 |
+| sg13g2_a221oi_1 | cell_rise | -1.36 | -1.96 | 0.27 | 2.54 |
+| sg13g2_a221oi_1 | cell_fall | -2.08 | -1.44 | 0.42 | 2.52 |
+| sg13g2_a221oi_1 | rise_transition | +0.87 | +0.45 | 0.17 | 2.77 |
+| sg13g2_a221oi_1 | fall_transition | -0.97 | -0.55 | 0.19 | 2.40 |
+| sg13g2_mux2_1 | cell_rise | -1.71 | -2.58 | 0.34 | 1.30 |
+| sg13g2_mux2_1 | cell_fall | -1.18 | -2.38 | 0.24 | 1.43 |
 | sg13g2_mux2_1 | rise_transition | -1.33 | -0.47 | 0.23 | 2.06 |
-| sg13g2_mux2_1 | fall_transition | -1.49 | -0.52 | 0.26 | 2.28 |
-| sg13g2_xnor2_1 | cell_rise | -1.16 | -1.16 | 0.23 | 1.44 |
-| sg13g2_xnor2_1 | cell_fall | -1.83 | -1.08 | 0.37 | 2.55 |
-| sg13g2_xnor2_1 | rise_transition | -0.91 | -0.85 | 0.18 | 1.29 |
-| sg13g2_xnor2_1 | fall_transition | -1.34 | -0.99 | 0.27 | 2.14 |
-| sg13g2_nor3_1 | cell_rise | -0.56 | -1.09 | 0.11 | 1.24 |
-| sg13g2_nor3_1 | cell_fall | -1.50 | -0.50 | 0.25 | 2.60 |
-| sg13g2_nor3_1 | rise_transition | -0.36 | -0.16 | 0.07 | 0.89 |
+| sg13g2_mux2_1 | fall_transition | -1.49 | -0.52 | 0.26 | 2.29 |
+| sg13g2_xnor2_1 | cell_rise | -1.02 | -1.01 | 0.20 | 1.57 |
+| sg13g2_xnor2_1 | cell_fall | -1.29 | -0.93 | 0.26 | 2.60 |
+| sg13g2_xnor2_1 | rise_transition | -0.65 | -0.30 | 0.13 | 1.47 |
+| sg13g2_xnor2_1 | fall_transition | -0.73 | -0.32 | 0.15 | 2.22 |
+| sg13g2_nor3_1 | cell_rise | -0.56 | -1.09 | 0.11 | 1.33 |
+| sg13g2_nor3_1 | cell_fall | -1.37 | -0.74 | 0.27 | 2.66 |
+| sg13g2_nor3_1 | rise_transition | +0.30 | +0.24 | 0.06 | 1.07 |
 | sg13g2_nor3_1 | fall_transition | +0.61 | +0.26 | 0.12 | 2.89 |
 | sg13g2_buf_8 | cell_rise | -1.44 | -1.58 | 0.29 | 10.18 |
 | sg13g2_buf_8 | cell_fall | -1.36 | -1.61 | 0.27 | 7.69 |
 | sg13g2_buf_8 | rise_transition | -0.94 | -0.33 | 0.17 | 11.23 |
-| sg13g2_buf_8 | fall_transition | -0.83 | -0.29 | 0.14 | 10.42 |
-| sg13g2_inv_1 | cell_rise | -1.74 | -2.25 | 0.35 | 2.38 |
-| sg13g2_inv_1 | cell_fall | -1.83 | -2.21 | 0.37 | 3.17 |
-| sg13g2_inv_1 | rise_transition | -1.05 | -1.34 | 0.21 | 2.76 |
-| sg13g2_inv_1 | fall_transition | -1.03 | -1.20 | 0.21 | 2.87 |
-| sg13g2_nand2_1 | cell_rise | -2.21 | -0.80 | 0.40 | 2.23 |
-| sg13g2_nand2_1 | cell_fall | -1.21 | -0.73 | 0.24 | 2.18 |
-| sg13g2_nand2_1 | rise_transition | -0.93 | -0.56 | 0.19 | 2.43 |
-| sg13g2_nand2_1 | fall_transition | -1.07 | -0.66 | 0.21 | 1.65 |
+| sg13g2_buf_8 | fall_transition | -0.83 | -0.29 | 0.15 | 10.42 |
+| sg13g2_inv_1 | cell_rise | -1.40 | -0.66 | 0.28 | 2.51 |
+| sg13g2_inv_1 | cell_fall | -1.44 | -0.63 | 0.29 | 3.21 |
+| sg13g2_inv_1 | rise_transition | -1.03 | -0.51 | 0.21 | 2.80 |
+| sg13g2_inv_1 | fall_transition | -0.99 | -0.45 | 0.20 | 3.00 |
+| sg13g2_nand2_1 | cell_rise | -1.33 | -0.70 | 0.27 | 2.28 |
+| sg13g2_nand2_1 | cell_fall | -0.98 | -0.67 | 0.20 | 2.19 |
+| sg13g2_nand2_1 | rise_transition | -0.72 | -2.06 | 0.14 | 2.54 |
+| sg13g2_nand2_1 | fall_transition | -0.70 | -1.86 | 0.14 | 1.81 |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 663 | 56 | 0 | 0 | 1, 1, 1, 0 | 66, 6 |
-| sg13g2_a221oi_1 | 21 | 3430 | 265 | 0 | 0 | 1, 1, 1, 0 | 541, 45 |
-| sg13g2_mux2_1 | 6 | 745 | 71 | 0 | 0 | 1, 1, 1, 0 | 270, 23 |
-| sg13g2_xnor2_1 | 4 | 448 | 42 | 0 | 0 | 1, 1, 1, 0 | 86, 10 |
-| sg13g2_nor3_1 | 3 | 619 | 42 | 0 | 0 | 1, 1, 1, 0 | 57, 4 |
-| sg13g2_buf_8 | 1 | 72 | 8 | 0 | 0 | 1, 1, 1, 0 | 11, 1 |
-| sg13g2_inv_1 | 1 | 121 | 10 | 0 | 0 | 1, 1, 1, 0 | 6, 1 |
-| sg13g2_nand2_1 | 2 | 296 | 25 | 0 | 0 | 1, 1, 1, 0 | 23, 2 |
+| sg13g2_o21ai_1 | 5 | 778 | 61 | 0 | 0 | 1, 1, 1, 0 | 36, 3 |
+| sg13g2_a221oi_1 | 21 | 3706 | 273 | 0 | 0 | 1, 1, 1, 0 | 268, 21 |
+| sg13g2_mux2_1 | 6 | 725 | 69 | 0 | 0 | 1, 1, 1, 0 | 116, 11 |
+| sg13g2_xnor2_1 | 4 | 498 | 44 | 0 | 0 | 1, 1, 1, 0 | 44, 4 |
+| sg13g2_nor3_1 | 3 | 715 | 45 | 0 | 0 | 1, 1, 1, 0 | 32, 2 |
+| sg13g2_buf_8 | 1 | 72 | 8 | 0 | 0 | 1, 1, 1, 0 | 4, 1 |
+| sg13g2_inv_1 | 1 | 156 | 12 | 0 | 0 | 1, 1, 1, 0 | 3, 0 |
+| sg13g2_nand2_1 | 2 | 350 | 27 | 0 | 0 | 1, 1, 1, 0 | 12, 1 |
 
-Characterisation of the corner took 1154 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 559 CPU seconds, ngspice and Python together.
 
-Signoff's kit median over the written library at fast_1p65V_m40C: 2.35%.
+Signoff's kit median over the written library at fast_1p65V_m40C: 2.39%.
 
 ## Pin capacitance
 
@@ -58,7 +58,7 @@ A pin's capacitance for an edge is the input charge from the start of the edge t
 
 | Cell | Pin | Rise (fF) | Fall (fF) | Capacitance (fF) | Whole swing (fF) | Over whole swing | Kit (fF) | Over kit |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| sg13g2_o21ai_1 | A1 | 3.764 | 3.665 | 3.714 | 4.264 | 0.871 | 3.832 | 0.969 |
+| sg13g2_o21ai_1 | A1 | 3.763 | 3.665 | 3.714 | 4.264 | 0.871 | 3.832 | 0.969 |
 | sg13g2_o21ai_1 | A2 | 3.782 | 3.147 | 3.464 | 4.353 | 0.796 | 3.728 | 0.929 |
 | sg13g2_o21ai_1 | B1 | 3.402 | 3.291 | 3.347 | 4.429 | 0.756 | 3.536 | 0.946 |
 | sg13g2_a221oi_1 | A1 | 2.942 | 3.334 | 3.138 | 3.919 | 0.801 | 3.309 | 0.948 |
@@ -72,7 +72,7 @@ A pin's capacitance for an edge is the input charge from the start of the edge t
 | sg13g2_xnor2_1 | A | 5.936 | 5.834 | 5.885 | 6.342 | 0.928 | 6.447 | 0.913 |
 | sg13g2_xnor2_1 | B | 5.442 | 5.715 | 5.578 | 5.840 | 0.955 | 5.653 | 0.987 |
 | sg13g2_nor3_1 | A | 3.054 | 3.465 | 3.259 | 3.992 | 0.816 | 3.393 | 0.961 |
-| sg13g2_nor3_1 | B | 3.074 | 3.267 | 3.171 | 4.001 | 0.792 | 3.375 | 0.939 |
+| sg13g2_nor3_1 | B | 3.074 | 3.267 | 3.170 | 4.001 | 0.792 | 3.375 | 0.939 |
 | sg13g2_nor3_1 | C | 3.098 | 2.840 | 2.969 | 4.089 | 0.726 | 3.200 | 0.928 |
 | sg13g2_buf_8 | A | 8.660 | 8.282 | 8.471 | 10.493 | 0.807 | 9.727 | 0.871 |
 | sg13g2_inv_1 | A | 3.035 | 2.961 | 2.998 | 4.017 | 0.746 | 3.168 | 0.946 |
@@ -85,7 +85,7 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 
 | Cell | State | Rise (fF) | Rise spread (fF) | Greatest rise at | Fall (fF) | Fall spread (fF) | Greatest fall at |
 |---|---|---:|---|---|---:|---|---|
-| sg13g2_o21ai_1 | A1__A20_B11 | 3.764 | 3.210 to 4.314 | 2.507 ns, 1 fF | 3.665 | 3.082 to 3.838 | 2.507 ns, 1 fF |
+| sg13g2_o21ai_1 | A1__A20_B11 | 3.763 | 3.210 to 4.314 | 2.507 ns, 1 fF | 3.665 | 3.082 to 3.838 | 2.507 ns, 1 fF |
 | sg13g2_o21ai_1 | A2__A10_B11 | 3.782 | 2.975 to 5.045 | 2.507 ns, 1 fF | 3.147 | 2.965 to 3.332 | 2.507 ns, 1 fF |
 | sg13g2_o21ai_1 | B1__A10_A21 | 3.364 | 3.087 to 4.056 | 2.507 ns, 1 fF | 3.291 | 2.980 to 3.877 | 2.507 ns, 1 fF |
 | sg13g2_o21ai_1 | B1__A11_A20 | 3.359 | 3.122 to 3.947 | 2.507 ns, 1 fF | 3.291 | 2.980 to 3.870 | 2.507 ns, 1 fF |
@@ -102,7 +102,7 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 | sg13g2_a221oi_1 | B2__A10_A20_B11_C10 | 3.365 | 2.765 to 3.819 | 2.507 ns, 1 fF | 3.239 | 2.733 to 3.422 | 2.507 ns, 1 fF |
 | sg13g2_a221oi_1 | B2__A10_A21_B11_C10 | 3.365 | 2.722 to 3.940 | 2.507 ns, 1 fF | 3.185 | 2.693 to 3.336 | 2.507 ns, 1 fF |
 | sg13g2_a221oi_1 | B2__A11_A20_B11_C10 | 3.365 | 2.723 to 3.925 | 2.507 ns, 1 fF | 3.185 | 2.696 to 3.331 | 2.507 ns, 1 fF |
-| sg13g2_a221oi_1 | C1__A10_A20_B10_B20 | 3.045 | 2.669 to 4.348 | 2.507 ns, 1 fF | 2.843 | 2.710 to 3.099 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A20_B10_B20 | 3.045 | 2.669 to 4.348 | 2.507 ns, 1 fF | 2.843 | 2.709 to 3.099 | 2.507 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A10_A20_B10_B21 | 3.047 | 2.609 to 4.595 | 2.507 ns, 1 fF | 2.807 | 2.674 to 3.008 | 2.507 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A10_A20_B11_B20 | 3.048 | 2.609 to 4.353 | 2.507 ns, 1 fF | 2.805 | 2.678 to 2.999 | 2.507 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A10_A21_B10_B20 | 3.046 | 2.637 to 4.595 | 2.507 ns, 1 fF | 2.810 | 2.695 to 3.009 | 2.507 ns, 1 fF |
@@ -110,7 +110,7 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 | sg13g2_a221oi_1 | C1__A10_A21_B11_B20 | 3.049 | 2.586 to 4.538 | 2.507 ns, 1 fF | 2.779 | 2.667 to 2.940 | 2.507 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A11_A20_B10_B20 | 3.047 | 2.637 to 4.353 | 2.507 ns, 1 fF | 2.809 | 2.698 to 3.000 | 2.507 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A11_A20_B10_B21 | 3.049 | 2.586 to 4.538 | 2.507 ns, 1 fF | 2.779 | 2.667 to 2.940 | 2.507 ns, 1 fF |
-| sg13g2_a221oi_1 | C1__A11_A20_B11_B20 | 3.049 | 2.587 to 4.360 | 2.507 ns, 1 fF | 2.778 | 2.672 to 2.935 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A11_A20_B11_B20 | 3.049 | 2.587 to 4.359 | 2.507 ns, 1 fF | 2.778 | 2.672 to 2.935 | 2.507 ns, 1 fF |
 | sg13g2_mux2_1 | A0__A10_S0 | 3.004 | 2.472 to 3.436 | 2.507 ns, 64.8 fF | 2.869 | 2.468 to 3.037 | 2.507 ns, 1 fF |
 | sg13g2_mux2_1 | A0__A11_S0 | 3.053 | 2.434 to 3.513 | 2.507 ns, 64.8 fF | 2.850 | 2.484 to 3.018 | 2.507 ns, 1 fF |
 | sg13g2_mux2_1 | A1__A00_S1 | 3.004 | 2.473 to 3.436 | 2.507 ns, 64.8 fF | 2.869 | 2.467 to 3.037 | 2.507 ns, 1 fF |
@@ -125,8 +125,8 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 | sg13g2_nor3_1 | B__A0_C0 | 3.074 | 2.726 to 4.223 | 2.507 ns, 1 fF | 3.267 | 2.705 to 3.409 | 2.507 ns, 1 fF |
 | sg13g2_nor3_1 | C__A0_B0 | 3.098 | 2.598 to 4.949 | 2.507 ns, 1 fF | 2.840 | 2.701 to 3.000 | 2.507 ns, 1 fF |
 | sg13g2_buf_8 | A | 8.660 | 7.590 to 9.512 | 2.507 ns, 180 fF | 8.282 | 7.476 to 8.979 | 2.507 ns, 64.8 fF |
-| sg13g2_inv_1 | A | 3.035 | 2.839 to 3.815 | 2.507 ns, 1 fF | 2.961 | 2.816 to 3.601 | 2.507 ns, 1 fF |
-| sg13g2_nand2_1 | A__B1 | 2.964 | 2.759 to 3.373 | 2.507 ns, 1 fF | 2.976 | 2.724 to 4.036 | 2.507 ns, 1 fF |
+| sg13g2_inv_1 | A | 3.035 | 2.837 to 3.815 | 2.507 ns, 1 fF | 2.961 | 2.816 to 3.601 | 2.507 ns, 1 fF |
+| sg13g2_nand2_1 | A__B1 | 2.964 | 2.759 to 3.373 | 2.507 ns, 1 fF | 2.976 | 2.723 to 4.036 | 2.507 ns, 1 fF |
 | sg13g2_nand2_1 | B__A1 | 3.376 | 2.812 to 3.755 | 2.507 ns, 1 fF | 2.953 | 2.810 to 3.499 | 2.507 ns, 1 fF |
 
 ## Lookups beyond the last slew index
@@ -135,7 +135,7 @@ No output transition of the 8 cells at the last load (0.3 pF) passes the last sl
 
 ## Driver waveforms
 
-7 rows per edge from 0.0186 ns to 2.507 ns, 0 of them added between base slews, after 5 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.085 of the bound (sg13g2_inv_1 A load 64.8 fF at 0.0576 ns). The generator took 12 CPU seconds.
+7 rows per edge from 0.0186 ns to 2.507 ns, 0 of them added between base slews, after 5 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.082 of the bound (sg13g2_inv_1 A load 64.8 fF at 0.0576 ns). The generator took 6 CPU seconds.
 
 Times from the 50% point in units of the row's 20% to 80% time, and the load of the inverter whose edge the row is.
 

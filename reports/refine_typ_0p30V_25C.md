@@ -1,6 +1,6 @@
 # Grid refinement at typ_0p30V_25C
 
-Made by `make refine` in the working tree of commit 3c1ba4d, with changes, on 2026-12-22, whose inv_1 A job failed at the level limit; that job and the merge then ran again by hand with make refine's own two commands, once cells across a sign change were let through and listed. The base points of every state run first and give the window
+Made by `make refine` in the working tree of commit 3c1ba4d, with changes, on 2026-12-22, whose inv_1 A job failed at the level limit; that job and the merge then ran again outside make, with make refine's own two commands, once cells across a sign change were let through and listed. The base points of every state run first and give the window
 estimates. Each level then probes the centres of the grid cells named by the level before (all
 cells at level 1). A centre whose error exceeds 0.5 of 5% or 2 ps has the midpoints of its
 edges probed as well, and the cell is split along each axis whose edge midpoint misses, or along

@@ -1,6 +1,6 @@
 # Threshold sensitivities
 
-Made by `make OUT=build CONFIG=mutad ARCS=all variation` from a build with the code of commit 532939e, on 2026-12-21 (the report itself ran at commit 916bc03 with only the pending list and documents changed). Every arc's k is the central difference of its delay over plus and minus 10 mV on one transistor at a time, in one ngspice process per cell and supply, at the arc's chain point and at the first, middle and last slew and load of the supply's base axes. A positive shift raises the threshold's magnitude. The relative k of eq. 3 is k over the nominal delay at the chain point.
+Made by `make OUT=build CONFIG=mutad ARCS=all variation` from a build with the code of commit 242fcd1 (whose working tree differed only in documents), on 2026-12-22. Every arc's k is the central difference of its delay over plus and minus 10 mV on one transistor at a time, in one ngspice process per cell and supply, at the arc's chain point and at the first, middle and last slew and load of the supply's base axes. A positive shift raises the threshold's magnitude. The relative k of eq. 3 is k over the nominal delay at the chain point.
 
 ## Threshold shift through delvto
 
@@ -31,7 +31,7 @@ Each arc below ran in ngspice as a chain of ten stages, each driving the next st
 
 | arc | supply (V) | worst middle stage (share of bound) | its edge | its error (%) | 10-stage path error, fall first / rise first (%) | gated | result |
 | --- | ---: | ---: | --- | ---: | ---: | --- | --- |
-| sg13g2_a221oi_1 A1__A21_B10_B20_C10 | 1.20 | 0.77 | fall | -3.8 | -0.7 / -1.7 | yes | pass |
+| sg13g2_a221oi_1 A1__A21_B10_B20_C10 | 1.20 | 0.71 | fall | -3.6 | -0.5 / -1.5 | yes | pass |
 | sg13g2_a221oi_1 A1__A21_B10_B21_C10 | 1.20 | 0.72 | fall | -3.6 | -0.4 / -1.4 | yes | pass |
 | sg13g2_a221oi_1 A1__A21_B11_B20_C10 | 1.20 | 0.48 | fall | -2.4 | -0.8 / -1.5 | yes | pass |
 | sg13g2_a221oi_1 A2__A11_B10_B20_C10 | 1.20 | 0.66 | fall | -3.3 | -0.8 / -1.4 | yes | pass |
@@ -53,30 +53,30 @@ Each arc below ran in ngspice as a chain of ten stages, each driving the next st
 | sg13g2_a221oi_1 C1__A11_A20_B10_B21 | 1.20 | 0.98 | fall | -4.9 | -1.5 / -2.1 | yes | pass |
 | sg13g2_a221oi_1 C1__A11_A20_B11_B20 | 1.20 | 0.74 | fall | -3.7 | -1.7 / -2.0 | yes | pass |
 | sg13g2_buf_8 A | 1.20 | 0.21 | rise | -1.1 | +0.3 / -0.4 | yes | pass |
-| sg13g2_inv_1 A | 1.20 | 0.64 | fall | -3.2 | -1.2 / -1.9 | yes | pass |
+| sg13g2_inv_1 A | 1.20 | 0.68 | fall | -3.4 | -1.1 / -1.9 | yes | pass |
 | sg13g2_inv_1 A | 1.00 | 0.70 | fall | -3.5 | -1.5 / -2.3 | yes | pass |
 | sg13g2_inv_1 A | 0.80 | 0.92 | rise | -4.6 | -2.2 / -2.9 | yes | pass |
 | sg13g2_inv_1 A | 0.60 | 1.38 | rise | -6.9 | -3.7 / -3.8 | yes | listed miss |
 | sg13g2_inv_1 A | 0.50 | 1.60 | rise | -8.0 | -4.8 / -4.2 | yes | listed miss |
 | sg13g2_inv_1 A | 0.40 | 1.61 | rise | -8.1 | -5.1 / -3.7 | yes | listed miss |
 | sg13g2_inv_1 A | 0.30 | 1.56 | rise | -7.8 | -4.2 / -2.5 | yes | listed miss |
-| sg13g2_mux2_1 A0__A10_S0 | 1.20 | 0.41 | rise | -2.1 | +1.3 / -1.5 | yes | pass |
+| sg13g2_mux2_1 A0__A10_S0 | 1.20 | 0.41 | rise | -2.0 | +1.3 / -1.5 | yes | pass |
 | sg13g2_mux2_1 A0__A11_S0 | 1.20 | 0.14 | rise | -0.7 | +0.6 / -0.1 | yes | pass |
 | sg13g2_mux2_1 A1__A00_S1 | 1.20 | 0.42 | rise | -2.1 | +1.3 / -1.5 | yes | pass |
 | sg13g2_mux2_1 A1__A01_S1 | 1.20 | 0.14 | rise | -0.7 | +0.6 / -0.1 | yes | pass |
 | sg13g2_mux2_1 S__A00_A11 | 1.20 | 0.56 | rise | -2.8 | -0.9 / -2.2 | yes | pass |
 | sg13g2_mux2_1 S__A01_A10 | 1.20 | 0.27 | fall | -1.4 | -0.8 / -0.9 | yes | pass |
-| sg13g2_nand2_1 A__B1 | 1.20 | 0.80 | rise | -4.0 | -1.3 / -1.2 | yes | pass |
+| sg13g2_nand2_1 A__B1 | 1.20 | 0.81 | rise | -4.0 | -1.3 / -1.2 | yes | pass |
 | sg13g2_nand2_1 A__B1 | 1.00 | 0.93 | rise | -4.6 | -1.4 / -1.1 | yes | pass |
 | sg13g2_nand2_1 A__B1 | 0.80 | 1.10 | rise | -5.5 | -1.8 / -1.3 | yes | listed miss |
 | sg13g2_nand2_1 A__B1 | 0.60 | 1.07 | rise | -5.4 | -1.7 / -0.7 | yes | listed miss |
 | sg13g2_nand2_1 A__B1 | 0.50 | 0.60 | rise | -3.0 | -0.5 / +1.1 | yes | pass |
 | sg13g2_nand2_1 A__B1 | 0.40 | 0.41 | fall | +2.1 | +1.0 / +3.0 | yes | pass |
-| sg13g2_nand2_1 A__B1 | 0.30 | 1.00 | rise | -5.0 | -0.8 / +1.0 | yes | pass |
-| sg13g2_nand2_1 B__A1 | 1.20 | 0.79 | rise | -3.9 | -1.7 / -1.4 | yes | pass |
+| sg13g2_nand2_1 A__B1 | 0.30 | 0.82 | rise | -4.1 | -0.4 / +1.4 | yes | pass |
+| sg13g2_nand2_1 B__A1 | 1.20 | 0.78 | rise | -3.9 | -1.7 / -1.4 | yes | pass |
 | sg13g2_nor3_1 A__B0_C0 | 1.20 | 0.87 | fall | -4.4 | -0.5 / -1.4 | yes | pass |
 | sg13g2_nor3_1 A__B0_C0 | 1.00 | 0.88 | fall | -4.4 | -0.4 / -1.6 | yes | pass |
-| sg13g2_nor3_1 A__B0_C0 | 0.80 | 0.83 | fall | -4.2 | -0.3 / -1.8 | yes | pass |
+| sg13g2_nor3_1 A__B0_C0 | 0.80 | 0.84 | fall | -4.2 | -0.3 / -1.8 | yes | pass |
 | sg13g2_nor3_1 A__B0_C0 | 0.60 | 0.49 | fall | -2.5 | +0.2 / -1.2 | yes | pass |
 | sg13g2_nor3_1 A__B0_C0 | 0.50 | 0.35 | rise | -1.7 | +0.4 / -0.7 | yes | pass |
 | sg13g2_nor3_1 A__B0_C0 | 0.40 | 0.61 | rise | -3.1 | -1.1 / -1.6 | yes | pass |
@@ -103,29 +103,29 @@ sg13g2_a221oi_1 C1__A10_A20_B10_B20 at typ_1p20V_25C ran in ngspice as a chain o
 
 | Stage | Edge | ngspice delay (ps) | Chain delay (ps) | Chain - ngspice (ps) | (%) | Of bound | ngspice transition (ps) | Chain transition (ps) | Checked |
 |---:|---|---:|---:|---:|---:|---:|---:|---:|---|
-| 1 | rise | 109.7 | 113.9 | +4.2 | +3.8 | 0.76 | 119.0 | 115.3 | - |
+| 1 | rise | 109.7 | 113.9 | +4.2 | +3.8 | 0.76 | 119.0 | 115.4 | - |
 | 1 | fall | 86.4 | 90.5 | +4.0 | +4.7 | 0.94 | 51.3 | 61.5 | - |
-| 2 | rise | 107.5 | 113.9 | +6.4 | +5.9 | 1.18 | 120.7 | 115.3 | - |
+| 2 | rise | 107.5 | 113.9 | +6.4 | +5.9 | 1.18 | 120.7 | 115.4 | - |
 | 2 | fall | 95.2 | 90.5 | -4.7 | -5.0 | 0.99 | 66.6 | 61.5 | - |
-| 3 | rise | 114.0 | 113.9 | -0.1 | -0.1 | 0.02 | 121.4 | 115.3 | - |
+| 3 | rise | 114.0 | 113.9 | -0.1 | -0.1 | 0.02 | 121.4 | 115.4 | - |
 | 3 | fall | 95.5 | 90.5 | -5.1 | -5.3 | 1.06 | 66.8 | 61.5 | - |
-| 4 | rise | 114.0 | 113.9 | -0.1 | -0.1 | 0.02 | 121.4 | 115.3 | pass |
+| 4 | rise | 114.0 | 113.9 | -0.1 | -0.1 | 0.02 | 121.4 | 115.4 | pass |
 | 4 | fall | 95.5 | 90.5 | -5.1 | -5.3 | 1.06 | 66.8 | 61.5 | FAIL |
-| 5 | rise | 114.1 | 113.9 | -0.2 | -0.1 | 0.03 | 121.5 | 115.3 | pass |
-| 5 | fall | 95.6 | 90.5 | -5.1 | -5.3 | 1.07 | 66.8 | 61.5 | FAIL |
-| 6 | rise | 114.1 | 113.9 | -0.1 | -0.1 | 0.03 | 121.4 | 115.3 | pass |
-| 6 | fall | 95.6 | 90.5 | -5.1 | -5.3 | 1.07 | 66.8 | 61.5 | FAIL |
-| 7 | rise | 114.1 | 113.9 | -0.1 | -0.1 | 0.03 | 121.4 | 115.3 | pass |
+| 5 | rise | 114.1 | 113.9 | -0.1 | -0.1 | 0.03 | 121.5 | 115.4 | pass |
+| 5 | fall | 95.6 | 90.5 | -5.1 | -5.3 | 1.06 | 66.8 | 61.5 | FAIL |
+| 6 | rise | 114.1 | 113.9 | -0.1 | -0.1 | 0.02 | 121.4 | 115.4 | pass |
+| 6 | fall | 95.6 | 90.5 | -5.1 | -5.3 | 1.06 | 66.8 | 61.5 | FAIL |
+| 7 | rise | 114.1 | 113.9 | -0.1 | -0.1 | 0.03 | 121.4 | 115.4 | pass |
 | 7 | fall | 95.6 | 90.5 | -5.1 | -5.3 | 1.07 | 66.8 | 61.5 | FAIL |
-| 8 | rise | 114.1 | 113.9 | -0.2 | -0.1 | 0.03 | 121.5 | 115.3 | - |
-| 8 | fall | 95.6 | 90.5 | -5.1 | -5.3 | 1.07 | 66.8 | 61.5 | - |
-| 9 | rise | 114.1 | 113.9 | -0.1 | -0.1 | 0.03 | 121.4 | 115.3 | - |
-| 9 | fall | 95.5 | 90.5 | -5.1 | -5.3 | 1.06 | 66.8 | 61.5 | - |
-| 10 | rise | 114.0 | 113.9 | -0.1 | -0.1 | 0.02 | 122.7 | 115.3 | - |
+| 8 | rise | 114.1 | 113.9 | -0.1 | -0.1 | 0.02 | 121.4 | 115.4 | - |
+| 8 | fall | 95.6 | 90.5 | -5.1 | -5.3 | 1.06 | 66.8 | 61.5 | - |
+| 9 | rise | 114.1 | 113.9 | -0.1 | -0.1 | 0.02 | 121.4 | 115.4 | - |
+| 9 | fall | 95.6 | 90.5 | -5.1 | -5.3 | 1.06 | 66.8 | 61.5 | - |
+| 10 | rise | 114.0 | 113.9 | -0.1 | -0.1 | 0.02 | 122.7 | 115.4 | - |
 | 10 | fall | 95.5 | 90.5 | -5.1 | -5.3 | 1.06 | 66.9 | 61.5 | - |
 
-Path of 10 stages, first output fall: ngspice 1032.3 ps, chain point 1021.8 ps (-1.0%).
-Path of 10 stages, first output rise: ngspice 1043.3 ps, chain point 1021.8 ps (-2.1%).
+Path of 10 stages, first output fall: ngspice 1032.3 ps, chain point 1021.9 ps (-1.0%).
+Path of 10 stages, first output rise: ngspice 1043.3 ps, chain point 1021.9 ps (-2.1%).
 
 Check failed; worst middle stage at 1.07 of its bound. Chain point: negative_unate, load 10.80 fF.
 
@@ -133,26 +133,26 @@ sg13g2_a221oi_1 C1__A10_A20_B10_B21 at typ_1p20V_25C ran in ngspice as a chain o
 
 | Stage | Edge | ngspice delay (ps) | Chain delay (ps) | Chain - ngspice (ps) | (%) | Of bound | ngspice transition (ps) | Chain transition (ps) | Checked |
 |---:|---|---:|---:|---:|---:|---:|---:|---:|---|
-| 1 | rise | 133.2 | 137.3 | +4.0 | +3.0 | 0.61 | 152.1 | 144.7 | - |
-| 1 | fall | 97.4 | 100.5 | +3.0 | +3.1 | 0.62 | 57.9 | 67.5 | - |
-| 2 | rise | 130.2 | 137.3 | +7.1 | +5.4 | 1.08 | 153.3 | 144.7 | - |
-| 2 | fall | 106.1 | 100.5 | -5.6 | -5.3 | 1.06 | 73.6 | 67.5 | - |
+| 1 | rise | 133.2 | 137.3 | +4.1 | +3.0 | 0.61 | 152.1 | 144.7 | - |
+| 1 | fall | 97.4 | 100.5 | +3.0 | +3.1 | 0.62 | 57.9 | 67.6 | - |
+| 2 | rise | 130.2 | 137.3 | +7.1 | +5.4 | 1.09 | 153.3 | 144.7 | - |
+| 2 | fall | 106.1 | 100.5 | -5.6 | -5.3 | 1.06 | 73.6 | 67.6 | - |
 | 3 | rise | 136.9 | 137.3 | +0.4 | +0.3 | 0.06 | 154.0 | 144.7 | - |
-| 3 | fall | 106.4 | 100.5 | -5.9 | -5.5 | 1.11 | 73.7 | 67.5 | - |
-| 4 | rise | 136.9 | 137.3 | +0.3 | +0.3 | 0.05 | 154.0 | 144.7 | pass |
-| 4 | fall | 106.4 | 100.5 | -5.9 | -5.5 | 1.11 | 73.8 | 67.5 | FAIL |
-| 5 | rise | 136.9 | 137.3 | +0.3 | +0.2 | 0.05 | 154.0 | 144.7 | pass |
-| 5 | fall | 106.4 | 100.5 | -5.9 | -5.5 | 1.11 | 73.8 | 67.5 | FAIL |
-| 6 | rise | 136.9 | 137.3 | +0.3 | +0.2 | 0.05 | 154.0 | 144.7 | pass |
-| 6 | fall | 106.4 | 100.5 | -5.9 | -5.5 | 1.11 | 73.8 | 67.5 | FAIL |
-| 7 | rise | 136.9 | 137.3 | +0.3 | +0.2 | 0.05 | 154.0 | 144.7 | pass |
-| 7 | fall | 106.4 | 100.5 | -5.9 | -5.5 | 1.11 | 73.8 | 67.5 | FAIL |
-| 8 | rise | 136.9 | 137.3 | +0.3 | +0.2 | 0.05 | 154.0 | 144.7 | - |
-| 8 | fall | 106.4 | 100.5 | -5.9 | -5.5 | 1.11 | 73.8 | 67.5 | - |
-| 9 | rise | 136.9 | 137.3 | +0.3 | +0.2 | 0.05 | 154.0 | 144.7 | - |
-| 9 | fall | 106.4 | 100.5 | -5.9 | -5.5 | 1.11 | 73.8 | 67.5 | - |
+| 3 | fall | 106.4 | 100.5 | -5.9 | -5.5 | 1.11 | 73.7 | 67.6 | - |
+| 4 | rise | 136.9 | 137.3 | +0.4 | +0.3 | 0.05 | 154.0 | 144.7 | pass |
+| 4 | fall | 106.4 | 100.5 | -5.9 | -5.5 | 1.11 | 73.8 | 67.6 | FAIL |
+| 5 | rise | 136.9 | 137.3 | +0.3 | +0.3 | 0.05 | 154.0 | 144.7 | pass |
+| 5 | fall | 106.4 | 100.5 | -5.9 | -5.5 | 1.11 | 73.8 | 67.6 | FAIL |
+| 6 | rise | 136.9 | 137.3 | +0.3 | +0.3 | 0.05 | 154.0 | 144.7 | pass |
+| 6 | fall | 106.4 | 100.5 | -5.9 | -5.5 | 1.11 | 73.8 | 67.6 | FAIL |
+| 7 | rise | 136.9 | 137.3 | +0.3 | +0.3 | 0.05 | 154.0 | 144.7 | pass |
+| 7 | fall | 106.4 | 100.5 | -5.9 | -5.5 | 1.11 | 73.8 | 67.6 | FAIL |
+| 8 | rise | 136.9 | 137.3 | +0.3 | +0.3 | 0.05 | 154.0 | 144.7 | - |
+| 8 | fall | 106.4 | 100.5 | -5.9 | -5.5 | 1.11 | 73.8 | 67.6 | - |
+| 9 | rise | 136.9 | 137.3 | +0.3 | +0.3 | 0.05 | 154.0 | 144.7 | - |
+| 9 | fall | 106.4 | 100.5 | -5.9 | -5.5 | 1.11 | 73.8 | 67.6 | - |
 | 10 | rise | 136.9 | 137.3 | +0.4 | +0.3 | 0.05 | 156.1 | 144.7 | - |
-| 10 | fall | 106.4 | 100.5 | -5.9 | -5.5 | 1.11 | 73.9 | 67.5 | - |
+| 10 | fall | 106.4 | 100.5 | -5.9 | -5.5 | 1.11 | 73.9 | 67.6 | - |
 
 Path of 10 stages, first output fall: ngspice 1200.9 ps, chain point 1188.8 ps (-1.0%).
 Path of 10 stages, first output rise: ngspice 1212.5 ps, chain point 1188.8 ps (-2.0%).
@@ -167,9 +167,9 @@ sg13g2_a221oi_1 C1__A10_A21_B10_B20 at typ_1p20V_25C ran in ngspice as a chain o
 | 1 | fall | 98.0 | 100.9 | +3.0 | +3.0 | 0.60 | 58.4 | 67.9 | - |
 | 2 | rise | 127.2 | 134.4 | +7.2 | +5.7 | 1.13 | 155.2 | 146.1 | - |
 | 2 | fall | 107.0 | 100.9 | -6.1 | -5.7 | 1.14 | 74.6 | 67.9 | - |
-| 3 | rise | 134.2 | 134.4 | +0.2 | +0.1 | 0.03 | 155.7 | 146.1 | - |
+| 3 | rise | 134.2 | 134.4 | +0.2 | +0.2 | 0.03 | 155.7 | 146.1 | - |
 | 3 | fall | 107.3 | 100.9 | -6.3 | -5.9 | 1.18 | 74.8 | 67.9 | - |
-| 4 | rise | 134.3 | 134.4 | +0.2 | +0.1 | 0.02 | 155.7 | 146.1 | pass |
+| 4 | rise | 134.3 | 134.4 | +0.2 | +0.1 | 0.03 | 155.7 | 146.1 | pass |
 | 4 | fall | 107.3 | 100.9 | -6.3 | -5.9 | 1.18 | 74.8 | 67.9 | FAIL |
 | 5 | rise | 134.3 | 134.4 | +0.2 | +0.1 | 0.02 | 155.7 | 146.1 | pass |
 | 5 | fall | 107.3 | 100.9 | -6.3 | -5.9 | 1.18 | 74.8 | 67.9 | FAIL |
@@ -196,7 +196,7 @@ sg13g2_a221oi_1 C1__A10_A21_B10_B21 at typ_1p20V_25C ran in ngspice as a chain o
 | 1 | rise | 154.1 | 158.1 | +4.0 | +2.6 | 0.52 | 187.6 | 175.2 | - |
 | 1 | fall | 107.7 | 109.7 | +2.0 | +1.8 | 0.37 | 65.1 | 73.6 | - |
 | 2 | rise | 150.8 | 158.1 | +7.3 | +4.8 | 0.97 | 188.5 | 175.2 | - |
-| 2 | fall | 116.6 | 109.7 | -6.9 | -5.9 | 1.18 | 81.1 | 73.6 | - |
+| 2 | fall | 116.6 | 109.7 | -6.9 | -5.9 | 1.19 | 81.1 | 73.6 | - |
 | 3 | rise | 157.5 | 158.1 | +0.6 | +0.4 | 0.07 | 188.9 | 175.2 | - |
 | 3 | fall | 116.8 | 109.7 | -7.1 | -6.1 | 1.22 | 81.2 | 73.6 | - |
 | 4 | rise | 157.5 | 158.1 | +0.6 | +0.4 | 0.07 | 188.9 | 175.2 | pass |
@@ -254,28 +254,28 @@ sg13g2_inv_1 A at typ_0p50V_25C ran in ngspice as a chain of 10 stages, each loa
 | Stage | Edge | ngspice delay (ps) | Chain delay (ps) | Chain - ngspice (ps) | (%) | Of bound | ngspice transition (ps) | Chain transition (ps) | Checked |
 |---:|---|---:|---:|---:|---:|---:|---:|---:|---|
 | 1 | rise | 1732.1 | 1986.3 | +254.2 | +14.7 | 2.94 | 973.4 | 1051.7 | - |
-| 1 | fall | 1790.1 | 2013.8 | +223.7 | +12.5 | 2.50 | 1376.8 | 1402.2 | - |
+| 1 | fall | 1790.1 | 2013.8 | +223.7 | +12.5 | 2.50 | 1376.8 | 1402.1 | - |
 | 2 | rise | 2087.3 | 1986.3 | -100.9 | -4.8 | 0.97 | 1148.3 | 1051.7 | - |
-| 2 | fall | 2031.5 | 2013.8 | -17.6 | -0.9 | 0.17 | 1495.5 | 1402.2 | - |
-| 3 | rise | 2158.6 | 1986.3 | -172.2 | -8.0 | 1.60 | 1156.9 | 1051.7 | - |
-| 3 | fall | 2120.8 | 2013.8 | -107.0 | -5.0 | 1.01 | 1500.6 | 1402.2 | - |
+| 2 | fall | 2031.5 | 2013.8 | -17.7 | -0.9 | 0.17 | 1495.5 | 1402.1 | - |
+| 3 | rise | 2158.6 | 1986.3 | -172.3 | -8.0 | 1.60 | 1156.9 | 1051.7 | - |
+| 3 | fall | 2120.8 | 2013.8 | -107.0 | -5.0 | 1.01 | 1500.6 | 1402.1 | - |
 | 4 | rise | 2159.0 | 1986.3 | -172.6 | -8.0 | 1.60 | 1157.1 | 1051.7 | FAIL |
-| 4 | fall | 2122.3 | 2013.8 | -108.5 | -5.1 | 1.02 | 1500.5 | 1402.2 | FAIL |
+| 4 | fall | 2122.3 | 2013.8 | -108.5 | -5.1 | 1.02 | 1500.5 | 1402.1 | FAIL |
 | 5 | rise | 2159.0 | 1986.3 | -172.7 | -8.0 | 1.60 | 1157.1 | 1051.7 | FAIL |
-| 5 | fall | 2122.5 | 2013.8 | -108.6 | -5.1 | 1.02 | 1500.6 | 1402.2 | FAIL |
+| 5 | fall | 2122.5 | 2013.8 | -108.7 | -5.1 | 1.02 | 1500.6 | 1402.1 | FAIL |
 | 6 | rise | 2159.0 | 1986.3 | -172.7 | -8.0 | 1.60 | 1157.0 | 1051.7 | FAIL |
-| 6 | fall | 2122.4 | 2013.8 | -108.6 | -5.1 | 1.02 | 1500.7 | 1402.2 | FAIL |
+| 6 | fall | 2122.4 | 2013.8 | -108.6 | -5.1 | 1.02 | 1500.7 | 1402.1 | FAIL |
 | 7 | rise | 2158.9 | 1986.3 | -172.6 | -8.0 | 1.60 | 1156.9 | 1051.7 | FAIL |
-| 7 | fall | 2122.4 | 2013.8 | -108.6 | -5.1 | 1.02 | 1500.7 | 1402.2 | FAIL |
+| 7 | fall | 2122.4 | 2013.8 | -108.6 | -5.1 | 1.02 | 1500.7 | 1402.1 | FAIL |
 | 8 | rise | 2158.9 | 1986.3 | -172.6 | -8.0 | 1.60 | 1157.0 | 1051.7 | - |
-| 8 | fall | 2122.3 | 2013.8 | -108.5 | -5.1 | 1.02 | 1500.6 | 1402.2 | - |
+| 8 | fall | 2122.4 | 2013.8 | -108.6 | -5.1 | 1.02 | 1500.6 | 1402.1 | - |
 | 9 | rise | 2159.0 | 1986.3 | -172.7 | -8.0 | 1.60 | 1157.2 | 1051.7 | - |
-| 9 | fall | 2122.4 | 2013.8 | -108.6 | -5.1 | 1.02 | 1500.6 | 1402.2 | - |
-| 10 | rise | 2158.0 | 1986.3 | -171.6 | -8.0 | 1.59 | 1156.0 | 1051.7 | - |
-| 10 | fall | 2120.8 | 2013.8 | -106.9 | -5.0 | 1.01 | 1500.0 | 1402.2 | - |
+| 9 | fall | 2122.4 | 2013.8 | -108.6 | -5.1 | 1.02 | 1500.6 | 1402.1 | - |
+| 10 | rise | 2158.0 | 1986.3 | -171.7 | -8.0 | 1.59 | 1156.0 | 1051.7 | - |
+| 10 | fall | 2120.7 | 2013.8 | -107.0 | -5.0 | 1.01 | 1500.0 | 1402.1 | - |
 
-Path of 10 stages, first output fall: ngspice 21000.3 ps, chain point 20000.8 ps (-4.8%).
-Path of 10 stages, first output rise: ngspice 20886.9 ps, chain point 20000.8 ps (-4.2%).
+Path of 10 stages, first output fall: ngspice 21000.3 ps, chain point 20000.5 ps (-4.8%).
+Path of 10 stages, first output rise: ngspice 20886.9 ps, chain point 20000.5 ps (-4.2%).
 
 Check failed; worst middle stage at 1.60 of its bound. Chain point: negative_unate, load 9.11 fF.
 
@@ -286,26 +286,26 @@ sg13g2_inv_1 A at typ_0p40V_25C ran in ngspice as a chain of 10 stages, each loa
 | 1 | rise | 11103.9 | 13319.9 | +2216.0 | +20.0 | 3.99 | 5208.3 | 6019.1 | - |
 | 1 | fall | 11599.1 | 12755.2 | +1156.1 | +10.0 | 1.99 | 10033.7 | 10071.1 | - |
 | 2 | rise | 14128.9 | 13319.9 | -809.1 | -5.7 | 1.15 | 6879.2 | 6019.1 | - |
-| 2 | fall | 12561.6 | 12755.2 | +193.6 | +1.5 | 0.31 | 10605.8 | 10071.1 | - |
+| 2 | fall | 12561.6 | 12755.2 | +193.7 | +1.5 | 0.31 | 10605.8 | 10071.1 | - |
 | 3 | rise | 14489.1 | 13319.9 | -1169.3 | -8.1 | 1.61 | 6931.8 | 6019.1 | - |
 | 3 | fall | 13425.9 | 12755.2 | -670.7 | -5.0 | 1.00 | 10630.2 | 10071.1 | - |
 | 4 | rise | 14488.2 | 13319.9 | -1168.3 | -8.1 | 1.61 | 6934.7 | 6019.1 | FAIL |
 | 4 | fall | 13437.3 | 12755.2 | -682.1 | -5.1 | 1.02 | 10630.9 | 10071.1 | FAIL |
 | 5 | rise | 14488.2 | 13319.9 | -1168.3 | -8.1 | 1.61 | 6934.4 | 6019.1 | FAIL |
-| 5 | fall | 13437.9 | 12755.2 | -682.7 | -5.1 | 1.02 | 10631.1 | 10071.1 | FAIL |
+| 5 | fall | 13437.9 | 12755.2 | -682.6 | -5.1 | 1.02 | 10631.1 | 10071.1 | FAIL |
 | 6 | rise | 14487.8 | 13319.9 | -1167.9 | -8.1 | 1.61 | 6934.6 | 6019.1 | FAIL |
 | 6 | fall | 13437.7 | 12755.2 | -682.5 | -5.1 | 1.02 | 10630.8 | 10071.1 | FAIL |
 | 7 | rise | 14487.9 | 13319.9 | -1168.1 | -8.1 | 1.61 | 6934.9 | 6019.1 | FAIL |
-| 7 | fall | 13438.0 | 12755.2 | -682.8 | -5.1 | 1.02 | 10631.4 | 10071.1 | FAIL |
-| 8 | rise | 14487.7 | 13319.9 | -1167.9 | -8.1 | 1.61 | 6933.5 | 6019.1 | - |
+| 7 | fall | 13438.0 | 12755.2 | -682.7 | -5.1 | 1.02 | 10631.4 | 10071.1 | FAIL |
+| 8 | rise | 14487.7 | 13319.9 | -1167.8 | -8.1 | 1.61 | 6933.5 | 6019.1 | - |
 | 8 | fall | 13437.9 | 12755.2 | -682.7 | -5.1 | 1.02 | 10631.3 | 10071.1 | - |
 | 9 | rise | 14487.8 | 13319.9 | -1167.9 | -8.1 | 1.61 | 6934.2 | 6019.1 | - |
 | 9 | fall | 13437.9 | 12755.2 | -682.7 | -5.1 | 1.02 | 10631.6 | 10071.1 | - |
 | 10 | rise | 14481.5 | 13319.9 | -1161.6 | -8.0 | 1.60 | 6925.5 | 6019.1 | - |
 | 10 | fall | 13426.1 | 12755.2 | -670.9 | -5.0 | 1.00 | 10633.1 | 10071.1 | - |
 
-Path of 10 stages, first output fall: ngspice 137412.8 ps, chain point 130375.3 ps (-5.1%).
-Path of 10 stages, first output rise: ngspice 135357.6 ps, chain point 130375.3 ps (-3.7%).
+Path of 10 stages, first output fall: ngspice 137412.8 ps, chain point 130375.5 ps (-5.1%).
+Path of 10 stages, first output rise: ngspice 135357.6 ps, chain point 130375.5 ps (-3.7%).
 
 Check failed; worst middle stage at 1.61 of its bound. Chain point: negative_unate, load 8.80 fF.
 
@@ -343,29 +343,29 @@ sg13g2_nand2_1 A__B1 at typ_0p80V_25C ran in ngspice as a chain of 10 stages, ea
 
 | Stage | Edge | ngspice delay (ps) | Chain delay (ps) | Chain - ngspice (ps) | (%) | Of bound | ngspice transition (ps) | Chain transition (ps) | Checked |
 |---:|---|---:|---:|---:|---:|---:|---:|---:|---|
-| 1 | rise | 232.1 | 249.9 | +17.7 | +7.6 | 1.53 | 132.2 | 153.8 | - |
+| 1 | rise | 232.1 | 249.9 | +17.8 | +7.6 | 1.53 | 132.2 | 153.8 | - |
 | 1 | fall | 275.4 | 298.0 | +22.6 | +8.2 | 1.64 | 228.8 | 233.1 | - |
-| 2 | rise | 260.9 | 249.9 | -11.1 | -4.2 | 0.85 | 164.3 | 153.8 | - |
+| 2 | rise | 260.9 | 249.9 | -11.0 | -4.2 | 0.85 | 164.3 | 153.8 | - |
 | 2 | fall | 287.8 | 298.0 | +10.2 | +3.6 | 0.71 | 238.4 | 233.1 | - |
 | 3 | rise | 264.3 | 249.9 | -14.4 | -5.4 | 1.09 | 165.4 | 153.8 | - |
 | 3 | fall | 299.1 | 298.0 | -1.1 | -0.4 | 0.08 | 239.5 | 233.1 | - |
-| 4 | rise | 264.4 | 249.9 | -14.5 | -5.5 | 1.10 | 165.4 | 153.8 | FAIL |
+| 4 | rise | 264.4 | 249.9 | -14.5 | -5.5 | 1.09 | 165.4 | 153.8 | FAIL |
 | 4 | fall | 299.4 | 298.0 | -1.4 | -0.5 | 0.09 | 239.5 | 233.1 | pass |
-| 5 | rise | 264.4 | 249.9 | -14.5 | -5.5 | 1.10 | 165.4 | 153.8 | FAIL |
+| 5 | rise | 264.4 | 249.9 | -14.5 | -5.5 | 1.09 | 165.4 | 153.8 | FAIL |
 | 5 | fall | 299.4 | 298.0 | -1.4 | -0.5 | 0.09 | 239.5 | 233.1 | pass |
 | 6 | rise | 264.4 | 249.9 | -14.5 | -5.5 | 1.10 | 165.4 | 153.8 | FAIL |
 | 6 | fall | 299.4 | 298.0 | -1.4 | -0.5 | 0.09 | 239.5 | 233.1 | pass |
-| 7 | rise | 264.4 | 249.9 | -14.5 | -5.5 | 1.10 | 165.4 | 153.8 | FAIL |
+| 7 | rise | 264.3 | 249.9 | -14.5 | -5.5 | 1.09 | 165.4 | 153.8 | FAIL |
 | 7 | fall | 299.4 | 298.0 | -1.4 | -0.5 | 0.09 | 239.5 | 233.1 | pass |
-| 8 | rise | 264.4 | 249.9 | -14.5 | -5.5 | 1.10 | 165.4 | 153.8 | - |
+| 8 | rise | 264.3 | 249.9 | -14.5 | -5.5 | 1.09 | 165.4 | 153.8 | - |
 | 8 | fall | 299.4 | 298.0 | -1.4 | -0.5 | 0.09 | 239.5 | 233.1 | - |
-| 9 | rise | 264.4 | 249.9 | -14.5 | -5.5 | 1.10 | 165.4 | 153.8 | - |
+| 9 | rise | 264.4 | 249.9 | -14.5 | -5.5 | 1.09 | 165.4 | 153.8 | - |
 | 9 | fall | 299.4 | 298.0 | -1.4 | -0.5 | 0.09 | 239.5 | 233.1 | - |
 | 10 | rise | 264.3 | 249.9 | -14.4 | -5.4 | 1.09 | 165.5 | 153.8 | - |
 | 10 | fall | 299.3 | 298.0 | -1.3 | -0.4 | 0.08 | 240.3 | 233.1 | - |
 
-Path of 10 stages, first output fall: ngspice 2790.9 ps, chain point 2739.3 ps (-1.8%).
-Path of 10 stages, first output rise: ngspice 2774.7 ps, chain point 2739.3 ps (-1.3%).
+Path of 10 stages, first output fall: ngspice 2790.9 ps, chain point 2739.4 ps (-1.8%).
+Path of 10 stages, first output rise: ngspice 2774.6 ps, chain point 2739.4 ps (-1.3%).
 
 Check failed; worst middle stage at 1.10 of its bound. Chain point: negative_unate, load 10.19 fF.
 
@@ -435,13 +435,13 @@ sg13g2_inv_1 A at typ_1p20V_25C: stage 1, driven by a ramp at the chain point's 
 
 | Stage 2 edge | Its slew | Quantity | Table | ngspice | Table - ngspice (%) | Of bound | Checked |
 |---|---:|---|---:|---:|---:|---:|---|
-| rise | 904.2 ps | delay | 217.9 ps | 225.3 ps | -3.3 | 0.66 | pass |
+| rise | 904.2 ps | delay | 217.8 ps | 225.3 ps | -3.3 | 0.66 | pass |
 | rise | 904.2 ps | transition | 198.4 ps | 215.8 ps | -8.1 | 1.61 | FAIL |
 | fall | 1.217 ns | delay | 252.6 ps | 259.8 ps | -2.8 | 0.55 | pass |
 | fall | 1.217 ns | transition | 217.3 ps | 235.2 ps | -7.6 | 1.52 | FAIL |
 
-Stage 1 fall transition into 302.7 fF from a 54.03 ps ramp: table 904.2 ps, ngspice 908.9 ps (-0.5%).
-Stage 1 rise transition into 302.7 fF from a 44.87 ps ramp: table 1.217 ns, ngspice 1.224 ns (-0.6%).
+Stage 1 fall transition into 302.7 fF from a 53.52 ps ramp: table 904.2 ps, ngspice 908.9 ps (-0.5%).
+Stage 1 rise transition into 302.7 fF from a 44.68 ps ramp: table 1.217 ns, ngspice 1.224 ns (-0.6%).
 
 Check failed; worst stage 2 figure at 1.61 of its bound.
 
@@ -468,7 +468,7 @@ sg13g2_nand2_1 A__B1 at typ_1p20V_25C, slew 0.3294 ns and load 64.8 fF:
 | Pin input | Charge to 50% (fF) | Delay-matched (fF) | Error (%) | Whole swing (fF) | Driver delay | Slew at the pin | Runs |
 |---|---:|---:|---:|---:|---:|---:|---:|
 | rise | 2.761 | 2.775 | +0.50 | 3.749 | 373.9 ps | 328.9 ps | 3 |
-| fall | 2.669 | 2.683 | +0.51 | 3.750 | 404.1 ps | 329.5 ps | 3 |
+| fall | 2.669 | 2.683 | +0.51 | 3.750 | 404.2 ps | 329.5 ps | 3 |
 
 sg13g2_nand2_1 A__B1 at typ_0p30V_25C, slew 816.9 ns and load 64.8 fF:
 
@@ -490,7 +490,7 @@ Each stage is loaded by four times the related pin's capacitance. In these inver
 
 | arc | supply (V) | load (fF) | rise driven by (ps) | fall driven by (ps) | cell_rise (ps) | cell_fall (ps) | 10-stage path (ps) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| sg13g2_inv_1 A | 1.20 | 10.91 | 44.87 | 54.03 | 62.21 | 62.09 | 621.5 |
+| sg13g2_inv_1 A | 1.20 | 10.91 | 44.68 | 53.52 | 62.37 | 61.97 | 621.7 |
 | sg13g2_inv_1 A | 1.00 | 10.63 | 63.44 | 73.71 | 92.32 | 94.31 | 933.1 |
 | sg13g2_inv_1 A | 0.80 | 10.20 | 117.6 | 126.6 | 176.1 | 185.3 | 1807 |
 | sg13g2_inv_1 A | 0.60 | 9.53 | 419.6 | 375 | 612.3 | 649.1 | 6307 |
@@ -503,10 +503,10 @@ Each stage is loaded by four times the related pin's capacitance. In these inver
 | sg13g2_nand2_1 A__B1 | 0.60 | 9.51 | 923.1 | 479 | 974.6 | 1139 | 1.057e+04 |
 | sg13g2_nand2_1 A__B1 | 0.50 | 9.10 | 3369 | 1449 | 3526 | 3948 | 3.737e+04 |
 | sg13g2_nand2_1 A__B1 | 0.40 | 8.79 | 2.577e+04 | 9725 | 2.563e+04 | 2.873e+04 | 2.718e+05 |
-| sg13g2_nand2_1 A__B1 | 0.30 | 8.72 | 3.006e+05 | 1.171e+05 | 2.473e+05 | 3.256e+05 | 2.864e+06 |
+| sg13g2_nand2_1 A__B1 | 0.30 | 8.72 | 3.006e+05 | 1.171e+05 | 2.496e+05 | 3.256e+05 | 2.876e+06 |
 | sg13g2_nor3_1 A__B0_C0 | 1.20 | 11.40 | 82.17 | 181.7 | 195.9 | 123.7 | 1598 |
 | sg13g2_nor3_1 A__B0_C0 | 1.00 | 10.83 | 113.3 | 250.6 | 290 | 195.2 | 2426 |
-| sg13g2_nor3_1 A__B0_C0 | 0.80 | 10.21 | 200.8 | 438.8 | 546.4 | 397.2 | 4718 |
+| sg13g2_nor3_1 A__B0_C0 | 0.80 | 10.21 | 200.8 | 438.6 | 546.8 | 397.2 | 4720 |
 | sg13g2_nor3_1 A__B0_C0 | 0.60 | 9.47 | 645.7 | 1335 | 1820 | 1440 | 1.63e+04 |
 | sg13g2_nor3_1 A__B0_C0 | 0.50 | 9.05 | 1983 | 3767 | 5485 | 4475 | 4.98e+04 |
 | sg13g2_nor3_1 A__B0_C0 | 0.40 | 8.80 | 1.308e+04 | 1.991e+04 | 3.178e+04 | 2.602e+04 | 2.89e+05 |
@@ -523,44 +523,44 @@ Each stage is loaded by four times the related pin's capacitance. In these inver
 
 | arc | edge | supply (V) | delay (ps) | k of the conducting devices (ps/mV) | relative k (1/V) | largest other |k| (ps/mV) |
 | --- | --- | ---: | ---: | --- | --- | ---: |
-| sg13g2_inv_1 A | rise | 1.20 | 62.73 | XP0 0.1156 | XP0 1.84 | 0.002208 |
+| sg13g2_inv_1 A | rise | 1.20 | 62.64 | XP0 0.1155 | XP0 1.84 | 0.002204 |
 | sg13g2_inv_1 A | rise | 1.00 | 92.77 | XP0 0.2253 | XP0 2.43 | 0.004532 |
-| sg13g2_inv_1 A | rise | 0.80 | 176.6 | XP0 0.6058 | XP0 3.43 | 0.01028 |
+| sg13g2_inv_1 A | rise | 0.80 | 176.6 | XP0 0.6059 | XP0 3.43 | 0.01028 |
 | sg13g2_inv_1 A | rise | 0.60 | 614.2 | XP0 3.301 | XP0 5.37 | 0.03903 |
-| sg13g2_inv_1 A | rise | 0.50 | 1995 | XP0 13.98 | XP0 7.01 | 0.1267 |
+| sg13g2_inv_1 A | rise | 0.50 | 1995 | XP0 13.98 | XP0 7.01 | 0.1266 |
 | sg13g2_inv_1 A | rise | 0.40 | 1.341e+04 | XP0 117.5 | XP0 8.76 | 0.9677 |
 | sg13g2_inv_1 A | rise | 0.30 | 1.399e+05 | XP0 1415 | XP0 10.1 | 14.5 |
-| sg13g2_inv_1 A | fall | 1.20 | 62.47 | XN0 0.125 | XN0 2 | 0.001416 |
+| sg13g2_inv_1 A | fall | 1.20 | 62.23 | XN0 0.1243 | XN0 2 | 0.001414 |
 | sg13g2_inv_1 A | fall | 1.00 | 94.69 | XN0 0.2474 | XN0 2.61 | 0.003588 |
-| sg13g2_inv_1 A | fall | 0.80 | 185.9 | XN0 0.6879 | XN0 3.7 | 0.009245 |
+| sg13g2_inv_1 A | fall | 0.80 | 185.9 | XN0 0.688 | XN0 3.7 | 0.009235 |
 | sg13g2_inv_1 A | fall | 0.60 | 651.6 | XN0 4.073 | XN0 6.25 | 0.04331 |
 | sg13g2_inv_1 A | fall | 0.50 | 2015 | XN0 19.4 | XN0 9.63 | 0.1757 |
 | sg13g2_inv_1 A | fall | 0.40 | 1.275e+04 | XN0 193.3 | XN0 15.2 | 1.692 |
 | sg13g2_inv_1 A | fall | 0.30 | 1.457e+05 | XN0 2620 | XN0 18 | 29.82 |
-| sg13g2_nand2_1 A__B1 | rise | 1.20 | 79.78 | XP0 0.1528 | XP0 1.91 | 0.000807 |
+| sg13g2_nand2_1 A__B1 | rise | 1.20 | 79.78 | XP0 0.1528 | XP0 1.91 | 0.0008071 |
 | sg13g2_nand2_1 A__B1 | rise | 1.00 | 123.2 | XP0 0.3003 | XP0 2.44 | 0.003754 |
 | sg13g2_nand2_1 A__B1 | rise | 0.80 | 250.9 | XP0 0.8242 | XP0 3.29 | 0.01082 |
 | sg13g2_nand2_1 A__B1 | rise | 0.60 | 979.8 | XP0 4.704 | XP0 4.8 | 0.04817 |
 | sg13g2_nand2_1 A__B1 | rise | 0.50 | 3539 | XP0 21.18 | XP0 5.99 | 0.1816 |
 | sg13g2_nand2_1 A__B1 | rise | 0.40 | 2.572e+04 | XP0 189.9 | XP0 7.38 | 1.588 |
 | sg13g2_nand2_1 A__B1 | rise | 0.30 | 2.518e+05 | XP0 2388 | XP0 9.48 | 15.83 |
-| sg13g2_nand2_1 A__B1 | fall | 1.20 | 94.57 | XN0 0.1647, XN1 0.04345 | XN0 1.74, XN1 0.459 | 0.002698 |
+| sg13g2_nand2_1 A__B1 | fall | 1.20 | 94.56 | XN0 0.1647, XN1 0.04345 | XN0 1.74, XN1 0.459 | 0.002698 |
 | sg13g2_nand2_1 A__B1 | fall | 1.00 | 146.8 | XN0 0.3298, XN1 0.1108 | XN0 2.25, XN1 0.755 | 0.006943 |
 | sg13g2_nand2_1 A__B1 | fall | 0.80 | 298.3 | XN0 0.9254, XN1 0.425 | XN0 3.1, XN1 1.42 | 0.01966 |
 | sg13g2_nand2_1 A__B1 | fall | 0.60 | 1140 | XN0 5.733, XN1 4.153 | XN0 5.03, XN1 3.64 | 0.1131 |
-| sg13g2_nand2_1 A__B1 | fall | 0.50 | 3948 | XN0 26.69, XN1 27.68 | XN0 6.76, XN1 7.01 | 0.54 |
+| sg13g2_nand2_1 A__B1 | fall | 0.50 | 3948 | XN0 26.69, XN1 27.68 | XN0 6.76, XN1 7.01 | 0.5396 |
 | sg13g2_nand2_1 A__B1 | fall | 0.40 | 2.873e+04 | XN0 248.4, XN1 326.6 | XN0 8.64, XN1 11.4 | 5.952 |
-| sg13g2_nand2_1 A__B1 | fall | 0.30 | 3.256e+05 | XN0 3256, XN1 3826 | XN0 10, XN1 11.8 | 82.27 |
+| sg13g2_nand2_1 A__B1 | fall | 0.30 | 3.256e+05 | XN0 3257, XN1 3826 | XN0 10, XN1 11.8 | 82.28 |
 | sg13g2_nor3_1 A__B0_C0 | rise | 1.20 | 196 | XP0 0.1955, XP1 0.1013, XP2 0.1645 | XP0 0.997, XP1 0.517, XP2 0.839 | 0.005761 |
 | sg13g2_nor3_1 A__B0_C0 | rise | 1.00 | 289.7 | XP0 0.3726, XP1 0.221, XP2 0.318 | XP0 1.29, XP1 0.763, XP2 1.1 | 0.009568 |
 | sg13g2_nor3_1 A__B0_C0 | rise | 0.80 | 546.9 | XP0 1.026, XP1 0.6908, XP2 0.8449 | XP0 1.88, XP1 1.26, XP2 1.54 | 0.0213 |
 | sg13g2_nor3_1 A__B0_C0 | rise | 0.60 | 1822 | XP0 6.048, XP1 4.495, XP2 4.432 | XP0 3.32, XP1 2.47, XP2 2.43 | 0.0857 |
 | sg13g2_nor3_1 A__B0_C0 | rise | 0.50 | 5491 | XP0 26.98, XP1 20.29, XP2 17.44 | XP0 4.91, XP1 3.7, XP2 3.18 | 0.277 |
-| sg13g2_nor3_1 A__B0_C0 | rise | 0.40 | 3.182e+04 | XP0 228.3, XP1 157, XP2 119.4 | XP0 7.17, XP1 4.94, XP2 3.75 | 1.852 |
+| sg13g2_nor3_1 A__B0_C0 | rise | 0.40 | 3.182e+04 | XP0 228.3, XP1 157, XP2 119.4 | XP0 7.18, XP1 4.94, XP2 3.75 | 1.852 |
 | sg13g2_nor3_1 A__B0_C0 | rise | 0.30 | 3.092e+05 | XP0 2641, XP1 1515, XP2 1177 | XP0 8.54, XP1 4.9, XP2 3.81 | 22.13 |
 | sg13g2_nor3_1 A__B0_C0 | fall | 1.20 | 124.1 | XN0 0.3112 | XN0 2.51 | 0.01122 |
 | sg13g2_nor3_1 A__B0_C0 | fall | 1.00 | 196.2 | XN0 0.5654 | XN0 2.88 | 0.0225 |
-| sg13g2_nor3_1 A__B0_C0 | fall | 0.80 | 400.2 | XN0 1.449 | XN0 3.62 | 0.06286 |
+| sg13g2_nor3_1 A__B0_C0 | fall | 0.80 | 400.1 | XN0 1.448 | XN0 3.62 | 0.06286 |
 | sg13g2_nor3_1 A__B0_C0 | fall | 0.60 | 1453 | XN0 7.539 | XN0 5.19 | 0.3037 |
 | sg13g2_nor3_1 A__B0_C0 | fall | 0.50 | 4498 | XN0 30.72 | XN0 6.83 | 1.037 |
 | sg13g2_nor3_1 A__B0_C0 | fall | 0.40 | 2.61e+04 | XN0 255.2 | XN0 9.78 | 6.905 |
@@ -572,13 +572,13 @@ Each stage is loaded by four times the related pin's capacitance. In these inver
 | sg13g2_xnor2_1 A__B0 | rise | 0.50 | 7703 | XP2 42.41, XP3 21.38 | XP2 5.51, XP3 2.78 | 1.129 |
 | sg13g2_xnor2_1 A__B0 | rise | 0.40 | 5.239e+04 | XP2 375.1, XP3 143.5 | XP2 7.16, XP3 2.74 | 7.182 |
 | sg13g2_xnor2_1 A__B0 | rise | 0.30 | 5.198e+05 | XP2 4620, XP3 1398 | XP2 8.89, XP3 2.69 | 85.91 |
-| sg13g2_xnor2_1 A__B0 | fall | 1.20 | 205.6 | XN2 0.3787, XN3 0.1376 | XN2 1.84, XN3 0.67 | 0.006786 |
+| sg13g2_xnor2_1 A__B0 | fall | 1.20 | 205.6 | XN2 0.3787, XN3 0.1376 | XN2 1.84, XN3 0.67 | 0.006785 |
 | sg13g2_xnor2_1 A__B0 | fall | 1.00 | 321.8 | XN2 0.7084, XN3 0.3091 | XN2 2.2, XN3 0.961 | 0.01733 |
 | sg13g2_xnor2_1 A__B0 | fall | 0.80 | 659.8 | XN2 1.908, XN3 0.9994 | XN2 2.89, XN3 1.51 | 0.05788 |
 | sg13g2_xnor2_1 A__B0 | fall | 0.60 | 2495 | XN2 11.85, XN3 6.986 | XN2 4.75, XN3 2.8 | 0.3448 |
 | sg13g2_xnor2_1 A__B0 | fall | 0.50 | 8325 | XN2 62.59, XN3 35.25 | XN2 7.52, XN3 4.23 | 1.432 |
 | sg13g2_xnor2_1 A__B0 | fall | 0.40 | 5.668e+04 | XN2 659.3, XN3 346.4 | XN2 11.6, XN3 6.11 | 10.84 |
-| sg13g2_xnor2_1 A__B0 | fall | 0.30 | 6.37e+05 | XN2 8128, XN3 4649 | XN2 12.8, XN3 7.3 | 104.3 |
+| sg13g2_xnor2_1 A__B0 | fall | 0.30 | 6.37e+05 | XN2 8128, XN3 4649 | XN2 12.8, XN3 7.3 | 104.2 |
 
 ## Relative k by supply
 
@@ -586,26 +586,26 @@ The relative k of eq. 3 of every arc of the build at its chain point, by supply,
 
 | supply (V) | arc class | device | on the path | median (1/V) | least | largest | off the path | median (1/V) | least | largest |
 | ---: | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| 1.20 | cell_rise | nMOS | 0 | - | - | - | 192 | -1.36e-12 | -0.118 | 1.35 |
-| 1.20 | cell_rise | pMOS | 105 | 0.779 | 0.0748 | 1.92 | 87 | 1.73e-06 | -0.096 | 0.637 |
+| 1.20 | cell_rise | nMOS | 0 | - | - | - | 192 | -1.43e-12 | -0.118 | 1.35 |
+| 1.20 | cell_rise | pMOS | 105 | 0.779 | 0.0748 | 1.92 | 87 | 1.73e-06 | -0.096 | 0.639 |
 | 1.20 | cell_fall | nMOS | 67 | 1.55 | 0.0999 | 2.65 | 125 | 5.73e-07 | -0.114 | 0.671 |
 | 1.20 | cell_fall | pMOS | 0 | - | - | - | 192 | 2.07e-07 | -0.182 | 1.31 |
-| 1.00 | cell_rise | nMOS | 0 | - | - | - | 192 | -4.24e-11 | -0.145 | 1.91 |
+| 1.00 | cell_rise | nMOS | 0 | - | - | - | 192 | -4.25e-11 | -0.145 | 1.91 |
 | 1.00 | cell_rise | pMOS | 105 | 1.01 | 0.12 | 2.45 | 87 | 2.84e-06 | -0.125 | 0.843 |
 | 1.00 | cell_fall | nMOS | 67 | 1.97 | 0.164 | 3.05 | 125 | 9.11e-07 | -0.141 | 0.844 |
 | 1.00 | cell_fall | pMOS | 0 | - | - | - | 192 | 1.88e-06 | -0.231 | 1.84 |
-| 0.80 | cell_rise | nMOS | 0 | - | - | - | 192 | -5.36e-12 | -0.201 | 3.12 |
-| 0.80 | cell_rise | pMOS | 105 | 1.41 | 0.22 | 3.43 | 87 | 5.62e-06 | -0.176 | 1.14 |
+| 0.80 | cell_rise | nMOS | 0 | - | - | - | 192 | -5.29e-12 | -0.201 | 3.12 |
+| 0.80 | cell_rise | pMOS | 105 | 1.41 | 0.22 | 3.43 | 87 | 5.62e-06 | -0.176 | 1.15 |
 | 0.80 | cell_fall | nMOS | 67 | 2.78 | 0.3 | 3.7 | 125 | 1.89e-06 | -0.173 | 1.17 |
 | 0.80 | cell_fall | pMOS | 0 | - | - | - | 192 | 1.21e-05 | -0.339 | 2.85 |
 | 0.60 | cell_rise | nMOS | 0 | - | - | - | 192 | -9.37e-11 | -0.361 | 6.41 |
 | 0.60 | cell_rise | pMOS | 105 | 2.37 | 0.442 | 5.37 | 87 | 1.77e-05 | -0.264 | 1.79 |
-| 0.60 | cell_fall | nMOS | 67 | 4.38 | 0.716 | 6.25 | 125 | 1.02e-05 | -0.213 | 2.01 |
-| 0.60 | cell_fall | pMOS | 0 | - | - | - | 192 | 5.77e-05 | -0.52 | 5.12 |
+| 0.60 | cell_fall | nMOS | 67 | 4.38 | 0.716 | 6.25 | 125 | 1.02e-05 | -0.212 | 2.01 |
+| 0.60 | cell_fall | pMOS | 0 | - | - | - | 192 | 5.87e-05 | -0.52 | 5.12 |
 | 0.50 | cell_rise | nMOS | 0 | - | - | - | 192 | -4.75e-10 | -0.578 | 10.4 |
 | 0.50 | cell_rise | pMOS | 105 | 3.18 | 0.617 | 7.01 | 87 | 4.69e-05 | -0.328 | 2.32 |
 | 0.50 | cell_fall | nMOS | 67 | 6.02 | 1.42 | 9.63 | 125 | 3.18e-05 | -0.227 | 3.13 |
-| 0.50 | cell_fall | pMOS | 0 | - | - | - | 192 | 0.000214 | -0.668 | 7.4 |
+| 0.50 | cell_fall | pMOS | 0 | - | - | - | 192 | 0.000214 | -0.668 | 7.39 |
 | 0.40 | cell_rise | nMOS | 0 | - | - | - | 192 | -6.97e-09 | -0.951 | 15.7 |
 | 0.40 | cell_rise | pMOS | 105 | 4.39 | 0.746 | 8.93 | 87 | 0.000219 | -0.386 | 2.86 |
 | 0.40 | cell_fall | nMOS | 67 | 9.06 | 2.94 | 15.2 | 125 | 0.000233 | -0.229 | 5.21 |
@@ -619,23 +619,23 @@ The relative k of eq. 3 of every arc of the build at its chain point, by supply,
 
 Devices on the conducting path from the output to its final rail, found from the netlist and the state, must have a positive k. Others are reported.
 
-The rule was applied at the chain point to 1204 conducting devices (every arc, edge and device on the path), and 0 missed it. 20031 figures of devices off the path are negative, which the rule allows. The most negative is -1.512e+04 ps/mV (sg13g2_inv_1 A fall XP0 at slew2_load0, 0.30 V). At the points of the 3 by 3 subset, 2 figures of conducting devices are not positive. They are reported and not gated:
+The rule was applied at the chain point to 1204 conducting devices (every arc, edge and device on the path), and 0 missed it. 20028 figures of devices off the path are negative, which the rule allows. The most negative is -1.513e+04 ps/mV (sg13g2_inv_1 A fall XP0 at slew2_load0, 0.30 V). At the points of the 3 by 3 subset, 2 figures of conducting devices are not positive. They are reported and not gated:
 
-- sg13g2_a221oi_1 typ_1p20V_25C A1__A21_B10_B20_C10 rise slew2_load0: XP4: k -4.279 ps/V
-- sg13g2_a221oi_1 typ_1p20V_25C A1__A21_B10_B20_C10 rise slew2_load0: XP1: k -4.279 ps/V
+- sg13g2_a221oi_1 typ_1p20V_25C A1__A21_B10_B20_C10 rise slew2_load0: XP4: k -4.28 ps/V
+- sg13g2_a221oi_1 typ_1p20V_25C A1__A21_B10_B20_C10 rise slew2_load0: XP1: k -4.28 ps/V
 
 | arc | supply (V) | XN0 on the path | XN0 k at the chain point (ps/mV) |
 | --- | ---: | --- | ---: |
 | sg13g2_a221oi_1 C1__A11_A20_B10_B20 fall | 1.20 | no | -0.003867 |
-| sg13g2_a221oi_1 C1__A11_A20_B10_B21 fall | 1.20 | no | -0.00454 |
-| sg13g2_a221oi_1 C1__A11_A20_B11_B20 fall | 1.20 | no | -0.004774 |
+| sg13g2_a221oi_1 C1__A11_A20_B10_B21 fall | 1.20 | no | -0.004539 |
+| sg13g2_a221oi_1 C1__A11_A20_B11_B20 fall | 1.20 | no | -0.004775 |
 | sg13g2_a221oi_1 C1__A11_A20_B10_B20 fall | 1.00 | no | -0.002493 |
 | sg13g2_a221oi_1 C1__A11_A20_B10_B21 fall | 1.00 | no | -0.002796 |
 | sg13g2_a221oi_1 C1__A11_A20_B11_B20 fall | 1.00 | no | -0.003003 |
 | sg13g2_a221oi_1 C1__A11_A20_B10_B20 fall | 0.80 | no | -0.001173 |
 | sg13g2_a221oi_1 C1__A11_A20_B10_B21 fall | 0.80 | no | -0.001355 |
-| sg13g2_a221oi_1 C1__A11_A20_B11_B20 fall | 0.80 | no | -0.001265 |
-| sg13g2_a221oi_1 C1__A11_A20_B10_B20 fall | 0.60 | no | -0.001334 |
+| sg13g2_a221oi_1 C1__A11_A20_B11_B20 fall | 0.80 | no | -0.001266 |
+| sg13g2_a221oi_1 C1__A11_A20_B10_B20 fall | 0.60 | no | -0.001333 |
 | sg13g2_a221oi_1 C1__A11_A20_B10_B21 fall | 0.60 | no | -0.001535 |
 | sg13g2_a221oi_1 C1__A11_A20_B11_B20 fall | 0.60 | no | -0.001439 |
 | sg13g2_a221oi_1 C1__A11_A20_B10_B20 fall | 0.50 | no | -0.004437 |
@@ -656,15 +656,15 @@ k of each conducting device interpolated bilinearly in log slew and log load fro
 | ---: | ---: | ---: | ---: | --- | ---: | ---: |
 | 1.20 | 172 | 142.6 | +241.5 | sg13g2_a221oi_1 C1__A10_A21_B10_B20 rise XP0 | 4.5 | +21.1 |
 | 1.00 | 172 | 149.2 | +234.4 | sg13g2_inv_1 A rise XP0 | 6.3 | +21.0 |
-| 0.80 | 172 | 154.4 | +245.2 | sg13g2_inv_1 A rise XP0 | 6.6 | +19.9 |
+| 0.80 | 172 | 154.4 | +244.9 | sg13g2_inv_1 A rise XP0 | 6.6 | +19.9 |
 | 0.60 | 172 | 163.1 | +257.5 | sg13g2_inv_1 A rise XP0 | 7.2 | +21.9 |
-| 0.50 | 172 | 172.9 | +268.9 | sg13g2_inv_1 A rise XP0 | 7.2 | +19.4 |
+| 0.50 | 172 | 172.9 | +268.8 | sg13g2_inv_1 A rise XP0 | 7.2 | +19.4 |
 | 0.40 | 172 | 182.3 | +274.9 | sg13g2_inv_1 A rise XP0 | 8.7 | +24.8 |
 | 0.30 | 172 | 188.6 | +263.1 | sg13g2_inv_1 A rise XP0 | 9.7 | +29.7 |
 
 ## Hand check
 
-The sg13g2_inv_1 fall at 1.20 V is timed by XN0 alone. With the alpha-power fit of that device (alpha 1.981, VT 445.6 mV) and the chain point's input ramp of 90.0 ps, the ramp's part of the delay is 26.0 ps and the device's share is 36.4 ps of 62.47 ps. The hand estimate of k is 0.1208 ps/mV against 0.125 ps/mV from ngspice, a ratio of 1.035, which must lie within a factor of 1.5 either way: pass.
+The sg13g2_inv_1 fall at 1.20 V is timed by XN0 alone. With the alpha-power fit of that device (alpha 1.981, VT 445.6 mV) and the chain point's input ramp of 89.2 ps, the ramp's part of the delay is 25.8 ps and the device's share is 36.4 ps of 62.23 ps. The hand estimate of k is 0.1206 ps/mV against 0.1243 ps/mV from ngspice, a ratio of 1.030, which must lie within a factor of 1.5 either way: pass.
 
 ## Large shift on the conducting nMOS
 
@@ -674,7 +674,7 @@ nor3_1 A falling with B and C low at its chain point, with +100 mV on XN0.
 | ---: | --- | --- | ---: | ---: | ---: |
 | 1.20 | sg13g2_nor3_1 A__B0_C0 fall | +100 mV on XN0 | 0.1241 | 0.1578 | 1.27 |
 | 1.00 | sg13g2_nor3_1 A__B0_C0 fall | +100 mV on XN0 | 0.1962 | 0.2612 | 1.33 |
-| 0.80 | sg13g2_nor3_1 A__B0_C0 fall | +100 mV on XN0 | 0.4002 | 0.5866 | 1.47 |
+| 0.80 | sg13g2_nor3_1 A__B0_C0 fall | +100 mV on XN0 | 0.4001 | 0.5865 | 1.47 |
 | 0.60 | sg13g2_nor3_1 A__B0_C0 fall | +100 mV on XN0 | 1.453 | 2.846 | 1.96 |
 | 0.50 | sg13g2_nor3_1 A__B0_C0 fall | +100 mV on XN0 | 4.498 | 14.47 | 3.22 |
 | 0.40 | sg13g2_nor3_1 A__B0_C0 fall | +100 mV on XN0 | 26.1 | 159.1 | 6.1 |
@@ -684,10 +684,10 @@ nor3_1 A falling with B and C low at its chain point, with +100 mV on XN0.
 
 | supply (V) | cells | states | shifted runs | retried | model loads | CPU (s) |
 | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| 1.20 | 8 | 43 | 16221 | 0 | 8 | 1580 |
-| 1.00 | 8 | 43 | 16221 | 0 | 8 | 1635 |
-| 0.80 | 8 | 43 | 16221 | 0 | 8 | 1667 |
-| 0.60 | 8 | 43 | 16221 | 0 | 8 | 1669 |
-| 0.50 | 8 | 43 | 16221 | 0 | 8 | 1596 |
-| 0.40 | 8 | 43 | 16221 | 0 | 8 | 1491 |
-| 0.30 | 8 | 43 | 16221 | 0 | 8 | 1340 |
+| 1.20 | 8 | 43 | 16221 | 0 | 8 | 744 |
+| 1.00 | 8 | 43 | 16221 | 0 | 8 | 800 |
+| 0.80 | 8 | 43 | 16221 | 0 | 8 | 791 |
+| 0.60 | 8 | 43 | 16221 | 0 | 8 | 763 |
+| 0.50 | 8 | 43 | 16221 | 0 | 8 | 734 |
+| 0.40 | 8 | 43 | 16221 | 0 | 8 | 705 |
+| 0.30 | 8 | 43 | 16221 | 0 | 8 | 650 |

@@ -1,56 +1,56 @@
 # Library at slow_1p08V_125C
 
-These figures come from one run of `make -k -j8 CONFIG=kit` (all eight cells at the kit's five other shipped corners, on cores 2 to 7 of an 8-core machine) with the code of commit 532939e, on 2026-12-21, right after the whole library's run in the same build folder. It ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/slow_1p08V_125C.toml`, which `make refine` generated (see `refine_slow_1p08V_125C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's slow_1p08V_125C tables, from signoff's `models/reference.slow_1p08V_125C.csv`, and the same figures with signoff's arcs items are in `errors_slow_1p08V_125C.md`.
+These figures come from the kit configuration's build (all eight cells at the kit's five other shipped corners) with the code of commit 242fcd1, on 2026-12-22, in the whole library's build folder: `make -k -j2 CONFIG=kit` on two cores beside the whole library's run, then, after an edit to a comment in a source file made make start some corners over, `make -k -j8 CONFIG=kit` twice; the first of those failed on two cells whose raw files also held transients of the stopped run, and the second rebuilt them and ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/slow_1p08V_125C.toml`, which `make refine` generated (see `refine_slow_1p08V_125C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's slow_1p08V_125C tables, from signoff's `models/reference.slow_1p08V_125C.csv`, and the same figures with signoff's arcs items are in `errors_slow_1p08V_125C.md`.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -1.94 | -4.40 | 0.39 | 1.89 |
-| sg13g2_o21ai_1 | cell_fall | -1.78 | -14.02 | 0.36 | 3.52 |
-| sg13g2_o21ai_1 | rise_transition | -1.19 | -1.90 | 0.24 | 1.60 |
-| sg13g2_o21ai_1 | fall_transition | -0.99 | -1.80 | 0.20 | 2.13 |
-| sg13g2_a221oi_1 | cell_rise | -1.61 | -6.43 | 0.32 | 1.66 |
-| sg13g2_a221oi_1 | cell_fall | -1.93 | -5.20 | 0.39 | 1.45 |
-| sg13g2_a221oi_1 | rise_transition | -1.01 | -3.14 | 0.20 | 1.49 |
-| sg13g2_a221oi_1 | fall_transition | +1.14 | +1.06 | 0.23 | 1.10 |
-| sg13g2_mux2_1 | cell_rise | -2.02 | -6.87 | 0.40 | 0.97 |
-| sg13g2_mux2_1 | cell_fall | -1.88 | -9.60 | 0.38 | 1.56 |
-| sg13g2_mux2_1 | rise_transition | -2.29 | -1.86 | 0.46 | 1.12 |
-| sg13g2_mux2_1 | fall_transition | -2.74 | -3.34 | 0.55 | 1.66 |
+| sg13g2_o21ai_1 | cell_rise | -1.65 | -17.06 | 0.33 | 2.19 |
+| sg13g2_o21ai_1 | cell_fall | -1.78 | -14.02 | 0.36 | 3.98 |
+| sg13g2_o21ai_1 | rise_transition | -0.95 | -6.46 | 0.19 | 1.70 |
+| sg13g2_o21ai_1 | fall_transition | -0.90 | -6.07 | 0.18 | 2.39 |
+| sg13g2_a221oi_1 | cell_rise | -1.37 | -6.55 | 0.27 | 1.75 |
+| sg13g2_a221oi_1 | cell_fall | -1.65 | -6.66 | 0.33 | 1.47 |
+| sg13g2_a221oi_1 | rise_transition | -1.00 | -6.98 | 0.20 | 1.61 |
+| sg13g2_a221oi_1 | fall_transition | +1.14 | +1.06 | 0.23 | 1.17 |
+| sg13g2_mux2_1 | cell_rise | -1.46 | -4.98 | 0.29 | 1.13 |
+| sg13g2_mux2_1 | cell_fall | -1.40 | -5.65 | 0.28 | 1.63 |
+| sg13g2_mux2_1 | rise_transition | -1.01 | -0.83 | 0.20 | 1.21 |
+| sg13g2_mux2_1 | fall_transition | -1.05 | -0.66 | 0.21 | 1.74 |
 | sg13g2_xnor2_1 | cell_rise | -1.35 | -23.12 | 0.27 | 1.24 |
-| sg13g2_xnor2_1 | cell_fall | -1.36 | -20.82 | 0.27 | 1.58 |
+| sg13g2_xnor2_1 | cell_fall | -1.36 | -20.82 | 0.27 | 1.59 |
 | sg13g2_xnor2_1 | rise_transition | -1.13 | -1.20 | 0.23 | 0.79 |
 | sg13g2_xnor2_1 | fall_transition | +1.26 | +0.84 | 0.25 | 1.29 |
 | sg13g2_nor3_1 | cell_rise | -1.26 | -8.77 | 0.25 | 0.96 |
 | sg13g2_nor3_1 | cell_fall | -1.51 | -9.31 | 0.30 | 1.74 |
 | sg13g2_nor3_1 | rise_transition | -0.84 | -4.85 | 0.17 | 0.44 |
-| sg13g2_nor3_1 | fall_transition | -1.28 | -6.94 | 0.26 | 1.24 |
+| sg13g2_nor3_1 | fall_transition | -1.28 | -6.94 | 0.26 | 1.23 |
 | sg13g2_buf_8 | cell_rise | -1.51 | -5.14 | 0.30 | 8.29 |
 | sg13g2_buf_8 | cell_fall | -1.58 | -5.40 | 0.32 | 9.14 |
 | sg13g2_buf_8 | rise_transition | -0.78 | -0.86 | 0.16 | 9.51 |
 | sg13g2_buf_8 | fall_transition | -0.69 | -0.84 | 0.14 | 9.67 |
-| sg13g2_inv_1 | cell_rise | -2.13 | -1.50 | 0.43 | 2.36 |
-| sg13g2_inv_1 | cell_fall | -1.87 | -1.29 | 0.37 | 1.85 |
-| sg13g2_inv_1 | rise_transition | -0.90 | -7.00 | 0.18 | 2.29 |
-| sg13g2_inv_1 | fall_transition | -1.57 | -0.65 | 0.31 | 1.94 |
-| sg13g2_nand2_1 | cell_rise | -1.88 | -3.22 | 0.38 | 2.42 |
-| sg13g2_nand2_1 | cell_fall | -1.52 | -3.16 | 0.30 | 1.50 |
-| sg13g2_nand2_1 | rise_transition | -1.32 | -2.08 | 0.26 | 1.53 |
-| sg13g2_nand2_1 | fall_transition | -1.23 | -2.03 | 0.25 | 0.96 |
+| sg13g2_inv_1 | cell_rise | -1.24 | -10.50 | 0.25 | 2.60 |
+| sg13g2_inv_1 | cell_fall | -1.21 | -10.00 | 0.24 | 1.92 |
+| sg13g2_inv_1 | rise_transition | -0.74 | -4.66 | 0.15 | 2.29 |
+| sg13g2_inv_1 | fall_transition | -0.70 | -4.09 | 0.14 | 1.82 |
+| sg13g2_nand2_1 | cell_rise | -1.06 | -4.30 | 0.21 | 2.51 |
+| sg13g2_nand2_1 | cell_fall | -0.91 | -4.41 | 0.18 | 1.61 |
+| sg13g2_nand2_1 | rise_transition | -0.80 | -3.10 | 0.16 | 1.53 |
+| sg13g2_nand2_1 | fall_transition | -0.66 | -2.71 | 0.13 | 1.04 |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 793 | 60 | 0 | 0 | 1, 1, 1, 0 | 65, 7 |
-| sg13g2_a221oi_1 | 21 | 3442 | 268 | 0 | 0 | 1, 1, 1, 0 | 526, 45 |
-| sg13g2_mux2_1 | 6 | 628 | 60 | 0 | 0 | 1, 1, 1, 0 | 191, 17 |
-| sg13g2_xnor2_1 | 4 | 556 | 50 | 0 | 0 | 1, 1, 1, 0 | 95, 8 |
-| sg13g2_nor3_1 | 3 | 526 | 42 | 0 | 0 | 1, 1, 1, 0 | 42, 4 |
-| sg13g2_buf_8 | 1 | 90 | 9 | 0 | 0 | 1, 1, 1, 0 | 10, 1 |
-| sg13g2_inv_1 | 1 | 169 | 12 | 0 | 0 | 1, 1, 1, 0 | 8, 1 |
-| sg13g2_nand2_1 | 2 | 420 | 33 | 0 | 0 | 1, 1, 1, 0 | 29, 3 |
+| sg13g2_o21ai_1 | 5 | 902 | 65 | 0 | 0 | 1, 1, 1, 0 | 43, 3 |
+| sg13g2_a221oi_1 | 21 | 3606 | 274 | 0 | 0 | 1, 1, 1, 0 | 266, 19 |
+| sg13g2_mux2_1 | 6 | 734 | 64 | 0 | 0 | 1, 1, 1, 0 | 112, 8 |
+| sg13g2_xnor2_1 | 4 | 556 | 50 | 0 | 0 | 1, 1, 1, 0 | 44, 4 |
+| sg13g2_nor3_1 | 3 | 526 | 42 | 0 | 0 | 1, 1, 1, 0 | 24, 2 |
+| sg13g2_buf_8 | 1 | 90 | 9 | 0 | 0 | 1, 1, 1, 0 | 6, 1 |
+| sg13g2_inv_1 | 1 | 252 | 17 | 0 | 0 | 1, 1, 1, 0 | 7, 1 |
+| sg13g2_nand2_1 | 2 | 473 | 36 | 0 | 0 | 1, 1, 1, 0 | 17, 1 |
 
-Characterisation of the corner took 1054 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 558 CPU seconds, ngspice and Python together.
 
-Signoff's kit median over the written library at slow_1p08V_125C: 1.44%.
+Signoff's kit median over the written library at slow_1p08V_125C: 1.52%.
 
 ## Pin capacitance
 
@@ -58,22 +58,22 @@ A pin's capacitance for an edge is the input charge from the start of the edge t
 
 | Cell | Pin | Rise (fF) | Fall (fF) | Capacitance (fF) | Whole swing (fF) | Over whole swing | Kit (fF) | Over kit |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| sg13g2_o21ai_1 | A1 | 3.121 | 2.915 | 3.018 | 3.677 | 0.821 | 3.134 | 0.963 |
+| sg13g2_o21ai_1 | A1 | 3.121 | 2.915 | 3.018 | 3.676 | 0.821 | 3.134 | 0.963 |
 | sg13g2_o21ai_1 | A2 | 3.114 | 2.751 | 2.932 | 3.787 | 0.774 | 3.137 | 0.935 |
 | sg13g2_o21ai_1 | B1 | 2.967 | 2.789 | 2.878 | 3.880 | 0.742 | 3.026 | 0.951 |
-| sg13g2_a221oi_1 | A1 | 2.624 | 2.598 | 2.611 | 3.425 | 0.762 | 2.776 | 0.940 |
-| sg13g2_a221oi_1 | A2 | 2.771 | 2.600 | 2.685 | 3.334 | 0.805 | 2.783 | 0.965 |
-| sg13g2_a221oi_1 | B1 | 2.622 | 2.594 | 2.608 | 3.441 | 0.758 | 2.740 | 0.952 |
-| sg13g2_a221oi_1 | B2 | 2.770 | 2.596 | 2.683 | 3.352 | 0.800 | 2.806 | 0.956 |
-| sg13g2_a221oi_1 | C1 | 2.637 | 2.494 | 2.565 | 3.559 | 0.721 | 2.699 | 0.951 |
+| sg13g2_a221oi_1 | A1 | 2.624 | 2.598 | 2.611 | 3.424 | 0.762 | 2.776 | 0.940 |
+| sg13g2_a221oi_1 | A2 | 2.771 | 2.600 | 2.685 | 3.334 | 0.806 | 2.783 | 0.965 |
+| sg13g2_a221oi_1 | B1 | 2.622 | 2.594 | 2.608 | 3.440 | 0.758 | 2.740 | 0.952 |
+| sg13g2_a221oi_1 | B2 | 2.770 | 2.596 | 2.683 | 3.351 | 0.801 | 2.806 | 0.956 |
+| sg13g2_a221oi_1 | C1 | 2.637 | 2.494 | 2.565 | 3.558 | 0.721 | 2.699 | 0.951 |
 | sg13g2_mux2_1 | A0 | 2.507 | 2.422 | 2.464 | 3.344 | 0.737 | 2.594 | 0.950 |
 | sg13g2_mux2_1 | A1 | 2.507 | 2.422 | 2.464 | 3.344 | 0.737 | 2.702 | 0.912 |
 | sg13g2_mux2_1 | S | 4.612 | 4.473 | 4.542 | 5.801 | 0.783 | 4.639 | 0.979 |
-| sg13g2_xnor2_1 | A | 4.876 | 4.776 | 4.826 | 5.477 | 0.881 | 5.196 | 0.929 |
-| sg13g2_xnor2_1 | B | 4.673 | 4.657 | 4.665 | 5.187 | 0.899 | 4.792 | 0.974 |
-| sg13g2_nor3_1 | A | 2.678 | 2.719 | 2.698 | 3.491 | 0.773 | 2.807 | 0.961 |
+| sg13g2_xnor2_1 | A | 4.876 | 4.776 | 4.826 | 5.476 | 0.881 | 5.196 | 0.929 |
+| sg13g2_xnor2_1 | B | 4.673 | 4.657 | 4.665 | 5.186 | 0.900 | 4.792 | 0.974 |
+| sg13g2_nor3_1 | A | 2.678 | 2.719 | 2.698 | 3.490 | 0.773 | 2.807 | 0.961 |
 | sg13g2_nor3_1 | B | 2.674 | 2.661 | 2.667 | 3.508 | 0.760 | 2.826 | 0.944 |
-| sg13g2_nor3_1 | C | 2.670 | 2.528 | 2.599 | 3.622 | 0.718 | 2.738 | 0.949 |
+| sg13g2_nor3_1 | C | 2.670 | 2.528 | 2.599 | 3.621 | 0.718 | 2.738 | 0.949 |
 | sg13g2_buf_8 | A | 7.087 | 6.728 | 6.908 | 9.115 | 0.758 | 8.005 | 0.863 |
 | sg13g2_inv_1 | A | 2.645 | 2.527 | 2.586 | 3.557 | 0.727 | 2.703 | 0.957 |
 | sg13g2_nand2_1 | A | 2.630 | 2.524 | 2.577 | 3.558 | 0.724 | 2.722 | 0.946 |
@@ -91,14 +91,14 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 | sg13g2_o21ai_1 | B1__A11_A20 | 2.955 | 2.679 to 3.327 | 6.21 ns, 1 fF | 2.786 | 2.411 to 3.146 | 6.21 ns, 1 fF |
 | sg13g2_o21ai_1 | B1__A11_A21 | 2.967 | 2.595 to 3.478 | 6.21 ns, 1 fF | 2.789 | 2.459 to 3.120 | 6.21 ns, 1 fF |
 | sg13g2_a221oi_1 | A1__A21_B10_B20_C10 | 2.624 | 2.496 to 2.838 | 6.21 ns, 1 fF | 2.596 | 2.332 to 3.016 | 6.21 ns, 1 fF |
-| sg13g2_a221oi_1 | A1__A21_B10_B21_C10 | 2.623 | 2.486 to 2.845 | 6.21 ns, 1 fF | 2.598 | 2.331 to 3.035 | 6.21 ns, 1 fF |
+| sg13g2_a221oi_1 | A1__A21_B10_B21_C10 | 2.623 | 2.486 to 2.845 | 6.21 ns, 1 fF | 2.597 | 2.331 to 3.035 | 6.21 ns, 1 fF |
 | sg13g2_a221oi_1 | A1__A21_B11_B20_C10 | 2.623 | 2.486 to 2.844 | 6.21 ns, 1 fF | 2.598 | 2.354 to 3.016 | 6.21 ns, 1 fF |
-| sg13g2_a221oi_1 | A2__A11_B10_B20_C10 | 2.771 | 2.460 to 3.076 | 6.21 ns, 1 fF | 2.599 | 2.406 to 2.985 | 6.21 ns, 1 fF |
+| sg13g2_a221oi_1 | A2__A11_B10_B20_C10 | 2.771 | 2.460 to 3.076 | 6.21 ns, 1 fF | 2.598 | 2.406 to 2.985 | 6.21 ns, 1 fF |
 | sg13g2_a221oi_1 | A2__A11_B10_B21_C10 | 2.771 | 2.447 to 3.078 | 6.21 ns, 1 fF | 2.600 | 2.405 to 3.004 | 6.21 ns, 1 fF |
 | sg13g2_a221oi_1 | A2__A11_B11_B20_C10 | 2.771 | 2.447 to 3.077 | 6.21 ns, 1 fF | 2.600 | 2.409 to 2.993 | 6.21 ns, 1 fF |
 | sg13g2_a221oi_1 | B1__A10_A20_B21_C10 | 2.622 | 2.366 to 2.902 | 6.21 ns, 1 fF | 2.594 | 2.263 to 3.013 | 6.21 ns, 1 fF |
 | sg13g2_a221oi_1 | B1__A10_A21_B21_C10 | 2.618 | 2.332 to 2.926 | 6.21 ns, 1 fF | 2.572 | 2.241 to 2.983 | 6.21 ns, 1 fF |
-| sg13g2_a221oi_1 | B1__A11_A20_B21_C10 | 2.618 | 2.333 to 2.925 | 6.21 ns, 1 fF | 2.573 | 2.265 to 2.965 | 6.21 ns, 1 fF |
+| sg13g2_a221oi_1 | B1__A11_A20_B21_C10 | 2.618 | 2.333 to 2.925 | 6.21 ns, 1 fF | 2.572 | 2.265 to 2.965 | 6.21 ns, 1 fF |
 | sg13g2_a221oi_1 | B2__A10_A20_B11_C10 | 2.770 | 2.366 to 3.110 | 6.21 ns, 1 fF | 2.596 | 2.337 to 2.976 | 6.21 ns, 1 fF |
 | sg13g2_a221oi_1 | B2__A10_A21_B11_C10 | 2.767 | 2.333 to 3.123 | 6.21 ns, 1 fF | 2.575 | 2.315 to 2.950 | 6.21 ns, 1 fF |
 | sg13g2_a221oi_1 | B2__A11_A20_B11_C10 | 2.765 | 2.333 to 3.123 | 6.21 ns, 1 fF | 2.575 | 2.320 to 2.940 | 6.21 ns, 1 fF |
@@ -124,7 +124,7 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 | sg13g2_nor3_1 | A__B0_C0 | 2.678 | 2.522 to 2.969 | 6.21 ns, 1 fF | 2.719 | 2.385 to 3.116 | 6.21 ns, 1 fF |
 | sg13g2_nor3_1 | B__A0_C0 | 2.674 | 2.344 to 3.064 | 6.21 ns, 1 fF | 2.661 | 2.297 to 3.039 | 6.21 ns, 1 fF |
 | sg13g2_nor3_1 | C__A0_B0 | 2.670 | 2.200 to 3.227 | 6.21 ns, 1 fF | 2.528 | 2.270 to 2.781 | 6.21 ns, 1 fF |
-| sg13g2_buf_8 | A | 7.087 | 6.474 to 7.639 | 6.21 ns, 108 fF | 6.728 | 6.222 to 7.372 | 6.21 ns, 1 fF |
+| sg13g2_buf_8 | A | 7.087 | 6.474 to 7.639 | 6.21 ns, 108 fF | 6.728 | 6.222 to 7.372 | 6.21 ns, 12.2 fF |
 | sg13g2_inv_1 | A | 2.645 | 2.304 to 3.051 | 6.21 ns, 1 fF | 2.527 | 2.275 to 3.064 | 6.21 ns, 1 fF |
 | sg13g2_nand2_1 | A__B1 | 2.630 | 2.325 to 2.938 | 6.21 ns, 1 fF | 2.524 | 2.195 to 3.061 | 6.21 ns, 1 fF |
 | sg13g2_nand2_1 | B__A1 | 2.772 | 2.398 to 3.124 | 6.21 ns, 1 fF | 2.525 | 2.358 to 2.909 | 6.21 ns, 1 fF |
@@ -135,7 +135,7 @@ No output transition of the 8 cells at the last load (0.3 pF) passes the last sl
 
 ## Driver waveforms
 
-13 rows per edge from 0.0186 ns to 6.21 ns, 5 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.095 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.0771 ns). The generator took 31 CPU seconds.
+13 rows per edge from 0.0186 ns to 6.21 ns, 5 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.095 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.0771 ns). The generator took 13 CPU seconds.
 
 Times from the 50% point in units of the row's 20% to 80% time, and the load of the inverter whose edge the row is.
 

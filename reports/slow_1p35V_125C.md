@@ -1,56 +1,56 @@
 # Library at slow_1p35V_125C
 
-These figures come from one run of `make -k -j8 CONFIG=kit` (all eight cells at the kit's five other shipped corners, on cores 2 to 7 of an 8-core machine) with the code of commit 532939e, on 2026-12-21, right after the whole library's run in the same build folder. It ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/slow_1p35V_125C.toml`, which `make refine` generated (see `refine_slow_1p35V_125C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's slow_1p35V_125C tables, from signoff's `models/reference.slow_1p35V_125C.csv`, and the same figures with signoff's arcs items are in `errors_slow_1p35V_125C.md`.
+These figures come from the kit configuration's build (all eight cells at the kit's five other shipped corners) with the code of commit 242fcd1, on 2026-12-22, in the whole library's build folder: `make -k -j2 CONFIG=kit` on two cores beside the whole library's run, then, after an edit to a comment in a source file made make start some corners over, `make -k -j8 CONFIG=kit` twice; the first of those failed on two cells whose raw files also held transients of the stopped run, and the second rebuilt them and ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/slow_1p35V_125C.toml`, which `make refine` generated (see `refine_slow_1p35V_125C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's slow_1p35V_125C tables, from signoff's `models/reference.slow_1p35V_125C.csv`, and the same figures with signoff's arcs items are in `errors_slow_1p35V_125C.md`.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -2.07 | -6.35 | 0.41 | 2.40 |
-| sg13g2_o21ai_1 | cell_fall | -2.06 | -5.94 | 0.41 | 4.65 |
-| sg13g2_o21ai_1 | rise_transition | -1.49 | -4.58 | 0.30 | 1.83 |
-| sg13g2_o21ai_1 | fall_transition | -1.44 | -4.53 | 0.29 | 2.19 |
-| sg13g2_a221oi_1 | cell_rise | -1.60 | -3.58 | 0.32 | 2.28 |
-| sg13g2_a221oi_1 | cell_fall | -2.58 | -2.34 | 0.52 | 1.56 |
-| sg13g2_a221oi_1 | rise_transition | -1.05 | -2.11 | 0.21 | 2.06 |
-| sg13g2_a221oi_1 | fall_transition | -1.44 | -2.64 | 0.29 | 1.42 |
+| sg13g2_o21ai_1 | cell_rise | -1.40 | -5.23 | 0.28 | 2.52 |
+| sg13g2_o21ai_1 | cell_fall | -1.26 | -1.42 | 0.25 | 4.90 |
+| sg13g2_o21ai_1 | rise_transition | +0.85 | +4.39 | 0.17 | 2.05 |
+| sg13g2_o21ai_1 | fall_transition | -0.78 | -2.80 | 0.16 | 2.28 |
+| sg13g2_a221oi_1 | cell_rise | -1.44 | -2.85 | 0.29 | 2.31 |
+| sg13g2_a221oi_1 | cell_fall | -1.82 | -3.94 | 0.36 | 1.62 |
+| sg13g2_a221oi_1 | rise_transition | -0.92 | -0.96 | 0.18 | 2.20 |
+| sg13g2_a221oi_1 | fall_transition | -1.44 | -2.64 | 0.29 | 1.44 |
 | sg13g2_mux2_1 | cell_rise | -1.23 | -1.43 | 0.25 | 1.39 |
 | sg13g2_mux2_1 | cell_fall | -0.91 | -2.05 | 0.18 | 1.29 |
 | sg13g2_mux2_1 | rise_transition | -1.29 | -0.73 | 0.26 | 1.35 |
 | sg13g2_mux2_1 | fall_transition | -1.54 | -0.48 | 0.24 | 1.40 |
-| sg13g2_xnor2_1 | cell_rise | -1.55 | -14.14 | 0.31 | 1.64 |
-| sg13g2_xnor2_1 | cell_fall | -1.68 | -12.03 | 0.34 | 1.56 |
-| sg13g2_xnor2_1 | rise_transition | -1.09 | -2.22 | 0.22 | 0.69 |
-| sg13g2_xnor2_1 | fall_transition | -1.25 | -1.93 | 0.25 | 1.55 |
-| sg13g2_nor3_1 | cell_rise | -0.72 | -1.83 | 0.14 | 1.46 |
-| sg13g2_nor3_1 | cell_fall | -1.58 | -3.75 | 0.32 | 1.80 |
-| sg13g2_nor3_1 | rise_transition | -0.45 | -1.48 | 0.09 | 0.64 |
-| sg13g2_nor3_1 | fall_transition | -0.75 | -10.60 | 0.15 | 1.88 |
+| sg13g2_xnor2_1 | cell_rise | -1.86 | -6.80 | 0.37 | 1.84 |
+| sg13g2_xnor2_1 | cell_fall | -2.22 | -6.29 | 0.44 | 1.72 |
+| sg13g2_xnor2_1 | rise_transition | -1.42 | -4.51 | 0.28 | 0.87 |
+| sg13g2_xnor2_1 | fall_transition | -0.93 | -2.52 | 0.19 | 1.71 |
+| sg13g2_nor3_1 | cell_rise | -0.99 | -1.09 | 0.20 | 1.60 |
+| sg13g2_nor3_1 | cell_fall | -1.67 | -1.02 | 0.33 | 1.95 |
+| sg13g2_nor3_1 | rise_transition | -0.79 | -0.76 | 0.16 | 0.70 |
+| sg13g2_nor3_1 | fall_transition | -0.75 | -0.38 | 0.15 | 2.03 |
 | sg13g2_buf_8 | cell_rise | -1.51 | -1.45 | 0.30 | 8.09 |
 | sg13g2_buf_8 | cell_fall | -1.46 | -1.48 | 0.29 | 9.23 |
 | sg13g2_buf_8 | rise_transition | +0.89 | +1.47 | 0.18 | 9.28 |
 | sg13g2_buf_8 | fall_transition | -1.17 | -0.28 | 0.14 | 10.32 |
-| sg13g2_inv_1 | cell_rise | -1.96 | -2.73 | 0.39 | 3.06 |
-| sg13g2_inv_1 | cell_fall | -1.96 | -2.58 | 0.39 | 2.22 |
-| sg13g2_inv_1 | rise_transition | -1.62 | -1.96 | 0.32 | 2.93 |
-| sg13g2_inv_1 | fall_transition | -1.43 | -1.58 | 0.29 | 2.47 |
-| sg13g2_nand2_1 | cell_rise | -2.23 | -3.23 | 0.45 | 2.89 |
-| sg13g2_nand2_1 | cell_fall | -1.74 | -2.95 | 0.35 | 1.54 |
-| sg13g2_nand2_1 | rise_transition | -1.51 | -2.00 | 0.30 | 2.00 |
-| sg13g2_nand2_1 | fall_transition | -1.41 | -2.03 | 0.28 | 1.20 |
+| sg13g2_inv_1 | cell_rise | -0.98 | -3.77 | 0.20 | 3.09 |
+| sg13g2_inv_1 | cell_fall | -1.00 | -3.62 | 0.20 | 2.25 |
+| sg13g2_inv_1 | rise_transition | -0.77 | -2.66 | 0.15 | 2.65 |
+| sg13g2_inv_1 | fall_transition | -0.68 | -2.15 | 0.14 | 2.37 |
+| sg13g2_nand2_1 | cell_rise | -1.66 | -1.98 | 0.33 | 3.05 |
+| sg13g2_nand2_1 | cell_fall | -1.32 | -1.87 | 0.26 | 1.64 |
+| sg13g2_nand2_1 | rise_transition | -1.01 | -3.22 | 0.20 | 2.06 |
+| sg13g2_nand2_1 | fall_transition | -0.97 | -2.87 | 0.19 | 1.46 |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 675 | 60 | 0 | 0 | 1, 1, 1, 0 | 58, 7 |
-| sg13g2_a221oi_1 | 21 | 3073 | 265 | 0 | 0 | 1, 1, 1, 0 | 494, 39 |
-| sg13g2_mux2_1 | 6 | 686 | 64 | 0 | 0 | 1, 1, 1, 0 | 201, 19 |
-| sg13g2_xnor2_1 | 4 | 446 | 43 | 0 | 0 | 1, 1, 1, 0 | 89, 8 |
-| sg13g2_nor3_1 | 3 | 521 | 43 | 0 | 0 | 1, 1, 1, 0 | 53, 5 |
-| sg13g2_buf_8 | 1 | 63 | 8 | 0 | 0 | 1, 1, 1, 0 | 9, 2 |
-| sg13g2_inv_1 | 1 | 121 | 10 | 0 | 0 | 1, 1, 1, 0 | 6, 1 |
-| sg13g2_nand2_1 | 2 | 303 | 27 | 0 | 0 | 1, 1, 1, 0 | 22, 2 |
+| sg13g2_o21ai_1 | 5 | 758 | 64 | 0 | 0 | 1, 1, 1, 0 | 36, 3 |
+| sg13g2_a221oi_1 | 21 | 3336 | 276 | 0 | 0 | 1, 1, 1, 0 | 232, 21 |
+| sg13g2_mux2_1 | 6 | 686 | 64 | 0 | 0 | 1, 1, 1, 0 | 102, 8 |
+| sg13g2_xnor2_1 | 4 | 481 | 45 | 0 | 0 | 1, 1, 1, 0 | 42, 4 |
+| sg13g2_nor3_1 | 3 | 606 | 47 | 0 | 0 | 1, 1, 1, 0 | 27, 2 |
+| sg13g2_buf_8 | 1 | 63 | 8 | 0 | 0 | 1, 1, 1, 0 | 4, 1 |
+| sg13g2_inv_1 | 1 | 192 | 15 | 0 | 0 | 1, 1, 1, 0 | 4, 1 |
+| sg13g2_nand2_1 | 2 | 340 | 29 | 0 | 0 | 1, 1, 1, 0 | 11, 1 |
 
-Characterisation of the corner took 1016 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 498 CPU seconds, ngspice and Python together.
 
-Signoff's kit median over the written library at slow_1p35V_125C: 1.70%.
+Signoff's kit median over the written library at slow_1p35V_125C: 1.78%.
 
 ## Pin capacitance
 
@@ -135,7 +135,7 @@ No output transition of the 8 cells at the last load (0.3 pF) passes the last sl
 
 ## Driver waveforms
 
-11 rows per edge from 0.0186 ns to 4.25 ns, 3 of them added between base slews, after 5 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.090 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.02348 ns). The generator took 26 CPU seconds.
+11 rows per edge from 0.0186 ns to 4.25 ns, 3 of them added between base slews, after 5 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.090 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.02348 ns). The generator took 12 CPU seconds.
 
 Times from the 50% point in units of the row's 20% to 80% time, and the load of the inverter whose edge the row is.
 
@@ -143,7 +143,7 @@ Times from the 50% point in units of the row's 20% to 80% time, and the load of 
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
 | rise | 0.0186 | 2.311 | -0.787 | -0.718 | -0.616 | -0.446 | +0.000 | +0.554 | +0.891 | +1.209 | +1.619 |
 | rise | 0.6408 | 132.7 | -0.978 | -0.827 | -0.675 | -0.466 | +0.000 | +0.534 | +0.851 | +1.147 | +1.526 |
-| rise | 4.25 | 890.3 | -0.987 | -0.831 | -0.676 | -0.466 | +0.000 | +0.534 | +0.850 | +1.146 | +1.524 |
+| rise | 4.25 | 890.3 | -0.987 | -0.831 | -0.677 | -0.466 | +0.000 | +0.534 | +0.850 | +1.146 | +1.524 |
 | fall | 0.0186 | 3.277 | -0.856 | -0.784 | -0.675 | -0.486 | +0.000 | +0.514 | +0.769 | +0.987 | +1.258 |
 | fall | 0.6408 | 161.4 | -1.028 | -0.880 | -0.724 | -0.502 | +0.000 | +0.498 | +0.739 | +0.944 | +1.199 |
 | fall | 4.25 | 1079 | -1.037 | -0.884 | -0.726 | -0.503 | +0.000 | +0.497 | +0.738 | +0.943 | +1.198 |

@@ -1,54 +1,54 @@
 # Library at typ_0p40V_25C
 
-These figures come from one run of `make -k -j8` (the whole library at seven corners, on cores 2 to 7 of an 8-core machine while a CI run held the other two) with the code of commit 532939e, on 2026-12-21, with nothing under build/ but the virtual environment and the CI samples of build/ci beforehand. Its signoff ended in SIGNOFF PASS. The make itself stopped on the chain checks and response rows that the new rule moved, and a second `make -k -j8` on the same build, run once `signoff/pending` held them, finished it and wrote these reports. All eight cells were characterised on the grids in `config/grids/typ_0p40V_25C.toml`, which `make refine` generated (see `refine_typ_0p40V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit ships no tables at this supply.
+These figures come from one run of `make -k -j6` (the whole library at seven corners, on cores 2 to 7 of an 8-core machine while a CI run and then `make -k -j2 CONFIG=kit` held the other two) with the code of commit 242fcd1, on 2026-12-22, with nothing under build/ but the virtual environment and the refinement runs beforehand; the CI samples were built again in build/ci beside its first minutes. Its signoff ended in SIGNOFF PASS, and the make finished without an error. All eight cells were characterised on the grids in `config/grids/typ_0p40V_25C.toml`, which `make refine` generated (see `refine_typ_0p40V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit ships no tables at this supply.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -2.39 | -1316.27 | 0.48 | no kit tables |
-| sg13g2_o21ai_1 | cell_fall | -1.90 | -2838.01 | 0.38 | no kit tables |
-| sg13g2_o21ai_1 | rise_transition | +1.82 | +41.40 | 0.36 | no kit tables |
+| sg13g2_o21ai_1 | cell_rise | -1.95 | -2435.93 | 0.39 | no kit tables |
+| sg13g2_o21ai_1 | cell_fall | -1.85 | -2865.56 | 0.37 | no kit tables |
+| sg13g2_o21ai_1 | rise_transition | +2.11 | +47.35 | 0.42 | no kit tables |
 | sg13g2_o21ai_1 | fall_transition | -1.03 | -570.24 | 0.21 | no kit tables |
-| sg13g2_a221oi_1 | cell_rise | -1.96 | -4064.25 | 0.39 | no kit tables |
-| sg13g2_a221oi_1 | cell_fall | -1.68 | -3988.35 | 0.34 | no kit tables |
-| sg13g2_a221oi_1 | rise_transition | -2.27 | -1258.61 | 0.45 | no kit tables |
+| sg13g2_a221oi_1 | cell_rise | -1.75 | -3538.71 | 0.35 | no kit tables |
+| sg13g2_a221oi_1 | cell_fall | -1.50 | -1386.50 | 0.30 | no kit tables |
+| sg13g2_a221oi_1 | rise_transition | -2.27 | -1258.68 | 0.45 | no kit tables |
 | sg13g2_a221oi_1 | fall_transition | -1.92 | -1465.13 | 0.38 | no kit tables |
-| sg13g2_mux2_1 | cell_rise | -1.39 | -3893.02 | 0.28 | no kit tables |
+| sg13g2_mux2_1 | cell_rise | -1.39 | -3893.19 | 0.28 | no kit tables |
 | sg13g2_mux2_1 | cell_fall | -1.71 | -3764.62 | 0.34 | no kit tables |
 | sg13g2_mux2_1 | rise_transition | +1.88 | +306.91 | 0.38 | no kit tables |
 | sg13g2_mux2_1 | fall_transition | +1.63 | +212.84 | 0.33 | no kit tables |
-| sg13g2_xnor2_1 | cell_rise | -1.95 | -2342.09 | 0.39 | no kit tables |
-| sg13g2_xnor2_1 | cell_fall | -1.55 | -515.29 | 0.31 | no kit tables |
-| sg13g2_xnor2_1 | rise_transition | +0.98 | +214.19 | 0.20 | no kit tables |
-| sg13g2_xnor2_1 | fall_transition | +1.08 | +1487.19 | 0.22 | no kit tables |
-| sg13g2_nor3_1 | cell_rise | -1.62 | -2454.23 | 0.32 | no kit tables |
-| sg13g2_nor3_1 | cell_fall | -1.30 | -2482.39 | 0.26 | no kit tables |
-| sg13g2_nor3_1 | rise_transition | +0.89 | +1151.09 | 0.18 | no kit tables |
-| sg13g2_nor3_1 | fall_transition | +1.17 | +278.11 | 0.23 | no kit tables |
+| sg13g2_xnor2_1 | cell_rise | -1.95 | -2341.91 | 0.39 | no kit tables |
+| sg13g2_xnor2_1 | cell_fall | -1.55 | -515.31 | 0.31 | no kit tables |
+| sg13g2_xnor2_1 | rise_transition | +0.90 | +94.76 | 0.18 | no kit tables |
+| sg13g2_xnor2_1 | fall_transition | +1.00 | +3069.93 | 0.20 | no kit tables |
+| sg13g2_nor3_1 | cell_rise | -0.92 | -1133.75 | 0.18 | no kit tables |
+| sg13g2_nor3_1 | cell_fall | -0.89 | -1114.39 | 0.18 | no kit tables |
+| sg13g2_nor3_1 | rise_transition | +0.94 | +208.38 | 0.19 | no kit tables |
+| sg13g2_nor3_1 | fall_transition | +1.06 | +104.09 | 0.21 | no kit tables |
 | sg13g2_buf_8 | cell_rise | -1.31 | -2055.26 | 0.26 | no kit tables |
 | sg13g2_buf_8 | cell_fall | -1.52 | -1984.16 | 0.30 | no kit tables |
 | sg13g2_buf_8 | rise_transition | +0.79 | +93.65 | 0.16 | no kit tables |
 | sg13g2_buf_8 | fall_transition | +1.27 | +46.10 | 0.25 | no kit tables |
-| sg13g2_inv_1 | cell_rise | -2.27 | -851.46 | 0.45 | no kit tables |
-| sg13g2_inv_1 | cell_fall | -1.90 | -848.52 | 0.38 | no kit tables |
-| sg13g2_inv_1 | rise_transition | +1.82 | +1474.03 | 0.36 | no kit tables |
-| sg13g2_inv_1 | fall_transition | +1.01 | +1403.21 | 0.20 | no kit tables |
-| sg13g2_nand2_1 | cell_rise | -1.58 | -1480.97 | 0.32 | no kit tables |
-| sg13g2_nand2_1 | cell_fall | -0.83 | -2100.75 | 0.17 | no kit tables |
-| sg13g2_nand2_1 | rise_transition | +0.98 | +185.16 | 0.20 | no kit tables |
-| sg13g2_nand2_1 | fall_transition | +1.53 | +1146.22 | 0.31 | no kit tables |
+| sg13g2_inv_1 | cell_rise | -0.98 | -356.91 | 0.20 | no kit tables |
+| sg13g2_inv_1 | cell_fall | -0.69 | -290.34 | 0.14 | no kit tables |
+| sg13g2_inv_1 | rise_transition | +0.82 | +42.86 | 0.16 | no kit tables |
+| sg13g2_inv_1 | fall_transition | +0.81 | +195.06 | 0.16 | no kit tables |
+| sg13g2_nand2_1 | cell_rise | -1.13 | -1269.06 | 0.23 | no kit tables |
+| sg13g2_nand2_1 | cell_fall | -0.68 | -987.09 | 0.14 | no kit tables |
+| sg13g2_nand2_1 | rise_transition | +1.14 | +67.51 | 0.23 | no kit tables |
+| sg13g2_nand2_1 | fall_transition | +0.66 | +3918.82 | 0.13 | no kit tables |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 756 | 61 | 0 | 0 | 1, 1, 1, 0 | 73, 7 |
-| sg13g2_a221oi_1 | 21 | 2660 | 240 | 0 | 0 | 1, 1, 1, 0 | 429, 41 |
-| sg13g2_mux2_1 | 6 | 480 | 54 | 0 | 0 | 1, 1, 1, 0 | 140, 15 |
-| sg13g2_xnor2_1 | 4 | 464 | 40 | 0 | 0 | 1, 1, 1, 0 | 88, 8 |
-| sg13g2_nor3_1 | 3 | 463 | 38 | 0 | 0 | 1, 1, 1, 0 | 45, 5 |
-| sg13g2_buf_8 | 1 | 63 | 8 | 0 | 0 | 1, 1, 1, 0 | 7, 1 |
-| sg13g2_inv_1 | 1 | 169 | 12 | 0 | 0 | 1, 1, 1, 0 | 8, 1 |
-| sg13g2_nand2_1 | 2 | 363 | 27 | 0 | 0 | 1, 1, 1, 0 | 26, 3 |
+| sg13g2_o21ai_1 | 5 | 915 | 70 | 0 | 0 | 1, 1, 1, 0 | 41, 3 |
+| sg13g2_a221oi_1 | 21 | 2821 | 249 | 0 | 0 | 1, 1, 1, 0 | 204, 18 |
+| sg13g2_mux2_1 | 6 | 496 | 56 | 0 | 0 | 1, 1, 1, 0 | 65, 6 |
+| sg13g2_xnor2_1 | 4 | 489 | 41 | 0 | 0 | 1, 1, 1, 0 | 40, 4 |
+| sg13g2_nor3_1 | 3 | 500 | 40 | 0 | 0 | 1, 1, 1, 0 | 22, 2 |
+| sg13g2_buf_8 | 1 | 63 | 8 | 0 | 0 | 1, 1, 1, 0 | 3, 1 |
+| sg13g2_inv_1 | 1 | 285 | 18 | 0 | 0 | 1, 1, 1, 0 | 5, 1 |
+| sg13g2_nand2_1 | 2 | 446 | 31 | 0 | 0 | 1, 1, 1, 0 | 17, 1 |
 
-Characterisation of the corner took 896 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 435 CPU seconds, ngspice and Python together.
 
 ## Pin capacitance
 
@@ -97,7 +97,7 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 | sg13g2_a221oi_1 | B1__A10_A20_B21_C10 | 2.225 | 2.059 to 2.276 | 720 ns, 1 fF | 2.119 | 2.000 to 2.399 | 720 ns, 1 fF |
 | sg13g2_a221oi_1 | B1__A10_A21_B21_C10 | 2.225 | 2.045 to 2.276 | 720 ns, 1 fF | 2.118 | 1.986 to 2.398 | 720 ns, 1 fF |
 | sg13g2_a221oi_1 | B1__A11_A20_B21_C10 | 2.225 | 2.046 to 2.275 | 720 ns, 1 fF | 2.118 | 1.999 to 2.397 | 720 ns, 1 fF |
-| sg13g2_a221oi_1 | B2__A10_A20_B11_C10 | 2.129 | 2.055 to 2.343 | 720 ns, 64.8 fF | 2.120 | 2.036 to 2.399 | 720 ns, 1 fF |
+| sg13g2_a221oi_1 | B2__A10_A20_B11_C10 | 2.129 | 2.055 to 2.344 | 720 ns, 64.8 fF | 2.120 | 2.036 to 2.399 | 720 ns, 1 fF |
 | sg13g2_a221oi_1 | B2__A10_A21_B11_C10 | 2.129 | 2.043 to 2.344 | 720 ns, 64.8 fF | 2.118 | 2.022 to 2.398 | 720 ns, 1 fF |
 | sg13g2_a221oi_1 | B2__A11_A20_B11_C10 | 2.129 | 2.043 to 2.343 | 720 ns, 64.8 fF | 2.118 | 2.025 to 2.397 | 720 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A10_A20_B10_B20 | 2.228 | 1.995 to 2.288 | 720 ns, 1 fF | 2.168 | 1.945 to 2.375 | 720 ns, 1 fF |
@@ -109,9 +109,9 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 | sg13g2_a221oi_1 | C1__A11_A20_B10_B20 | 2.227 | 1.988 to 2.288 | 720 ns, 1 fF | 2.166 | 1.992 to 2.333 | 720 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A11_A20_B10_B21 | 2.227 | 1.976 to 2.289 | 720 ns, 1 fF | 2.165 | 1.981 to 2.332 | 720 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A11_A20_B11_B20 | 2.226 | 1.977 to 2.288 | 720 ns, 1 fF | 2.166 | 2.012 to 2.306 | 720 ns, 1 fF |
-| sg13g2_mux2_1 | A0__A10_S0 | 2.068 | 1.921 to 2.137 | 720 ns, 23.4 fF | 2.004 | 1.847 to 2.189 | 720 ns, 1 fF |
+| sg13g2_mux2_1 | A0__A10_S0 | 2.068 | 1.921 to 2.136 | 720 ns, 1 fF | 2.004 | 1.847 to 2.189 | 720 ns, 1 fF |
 | sg13g2_mux2_1 | A0__A11_S0 | 2.063 | 1.881 to 2.143 | 720 ns, 12.2 fF | 2.010 | 1.877 to 2.165 | 720 ns, 1 fF |
-| sg13g2_mux2_1 | A1__A00_S1 | 2.068 | 1.919 to 2.137 | 720 ns, 23.4 fF | 2.005 | 1.848 to 2.189 | 720 ns, 1 fF |
+| sg13g2_mux2_1 | A1__A00_S1 | 2.068 | 1.919 to 2.136 | 720 ns, 1 fF | 2.005 | 1.848 to 2.189 | 720 ns, 1 fF |
 | sg13g2_mux2_1 | A1__A01_S1 | 2.063 | 1.880 to 2.143 | 720 ns, 12.2 fF | 2.010 | 1.878 to 2.165 | 720 ns, 1 fF |
 | sg13g2_mux2_1 | S__A00_A11 | 3.627 | 3.463 to 3.907 | 720 ns, 12.2 fF | 3.550 | 3.377 to 4.111 | 720 ns, 1 fF |
 | sg13g2_mux2_1 | S__A01_A10 | 3.607 | 3.404 to 3.771 | 720 ns, 23.4 fF | 3.532 | 3.318 to 3.848 | 720 ns, 1 fF |
@@ -133,7 +133,7 @@ No output transition of the 8 cells at the last load (0.3 pF) passes the last sl
 
 ## Driver waveforms
 
-13 rows per edge from 1.33 ns to 720 ns, 6 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.095 of the bound (sg13g2_inv_1 A load 1 fF at 17.29 ns). Unloaded rows, where the inverter alone is slower than the slew: fall at 1.33 ns. The generator took 34 CPU seconds.
+13 rows per edge from 1.33 ns to 720 ns, 6 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.095 of the bound (sg13g2_inv_1 A load 1 fF at 17.29 ns). Unloaded rows, where the inverter alone is slower than the slew: fall at 1.33 ns. The generator took 16 CPU seconds.
 
 Times from the 50% point in units of the row's 20% to 80% time, and the load of the inverter whose edge the row is.
 

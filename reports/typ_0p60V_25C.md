@@ -1,20 +1,20 @@
 # Library at typ_0p60V_25C
 
-These figures come from one run of `make -k -j8` (the whole library at seven corners, on cores 2 to 7 of an 8-core machine while a CI run held the other two) with the code of commit 532939e, on 2026-12-21, with nothing under build/ but the virtual environment and the CI samples of build/ci beforehand. Its signoff ended in SIGNOFF PASS. The make itself stopped on the chain checks and response rows that the new rule moved, and a second `make -k -j8` on the same build, run once `signoff/pending` held them, finished it and wrote these reports. All eight cells were characterised on the grids in `config/grids/typ_0p60V_25C.toml`, which `make refine` generated (see `refine_typ_0p60V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit ships no tables at this supply.
+These figures come from one run of `make -k -j6` (the whole library at seven corners, on cores 2 to 7 of an 8-core machine while a CI run and then `make -k -j2 CONFIG=kit` held the other two) with the code of commit 242fcd1, on 2026-12-22, with nothing under build/ but the virtual environment and the refinement runs beforehand; the CI samples were built again in build/ci beside its first minutes. Its signoff ended in SIGNOFF PASS, and the make finished without an error. All eight cells were characterised on the grids in `config/grids/typ_0p60V_25C.toml`, which `make refine` generated (see `refine_typ_0p60V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit ships no tables at this supply.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
 | sg13g2_o21ai_1 | cell_rise | -2.23 | -119.14 | 0.45 | no kit tables |
 | sg13g2_o21ai_1 | cell_fall | -1.52 | -90.51 | 0.30 | no kit tables |
-| sg13g2_o21ai_1 | rise_transition | +2.59 | +3.71 | 0.52 | no kit tables |
+| sg13g2_o21ai_1 | rise_transition | +1.18 | +7.48 | 0.24 | no kit tables |
 | sg13g2_o21ai_1 | fall_transition | -1.26 | -35.76 | 0.25 | no kit tables |
 | sg13g2_a221oi_1 | cell_rise | -1.46 | -50.99 | 0.29 | no kit tables |
 | sg13g2_a221oi_1 | cell_fall | -1.77 | -58.94 | 0.35 | no kit tables |
-| sg13g2_a221oi_1 | rise_transition | -1.89 | -25.44 | 0.38 | no kit tables |
-| sg13g2_a221oi_1 | fall_transition | +2.29 | +5.28 | 0.46 | no kit tables |
+| sg13g2_a221oi_1 | rise_transition | -1.86 | -25.14 | 0.37 | no kit tables |
+| sg13g2_a221oi_1 | fall_transition | -1.73 | -52.10 | 0.35 | no kit tables |
 | sg13g2_mux2_1 | cell_rise | -1.44 | -86.28 | 0.29 | no kit tables |
 | sg13g2_mux2_1 | cell_fall | -1.49 | -80.78 | 0.30 | no kit tables |
-| sg13g2_mux2_1 | rise_transition | -2.05 | -9.61 | 0.41 | no kit tables |
+| sg13g2_mux2_1 | rise_transition | +1.58 | +21.74 | 0.32 | no kit tables |
 | sg13g2_mux2_1 | fall_transition | +1.17 | +7.70 | 0.23 | no kit tables |
 | sg13g2_xnor2_1 | cell_rise | -1.99 | -78.39 | 0.40 | no kit tables |
 | sg13g2_xnor2_1 | cell_fall | -1.52 | -78.33 | 0.30 | no kit tables |
@@ -28,27 +28,27 @@ These figures come from one run of `make -k -j8` (the whole library at seven cor
 | sg13g2_buf_8 | cell_fall | -1.29 | -64.56 | 0.26 | no kit tables |
 | sg13g2_buf_8 | rise_transition | +1.12 | +2.15 | 0.22 | no kit tables |
 | sg13g2_buf_8 | fall_transition | +1.16 | +2.22 | 0.23 | no kit tables |
-| sg13g2_inv_1 | cell_rise | -2.34 | -74.47 | 0.47 | no kit tables |
-| sg13g2_inv_1 | cell_fall | -2.07 | -76.01 | 0.41 | no kit tables |
-| sg13g2_inv_1 | rise_transition | -1.14 | -16.44 | 0.23 | no kit tables |
-| sg13g2_inv_1 | fall_transition | -0.90 | -14.30 | 0.18 | no kit tables |
-| sg13g2_nand2_1 | cell_rise | -1.70 | -73.88 | 0.34 | no kit tables |
-| sg13g2_nand2_1 | cell_fall | -1.42 | -74.35 | 0.28 | no kit tables |
-| sg13g2_nand2_1 | rise_transition | +0.89 | +8.77 | 0.18 | no kit tables |
-| sg13g2_nand2_1 | fall_transition | -0.64 | -15.47 | 0.13 | no kit tables |
+| sg13g2_inv_1 | cell_rise | -1.24 | -11.69 | 0.25 | no kit tables |
+| sg13g2_inv_1 | cell_fall | -1.10 | -11.54 | 0.22 | no kit tables |
+| sg13g2_inv_1 | rise_transition | -0.65 | -2.29 | 0.13 | no kit tables |
+| sg13g2_inv_1 | fall_transition | -0.67 | -4.36 | 0.13 | no kit tables |
+| sg13g2_nand2_1 | cell_rise | -1.69 | -84.19 | 0.34 | no kit tables |
+| sg13g2_nand2_1 | cell_fall | -1.42 | -118.85 | 0.28 | no kit tables |
+| sg13g2_nand2_1 | rise_transition | +1.08 | +1.50 | 0.22 | no kit tables |
+| sg13g2_nand2_1 | fall_transition | -0.93 | -19.99 | 0.19 | no kit tables |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 678 | 55 | 0 | 0 | 1, 1, 1, 0 | 74, 6 |
-| sg13g2_a221oi_1 | 21 | 2414 | 231 | 0 | 0 | 1, 1, 1, 0 | 416, 40 |
-| sg13g2_mux2_1 | 6 | 482 | 52 | 0 | 0 | 1, 1, 1, 0 | 161, 15 |
-| sg13g2_xnor2_1 | 4 | 362 | 35 | 0 | 0 | 1, 1, 1, 0 | 85, 8 |
-| sg13g2_nor3_1 | 3 | 369 | 35 | 0 | 0 | 1, 1, 1, 0 | 47, 5 |
-| sg13g2_buf_8 | 1 | 63 | 8 | 0 | 0 | 1, 1, 1, 0 | 9, 2 |
-| sg13g2_inv_1 | 1 | 144 | 11 | 0 | 0 | 1, 1, 1, 0 | 8, 1 |
-| sg13g2_nand2_1 | 2 | 300 | 24 | 0 | 0 | 1, 1, 1, 0 | 24, 3 |
+| sg13g2_o21ai_1 | 5 | 714 | 58 | 0 | 0 | 1, 1, 1, 0 | 34, 3 |
+| sg13g2_a221oi_1 | 21 | 2504 | 240 | 0 | 0 | 1, 1, 1, 0 | 190, 18 |
+| sg13g2_mux2_1 | 6 | 522 | 54 | 0 | 0 | 1, 1, 1, 0 | 81, 7 |
+| sg13g2_xnor2_1 | 4 | 372 | 35 | 0 | 0 | 1, 1, 1, 0 | 37, 3 |
+| sg13g2_nor3_1 | 3 | 369 | 35 | 0 | 0 | 1, 1, 1, 0 | 21, 2 |
+| sg13g2_buf_8 | 1 | 63 | 8 | 0 | 0 | 1, 1, 1, 0 | 4, 1 |
+| sg13g2_inv_1 | 1 | 208 | 15 | 0 | 0 | 1, 1, 1, 0 | 4, 1 |
+| sg13g2_nand2_1 | 2 | 338 | 26 | 0 | 0 | 1, 1, 1, 0 | 12, 1 |
 
-Characterisation of the corner took 903 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 420 CPU seconds, ngspice and Python together.
 
 ## Pin capacitance
 
@@ -93,7 +93,7 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 | sg13g2_a221oi_1 | A1__A21_B11_B20_C10 | 2.454 | 2.350 to 2.480 | 33.1 ns, 1 fF | 2.257 | 2.187 to 2.345 | 33.1 ns, 39 fF |
 | sg13g2_a221oi_1 | A2__A11_B10_B20_C10 | 2.345 | 2.301 to 2.449 | 33.1 ns, 39 fF | 2.258 | 2.211 to 2.345 | 33.1 ns, 39 fF |
 | sg13g2_a221oi_1 | A2__A11_B10_B21_C10 | 2.344 | 2.292 to 2.449 | 33.1 ns, 39 fF | 2.258 | 2.210 to 2.345 | 33.1 ns, 39 fF |
-| sg13g2_a221oi_1 | A2__A11_B11_B20_C10 | 2.344 | 2.292 to 2.449 | 33.1 ns, 39 fF | 2.258 | 2.215 to 2.345 | 33.1 ns, 39 fF |
+| sg13g2_a221oi_1 | A2__A11_B11_B20_C10 | 2.344 | 2.292 to 2.449 | 33.1 ns, 23.4 fF | 2.258 | 2.215 to 2.345 | 33.1 ns, 39 fF |
 | sg13g2_a221oi_1 | B1__A10_A20_B21_C10 | 2.453 | 2.274 to 2.485 | 33.1 ns, 1 fF | 2.233 | 2.122 to 2.349 | 33.1 ns, 39 fF |
 | sg13g2_a221oi_1 | B1__A10_A21_B21_C10 | 2.452 | 2.252 to 2.485 | 33.1 ns, 1 fF | 2.232 | 2.107 to 2.348 | 33.1 ns, 64.8 fF |
 | sg13g2_a221oi_1 | B1__A11_A20_B21_C10 | 2.452 | 2.253 to 2.485 | 33.1 ns, 1 fF | 2.232 | 2.125 to 2.349 | 33.1 ns, 64.8 fF |
@@ -109,10 +109,10 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 | sg13g2_a221oi_1 | C1__A11_A20_B10_B20 | 2.453 | 2.158 to 2.494 | 33.1 ns, 1 fF | 2.300 | 2.124 to 2.363 | 33.1 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A11_A20_B10_B21 | 2.451 | 2.138 to 2.494 | 33.1 ns, 1 fF | 2.299 | 2.111 to 2.362 | 33.1 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A11_A20_B11_B20 | 2.451 | 2.139 to 2.493 | 33.1 ns, 1 fF | 2.299 | 2.144 to 2.352 | 33.1 ns, 1 fF |
-| sg13g2_mux2_1 | A0__A10_S0 | 2.260 | 2.103 to 2.320 | 33.1 ns, 1 fF | 2.135 | 1.969 to 2.232 | 33.1 ns, 1 fF |
-| sg13g2_mux2_1 | A0__A11_S0 | 2.253 | 2.057 to 2.324 | 33.1 ns, 1 fF | 2.143 | 2.005 to 2.223 | 33.1 ns, 3.8 fF |
-| sg13g2_mux2_1 | A1__A00_S1 | 2.260 | 2.103 to 2.320 | 33.1 ns, 39 fF | 2.135 | 1.970 to 2.232 | 33.1 ns, 1 fF |
-| sg13g2_mux2_1 | A1__A01_S1 | 2.253 | 2.056 to 2.324 | 33.1 ns, 1 fF | 2.143 | 2.005 to 2.223 | 33.1 ns, 3.8 fF |
+| sg13g2_mux2_1 | A0__A10_S0 | 2.260 | 2.103 to 2.320 | 33.1 ns, 1 fF | 2.135 | 1.969 to 2.232 | 33.1 ns, 6.6 fF |
+| sg13g2_mux2_1 | A0__A11_S0 | 2.253 | 2.057 to 2.324 | 33.1 ns, 2.4 fF | 2.143 | 2.005 to 2.223 | 33.1 ns, 3.8 fF |
+| sg13g2_mux2_1 | A1__A00_S1 | 2.260 | 2.103 to 2.320 | 33.1 ns, 1 fF | 2.135 | 1.970 to 2.232 | 33.1 ns, 6.6 fF |
+| sg13g2_mux2_1 | A1__A01_S1 | 2.253 | 2.056 to 2.324 | 33.1 ns, 2.4 fF | 2.143 | 2.005 to 2.223 | 33.1 ns, 3.8 fF |
 | sg13g2_mux2_1 | S__A00_A11 | 3.974 | 3.808 to 4.140 | 33.1 ns, 1 fF | 3.755 | 3.617 to 4.006 | 33.1 ns, 1 fF |
 | sg13g2_mux2_1 | S__A01_A10 | 3.969 | 3.744 to 4.088 | 33.1 ns, 1 fF | 3.756 | 3.568 to 3.949 | 33.1 ns, 1 fF |
 | sg13g2_xnor2_1 | A__B0 | 4.246 | 4.132 to 4.356 | 33.1 ns, 12.2 fF | 4.069 | 3.904 to 4.266 | 33.1 ns, 39 fF |
@@ -120,7 +120,7 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 | sg13g2_xnor2_1 | B__A0 | 4.213 | 3.933 to 4.292 | 33.1 ns, 12.2 fF | 3.914 | 3.593 to 3.985 | 33.1 ns, 1 fF |
 | sg13g2_xnor2_1 | B__A1 | 3.899 | 3.607 to 3.967 | 33.1 ns, 1 fF | 4.036 | 3.833 to 4.214 | 33.1 ns, 1 fF |
 | sg13g2_nor3_1 | A__B0_C0 | 2.495 | 2.385 to 2.523 | 33.1 ns, 1 fF | 2.240 | 2.171 to 2.408 | 33.1 ns, 64.8 fF |
-| sg13g2_nor3_1 | B__A0_C0 | 2.493 | 2.287 to 2.527 | 33.1 ns, 1 fF | 2.237 | 2.128 to 2.407 | 33.1 ns, 39 fF |
+| sg13g2_nor3_1 | B__A0_C0 | 2.493 | 2.287 to 2.527 | 33.1 ns, 1 fF | 2.237 | 2.128 to 2.408 | 33.1 ns, 64.8 fF |
 | sg13g2_nor3_1 | C__A0_B0 | 2.489 | 2.153 to 2.534 | 33.1 ns, 1 fF | 2.344 | 2.083 to 2.426 | 33.1 ns, 1 fF |
 | sg13g2_buf_8 | A | 6.293 | 6.041 to 6.429 | 33.1 ns, 108 fF | 5.829 | 5.639 to 6.034 | 33.1 ns, 1 fF |
 | sg13g2_inv_1 | A | 2.457 | 2.140 to 2.502 | 33.1 ns, 1 fF | 2.306 | 2.009 to 2.415 | 33.1 ns, 1 fF |
@@ -133,7 +133,7 @@ No output transition of the 8 cells at the last load (0.3 pF) passes the last sl
 
 ## Driver waveforms
 
-17 rows per edge from 0.085 ns to 33.1 ns, 10 of them added between base slews, after 5 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.090 of the bound (sg13g2_inv_1 A load 1 fF at 0.3814 ns). The generator took 45 CPU seconds.
+17 rows per edge from 0.085 ns to 33.1 ns, 10 of them added between base slews, after 5 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.090 of the bound (sg13g2_inv_1 A load 1 fF at 0.3814 ns). The generator took 20 CPU seconds.
 
 Times from the 50% point in units of the row's 20% to 80% time, and the load of the inverter whose edge the row is.
 

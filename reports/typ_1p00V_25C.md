@@ -1,54 +1,54 @@
 # Library at typ_1p00V_25C
 
-These figures come from one run of `make -k -j8` (the whole library at seven corners, on cores 2 to 7 of an 8-core machine while a CI run held the other two) with the code of commit 532939e, on 2026-12-21, with nothing under build/ but the virtual environment and the CI samples of build/ci beforehand. Its signoff ended in SIGNOFF PASS. The make itself stopped on the chain checks and response rows that the new rule moved, and a second `make -k -j8` on the same build, run once `signoff/pending` held them, finished it and wrote these reports. All eight cells were characterised on the grids in `config/grids/typ_1p00V_25C.toml`, which `make refine` generated (see `refine_typ_1p00V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit ships no tables at this supply.
+These figures come from one run of `make -k -j6` (the whole library at seven corners, on cores 2 to 7 of an 8-core machine while a CI run and then `make -k -j2 CONFIG=kit` held the other two) with the code of commit 242fcd1, on 2026-12-22, with nothing under build/ but the virtual environment and the refinement runs beforehand; the CI samples were built again in build/ci beside its first minutes. Its signoff ended in SIGNOFF PASS, and the make finished without an error. All eight cells were characterised on the grids in `config/grids/typ_1p00V_25C.toml`, which `make refine` generated (see `refine_typ_1p00V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit ships no tables at this supply.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -2.27 | -4.97 | 0.45 | no kit tables |
-| sg13g2_o21ai_1 | cell_fall | -2.32 | -4.66 | 0.46 | no kit tables |
-| sg13g2_o21ai_1 | rise_transition | -1.79 | -2.94 | 0.36 | no kit tables |
-| sg13g2_o21ai_1 | fall_transition | -1.83 | -2.88 | 0.37 | no kit tables |
-| sg13g2_a221oi_1 | cell_rise | -1.62 | -6.03 | 0.32 | no kit tables |
-| sg13g2_a221oi_1 | cell_fall | -1.81 | -5.97 | 0.36 | no kit tables |
-| sg13g2_a221oi_1 | rise_transition | -1.02 | -3.04 | 0.20 | no kit tables |
-| sg13g2_a221oi_1 | fall_transition | +1.85 | +0.77 | 0.37 | no kit tables |
-| sg13g2_mux2_1 | cell_rise | -1.73 | -11.22 | 0.35 | no kit tables |
-| sg13g2_mux2_1 | cell_fall | -1.69 | -11.60 | 0.34 | no kit tables |
-| sg13g2_mux2_1 | rise_transition | -1.87 | -2.95 | 0.37 | no kit tables |
-| sg13g2_mux2_1 | fall_transition | -1.86 | -3.39 | 0.37 | no kit tables |
+| sg13g2_o21ai_1 | cell_rise | -1.24 | -14.92 | 0.25 | no kit tables |
+| sg13g2_o21ai_1 | cell_fall | -1.21 | -39.69 | 0.24 | no kit tables |
+| sg13g2_o21ai_1 | rise_transition | +1.84 | +0.61 | 0.31 | no kit tables |
+| sg13g2_o21ai_1 | fall_transition | +1.46 | +0.60 | 0.29 | no kit tables |
+| sg13g2_a221oi_1 | cell_rise | -1.52 | -7.78 | 0.30 | no kit tables |
+| sg13g2_a221oi_1 | cell_fall | -1.65 | -0.79 | 0.33 | no kit tables |
+| sg13g2_a221oi_1 | rise_transition | -0.80 | -3.30 | 0.16 | no kit tables |
+| sg13g2_a221oi_1 | fall_transition | +1.38 | +0.40 | 0.20 | no kit tables |
+| sg13g2_mux2_1 | cell_rise | -1.26 | -9.00 | 0.25 | no kit tables |
+| sg13g2_mux2_1 | cell_fall | -1.20 | -4.71 | 0.24 | no kit tables |
+| sg13g2_mux2_1 | rise_transition | +1.36 | +0.41 | 0.20 | no kit tables |
+| sg13g2_mux2_1 | fall_transition | -1.31 | -0.56 | 0.26 | no kit tables |
 | sg13g2_xnor2_1 | cell_rise | -1.17 | -5.58 | 0.23 | no kit tables |
 | sg13g2_xnor2_1 | cell_fall | -1.04 | -5.63 | 0.21 | no kit tables |
 | sg13g2_xnor2_1 | rise_transition | -0.96 | -0.90 | 0.19 | no kit tables |
 | sg13g2_xnor2_1 | fall_transition | -0.98 | -2.94 | 0.20 | no kit tables |
-| sg13g2_nor3_1 | cell_rise | -0.91 | -4.41 | 0.18 | no kit tables |
+| sg13g2_nor3_1 | cell_rise | -0.91 | -5.35 | 0.18 | no kit tables |
 | sg13g2_nor3_1 | cell_fall | -1.08 | -17.65 | 0.22 | no kit tables |
-| sg13g2_nor3_1 | rise_transition | -0.79 | -3.57 | 0.16 | no kit tables |
-| sg13g2_nor3_1 | fall_transition | -0.83 | -0.57 | 0.17 | no kit tables |
+| sg13g2_nor3_1 | rise_transition | -0.73 | -3.42 | 0.15 | no kit tables |
+| sg13g2_nor3_1 | fall_transition | +1.51 | +0.82 | 0.30 | no kit tables |
 | sg13g2_buf_8 | cell_rise | -1.61 | -2.79 | 0.32 | no kit tables |
 | sg13g2_buf_8 | cell_fall | -1.49 | -2.63 | 0.30 | no kit tables |
 | sg13g2_buf_8 | rise_transition | -1.09 | -1.77 | 0.22 | no kit tables |
 | sg13g2_buf_8 | fall_transition | -0.92 | -1.40 | 0.18 | no kit tables |
-| sg13g2_inv_1 | cell_rise | -2.45 | -5.30 | 0.49 | no kit tables |
-| sg13g2_inv_1 | cell_fall | -2.00 | -5.19 | 0.40 | no kit tables |
-| sg13g2_inv_1 | rise_transition | -1.52 | -3.51 | 0.30 | no kit tables |
-| sg13g2_inv_1 | fall_transition | -1.54 | -3.42 | 0.31 | no kit tables |
-| sg13g2_nand2_1 | cell_rise | -1.61 | -5.87 | 0.32 | no kit tables |
-| sg13g2_nand2_1 | cell_fall | -1.24 | -5.42 | 0.25 | no kit tables |
-| sg13g2_nand2_1 | rise_transition | -0.76 | -1.89 | 0.15 | no kit tables |
-| sg13g2_nand2_1 | fall_transition | -0.86 | -2.54 | 0.17 | no kit tables |
+| sg13g2_inv_1 | cell_rise | -1.07 | -2.68 | 0.21 | no kit tables |
+| sg13g2_inv_1 | cell_fall | -1.00 | -2.57 | 0.20 | no kit tables |
+| sg13g2_inv_1 | rise_transition | +0.62 | +0.26 | 0.12 | no kit tables |
+| sg13g2_inv_1 | fall_transition | -0.65 | -13.51 | 0.13 | no kit tables |
+| sg13g2_nand2_1 | cell_rise | -1.43 | -1.73 | 0.29 | no kit tables |
+| sg13g2_nand2_1 | cell_fall | -1.20 | -1.78 | 0.24 | no kit tables |
+| sg13g2_nand2_1 | rise_transition | -0.74 | -0.41 | 0.15 | no kit tables |
+| sg13g2_nand2_1 | fall_transition | -0.62 | -8.70 | 0.12 | no kit tables |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 726 | 61 | 0 | 0 | 1, 1, 1, 0 | 78, 6 |
-| sg13g2_a221oi_1 | 21 | 3176 | 275 | 0 | 0 | 1, 1, 1, 0 | 550, 39 |
-| sg13g2_mux2_1 | 6 | 608 | 60 | 0 | 0 | 1, 1, 1, 0 | 213, 16 |
-| sg13g2_xnor2_1 | 4 | 526 | 48 | 0 | 0 | 1, 1, 1, 0 | 112, 8 |
-| sg13g2_nor3_1 | 3 | 506 | 43 | 0 | 0 | 1, 1, 1, 0 | 57, 4 |
-| sg13g2_buf_8 | 1 | 63 | 8 | 0 | 0 | 1, 1, 1, 0 | 9, 1 |
-| sg13g2_inv_1 | 1 | 182 | 13 | 0 | 0 | 1, 1, 1, 0 | 9, 1 |
-| sg13g2_nand2_1 | 2 | 397 | 30 | 0 | 0 | 1, 1, 1, 0 | 32, 3 |
+| sg13g2_o21ai_1 | 5 | 827 | 65 | 0 | 0 | 1, 1, 1, 0 | 44, 3 |
+| sg13g2_a221oi_1 | 21 | 3402 | 284 | 0 | 0 | 1, 1, 1, 0 | 274, 21 |
+| sg13g2_mux2_1 | 6 | 754 | 68 | 0 | 0 | 1, 1, 1, 0 | 129, 10 |
+| sg13g2_xnor2_1 | 4 | 526 | 48 | 0 | 0 | 1, 1, 1, 0 | 52, 5 |
+| sg13g2_nor3_1 | 3 | 533 | 44 | 0 | 0 | 1, 1, 1, 0 | 28, 3 |
+| sg13g2_buf_8 | 1 | 63 | 8 | 0 | 0 | 1, 1, 1, 0 | 4, 1 |
+| sg13g2_inv_1 | 1 | 308 | 21 | 0 | 0 | 1, 1, 1, 0 | 6, 1 |
+| sg13g2_nand2_1 | 2 | 438 | 32 | 0 | 0 | 1, 1, 1, 0 | 15, 1 |
 
-Characterisation of the corner took 1137 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 597 CPU seconds, ngspice and Python together.
 
 ## Pin capacitance
 
@@ -111,7 +111,7 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 | sg13g2_a221oi_1 | C1__A11_A20_B11_B20 | 2.710 | 2.231 to 3.042 | 5.76 ns, 1 fF | 2.552 | 2.338 to 2.751 | 5.76 ns, 1 fF |
 | sg13g2_mux2_1 | A0__A10_S0 | 2.525 | 2.180 to 2.726 | 5.76 ns, 1 fF | 2.459 | 2.095 to 2.677 | 5.76 ns, 3.8 fF |
 | sg13g2_mux2_1 | A0__A11_S0 | 2.532 | 2.129 to 2.757 | 5.76 ns, 1 fF | 2.453 | 2.139 to 2.644 | 5.76 ns, 1 fF |
-| sg13g2_mux2_1 | A1__A00_S1 | 2.525 | 2.179 to 2.726 | 5.76 ns, 1 fF | 2.459 | 2.096 to 2.677 | 5.76 ns, 3.8 fF |
+| sg13g2_mux2_1 | A1__A00_S1 | 2.525 | 2.179 to 2.726 | 5.76 ns, 1 fF | 2.459 | 2.096 to 2.677 | 5.76 ns, 1 fF |
 | sg13g2_mux2_1 | A1__A01_S1 | 2.532 | 2.127 to 2.757 | 5.76 ns, 1 fF | 2.453 | 2.138 to 2.644 | 5.76 ns, 1 fF |
 | sg13g2_mux2_1 | S__A00_A11 | 4.570 | 4.124 to 5.159 | 5.76 ns, 1 fF | 4.429 | 4.031 to 5.112 | 5.76 ns, 1 fF |
 | sg13g2_mux2_1 | S__A01_A10 | 4.523 | 4.057 to 4.804 | 5.76 ns, 1 fF | 4.393 | 3.993 to 4.764 | 5.76 ns, 1 fF |
@@ -133,7 +133,7 @@ No output transition of the 8 cells at the last load (0.3 pF) passes the last sl
 
 ## Driver waveforms
 
-16 rows per edge from 0.0123 ns to 5.76 ns, 9 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.098 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.1125 ns). The generator took 45 CPU seconds.
+16 rows per edge from 0.0123 ns to 5.76 ns, 9 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.098 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.1125 ns). The generator took 21 CPU seconds.
 
 Times from the 50% point in units of the row's 20% to 80% time, and the load of the inverter whose edge the row is.
 

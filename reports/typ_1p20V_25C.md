@@ -1,56 +1,56 @@
 # Nominal library at typ_1p20V_25C
 
-These figures come from one run of `make -k -j8` (the whole library at seven corners, on cores 2 to 7 of an 8-core machine while a CI run held the other two) with the code of commit 532939e, on 2026-12-21, with nothing under build/ but the virtual environment and the CI samples of build/ci beforehand. Its signoff ended in SIGNOFF PASS. The make itself stopped on the chain checks and response rows that the new rule moved, and a second `make -k -j8` on the same build, run once `signoff/pending` held them, finished it and wrote these reports. All eight cells were characterised on the grids in `config/grids/typ_1p20V_25C.toml`, which `make refine` generated (see `refine_typ_1p20V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's typ_1p20V_25C tables, from signoff's `models/reference.typ_1p20V_25C.csv`, and the same figures with signoff's arcs items are in `errors_typ_1p20V_25C.md`.
+These figures come from one run of `make -k -j6` (the whole library at seven corners, on cores 2 to 7 of an 8-core machine while a CI run and then `make -k -j2 CONFIG=kit` held the other two) with the code of commit 242fcd1, on 2026-12-22, with nothing under build/ but the virtual environment and the refinement runs beforehand; the CI samples were built again in build/ci beside its first minutes. Its signoff ended in SIGNOFF PASS, and the make finished without an error. All eight cells were characterised on the grids in `config/grids/typ_1p20V_25C.toml`, which `make refine` generated (see `refine_typ_1p20V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's typ_1p20V_25C tables, from signoff's `models/reference.typ_1p20V_25C.csv`, and the same figures with signoff's arcs items are in `errors_typ_1p20V_25C.md`.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -1.90 | -2.25 | 0.38 | 2.80 |
-| sg13g2_o21ai_1 | cell_fall | -1.98 | -2.08 | 0.40 | 4.11 |
-| sg13g2_o21ai_1 | rise_transition | -1.53 | -1.44 | 0.31 | 1.87 |
-| sg13g2_o21ai_1 | fall_transition | -1.41 | -1.24 | 0.28 | 2.45 |
-| sg13g2_a221oi_1 | cell_rise | -1.82 | -2.17 | 0.36 | 2.49 |
-| sg13g2_a221oi_1 | cell_fall | -2.21 | -1.83 | 0.44 | 1.94 |
-| sg13g2_a221oi_1 | rise_transition | -1.08 | -1.07 | 0.22 | 2.39 |
-| sg13g2_a221oi_1 | fall_transition | -1.60 | -0.95 | 0.32 | 1.57 |
-| sg13g2_mux2_1 | cell_rise | -1.85 | -3.45 | 0.37 | 1.03 |
-| sg13g2_mux2_1 | cell_fall | -1.48 | -3.34 | 0.30 | 1.96 |
-| sg13g2_mux2_1 | rise_transition | -2.18 | -1.02 | 0.44 | 1.31 |
-| sg13g2_mux2_1 | fall_transition | -1.54 | -0.89 | 0.31 | 1.91 |
+| sg13g2_o21ai_1 | cell_rise | -1.88 | -1.69 | 0.38 | 2.99 |
+| sg13g2_o21ai_1 | cell_fall | -1.57 | -1.69 | 0.31 | 4.35 |
+| sg13g2_o21ai_1 | rise_transition | -1.29 | -1.33 | 0.26 | 1.98 |
+| sg13g2_o21ai_1 | fall_transition | -1.15 | -1.21 | 0.23 | 2.54 |
+| sg13g2_a221oi_1 | cell_rise | -1.13 | -3.97 | 0.23 | 2.55 |
+| sg13g2_a221oi_1 | cell_fall | -1.81 | -5.05 | 0.36 | 1.96 |
+| sg13g2_a221oi_1 | rise_transition | -0.90 | -2.15 | 0.18 | 2.42 |
+| sg13g2_a221oi_1 | fall_transition | +1.06 | +0.47 | 0.21 | 1.62 |
+| sg13g2_mux2_1 | cell_rise | -1.35 | -5.78 | 0.27 | 1.06 |
+| sg13g2_mux2_1 | cell_fall | -1.23 | -4.37 | 0.25 | 2.02 |
+| sg13g2_mux2_1 | rise_transition | +0.84 | +0.87 | 0.17 | 1.50 |
+| sg13g2_mux2_1 | fall_transition | -1.55 | -0.89 | 0.31 | 2.18 |
 | sg13g2_xnor2_1 | cell_rise | -1.86 | -3.69 | 0.37 | 1.58 |
-| sg13g2_xnor2_1 | cell_fall | -2.13 | -3.54 | 0.43 | 1.94 |
-| sg13g2_xnor2_1 | rise_transition | -1.82 | -3.11 | 0.36 | 0.87 |
-| sg13g2_xnor2_1 | fall_transition | -1.38 | -1.74 | 0.28 | 1.82 |
-| sg13g2_nor3_1 | cell_rise | -1.03 | -2.74 | 0.21 | 1.56 |
-| sg13g2_nor3_1 | cell_fall | -1.84 | -2.92 | 0.37 | 2.27 |
-| sg13g2_nor3_1 | rise_transition | -0.71 | -1.77 | 0.14 | 0.62 |
-| sg13g2_nor3_1 | fall_transition | -0.97 | -1.92 | 0.19 | 2.17 |
+| sg13g2_xnor2_1 | cell_fall | -2.13 | -3.55 | 0.43 | 1.94 |
+| sg13g2_xnor2_1 | rise_transition | -1.82 | -3.12 | 0.36 | 0.87 |
+| sg13g2_xnor2_1 | fall_transition | -1.37 | -1.74 | 0.27 | 1.82 |
+| sg13g2_nor3_1 | cell_rise | -1.20 | -1.98 | 0.24 | 1.69 |
+| sg13g2_nor3_1 | cell_fall | -1.73 | -1.71 | 0.35 | 2.36 |
+| sg13g2_nor3_1 | rise_transition | -0.74 | -2.53 | 0.15 | 0.65 |
+| sg13g2_nor3_1 | fall_transition | -0.94 | -0.64 | 0.19 | 2.18 |
 | sg13g2_buf_8 | cell_rise | -1.99 | -2.61 | 0.40 | 7.63 |
-| sg13g2_buf_8 | cell_fall | -1.90 | -2.60 | 0.38 | 8.23 |
+| sg13g2_buf_8 | cell_fall | -1.90 | -2.60 | 0.38 | 8.22 |
 | sg13g2_buf_8 | rise_transition | -1.71 | -0.46 | 0.23 | 10.56 |
 | sg13g2_buf_8 | fall_transition | -0.92 | -0.55 | 0.18 | 11.22 |
-| sg13g2_inv_1 | cell_rise | -2.29 | -2.13 | 0.46 | 3.17 |
-| sg13g2_inv_1 | cell_fall | -2.09 | -2.15 | 0.42 | 2.64 |
-| sg13g2_inv_1 | rise_transition | -1.48 | -1.58 | 0.30 | 3.25 |
-| sg13g2_inv_1 | fall_transition | -1.45 | -1.44 | 0.29 | 2.71 |
-| sg13g2_nand2_1 | cell_rise | -1.84 | -1.15 | 0.37 | 2.98 |
-| sg13g2_nand2_1 | cell_fall | -1.49 | -1.60 | 0.30 | 1.79 |
-| sg13g2_nand2_1 | rise_transition | -1.19 | -0.84 | 0.24 | 2.83 |
-| sg13g2_nand2_1 | fall_transition | -1.24 | -0.64 | 0.25 | 1.48 |
+| sg13g2_inv_1 | cell_rise | -0.93 | -5.02 | 0.19 | 3.18 |
+| sg13g2_inv_1 | cell_fall | -0.89 | -4.17 | 0.18 | 2.71 |
+| sg13g2_inv_1 | rise_transition | -0.60 | -0.55 | 0.12 | 3.08 |
+| sg13g2_inv_1 | fall_transition | -0.55 | -0.47 | 0.11 | 2.71 |
+| sg13g2_nand2_1 | cell_rise | -1.05 | -10.57 | 0.21 | 3.04 |
+| sg13g2_nand2_1 | cell_fall | -0.89 | -10.70 | 0.18 | 1.93 |
+| sg13g2_nand2_1 | rise_transition | -0.77 | -1.81 | 0.15 | 2.95 |
+| sg13g2_nand2_1 | fall_transition | -0.53 | -1.88 | 0.11 | 1.58 |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 574 | 50 | 0 | 0 | 1, 1, 1, 0 | 60, 5 |
-| sg13g2_a221oi_1 | 21 | 2622 | 232 | 0 | 0 | 1, 1, 1, 0 | 444, 31 |
-| sg13g2_mux2_1 | 6 | 499 | 55 | 0 | 0 | 1, 1, 1, 0 | 148, 13 |
-| sg13g2_xnor2_1 | 4 | 410 | 39 | 0 | 0 | 1, 1, 1, 0 | 78, 6 |
-| sg13g2_nor3_1 | 3 | 429 | 36 | 0 | 0 | 1, 1, 1, 0 | 43, 4 |
-| sg13g2_buf_8 | 1 | 56 | 7 | 0 | 0 | 1, 1, 1, 0 | 6, 1 |
-| sg13g2_inv_1 | 1 | 121 | 10 | 0 | 0 | 1, 1, 1, 0 | 6, 1 |
-| sg13g2_nand2_1 | 2 | 354 | 29 | 0 | 0 | 1, 1, 1, 0 | 28, 2 |
+| sg13g2_o21ai_1 | 5 | 656 | 54 | 0 | 0 | 1, 1, 1, 0 | 33, 3 |
+| sg13g2_a221oi_1 | 21 | 2812 | 240 | 0 | 0 | 1, 1, 1, 0 | 224, 18 |
+| sg13g2_mux2_1 | 6 | 537 | 57 | 0 | 0 | 1, 1, 1, 0 | 80, 7 |
+| sg13g2_xnor2_1 | 4 | 410 | 39 | 0 | 0 | 1, 1, 1, 0 | 34, 3 |
+| sg13g2_nor3_1 | 3 | 455 | 37 | 0 | 0 | 1, 1, 1, 0 | 22, 2 |
+| sg13g2_buf_8 | 1 | 56 | 7 | 0 | 0 | 1, 1, 1, 0 | 3, 1 |
+| sg13g2_inv_1 | 1 | 180 | 14 | 0 | 0 | 1, 1, 1, 0 | 4, 1 |
+| sg13g2_nand2_1 | 2 | 380 | 30 | 0 | 0 | 1, 1, 1, 0 | 15, 1 |
 
-Characterisation of the corner took 874 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 450 CPU seconds, ngspice and Python together.
 
-Signoff's kit median over the written library at typ_1p20V_25C: 1.98%.
+Signoff's kit median over the written library at typ_1p20V_25C: 2.05%.
 
 ## Pin capacitance
 
@@ -69,7 +69,7 @@ A pin's capacitance for an edge is the input charge from the start of the edge t
 | sg13g2_mux2_1 | A0 | 2.622 | 2.551 | 2.587 | 3.524 | 0.734 | 2.781 | 0.930 |
 | sg13g2_mux2_1 | A1 | 2.622 | 2.551 | 2.587 | 3.524 | 0.734 | 2.885 | 0.897 |
 | sg13g2_mux2_1 | S | 4.840 | 4.737 | 4.789 | 6.130 | 0.781 | 5.050 | 0.948 |
-| sg13g2_xnor2_1 | A | 5.145 | 5.081 | 5.113 | 5.810 | 0.880 | 5.622 | 0.910 |
+| sg13g2_xnor2_1 | A | 5.145 | 5.081 | 5.113 | 5.811 | 0.880 | 5.622 | 0.910 |
 | sg13g2_xnor2_1 | B | 4.890 | 4.940 | 4.915 | 5.463 | 0.900 | 5.088 | 0.966 |
 | sg13g2_nor3_1 | A | 2.816 | 2.883 | 2.849 | 3.694 | 0.771 | 3.011 | 0.946 |
 | sg13g2_nor3_1 | B | 2.808 | 2.798 | 2.803 | 3.706 | 0.756 | 3.022 | 0.927 |
@@ -112,10 +112,10 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 | sg13g2_a221oi_1 | C1__A11_A20_B10_B21 | 2.763 | 2.320 to 3.284 | 2.507 ns, 1 fF | 2.605 | 2.429 to 2.792 | 2.507 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A11_A20_B11_B20 | 2.763 | 2.323 to 3.280 | 2.507 ns, 1 fF | 2.605 | 2.450 to 2.774 | 2.507 ns, 1 fF |
 | sg13g2_mux2_1 | A0__A10_S0 | 2.604 | 2.283 to 2.848 | 2.507 ns, 1 fF | 2.551 | 2.238 to 2.730 | 2.507 ns, 1 fF |
-| sg13g2_mux2_1 | A0__A11_S0 | 2.622 | 2.230 to 2.890 | 2.507 ns, 1 fF | 2.540 | 2.271 to 2.705 | 2.507 ns, 1 fF |
+| sg13g2_mux2_1 | A0__A11_S0 | 2.622 | 2.230 to 2.890 | 2.507 ns, 2.4 fF | 2.540 | 2.271 to 2.705 | 2.507 ns, 1 fF |
 | sg13g2_mux2_1 | A1__A00_S1 | 2.604 | 2.284 to 2.848 | 2.507 ns, 1 fF | 2.551 | 2.238 to 2.730 | 2.507 ns, 1 fF |
 | sg13g2_mux2_1 | A1__A01_S1 | 2.622 | 2.230 to 2.890 | 2.507 ns, 1 fF | 2.540 | 2.270 to 2.705 | 2.507 ns, 1 fF |
-| sg13g2_mux2_1 | S__A00_A11 | 4.840 | 4.295 to 5.357 | 2.507 ns, 1 fF | 4.737 | 4.244 to 5.269 | 2.507 ns, 3.8 fF |
+| sg13g2_mux2_1 | S__A00_A11 | 4.840 | 4.295 to 5.357 | 2.507 ns, 1 fF | 4.737 | 4.244 to 5.269 | 2.507 ns, 1 fF |
 | sg13g2_mux2_1 | S__A01_A10 | 4.730 | 4.260 to 4.977 | 2.507 ns, 1 fF | 4.641 | 4.243 to 4.933 | 2.507 ns, 1 fF |
 | sg13g2_xnor2_1 | A__B0 | 5.089 | 4.652 to 5.566 | 2.507 ns, 1 fF | 5.081 | 4.620 to 5.479 | 2.507 ns, 1 fF |
 | sg13g2_xnor2_1 | A__B1 | 5.145 | 4.683 to 5.501 | 2.507 ns, 1 fF | 4.941 | 4.618 to 5.182 | 2.507 ns, 6.6 fF |
@@ -135,16 +135,16 @@ These cells' slowest output transition at the last load (0.3 pF) passes the last
 
 | Cell | State | Slowest transition (ns) | Times last index | cell_rise (%) | cell_fall (%) | rise_transition (%) | fall_transition (%) | Worst share of bound |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | A2__A10_B11 (rise_transition) | 3.057 | 1.22 | +0.33 | +0.55 | -0.57 | -0.05 | 0.11 |
-| sg13g2_a221oi_1 | C1__A11_A20_B11_B20 (rise_transition) | 3.794 | 1.51 | +0.77 | +2.74 | -1.62 | +0.28 | 0.55 |
-| sg13g2_xnor2_1 | B__A0 (rise_transition) | 2.654 | 1.06 | +0.18 | +0.21 | -0.26 | -0.15 | 0.05 |
-| sg13g2_nor3_1 | C__A0_B0 (rise_transition) | 3.765 | 1.50 | +0.83 | +3.31 | -1.55 | +0.78 | 0.66 |
+| sg13g2_o21ai_1 | A2__A10_B11 (rise_transition) | 3.057 | 1.22 | +0.33 | +0.54 | -0.58 | -0.08 | 0.12 |
+| sg13g2_a221oi_1 | C1__A11_A20_B11_B20 (rise_transition) | 3.794 | 1.51 | +0.77 | +2.74 | -1.61 | +0.28 | 0.55 |
+| sg13g2_xnor2_1 | B__A0 (rise_transition) | 2.654 | 1.06 | +0.18 | +0.21 | -0.26 | -0.10 | 0.05 |
+| sg13g2_nor3_1 | C__A0_B0 (rise_transition) | 3.765 | 1.50 | +0.82 | +3.31 | -1.53 | +0.78 | 0.66 |
 
-The 4 points took 0 retries and 4 CPU seconds.
+The 4 points took 0 retries and 2 CPU seconds.
 
 ## Driver waveforms
 
-11 rows per edge from 0.0186 ns to 2.507 ns, 4 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.064 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.04785 ns). The generator took 28 CPU seconds.
+11 rows per edge from 0.0186 ns to 2.507 ns, 4 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.064 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.04785 ns). The generator took 13 CPU seconds.
 
 Times from the 50% point in units of the row's 20% to 80% time, and the load of the inverter whose edge the row is.
 

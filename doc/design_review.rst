@@ -81,7 +81,9 @@ together with the test or run that covers each fix today.
        A cell that misses has its edge midpoints probed and is split along
        the axis whose edge misses, or along both where neither does, and its
        new cells are probed again until none misses. A refinement whose
-       states still miss after eight levels fails. Splitting both axes of
+       states still miss after eight levels fails, unless a class changes
+       sign across every cell left, which is then reported and listed in
+       signoff/pending (a test holds the two to each other). Splitting both axes of
        every missing cell, as first built, gave 14,087 grid points at
        nominal. The grids are committed and CI does not refine.
      - tests/test_refine.py (curvature along one axis splits only that

@@ -1,8 +1,10 @@
 import math
+import re
+from pathlib import Path
 
 import pytest
 
-from mutad import refine, tables
+from mutad import pending, refine, tables
 from mutad.characterise import PointResult
 from mutad.refine import StateGrid, refine_levels
 
@@ -422,3 +424,43 @@ def test_report_lists_cells_left_at_a_sign_change():
     assert "| sg13g2_inv_1 | A | 0.1 to 0.2 | 0.01 to 0.03 | 1.93 |" in text
     record["sign_change_misses"] = []
     assert "sign change of a class:" not in refine.format_report([result], "make refine", "a test", 100, [])
+
+
+# Cells left at a sign change in the committed reports stand on the pending list by name
+
+REPORTS = Path(__file__).resolve().parent.parent / "reports"
+PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+SIGN_CHANGE_ROW = re.compile(r"^\| (sg13g2_\w+) \| (\S+) \| [\d.e+-]+ to [\d.e+-]+ \| [\d.e+-]+ to [\d.e+-]+ \| [\d.e+-]+ \|$")
+
+
+def sign_change_keys(text: str, corner: str) -> set[str]:
+    """Pending keys of the cells that a refine report lists at a sign change; a garbled row fails."""
+    if "each across a sign change of a class:" not in text:
+        return set()
+    table = text.split("each across a sign change of a class:", 1)[1].strip().splitlines()[2:]
+    keys = set()
+    for line in table:
+        match = SIGN_CHANGE_ROW.match(line)
+        if not match:
+            raise AssertionError(f"cannot read sign-change row '{line}'")
+        keys.add(f"project:refine_sign_change:{match.group(1)}/{match.group(2)}/{corner}")
+    return keys
+
+
+def test_sign_change_rows_read_and_garbled_ones_fail():
+    text = ("x\n\nCells left beyond 0.5 of the bound after 8 levels, each across a sign change of a class:\n\n"
+            "| Cell | State | Slews (ns) | Loads (pF) | Share of the bound |\n|---|---|---|---|---|\n"
+            "| sg13g2_inv_1 | A | 8230.1 to 8570 | 0.001 to 0.0010875 | 0.641 |\n")
+    assert sign_change_keys(text, "typ_0p30V_25C") == {"project:refine_sign_change:sg13g2_inv_1/A/typ_0p30V_25C"}
+    with pytest.raises(AssertionError, match="cannot read"):
+        sign_change_keys(text.replace("0.641 |", "0.641"), "typ_0p30V_25C")
+    assert sign_change_keys("x\n", "typ_0p30V_25C") == set()
+
+
+def test_committed_sign_change_cells_and_pending_rows_match():
+    listed = set()
+    for report in sorted(REPORTS.glob("refine_*.md")):
+        listed |= sign_change_keys(report.read_text(), report.stem.removeprefix("refine_"))
+    rows = {row.key for row in pending.read_rows(PENDING) if row.key.startswith("project:refine_sign_change:")}
+    assert listed == rows
+    assert listed, "the 0.30 V report lists inv_1 A"

@@ -394,10 +394,12 @@ ci-sampling:
 ci-library-%:
 	$(MAKE) OUT=build/ci CONFIG=$* library
 
-# Production bench against one process per point and against a ten times smaller step cap
-bench: $(VENV)/done $(call drive,$(NOMINAL))
-	$(MUTAD) bench --corner $(NOMINAL) --limits $(SPEC_LIMITS) --run-dir build/bench/$(NOMINAL) \
-		--drive $(call drive,$(NOMINAL)) --out build/reports/bench_$(NOMINAL).md
+# Production bench at nominal against one process per point and against a ten times smaller step
+# cap, and the step cap alone at the slow end of every other corner of the supply sweep
+bench: $(foreach corner,$(SWEEP_CORNERS),build/reports/bench_$(corner).md)
+
+build/reports/bench_%.md: $(VENV)/done $(SOURCES) $$(call drive,$$*)
+	$(MUTAD) bench --corner $* --limits $(SPEC_LIMITS) --run-dir build/bench/$* --drive $(call drive,$*) --out $@
 
 test: setup
 	$(PY) -m pytest -q

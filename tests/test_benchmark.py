@@ -54,3 +54,45 @@ def test_draw_starts_at_the_four_corners():
     points = benchmark.draw([1.0, 2.0, 8.0], [3.0, 9.0], 10, np.random.default_rng(1))
     assert points[:4] == [(1.0, 3.0), (1.0, 9.0), (8.0, 3.0), (8.0, 9.0)]
     assert all(1.0 <= s <= 8.0 and 3.0 <= c <= 9.0 for s, c in points)
+
+
+# The slow end of the sweep corners
+
+def test_slow_end_is_the_last_base_interval():
+    assert benchmark.slow_end([1.0, 2.0, 8.0]) == [2.0, 8.0]
+
+
+def test_slow_end_of_one_slew_fails():
+    with pytest.raises(BenchError):
+        benchmark.slow_end([8.0])
+
+
+@pytest.mark.parametrize("step", [benchmark.STEP_SHARE * 0.99, benchmark.STEP_SHARE * 1.01])
+def test_slow_end_rows_are_judged_by_the_step_alone(step):
+    rows = [{"step_share": 0.0}, {"step_share": step}]
+    assert benchmark.judge(rows) is (step <= benchmark.STEP_SHARE)
+    assert benchmark.judge(list(reversed(rows))) is (step <= benchmark.STEP_SHARE)
+
+
+def test_slow_end_points_lie_in_the_last_base_interval_and_keep_the_fixed_point(kit, corner_drive, tmp_path):
+    from mutad.kit import read_corners
+    corner = read_corners()["typ_0p30V_25C"]
+    path = grids.grid_file(corner.name)
+    chosen = benchmark.bench_points(kit, corner, tmp_path / "run", path, corner_drive(corner))
+    assert list(chosen) == list(benchmark.SLOW_END)
+    axes = grids.corner_axes(path, kit.header(), False)
+    low, high = axes.slews[-2], axes.slews[-1]
+    for name, (cell, points, _) in chosen.items():
+        assert len(points) == benchmark.SLOW_END[name][1] + len(benchmark.SLOW_FIXED.get(name, {}).get(corner.name, []))
+        assert all(low * (1 - 1e-9) <= point.slew <= high * (1 + 1e-9) for point in points), name
+        assert all(point.pace == axes.scale for point in points)
+    first = chosen["sg13g2_inv_1"][1][0]
+    assert (first.state.key, first.slew, first.load) == ("A", 8570e-9, 1.175e-15)
+
+
+def test_bench_at_a_kit_corner_other_than_nominal_fails(kit, made_up_drive, tmp_path):
+    from mutad.kit import PROJECT_ROOT, read_corners
+    corner = read_corners(PROJECT_ROOT / "signoff" / "kit.limits.toml")["slow_1p08V_125C"]
+    with pytest.raises(BenchError, match="scaled corners"):
+        benchmark.bench_points(kit, corner, tmp_path / "run", grids.grid_file(corner.name),
+                               made_up_drive(corner.name))

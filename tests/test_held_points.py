@@ -18,13 +18,13 @@ def written(tmp_path, **changes):
 
 # The committed file
 
-def test_committed_point_reads_in_si_units(cases, header):
+def test_committed_points_read_in_si_units(cases, header):
     points = held_points(cases / "held_points.toml", INV, LOW, header)
-    assert len(points) == 1
-    state, slew, load = points[0]
-    assert state == "A"
-    assert slew == pytest.approx(7207.4e-9, rel=1e-12, abs=0)
-    assert load == pytest.approx(1.595e-15, rel=1e-12, abs=0)
+    assert len(points) == 2
+    for (state, slew, load), (want_slew, want_load) in zip(points, [(7207.4e-9, 1.595e-15), (8060.15e-9, 1.04375e-15)]):
+        assert state == "A"
+        assert slew == pytest.approx(want_slew, rel=1e-12, abs=0)
+        assert load == pytest.approx(want_load, rel=1e-12, abs=0)
 
 
 def test_committed_nand2_point_reads_in_si_units(cases, header):
@@ -44,7 +44,7 @@ def test_committed_file_holds_nothing_for_another_cell_or_corner(cases, header, 
 
 def test_written_point_reads_as_the_committed_one(tmp_path, cases, header):
     assert held_points(written(tmp_path), INV, LOW, header) == held_points(cases / "held_points.toml", INV, LOW,
-                                                                           header)
+                                                                           header)[:1]
 
 
 # Missing and garbled files

@@ -23,3 +23,15 @@ corner = "typ_0p30V_25C"
 state = "A__B1"
 slew_ns = 8500
 load_pf = 0.0017
+
+# inv_1 A at 8,060.15 ns and 1.04375 fF, the centre of the grid cell from 7,890.2 to 8,230.1 ns and
+# 1.0 to 1.0875 fF, where cell_rise is 12.1 ns under a full-swing output transition of about 1.9 us.
+# At a cap of a twentieth of that transition the table read 12.83 ns and the direct run 12.914 ns,
+# both about 0.8 ns above a run at a fifty times smaller cap (12.113 ns). It passed only because the
+# table and the direct run shared the cap's error, and it holds the step rule to its repair.
+[[point]]
+cell = "sg13g2_inv_1"
+corner = "typ_0p30V_25C"
+state = "A"
+slew_ns = 8060.15
+load_pf = 0.00104375

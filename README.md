@@ -18,7 +18,7 @@ Make creates `build/venv` (with the system's packages) and installs the package 
 | `make CONFIG=kit` | the same for the kit's five other shipped corners (`signoff/kit.toml`), where our tables are compared with the kit's |
 | `make ci` | builds the three samples that CI signs off under `build/ci/` (all eight cells at typ_1p20V_25C, inv_1, nand2_1, nor3_1 and xnor2_1 at the six sweep corners, and the same four cells at slow_1p08V_125C and fast_1p32V_m40C) and runs `signoff run` on `signoff/nominal.toml`, `signoff/sweep.toml` and `signoff/kit_sample.toml`; `.ci/run` does the same stage by stage |
 | `make refine CORNER=typ_0p30V_25C` | generator that rewrites `config/grids/CORNER.toml` and `reports/refine_CORNER.md` (nominal by default); `CELLS=sg13g2_inv_1` refines one cell and keeps the others' grids |
-| `make bench` | runs a fixed list of inv_1, a221oi_1 and mux2_1 points three ways and writes `build/reports/bench_typ_1p20V_25C.md` (see `reports/bench.md`) |
+| `make bench` | runs a fixed list of inv_1, a221oi_1 and mux2_1 points three ways at nominal, and points at the slow end of every other corner of the supply sweep at the production cap and at a cap ten times smaller, and writes `build/reports/bench_CORNER.md` (see `reports/bench.md`) |
 | `make variation` | the delvto check, the chain points and the per-transistor sensitivities of every arc at the seven supplies, the chain check and `build/reports/sensitivities.CONFIG.md` (see `reports/sensitivities.md`); the WID sigma of every device size against the kit's Monte Carlo, the sampler check, the shift vectors of every cell and supply and `build/reports/variation_params.CONFIG.md` (see `reports/variation_params.md`); the response models against full ngspice on the same shift vectors and `build/reports/response.CONFIG.md` (see `reports/response.md`); the worst of N paths and `build/reports/worst_of_n.CONFIG.md` (see `reports/worst_of_n.md`); `ARCS=ci` keeps the four arcs that CI runs |
 | `make response` | the response part of `make variation` alone: per cell and supply one ngspice process runs each arc's device-curve points, sampled vectors (100 per arc and supply with `ARCS=ci`, 200 otherwise) and tail vectors at the chain point, and the report chooses each arc's model and holds the nominal gate |
 | `make sampling` | the shift-sampling part of `make variation` alone: the WID check, the sampler check, the shift vectors and their report |

@@ -14,6 +14,7 @@ from .cells import Cell, State
 from .grids import Estimates
 from .kit import Corner, Kit
 from . import waveforms
+from .tables import BOUND_FRACTION, BOUND_SECONDS
 
 DECKS = Path(__file__).resolve().parent / "decks"
 RELTOL = 1e-3
@@ -36,6 +37,15 @@ FAST_RESISTANCE = 300.0
 FAST_RAMP_SHARE = 0.004
 FLOOR_FRACTION = 0.1
 STEP_FRACTION = 0.05
+# A delay much smaller than its output transition needs a finer cap, because the cap's error in the
+# output crossing follows the transition while the bound follows the delay. At STEP_FRACTION the
+# crossing of inv_1 A at 0.30 V, 8,570 ns and 1.175 fF moved 0.86 ns against a fifty times smaller
+# cap, 4.3e-4 of its full-swing transition, and the error falls with the square of the cap (12 ps
+# at a tenth of it). Where CROSSING_ERROR of the full-swing transition could pass DELAY_BUDGET of
+# the bound of the least delay that the estimates allow around the point, the cap shrinks by the
+# square root of the ratio. The budget is half the tenth that the bench allows.
+CROSSING_ERROR = 4.5e-4
+DELAY_BUDGET = 0.05
 RAMP_CORNERS = 20
 AFTER_FIRST = 5e-12
 AFTER_GROWTH = 1.5
@@ -150,8 +160,18 @@ def make_point(state: State, slew: float, load: float, corner: Corner, slew_band
         tail = found[f"cell_{name}"] + SETTLE_TRANSITIONS * found[f"{name}_transition"]
         settle.append(max(ESTIMATE_MARGIN * tail, after[edge] + (ESTIMATE_MARGIN - 1) * tail + FAST_INTRINSIC))
         full = estimates.transition(f"{name}_transition", slew, load) / slew_band
-        tmax.append(max(FLOOR_FRACTION * floor, step_fraction * full))
+        least = estimates.least_delay(f"cell_{name}", slew, load)
+        # The floor stands for a transition of at least FLOOR_FRACTION / STEP_FRACTION times it
+        steady = max(full, FLOOR_FRACTION * floor / STEP_FRACTION)
+        tmax.append(min(max(FLOOR_FRACTION * floor, step_fraction * full), delay_cap(least, steady)))
     return Point(state, slew, load, edges, tuple(settle), tuple(tmax), corner.vdd, tag, pace)
+
+
+def delay_cap(least_delay: float, full: float) -> float:
+    """The cap that keeps the crossing's error within DELAY_BUDGET of the bound of the least delay,
+    for an edge of full-swing transition full; STEP_FRACTION of it where the delay is large."""
+    bound = max(BOUND_FRACTION * abs(least_delay), BOUND_SECONDS)
+    return STEP_FRACTION * full * min(1.0, DELAY_BUDGET * bound / (CROSSING_ERROR * full)) ** 0.5
 
 
 def stretched(point: Point, factor: float) -> Point:

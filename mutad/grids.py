@@ -65,6 +65,20 @@ class Estimates:
         axes = np.log(self.slews), np.log(self.loads)
         return {name: tables.bilinear(*axes, table, np.log(slew), np.log(load)) for name, table in self.values.items()}
 
+    def least_delay(self, name: str, slew: float, load: float) -> float:
+        """The least magnitude of a delay class at the four base points around a point, zero where
+        they differ in sign: the estimates cannot say how close to zero a delay comes inside a base
+        cell, so a step cap that follows the delay takes the smallest they allow."""
+        slew, load = self._inside(slew, load)
+        i = int(min(np.searchsorted(self.slews, slew, side="right") - 1, len(self.slews) - 2))
+        j = int(min(np.searchsorted(self.loads, load, side="right") - 1, len(self.loads) - 2))
+        around = np.asarray(self.values[name], dtype=float)[i:i + 2, j:j + 2]
+        if around.shape != (2, 2) or not np.all(np.isfinite(around)):
+            raise GridError(f"{name} estimates around {slew:.4g} s and {load:.4g} F are missing or not numbers")
+        if around.min() <= 0 <= around.max():
+            return 0.0
+        return float(np.abs(around).min())
+
     def transition(self, name: str, slew: float, load: float) -> float:
         """One edge's output transition, interpolated linearly in slew and load.
 

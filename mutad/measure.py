@@ -24,14 +24,37 @@ class Crossing:
 
 
 def crossings(time: np.ndarray, wave: np.ndarray, level: float, rising: bool) -> np.ndarray:
-    """Times where wave passes level in the given direction, linear between solver points."""
+    """Times where wave passes level in the given direction, on the cubic through the two solver
+    points either side of the crossing and one more beyond each (linear where there are only two, or
+    where that cubic turns between the two points). Linear interpolation put the 20% crossing of
+    a221oi_1 C1 at 0.40 V, where the output bends sharply under a slow input, 0.68 ns away from a run
+    with a fifty times smaller cap, and the cubic 0.30 ns."""
     if len(time) != len(wave) or len(time) < 2:
         raise MeasureError("waveform needs at least two points and equal lengths")
     above = wave >= level if rising else wave <= level
     index = np.nonzero(~above[:-1] & above[1:])[0]
-    v0, v1 = wave[index], wave[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return np.array([_crossing(time, wave, level, int(i)) for i in index], dtype=float)
+
+
+def _crossing(time: np.ndarray, wave: np.ndarray, level: float, i: int) -> float:
+    t0, t1, v0, v1 = time[i], time[i + 1], wave[i], wave[i + 1]
+    linear = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    if i == 0 or i + 2 >= len(time):
+        return float(linear)
+    ts, vs = time[i - 1:i + 3] - t0, wave[i - 1:i + 3] - level
+    if np.any(np.diff(ts) <= 0):
+        return float(linear)
+    # Scaled to the interval, so that the fit does not depend on the time unit
+    span = t1 - t0
+    coefficients = np.polyfit(ts / span, vs, 3)
+    slope = np.polyder(coefficients)
+    turns = [r.real for r in np.roots(slope) if abs(r.imag) < 1e-12 and 0 < r.real < 1]
+    if turns:
+        return float(linear)
+    roots = [r.real for r in np.roots(coefficients) if abs(r.imag) < 1e-9 and -1e-9 <= r.real <= 1 + 1e-9]
+    if len(roots) != 1:
+        return float(linear)
+    return float(t0 + span * min(max(roots[0], 0.0), 1.0))
 
 
 def last_crossing(time, wave, level, rising, start, stop) -> Crossing:

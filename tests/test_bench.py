@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from mutad import bench, characterise, grids
+from mutad import bench, characterise, grids, tables
 from mutad.cells import State
 from mutad.characterise import CharacteriseError, PointResult
 from mutad.grids import Estimates
@@ -64,6 +64,87 @@ def test_step_cap_never_below_a_tenth_of_the_floor(nominal, header, drive):
     point = bench.make_point(STATE, slew, load, nominal, header.slew_band, flat_estimates(30 * PS, 0.1 * PS, 0.1 * PS),
                              drive=drive)
     assert point.tmax == pytest.approx((bench.FLOOR_FRACTION * bench.transition_floor(slew, load, header.slew_band),) * 2)
+
+
+# The cap of a delay small against its transition
+
+def corner_estimates(rise_delays):
+    """Two by two base points whose cell_rise values are rise_delays, rows slews and columns loads."""
+    slews = np.array([10 * PS, 1000 * PS])
+    loads = np.array([1 * FF, 300 * FF])
+    ones = np.ones((2, 2))
+    return Estimates(slews, loads, {"cell_rise": np.array(rise_delays, dtype=float), "cell_fall": 500 * PS * ones,
+                                    "rise_transition": 400 * PS * ones, "fall_transition": 400 * PS * ones})
+
+
+@pytest.mark.parametrize("delays, least", [
+    ([[30 * PS, 50 * PS], [40 * PS, 60 * PS]], 30 * PS),
+    ([[60 * PS, 40 * PS], [50 * PS, 30 * PS]], 30 * PS),
+    ([[-30 * PS, -50 * PS], [-40 * PS, -60 * PS]], 30 * PS),
+    ([[-60 * PS, -40 * PS], [-50 * PS, -30 * PS]], 30 * PS),
+    ([[30 * PS, 50 * PS], [-1 * PS, 60 * PS]], 0.0),
+    ([[-30 * PS, -50 * PS], [1 * PS, -60 * PS]], 0.0),
+    ([[30 * PS, 50 * PS], [0.0, 60 * PS]], 0.0),
+])
+def test_least_delay_is_the_smallest_magnitude_or_zero_across_a_sign_change(delays, least):
+    estimates = corner_estimates(delays)
+    assert estimates.least_delay("cell_rise", 100 * PS, 10 * FF) == pytest.approx(least, rel=1e-12, abs=0)
+
+
+def test_least_delay_takes_the_cell_around_the_point_and_the_last_one_at_the_far_ends():
+    slews = np.array([10 * PS, 100 * PS, 1000 * PS])
+    loads = np.array([1 * FF, 10 * FF, 300 * FF])
+    table = np.array([[1, 2, 3], [4, 5, 6], [7, 8, 9]], dtype=float) * PS
+    ones = np.ones((3, 3))
+    estimates = Estimates(slews, loads, {"cell_rise": table, "cell_fall": ones, "rise_transition": ones,
+                                         "fall_transition": ones})
+    assert estimates.least_delay("cell_rise", 20 * PS, 2 * FF) == pytest.approx(1 * PS)
+    assert estimates.least_delay("cell_rise", 200 * PS, 2 * FF) == pytest.approx(4 * PS)
+    assert estimates.least_delay("cell_rise", 20 * PS, 20 * FF) == pytest.approx(2 * PS)
+    assert estimates.least_delay("cell_rise", 1000 * PS, 300 * FF) == pytest.approx(5 * PS)
+
+
+@pytest.mark.parametrize("slew, load", [(5 * PS, 10 * FF), (100 * PS, 400 * FF)])
+def test_least_delay_outside_the_base_grid_fails(slew, load):
+    with pytest.raises(grids.GridError):
+        corner_estimates([[30 * PS, 50 * PS], [40 * PS, 60 * PS]]).least_delay("cell_rise", slew, load)
+
+
+def test_least_delay_of_a_garbled_table_fails():
+    with pytest.raises(grids.GridError, match="not numbers"):
+        corner_estimates([[30 * PS, float("nan")], [40 * PS, 60 * PS]]).least_delay("cell_rise", 100 * PS, 10 * FF)
+
+
+def test_delay_cap_keeps_the_fraction_for_a_large_delay_and_shrinks_just_past_the_limit():
+    full = 2e-6
+    # The bound at which CROSSING_ERROR of the transition is exactly DELAY_BUDGET of it
+    limit = bench.CROSSING_ERROR * full / bench.DELAY_BUDGET
+    delay = limit / tables.BOUND_FRACTION
+    assert bench.delay_cap(delay * 1.01, full) == pytest.approx(bench.STEP_FRACTION * full, rel=1e-12)
+    assert bench.delay_cap(-delay * 1.01, full) == pytest.approx(bench.STEP_FRACTION * full, rel=1e-12)
+    assert bench.delay_cap(delay * 0.99, full) == pytest.approx(bench.STEP_FRACTION * full * 0.99 ** 0.5, rel=1e-9)
+
+
+def test_delay_cap_at_zero_delay_keeps_the_crossing_within_the_budget_of_two_ps():
+    # inv_1 A at 0.30 V, 8,570 ns and 1.175 fF: full-swing rise about 2,017 ns. By hand: the cap is
+    # 0.05 * 2017 ns * sqrt(0.05 * 2 ps / (4.5e-4 * 2017 ns)) = 100.85 ns * 0.010496 = 1.0585 ns
+    assert bench.delay_cap(0.0, 2017e-9) == pytest.approx(1.0585e-9, rel=1e-3)
+    cap = bench.delay_cap(0.0, 2017e-9)
+    error = bench.CROSSING_ERROR * 2017e-9 * (cap / (bench.STEP_FRACTION * 2017e-9)) ** 2
+    assert error == pytest.approx(bench.DELAY_BUDGET * 2e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("sense", ["negative_unate", "positive_unate"])
+def test_point_in_a_base_cell_where_the_delay_changes_sign_gets_the_delay_cap(nominal, header, drive, sense):
+    estimates = corner_estimates([[30 * PS, 50 * PS], [-40 * PS, 60 * PS]])
+    state = State("A", sense, {})
+    point = bench.make_point(state, 100 * PS, 10 * FF, nominal, header.slew_band, estimates, drive=drive)
+    full = 400 * PS / header.slew_band
+    rise_edge = 1 if sense == "negative_unate" else 0
+    assert point.tmax[rise_edge] == pytest.approx(bench.delay_cap(0.0, full), rel=1e-12)
+    assert point.tmax[rise_edge] < bench.STEP_FRACTION * full * 0.6
+    # The falling output's delay of 500 ps keeps the fraction
+    assert point.tmax[1 - rise_edge] == pytest.approx(bench.STEP_FRACTION * full, rel=1e-12)
 
 
 def test_point_without_estimates_takes_the_fallback(nominal, header, drive):

@@ -117,3 +117,41 @@ def test_empty_raw_fails(tmp_path):
     path.write_bytes(b"")
     with pytest.raises(RawFileError):
         rawfile.read_raw(path)
+
+
+# The cubic between solver points
+
+COARSE = np.linspace(0.0, 1e-9, 11)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_cubic_crossing_of_a_sampled_cubic_is_exact(rising):
+    shape = (COARSE / 1e-9) ** 3
+    wave = shape if rising else 1 - shape
+    level = 0.3 if rising else 0.7
+    got = measure.crossings(COARSE, wave, level, rising)
+    assert got == pytest.approx([0.3 ** (1 / 3) * 1e-9], rel=1e-9, abs=0)
+    # Linear interpolation between the same points is 3.3 ps early
+    linear = 0.6e-9 + (0.3 - 0.216) / (0.343 - 0.216) * 0.1e-9
+    assert got[0] - linear > 3e-12
+
+
+@pytest.mark.parametrize("index", [0, 9])
+def test_crossing_in_the_first_or_last_interval_is_linear(index):
+    shape = (COARSE / 1e-9) ** 3
+    level = float((shape[index] + shape[index + 1]) / 2)
+    got = measure.crossings(COARSE, shape, level, True)
+    assert got == pytest.approx([(COARSE[index] + COARSE[index + 1]) / 2], rel=1e-12, abs=0)
+
+
+def test_crossing_where_the_cubic_turns_is_linear():
+    # Flat, a step up, then a fall below: the cubic through the four points around the step has a
+    # maximum at 0.89 of the interval
+    wave = np.array([0.0, 0.0, 0.0, 0.0, 1.0, -3.0, -3.0, -3.0, -3.0, -3.0, -3.0])
+    got = measure.crossings(COARSE, wave, 0.5, True)
+    assert got == pytest.approx([COARSE[3] + 0.5 * 0.1e-9], rel=1e-12, abs=0)
+
+
+def test_two_points_cross_linearly():
+    got = measure.crossings(np.array([0.0, 1e-9]), np.array([0.0, 1.0]), 0.25, True)
+    assert got == pytest.approx([0.25e-9], rel=1e-12, abs=0)

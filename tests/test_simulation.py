@@ -67,22 +67,21 @@ STEP_CASES = [
     ("typ_1p20V_25C", "sg13g2_inv_1", "A",
      [(2.5074e-9, 1 * FF), (0.0186e-9, 300 * FF), (0.0186e-9, 1 * FF), (2.5074e-9, 300 * FF)]),
     ("typ_1p20V_25C", "sg13g2_a221oi_1", "C1__A10_A20_B10_B20", [(1.73e-9, 1 * FF)]),
-    pytest.param("typ_1p20V_25C", "sg13g2_a221oi_1", "C1__A11_A20_B11_B20", [(1.263e-9, 1 * FF)],
-                 marks=pytest.mark.xfail(strict=True, raises=AssertionError,
-                                         reason="listed miss project:step_cap_driven_edge: fall delay 0.164 of the "
-                                                "bound against a cap ten times finer")),
+    ("typ_1p20V_25C", "sg13g2_a221oi_1", "C1__A11_A20_B11_B20", [(1.263e-9, 1 * FF)]),
     ("typ_1p20V_25C", "sg13g2_mux2_1", "S__A01_A10", [(0.0186e-9, 108 * FF)]),
     ("typ_1p20V_25C", "sg13g2_buf_8", "A", [(0.0186e-9, 300 * FF), (2.5074e-9, 1 * FF)]),
     # Below threshold: the three-high pMOS stack at the fastest slew and lightest load, and inv_1
     # at the slowest slew and heaviest load
     ("typ_0p30V_25C", "sg13g2_nor3_1", "A__B0_C0", [(46.128e-9, 1 * FF)]),
     ("typ_0p30V_25C", "sg13g2_inv_1", "A", [(6218.35e-9, 300 * FF)]),
+    # The slow end of the lowest corner, where cell_rise of inv_1 is a few ns under a full-swing
+    # output transition of about 2 us: the table point 8,570 ns and 1.175 fF and the held point
+    ("typ_0p30V_25C", "sg13g2_inv_1", "A", [(8570e-9, 1.175 * FF), (8060.15e-9, 1.04375 * FF)]),
 ]
 
 
 @pytest.mark.parametrize("corner_name, cell_name, key, where", STEP_CASES,
-                         ids=[f"{case[0]}-{case[1]}-{case[2]}" if isinstance(case, tuple)
-                              else f"{case.values[0]}-{case.values[1]}-{case.values[2]}" for case in STEP_CASES])
+                         ids=[f"{case[0]}-{case[1]}-{case[2]}-{case[3][0][0] * 1e9:g}ns" for case in STEP_CASES])
 def test_smaller_step_changes_nothing(kit, header, limits, corner_drive, run_dir, corner_name, cell_name, key, where):
     corner = read_corners()[corner_name]
     drive = corner_drive(corner)

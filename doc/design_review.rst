@@ -31,7 +31,7 @@ fifth review, of the change that takes pin capacitance to the delay
 threshold, sums the device curves' changes in delay, moves the package to
 one sub-package per stage and starts step 4, by one reviewer with the
 requirements and the whole plan, using OpenSTA, Icarus and ngspice probes.
-DR-68 belongs to SDF, which is not built yet. DR-70 and DR-71 come from
+DR-68 belongs to SDF, which is not built yet. DR-70 to DR-72 come from
 issues filed after that review. The table keeps the result,
 together with the test or run that covers each fix today.
 
@@ -274,11 +274,10 @@ together with the test or run that covers each fix today.
        a light and a heavy load at a fast and a slow slew, two C1 states of
        a221oi_1, mux2_1 S and buf_8, and at 0.30 V nor3_1 A at the fastest
        slew and lightest load and inv_1 at the slowest slew and heaviest
-       load, each within a tenth of the bound). ``make bench`` runs at
-       nominal only, because its fixed points are nominal slews. A reviewer's
-       run of the sweep rule at 0.30 V against a ten times smaller cap found
-       0.043 of the bound at worst (a221oi_1 C1 at 4,290 ns and 1 fF) with
-       committed estimates, and 0.075 with the scaled nominal ones.
+       load, and inv_1 at 0.30 V where its cell_rise is a few ns, each
+       within a tenth of the bound). ``make bench`` also runs points in the
+       last interval of the base slews of every other corner of the sweep
+       (DR-72).
        tests/test_bench.py holds the lower bound below every committed
        transition.
    * - DR-14
@@ -1100,3 +1099,9 @@ together with the test or run that covers each fix today.
        direct Monte Carlo of inv_1 paths spread 10% against 7%.
      - Report and README say the 0.30 V figures are optimistic.
      - Not covered: no flow runs the direct Monte Carlo.
+   * - DR-72
+     - high
+     - A transition-only cap missed small delays: inv_1 A at 0.30 V read
+       cell_rise 0.87 ns (7.0 times the bound) off a finer cap.
+     - Cap follows the least estimated delay; cubic crossings.
+     - ``make bench`` at each sweep corner; tests/test_simulation.py.

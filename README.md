@@ -72,11 +72,11 @@ Every configuration names our definition of pin capacitance with `[models] diffe
 
 The input of every simulated table point is a driven edge, not a straight ramp (see Driver waveforms below). Its 20% to 80% time is the table slew (derate 1). Each point runs the rising and then the falling input, each as a transient of its own that starts from the DC operating point, and every point of a cell runs in one ngspice process with `alter`, so the models load once per cell for all grid points. The DC start matters where a cell has a floating internal node. In o21ai_1 with A1 high and A2 low, the node between the A1 and A2 pMOS is only partly discharged when a falling edge is followed at once by a rising one, and rise_transition at 0.95 ns and 6.6 fF reads 214.8 ps that way against 220.7 ps from a DC start, which is how signoff simulates. The truth table is a short run of its own, and the unseen points and any retries are separate runs.
 
-Each point sizes its own windows and time steps from estimates that `mutad refine` commits for every state: the delay and output transition of both edges at the kit's 7 by 7 base points. A point interpolates them in log slew and log load. Each transient lasts from the input's midpoint for 1.5 times the delay plus 2.5 output transitions of the output edge that it causes, and at least to the end of the input edge. Its step cap is a twentieth of that edge's full-swing output transition, interpolated linearly because a transition grows about linearly with slew and load. It never drops below a tenth of a lower bound on any arc's transition (4 ps plus 300 ohms times the load plus 0.4% of the slew over the slew band), and `tests/test_bench.py` holds that bound below every committed estimate. With the PSP models the solver's own error control hardly limits the step (a tighter truncation-error tolerance left the step count unchanged), so the cap sets the accuracy. The input source has corners that are breakpoints, at the driver waveform's own points and more between them so that no piece spans more than 5% of the swing, then more after the edge at gaps that start at 5 ps and grow 1.5 times each, so the solver steps finely while the input moves and while the inner stages of a cell follow it (mux2_1 drives a slow output from a fast inner stage). `make bench` runs its points again with a cap ten times smaller, and the production rule must stay within a tenth of the specification's bound of that run. When `mutad refine` runs the base points of a state, it sizes them by the committed estimates, and where there are none (a new cell or corner) by a fallback window from a drive resistance larger than any arc's.
+Each point sizes its own windows and time steps from estimates that `mutad refine` commits for every state: the delay and output transition of both edges at the kit's 7 by 7 base points. A point interpolates them in log slew and log load. Each transient lasts from the input's midpoint for 1.5 times the delay plus 2.5 output transitions of the output edge that it causes, and at least to the end of the input edge. Its step cap is a twentieth of that edge's full-swing output transition, interpolated linearly because a transition grows about linearly with slew and load. It never drops below a tenth of a lower bound on any arc's transition (4 ps plus 300 ohms times the load plus 0.4% of the slew over the slew band), and `tests/test_bench.py` holds that bound below every committed estimate. The cap's error in the output's crossing follows the transition, while the bound follows the delay, so a delay that is small against its transition needs a finer cap: at a twentieth, inv_1 A at typ_0p30V_25C, 8,570 ns and 1.175 fF read cell_rise 3.354 ns against 2.485 ns at a fiftieth, an error of 4.3e-4 of its full-swing transition, which falls with the square of the cap. So where 4.5e-4 of the full-swing transition could pass 0.05 of the bound (half the tenth that the bench allows) of the least delay that the estimates allow around the point, the cap shrinks by the square root of the ratio. The least delay is the smallest magnitude of that delay class at the four base points around the point, and zero where they differ in sign, because the estimates cannot say how close to zero the delay comes between them. With the PSP models the solver's own error control hardly limits the step (a tighter truncation-error tolerance left the step count unchanged), so the cap sets the accuracy. The input source has corners that are breakpoints, at the driver waveform's own points and more between them so that no piece spans more than 5% of the swing, then more after the edge at gaps that start at 5 ps and grow 1.5 times each, so the solver steps finely while the input moves and while the inner stages of a cell follow it (mux2_1 drives a slow output from a fast inner stage). `make bench` runs its points again with a cap ten times smaller, at nominal over the whole grid and at every other corner of the supply sweep in the last interval of its base slews, and the production rule must stay within a tenth of the specification's bound of that run. When `mutad refine` runs the base points of a state, it sizes them by the committed estimates, and where there are none (a new cell or corner) by a fallback window from a drive resistance larger than any arc's.
 
 A point whose output has not settled within 2% of its rail, or whose run stopped before the end of its window, is run again in a process of its own with a window four times as long, up to three times. A grid point that still has not settled fails the cell. Each retry is counted in the run's output.
 
-Delay is measured from the input's 50% crossing to the output's 50% crossing and slew from 20% to 80%, both by linear interpolation between solver points. Where the output crosses 50% more than once, the last crossing is taken and the point is flagged. Pin capacitance is the load that a pin puts on the stage that drives it, and that stage's delay is set by the charge it delivers until the input reaches 50%. So the capacitance of an edge is the input source's charge from the start of the edge to the input's 50% crossing, divided by half the swing, at the middle point of the corner's base grid (0.3294 ns and 64.8 fF at nominal). Liberty gets the largest over the pin's sensitised states as `rise_capacitance` and `fall_capacitance` and their mean as `capacitance`, and each state keeps its own value in the records, which loads that state's chain point. The charge over the whole swing, which the bench once used, also holds the Miller charge that flows back through the gate while the cell's own output swings, after the driver has passed its 50% point. It made our pins a median 1.32 times the new figure at nominal (nand2_1 A 3.75 against 2.72 fF), where the delay-matched load of that pin is 2.78 fF (rise) and 2.68 fF (fall). No `rise_capacitance_range` or `fall_capacitance_range` is written, because OpenSTA 3.1 would load its max analysis with the top of the range in place of the two figures (DR-67); the spread over each state's grid goes into the corner's report instead. `mutad pin-match` is the second simulation: a library inv_1, loaded by its driver row's load less the pin, drives the real pin, and a copy of it drives a lumped capacitor that a secant moves until both reach 50% at the same time. The two must agree within 2% for nand2_1 A with B high at 1.20 V and 0.30 V and for nor3_1 C at 1.20 V, and a planted patch that takes the whole-swing charge (`tests/faults/whole_swing.patch`) must fail it.
+Delay is measured from the input's 50% crossing to the output's 50% crossing and slew from 20% to 80%. A crossing is found on the cubic through the two solver points either side of it and one more beyond each, and by linear interpolation where that cubic turns between the two points or where the run has no point beyond them. Under a slow input a221oi_1 C1 bends sharply at its 20% point, and linear interpolation put its fall_transition at 0.40 V, 341.05 ns and 1 fF 0.68 ns away from a run at a fifty times smaller cap, where the cubic is 0.30 ns away. Where the output crosses 50% more than once, the last crossing is taken and the point is flagged. Pin capacitance is the load that a pin puts on the stage that drives it, and that stage's delay is set by the charge it delivers until the input reaches 50%. So the capacitance of an edge is the input source's charge from the start of the edge to the input's 50% crossing, divided by half the swing, at the middle point of the corner's base grid (0.3294 ns and 64.8 fF at nominal). Liberty gets the largest over the pin's sensitised states as `rise_capacitance` and `fall_capacitance` and their mean as `capacitance`, and each state keeps its own value in the records, which loads that state's chain point. The charge over the whole swing, which the bench once used, also holds the Miller charge that flows back through the gate while the cell's own output swings, after the driver has passed its 50% point. It made our pins a median 1.32 times the new figure at nominal (nand2_1 A 3.75 against 2.72 fF), where the delay-matched load of that pin is 2.78 fF (rise) and 2.68 fF (fall). No `rise_capacitance_range` or `fall_capacitance_range` is written, because OpenSTA 3.1 would load its max analysis with the top of the range in place of the two figures (DR-67); the spread over each state's grid goes into the corner's report instead. `mutad pin-match` is the second simulation: a library inv_1, loaded by its driver row's load less the pin, drives the real pin, and a copy of it drives a lumped capacitor that a secant moves until both reach 50% at the same time. The two must agree within 2% for nand2_1 A with B high at 1.20 V and 0.30 V and for nor3_1 C at 1.20 V, and a planted patch that takes the whole-swing charge (`tests/faults/whole_swing.patch`) must fail it.
 
 The grids start from the kit header's 7 by 7 delay template. `mutad refine` first simulates the base points, whose results become the window estimates. It then simulates the centre of every grid cell of every sensitised state. A cell whose bilinear lookup at the centre uses more than half of the bound (5% or 2 ps) has the midpoints of its four edges simulated too. Along one axis bilinear lookup is plain linear interpolation, so the edge midpoints show each axis's share of the miss. The cell is split along each axis whose edge midpoint uses more than half of the bound, or along both where neither does, and the new cells are probed again until no probe misses. A refinement that still misses after eight levels of splitting fails, unless some class changes sign across every cell left: near a zero the relative part of the bound vanishes and only the 2 ps floor is left, so those cells are listed at the end of the corner's refine report and stand in `signoff/pending`. The committed grids needed at most five levels, apart from inv_1 A at typ_0p30V_25C, whose cell_rise changes sign at the slowest slews between 1 and 1.2 fF and which kept two such cells after eight. A centre probe misses a bend near the edge of a cell, so a cell with a steep edge, along which some class keeps its sign and grows more than 3 times and by more than 20 ps, is also probed a quarter and three quarters along that axis on its middle line, and it counts as missed if any of those points uses more than half of the bound. This was found at 0.30 V, where inv_1's cell_rise at a 7,207 ns input climbs from 31.5 to 459.8 ns between 1 and 3.8 fF: the cell's centre passed and a point at 1.6 fF was 12.4% short. Each refined table carries its own `index_1` and `index_2`, and the header has one template per table size, because ABC reads a table only when its indices have the template's size. Refinement output is merged into the committed grid file by cell.
 

@@ -1,56 +1,56 @@
 # Library at fast_1p32V_m40C
 
-These figures come from the kit configuration's build (all eight cells at the kit's five other shipped corners) with the code of commit 242fcd1, on 2026-12-22, in the whole library's build folder: `make -k -j2 CONFIG=kit` on two cores beside the whole library's run, then, after an edit to a comment in a source file made make start some corners over, `make -k -j8 CONFIG=kit` twice; the first of those failed on two cells whose raw files also held transients of the stopped run, and the second rebuilt them and ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/fast_1p32V_m40C.toml`, which `make refine` generated (see `refine_fast_1p32V_m40C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's fast_1p32V_m40C tables, from signoff's `models/reference.fast_1p32V_m40C.csv`, and the same figures with signoff's arcs items are in `errors_fast_1p32V_m40C.md`.
+These figures come from the kit configuration's build (all eight cells at the kit's five other shipped corners) with the code of commit 0d037ae, on 2026-12-22, in the whole library's build folder: `make CONFIG=kit -k -j5`, which took 11 min 51 s while other runs shared the machine and ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/fast_1p32V_m40C.toml`, which `make refine` generated (see `refine_fast_1p32V_m40C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's fast_1p32V_m40C tables, from signoff's `models/reference.fast_1p32V_m40C.csv`, and the same figures with signoff's arcs items are in `errors_fast_1p32V_m40C.md`.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -1.65 | -2.86 | 0.33 | 2.60 |
-| sg13g2_o21ai_1 | cell_fall | -1.65 | -2.72 | 0.33 | 4.07 |
-| sg13g2_o21ai_1 | rise_transition | -1.30 | -0.44 | 0.22 | 2.52 |
-| sg13g2_o21ai_1 | fall_transition | -1.11 | -0.39 | 0.19 | 2.42 |
-| sg13g2_a221oi_1 | cell_rise | -1.24 | -1.60 | 0.25 | 2.60 |
-| sg13g2_a221oi_1 | cell_fall | -1.80 | -6.30 | 0.36 | 2.10 |
-| sg13g2_a221oi_1 | rise_transition | -0.97 | -1.94 | 0.19 | 2.64 |
-| sg13g2_a221oi_1 | fall_transition | -1.15 | -1.94 | 0.23 | 2.02 |
-| sg13g2_mux2_1 | cell_rise | -1.16 | -1.35 | 0.23 | 1.12 |
-| sg13g2_mux2_1 | cell_fall | -1.08 | -1.11 | 0.22 | 1.89 |
-| sg13g2_mux2_1 | rise_transition | -1.29 | -0.50 | 0.25 | 1.47 |
-| sg13g2_mux2_1 | fall_transition | -1.74 | -0.44 | 0.22 | 2.34 |
+| sg13g2_o21ai_1 | cell_rise | -1.65 | -2.87 | 0.33 | 2.59 |
+| sg13g2_o21ai_1 | cell_fall | -1.64 | -2.70 | 0.33 | 4.07 |
+| sg13g2_o21ai_1 | rise_transition | -1.23 | -0.41 | 0.21 | 2.58 |
+| sg13g2_o21ai_1 | fall_transition | -1.08 | -0.38 | 0.19 | 2.40 |
+| sg13g2_a221oi_1 | cell_rise | -1.25 | -1.61 | 0.25 | 2.60 |
+| sg13g2_a221oi_1 | cell_fall | -1.80 | -6.30 | 0.36 | 2.11 |
+| sg13g2_a221oi_1 | rise_transition | -0.94 | -1.88 | 0.19 | 2.71 |
+| sg13g2_a221oi_1 | fall_transition | -1.13 | -1.91 | 0.23 | 2.07 |
+| sg13g2_mux2_1 | cell_rise | -1.15 | -1.34 | 0.23 | 1.13 |
+| sg13g2_mux2_1 | cell_fall | -1.09 | -1.12 | 0.22 | 1.90 |
+| sg13g2_mux2_1 | rise_transition | -1.26 | -0.48 | 0.24 | 1.57 |
+| sg13g2_mux2_1 | fall_transition | -1.71 | -0.43 | 0.22 | 2.45 |
 | sg13g2_xnor2_1 | cell_rise | -1.21 | -2.94 | 0.24 | 1.59 |
-| sg13g2_xnor2_1 | cell_fall | -1.35 | -3.13 | 0.27 | 2.30 |
-| sg13g2_xnor2_1 | rise_transition | -1.13 | -0.40 | 0.20 | 1.21 |
-| sg13g2_xnor2_1 | fall_transition | -1.02 | -2.70 | 0.20 | 2.26 |
-| sg13g2_nor3_1 | cell_rise | -1.20 | -1.34 | 0.24 | 1.76 |
-| sg13g2_nor3_1 | cell_fall | -1.91 | -1.29 | 0.38 | 2.63 |
-| sg13g2_nor3_1 | rise_transition | +0.66 | +0.28 | 0.13 | 0.81 |
-| sg13g2_nor3_1 | fall_transition | -1.03 | -0.58 | 0.21 | 2.50 |
-| sg13g2_buf_8 | cell_rise | -1.39 | -1.83 | 0.28 | 7.79 |
-| sg13g2_buf_8 | cell_fall | -1.45 | -1.86 | 0.29 | 8.09 |
-| sg13g2_buf_8 | rise_transition | -0.99 | -0.46 | 0.20 | 9.91 |
-| sg13g2_buf_8 | fall_transition | -0.88 | -0.39 | 0.18 | 11.08 |
-| sg13g2_inv_1 | cell_rise | -2.33 | -0.65 | 0.32 | 2.98 |
+| sg13g2_xnor2_1 | cell_fall | -1.37 | -3.17 | 0.27 | 2.30 |
+| sg13g2_xnor2_1 | rise_transition | -1.07 | -0.38 | 0.19 | 1.20 |
+| sg13g2_xnor2_1 | fall_transition | -0.95 | -2.52 | 0.19 | 2.29 |
+| sg13g2_nor3_1 | cell_rise | -1.20 | -1.35 | 0.24 | 1.76 |
+| sg13g2_nor3_1 | cell_fall | -1.92 | -1.30 | 0.38 | 2.66 |
+| sg13g2_nor3_1 | rise_transition | -0.69 | -0.69 | 0.14 | 0.79 |
+| sg13g2_nor3_1 | fall_transition | -0.98 | -0.55 | 0.20 | 2.55 |
+| sg13g2_buf_8 | cell_rise | -1.40 | -1.83 | 0.28 | 7.79 |
+| sg13g2_buf_8 | cell_fall | -1.44 | -1.86 | 0.29 | 8.09 |
+| sg13g2_buf_8 | rise_transition | -1.04 | -0.48 | 0.21 | 10.03 |
+| sg13g2_buf_8 | fall_transition | -0.95 | -0.42 | 0.19 | 11.17 |
+| sg13g2_inv_1 | cell_rise | -2.33 | -0.64 | 0.32 | 2.99 |
 | sg13g2_inv_1 | cell_fall | -2.19 | -0.60 | 0.30 | 2.73 |
-| sg13g2_inv_1 | rise_transition | -0.67 | -0.38 | 0.13 | 3.47 |
-| sg13g2_inv_1 | fall_transition | -0.71 | -0.37 | 0.14 | 3.17 |
-| sg13g2_nand2_1 | cell_rise | -1.02 | -0.54 | 0.20 | 2.64 |
-| sg13g2_nand2_1 | cell_fall | -0.99 | -0.71 | 0.20 | 1.97 |
-| sg13g2_nand2_1 | rise_transition | -0.91 | -0.55 | 0.18 | 3.10 |
-| sg13g2_nand2_1 | fall_transition | -0.82 | -0.28 | 0.14 | 1.72 |
+| sg13g2_inv_1 | rise_transition | -0.68 | -0.55 | 0.14 | 3.51 |
+| sg13g2_inv_1 | fall_transition | -0.67 | -0.35 | 0.13 | 3.21 |
+| sg13g2_nand2_1 | cell_rise | -1.14 | -0.41 | 0.20 | 2.64 |
+| sg13g2_nand2_1 | cell_fall | -0.99 | -0.71 | 0.20 | 1.99 |
+| sg13g2_nand2_1 | rise_transition | -0.89 | -0.53 | 0.18 | 3.17 |
+| sg13g2_nand2_1 | fall_transition | -0.86 | -0.29 | 0.15 | 1.74 |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 703 | 59 | 0 | 0 | 1, 1, 1, 0 | 37, 3 |
-| sg13g2_a221oi_1 | 21 | 2940 | 245 | 0 | 0 | 1, 1, 1, 0 | 203, 17 |
-| sg13g2_mux2_1 | 6 | 647 | 60 | 0 | 0 | 1, 1, 1, 0 | 101, 8 |
-| sg13g2_xnor2_1 | 4 | 420 | 39 | 0 | 0 | 1, 1, 1, 0 | 35, 3 |
-| sg13g2_nor3_1 | 3 | 491 | 39 | 0 | 0 | 1, 1, 1, 0 | 22, 2 |
-| sg13g2_buf_8 | 1 | 72 | 8 | 0 | 0 | 1, 1, 1, 0 | 4, 1 |
+| sg13g2_o21ai_1 | 5 | 703 | 59 | 0 | 0 | 1, 1, 1, 0 | 36, 3 |
+| sg13g2_a221oi_1 | 21 | 2940 | 245 | 0 | 0 | 1, 1, 1, 0 | 214, 23 |
+| sg13g2_mux2_1 | 6 | 647 | 60 | 0 | 0 | 1, 1, 1, 0 | 105, 8 |
+| sg13g2_xnor2_1 | 4 | 420 | 39 | 0 | 0 | 1, 1, 1, 0 | 38, 3 |
+| sg13g2_nor3_1 | 3 | 491 | 39 | 0 | 0 | 1, 1, 1, 0 | 25, 2 |
+| sg13g2_buf_8 | 1 | 72 | 8 | 0 | 0 | 1, 1, 1, 0 | 6, 1 |
 | sg13g2_inv_1 | 1 | 192 | 15 | 0 | 0 | 1, 1, 1, 0 | 4, 1 |
-| sg13g2_nand2_1 | 2 | 383 | 29 | 0 | 0 | 1, 1, 1, 0 | 12, 1 |
+| sg13g2_nand2_1 | 2 | 383 | 29 | 0 | 0 | 1, 1, 1, 0 | 14, 2 |
 
-Characterisation of the corner took 453 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 485 CPU seconds, ngspice and Python together.
 
-Signoff's kit median over the written library at fast_1p32V_m40C: 2.26%.
+Signoff's kit median over the written library at fast_1p32V_m40C: 2.28%.
 
 ## Pin capacitance
 
@@ -135,14 +135,14 @@ These cells' slowest output transition at the last load (0.3 pF) passes the last
 
 | Cell | State | Slowest transition (ns) | Times last index | cell_rise (%) | cell_fall (%) | rise_transition (%) | fall_transition (%) | Worst share of bound |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_a221oi_1 | C1__A11_A20_B11_B20 (rise_transition) | 2.589 | 1.03 | +0.03 | +0.09 | +0.10 | -0.04 | 0.02 |
-| sg13g2_nor3_1 | C__A0_B0 (rise_transition) | 2.57 | 1.02 | +0.01 | +0.04 | +0.12 | +0.10 | 0.02 |
+| sg13g2_a221oi_1 | C1__A11_A20_B11_B20 (rise_transition) | 2.586 | 1.03 | +0.04 | +0.10 | -0.02 | +0.08 | 0.02 |
+| sg13g2_nor3_1 | C__A0_B0 (rise_transition) | 2.566 | 1.02 | +0.01 | +0.04 | -0.00 | +0.03 | 0.01 |
 
 The 2 points took 0 retries and 1 CPU seconds.
 
 ## Driver waveforms
 
-9 rows per edge from 0.0186 ns to 2.507 ns, 2 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.088 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.02835 ns). The generator took 9 CPU seconds.
+9 rows per edge from 0.0186 ns to 2.507 ns, 2 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.087 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.02835 ns). The generator took 11 CPU seconds.
 
 Times from the 50% point in units of the row's 20% to 80% time, and the load of the inverter whose edge the row is.
 

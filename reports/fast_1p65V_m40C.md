@@ -1,56 +1,56 @@
 # Library at fast_1p65V_m40C
 
-These figures come from the kit configuration's build (all eight cells at the kit's five other shipped corners) with the code of commit 242fcd1, on 2026-12-22, in the whole library's build folder: `make -k -j2 CONFIG=kit` on two cores beside the whole library's run, then, after an edit to a comment in a source file made make start some corners over, `make -k -j8 CONFIG=kit` twice; the first of those failed on two cells whose raw files also held transients of the stopped run, and the second rebuilt them and ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/fast_1p65V_m40C.toml`, which `make refine` generated (see `refine_fast_1p65V_m40C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's fast_1p65V_m40C tables, from signoff's `models/reference.fast_1p65V_m40C.csv`, and the same figures with signoff's arcs items are in `errors_fast_1p65V_m40C.md`.
+These figures come from the kit configuration's build (all eight cells at the kit's five other shipped corners) with the code of commit 0d037ae, on 2026-12-22, in the whole library's build folder: `make CONFIG=kit -k -j5`, which took 11 min 51 s while other runs shared the machine and ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/fast_1p65V_m40C.toml`, which `make refine` generated (see `refine_fast_1p65V_m40C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's fast_1p65V_m40C tables, from signoff's `models/reference.fast_1p65V_m40C.csv`, and the same figures with signoff's arcs items are in `errors_fast_1p65V_m40C.md`.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -1.54 | -1.92 | 0.31 | 2.42 |
-| sg13g2_o21ai_1 | cell_fall | -1.47 | -1.85 | 0.29 | 4.26 |
-| sg13g2_o21ai_1 | rise_transition | -1.02 | -0.46 | 0.20 | 2.52 |
-| sg13g2_o21ai_1 | fall_transition | -0.86 | -0.40 | 0.17 | 2.57 |
-| sg13g2_a221oi_1 | cell_rise | -1.36 | -1.96 | 0.27 | 2.54 |
-| sg13g2_a221oi_1 | cell_fall | -2.08 | -1.44 | 0.42 | 2.52 |
-| sg13g2_a221oi_1 | rise_transition | +0.87 | +0.45 | 0.17 | 2.77 |
-| sg13g2_a221oi_1 | fall_transition | -0.97 | -0.55 | 0.19 | 2.40 |
-| sg13g2_mux2_1 | cell_rise | -1.71 | -2.58 | 0.34 | 1.30 |
-| sg13g2_mux2_1 | cell_fall | -1.18 | -2.38 | 0.24 | 1.43 |
-| sg13g2_mux2_1 | rise_transition | -1.33 | -0.47 | 0.23 | 2.06 |
-| sg13g2_mux2_1 | fall_transition | -1.49 | -0.52 | 0.26 | 2.29 |
-| sg13g2_xnor2_1 | cell_rise | -1.02 | -1.01 | 0.20 | 1.57 |
-| sg13g2_xnor2_1 | cell_fall | -1.29 | -0.93 | 0.26 | 2.60 |
-| sg13g2_xnor2_1 | rise_transition | -0.65 | -0.30 | 0.13 | 1.47 |
-| sg13g2_xnor2_1 | fall_transition | -0.73 | -0.32 | 0.15 | 2.22 |
-| sg13g2_nor3_1 | cell_rise | -0.56 | -1.09 | 0.11 | 1.33 |
-| sg13g2_nor3_1 | cell_fall | -1.37 | -0.74 | 0.27 | 2.66 |
-| sg13g2_nor3_1 | rise_transition | +0.30 | +0.24 | 0.06 | 1.07 |
-| sg13g2_nor3_1 | fall_transition | +0.61 | +0.26 | 0.12 | 2.89 |
-| sg13g2_buf_8 | cell_rise | -1.44 | -1.58 | 0.29 | 10.18 |
-| sg13g2_buf_8 | cell_fall | -1.36 | -1.61 | 0.27 | 7.69 |
-| sg13g2_buf_8 | rise_transition | -0.94 | -0.33 | 0.17 | 11.23 |
-| sg13g2_buf_8 | fall_transition | -0.83 | -0.29 | 0.15 | 10.42 |
-| sg13g2_inv_1 | cell_rise | -1.40 | -0.66 | 0.28 | 2.51 |
-| sg13g2_inv_1 | cell_fall | -1.44 | -0.63 | 0.29 | 3.21 |
-| sg13g2_inv_1 | rise_transition | -1.03 | -0.51 | 0.21 | 2.80 |
-| sg13g2_inv_1 | fall_transition | -0.99 | -0.45 | 0.20 | 3.00 |
-| sg13g2_nand2_1 | cell_rise | -1.33 | -0.70 | 0.27 | 2.28 |
-| sg13g2_nand2_1 | cell_fall | -0.98 | -0.67 | 0.20 | 2.19 |
-| sg13g2_nand2_1 | rise_transition | -0.72 | -2.06 | 0.14 | 2.54 |
-| sg13g2_nand2_1 | fall_transition | -0.70 | -1.86 | 0.14 | 1.81 |
+| sg13g2_o21ai_1 | cell_rise | -1.51 | -1.88 | 0.30 | 2.44 |
+| sg13g2_o21ai_1 | cell_fall | -1.44 | -1.82 | 0.29 | 4.25 |
+| sg13g2_o21ai_1 | rise_transition | -0.99 | -0.45 | 0.20 | 2.55 |
+| sg13g2_o21ai_1 | fall_transition | -0.90 | -0.41 | 0.18 | 2.66 |
+| sg13g2_a221oi_1 | cell_rise | -1.34 | -1.94 | 0.27 | 2.54 |
+| sg13g2_a221oi_1 | cell_fall | -2.11 | -1.46 | 0.42 | 2.50 |
+| sg13g2_a221oi_1 | rise_transition | +0.84 | +0.43 | 0.17 | 2.83 |
+| sg13g2_a221oi_1 | fall_transition | -1.01 | -0.38 | 0.19 | 2.48 |
+| sg13g2_mux2_1 | cell_rise | -1.71 | -2.57 | 0.34 | 1.30 |
+| sg13g2_mux2_1 | cell_fall | -1.18 | -2.39 | 0.24 | 1.44 |
+| sg13g2_mux2_1 | rise_transition | -1.29 | -0.45 | 0.23 | 2.15 |
+| sg13g2_mux2_1 | fall_transition | -1.50 | -0.52 | 0.26 | 2.37 |
+| sg13g2_xnor2_1 | cell_rise | -1.02 | -1.01 | 0.20 | 1.58 |
+| sg13g2_xnor2_1 | cell_fall | -1.28 | -0.92 | 0.26 | 2.60 |
+| sg13g2_xnor2_1 | rise_transition | +0.69 | +0.56 | 0.14 | 1.50 |
+| sg13g2_xnor2_1 | fall_transition | -0.76 | -0.33 | 0.15 | 2.33 |
+| sg13g2_nor3_1 | cell_rise | -0.56 | -1.10 | 0.11 | 1.34 |
+| sg13g2_nor3_1 | cell_fall | -1.40 | -0.75 | 0.28 | 2.65 |
+| sg13g2_nor3_1 | rise_transition | -0.32 | -0.33 | 0.06 | 1.12 |
+| sg13g2_nor3_1 | fall_transition | +0.55 | +0.23 | 0.11 | 2.94 |
+| sg13g2_buf_8 | cell_rise | -1.45 | -1.58 | 0.29 | 10.17 |
+| sg13g2_buf_8 | cell_fall | -1.37 | -1.61 | 0.27 | 7.72 |
+| sg13g2_buf_8 | rise_transition | -0.87 | -0.31 | 0.15 | 11.44 |
+| sg13g2_buf_8 | fall_transition | -0.92 | -0.32 | 0.16 | 10.68 |
+| sg13g2_inv_1 | cell_rise | -1.41 | -0.66 | 0.28 | 2.50 |
+| sg13g2_inv_1 | cell_fall | -1.45 | -0.64 | 0.29 | 3.18 |
+| sg13g2_inv_1 | rise_transition | -1.03 | -0.51 | 0.21 | 2.82 |
+| sg13g2_inv_1 | fall_transition | -1.09 | -0.50 | 0.22 | 3.05 |
+| sg13g2_nand2_1 | cell_rise | -1.33 | -0.70 | 0.27 | 2.29 |
+| sg13g2_nand2_1 | cell_fall | -0.98 | -0.66 | 0.20 | 2.19 |
+| sg13g2_nand2_1 | rise_transition | -0.67 | -1.89 | 0.13 | 2.61 |
+| sg13g2_nand2_1 | fall_transition | -0.60 | -1.59 | 0.12 | 1.84 |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 778 | 61 | 0 | 0 | 1, 1, 1, 0 | 36, 3 |
-| sg13g2_a221oi_1 | 21 | 3706 | 273 | 0 | 0 | 1, 1, 1, 0 | 268, 21 |
-| sg13g2_mux2_1 | 6 | 725 | 69 | 0 | 0 | 1, 1, 1, 0 | 116, 11 |
-| sg13g2_xnor2_1 | 4 | 498 | 44 | 0 | 0 | 1, 1, 1, 0 | 44, 4 |
-| sg13g2_nor3_1 | 3 | 715 | 45 | 0 | 0 | 1, 1, 1, 0 | 32, 2 |
+| sg13g2_o21ai_1 | 5 | 778 | 61 | 0 | 0 | 1, 1, 1, 0 | 44, 3 |
+| sg13g2_a221oi_1 | 21 | 3706 | 273 | 0 | 0 | 1, 1, 1, 0 | 279, 19 |
+| sg13g2_mux2_1 | 6 | 725 | 69 | 0 | 0 | 1, 1, 1, 0 | 118, 10 |
+| sg13g2_xnor2_1 | 4 | 498 | 44 | 0 | 0 | 1, 1, 1, 0 | 48, 4 |
+| sg13g2_nor3_1 | 3 | 715 | 45 | 0 | 0 | 1, 1, 1, 0 | 31, 2 |
 | sg13g2_buf_8 | 1 | 72 | 8 | 0 | 0 | 1, 1, 1, 0 | 4, 1 |
 | sg13g2_inv_1 | 1 | 156 | 12 | 0 | 0 | 1, 1, 1, 0 | 3, 0 |
 | sg13g2_nand2_1 | 2 | 350 | 27 | 0 | 0 | 1, 1, 1, 0 | 12, 1 |
 
-Characterisation of the corner took 559 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 581 CPU seconds, ngspice and Python together.
 
-Signoff's kit median over the written library at fast_1p65V_m40C: 2.39%.
+Signoff's kit median over the written library at fast_1p65V_m40C: 2.42%.
 
 ## Pin capacitance
 
@@ -86,7 +86,7 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 | Cell | State | Rise (fF) | Rise spread (fF) | Greatest rise at | Fall (fF) | Fall spread (fF) | Greatest fall at |
 |---|---|---:|---|---|---:|---|---|
 | sg13g2_o21ai_1 | A1__A20_B11 | 3.763 | 3.210 to 4.314 | 2.507 ns, 1 fF | 3.665 | 3.082 to 3.838 | 2.507 ns, 1 fF |
-| sg13g2_o21ai_1 | A2__A10_B11 | 3.782 | 2.975 to 5.045 | 2.507 ns, 1 fF | 3.147 | 2.965 to 3.332 | 2.507 ns, 1 fF |
+| sg13g2_o21ai_1 | A2__A10_B11 | 3.782 | 2.975 to 5.046 | 2.507 ns, 1 fF | 3.147 | 2.965 to 3.332 | 2.507 ns, 1 fF |
 | sg13g2_o21ai_1 | B1__A10_A21 | 3.364 | 3.087 to 4.056 | 2.507 ns, 1 fF | 3.291 | 2.980 to 3.877 | 2.507 ns, 1 fF |
 | sg13g2_o21ai_1 | B1__A11_A20 | 3.359 | 3.122 to 3.947 | 2.507 ns, 1 fF | 3.291 | 2.980 to 3.870 | 2.507 ns, 1 fF |
 | sg13g2_o21ai_1 | B1__A11_A21 | 3.402 | 3.126 to 4.323 | 2.507 ns, 1 fF | 3.287 | 3.048 to 3.719 | 2.507 ns, 1 fF |
@@ -110,7 +110,7 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 | sg13g2_a221oi_1 | C1__A10_A21_B11_B20 | 3.049 | 2.586 to 4.538 | 2.507 ns, 1 fF | 2.779 | 2.667 to 2.940 | 2.507 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A11_A20_B10_B20 | 3.047 | 2.637 to 4.353 | 2.507 ns, 1 fF | 2.809 | 2.698 to 3.000 | 2.507 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A11_A20_B10_B21 | 3.049 | 2.586 to 4.538 | 2.507 ns, 1 fF | 2.779 | 2.667 to 2.940 | 2.507 ns, 1 fF |
-| sg13g2_a221oi_1 | C1__A11_A20_B11_B20 | 3.049 | 2.587 to 4.359 | 2.507 ns, 1 fF | 2.778 | 2.672 to 2.935 | 2.507 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A11_A20_B11_B20 | 3.049 | 2.587 to 4.360 | 2.507 ns, 1 fF | 2.778 | 2.672 to 2.935 | 2.507 ns, 1 fF |
 | sg13g2_mux2_1 | A0__A10_S0 | 3.004 | 2.472 to 3.436 | 2.507 ns, 64.8 fF | 2.869 | 2.468 to 3.037 | 2.507 ns, 1 fF |
 | sg13g2_mux2_1 | A0__A11_S0 | 3.053 | 2.434 to 3.513 | 2.507 ns, 64.8 fF | 2.850 | 2.484 to 3.018 | 2.507 ns, 1 fF |
 | sg13g2_mux2_1 | A1__A00_S1 | 3.004 | 2.473 to 3.436 | 2.507 ns, 64.8 fF | 2.869 | 2.467 to 3.037 | 2.507 ns, 1 fF |
@@ -122,10 +122,10 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 | sg13g2_xnor2_1 | B__A0 | 5.442 | 4.698 to 6.187 | 2.507 ns, 1 fF | 4.682 | 4.450 to 4.962 | 2.507 ns, 1 fF |
 | sg13g2_xnor2_1 | B__A1 | 4.694 | 4.278 to 4.902 | 2.507 ns, 1 fF | 5.715 | 4.950 to 6.076 | 2.507 ns, 64.8 fF |
 | sg13g2_nor3_1 | A__B0_C0 | 3.054 | 2.886 to 3.735 | 2.507 ns, 1 fF | 3.465 | 2.849 to 3.705 | 2.507 ns, 1 fF |
-| sg13g2_nor3_1 | B__A0_C0 | 3.074 | 2.726 to 4.223 | 2.507 ns, 1 fF | 3.267 | 2.705 to 3.409 | 2.507 ns, 1 fF |
-| sg13g2_nor3_1 | C__A0_B0 | 3.098 | 2.598 to 4.949 | 2.507 ns, 1 fF | 2.840 | 2.701 to 3.000 | 2.507 ns, 1 fF |
+| sg13g2_nor3_1 | B__A0_C0 | 3.074 | 2.726 to 4.224 | 2.507 ns, 1 fF | 3.267 | 2.705 to 3.409 | 2.507 ns, 1 fF |
+| sg13g2_nor3_1 | C__A0_B0 | 3.098 | 2.598 to 4.950 | 2.507 ns, 1 fF | 2.840 | 2.701 to 3.000 | 2.507 ns, 1 fF |
 | sg13g2_buf_8 | A | 8.660 | 7.590 to 9.512 | 2.507 ns, 180 fF | 8.282 | 7.476 to 8.979 | 2.507 ns, 64.8 fF |
-| sg13g2_inv_1 | A | 3.035 | 2.837 to 3.815 | 2.507 ns, 1 fF | 2.961 | 2.816 to 3.601 | 2.507 ns, 1 fF |
+| sg13g2_inv_1 | A | 3.035 | 2.837 to 3.816 | 2.507 ns, 1 fF | 2.961 | 2.816 to 3.601 | 2.507 ns, 1 fF |
 | sg13g2_nand2_1 | A__B1 | 2.964 | 2.759 to 3.373 | 2.507 ns, 1 fF | 2.976 | 2.723 to 4.036 | 2.507 ns, 1 fF |
 | sg13g2_nand2_1 | B__A1 | 3.376 | 2.812 to 3.755 | 2.507 ns, 1 fF | 2.953 | 2.810 to 3.499 | 2.507 ns, 1 fF |
 
@@ -135,7 +135,7 @@ No output transition of the 8 cells at the last load (0.3 pF) passes the last sl
 
 ## Driver waveforms
 
-7 rows per edge from 0.0186 ns to 2.507 ns, 0 of them added between base slews, after 5 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.082 of the bound (sg13g2_inv_1 A load 64.8 fF at 0.0576 ns). The generator took 6 CPU seconds.
+7 rows per edge from 0.0186 ns to 2.507 ns, 0 of them added between base slews, after 5 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.085 of the bound (sg13g2_inv_1 A load 64.8 fF at 0.0576 ns). The generator took 6 CPU seconds.
 
 Times from the 50% point in units of the row's 20% to 80% time, and the load of the inverter whose edge the row is.
 

@@ -1,56 +1,56 @@
 # Library at slow_1p08V_125C
 
-These figures come from the kit configuration's build (all eight cells at the kit's five other shipped corners) with the code of commit 242fcd1, on 2026-12-22, in the whole library's build folder: `make -k -j2 CONFIG=kit` on two cores beside the whole library's run, then, after an edit to a comment in a source file made make start some corners over, `make -k -j8 CONFIG=kit` twice; the first of those failed on two cells whose raw files also held transients of the stopped run, and the second rebuilt them and ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/slow_1p08V_125C.toml`, which `make refine` generated (see `refine_slow_1p08V_125C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's slow_1p08V_125C tables, from signoff's `models/reference.slow_1p08V_125C.csv`, and the same figures with signoff's arcs items are in `errors_slow_1p08V_125C.md`.
+These figures come from the kit configuration's build (all eight cells at the kit's five other shipped corners) with the code of commit 0d037ae, on 2026-12-22, in the whole library's build folder: `make CONFIG=kit -k -j5`, which took 11 min 51 s while other runs shared the machine and ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/slow_1p08V_125C.toml`, which `make refine` generated (see `refine_slow_1p08V_125C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's slow_1p08V_125C tables, from signoff's `models/reference.slow_1p08V_125C.csv`, and the same figures with signoff's arcs items are in `errors_slow_1p08V_125C.md`.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -1.65 | -17.06 | 0.33 | 2.19 |
-| sg13g2_o21ai_1 | cell_fall | -1.78 | -14.02 | 0.36 | 3.98 |
-| sg13g2_o21ai_1 | rise_transition | -0.95 | -6.46 | 0.19 | 1.70 |
-| sg13g2_o21ai_1 | fall_transition | -0.90 | -6.07 | 0.18 | 2.39 |
-| sg13g2_a221oi_1 | cell_rise | -1.37 | -6.55 | 0.27 | 1.75 |
-| sg13g2_a221oi_1 | cell_fall | -1.65 | -6.66 | 0.33 | 1.47 |
-| sg13g2_a221oi_1 | rise_transition | -1.00 | -6.98 | 0.20 | 1.61 |
-| sg13g2_a221oi_1 | fall_transition | +1.14 | +1.06 | 0.23 | 1.17 |
-| sg13g2_mux2_1 | cell_rise | -1.46 | -4.98 | 0.29 | 1.13 |
+| sg13g2_o21ai_1 | cell_rise | -1.64 | -17.01 | 0.33 | 2.19 |
+| sg13g2_o21ai_1 | cell_fall | -1.79 | -14.06 | 0.36 | 3.98 |
+| sg13g2_o21ai_1 | rise_transition | -0.91 | -6.19 | 0.18 | 1.66 |
+| sg13g2_o21ai_1 | fall_transition | -0.86 | -5.78 | 0.17 | 2.41 |
+| sg13g2_a221oi_1 | cell_rise | -1.35 | -6.45 | 0.27 | 1.76 |
+| sg13g2_a221oi_1 | cell_fall | -1.61 | -6.52 | 0.32 | 1.47 |
+| sg13g2_a221oi_1 | rise_transition | -1.02 | -7.14 | 0.20 | 1.67 |
+| sg13g2_a221oi_1 | fall_transition | +1.12 | +1.03 | 0.22 | 1.19 |
+| sg13g2_mux2_1 | cell_rise | -1.45 | -4.95 | 0.29 | 1.13 |
 | sg13g2_mux2_1 | cell_fall | -1.40 | -5.65 | 0.28 | 1.63 |
-| sg13g2_mux2_1 | rise_transition | -1.01 | -0.83 | 0.20 | 1.21 |
-| sg13g2_mux2_1 | fall_transition | -1.05 | -0.66 | 0.21 | 1.74 |
-| sg13g2_xnor2_1 | cell_rise | -1.35 | -23.12 | 0.27 | 1.24 |
-| sg13g2_xnor2_1 | cell_fall | -1.36 | -20.82 | 0.27 | 1.59 |
-| sg13g2_xnor2_1 | rise_transition | -1.13 | -1.20 | 0.23 | 0.79 |
-| sg13g2_xnor2_1 | fall_transition | +1.26 | +0.84 | 0.25 | 1.29 |
-| sg13g2_nor3_1 | cell_rise | -1.26 | -8.77 | 0.25 | 0.96 |
-| sg13g2_nor3_1 | cell_fall | -1.51 | -9.31 | 0.30 | 1.74 |
-| sg13g2_nor3_1 | rise_transition | -0.84 | -4.85 | 0.17 | 0.44 |
-| sg13g2_nor3_1 | fall_transition | -1.28 | -6.94 | 0.26 | 1.23 |
+| sg13g2_mux2_1 | rise_transition | -1.05 | -0.86 | 0.21 | 1.27 |
+| sg13g2_mux2_1 | fall_transition | -1.01 | -0.64 | 0.20 | 1.81 |
+| sg13g2_xnor2_1 | cell_rise | -1.38 | -23.58 | 0.28 | 1.24 |
+| sg13g2_xnor2_1 | cell_fall | -1.35 | -20.71 | 0.27 | 1.59 |
+| sg13g2_xnor2_1 | rise_transition | -1.11 | -1.18 | 0.22 | 0.75 |
+| sg13g2_xnor2_1 | fall_transition | +1.19 | +0.79 | 0.24 | 1.34 |
+| sg13g2_nor3_1 | cell_rise | -1.25 | -8.74 | 0.25 | 0.96 |
+| sg13g2_nor3_1 | cell_fall | -1.53 | -9.43 | 0.31 | 1.73 |
+| sg13g2_nor3_1 | rise_transition | -0.93 | -5.35 | 0.19 | 0.43 |
+| sg13g2_nor3_1 | fall_transition | -1.33 | -7.21 | 0.27 | 1.23 |
 | sg13g2_buf_8 | cell_rise | -1.51 | -5.14 | 0.30 | 8.29 |
 | sg13g2_buf_8 | cell_fall | -1.58 | -5.40 | 0.32 | 9.14 |
-| sg13g2_buf_8 | rise_transition | -0.78 | -0.86 | 0.16 | 9.51 |
-| sg13g2_buf_8 | fall_transition | -0.69 | -0.84 | 0.14 | 9.67 |
-| sg13g2_inv_1 | cell_rise | -1.24 | -10.50 | 0.25 | 2.60 |
-| sg13g2_inv_1 | cell_fall | -1.21 | -10.00 | 0.24 | 1.92 |
-| sg13g2_inv_1 | rise_transition | -0.74 | -4.66 | 0.15 | 2.29 |
-| sg13g2_inv_1 | fall_transition | -0.70 | -4.09 | 0.14 | 1.82 |
-| sg13g2_nand2_1 | cell_rise | -1.06 | -4.30 | 0.21 | 2.51 |
-| sg13g2_nand2_1 | cell_fall | -0.91 | -4.41 | 0.18 | 1.61 |
-| sg13g2_nand2_1 | rise_transition | -0.80 | -3.10 | 0.16 | 1.53 |
-| sg13g2_nand2_1 | fall_transition | -0.66 | -2.71 | 0.13 | 1.04 |
+| sg13g2_buf_8 | rise_transition | -0.79 | -0.86 | 0.16 | 9.61 |
+| sg13g2_buf_8 | fall_transition | -0.72 | -0.76 | 0.14 | 9.75 |
+| sg13g2_inv_1 | cell_rise | -1.24 | -10.54 | 0.25 | 2.61 |
+| sg13g2_inv_1 | cell_fall | -1.22 | -10.13 | 0.24 | 1.90 |
+| sg13g2_inv_1 | rise_transition | -0.66 | -4.16 | 0.13 | 2.38 |
+| sg13g2_inv_1 | fall_transition | -0.74 | -4.35 | 0.15 | 1.91 |
+| sg13g2_nand2_1 | cell_rise | -1.08 | -4.36 | 0.22 | 2.52 |
+| sg13g2_nand2_1 | cell_fall | -0.88 | -4.27 | 0.18 | 1.61 |
+| sg13g2_nand2_1 | rise_transition | -0.78 | -3.01 | 0.16 | 1.57 |
+| sg13g2_nand2_1 | fall_transition | -0.64 | -2.64 | 0.13 | 1.01 |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 902 | 65 | 0 | 0 | 1, 1, 1, 0 | 43, 3 |
-| sg13g2_a221oi_1 | 21 | 3606 | 274 | 0 | 0 | 1, 1, 1, 0 | 266, 19 |
-| sg13g2_mux2_1 | 6 | 734 | 64 | 0 | 0 | 1, 1, 1, 0 | 112, 8 |
-| sg13g2_xnor2_1 | 4 | 556 | 50 | 0 | 0 | 1, 1, 1, 0 | 44, 4 |
-| sg13g2_nor3_1 | 3 | 526 | 42 | 0 | 0 | 1, 1, 1, 0 | 24, 2 |
+| sg13g2_o21ai_1 | 5 | 902 | 65 | 0 | 0 | 1, 1, 1, 0 | 42, 3 |
+| sg13g2_a221oi_1 | 21 | 3606 | 274 | 0 | 0 | 1, 1, 1, 0 | 252, 21 |
+| sg13g2_mux2_1 | 6 | 734 | 64 | 0 | 0 | 1, 1, 1, 0 | 109, 8 |
+| sg13g2_xnor2_1 | 4 | 556 | 50 | 0 | 0 | 1, 1, 1, 0 | 46, 5 |
+| sg13g2_nor3_1 | 3 | 526 | 42 | 0 | 0 | 1, 1, 1, 0 | 27, 3 |
 | sg13g2_buf_8 | 1 | 90 | 9 | 0 | 0 | 1, 1, 1, 0 | 6, 1 |
 | sg13g2_inv_1 | 1 | 252 | 17 | 0 | 0 | 1, 1, 1, 0 | 7, 1 |
-| sg13g2_nand2_1 | 2 | 473 | 36 | 0 | 0 | 1, 1, 1, 0 | 17, 1 |
+| sg13g2_nand2_1 | 2 | 473 | 36 | 0 | 0 | 1, 1, 1, 0 | 18, 2 |
 
-Characterisation of the corner took 558 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 549 CPU seconds, ngspice and Python together.
 
-Signoff's kit median over the written library at slow_1p08V_125C: 1.52%.
+Signoff's kit median over the written library at slow_1p08V_125C: 1.54%.
 
 ## Pin capacitance
 
@@ -135,7 +135,7 @@ No output transition of the 8 cells at the last load (0.3 pF) passes the last sl
 
 ## Driver waveforms
 
-13 rows per edge from 0.0186 ns to 6.21 ns, 5 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.095 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.0771 ns). The generator took 13 CPU seconds.
+13 rows per edge from 0.0186 ns to 6.21 ns, 5 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.095 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.0771 ns). The generator took 16 CPU seconds.
 
 Times from the 50% point in units of the row's 20% to 80% time, and the load of the inverter whose edge the row is.
 

@@ -1,56 +1,56 @@
 # Library at slow_1p35V_125C
 
-These figures come from the kit configuration's build (all eight cells at the kit's five other shipped corners) with the code of commit 242fcd1, on 2026-12-22, in the whole library's build folder: `make -k -j2 CONFIG=kit` on two cores beside the whole library's run, then, after an edit to a comment in a source file made make start some corners over, `make -k -j8 CONFIG=kit` twice; the first of those failed on two cells whose raw files also held transients of the stopped run, and the second rebuilt them and ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/slow_1p35V_125C.toml`, which `make refine` generated (see `refine_slow_1p35V_125C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's slow_1p35V_125C tables, from signoff's `models/reference.slow_1p35V_125C.csv`, and the same figures with signoff's arcs items are in `errors_slow_1p35V_125C.md`.
+These figures come from the kit configuration's build (all eight cells at the kit's five other shipped corners) with the code of commit 0d037ae, on 2026-12-22, in the whole library's build folder: `make CONFIG=kit -k -j5`, which took 11 min 51 s while other runs shared the machine and ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/slow_1p35V_125C.toml`, which `make refine` generated (see `refine_slow_1p35V_125C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's slow_1p35V_125C tables, from signoff's `models/reference.slow_1p35V_125C.csv`, and the same figures with signoff's arcs items are in `errors_slow_1p35V_125C.md`.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -1.40 | -5.23 | 0.28 | 2.52 |
-| sg13g2_o21ai_1 | cell_fall | -1.26 | -1.42 | 0.25 | 4.90 |
-| sg13g2_o21ai_1 | rise_transition | +0.85 | +4.39 | 0.17 | 2.05 |
-| sg13g2_o21ai_1 | fall_transition | -0.78 | -2.80 | 0.16 | 2.28 |
-| sg13g2_a221oi_1 | cell_rise | -1.44 | -2.85 | 0.29 | 2.31 |
-| sg13g2_a221oi_1 | cell_fall | -1.82 | -3.94 | 0.36 | 1.62 |
-| sg13g2_a221oi_1 | rise_transition | -0.92 | -0.96 | 0.18 | 2.20 |
-| sg13g2_a221oi_1 | fall_transition | -1.44 | -2.64 | 0.29 | 1.44 |
-| sg13g2_mux2_1 | cell_rise | -1.23 | -1.43 | 0.25 | 1.39 |
+| sg13g2_o21ai_1 | cell_rise | -1.39 | -5.19 | 0.28 | 2.53 |
+| sg13g2_o21ai_1 | cell_fall | -1.26 | -1.42 | 0.25 | 4.92 |
+| sg13g2_o21ai_1 | rise_transition | +0.79 | +4.07 | 0.16 | 1.99 |
+| sg13g2_o21ai_1 | fall_transition | -0.80 | -2.87 | 0.16 | 2.30 |
+| sg13g2_a221oi_1 | cell_rise | -1.45 | -2.87 | 0.29 | 2.32 |
+| sg13g2_a221oi_1 | cell_fall | -1.73 | -3.75 | 0.35 | 1.62 |
+| sg13g2_a221oi_1 | rise_transition | -1.00 | -1.05 | 0.20 | 2.28 |
+| sg13g2_a221oi_1 | fall_transition | -1.39 | -2.55 | 0.28 | 1.47 |
+| sg13g2_mux2_1 | cell_rise | -1.22 | -1.43 | 0.24 | 1.38 |
 | sg13g2_mux2_1 | cell_fall | -0.91 | -2.05 | 0.18 | 1.29 |
-| sg13g2_mux2_1 | rise_transition | -1.29 | -0.73 | 0.26 | 1.35 |
-| sg13g2_mux2_1 | fall_transition | -1.54 | -0.48 | 0.24 | 1.40 |
-| sg13g2_xnor2_1 | cell_rise | -1.86 | -6.80 | 0.37 | 1.84 |
-| sg13g2_xnor2_1 | cell_fall | -2.22 | -6.29 | 0.44 | 1.72 |
-| sg13g2_xnor2_1 | rise_transition | -1.42 | -4.51 | 0.28 | 0.87 |
-| sg13g2_xnor2_1 | fall_transition | -0.93 | -2.52 | 0.19 | 1.71 |
-| sg13g2_nor3_1 | cell_rise | -0.99 | -1.09 | 0.20 | 1.60 |
-| sg13g2_nor3_1 | cell_fall | -1.67 | -1.02 | 0.33 | 1.95 |
-| sg13g2_nor3_1 | rise_transition | -0.79 | -0.76 | 0.16 | 0.70 |
-| sg13g2_nor3_1 | fall_transition | -0.75 | -0.38 | 0.15 | 2.03 |
-| sg13g2_buf_8 | cell_rise | -1.51 | -1.45 | 0.30 | 8.09 |
+| sg13g2_mux2_1 | rise_transition | -1.30 | -0.74 | 0.26 | 1.39 |
+| sg13g2_mux2_1 | fall_transition | -1.53 | -0.48 | 0.24 | 1.46 |
+| sg13g2_xnor2_1 | cell_rise | -1.86 | -6.79 | 0.37 | 1.83 |
+| sg13g2_xnor2_1 | cell_fall | -2.23 | -6.32 | 0.45 | 1.71 |
+| sg13g2_xnor2_1 | rise_transition | -1.38 | -4.39 | 0.28 | 0.81 |
+| sg13g2_xnor2_1 | fall_transition | -0.97 | -2.23 | 0.19 | 1.75 |
+| sg13g2_nor3_1 | cell_rise | -0.98 | -1.09 | 0.20 | 1.60 |
+| sg13g2_nor3_1 | cell_fall | -1.67 | -1.03 | 0.33 | 1.95 |
+| sg13g2_nor3_1 | rise_transition | -0.84 | -0.81 | 0.17 | 0.71 |
+| sg13g2_nor3_1 | fall_transition | -0.77 | -0.39 | 0.15 | 2.06 |
+| sg13g2_buf_8 | cell_rise | -1.50 | -1.45 | 0.30 | 8.09 |
 | sg13g2_buf_8 | cell_fall | -1.46 | -1.48 | 0.29 | 9.23 |
-| sg13g2_buf_8 | rise_transition | +0.89 | +1.47 | 0.18 | 9.28 |
-| sg13g2_buf_8 | fall_transition | -1.17 | -0.28 | 0.14 | 10.32 |
-| sg13g2_inv_1 | cell_rise | -0.98 | -3.77 | 0.20 | 3.09 |
-| sg13g2_inv_1 | cell_fall | -1.00 | -3.62 | 0.20 | 2.25 |
-| sg13g2_inv_1 | rise_transition | -0.77 | -2.66 | 0.15 | 2.65 |
-| sg13g2_inv_1 | fall_transition | -0.68 | -2.15 | 0.14 | 2.37 |
-| sg13g2_nand2_1 | cell_rise | -1.66 | -1.98 | 0.33 | 3.05 |
-| sg13g2_nand2_1 | cell_fall | -1.32 | -1.87 | 0.26 | 1.64 |
-| sg13g2_nand2_1 | rise_transition | -1.01 | -3.22 | 0.20 | 2.06 |
-| sg13g2_nand2_1 | fall_transition | -0.97 | -2.87 | 0.19 | 1.46 |
+| sg13g2_buf_8 | rise_transition | +0.78 | +1.30 | 0.16 | 9.39 |
+| sg13g2_buf_8 | fall_transition | -1.09 | -0.26 | 0.13 | 10.41 |
+| sg13g2_inv_1 | cell_rise | -0.98 | -3.78 | 0.20 | 3.09 |
+| sg13g2_inv_1 | cell_fall | -0.98 | -3.56 | 0.20 | 2.25 |
+| sg13g2_inv_1 | rise_transition | -0.76 | -2.61 | 0.15 | 2.70 |
+| sg13g2_inv_1 | fall_transition | -0.74 | -2.32 | 0.15 | 2.38 |
+| sg13g2_nand2_1 | cell_rise | -1.65 | -1.97 | 0.33 | 3.05 |
+| sg13g2_nand2_1 | cell_fall | -1.33 | -1.88 | 0.27 | 1.64 |
+| sg13g2_nand2_1 | rise_transition | -1.02 | -3.26 | 0.20 | 2.16 |
+| sg13g2_nand2_1 | fall_transition | -0.82 | -2.43 | 0.16 | 1.37 |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 758 | 64 | 0 | 0 | 1, 1, 1, 0 | 36, 3 |
-| sg13g2_a221oi_1 | 21 | 3336 | 276 | 0 | 0 | 1, 1, 1, 0 | 232, 21 |
-| sg13g2_mux2_1 | 6 | 686 | 64 | 0 | 0 | 1, 1, 1, 0 | 102, 8 |
-| sg13g2_xnor2_1 | 4 | 481 | 45 | 0 | 0 | 1, 1, 1, 0 | 42, 4 |
-| sg13g2_nor3_1 | 3 | 606 | 47 | 0 | 0 | 1, 1, 1, 0 | 27, 2 |
+| sg13g2_o21ai_1 | 5 | 758 | 64 | 0 | 0 | 1, 1, 1, 0 | 42, 3 |
+| sg13g2_a221oi_1 | 21 | 3336 | 276 | 0 | 0 | 1, 1, 1, 0 | 251, 19 |
+| sg13g2_mux2_1 | 6 | 686 | 64 | 0 | 0 | 1, 1, 1, 0 | 101, 8 |
+| sg13g2_xnor2_1 | 4 | 481 | 45 | 0 | 0 | 1, 1, 1, 0 | 40, 4 |
+| sg13g2_nor3_1 | 3 | 606 | 47 | 0 | 0 | 1, 1, 1, 0 | 28, 3 |
 | sg13g2_buf_8 | 1 | 63 | 8 | 0 | 0 | 1, 1, 1, 0 | 4, 1 |
 | sg13g2_inv_1 | 1 | 192 | 15 | 0 | 0 | 1, 1, 1, 0 | 4, 1 |
-| sg13g2_nand2_1 | 2 | 340 | 29 | 0 | 0 | 1, 1, 1, 0 | 11, 1 |
+| sg13g2_nand2_1 | 2 | 340 | 29 | 0 | 0 | 1, 1, 1, 0 | 12, 2 |
 
-Characterisation of the corner took 498 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 521 CPU seconds, ngspice and Python together.
 
-Signoff's kit median over the written library at slow_1p35V_125C: 1.78%.
+Signoff's kit median over the written library at slow_1p35V_125C: 1.80%.
 
 ## Pin capacitance
 
@@ -86,7 +86,7 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 | Cell | State | Rise (fF) | Rise spread (fF) | Greatest rise at | Fall (fF) | Fall spread (fF) | Greatest fall at |
 |---|---|---:|---|---|---:|---|---|
 | sg13g2_o21ai_1 | A1__A20_B11 | 3.375 | 2.843 to 3.710 | 4.25 ns, 1 fF | 3.262 | 2.713 to 3.418 | 4.25 ns, 1 fF |
-| sg13g2_o21ai_1 | A2__A10_B11 | 3.374 | 2.612 to 4.001 | 4.25 ns, 1 fF | 2.847 | 2.620 to 3.029 | 4.25 ns, 1 fF |
+| sg13g2_o21ai_1 | A2__A10_B11 | 3.374 | 2.612 to 4.002 | 4.25 ns, 1 fF | 2.847 | 2.620 to 3.029 | 4.25 ns, 1 fF |
 | sg13g2_o21ai_1 | B1__A10_A21 | 3.047 | 2.685 to 3.615 | 4.25 ns, 1 fF | 2.927 | 2.554 to 3.350 | 4.25 ns, 1 fF |
 | sg13g2_o21ai_1 | B1__A11_A20 | 3.045 | 2.768 to 3.511 | 4.25 ns, 1 fF | 2.926 | 2.558 to 3.346 | 4.25 ns, 1 fF |
 | sg13g2_o21ai_1 | B1__A11_A21 | 3.069 | 2.707 to 3.739 | 4.25 ns, 1 fF | 2.926 | 2.615 to 3.282 | 4.25 ns, 1 fF |
@@ -103,13 +103,13 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 | sg13g2_a221oi_1 | B2__A10_A21_B11_C10 | 3.036 | 2.401 to 3.353 | 4.25 ns, 1 fF | 2.860 | 2.402 to 3.018 | 4.25 ns, 1 fF |
 | sg13g2_a221oi_1 | B2__A11_A20_B11_C10 | 3.034 | 2.402 to 3.352 | 4.25 ns, 1 fF | 2.860 | 2.406 to 3.012 | 4.25 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A10_A20_B10_B20 | 2.731 | 2.319 to 3.520 | 4.25 ns, 1 fF | 2.574 | 2.379 to 2.835 | 4.25 ns, 1 fF |
-| sg13g2_a221oi_1 | C1__A10_A20_B10_B21 | 2.730 | 2.275 to 3.632 | 4.25 ns, 1 fF | 2.553 | 2.355 to 2.768 | 4.25 ns, 1 fF |
-| sg13g2_a221oi_1 | C1__A10_A20_B11_B20 | 2.730 | 2.277 to 3.609 | 4.25 ns, 1 fF | 2.552 | 2.380 to 2.749 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A20_B10_B21 | 2.730 | 2.275 to 3.633 | 4.25 ns, 1 fF | 2.553 | 2.355 to 2.768 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A20_B11_B20 | 2.730 | 2.277 to 3.610 | 4.25 ns, 1 fF | 2.552 | 2.380 to 2.749 | 4.25 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A10_A21_B10_B20 | 2.730 | 2.309 to 3.632 | 4.25 ns, 1 fF | 2.555 | 2.373 to 2.769 | 4.25 ns, 1 fF |
-| sg13g2_a221oi_1 | C1__A10_A21_B10_B21 | 2.729 | 2.268 to 3.733 | 4.25 ns, 1 fF | 2.537 | 2.350 to 2.720 | 4.25 ns, 1 fF |
-| sg13g2_a221oi_1 | C1__A10_A21_B11_B20 | 2.729 | 2.270 to 3.685 | 4.25 ns, 1 fF | 2.536 | 2.376 to 2.705 | 4.25 ns, 1 fF |
-| sg13g2_a221oi_1 | C1__A11_A20_B10_B20 | 2.730 | 2.310 to 3.609 | 4.25 ns, 1 fF | 2.554 | 2.399 to 2.750 | 4.25 ns, 1 fF |
-| sg13g2_a221oi_1 | C1__A11_A20_B10_B21 | 2.729 | 2.270 to 3.685 | 4.25 ns, 1 fF | 2.536 | 2.376 to 2.705 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A21_B10_B21 | 2.729 | 2.268 to 3.734 | 4.25 ns, 1 fF | 2.537 | 2.350 to 2.720 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A21_B11_B20 | 2.729 | 2.270 to 3.686 | 4.25 ns, 1 fF | 2.536 | 2.376 to 2.705 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A11_A20_B10_B20 | 2.730 | 2.310 to 3.610 | 4.25 ns, 1 fF | 2.554 | 2.399 to 2.750 | 4.25 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A11_A20_B10_B21 | 2.729 | 2.270 to 3.686 | 4.25 ns, 1 fF | 2.536 | 2.376 to 2.705 | 4.25 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A11_A20_B11_B20 | 2.729 | 2.273 to 3.656 | 4.25 ns, 1 fF | 2.535 | 2.394 to 2.695 | 4.25 ns, 1 fF |
 | sg13g2_mux2_1 | A0__A10_S0 | 2.665 | 2.208 to 2.989 | 4.25 ns, 1 fF | 2.555 | 2.176 to 2.700 | 4.25 ns, 1 fF |
 | sg13g2_mux2_1 | A0__A11_S0 | 2.703 | 2.159 to 3.062 | 4.25 ns, 1 fF | 2.539 | 2.208 to 2.679 | 4.25 ns, 1 fF |

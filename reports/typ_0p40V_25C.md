@@ -1,54 +1,54 @@
 # Library at typ_0p40V_25C
 
-These figures come from one run of `make -k -j6` (the whole library at seven corners, on cores 2 to 7 of an 8-core machine while a CI run and then `make -k -j2 CONFIG=kit` held the other two) with the code of commit 242fcd1, on 2026-12-22, with nothing under build/ but the virtual environment and the refinement runs beforehand; the CI samples were built again in build/ci beside its first minutes. Its signoff ended in SIGNOFF PASS, and the make finished without an error. All eight cells were characterised on the grids in `config/grids/typ_0p40V_25C.toml`, which `make refine` generated (see `refine_typ_0p40V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit ships no tables at this supply.
+These figures come from one run of `make -k -j6` (the whole library at seven corners) with the code of commit 0d037ae and the typ_0p30V_25C grid that `make refine` wrote with that code, on 2026-12-22, in the build folder where the kit configuration had just been built, while one or two probe scripts held other cores. Its signoff first failed only on the committed samples, which the new code changes; after `make update-samples` a second `make -k -j6` ran signoff alone and ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/typ_0p40V_25C.toml`, which `make refine` generated (see `refine_typ_0p40V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit ships no tables at this supply.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -1.95 | -2435.93 | 0.39 | no kit tables |
-| sg13g2_o21ai_1 | cell_fall | -1.85 | -2865.56 | 0.37 | no kit tables |
-| sg13g2_o21ai_1 | rise_transition | +2.11 | +47.35 | 0.42 | no kit tables |
-| sg13g2_o21ai_1 | fall_transition | -1.03 | -570.24 | 0.21 | no kit tables |
-| sg13g2_a221oi_1 | cell_rise | -1.75 | -3538.71 | 0.35 | no kit tables |
-| sg13g2_a221oi_1 | cell_fall | -1.50 | -1386.50 | 0.30 | no kit tables |
-| sg13g2_a221oi_1 | rise_transition | -2.27 | -1258.68 | 0.45 | no kit tables |
-| sg13g2_a221oi_1 | fall_transition | -1.92 | -1465.13 | 0.38 | no kit tables |
-| sg13g2_mux2_1 | cell_rise | -1.39 | -3893.19 | 0.28 | no kit tables |
-| sg13g2_mux2_1 | cell_fall | -1.71 | -3764.62 | 0.34 | no kit tables |
-| sg13g2_mux2_1 | rise_transition | +1.88 | +306.91 | 0.38 | no kit tables |
-| sg13g2_mux2_1 | fall_transition | +1.63 | +212.84 | 0.33 | no kit tables |
-| sg13g2_xnor2_1 | cell_rise | -1.95 | -2341.91 | 0.39 | no kit tables |
-| sg13g2_xnor2_1 | cell_fall | -1.55 | -515.31 | 0.31 | no kit tables |
-| sg13g2_xnor2_1 | rise_transition | +0.90 | +94.76 | 0.18 | no kit tables |
-| sg13g2_xnor2_1 | fall_transition | +1.00 | +3069.93 | 0.20 | no kit tables |
-| sg13g2_nor3_1 | cell_rise | -0.92 | -1133.75 | 0.18 | no kit tables |
-| sg13g2_nor3_1 | cell_fall | -0.89 | -1114.39 | 0.18 | no kit tables |
-| sg13g2_nor3_1 | rise_transition | +0.94 | +208.38 | 0.19 | no kit tables |
-| sg13g2_nor3_1 | fall_transition | +1.06 | +104.09 | 0.21 | no kit tables |
-| sg13g2_buf_8 | cell_rise | -1.31 | -2055.26 | 0.26 | no kit tables |
-| sg13g2_buf_8 | cell_fall | -1.52 | -1984.16 | 0.30 | no kit tables |
-| sg13g2_buf_8 | rise_transition | +0.79 | +93.65 | 0.16 | no kit tables |
-| sg13g2_buf_8 | fall_transition | +1.27 | +46.10 | 0.25 | no kit tables |
-| sg13g2_inv_1 | cell_rise | -0.98 | -356.91 | 0.20 | no kit tables |
-| sg13g2_inv_1 | cell_fall | -0.69 | -290.34 | 0.14 | no kit tables |
-| sg13g2_inv_1 | rise_transition | +0.82 | +42.86 | 0.16 | no kit tables |
-| sg13g2_inv_1 | fall_transition | +0.81 | +195.06 | 0.16 | no kit tables |
-| sg13g2_nand2_1 | cell_rise | -1.13 | -1269.06 | 0.23 | no kit tables |
-| sg13g2_nand2_1 | cell_fall | -0.68 | -987.09 | 0.14 | no kit tables |
-| sg13g2_nand2_1 | rise_transition | +1.14 | +67.51 | 0.23 | no kit tables |
-| sg13g2_nand2_1 | fall_transition | +0.66 | +3918.82 | 0.13 | no kit tables |
+| sg13g2_o21ai_1 | cell_rise | -1.94 | -2417.36 | 0.39 | no kit tables |
+| sg13g2_o21ai_1 | cell_fall | -1.83 | -2843.18 | 0.37 | no kit tables |
+| sg13g2_o21ai_1 | rise_transition | +2.04 | +45.88 | 0.41 | no kit tables |
+| sg13g2_o21ai_1 | fall_transition | -1.11 | -610.01 | 0.22 | no kit tables |
+| sg13g2_a221oi_1 | cell_rise | -1.75 | -3522.04 | 0.35 | no kit tables |
+| sg13g2_a221oi_1 | cell_fall | -1.50 | -1384.89 | 0.30 | no kit tables |
+| sg13g2_a221oi_1 | rise_transition | -2.14 | -1184.14 | 0.43 | no kit tables |
+| sg13g2_a221oi_1 | fall_transition | -1.91 | -1457.16 | 0.38 | no kit tables |
+| sg13g2_mux2_1 | cell_rise | -1.39 | -3897.09 | 0.28 | no kit tables |
+| sg13g2_mux2_1 | cell_fall | -1.72 | -3765.10 | 0.34 | no kit tables |
+| sg13g2_mux2_1 | rise_transition | +1.97 | +427.86 | 0.39 | no kit tables |
+| sg13g2_mux2_1 | fall_transition | +1.65 | +215.48 | 0.33 | no kit tables |
+| sg13g2_xnor2_1 | cell_rise | -1.94 | -2328.75 | 0.39 | no kit tables |
+| sg13g2_xnor2_1 | cell_fall | -1.55 | -514.96 | 0.31 | no kit tables |
+| sg13g2_xnor2_1 | rise_transition | +0.96 | +101.13 | 0.19 | no kit tables |
+| sg13g2_xnor2_1 | fall_transition | +0.93 | +2864.67 | 0.19 | no kit tables |
+| sg13g2_nor3_1 | cell_rise | -0.92 | -1131.87 | 0.18 | no kit tables |
+| sg13g2_nor3_1 | cell_fall | -0.89 | -1111.31 | 0.18 | no kit tables |
+| sg13g2_nor3_1 | rise_transition | +0.95 | +211.54 | 0.19 | no kit tables |
+| sg13g2_nor3_1 | fall_transition | +1.09 | +106.55 | 0.22 | no kit tables |
+| sg13g2_buf_8 | cell_rise | -1.31 | -2056.13 | 0.26 | no kit tables |
+| sg13g2_buf_8 | cell_fall | -1.52 | -1984.72 | 0.30 | no kit tables |
+| sg13g2_buf_8 | rise_transition | +0.73 | +86.07 | 0.15 | no kit tables |
+| sg13g2_buf_8 | fall_transition | +1.24 | +44.84 | 0.25 | no kit tables |
+| sg13g2_inv_1 | cell_rise | -0.98 | -359.46 | 0.20 | no kit tables |
+| sg13g2_inv_1 | cell_fall | -0.69 | -292.19 | 0.14 | no kit tables |
+| sg13g2_inv_1 | rise_transition | +0.76 | +39.67 | 0.15 | no kit tables |
+| sg13g2_inv_1 | fall_transition | +0.79 | +190.65 | 0.16 | no kit tables |
+| sg13g2_nand2_1 | cell_rise | -1.13 | -1263.47 | 0.23 | no kit tables |
+| sg13g2_nand2_1 | cell_fall | -0.69 | -1004.22 | 0.14 | no kit tables |
+| sg13g2_nand2_1 | rise_transition | +1.15 | +68.05 | 0.23 | no kit tables |
+| sg13g2_nand2_1 | fall_transition | +0.70 | +4154.93 | 0.14 | no kit tables |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 915 | 70 | 0 | 0 | 1, 1, 1, 0 | 41, 3 |
-| sg13g2_a221oi_1 | 21 | 2821 | 249 | 0 | 0 | 1, 1, 1, 0 | 204, 18 |
-| sg13g2_mux2_1 | 6 | 496 | 56 | 0 | 0 | 1, 1, 1, 0 | 65, 6 |
-| sg13g2_xnor2_1 | 4 | 489 | 41 | 0 | 0 | 1, 1, 1, 0 | 40, 4 |
+| sg13g2_o21ai_1 | 5 | 915 | 70 | 0 | 0 | 1, 1, 1, 0 | 36, 4 |
+| sg13g2_a221oi_1 | 21 | 2821 | 249 | 0 | 0 | 1, 1, 1, 0 | 207, 17 |
+| sg13g2_mux2_1 | 6 | 496 | 56 | 0 | 0 | 1, 1, 1, 0 | 59, 6 |
+| sg13g2_xnor2_1 | 4 | 489 | 41 | 0 | 0 | 1, 1, 1, 0 | 39, 5 |
 | sg13g2_nor3_1 | 3 | 500 | 40 | 0 | 0 | 1, 1, 1, 0 | 22, 2 |
 | sg13g2_buf_8 | 1 | 63 | 8 | 0 | 0 | 1, 1, 1, 0 | 3, 1 |
 | sg13g2_inv_1 | 1 | 285 | 18 | 0 | 0 | 1, 1, 1, 0 | 5, 1 |
-| sg13g2_nand2_1 | 2 | 446 | 31 | 0 | 0 | 1, 1, 1, 0 | 17, 1 |
+| sg13g2_nand2_1 | 2 | 446 | 31 | 0 | 0 | 1, 1, 1, 0 | 18, 1 |
 
-Characterisation of the corner took 435 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 427 CPU seconds, ngspice and Python together.
 
 ## Pin capacitance
 
@@ -133,7 +133,7 @@ No output transition of the 8 cells at the last load (0.3 pF) passes the last sl
 
 ## Driver waveforms
 
-13 rows per edge from 1.33 ns to 720 ns, 6 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.095 of the bound (sg13g2_inv_1 A load 1 fF at 17.29 ns). Unloaded rows, where the inverter alone is slower than the slew: fall at 1.33 ns. The generator took 16 CPU seconds.
+13 rows per edge from 1.33 ns to 720 ns, 6 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.095 of the bound (sg13g2_inv_1 A load 1 fF at 17.29 ns). Unloaded rows, where the inverter alone is slower than the slew: fall at 1.33 ns. The generator took 17 CPU seconds.
 
 Times from the 50% point in units of the row's 20% to 80% time, and the load of the inverter whose edge the row is.
 

@@ -1,54 +1,54 @@
 # Library at typ_0p50V_25C
 
-These figures come from one run of `make -k -j6` (the whole library at seven corners, on cores 2 to 7 of an 8-core machine while a CI run and then `make -k -j2 CONFIG=kit` held the other two) with the code of commit 242fcd1, on 2026-12-22, with nothing under build/ but the virtual environment and the refinement runs beforehand; the CI samples were built again in build/ci beside its first minutes. Its signoff ended in SIGNOFF PASS, and the make finished without an error. All eight cells were characterised on the grids in `config/grids/typ_0p50V_25C.toml`, which `make refine` generated (see `refine_typ_0p50V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit ships no tables at this supply.
+These figures come from one run of `make -k -j6` (the whole library at seven corners) with the code of commit 0d037ae and the typ_0p30V_25C grid that `make refine` wrote with that code, on 2026-12-22, in the build folder where the kit configuration had just been built, while one or two probe scripts held other cores. Its signoff first failed only on the committed samples, which the new code changes; after `make update-samples` a second `make -k -j6` ran signoff alone and ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/typ_0p50V_25C.toml`, which `make refine` generated (see `refine_typ_0p50V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit ships no tables at this supply.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -1.13 | -136.86 | 0.23 | no kit tables |
-| sg13g2_o21ai_1 | cell_fall | -1.14 | -143.73 | 0.23 | no kit tables |
-| sg13g2_o21ai_1 | rise_transition | +1.47 | +5.89 | 0.29 | no kit tables |
-| sg13g2_o21ai_1 | fall_transition | -1.44 | -40.55 | 0.29 | no kit tables |
-| sg13g2_a221oi_1 | cell_rise | -1.46 | -324.58 | 0.29 | no kit tables |
-| sg13g2_a221oi_1 | cell_fall | -1.38 | -356.70 | 0.28 | no kit tables |
-| sg13g2_a221oi_1 | rise_transition | -1.30 | -67.15 | 0.26 | no kit tables |
-| sg13g2_a221oi_1 | fall_transition | +2.26 | +15.98 | 0.45 | no kit tables |
-| sg13g2_mux2_1 | cell_rise | -1.39 | -299.56 | 0.28 | no kit tables |
-| sg13g2_mux2_1 | cell_fall | -1.68 | -332.43 | 0.34 | no kit tables |
-| sg13g2_mux2_1 | rise_transition | -1.31 | -30.45 | 0.26 | no kit tables |
-| sg13g2_mux2_1 | fall_transition | +1.36 | +13.27 | 0.27 | no kit tables |
-| sg13g2_xnor2_1 | cell_rise | -1.43 | -279.45 | 0.29 | no kit tables |
-| sg13g2_xnor2_1 | cell_fall | -1.31 | -315.59 | 0.26 | no kit tables |
-| sg13g2_xnor2_1 | rise_transition | +0.65 | +8.10 | 0.13 | no kit tables |
-| sg13g2_xnor2_1 | fall_transition | +0.88 | +18.90 | 0.18 | no kit tables |
-| sg13g2_nor3_1 | cell_rise | -0.86 | -196.84 | 0.17 | no kit tables |
-| sg13g2_nor3_1 | cell_fall | -1.18 | -806.98 | 0.24 | no kit tables |
-| sg13g2_nor3_1 | rise_transition | +0.95 | +59.91 | 0.19 | no kit tables |
-| sg13g2_nor3_1 | fall_transition | +2.05 | +13.79 | 0.41 | no kit tables |
-| sg13g2_buf_8 | cell_rise | -0.86 | -116.32 | 0.17 | no kit tables |
-| sg13g2_buf_8 | cell_fall | -1.03 | -128.11 | 0.21 | no kit tables |
-| sg13g2_buf_8 | rise_transition | +1.79 | +8.63 | 0.36 | no kit tables |
-| sg13g2_buf_8 | fall_transition | +0.72 | +3.35 | 0.14 | no kit tables |
-| sg13g2_inv_1 | cell_rise | -1.03 | -202.24 | 0.21 | no kit tables |
-| sg13g2_inv_1 | cell_fall | -0.80 | -181.27 | 0.16 | no kit tables |
-| sg13g2_inv_1 | rise_transition | +1.21 | +4.02 | 0.24 | no kit tables |
-| sg13g2_inv_1 | fall_transition | +0.86 | +46.33 | 0.17 | no kit tables |
-| sg13g2_nand2_1 | cell_rise | -1.47 | -288.45 | 0.29 | no kit tables |
-| sg13g2_nand2_1 | cell_fall | -1.18 | -319.51 | 0.24 | no kit tables |
-| sg13g2_nand2_1 | rise_transition | +1.45 | +5.65 | 0.29 | no kit tables |
-| sg13g2_nand2_1 | fall_transition | +0.66 | +481.58 | 0.13 | no kit tables |
+| sg13g2_o21ai_1 | cell_rise | -1.13 | -137.55 | 0.23 | no kit tables |
+| sg13g2_o21ai_1 | cell_fall | -1.13 | -143.06 | 0.23 | no kit tables |
+| sg13g2_o21ai_1 | rise_transition | +1.48 | +5.91 | 0.30 | no kit tables |
+| sg13g2_o21ai_1 | fall_transition | -1.41 | -39.70 | 0.28 | no kit tables |
+| sg13g2_a221oi_1 | cell_rise | -1.47 | -325.93 | 0.29 | no kit tables |
+| sg13g2_a221oi_1 | cell_fall | -1.38 | -356.07 | 0.28 | no kit tables |
+| sg13g2_a221oi_1 | rise_transition | +1.29 | +742.23 | 0.26 | no kit tables |
+| sg13g2_a221oi_1 | fall_transition | +2.29 | +16.20 | 0.46 | no kit tables |
+| sg13g2_mux2_1 | cell_rise | -1.39 | -299.64 | 0.28 | no kit tables |
+| sg13g2_mux2_1 | cell_fall | -1.69 | -333.49 | 0.34 | no kit tables |
+| sg13g2_mux2_1 | rise_transition | +1.33 | +34.57 | 0.27 | no kit tables |
+| sg13g2_mux2_1 | fall_transition | +1.35 | +13.23 | 0.27 | no kit tables |
+| sg13g2_xnor2_1 | cell_rise | -1.44 | -280.63 | 0.29 | no kit tables |
+| sg13g2_xnor2_1 | cell_fall | -1.31 | -315.54 | 0.26 | no kit tables |
+| sg13g2_xnor2_1 | rise_transition | +0.66 | +27.21 | 0.13 | no kit tables |
+| sg13g2_xnor2_1 | fall_transition | +0.89 | +19.20 | 0.18 | no kit tables |
+| sg13g2_nor3_1 | cell_rise | -0.88 | -200.67 | 0.18 | no kit tables |
+| sg13g2_nor3_1 | cell_fall | -1.18 | -809.25 | 0.24 | no kit tables |
+| sg13g2_nor3_1 | rise_transition | +0.96 | +60.92 | 0.19 | no kit tables |
+| sg13g2_nor3_1 | fall_transition | +1.98 | +13.30 | 0.40 | no kit tables |
+| sg13g2_buf_8 | cell_rise | -0.86 | -116.28 | 0.17 | no kit tables |
+| sg13g2_buf_8 | cell_fall | -1.03 | -128.20 | 0.21 | no kit tables |
+| sg13g2_buf_8 | rise_transition | +1.81 | +8.72 | 0.36 | no kit tables |
+| sg13g2_buf_8 | fall_transition | +0.74 | +3.42 | 0.15 | no kit tables |
+| sg13g2_inv_1 | cell_rise | -1.04 | -204.95 | 0.21 | no kit tables |
+| sg13g2_inv_1 | cell_fall | -0.81 | -183.55 | 0.16 | no kit tables |
+| sg13g2_inv_1 | rise_transition | +1.27 | +4.21 | 0.25 | no kit tables |
+| sg13g2_inv_1 | fall_transition | +0.85 | +3.85 | 0.17 | no kit tables |
+| sg13g2_nand2_1 | cell_rise | -1.47 | -290.09 | 0.29 | no kit tables |
+| sg13g2_nand2_1 | cell_fall | -1.19 | -320.86 | 0.24 | no kit tables |
+| sg13g2_nand2_1 | rise_transition | +1.43 | +5.56 | 0.29 | no kit tables |
+| sg13g2_nand2_1 | fall_transition | +0.72 | +522.85 | 0.14 | no kit tables |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 719 | 61 | 0 | 0 | 1, 1, 1, 0 | 34, 3 |
-| sg13g2_a221oi_1 | 21 | 2174 | 216 | 0 | 0 | 1, 1, 1, 0 | 167, 16 |
-| sg13g2_mux2_1 | 6 | 470 | 53 | 0 | 0 | 1, 1, 1, 0 | 61, 6 |
-| sg13g2_xnor2_1 | 4 | 389 | 38 | 0 | 0 | 1, 1, 1, 0 | 32, 3 |
-| sg13g2_nor3_1 | 3 | 344 | 31 | 0 | 0 | 1, 1, 1, 0 | 15, 2 |
+| sg13g2_o21ai_1 | 5 | 719 | 61 | 0 | 0 | 1, 1, 1, 0 | 33, 3 |
+| sg13g2_a221oi_1 | 21 | 2174 | 216 | 0 | 0 | 1, 1, 1, 0 | 157, 15 |
+| sg13g2_mux2_1 | 6 | 470 | 53 | 0 | 0 | 1, 1, 1, 0 | 56, 6 |
+| sg13g2_xnor2_1 | 4 | 389 | 38 | 0 | 0 | 1, 1, 1, 0 | 29, 3 |
+| sg13g2_nor3_1 | 3 | 344 | 31 | 0 | 0 | 1, 1, 1, 0 | 15, 1 |
 | sg13g2_buf_8 | 1 | 72 | 8 | 0 | 0 | 1, 1, 1, 0 | 4, 1 |
-| sg13g2_inv_1 | 1 | 176 | 15 | 0 | 0 | 1, 1, 1, 0 | 4, 0 |
-| sg13g2_nand2_1 | 2 | 330 | 28 | 0 | 0 | 1, 1, 1, 0 | 11, 1 |
+| sg13g2_inv_1 | 1 | 176 | 15 | 0 | 0 | 1, 1, 1, 0 | 3, 1 |
+| sg13g2_nand2_1 | 2 | 330 | 28 | 0 | 0 | 1, 1, 1, 0 | 10, 1 |
 
-Characterisation of the corner took 360 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 337 CPU seconds, ngspice and Python together.
 
 ## Pin capacitance
 
@@ -133,7 +133,7 @@ No output transition of the 8 cells at the last load (0.3 pF) passes the last sl
 
 ## Driver waveforms
 
-16 rows per edge from 0.243 ns to 96.2 ns, 9 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.077 of the bound (sg13g2_inv_1 A load 1 fF at 1.233 ns). The generator took 18 CPU seconds.
+16 rows per edge from 0.243 ns to 96.2 ns, 9 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.077 of the bound (sg13g2_inv_1 A load 1 fF at 1.233 ns). The generator took 20 CPU seconds.
 
 Times from the 50% point in units of the row's 20% to 80% time, and the load of the inverter whose edge the row is.
 

@@ -1,54 +1,54 @@
 # Library at typ_0p60V_25C
 
-These figures come from one run of `make -k -j6` (the whole library at seven corners, on cores 2 to 7 of an 8-core machine while a CI run and then `make -k -j2 CONFIG=kit` held the other two) with the code of commit 242fcd1, on 2026-12-22, with nothing under build/ but the virtual environment and the refinement runs beforehand; the CI samples were built again in build/ci beside its first minutes. Its signoff ended in SIGNOFF PASS, and the make finished without an error. All eight cells were characterised on the grids in `config/grids/typ_0p60V_25C.toml`, which `make refine` generated (see `refine_typ_0p60V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit ships no tables at this supply.
+These figures come from one run of `make -k -j6` (the whole library at seven corners) with the code of commit 0d037ae and the typ_0p30V_25C grid that `make refine` wrote with that code, on 2026-12-22, in the build folder where the kit configuration had just been built, while one or two probe scripts held other cores. Its signoff first failed only on the committed samples, which the new code changes; after `make update-samples` a second `make -k -j6` ran signoff alone and ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/typ_0p60V_25C.toml`, which `make refine` generated (see `refine_typ_0p60V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit ships no tables at this supply.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -2.23 | -119.14 | 0.45 | no kit tables |
-| sg13g2_o21ai_1 | cell_fall | -1.52 | -90.51 | 0.30 | no kit tables |
-| sg13g2_o21ai_1 | rise_transition | +1.18 | +7.48 | 0.24 | no kit tables |
-| sg13g2_o21ai_1 | fall_transition | -1.26 | -35.76 | 0.25 | no kit tables |
-| sg13g2_a221oi_1 | cell_rise | -1.46 | -50.99 | 0.29 | no kit tables |
-| sg13g2_a221oi_1 | cell_fall | -1.77 | -58.94 | 0.35 | no kit tables |
-| sg13g2_a221oi_1 | rise_transition | -1.86 | -25.14 | 0.37 | no kit tables |
-| sg13g2_a221oi_1 | fall_transition | -1.73 | -52.10 | 0.35 | no kit tables |
-| sg13g2_mux2_1 | cell_rise | -1.44 | -86.28 | 0.29 | no kit tables |
-| sg13g2_mux2_1 | cell_fall | -1.49 | -80.78 | 0.30 | no kit tables |
-| sg13g2_mux2_1 | rise_transition | +1.58 | +21.74 | 0.32 | no kit tables |
-| sg13g2_mux2_1 | fall_transition | +1.17 | +7.70 | 0.23 | no kit tables |
-| sg13g2_xnor2_1 | cell_rise | -1.99 | -78.39 | 0.40 | no kit tables |
-| sg13g2_xnor2_1 | cell_fall | -1.52 | -78.33 | 0.30 | no kit tables |
-| sg13g2_xnor2_1 | rise_transition | -1.15 | -18.59 | 0.23 | no kit tables |
-| sg13g2_xnor2_1 | fall_transition | +1.06 | +9.34 | 0.21 | no kit tables |
-| sg13g2_nor3_1 | cell_rise | -0.97 | -47.00 | 0.19 | no kit tables |
-| sg13g2_nor3_1 | cell_fall | -1.44 | -28.31 | 0.29 | no kit tables |
-| sg13g2_nor3_1 | rise_transition | +0.71 | +169.38 | 0.14 | no kit tables |
-| sg13g2_nor3_1 | fall_transition | -1.59 | -10.95 | 0.32 | no kit tables |
-| sg13g2_buf_8 | cell_rise | -1.18 | -65.58 | 0.24 | no kit tables |
+| sg13g2_o21ai_1 | cell_rise | -2.22 | -119.01 | 0.44 | no kit tables |
+| sg13g2_o21ai_1 | cell_fall | -1.50 | -78.00 | 0.30 | no kit tables |
+| sg13g2_o21ai_1 | rise_transition | +1.15 | +7.25 | 0.23 | no kit tables |
+| sg13g2_o21ai_1 | fall_transition | -1.23 | -34.80 | 0.25 | no kit tables |
+| sg13g2_a221oi_1 | cell_rise | -1.46 | -68.84 | 0.29 | no kit tables |
+| sg13g2_a221oi_1 | cell_fall | -1.78 | -59.34 | 0.36 | no kit tables |
+| sg13g2_a221oi_1 | rise_transition | -1.89 | -25.44 | 0.38 | no kit tables |
+| sg13g2_a221oi_1 | fall_transition | -1.69 | -50.92 | 0.34 | no kit tables |
+| sg13g2_mux2_1 | cell_rise | -1.44 | -86.31 | 0.29 | no kit tables |
+| sg13g2_mux2_1 | cell_fall | -1.49 | -80.82 | 0.30 | no kit tables |
+| sg13g2_mux2_1 | rise_transition | +1.57 | +21.51 | 0.31 | no kit tables |
+| sg13g2_mux2_1 | fall_transition | +1.19 | +7.84 | 0.24 | no kit tables |
+| sg13g2_xnor2_1 | cell_rise | -1.97 | -77.74 | 0.39 | no kit tables |
+| sg13g2_xnor2_1 | cell_fall | -1.52 | -78.35 | 0.30 | no kit tables |
+| sg13g2_xnor2_1 | rise_transition | -1.19 | -19.17 | 0.24 | no kit tables |
+| sg13g2_xnor2_1 | fall_transition | +1.09 | +9.64 | 0.22 | no kit tables |
+| sg13g2_nor3_1 | cell_rise | -0.95 | -22.09 | 0.19 | no kit tables |
+| sg13g2_nor3_1 | cell_fall | -1.44 | -28.27 | 0.29 | no kit tables |
+| sg13g2_nor3_1 | rise_transition | +0.63 | +150.54 | 0.13 | no kit tables |
+| sg13g2_nor3_1 | fall_transition | -1.70 | -11.64 | 0.34 | no kit tables |
+| sg13g2_buf_8 | cell_rise | -1.18 | -65.67 | 0.24 | no kit tables |
 | sg13g2_buf_8 | cell_fall | -1.29 | -64.56 | 0.26 | no kit tables |
-| sg13g2_buf_8 | rise_transition | +1.12 | +2.15 | 0.22 | no kit tables |
-| sg13g2_buf_8 | fall_transition | +1.16 | +2.22 | 0.23 | no kit tables |
-| sg13g2_inv_1 | cell_rise | -1.24 | -11.69 | 0.25 | no kit tables |
-| sg13g2_inv_1 | cell_fall | -1.10 | -11.54 | 0.22 | no kit tables |
-| sg13g2_inv_1 | rise_transition | -0.65 | -2.29 | 0.13 | no kit tables |
-| sg13g2_inv_1 | fall_transition | -0.67 | -4.36 | 0.13 | no kit tables |
-| sg13g2_nand2_1 | cell_rise | -1.69 | -84.19 | 0.34 | no kit tables |
-| sg13g2_nand2_1 | cell_fall | -1.42 | -118.85 | 0.28 | no kit tables |
-| sg13g2_nand2_1 | rise_transition | +1.08 | +1.50 | 0.22 | no kit tables |
-| sg13g2_nand2_1 | fall_transition | -0.93 | -19.99 | 0.19 | no kit tables |
+| sg13g2_buf_8 | rise_transition | +1.14 | +2.17 | 0.23 | no kit tables |
+| sg13g2_buf_8 | fall_transition | +1.11 | +2.13 | 0.22 | no kit tables |
+| sg13g2_inv_1 | cell_rise | -1.23 | -11.66 | 0.25 | no kit tables |
+| sg13g2_inv_1 | cell_fall | -1.10 | -11.53 | 0.22 | no kit tables |
+| sg13g2_inv_1 | rise_transition | -0.58 | -2.06 | 0.12 | no kit tables |
+| sg13g2_inv_1 | fall_transition | -0.65 | -4.25 | 0.13 | no kit tables |
+| sg13g2_nand2_1 | cell_rise | -1.71 | -84.99 | 0.34 | no kit tables |
+| sg13g2_nand2_1 | cell_fall | -1.43 | -119.26 | 0.29 | no kit tables |
+| sg13g2_nand2_1 | rise_transition | +1.13 | +1.57 | 0.23 | no kit tables |
+| sg13g2_nand2_1 | fall_transition | -0.94 | -20.32 | 0.19 | no kit tables |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 714 | 58 | 0 | 0 | 1, 1, 1, 0 | 34, 3 |
-| sg13g2_a221oi_1 | 21 | 2504 | 240 | 0 | 0 | 1, 1, 1, 0 | 190, 18 |
-| sg13g2_mux2_1 | 6 | 522 | 54 | 0 | 0 | 1, 1, 1, 0 | 81, 7 |
-| sg13g2_xnor2_1 | 4 | 372 | 35 | 0 | 0 | 1, 1, 1, 0 | 37, 3 |
-| sg13g2_nor3_1 | 3 | 369 | 35 | 0 | 0 | 1, 1, 1, 0 | 21, 2 |
-| sg13g2_buf_8 | 1 | 63 | 8 | 0 | 0 | 1, 1, 1, 0 | 4, 1 |
-| sg13g2_inv_1 | 1 | 208 | 15 | 0 | 0 | 1, 1, 1, 0 | 4, 1 |
-| sg13g2_nand2_1 | 2 | 338 | 26 | 0 | 0 | 1, 1, 1, 0 | 12, 1 |
+| sg13g2_o21ai_1 | 5 | 714 | 58 | 0 | 0 | 1, 1, 1, 0 | 38, 3 |
+| sg13g2_a221oi_1 | 21 | 2504 | 240 | 0 | 0 | 1, 1, 1, 0 | 180, 16 |
+| sg13g2_mux2_1 | 6 | 522 | 54 | 0 | 0 | 1, 1, 1, 0 | 72, 6 |
+| sg13g2_xnor2_1 | 4 | 372 | 35 | 0 | 0 | 1, 1, 1, 0 | 33, 3 |
+| sg13g2_nor3_1 | 3 | 369 | 35 | 0 | 0 | 1, 1, 1, 0 | 23, 2 |
+| sg13g2_buf_8 | 1 | 63 | 8 | 0 | 0 | 1, 1, 1, 0 | 3, 1 |
+| sg13g2_inv_1 | 1 | 208 | 15 | 0 | 0 | 1, 1, 1, 0 | 4, 0 |
+| sg13g2_nand2_1 | 2 | 338 | 26 | 0 | 0 | 1, 1, 1, 0 | 11, 1 |
 
-Characterisation of the corner took 420 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 396 CPU seconds, ngspice and Python together.
 
 ## Pin capacitance
 

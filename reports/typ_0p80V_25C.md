@@ -1,54 +1,54 @@
 # Library at typ_0p80V_25C
 
-These figures come from one run of `make -k -j6` (the whole library at seven corners, on cores 2 to 7 of an 8-core machine while a CI run and then `make -k -j2 CONFIG=kit` held the other two) with the code of commit 242fcd1, on 2026-12-22, with nothing under build/ but the virtual environment and the refinement runs beforehand; the CI samples were built again in build/ci beside its first minutes. Its signoff ended in SIGNOFF PASS, and the make finished without an error. All eight cells were characterised on the grids in `config/grids/typ_0p80V_25C.toml`, which `make refine` generated (see `refine_typ_0p80V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit ships no tables at this supply.
+These figures come from one run of `make -k -j6` (the whole library at seven corners) with the code of commit 0d037ae and the typ_0p30V_25C grid that `make refine` wrote with that code, on 2026-12-22, in the build folder where the kit configuration had just been built, while one or two probe scripts held other cores. Its signoff first failed only on the committed samples, which the new code changes; after `make update-samples` a second `make -k -j6` ran signoff alone and ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/typ_0p80V_25C.toml`, which `make refine` generated (see `refine_typ_0p80V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit ships no tables at this supply.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -1.41 | -4.99 | 0.28 | no kit tables |
-| sg13g2_o21ai_1 | cell_fall | -1.49 | -8.97 | 0.30 | no kit tables |
-| sg13g2_o21ai_1 | rise_transition | +0.86 | +2.31 | 0.17 | no kit tables |
-| sg13g2_o21ai_1 | fall_transition | -0.93 | -6.71 | 0.19 | no kit tables |
-| sg13g2_a221oi_1 | cell_rise | -2.00 | -33.00 | 0.40 | no kit tables |
-| sg13g2_a221oi_1 | cell_fall | -2.02 | -32.47 | 0.40 | no kit tables |
-| sg13g2_a221oi_1 | rise_transition | -1.72 | -11.76 | 0.34 | no kit tables |
-| sg13g2_a221oi_1 | fall_transition | +2.08 | +2.47 | 0.42 | no kit tables |
-| sg13g2_mux2_1 | cell_rise | -1.32 | -6.54 | 0.26 | no kit tables |
+| sg13g2_o21ai_1 | cell_rise | -1.41 | -4.97 | 0.28 | no kit tables |
+| sg13g2_o21ai_1 | cell_fall | -1.49 | -8.98 | 0.30 | no kit tables |
+| sg13g2_o21ai_1 | rise_transition | +0.80 | +2.13 | 0.16 | no kit tables |
+| sg13g2_o21ai_1 | fall_transition | -0.92 | -6.60 | 0.18 | no kit tables |
+| sg13g2_a221oi_1 | cell_rise | -1.98 | -32.75 | 0.40 | no kit tables |
+| sg13g2_a221oi_1 | cell_fall | -2.01 | -32.34 | 0.40 | no kit tables |
+| sg13g2_a221oi_1 | rise_transition | -1.68 | -11.51 | 0.34 | no kit tables |
+| sg13g2_a221oi_1 | fall_transition | +2.03 | +2.42 | 0.41 | no kit tables |
+| sg13g2_mux2_1 | cell_rise | -1.32 | -6.55 | 0.26 | no kit tables |
 | sg13g2_mux2_1 | cell_fall | -1.61 | -9.09 | 0.32 | no kit tables |
-| sg13g2_mux2_1 | rise_transition | +1.04 | +2.59 | 0.21 | no kit tables |
-| sg13g2_mux2_1 | fall_transition | -1.42 | -1.42 | 0.28 | no kit tables |
-| sg13g2_xnor2_1 | cell_rise | -1.71 | -30.64 | 0.34 | no kit tables |
-| sg13g2_xnor2_1 | cell_fall | -1.92 | -30.30 | 0.38 | no kit tables |
-| sg13g2_xnor2_1 | rise_transition | -0.99 | -10.56 | 0.20 | no kit tables |
-| sg13g2_xnor2_1 | fall_transition | -1.03 | -8.79 | 0.21 | no kit tables |
-| sg13g2_nor3_1 | cell_rise | -1.31 | -26.32 | 0.26 | no kit tables |
-| sg13g2_nor3_1 | cell_fall | -1.60 | -9.54 | 0.32 | no kit tables |
-| sg13g2_nor3_1 | rise_transition | -0.65 | -6.15 | 0.13 | no kit tables |
-| sg13g2_nor3_1 | fall_transition | +0.95 | +1.12 | 0.19 | no kit tables |
+| sg13g2_mux2_1 | rise_transition | +0.99 | +3.95 | 0.20 | no kit tables |
+| sg13g2_mux2_1 | fall_transition | -1.39 | -1.39 | 0.28 | no kit tables |
+| sg13g2_xnor2_1 | cell_rise | -1.71 | -30.65 | 0.34 | no kit tables |
+| sg13g2_xnor2_1 | cell_fall | -1.92 | -30.27 | 0.38 | no kit tables |
+| sg13g2_xnor2_1 | rise_transition | -1.00 | -10.63 | 0.20 | no kit tables |
+| sg13g2_xnor2_1 | fall_transition | -1.04 | -8.88 | 0.21 | no kit tables |
+| sg13g2_nor3_1 | cell_rise | -1.31 | -26.30 | 0.26 | no kit tables |
+| sg13g2_nor3_1 | cell_fall | -1.59 | -9.51 | 0.32 | no kit tables |
+| sg13g2_nor3_1 | rise_transition | -0.63 | -5.96 | 0.13 | no kit tables |
+| sg13g2_nor3_1 | fall_transition | +0.93 | +1.09 | 0.19 | no kit tables |
 | sg13g2_buf_8 | cell_rise | -1.48 | -5.38 | 0.30 | no kit tables |
 | sg13g2_buf_8 | cell_fall | -1.44 | -5.15 | 0.29 | no kit tables |
-| sg13g2_buf_8 | rise_transition | +0.79 | +2.92 | 0.16 | no kit tables |
-| sg13g2_buf_8 | fall_transition | +0.65 | +0.70 | 0.13 | no kit tables |
-| sg13g2_inv_1 | cell_rise | -1.10 | -8.07 | 0.22 | no kit tables |
-| sg13g2_inv_1 | cell_fall | -1.04 | -8.28 | 0.21 | no kit tables |
-| sg13g2_inv_1 | rise_transition | +0.82 | +3.06 | 0.16 | no kit tables |
-| sg13g2_inv_1 | fall_transition | +0.79 | +0.49 | 0.16 | no kit tables |
-| sg13g2_nand2_1 | cell_rise | -1.27 | -11.59 | 0.25 | no kit tables |
-| sg13g2_nand2_1 | cell_fall | -1.17 | -12.69 | 0.23 | no kit tables |
-| sg13g2_nand2_1 | rise_transition | -0.84 | -6.40 | 0.17 | no kit tables |
-| sg13g2_nand2_1 | fall_transition | -0.66 | -4.42 | 0.13 | no kit tables |
+| sg13g2_buf_8 | rise_transition | +0.88 | +3.24 | 0.18 | no kit tables |
+| sg13g2_buf_8 | fall_transition | +0.64 | +0.69 | 0.13 | no kit tables |
+| sg13g2_inv_1 | cell_rise | -1.09 | -8.05 | 0.22 | no kit tables |
+| sg13g2_inv_1 | cell_fall | -1.03 | -8.23 | 0.21 | no kit tables |
+| sg13g2_inv_1 | rise_transition | +0.81 | +3.01 | 0.16 | no kit tables |
+| sg13g2_inv_1 | fall_transition | +0.75 | +0.46 | 0.15 | no kit tables |
+| sg13g2_nand2_1 | cell_rise | -1.29 | -11.71 | 0.26 | no kit tables |
+| sg13g2_nand2_1 | cell_fall | -1.16 | -12.62 | 0.23 | no kit tables |
+| sg13g2_nand2_1 | rise_transition | -0.86 | -6.55 | 0.17 | no kit tables |
+| sg13g2_nand2_1 | fall_transition | -0.67 | -4.47 | 0.13 | no kit tables |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 761 | 64 | 0 | 0 | 1, 1, 1, 0 | 37, 4 |
-| sg13g2_a221oi_1 | 21 | 3116 | 263 | 0 | 0 | 1, 1, 1, 0 | 242, 20 |
-| sg13g2_mux2_1 | 6 | 732 | 63 | 0 | 0 | 1, 1, 1, 0 | 117, 9 |
-| sg13g2_xnor2_1 | 4 | 461 | 43 | 0 | 0 | 1, 1, 1, 0 | 43, 4 |
-| sg13g2_nor3_1 | 3 | 488 | 40 | 0 | 0 | 1, 1, 1, 0 | 26, 2 |
-| sg13g2_buf_8 | 1 | 63 | 8 | 0 | 0 | 1, 1, 1, 0 | 4, 1 |
-| sg13g2_inv_1 | 1 | 260 | 19 | 0 | 0 | 1, 1, 1, 0 | 6, 1 |
-| sg13g2_nand2_1 | 2 | 373 | 29 | 0 | 0 | 1, 1, 1, 0 | 14, 1 |
+| sg13g2_o21ai_1 | 5 | 761 | 64 | 0 | 0 | 1, 1, 1, 0 | 37, 3 |
+| sg13g2_a221oi_1 | 21 | 3116 | 263 | 0 | 0 | 1, 1, 1, 0 | 219, 17 |
+| sg13g2_mux2_1 | 6 | 732 | 63 | 0 | 0 | 1, 1, 1, 0 | 107, 8 |
+| sg13g2_xnor2_1 | 4 | 461 | 43 | 0 | 0 | 1, 1, 1, 0 | 35, 4 |
+| sg13g2_nor3_1 | 3 | 488 | 40 | 0 | 0 | 1, 1, 1, 0 | 22, 2 |
+| sg13g2_buf_8 | 1 | 63 | 8 | 0 | 0 | 1, 1, 1, 0 | 3, 1 |
+| sg13g2_inv_1 | 1 | 260 | 19 | 0 | 0 | 1, 1, 1, 0 | 5, 1 |
+| sg13g2_nand2_1 | 2 | 373 | 29 | 0 | 0 | 1, 1, 1, 0 | 12, 1 |
 
-Characterisation of the corner took 528 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 477 CPU seconds, ngspice and Python together.
 
 ## Pin capacitance
 
@@ -133,7 +133,7 @@ No output transition of the 8 cells at the last load (0.3 pF) passes the last sl
 
 ## Driver waveforms
 
-17 rows per edge from 0.0245 ns to 10.5 ns, 10 of them added between base slews, after 5 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.098 of the bound (sg13g2_inv_1 A load 1 fF at 0.0368 ns). The generator took 22 CPU seconds.
+17 rows per edge from 0.0245 ns to 10.5 ns, 10 of them added between base slews, after 5 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.099 of the bound (sg13g2_inv_1 A load 1 fF at 0.0368 ns). The generator took 22 CPU seconds.
 
 Times from the 50% point in units of the row's 20% to 80% time, and the load of the inverter whose edge the row is.
 

@@ -1,54 +1,54 @@
 # Library at typ_1p00V_25C
 
-These figures come from one run of `make -k -j6` (the whole library at seven corners, on cores 2 to 7 of an 8-core machine while a CI run and then `make -k -j2 CONFIG=kit` held the other two) with the code of commit 242fcd1, on 2026-12-22, with nothing under build/ but the virtual environment and the refinement runs beforehand; the CI samples were built again in build/ci beside its first minutes. Its signoff ended in SIGNOFF PASS, and the make finished without an error. All eight cells were characterised on the grids in `config/grids/typ_1p00V_25C.toml`, which `make refine` generated (see `refine_typ_1p00V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit ships no tables at this supply.
+These figures come from one run of `make -k -j6` (the whole library at seven corners) with the code of commit 0d037ae and the typ_0p30V_25C grid that `make refine` wrote with that code, on 2026-12-22, in the build folder where the kit configuration had just been built, while one or two probe scripts held other cores. Its signoff first failed only on the committed samples, which the new code changes; after `make update-samples` a second `make -k -j6` ran signoff alone and ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/typ_1p00V_25C.toml`, which `make refine` generated (see `refine_typ_1p00V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit ships no tables at this supply.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -1.24 | -14.92 | 0.25 | no kit tables |
-| sg13g2_o21ai_1 | cell_fall | -1.21 | -39.69 | 0.24 | no kit tables |
-| sg13g2_o21ai_1 | rise_transition | +1.84 | +0.61 | 0.31 | no kit tables |
-| sg13g2_o21ai_1 | fall_transition | +1.46 | +0.60 | 0.29 | no kit tables |
-| sg13g2_a221oi_1 | cell_rise | -1.52 | -7.78 | 0.30 | no kit tables |
-| sg13g2_a221oi_1 | cell_fall | -1.65 | -0.79 | 0.33 | no kit tables |
-| sg13g2_a221oi_1 | rise_transition | -0.80 | -3.30 | 0.16 | no kit tables |
-| sg13g2_a221oi_1 | fall_transition | +1.38 | +0.40 | 0.20 | no kit tables |
+| sg13g2_o21ai_1 | cell_rise | -1.25 | -15.02 | 0.25 | no kit tables |
+| sg13g2_o21ai_1 | cell_fall | -1.20 | -39.53 | 0.24 | no kit tables |
+| sg13g2_o21ai_1 | rise_transition | +1.76 | +0.59 | 0.29 | no kit tables |
+| sg13g2_o21ai_1 | fall_transition | +1.37 | +0.56 | 0.27 | no kit tables |
+| sg13g2_a221oi_1 | cell_rise | -1.52 | -7.81 | 0.30 | no kit tables |
+| sg13g2_a221oi_1 | cell_fall | -1.66 | -0.79 | 0.33 | no kit tables |
+| sg13g2_a221oi_1 | rise_transition | -0.77 | -3.21 | 0.15 | no kit tables |
+| sg13g2_a221oi_1 | fall_transition | +1.36 | +0.39 | 0.20 | no kit tables |
 | sg13g2_mux2_1 | cell_rise | -1.26 | -9.00 | 0.25 | no kit tables |
 | sg13g2_mux2_1 | cell_fall | -1.20 | -4.71 | 0.24 | no kit tables |
-| sg13g2_mux2_1 | rise_transition | +1.36 | +0.41 | 0.20 | no kit tables |
-| sg13g2_mux2_1 | fall_transition | -1.31 | -0.56 | 0.26 | no kit tables |
-| sg13g2_xnor2_1 | cell_rise | -1.17 | -5.58 | 0.23 | no kit tables |
+| sg13g2_mux2_1 | rise_transition | +1.30 | +0.39 | 0.20 | no kit tables |
+| sg13g2_mux2_1 | fall_transition | -1.30 | -0.55 | 0.26 | no kit tables |
+| sg13g2_xnor2_1 | cell_rise | -1.17 | -5.57 | 0.23 | no kit tables |
 | sg13g2_xnor2_1 | cell_fall | -1.04 | -5.63 | 0.21 | no kit tables |
-| sg13g2_xnor2_1 | rise_transition | -0.96 | -0.90 | 0.19 | no kit tables |
-| sg13g2_xnor2_1 | fall_transition | -0.98 | -2.94 | 0.20 | no kit tables |
-| sg13g2_nor3_1 | cell_rise | -0.91 | -5.35 | 0.18 | no kit tables |
-| sg13g2_nor3_1 | cell_fall | -1.08 | -17.65 | 0.22 | no kit tables |
-| sg13g2_nor3_1 | rise_transition | -0.73 | -3.42 | 0.15 | no kit tables |
-| sg13g2_nor3_1 | fall_transition | +1.51 | +0.82 | 0.30 | no kit tables |
-| sg13g2_buf_8 | cell_rise | -1.61 | -2.79 | 0.32 | no kit tables |
+| sg13g2_xnor2_1 | rise_transition | -1.02 | -0.95 | 0.20 | no kit tables |
+| sg13g2_xnor2_1 | fall_transition | -1.07 | -3.19 | 0.21 | no kit tables |
+| sg13g2_nor3_1 | cell_rise | -0.92 | -5.39 | 0.18 | no kit tables |
+| sg13g2_nor3_1 | cell_fall | -1.06 | -17.28 | 0.21 | no kit tables |
+| sg13g2_nor3_1 | rise_transition | -0.69 | -3.21 | 0.14 | no kit tables |
+| sg13g2_nor3_1 | fall_transition | +1.46 | +0.79 | 0.29 | no kit tables |
+| sg13g2_buf_8 | cell_rise | -1.62 | -2.79 | 0.32 | no kit tables |
 | sg13g2_buf_8 | cell_fall | -1.49 | -2.63 | 0.30 | no kit tables |
-| sg13g2_buf_8 | rise_transition | -1.09 | -1.77 | 0.22 | no kit tables |
-| sg13g2_buf_8 | fall_transition | -0.92 | -1.40 | 0.18 | no kit tables |
-| sg13g2_inv_1 | cell_rise | -1.07 | -2.68 | 0.21 | no kit tables |
-| sg13g2_inv_1 | cell_fall | -1.00 | -2.57 | 0.20 | no kit tables |
-| sg13g2_inv_1 | rise_transition | +0.62 | +0.26 | 0.12 | no kit tables |
-| sg13g2_inv_1 | fall_transition | -0.65 | -13.51 | 0.13 | no kit tables |
-| sg13g2_nand2_1 | cell_rise | -1.43 | -1.73 | 0.29 | no kit tables |
-| sg13g2_nand2_1 | cell_fall | -1.20 | -1.78 | 0.24 | no kit tables |
-| sg13g2_nand2_1 | rise_transition | -0.74 | -0.41 | 0.15 | no kit tables |
-| sg13g2_nand2_1 | fall_transition | -0.62 | -8.70 | 0.12 | no kit tables |
+| sg13g2_buf_8 | rise_transition | -1.13 | -1.83 | 0.23 | no kit tables |
+| sg13g2_buf_8 | fall_transition | -0.91 | -1.37 | 0.18 | no kit tables |
+| sg13g2_inv_1 | cell_rise | -1.06 | -2.64 | 0.21 | no kit tables |
+| sg13g2_inv_1 | cell_fall | -0.98 | -2.53 | 0.20 | no kit tables |
+| sg13g2_inv_1 | rise_transition | +0.84 | +0.23 | 0.11 | no kit tables |
+| sg13g2_inv_1 | fall_transition | -0.51 | -10.59 | 0.10 | no kit tables |
+| sg13g2_nand2_1 | cell_rise | -1.43 | -1.72 | 0.29 | no kit tables |
+| sg13g2_nand2_1 | cell_fall | -1.20 | -1.79 | 0.24 | no kit tables |
+| sg13g2_nand2_1 | rise_transition | -0.68 | -0.38 | 0.14 | no kit tables |
+| sg13g2_nand2_1 | fall_transition | -0.63 | -8.76 | 0.13 | no kit tables |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 827 | 65 | 0 | 0 | 1, 1, 1, 0 | 44, 3 |
-| sg13g2_a221oi_1 | 21 | 3402 | 284 | 0 | 0 | 1, 1, 1, 0 | 274, 21 |
-| sg13g2_mux2_1 | 6 | 754 | 68 | 0 | 0 | 1, 1, 1, 0 | 129, 10 |
-| sg13g2_xnor2_1 | 4 | 526 | 48 | 0 | 0 | 1, 1, 1, 0 | 52, 5 |
-| sg13g2_nor3_1 | 3 | 533 | 44 | 0 | 0 | 1, 1, 1, 0 | 28, 3 |
+| sg13g2_o21ai_1 | 5 | 827 | 65 | 0 | 0 | 1, 1, 1, 0 | 39, 3 |
+| sg13g2_a221oi_1 | 21 | 3402 | 284 | 0 | 0 | 1, 1, 1, 0 | 248, 19 |
+| sg13g2_mux2_1 | 6 | 754 | 68 | 0 | 0 | 1, 1, 1, 0 | 111, 8 |
+| sg13g2_xnor2_1 | 4 | 526 | 48 | 0 | 0 | 1, 1, 1, 0 | 44, 4 |
+| sg13g2_nor3_1 | 3 | 533 | 44 | 0 | 0 | 1, 1, 1, 0 | 25, 2 |
 | sg13g2_buf_8 | 1 | 63 | 8 | 0 | 0 | 1, 1, 1, 0 | 4, 1 |
 | sg13g2_inv_1 | 1 | 308 | 21 | 0 | 0 | 1, 1, 1, 0 | 6, 1 |
 | sg13g2_nand2_1 | 2 | 438 | 32 | 0 | 0 | 1, 1, 1, 0 | 15, 1 |
 
-Characterisation of the corner took 597 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 529 CPU seconds, ngspice and Python together.
 
 ## Pin capacitance
 
@@ -133,7 +133,7 @@ No output transition of the 8 cells at the last load (0.3 pF) passes the last sl
 
 ## Driver waveforms
 
-16 rows per edge from 0.0123 ns to 5.76 ns, 9 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.098 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.1125 ns). The generator took 21 CPU seconds.
+16 rows per edge from 0.0123 ns to 5.76 ns, 9 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.092 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.1125 ns). The generator took 23 CPU seconds.
 
 Times from the 50% point in units of the row's 20% to 80% time, and the load of the inverter whose edge the row is.
 

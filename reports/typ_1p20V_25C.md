@@ -1,56 +1,56 @@
 # Nominal library at typ_1p20V_25C
 
-These figures come from one run of `make -k -j6` (the whole library at seven corners, on cores 2 to 7 of an 8-core machine while a CI run and then `make -k -j2 CONFIG=kit` held the other two) with the code of commit 242fcd1, on 2026-12-22, with nothing under build/ but the virtual environment and the refinement runs beforehand; the CI samples were built again in build/ci beside its first minutes. Its signoff ended in SIGNOFF PASS, and the make finished without an error. All eight cells were characterised on the grids in `config/grids/typ_1p20V_25C.toml`, which `make refine` generated (see `refine_typ_1p20V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's typ_1p20V_25C tables, from signoff's `models/reference.typ_1p20V_25C.csv`, and the same figures with signoff's arcs items are in `errors_typ_1p20V_25C.md`.
+These figures come from one run of `make -k -j6` (the whole library at seven corners) with the code of commit 0d037ae and the typ_0p30V_25C grid that `make refine` wrote with that code, on 2026-12-22, in the build folder where the kit configuration had just been built, while one or two probe scripts held other cores. Its signoff first failed only on the committed samples, which the new code changes; after `make update-samples` a second `make -k -j6` ran signoff alone and ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/typ_1p20V_25C.toml`, which `make refine` generated (see `refine_typ_1p20V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's typ_1p20V_25C tables, from signoff's `models/reference.typ_1p20V_25C.csv`, and the same figures with signoff's arcs items are in `errors_typ_1p20V_25C.md`.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -1.88 | -1.69 | 0.38 | 2.99 |
-| sg13g2_o21ai_1 | cell_fall | -1.57 | -1.69 | 0.31 | 4.35 |
-| sg13g2_o21ai_1 | rise_transition | -1.29 | -1.33 | 0.26 | 1.98 |
-| sg13g2_o21ai_1 | fall_transition | -1.15 | -1.21 | 0.23 | 2.54 |
-| sg13g2_a221oi_1 | cell_rise | -1.13 | -3.97 | 0.23 | 2.55 |
-| sg13g2_a221oi_1 | cell_fall | -1.81 | -5.05 | 0.36 | 1.96 |
-| sg13g2_a221oi_1 | rise_transition | -0.90 | -2.15 | 0.18 | 2.42 |
-| sg13g2_a221oi_1 | fall_transition | +1.06 | +0.47 | 0.21 | 1.62 |
-| sg13g2_mux2_1 | cell_rise | -1.35 | -5.78 | 0.27 | 1.06 |
-| sg13g2_mux2_1 | cell_fall | -1.23 | -4.37 | 0.25 | 2.02 |
-| sg13g2_mux2_1 | rise_transition | +0.84 | +0.87 | 0.17 | 1.50 |
-| sg13g2_mux2_1 | fall_transition | -1.55 | -0.89 | 0.31 | 2.18 |
-| sg13g2_xnor2_1 | cell_rise | -1.86 | -3.69 | 0.37 | 1.58 |
-| sg13g2_xnor2_1 | cell_fall | -2.13 | -3.55 | 0.43 | 1.94 |
-| sg13g2_xnor2_1 | rise_transition | -1.82 | -3.12 | 0.36 | 0.87 |
-| sg13g2_xnor2_1 | fall_transition | -1.37 | -1.74 | 0.27 | 1.82 |
-| sg13g2_nor3_1 | cell_rise | -1.20 | -1.98 | 0.24 | 1.69 |
-| sg13g2_nor3_1 | cell_fall | -1.73 | -1.71 | 0.35 | 2.36 |
-| sg13g2_nor3_1 | rise_transition | -0.74 | -2.53 | 0.15 | 0.65 |
-| sg13g2_nor3_1 | fall_transition | -0.94 | -0.64 | 0.19 | 2.18 |
+| sg13g2_o21ai_1 | cell_rise | -1.90 | -1.71 | 0.38 | 2.98 |
+| sg13g2_o21ai_1 | cell_fall | -1.55 | -2.00 | 0.31 | 4.36 |
+| sg13g2_o21ai_1 | rise_transition | -1.36 | -1.40 | 0.27 | 2.01 |
+| sg13g2_o21ai_1 | fall_transition | -1.19 | -1.25 | 0.24 | 2.50 |
+| sg13g2_a221oi_1 | cell_rise | -1.11 | -3.90 | 0.22 | 2.55 |
+| sg13g2_a221oi_1 | cell_fall | -1.79 | -4.99 | 0.36 | 1.97 |
+| sg13g2_a221oi_1 | rise_transition | -0.87 | -2.08 | 0.17 | 2.48 |
+| sg13g2_a221oi_1 | fall_transition | -1.07 | -1.53 | 0.21 | 1.66 |
+| sg13g2_mux2_1 | cell_rise | -1.35 | -5.78 | 0.27 | 1.08 |
+| sg13g2_mux2_1 | cell_fall | -1.22 | -4.35 | 0.24 | 2.03 |
+| sg13g2_mux2_1 | rise_transition | +0.77 | +0.79 | 0.15 | 1.61 |
+| sg13g2_mux2_1 | fall_transition | -1.47 | -0.85 | 0.29 | 2.25 |
+| sg13g2_xnor2_1 | cell_rise | -1.88 | -3.73 | 0.38 | 1.57 |
+| sg13g2_xnor2_1 | cell_fall | -2.13 | -3.56 | 0.43 | 1.93 |
+| sg13g2_xnor2_1 | rise_transition | -1.79 | -3.05 | 0.36 | 0.86 |
+| sg13g2_xnor2_1 | fall_transition | -1.49 | -1.89 | 0.30 | 1.82 |
+| sg13g2_nor3_1 | cell_rise | -1.20 | -1.97 | 0.24 | 1.66 |
+| sg13g2_nor3_1 | cell_fall | -1.74 | -1.71 | 0.35 | 2.36 |
+| sg13g2_nor3_1 | rise_transition | -0.64 | -2.18 | 0.13 | 0.60 |
+| sg13g2_nor3_1 | fall_transition | -1.00 | -0.69 | 0.20 | 2.19 |
 | sg13g2_buf_8 | cell_rise | -1.99 | -2.61 | 0.40 | 7.63 |
-| sg13g2_buf_8 | cell_fall | -1.90 | -2.60 | 0.38 | 8.22 |
-| sg13g2_buf_8 | rise_transition | -1.71 | -0.46 | 0.23 | 10.56 |
-| sg13g2_buf_8 | fall_transition | -0.92 | -0.55 | 0.18 | 11.22 |
-| sg13g2_inv_1 | cell_rise | -0.93 | -5.02 | 0.19 | 3.18 |
-| sg13g2_inv_1 | cell_fall | -0.89 | -4.17 | 0.18 | 2.71 |
-| sg13g2_inv_1 | rise_transition | -0.60 | -0.55 | 0.12 | 3.08 |
-| sg13g2_inv_1 | fall_transition | -0.55 | -0.47 | 0.11 | 2.71 |
-| sg13g2_nand2_1 | cell_rise | -1.05 | -10.57 | 0.21 | 3.04 |
-| sg13g2_nand2_1 | cell_fall | -0.89 | -10.70 | 0.18 | 1.93 |
-| sg13g2_nand2_1 | rise_transition | -0.77 | -1.81 | 0.15 | 2.95 |
-| sg13g2_nand2_1 | fall_transition | -0.53 | -1.88 | 0.11 | 1.58 |
+| sg13g2_buf_8 | cell_fall | -1.90 | -2.59 | 0.38 | 8.23 |
+| sg13g2_buf_8 | rise_transition | -1.83 | -0.49 | 0.25 | 10.62 |
+| sg13g2_buf_8 | fall_transition | -0.96 | -0.58 | 0.19 | 11.28 |
+| sg13g2_inv_1 | cell_rise | -0.92 | -4.98 | 0.18 | 3.18 |
+| sg13g2_inv_1 | cell_fall | -0.89 | -4.21 | 0.18 | 2.70 |
+| sg13g2_inv_1 | rise_transition | -0.58 | -1.32 | 0.12 | 3.12 |
+| sg13g2_inv_1 | fall_transition | -0.57 | -1.22 | 0.11 | 2.82 |
+| sg13g2_nand2_1 | cell_rise | -1.05 | -10.55 | 0.21 | 3.04 |
+| sg13g2_nand2_1 | cell_fall | -0.89 | -10.74 | 0.18 | 1.92 |
+| sg13g2_nand2_1 | rise_transition | -0.72 | -1.69 | 0.14 | 3.04 |
+| sg13g2_nand2_1 | fall_transition | -0.48 | -2.20 | 0.10 | 1.61 |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 656 | 54 | 0 | 0 | 1, 1, 1, 0 | 33, 3 |
-| sg13g2_a221oi_1 | 21 | 2812 | 240 | 0 | 0 | 1, 1, 1, 0 | 224, 18 |
-| sg13g2_mux2_1 | 6 | 537 | 57 | 0 | 0 | 1, 1, 1, 0 | 80, 7 |
-| sg13g2_xnor2_1 | 4 | 410 | 39 | 0 | 0 | 1, 1, 1, 0 | 34, 3 |
-| sg13g2_nor3_1 | 3 | 455 | 37 | 0 | 0 | 1, 1, 1, 0 | 22, 2 |
+| sg13g2_o21ai_1 | 5 | 656 | 54 | 0 | 0 | 1, 1, 1, 0 | 28, 3 |
+| sg13g2_a221oi_1 | 21 | 2812 | 240 | 0 | 0 | 1, 1, 1, 0 | 190, 16 |
+| sg13g2_mux2_1 | 6 | 537 | 57 | 0 | 0 | 1, 1, 1, 0 | 66, 6 |
+| sg13g2_xnor2_1 | 4 | 410 | 39 | 0 | 0 | 1, 1, 1, 0 | 29, 3 |
+| sg13g2_nor3_1 | 3 | 455 | 37 | 0 | 0 | 1, 1, 1, 0 | 19, 2 |
 | sg13g2_buf_8 | 1 | 56 | 7 | 0 | 0 | 1, 1, 1, 0 | 3, 1 |
 | sg13g2_inv_1 | 1 | 180 | 14 | 0 | 0 | 1, 1, 1, 0 | 4, 1 |
-| sg13g2_nand2_1 | 2 | 380 | 30 | 0 | 0 | 1, 1, 1, 0 | 15, 1 |
+| sg13g2_nand2_1 | 2 | 380 | 30 | 0 | 0 | 1, 1, 1, 0 | 11, 1 |
 
-Characterisation of the corner took 450 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 382 CPU seconds, ngspice and Python together.
 
-Signoff's kit median over the written library at typ_1p20V_25C: 2.05%.
+Signoff's kit median over the written library at typ_1p20V_25C: 2.07%.
 
 ## Pin capacitance
 
@@ -135,16 +135,16 @@ These cells' slowest output transition at the last load (0.3 pF) passes the last
 
 | Cell | State | Slowest transition (ns) | Times last index | cell_rise (%) | cell_fall (%) | rise_transition (%) | fall_transition (%) | Worst share of bound |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | A2__A10_B11 (rise_transition) | 3.057 | 1.22 | +0.33 | +0.54 | -0.58 | -0.08 | 0.12 |
-| sg13g2_a221oi_1 | C1__A11_A20_B11_B20 (rise_transition) | 3.794 | 1.51 | +0.77 | +2.74 | -1.61 | +0.28 | 0.55 |
-| sg13g2_xnor2_1 | B__A0 (rise_transition) | 2.654 | 1.06 | +0.18 | +0.21 | -0.26 | -0.10 | 0.05 |
-| sg13g2_nor3_1 | C__A0_B0 (rise_transition) | 3.765 | 1.50 | +0.82 | +3.31 | -1.53 | +0.78 | 0.66 |
+| sg13g2_o21ai_1 | A2__A10_B11 (rise_transition) | 3.056 | 1.22 | +0.34 | +0.54 | -0.58 | -0.25 | 0.12 |
+| sg13g2_a221oi_1 | C1__A11_A20_B11_B20 (rise_transition) | 3.794 | 1.51 | +0.70 | +2.72 | -1.21 | +0.56 | 0.54 |
+| sg13g2_xnor2_1 | B__A0 (rise_transition) | 2.654 | 1.06 | +0.17 | +0.21 | -0.25 | -0.06 | 0.05 |
+| sg13g2_nor3_1 | C__A0_B0 (rise_transition) | 3.764 | 1.50 | +0.79 | +3.33 | -1.49 | +0.71 | 0.67 |
 
 The 4 points took 0 retries and 2 CPU seconds.
 
 ## Driver waveforms
 
-11 rows per edge from 0.0186 ns to 2.507 ns, 4 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.064 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.04785 ns). The generator took 13 CPU seconds.
+10 rows per edge from 0.0186 ns to 2.507 ns, 3 of them added between base slews, after 6 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.100 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.02348 ns). The generator took 11 CPU seconds.
 
 Times from the 50% point in units of the row's 20% to 80% time, and the load of the inverter whose edge the row is.
 

@@ -1,56 +1,56 @@
 # Library at typ_1p50V_25C
 
-These figures come from the kit configuration's build (all eight cells at the kit's five other shipped corners) with the code of commit 242fcd1, on 2026-12-22, in the whole library's build folder: `make -k -j2 CONFIG=kit` on two cores beside the whole library's run, then, after an edit to a comment in a source file made make start some corners over, `make -k -j8 CONFIG=kit` twice; the first of those failed on two cells whose raw files also held transients of the stopped run, and the second rebuilt them and ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/typ_1p50V_25C.toml`, which `make refine` generated (see `refine_typ_1p50V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's typ_1p50V_25C tables, from signoff's `models/reference.typ_1p50V_25C.csv`, and the same figures with signoff's arcs items are in `errors_typ_1p50V_25C.md`.
+These figures come from the kit configuration's build (all eight cells at the kit's five other shipped corners) with the code of commit 0d037ae, on 2026-12-22, in the whole library's build folder: `make CONFIG=kit -k -j5`, which took 11 min 51 s while other runs shared the machine and ended in SIGNOFF PASS. All eight cells were characterised on the grids in `config/grids/typ_1p50V_25C.toml`, which `make refine` generated (see `refine_typ_1p50V_25C.md`). The unseen-point columns are our own gate: as many off-grid points per state as its longer axis has intervals, compared with bilinear lookup of the written table, and the share of bound is the error over 5% or 2 ps, whichever is larger. The kit median is the median relative error of our entries against the kit's typ_1p50V_25C tables, from signoff's `models/reference.typ_1p50V_25C.csv`, and the same figures with signoff's arcs items are in `errors_typ_1p50V_25C.md`.
 
 | Cell | Arc class | Unseen worst (%) | Unseen worst (ps) | Share of bound | Kit median (%) |
 |---|---|---|---|---|---|
-| sg13g2_o21ai_1 | cell_rise | -1.45 | -0.82 | 0.29 | 2.50 |
-| sg13g2_o21ai_1 | cell_fall | -1.84 | -2.34 | 0.37 | 4.31 |
-| sg13g2_o21ai_1 | rise_transition | -1.26 | -0.80 | 0.25 | 2.72 |
-| sg13g2_o21ai_1 | fall_transition | -1.02 | -0.51 | 0.20 | 2.49 |
+| sg13g2_o21ai_1 | cell_rise | -1.43 | -0.81 | 0.29 | 2.51 |
+| sg13g2_o21ai_1 | cell_fall | -1.84 | -0.77 | 0.37 | 4.30 |
+| sg13g2_o21ai_1 | rise_transition | -1.19 | -0.75 | 0.24 | 2.73 |
+| sg13g2_o21ai_1 | fall_transition | -1.06 | -0.53 | 0.21 | 2.52 |
 | sg13g2_a221oi_1 | cell_rise | -1.59 | -3.67 | 0.32 | 2.64 |
-| sg13g2_a221oi_1 | cell_fall | -1.80 | -3.75 | 0.36 | 1.89 |
-| sg13g2_a221oi_1 | rise_transition | +0.94 | +0.45 | 0.19 | 2.61 |
-| sg13g2_a221oi_1 | fall_transition | -1.26 | -3.32 | 0.25 | 2.07 |
-| sg13g2_mux2_1 | cell_rise | -1.66 | -1.98 | 0.33 | 1.65 |
-| sg13g2_mux2_1 | cell_fall | -1.16 | -1.85 | 0.23 | 1.21 |
-| sg13g2_mux2_1 | rise_transition | -1.76 | -0.60 | 0.30 | 1.80 |
-| sg13g2_mux2_1 | fall_transition | -1.22 | -0.63 | 0.24 | 1.89 |
-| sg13g2_xnor2_1 | cell_rise | -1.14 | -1.21 | 0.23 | 1.90 |
-| sg13g2_xnor2_1 | cell_fall | -1.42 | -0.94 | 0.28 | 2.02 |
-| sg13g2_xnor2_1 | rise_transition | -0.95 | -0.86 | 0.19 | 1.37 |
-| sg13g2_xnor2_1 | fall_transition | -1.12 | -0.73 | 0.22 | 2.14 |
+| sg13g2_a221oi_1 | cell_fall | -1.87 | -1.03 | 0.37 | 1.89 |
+| sg13g2_a221oi_1 | rise_transition | -0.98 | -1.60 | 0.20 | 2.67 |
+| sg13g2_a221oi_1 | fall_transition | -1.24 | -3.26 | 0.25 | 2.11 |
+| sg13g2_mux2_1 | cell_rise | -1.66 | -1.98 | 0.33 | 1.64 |
+| sg13g2_mux2_1 | cell_fall | -1.16 | -1.85 | 0.23 | 1.22 |
+| sg13g2_mux2_1 | rise_transition | -1.75 | -0.59 | 0.30 | 1.87 |
+| sg13g2_mux2_1 | fall_transition | -1.19 | -0.62 | 0.24 | 1.95 |
+| sg13g2_xnor2_1 | cell_rise | -1.12 | -1.18 | 0.22 | 1.91 |
+| sg13g2_xnor2_1 | cell_fall | -1.42 | -0.94 | 0.28 | 2.01 |
+| sg13g2_xnor2_1 | rise_transition | -0.89 | -0.80 | 0.18 | 1.38 |
+| sg13g2_xnor2_1 | fall_transition | -1.10 | -0.71 | 0.22 | 2.20 |
 | sg13g2_nor3_1 | cell_rise | -0.65 | -0.61 | 0.13 | 1.55 |
-| sg13g2_nor3_1 | cell_fall | -1.95 | -2.11 | 0.39 | 1.85 |
-| sg13g2_nor3_1 | rise_transition | -0.48 | -0.43 | 0.10 | 0.81 |
-| sg13g2_nor3_1 | fall_transition | -0.73 | -0.89 | 0.15 | 2.59 |
+| sg13g2_nor3_1 | cell_fall | -1.89 | -2.05 | 0.38 | 1.85 |
+| sg13g2_nor3_1 | rise_transition | -0.42 | -0.37 | 0.08 | 0.84 |
+| sg13g2_nor3_1 | fall_transition | -0.70 | -0.86 | 0.14 | 2.65 |
 | sg13g2_buf_8 | cell_rise | -1.40 | -2.84 | 0.28 | 7.57 |
-| sg13g2_buf_8 | cell_fall | -1.27 | -2.85 | 0.25 | 8.15 |
-| sg13g2_buf_8 | rise_transition | -0.97 | -0.69 | 0.19 | 10.17 |
-| sg13g2_buf_8 | fall_transition | -0.97 | -0.66 | 0.19 | 10.60 |
-| sg13g2_inv_1 | cell_rise | -1.66 | -0.64 | 0.32 | 3.05 |
-| sg13g2_inv_1 | cell_fall | -2.29 | -0.81 | 0.41 | 2.40 |
-| sg13g2_inv_1 | rise_transition | +1.34 | +0.48 | 0.24 | 3.11 |
-| sg13g2_inv_1 | fall_transition | -0.63 | -0.41 | 0.13 | 2.91 |
-| sg13g2_nand2_1 | cell_rise | -2.01 | -5.28 | 0.40 | 2.97 |
-| sg13g2_nand2_1 | cell_fall | -1.80 | -4.86 | 0.36 | 2.03 |
-| sg13g2_nand2_1 | rise_transition | -1.47 | -3.71 | 0.29 | 2.62 |
-| sg13g2_nand2_1 | fall_transition | -0.92 | -2.37 | 0.18 | 1.73 |
+| sg13g2_buf_8 | cell_fall | -1.27 | -2.84 | 0.25 | 8.14 |
+| sg13g2_buf_8 | rise_transition | -0.94 | -0.67 | 0.19 | 10.30 |
+| sg13g2_buf_8 | fall_transition | -0.88 | -0.60 | 0.18 | 10.67 |
+| sg13g2_inv_1 | cell_rise | -1.64 | -0.64 | 0.32 | 3.06 |
+| sg13g2_inv_1 | cell_fall | -2.30 | -0.81 | 0.41 | 2.40 |
+| sg13g2_inv_1 | rise_transition | +1.31 | +0.47 | 0.24 | 3.09 |
+| sg13g2_inv_1 | fall_transition | -0.62 | -2.12 | 0.12 | 2.98 |
+| sg13g2_nand2_1 | cell_rise | -2.03 | -5.34 | 0.41 | 2.98 |
+| sg13g2_nand2_1 | cell_fall | -1.80 | -4.86 | 0.36 | 2.01 |
+| sg13g2_nand2_1 | rise_transition | -1.45 | -3.65 | 0.29 | 2.65 |
+| sg13g2_nand2_1 | fall_transition | -0.97 | -2.50 | 0.19 | 1.79 |
 
 | Cell | States | Grid points | Unseen points | Glitching points | Retries | Model loads (truth, grid, unseen, retries) | CPU s (grid, unseen) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_o21ai_1 | 5 | 790 | 67 | 0 | 0 | 1, 1, 1, 0 | 35, 3 |
-| sg13g2_a221oi_1 | 21 | 3548 | 276 | 0 | 0 | 1, 1, 1, 0 | 247, 19 |
-| sg13g2_mux2_1 | 6 | 646 | 61 | 0 | 0 | 1, 1, 1, 0 | 109, 10 |
-| sg13g2_xnor2_1 | 4 | 478 | 45 | 0 | 0 | 1, 1, 1, 0 | 43, 4 |
-| sg13g2_nor3_1 | 3 | 615 | 44 | 0 | 0 | 1, 1, 1, 0 | 27, 2 |
-| sg13g2_buf_8 | 1 | 80 | 9 | 0 | 0 | 1, 1, 1, 0 | 5, 1 |
-| sg13g2_inv_1 | 1 | 156 | 12 | 0 | 0 | 1, 1, 1, 0 | 3, 0 |
-| sg13g2_nand2_1 | 2 | 286 | 24 | 0 | 0 | 1, 1, 1, 0 | 9, 1 |
+| sg13g2_o21ai_1 | 5 | 790 | 67 | 0 | 0 | 1, 1, 1, 0 | 37, 4 |
+| sg13g2_a221oi_1 | 21 | 3548 | 276 | 0 | 0 | 1, 1, 1, 0 | 275, 21 |
+| sg13g2_mux2_1 | 6 | 646 | 61 | 0 | 0 | 1, 1, 1, 0 | 119, 10 |
+| sg13g2_xnor2_1 | 4 | 478 | 45 | 0 | 0 | 1, 1, 1, 0 | 50, 4 |
+| sg13g2_nor3_1 | 3 | 615 | 44 | 0 | 0 | 1, 1, 1, 0 | 32, 2 |
+| sg13g2_buf_8 | 1 | 80 | 9 | 0 | 0 | 1, 1, 1, 0 | 7, 1 |
+| sg13g2_inv_1 | 1 | 156 | 12 | 0 | 0 | 1, 1, 1, 0 | 6, 1 |
+| sg13g2_nand2_1 | 2 | 286 | 24 | 0 | 0 | 1, 1, 1, 0 | 17, 1 |
 
-Characterisation of the corner took 518 CPU seconds, ngspice and Python together.
+Characterisation of the corner took 589 CPU seconds, ngspice and Python together.
 
-Signoff's kit median over the written library at typ_1p50V_25C: 2.15%.
+Signoff's kit median over the written library at typ_1p50V_25C: 2.17%.
 
 ## Pin capacitance
 
@@ -85,8 +85,8 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 
 | Cell | State | Rise (fF) | Rise spread (fF) | Greatest rise at | Fall (fF) | Fall spread (fF) | Greatest fall at |
 |---|---|---:|---|---|---:|---|---|
-| sg13g2_o21ai_1 | A1__A20_B11 | 3.591 | 3.011 to 3.988 | 2.9 ns, 1 fF | 3.482 | 2.880 to 3.613 | 2.9 ns, 1 fF |
-| sg13g2_o21ai_1 | A2__A10_B11 | 3.607 | 2.768 to 4.438 | 2.9 ns, 1 fF | 3.005 | 2.787 to 3.157 | 2.9 ns, 1 fF |
+| sg13g2_o21ai_1 | A1__A20_B11 | 3.591 | 3.011 to 3.989 | 2.9 ns, 1 fF | 3.482 | 2.880 to 3.613 | 2.9 ns, 1 fF |
+| sg13g2_o21ai_1 | A2__A10_B11 | 3.607 | 2.768 to 4.439 | 2.9 ns, 1 fF | 3.005 | 2.787 to 3.157 | 2.9 ns, 1 fF |
 | sg13g2_o21ai_1 | B1__A10_A21 | 3.232 | 2.872 to 3.862 | 2.9 ns, 1 fF | 3.119 | 2.760 to 3.521 | 2.9 ns, 1 fF |
 | sg13g2_o21ai_1 | B1__A11_A20 | 3.230 | 2.937 to 3.740 | 2.9 ns, 1 fF | 3.118 | 2.763 to 3.517 | 2.9 ns, 1 fF |
 | sg13g2_o21ai_1 | B1__A11_A21 | 3.262 | 2.899 to 4.037 | 2.9 ns, 1 fF | 3.114 | 2.827 to 3.436 | 2.9 ns, 1 fF |
@@ -104,12 +104,12 @@ Spread of each state's value over its grid, least to greatest, with the slew and
 | sg13g2_a221oi_1 | B2__A11_A20_B11_C10 | 3.219 | 2.543 to 3.611 | 2.9 ns, 1 fF | 3.055 | 2.543 to 3.167 | 2.9 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A10_A20_B10_B20 | 2.912 | 2.467 to 3.871 | 2.9 ns, 1 fF | 2.719 | 2.541 to 2.940 | 2.9 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A10_A20_B10_B21 | 2.915 | 2.413 to 4.033 | 2.9 ns, 1 fF | 2.690 | 2.512 to 2.867 | 2.9 ns, 1 fF |
-| sg13g2_a221oi_1 | C1__A10_A20_B11_B20 | 2.915 | 2.416 to 3.912 | 2.9 ns, 1 fF | 2.689 | 2.526 to 2.854 | 2.9 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A20_B11_B20 | 2.915 | 2.416 to 3.913 | 2.9 ns, 1 fF | 2.689 | 2.526 to 2.854 | 2.9 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A10_A21_B10_B20 | 2.914 | 2.447 to 4.033 | 2.9 ns, 1 fF | 2.692 | 2.532 to 2.868 | 2.9 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A10_A21_B10_B21 | 2.916 | 2.400 to 4.176 | 2.9 ns, 1 fF | 2.667 | 2.505 to 2.816 | 2.9 ns, 1 fF |
-| sg13g2_a221oi_1 | C1__A10_A21_B11_B20 | 2.916 | 2.402 to 3.984 | 2.9 ns, 1 fF | 2.666 | 2.519 to 2.807 | 2.9 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A10_A21_B11_B20 | 2.916 | 2.402 to 3.983 | 2.9 ns, 1 fF | 2.666 | 2.519 to 2.807 | 2.9 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A11_A20_B10_B20 | 2.914 | 2.449 to 3.913 | 2.9 ns, 1 fF | 2.691 | 2.545 to 2.855 | 2.9 ns, 1 fF |
-| sg13g2_a221oi_1 | C1__A11_A20_B10_B21 | 2.916 | 2.402 to 3.984 | 2.9 ns, 1 fF | 2.666 | 2.519 to 2.807 | 2.9 ns, 1 fF |
+| sg13g2_a221oi_1 | C1__A11_A20_B10_B21 | 2.916 | 2.402 to 3.983 | 2.9 ns, 1 fF | 2.666 | 2.519 to 2.807 | 2.9 ns, 1 fF |
 | sg13g2_a221oi_1 | C1__A11_A20_B11_B20 | 2.916 | 2.405 to 3.910 | 2.9 ns, 1 fF | 2.665 | 2.530 to 2.800 | 2.9 ns, 1 fF |
 | sg13g2_mux2_1 | A0__A10_S0 | 2.893 | 2.333 to 3.201 | 2.9 ns, 6.6 fF | 2.722 | 2.322 to 2.828 | 2.9 ns, 1 fF |
 | sg13g2_mux2_1 | A0__A11_S0 | 2.942 | 2.285 to 3.282 | 2.9 ns, 39 fF | 2.706 | 2.346 to 2.811 | 2.9 ns, 1 fF |
@@ -135,7 +135,7 @@ No output transition of the 8 cells at the last load (0.3 pF) passes the last sl
 
 ## Driver waveforms
 
-10 rows per edge from 0.0186 ns to 2.9 ns, 2 of them added between base slews, after 5 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.068 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.02835 ns). The generator took 9 CPU seconds.
+10 rows per edge from 0.0186 ns to 2.9 ns, 2 of them added between base slews, after 5 passes of the base rows. Neighbouring rows move an entry of sg13g2_inv_1 A, sg13g2_nor3_1 A__B0_C0 by at most 0.069 of the bound (sg13g2_nor3_1 A__B0_C0 load 1 fF at 0.02835 ns). The generator took 11 CPU seconds.
 
 Times from the 50% point in units of the row's 20% to 80% time, and the load of the inverter whose edge the row is.
 

@@ -30,9 +30,9 @@ CELLS = {
 # inv_1 A at 0.30 V at the table point 8,570 ns and 1.175 fF, where cell_rise sits 2.5 ns from
 # zero under an output transition of 1.2 us
 SLOW_END = {
-    "sg13g2_inv_1": (None, 12, {}),
-    "sg13g2_a221oi_1": (("A1__A21_B10_B20_C10", "C1__A10_A20_B10_B20", "C1__A11_A20_B11_B20"), 9, {}),
-    "sg13g2_mux2_1": (("S__A00_A11", "S__A01_A10", "A0__A10_S0"), 9, {}),
+    "sg13g2_inv_1": (None, 12, []),
+    "sg13g2_a221oi_1": (("A1__A21_B10_B20_C10", "C1__A10_A20_B10_B20", "C1__A11_A20_B11_B20"), 9, []),
+    "sg13g2_mux2_1": (("S__A00_A11", "S__A01_A10", "A0__A10_S0"), 9, []),
 }
 SLOW_FIXED = {"sg13g2_inv_1": {"typ_0p30V_25C": [("A", 8570e-9, 1.175e-15)]}}
 SEED = 20261220
@@ -146,15 +146,19 @@ def run_bench(kit: Kit, corner: Corner, run_dir: Path, grid_path: Path, drive) -
             same, same_where = worst_share(points, together.results, alone_results)
             row.update(alone_cpu=alone_cpu, same_share=same, same_where=same_where)
         rows.append(row)
-    return {"corner": corner.name, "nominal": nominal, "rows": rows, "passed": judge(rows)}
+    return {"corner": corner.name, "nominal": nominal, "rows": rows, "passed": judge(rows, nominal)}
 
 
-def judge(rows: list[dict]) -> bool:
-    """Every row within a tenth of the bound of the smaller cap, and where a row ran its points one
-    process each, both ways within SAME_SHARE of each other."""
+def judge(rows: list[dict], nominal: bool = True) -> bool:
+    """Every row within a tenth of the bound of the smaller cap, and at the nominal corner, where
+    the points also ran one process each, both ways within SAME_SHARE of each other."""
     if not rows:
         raise BenchError("the bench ran no cell")
-    return all(row.get("same_share", 0.0) <= SAME_SHARE and row["step_share"] <= STEP_SHARE for row in rows)
+    missing = [row.get("cell", "?") for row in rows
+               if "step_share" not in row or (nominal and "same_share" not in row)]
+    if missing:
+        raise BenchError(f"bench rows without their figures: {', '.join(missing)}")
+    return all((not nominal or row["same_share"] <= SAME_SHARE) and row["step_share"] <= STEP_SHARE for row in rows)
 
 
 def format_bench(result: dict, stamp: str) -> str:

@@ -70,8 +70,15 @@ def test_slow_end_of_one_slew_fails():
 @pytest.mark.parametrize("step", [benchmark.STEP_SHARE * 0.99, benchmark.STEP_SHARE * 1.01])
 def test_slow_end_rows_are_judged_by_the_step_alone(step):
     rows = [{"step_share": 0.0}, {"step_share": step}]
-    assert benchmark.judge(rows) is (step <= benchmark.STEP_SHARE)
-    assert benchmark.judge(list(reversed(rows))) is (step <= benchmark.STEP_SHARE)
+    assert benchmark.judge(rows, nominal=False) is (step <= benchmark.STEP_SHARE)
+    assert benchmark.judge(list(reversed(rows)), nominal=False) is (step <= benchmark.STEP_SHARE)
+
+
+@pytest.mark.parametrize("nominal, row", [(True, {"cell": "sg13g2_inv_1", "step_share": 0.0}),
+                                          (False, {"cell": "sg13g2_inv_1", "same_share": 0.0})])
+def test_rows_without_their_figures_fail(nominal, row):
+    with pytest.raises(BenchError, match="sg13g2_inv_1"):
+        benchmark.judge([row], nominal)
 
 
 def test_slow_end_points_lie_in_the_last_base_interval_and_keep_the_fixed_point(kit, corner_drive, tmp_path):

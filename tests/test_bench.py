@@ -126,8 +126,9 @@ def test_delay_cap_keeps_the_fraction_for_a_large_delay_and_shrinks_just_past_th
 
 
 def test_delay_cap_at_zero_delay_keeps_the_crossing_within_the_budget_of_two_ps():
-    # inv_1 A at 0.30 V, 8,570 ns and 1.175 fF: full-swing rise about 2,017 ns. By hand: the cap is
-    # 0.05 * 2017 ns * sqrt(0.05 * 2 ps / (4.5e-4 * 2017 ns)) = 100.85 ns * 0.010496 = 1.0585 ns
+    # inv_1 A at 0.30 V, 8,570 ns and 1.175 fF: full-swing rise about 2,017 ns. Worked from the rule's
+    # constants, the cap is 0.05 * 2017 ns * sqrt(0.05 * 2 ps / (4.5e-4 * 2017 ns)) = 100.85 ns * 0.010496
+    # = 1.0585 ns
     assert bench.delay_cap(0.0, 2017e-9) == pytest.approx(1.0585e-9, rel=1e-3)
     cap = bench.delay_cap(0.0, 2017e-9)
     error = bench.CROSSING_ERROR * 2017e-9 * (cap / (bench.STEP_FRACTION * 2017e-9)) ** 2

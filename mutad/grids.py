@@ -70,8 +70,7 @@ class Estimates:
         they differ in sign: the estimates cannot say how close to zero a delay comes inside a base
         cell, so a step cap that follows the delay takes the smallest they allow."""
         slew, load = self._inside(slew, load)
-        i = int(min(np.searchsorted(self.slews, slew, side="right") - 1, len(self.slews) - 2))
-        j = int(min(np.searchsorted(self.loads, load, side="right") - 1, len(self.loads) - 2))
+        i, j = tables._interval(self.slews, slew), tables._interval(self.loads, load)
         around = np.asarray(self.values[name], dtype=float)[i:i + 2, j:j + 2]
         if around.shape != (2, 2) or not np.all(np.isfinite(around)):
             raise GridError(f"{name} estimates around {slew:.4g} s and {load:.4g} F are missing or not numbers")
